@@ -1,0 +1,265 @@
+"""DCO tuning bench"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ringinject import spice  # noqa: E402
+
+CELLS = ["dco_header", "dco_stage", "dco_fine"]
+KIT_CELLS = ["HB1xp67_ASAP7_75t_R"]
+BUFFER = "HB1xp67_ASAP7_75t_R"
+BANDS = 64
+CODES = 128
+TARGET_GHZ = 4.0
+PLOT = spice.ROOT / "doc" / "img" / "dco_tuning_tt.png"
+
+# transient lengths in predicted periods
+SWEEP_PERIODS = 4.4
+DETAIL_PERIODS = 10.5
+BATCH = 16
+
+# ring-node stand-ins for inj_nmos, the window clock, outbuf, divider and TDC replica
+STANDINS = """
+Vload vddl 0 {vdd}
+Ninj p1 0 0 0 nmos_lvt l=20n nfin=24
+Nwin_n win_clk p2 0 0 nmos_lvt l=20n nfin=2
+Nwin_p win_clk p2 vddl vddl pmos_lvt l=20n nfin=2
+Nout_n out_in p3 0 0 nmos_lvt l=20n nfin=4
+Nout_p out_in p3 vddl vddl pmos_lvt l=20n nfin=4
+Ndiv_n div_clk p4 0 0 nmos_lvt l=20n nfin=4
+Ndiv_p div_clk p4 vddl vddl pmos_lvt l=20n nfin=4
+Ntdc_n tdc_stop p5 0 0 nmos_lvt l=20n nfin=4
+Ntdc_p tdc_stop p5 vddl vddl pmos_lvt l=20n nfin=4
+Cwin win_clk 0 {1f*cap_scale}
+Cout out_in 0 {1f*cap_scale}
+Cdiv div_clk 0 {1f*cap_scale}
+Ctdc tdc_stop 0 {1f*cap_scale}
+"""
+
+PORTS = "en c5 c4 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 p1 p2 p3 p4 p5"
+
+
+def code_levels(ctx, coarse, fine):
+    """Source level of every code input, enable included"""
+    levels = {"en": ctx.vdd}
+    for bit in range(6):
+        levels[f"c{bit}"] = ctx.vdd * ((coarse >> bit) & 1)
+    for bit in range(7):
+        levels[f"f{bit}"] = ctx.vdd * ((fine >> bit) & 1)
+    return levels
+
+
+def kit_include(ctx):
+    """Kit buffers, unless the netlist already holds them"""
+    if BUFFER.lower() in ctx.netlist.read_text(errors="replace").lower():
+        return ""
+    path = ctx.run_dir / "kit_cells.spice"
+    path.write_text(spice.kit_subckts(KIT_CELLS))
+    return f".include {path}\n"
+
+
+def build_deck(ctx, runs, kit):
+    """One ngspice deck that runs every (stem, coarse, fine, tstop) in turn"""
+    lines = [spice.deck_head(ctx, "* dco tuning", includes=["dco.sp"]) + kit]
+
+    # power the DCO alone from vdd
+    lines += ["Vdd vdd 0 {vdd}", "Vcode vddc 0 {vdd}"]
+
+    # feed the codes through kit buffers
+    for name in code_levels(ctx, 0, 0):
+        lines.append(f"V{name} {name}_src 0 DC 0")
+        lines.append(f"Xbuf_{name} 0 vddc {name}_src {name} {BUFFER}")
+    lines.append(f"Xdco vdd 0 {PORTS} dco")
+    lines.append(STANDINS)
+
+    # Start every run with one node out of step and skip the operating point. The kit buffers
+    # send the operating point into gmin stepping, which the gate loads turn into singular-matrix
+    # warnings.
+    lines.append(".ic v(p1)=0 v(p2)={vdd} v(p3)=0 v(p4)={vdd} v(p5)=0 v(xdco.vring)={vdd}")
+
+    lines.append(".control")
+    for stem, coarse, fine, tstop in runs:
+        for name, level in code_levels(ctx, coarse, fine).items():
+            lines.append(f"alter v{name} dc = {level:.4f}")
+        lines.append(f"tran 1p {tstop * 1e12:.0f}p uic")
+        lines.append(f"write {stem}.raw v(p1) i(vdd)")
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rising_edges(time, wave, level):
+    """Interpolated rising crossings of one level"""
+    above = wave >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def measure(ctx, stem, periods_used):
+    """Mean period and supply power over the last whole periods of one run"""
+    data = spice.read_raw(ctx.run_dir / f"{stem}.raw")
+    time = data["time"]
+    edges = rising_edges(time, data["v(p1)"], ctx.vdd / 2)
+    if len(edges) < periods_used + 2:
+        return None
+    edges = edges[-(periods_used + 1):]
+    period = (edges[-1] - edges[0]) / periods_used
+    window = (time >= edges[0]) & (time <= edges[-1])
+    current = -data["i(vdd)"][window]
+    power = ctx.vdd * np.trapezoid(current, time[window]) / (edges[-1] - edges[0])
+    return period, power
+
+
+def simulate(ctx, kit, runs, length, periods_used, label):
+    """Run (key, coarse, fine, predicted period) points in batches, retrying short runs once"""
+    results = {}
+    pending = list(runs)
+    for attempt in range(2):
+        stretch = 1.1 if attempt == 0 else 2.5
+        for number, start in enumerate(range(0, len(pending), BATCH)):
+            chunk = pending[start:start + BATCH]
+            stems = [(f"{label}_{coarse:02d}_{fine:03d}", coarse, fine, period * length * stretch)
+                     for _, coarse, fine, period in chunk]
+            deck_stem = f"{label}_{attempt}_{number:02d}"
+            spice.run(ctx, build_deck(ctx, stems, kit), deck_stem)
+            for (key, *_), (stem, *_) in zip(chunk, stems):
+                found = measure(ctx, stem, periods_used)
+                if found is not None:
+                    results[key] = found
+        pending = [run for run in pending if run[0] not in results]
+        if not pending:
+            return results
+        spice.log(f"{len(pending)} {label} runs too short, rerunning them longer")
+    missing = ", ".join(f"c{coarse} f{fine}" for _, coarse, fine, _ in pending)
+    raise spice.SimulationError(f"no steady oscillation at {missing}")
+
+
+def overlaps(fast, slow):
+    """Share of each lower band's fine span that the band above it also reaches"""
+    shares = []
+    for band in range(BANDS - 1):
+        low_top, low_bottom = fast[band + 1], slow[band + 1]
+        common = min(low_top, fast[band]) - max(low_bottom, slow[band])
+        shares.append(common / (low_top - low_bottom))
+    return np.array(shares)
+
+
+def band_for_target(fast, slow, target):
+    """Band whose fine span holds the target nearest its middle, and the fine code there"""
+    best = None
+    for band in range(BANDS):
+        if slow[band] <= target <= fast[band]:
+            # period is close to linear in the fine code
+            position = (1 / target - 1 / fast[band]) / (1 / slow[band] - 1 / fast[band])
+            if best is None or abs(position - 0.5) < abs(best[1] - 0.5):
+                best = (band, position)
+    if best is None:
+        raise spice.SimulationError(f"no band reaches {target} GHz")
+    band, position = best
+    return band, int(round(position * (CODES - 1)))
+
+
+def plot(ctx, fast, slow, band, code):
+    """Tuning curves at fine 0 and 127"""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    bands = np.arange(BANDS)
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=110)
+    axes.fill_between(bands, slow, fast, color="tab:blue", alpha=0.3, label="fine 0 to 127")
+    axes.plot(bands, fast, color="tab:blue", lw=1, label="fine 0")
+    axes.plot(bands, slow, color="tab:orange", lw=1, label="fine 127")
+    axes.plot([band], [TARGET_GHZ], "k+", ms=10, label=f"4.0 GHz: c {band}, f {code}")
+    axes.set_xlabel("coarse code c[5:0]")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"dco tuning, schematic, {ctx.label}", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    PLOT.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(PLOT)
+    spice.log(f"tuning curves written to {PLOT}")
+
+
+def main():
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--plot", action="store_true")
+    options, _ = parser.parse_known_args()
+    ctx = spice.context(sys.argv[1:], cells=CELLS, kit_cells=KIT_CELLS, name="dco")
+
+    # Resolve the paths because ngspice runs inside the run folder and a relative --run-dir
+    # would break the includes.
+    ctx.run_dir, ctx.header, ctx.netlist = (path.resolve() for path in (ctx.run_dir, ctx.header, ctx.netlist))
+    kit = kit_include(ctx)
+    spice.log(f"dco bench at {ctx.label}, runs in {ctx.run_dir}")
+
+    # find both ends to size the sweep runs
+    spice.log("probing the top band")
+    top = simulate(ctx, kit, [("top", 0, 0, 1 / 2.5e9)], SWEEP_PERIODS, 3, "probe")["top"][0]
+    spice.log("probing the bottom band")
+    bottom = simulate(ctx, kit, [("bottom", BANDS - 1, CODES - 1, 4.5 * top)], SWEEP_PERIODS, 3,
+                      "probe")["bottom"][0]
+
+    # sweep every band at both fine ends
+    runs = []
+    for band in range(BANDS):
+        guess = top + (bottom - top) * band / (BANDS - 1)
+        runs += [((band, 0), band, 0, guess), ((band, CODES - 1), band, CODES - 1, guess * 1.05)]
+    spice.log(f"sweeping {len(runs)} runs")
+    sweep = simulate(ctx, kit, runs, SWEEP_PERIODS, 3, "sweep")
+    fast = np.array([1e-9 / sweep[(band, 0)][0] for band in range(BANDS)])
+    slow = np.array([1e-9 / sweep[(band, CODES - 1)][0] for band in range(BANDS)])
+    shares = overlaps(fast, slow)
+    worst = int(np.argmin(shares))
+    spice.log(f"least overlap between bands {worst} and {worst + 1}")
+
+    # measure fine gain and power near the target
+    band, code = band_for_target(fast, slow, TARGET_GHZ)
+    low = min(max(code - 8, 0), CODES - 17)
+    high = low + 16
+    guess = 1e-9 / TARGET_GHZ
+    spice.log(f"fine gain and power at band {band} around fine code {code}")
+    detail = simulate(ctx, kit, [(low, band, low, guess), (code, band, code, guess), (high, band, high, guess)],
+                      DETAIL_PERIODS, 8, "detail")
+    kfine = (1e-9 / detail[low][0] - 1e-9 / detail[high][0]) / (high - low) * 1e3
+    at_code = 1e-9 / detail[code][0]
+    fine_target = int(np.clip(round(code + (at_code - TARGET_GHZ) * 1e3 / kfine), 0, CODES - 1))
+    above, below = max(band - 1, 0), min(band + 1, BANDS - 1)
+    step = (fast[above] - fast[below]) / (below - above)
+    spice.log(f"{at_code:.4f} GHz at band {band} fine {code}")
+
+    spice.figure("fmin_ghz", float(min(fast.min(), slow.min())))
+    spice.figure("fmax_ghz", float(max(fast.max(), slow.max())))
+    spice.figure("overlap_pct", float(shares.min() * 100))
+    spice.figure("kfine_mhz", float(kfine))
+    spice.figure("power_4g_mw", float(detail[code][1] * 1e3))
+    spice.figure("band_4g", float(band))
+    spice.figure("fine_4g", float(fine_target))
+    spice.figure("fine_span_steps", float((fast[band] - slow[band]) / step))
+
+    # keep the curves for the record
+    table = ctx.run_dir / "tuning.csv"
+    rows = ["band,f_fine0_ghz,f_fine127_ghz,overlap_with_next_pct"]
+    for index in range(BANDS):
+        share = f"{shares[index] * 100:.2f}" if index < BANDS - 1 else ""
+        rows.append(f"{index},{fast[index]:.5f},{slow[index]:.5f},{share}")
+    table.write_text("\n".join(rows) + "\n")
+    spice.log(f"tuning table written to {table}")
+
+    if options.plot:
+        plot(ctx, fast, slow, band, fine_target)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        spice.log(f"failed: {error}")
+        sys.exit(1)

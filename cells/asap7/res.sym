@@ -1,0 +1,19 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=resistor
+format="@name @pinlist \{@value *res_scale\}"
+template="name=R1 value=100"
+}
+V {}
+S {}
+E {}
+L 4 0 20 0 30 {}
+L 4 0 -30 0 -20 {}
+L 4 -7.5 -20 7.5 -20 {}
+L 4 -7.5 20 7.5 20 {}
+L 4 -7.5 -20 -7.5 20 {}
+L 4 7.5 -20 7.5 20 {}
+B 5 -2.5 -32.5 2.5 -27.5 {name=p dir=inout}
+B 5 -2.5 27.5 2.5 32.5 {name=m dir=inout}
+T {@name} 15 -18 0 0 0.2 0.2 {}
+T {@value x res_scale} 15 -6 0 0 0.2 0.2 {}

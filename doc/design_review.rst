@@ -1,0 +1,177 @@
+Design review
+=============
+
+The plan of record was reviewed before design work started by reading and arithmetic, with no
+simulation. The findings are kept here with the test or run that now covers each one. A finding
+whose cover is not built yet names the part that will cover it, and its rows stay on
+``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A pull-down can only advance a falling edge, so lock needs 0 < e < Dtau1. A spread of
+       ±7.8 ps about the set-point left e negative or far too large, and the sign of e was
+       written both ways.
+     - serious
+     - e is positive for a slow ring in every file. The loop regulates e to 3.5 ps at a TDC code
+       boundary and Dtau1 must be at least 12 ps.
+     - ``tests/test_rtl.py`` (a slow reading gives a positive reading at every set-point and lowers
+       the fine code), the loop bench's ``e_min_ps`` and ``e_max_ps`` at tt, and the injection
+       bench's ``dtau1_ps`` row at every corner. See DR-12 for where e* now sits.
+   * - DR-2
+     - A /16 count sampled on the reference aliases above 2 GHz, and a sample during a carry reads
+       a wrong count.
+     - serious
+     - A reference window retimed onto a ring edge gates the divider, and the count is read one
+       cycle after the window closes.
+     - Divider bench in cal16 (``cal16_ok``). The gated-count logic comes with band search and is
+       pending.
+   * - DR-3
+     - Binary search with the fine code at mid-scale leaves targets out of fine reach, and FLL had
+       no exit.
+     - serious
+     - Count the neighbouring band and keep the nearer; a fine rail moves band; repeated misses end
+       in cal_fail.
+     - Pending: logic bench sweep of the target across one band step.
+   * - DR-4
+     - A target above the top band ended the search at an unmeasured band and hung the sequencer.
+     - serious
+     - An end band is counted once more at its far fine rail, and cal_fail is decided from it.
+     - Pending: logic bench cases above and below the band range.
+   * - DR-5
+     - Restarting the divider on a reference edge marks the wrong cycle for half the start phases,
+       so the TDC saturates.
+     - serious
+     - The divider is restarted from an injected edge after the pull-in, with the FTL held.
+     - The loop bench at tt restarts the divider from an injected edge (``div_rst`` retimed on
+       ``pulse_copy``), then prints ``count_errors`` (cycles without exactly one divided edge) and
+       must lock. The sweep of start phases waits for the logic bench.
+   * - DR-6
+     - With the replica stage in the start path, zero error read 10 LSB below the TDC range.
+     - serious
+     - The replica of a ring stage is in the stop path and the code boundary is centred on e*.
+     - TDC bench prints ``setpoint_ps`` and ``setpoint_error_ps`` (own row at tt). The other
+       corners and N = 13 and 19 stay pending.
+   * - DR-7
+     - The TDC LSB spread times the trim residual exceeds the bandwidth window.
+     - serious
+     - Taps loaded by scaled copies of the coarse bank, a 5-bit gain mantissa, and the capture
+       latency in the loop equations.
+     - TDC bench prints ``lsb_over_stage``. The bandwidth rows wait for the model.
+   * - DR-8
+     - FLL aimed at zero error, the edge of the one-sided lock range.
+     - serious
+     - FLL aims at e* slow with 128-cycle windows.
+     - Pending: model cold start and the logic bench.
+   * - DR-9
+     - A write of N while locked needs a band beyond the old fine reach.
+     - serious
+     - A write to the divide ratio restarts from band search with injection off.
+     - Pending: logic bench case that changes N while locked.
+   * - DR-10
+     - A 2.5 GHz low end at tt puts fmin above 3.2 GHz at ff, and the ss coarse step leaves about
+       9 % of overlap.
+     - serious
+     - A lower low end and a fine span of at least 1.8 coarse steps, confirmed on a ring bench at
+       every corner and at 0 and 105 °C before the banks were sized.
+     - The ring runs in ``doc/dco.md`` and the DCO bench rows range_low, range_high and
+       band_overlap at 0 and 105 °C at every corner.
+   * - DR-11
+     - Jitter-transfer peaking reaches 1.9 dB when the injection strength b falls to 0.7.
+     - moderate
+     - g centred at 0.09 and b of at least 0.95.
+     - Injection bench ``injection_strength`` (own row). Peaking waits for the model.
+
+Findings from simulation
+------------------------
+
+These came from block and loop runs after the plan was fixed. Each changed the design, and the
+plan's text was not edited.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - The plan took the pulse's advance A(e) to equal e. The injection bench measures A at about
+       8 ps for e = 3.5 ps at every corner, because the pulse pulls p1 down much faster than the
+       ring does. In lock the ring loses exactly A each reference cycle, so the planned set-point
+       left an 8 ps sawtooth and a spur of -30.4 dBc on transistors at tt.
+     - serious
+     - The logic holds e on a programmable TDC code boundary (register SETPOINT). The boundary
+       between codes 1 and 2 puts e* near -3.5 ps, where A is about 4.5 ps. e is still measured
+       against the pulse at half supply, so a regulated e below zero is expected. The pulse still
+       advances the ring down to e of about -10 ps (A = 2 ps).
+     - Loop bench ``spur_dbc`` and ``e_min_ps``/``e_max_ps`` at tt; TDC bench ``setpoint_ps`` of
+       the 1|2 boundary against -3.5 ps.
+   * - DR-13
+     - The injection strength b, the slope of A(e) near the set-point, is 0.58 to 0.60 at every
+       corner against the 0.95 that DR-11 asks. Near the set-point the stage's own pull-down
+       shares the edge with the injector, and a larger injector raises b slowly (0.75 at four
+       times the fins) while it raises A.
+     - serious
+     - None yet. The FTL's gain acts as g/b, so KI must be set for the measured b, and the
+       peaking row must be judged by the model with the measured b.
+     - Injection bench ``injection_strength`` (own row, pending). The model rows wait for the
+       model.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with no simulation, raised five cases. Each
+case below held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Case
+     - Failing case
+     - Status
+     - Covered by
+   * - 1
+     - The 25-cycle pull-in is too short from many starting phases. A pulse that lands while p1
+       is low does nothing, and a ring left 3.5 ps slow drifts over up to half a period before
+       the pulse meets a falling edge (31 cycles at N = 13, 99 if FLL exits one count off), so a
+       good chip can end in cal_fail.
+     - Not built yet. The pull-in length is a register, and the loop run at tt shows the drift
+       (e from -67 ps at the first pulse, locked about 8 cycles later). The rule for the
+       calibrating sequencer is in ``doc/ctrl.md``.
+     - Pending: model cold start from several ring phases.
+   * - 2
+     - 15 mV of threshold mismatch moves the TDC set-point by about 3.4 ps at 3 sigma, over twice
+       its budget, and nothing trims it.
+     - Still open. The set-point register trims in whole LSBs only. The rule for a sub-picosecond
+       start-delay trim is in ``doc/tdc.md``.
+     - Pending: TDC mismatch bench with the ring stage included.
+   * - 3
+     - In lock the TDC acts as a comparator, so the FTL's gain, and its bandwidth, are far above
+       the plan's linear figure.
+     - Not built yet. The loop run at tt shows the comparator: the reading dithers between codes
+       1 and 2.
+     - Pending: the model's bandwidth row, measured with a stimulus well below one LSB.
+   * - 4
+     - The divider's count format is undefined, and no transistor run covers calibration counting
+       or N other than 16.
+     - DIVIDER_STATUS
+     - DIVIDER_COVER
+   * - 5
+     - The model-agreement row fits b to the same response it checks, and hardly sees the FTL.
+     - Not built yet. The rule (b from the injector bench, a frequency step as well as a phase
+       step, the larger error reported) is kept for the model.
+     - Pending: loop bench ``model_error_pct``.

@@ -1,0 +1,1 @@
+"""Measurement and bench code of libring-inject."""

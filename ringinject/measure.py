@@ -1,0 +1,314 @@
+"""Waveform measurements for the benches"""
+
+import numpy as np
+
+EDGES = ("rise", "fall", "both")
+SENSES = ("max", "min", "abs")
+
+
+def _series(name, values, minimum=0):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size < minimum:
+        raise ValueError(f"{name} holds {array.size} points, at least {minimum} are needed")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or inf")
+    return array
+
+
+def _increasing(name, values, minimum=0):
+    array = _series(name, values, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return array
+
+
+def _waveform(time, value, name="value"):
+    time = _increasing("time", time, 2)
+    value = _series(name, value, 2)
+    if value.size != time.size:
+        raise ValueError(f"time holds {time.size} points and {name} {value.size}")
+    return time, value
+
+
+def _number(name, value):
+    value = float(value)
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is {value}")
+    return value
+
+
+def _positive(name, value):
+    value = _number(name, value)
+    if value <= 0:
+        raise ValueError(f"{name} must be positive, not {value}")
+    return value
+
+
+def crossings(time, value, level, edge="both"):
+    """Times at which value passes level, interpolated linearly between samples
+
+    edge is "rise", "fall" or "both". A sample exactly at the level counts as
+    high, so a waveform that touches the level from below gives a rise and a
+    fall at that sample, and one that touches it from above gives neither.
+    """
+    time, value = _waveform(time, value)
+    level = _number("level", level)
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {EDGES}, not {edge!r}")
+
+    # find the segments that pass the level
+    high = value >= level
+    rising = np.flatnonzero(~high[:-1] & high[1:])
+    falling = np.flatnonzero(high[:-1] & ~high[1:])
+    if edge == "rise":
+        index = rising
+    elif edge == "fall":
+        index = falling
+    else:
+        index = np.sort(np.concatenate([rising, falling]))
+
+    # interpolate within each segment
+    start, stop = value[index], value[index + 1]
+    step = time[index + 1] - time[index]
+    return time[index] + step * (level - start) / (stop - start)
+
+
+def frequency(edges):
+    """Mean frequency of a list of edges of one kind, from the first to the last"""
+    edges = _increasing("edges", edges, 2)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def periods(edges):
+    """Time from each edge to the next"""
+    return np.diff(_increasing("edges", edges, 2))
+
+
+def duty_cycle(time, value, level):
+    """Share of time above level, over the whole periods from the first rise to the last"""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} rising edges through {level}, so no whole period")
+
+    # pair each rise with the fall after it
+    high = falls[np.searchsorted(falls, rises[:-1])] - rises[:-1]
+    return high.sum() / (rises[-1] - rises[0])
+
+
+def transition_times(time, value, low, high, edge):
+    """Rise or fall time of every full transition between the levels low and high
+
+    A rise runs from the crossing of low upwards to the next crossing of high
+    upwards, and counts only if the waveform does not fall back through low in
+    between. A fall is the mirror image. Pass absolute levels (for a 20 to 80 %
+    edge, 0.2 vdd and 0.8 vdd).
+    """
+    time, value = _waveform(time, value)
+    low = _number("low", low)
+    high = _number("high", high)
+    if not low < high:
+        raise ValueError(f"low ({low}) must lie below high ({high})")
+    if edge == "rise":
+        starts = crossings(time, value, low, "rise")
+        ends = crossings(time, value, high, "rise")
+        returns = crossings(time, value, low, "fall")
+    elif edge == "fall":
+        starts = crossings(time, value, high, "fall")
+        ends = crossings(time, value, low, "fall")
+        returns = crossings(time, value, high, "rise")
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+    # keep starts reaching the far level before turning back
+    end = np.append(ends, np.inf)[np.searchsorted(ends, starts, side="right")]
+    turn = np.append(returns, np.inf)[np.searchsorted(returns, starts, side="right")]
+    full = np.isfinite(end) & (end < turn)
+    return end[full] - starts[full]
+
+
+def edge_time_error(edges, period=None):
+    """Deviation of each edge from an ideal clock, positive when the edge is late
+
+    edges must be consecutive edges of one kind, one a period. Without a period
+    the ideal clock is the least-squares straight line through the edges (at
+    least 3 edges). With a period only the offset is fitted, so the errors have
+    zero mean (at least 2 edges).
+    """
+    if period is None:
+        edges = _increasing("edges", edges, 3)
+        index = np.arange(edges.size)
+        relative = edges - edges[0]
+        slope, intercept = np.polyfit(index, relative, 1)
+        return relative - (intercept + slope * index)
+
+    period = _positive("period", period)
+    edges = _increasing("edges", edges, 2)
+    offset = edges - edges[0] - period * np.arange(edges.size)
+    return offset - offset.mean()
+
+
+def spur_dbc(edges, fref, f0=None):
+    """Reference spur of a clock from its edge times, in dBc
+
+    The edges (one kind, one a period) are cut to a whole number of reference
+    cycles M from the first edge, so K edges with K close to M f/fref, where f is
+    their mean frequency. The ideal clock is the line through edge 0 and edge K,
+    which leaves a periodic error x[k] exactly periodic. The spur is the
+    phase-modulation sideband of the fref component of x:
+
+        X = (2 / K) |sum x[k] exp(-2j pi M k / K)|,   spur = 20 log10(pi f0 X)
+
+    with f0 the carrier (by default f). A sawtooth of size e per reference cycle
+    gives about 20 log10(f0 e). Fewer than 2 whole reference cycles raise.
+    """
+    edges = _increasing("edges", edges, 3)
+    fref = _positive("fref", fref)
+    rate = frequency(edges)
+    f0 = rate if f0 is None else _positive("f0", f0)
+
+    # trim to whole reference cycles
+    cycles = int(np.floor((edges[-1] - edges[0]) * fref + 0.5 * fref / rate))
+    count = int(np.rint(cycles * rate / fref))
+    if count >= edges.size:
+        cycles -= 1
+        count = int(np.rint(cycles * rate / fref))
+    if cycles < 2:
+        raise ValueError(f"edges span {cycles} whole reference cycles, at least 2 are needed")
+
+    # take the error against the line through edge 0 and edge K
+    index = np.arange(count)
+    period = (edges[count] - edges[0]) / count
+    error = edges[:count] - edges[0] - period * index
+
+    # pick the fref component
+    amplitude = 2 / count * abs(np.sum(error * np.exp(-2j * np.pi * cycles * index / count)))
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.pi * f0 * amplitude)
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean power in watts delivered by a supply between start and stop
+
+    current is the branch current of the ngspice voltage source of value vdd.
+    ngspice gives a negative current for a source that delivers power, so the
+    result is -vdd times the time-weighted mean current, and comes out positive
+    for a supply that feeds the circuit.
+    """
+    time, current = _waveform(time, current, "current")
+    vdd = _positive("vdd", vdd)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start} to {stop} is empty or outside the run "
+                         f"({time[0]} to {time[-1]})")
+
+    # integrate the current over the window
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, current)
+    charge = np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2)
+    return -vdd * charge / (stop - start)
+
+
+def lock_tail(codes, fine, lo, hi, fine_tolerance=2, min_cycles=16):
+    """Locked state from the TDC codes and fine codes of each reference cycle
+
+    The tail is the longest run of cycles at the end in which every TDC code lies
+    within [lo, hi] and every fine code lies within fine_tolerance of the median
+    fine code of that run. Returns (locked, tail_cycles, settle_index), where
+    locked means at least min_cycles cycles in the tail and settle_index is the
+    first cycle of the tail (len(codes) when the tail is empty).
+    """
+    codes = _series("codes", codes, 1)
+    fine = _series("fine", fine, 1)
+    if codes.size != fine.size:
+        raise ValueError(f"{codes.size} TDC codes against {fine.size} fine codes")
+    if lo > hi:
+        raise ValueError(f"lo ({lo}) lies above hi ({hi})")
+    if fine_tolerance < 0 or min_cycles < 1:
+        raise ValueError("fine_tolerance must be at least 0 and min_cycles at least 1")
+
+    # find the trailing run of codes in range
+    outside = np.flatnonzero((codes < lo) | (codes > hi))
+    first = outside[-1] + 1 if outside.size else 0
+
+    # take the earliest start whose fine codes stay near their median
+    settle = codes.size
+    for start in range(first, codes.size):
+        tail = fine[start:]
+        if np.all(np.abs(tail - np.median(tail)) <= fine_tolerance):
+            settle = start
+            break
+
+    cycles = codes.size - settle
+    return bool(cycles >= min_cycles), cycles, settle
+
+
+def injection_errors(p5_rise, pulse_rise, p1_fall, period=None):
+    """Timing error e = t_nat - t0 of each injection, in seconds, in the order of pulse_rise
+
+    Inputs are crossing times through vdd/2 of p5 rising, the injection pulse
+    rising (t0) and p1 falling. period is the ring period, by default the median
+    spacing of the p5 rises.
+
+    A p5 rise is free-running when no pulse rise lies within one period of it on
+    either side. Its own delay is the time to the next p1 fall, used only when
+    that fall comes within half a period. For each injection the delay d is the
+    median own delay of the free-running p5 rises since the previous pulse rise
+    (from the start of the run for the first pulse), or, when there are none,
+    of those up to the next pulse rise. The injection is paired with the p5 rise
+    whose natural fall p5 + d lies nearest t0, and e = p5 + d - t0, so e is
+    positive when the ring is slow. An injection without a free-running cycle
+    on either side, or without a p5 rise within half a period, raises.
+    """
+    p5_rise = _increasing("p5_rise", p5_rise, 2)
+    pulse_rise = _increasing("pulse_rise", pulse_rise, 1)
+    p1_fall = _increasing("p1_fall", p1_fall, 1)
+    if period is None:
+        period = np.median(np.diff(p5_rise))
+    period = _positive("period", period)
+
+    # mark p5 rises far from every pulse
+    after = np.searchsorted(pulse_rise, p5_rise)
+    previous = np.append(-np.inf, pulse_rise)[after]
+    following = np.append(pulse_rise, np.inf)[after]
+    free = (p5_rise - previous >= period) & (following - p5_rise >= period)
+
+    # measure the own delay of those cycles
+    next_fall = np.append(p1_fall, np.inf)[np.searchsorted(p1_fall, p5_rise, side="right")]
+    delay = next_fall - p5_rise
+    usable = free & (delay < period / 2)
+
+    errors = []
+    bounds = np.concatenate([[-np.inf], pulse_rise, [np.inf]])
+    for m, t0 in enumerate(pulse_rise):
+        # estimate the delay next to this injection
+        before = usable & (p5_rise >= bounds[m]) & (p5_rise < t0)
+        behind = usable & (p5_rise >= t0) & (p5_rise < bounds[m + 2])
+        chosen = before if before.any() else behind
+        if not chosen.any():
+            raise ValueError(f"no free-running cycle next to the injection at {t0:.6e} s")
+        natural = p5_rise + np.median(delay[chosen])
+
+        # pair the nearest natural fall
+        error = natural[np.argmin(np.abs(natural - t0))] - t0
+        if abs(error) > period / 2:
+            raise ValueError(f"no p5 rise within half a period of the injection at {t0:.6e} s")
+        errors.append(error)
+    return np.array(errors)
+
+
+def worst(values, sense):
+    """Worst of values: the largest ("max"), the smallest ("min") or the largest magnitude
+    with its sign ("abs")"""
+    values = _series("values", values, 1)
+    if sense == "max":
+        return float(values.max())
+    if sense == "min":
+        return float(values.min())
+    if sense == "abs":
+        return float(values[np.argmax(np.abs(values))])
+    raise ValueError(f"sense must be one of {SENSES}, not {sense!r}")

@@ -1,0 +1,248 @@
+"""ngspice runs for the benches"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "ringinject.limits.toml"
+NETLISTS = ROOT / "build" / "netlists"
+KIT_CELLS = "asap7/netlist/asap7sc7p5t_28_R.sp"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"[{Path(sys.argv[0]).stem}] {message}", file=sys.stderr, flush=True)
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    if not Path(root, "asap7").is_dir():
+        raise SimulationError(f"no asap7 kit under PDK_ROOT ({root})")
+    return Path(root)
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+@dataclass
+class Context:
+    """Where a bench runs and at which corner"""
+
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict
+    run_dir: Path
+    header: Path
+    netlist: Path
+    seed: int = 1
+    under_signoff: bool = False
+    extra: dict = field(default_factory=dict)
+
+    @property
+    def label(self):
+        return f"{self.corner} {self.vdd:g} V {self.temp:g} C"
+
+
+def context_from_env():
+    env = os.environ
+    params = {}
+    for key in ("res_scale", "cap_scale", "cwire"):
+        value = env.get(f"SIGNOFF_{key.upper()}")
+        if value is None:
+            raise SimulationError(f"SIGNOFF_{key.upper()} is not set")
+        params[key] = float(value)
+    seed = env.get("SIGNOFF_SEED") or "1"
+    return Context(
+        corner=env["SIGNOFF_CORNER"],
+        process=env["SIGNOFF_PROCESS"],
+        vdd=float(env["SIGNOFF_VDD"]),
+        temp=float(env["SIGNOFF_TEMP"]),
+        params=params,
+        run_dir=Path(env["SIGNOFF_DIR"]),
+        header=Path(env["SIGNOFF_HEADER"]),
+        netlist=Path(env["SIGNOFF_NETLIST"]),
+        seed=int(seed),
+        under_signoff=True,
+    )
+
+
+def kit_subckts(names):
+    """Kit standard cells as OSDI instances (device names start with N)"""
+    text = (pdk_root() / KIT_CELLS).read_text()
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.M | re.S | re.I):
+        blocks[match.group(1)] = match.group(0)
+    wanted = []
+    for name in names:
+        if name not in blocks:
+            raise SimulationError(f"kit cell {name} not found in {KIT_CELLS}")
+        parts = [key for key in blocks if key.startswith(f"PM_{name}%")]
+        for key in parts + [name]:
+            wanted.append(blocks[key])
+    out = []
+    for block in wanted:
+        for line in block.splitlines():
+            if re.match(r"^M\S+\s", line):
+                line = "N" + line
+                line = re.sub(r"\s[Ww]=\S+", "", line)
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def standalone_context(corner, temp=None, cells=(), kit_cells=(), run_dir=None, name="bench"):
+    """A context like signoff's, for runs while designing"""
+    table = corners()
+    if corner not in table:
+        raise SimulationError(f"unknown corner {corner}")
+    spec = table[corner]
+    temp = spec["temp"] if temp is None else temp
+    run_dir = Path(run_dir or ROOT / "build" / "runs" / f"{name}_{corner}_{temp:g}").resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    model = pdk_root() / "asap7/models/ngspice" / MODEL_FILES[spec["process"]]
+    header = run_dir / "header.spice"
+    lines = [f"* {corner} temp={temp:g}", f".include {model}", ".option seed=1",
+             f".temp {temp:g}", f".param vdd={spec['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in spec["params"].items()]
+    header.write_text("\n".join(lines) + "\n")
+    netlist = run_dir / "cells.spice"
+    parts = [f"* cells of {name}"]
+    for cell in cells:
+        path = NETLISTS / f"{cell}.spice"
+        if not path.exists():
+            raise SimulationError(f"{path} is missing; run make netlists")
+        parts.append(path.read_text())
+    if kit_cells:
+        parts.append(kit_subckts(kit_cells))
+    netlist.write_text("\n".join(parts) + "\n")
+    return Context(corner=corner, process=spec["process"], vdd=spec["vdd"], temp=temp,
+                   params=dict(spec["params"]), run_dir=run_dir, header=header,
+                   netlist=netlist)
+
+
+def context(argv, cells=(), kit_cells=(), name="bench"):
+    """Signoff's context when run by signoff, else one from --corner and --temp"""
+    if "SIGNOFF_DIR" in os.environ:
+        return context_from_env()
+    import argparse
+
+    parser = argparse.ArgumentParser(description=f"{name} bench, run while designing")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--run-dir")
+    args, _ = parser.parse_known_args(argv)
+    return standalone_context(args.corner, args.temp, cells, kit_cells, args.run_dir, name)
+
+
+SPICEINIT = """set num_threads=1
+set filetype=binary
+osdi {osdi}
+"""
+
+ERROR_PATTERNS = [
+    r"^\s*Error\b", r"\berror:", r"Timestep too small", r"doAnalyses:", r"simulation\(s\) aborted",
+r"could not find a valid modelname", r"unknown subckt", r"Unknown model",
+    r"no such vector", r"measure .* failed",
+]
+
+
+def run(ctx, deck, stem, timeout=None, allowed=()):
+    """Write a deck beside a .spiceinit and run ngspice on it; fail on any error in the log"""
+    ctx.run_dir.mkdir(parents=True, exist_ok=True)
+    osdi = pdk_root() / "asap7/models/osdi/bsimcmg.osdi"
+    (ctx.run_dir / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+    path = ctx.run_dir / f"{stem}.sp"
+    path.write_text(deck)
+    log_path = ctx.run_dir / f"{stem}.log"
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=ctx.run_dir, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode}; see {log_path}")
+    for pattern in ERROR_PATTERNS:
+        for match in re.finditer(pattern, text, re.I | re.M):
+            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+            if not any(re.search(ok, line) for ok in allowed):
+                raise SimulationError(f"ngspice reported '{line.strip()}'; see {log_path}")
+    return text
+
+
+def deck_head(ctx, title, includes=(), solver="klu"):
+    """Title, corner header, leaf cells and the SPICE levels above them"""
+    lines = [title, f".include {ctx.header}", f".include {ctx.netlist}"]
+    lines += [f".include {ROOT / 'spice' / name}" for name in includes]
+
+    # KLU converges in about 3 iterations a point on the kit's extracted cells where the
+    # default sparse solver needs 15; .noise must keep the default (solver=None)
+    if solver:
+        lines.append(f".options {solver}")
+    return "\n".join(lines) + "\n"
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file, by lower-case name"""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    count = points = None
+    names = []
+    complex_data = False
+    in_vars = False
+    try:
+        for line in header:
+            if line.startswith("Flags:"):
+                complex_data = "complex" in line
+            elif line.startswith("No. Variables:"):
+                count = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                points = int(line.split(":")[1])
+            elif line.startswith("Variables:"):
+                in_vars = True
+            elif in_vars and line.strip():
+                names.append(line.split()[1].lower())
+    except (ValueError, IndexError) as error:
+        raise SimulationError(f"{path} has a garbled header ({error})") from None
+    if count is None or points is None or len(names) != count or count < 1:
+        raise SimulationError(f"{path} has a garbled header")
+    width = 2 if complex_data else 1
+    payload = data[marker + 8:]
+    expected = count * points * width
+    if len(payload) != expected * 8:
+        raise SimulationError(f"{path} holds {len(payload)} bytes of data, not {expected * 8}")
+    if points < 2:
+        raise SimulationError(f"{path} holds no data")
+    body = np.frombuffer(payload, dtype="<f8").reshape(points, count * width)
+    if complex_data:
+        body = body[:, 0::2] + 1j * body[:, 1::2]
+    return {name: body[:, index].copy() for index, name in enumerate(names)}
+
+
+def figure(name, value, digits=5):
+    """Print a figure as signoff reads it"""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no value")
+    print(f"{name} = {value:.{digits}g}", flush=True)

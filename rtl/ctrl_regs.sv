@@ -1,0 +1,119 @@
+// Register block
+`timescale 1ps/1ps
+
+module ctrl_regs (
+  input  logic              clk,
+  input  logic              rst_n,
+
+  input  logic              psel,
+  input  logic              penable,
+  input  logic              pwrite,
+  input  logic [7:0]        paddr,
+  input  logic [15:0]       pwdata,
+  output logic [15:0]       prdata,
+  output logic              pready,
+
+  output logic              start,
+  output logic              stop,
+  output logic [5:0]        coarse,
+  output logic [6:0]        fine,
+  output logic [4:0]        ndiv,
+  output logic [7:0]        pullin,
+  output logic [4:0]        ki_mantissa,
+  output logic [3:0]        ki_shift,
+  output logic [7:0]        kp,
+  output logic [2:0]        setpoint,
+
+  input  logic [3:0]        state,
+  input  logic [1:0]        attempts,
+  input  logic              locked,
+  input  logic              cal_fail,
+  input  logic [5:0]        c,
+  input  logic [6:0]        f,
+  input  logic [22:0]       integrator,
+  input  logic [7:0]        tdc_word,
+  input  logic [3:0]        k,
+  input  logic signed [4:0] r2,
+  input  logic [7:0]        count,
+  input  logic [11:0]       count_total
+);
+
+  localparam logic [7:0] CONTROL     = 8'h00;
+  localparam logic [7:0] COARSE      = 8'h04;
+  localparam logic [7:0] FINE        = 8'h08;
+  localparam logic [7:0] NDIV        = 8'h0C;
+  localparam logic [7:0] PULLIN      = 8'h10;
+  localparam logic [7:0] KI_MANTISSA = 8'h14;
+  localparam logic [7:0] KI_SHIFT    = 8'h18;
+  localparam logic [7:0] KP          = 8'h1C;
+  localparam logic [7:0] STATUS      = 8'h20;
+  localparam logic [7:0] CODES       = 8'h24;
+  localparam logic [7:0] INTEGRATOR  = 8'h28;
+  localparam logic [7:0] TDC         = 8'h2C;
+  localparam logic [7:0] READING     = 8'h30;
+  localparam logic [7:0] COUNT       = 8'h34;
+  localparam logic [7:0] COUNT_TOTAL = 8'h38;
+  localparam logic [7:0] SETPOINT    = 8'h3C;
+
+  logic        write;
+  logic [15:0] integrator_high;
+
+  assign pready = 1'b1;
+  assign write  = psel && penable && pwrite;
+
+  assign integrator_high = integrator[22:7];
+
+  // Write settings
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      start       <= 1'b0;
+      stop        <= 1'b0;
+      coarse      <= 6'd32;
+      fine        <= 7'd64;
+      ndiv        <= 5'd16;
+      pullin      <= 8'd25;
+      ki_mantissa <= 5'd21;
+      ki_shift    <= 4'd6;
+      kp          <= 8'd0;
+      setpoint    <= 3'd2;
+    end else begin
+      start <= write && paddr == CONTROL && pwdata[0];
+      stop  <= write && paddr == CONTROL && pwdata[1];
+      if (write)
+        case (paddr)
+          COARSE:      coarse      <= pwdata[5:0];
+          FINE:        fine        <= pwdata[6:0];
+          NDIV:        ndiv        <= pwdata[4:0];
+          PULLIN:      pullin      <= pwdata[7:0];
+          KI_MANTISSA: ki_mantissa <= pwdata[4:0];
+          KI_SHIFT:    ki_shift    <= pwdata[3:0];
+          KP:          kp          <= pwdata[7:0];
+          SETPOINT:    if (pwdata[2:0] != 3'd0) setpoint <= pwdata[2:0];
+          default: ;
+        endcase
+    end
+
+  // Read back
+  always_comb begin
+    prdata = '0;
+    case (paddr)
+      COARSE:      prdata = 16'(coarse);
+      FINE:        prdata = 16'(fine);
+      NDIV:        prdata = 16'(ndiv);
+      PULLIN:      prdata = 16'(pullin);
+      KI_MANTISSA: prdata = 16'(ki_mantissa);
+      KI_SHIFT:    prdata = 16'(ki_shift);
+      KP:          prdata = 16'(kp);
+      STATUS:      prdata = {4'b0, state, 2'b0, attempts, 2'b0, cal_fail, locked};
+      CODES:       prdata = {2'b0, c, 1'b0, f};
+      INTEGRATOR:  prdata = integrator_high;
+      TDC:         prdata = {4'b0, k, tdc_word};
+      READING:     prdata = 16'(r2);
+      COUNT:       prdata = 16'(count);
+      COUNT_TOTAL: prdata = 16'(count_total);
+      SETPOINT:    prdata = 16'(setpoint);
+      default:     prdata = '0;
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,161 @@
+"""Tests of the loop control RTL in Icarus Verilog."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+HARNESS = ROOT / "benches" / "loop_harness.sv"
+BENCHES = ROOT / "tests" / "rtl"
+
+HARNESS_PORTS = [
+    ("INPUT", 1, "ref"),
+    ("INPUT", 1, "clk_cnt"),
+    ("INPUT", 8, "t"),
+    ("INPUT", 4, "q"),
+    ("OUTPUT", 6, "c"),
+    ("OUTPUT", 7, "f"),
+    ("OUTPUT", 5, "n"),
+    ("OUTPUT", 1, "cal16"),
+    ("OUTPUT", 1, "ce"),
+    ("OUTPUT", 1, "inj_en"),
+    ("OUTPUT", 1, "div_rst"),
+    ("OUTPUT", 1, "locked"),
+]
+
+GOOD_PRESET = """\
+coarse 20
+fine 70
+ndiv 17
+pullin 5
+
+# loop gains
+ki_mantissa 21
+ki_shift 6
+kp 0
+setpoint 4
+"""
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed, so the RTL cannot be checked")
+    return path
+
+
+def compile_bench(top, sources, output):
+    command = [tool("iverilog"), "-g2012", "-Wall", "-I", str(BENCHES),
+               "-o", str(output), "-s", top] + [str(s) for s in sources]
+    print(f"compiling {top}", flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    messages = result.stdout + result.stderr
+    assert result.returncode == 0, f"iverilog failed for {top}:\n{messages}"
+    assert not re.search(r"warning|sorry", messages, re.IGNORECASE), \
+        f"iverilog warnings for {top}:\n{messages}"
+    return output
+
+
+def run_bench(image, folder, *arguments):
+    print(f"running {image.name} in {folder}", flush=True)
+    result = subprocess.run([tool("vvp"), "-n", str(image), *arguments], cwd=folder,
+                            capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    for line in output.splitlines():
+        if line.startswith(("PASS", "FAIL", "INFO", "loop_harness")):
+            print(f"  {line}", flush=True)
+    return result.returncode, output
+
+
+def check_bench(top, tmp_path):
+    image = compile_bench(top, RTL + [BENCHES / f"{top}.sv"], tmp_path / f"{top}.vvp")
+    code, output = run_bench(image, tmp_path)
+    assert code == 0, f"{top} exited with {code}:\n{output}"
+    assert not any(line.startswith("FAIL") for line in output.splitlines()), output
+    assert f"PASS {top}" in output, output
+
+
+def test_decode_sign(tmp_path):
+    check_bench("tb_decode_sign", tmp_path)
+
+
+def test_sequencer(tmp_path):
+    check_bench("tb_sequencer", tmp_path)
+
+
+def test_reset_unknowns(tmp_path):
+    check_bench("tb_reset_unknowns", tmp_path)
+
+
+def test_count_crossing(tmp_path):
+    check_bench("tb_count", tmp_path)
+
+
+def test_harness_ports(tmp_path):
+    image = compile_bench("loop_harness", RTL + [HARNESS], tmp_path / "loop_harness.vvp")
+    text = image.read_text()
+    roots = re.findall(r'^\S+ \.scope module, "(\w+)" "\w+" [\d ]+;$', text, re.MULTILINE)
+    assert roots == ["loop_harness"], f"root modules: {roots}"
+    block = text[text.index('.scope module, "loop_harness"'):]
+    block = block[:block.index(".scope", 10)]
+    ports = [(direction, int(width), name) for _, direction, width, name in
+             re.findall(r'\.port_info (\d+) /(\w+) (\d+) "(\w+)"', block)]
+    assert ports == HARNESS_PORTS
+
+
+@pytest.mark.parametrize("preset, message", [
+    (None, "cannot open preset.txt"),
+    ("coarse 20\nfine\n", "line 2"),
+    ("coarse 20\nfine 0x10\n", "line 2"),
+    ("kp abc\n", "line 1"),
+    ("pullin -3\n", "outside"),
+    ("coarse 64\n", "outside"),
+    ("divider 16\n", "unknown key"),
+    ("fine 12 13\n", "line 1"),
+])
+def test_harness_rejects_bad_preset(tmp_path, preset, message):
+    image = compile_bench("loop_harness", RTL + [HARNESS], tmp_path / "loop_harness.vvp")
+    if preset is not None:
+        (tmp_path / "preset.txt").write_text(preset)
+    code, output = run_bench(image, tmp_path)
+    assert code != 0, f"harness accepted {preset!r}:\n{output}"
+    assert "error" in output and message in output, output
+
+
+def test_harness_log(tmp_path):
+    cycles = 200
+    (tmp_path / "preset.txt").write_text(GOOD_PRESET)
+    image = compile_bench("tb_harness", RTL + [HARNESS, BENCHES / "tb_harness.sv"],
+                          tmp_path / "tb_harness.vvp")
+    code, output = run_bench(image, tmp_path, f"+cycles={cycles}")
+    assert code == 0 and "PASS tb_harness" in output, output
+    for key in ("coarse 20", "fine 70", "ndiv 17", "pullin 5", "kp 0", "setpoint 4"):
+        assert f"loop_harness: preset {key}" in output
+
+    lines = (tmp_path / "ctrl_log.txt").read_text().splitlines()
+    assert lines[0].split() == ["time_ps", "state", "t", "k", "r2", "f", "c", "locked", "count"]
+    rows = [line.split() for line in lines[1:]]
+    assert len(rows) == cycles
+    print(f"  {len(rows)} log lines, last: {lines[-1]}", flush=True)
+
+    times = [int(row[0]) for row in rows]
+    assert all(later - earlier == 4000 for earlier, later in zip(times, times[1:]))
+    for row in rows:
+        word, k, r2 = row[2], int(row[3]), int(row[4])
+        # the preset set-point 4 applies once written; reset leaves 2
+        setpoint = 2 if row[1] == "RESET" and r2 == 2 * k - 3 else 4
+        assert re.fullmatch(r"[01]{8}", word) and word.count("1") == k
+        assert r2 == 2 * k - 2 * setpoint + 1
+
+    states = [row[1] for row in rows]
+    order = [state for i, state in enumerate(states) if i == 0 or states[i - 1] != state]
+    assert order == ["RESET", "INJ", "TRACK", "LOCKED"], order
+    assert all(int(row[6]) == 20 for row in rows if row[1] != "RESET")
+    assert all(int(row[5]) == 70 for row in rows if row[1] == "INJ")
+    locked_rows = [row for row in rows if row[1] == "LOCKED"]
+    assert all(row[7] == "1" and row[8] == "1" for row in locked_rows)
+    assert all(49 <= int(row[5]) <= 52 for row in locked_rows)

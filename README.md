@@ -1,0 +1,94 @@
+# libring-inject
+
+libring-inject is a 4.0 GHz injection-locked all-digital PLL for the core clock of a many-core
+accelerator. A five-stage inverter ring is pulled into phase once per 250 MHz reference cycle by a
+narrow pulse on one of its nodes, and a digital frequency-tracking loop (FTL) keeps the ring's
+free-running frequency just below N times the reference, so that each pulse makes only a small,
+steady correction. The design is pre-layout on the ASAP7 kit at 0.7 V ±5 % and 0 to 105 °C, with
+N = 13 to 19 (3.25 to 4.75 GHz). Circuits are xschem leaf cells with hand-written SPICE above them,
+the logic is SystemVerilog, and the benches and measurements are Python.
+
+## Block diagram
+
+```
+ ref 250 MHz --+--> pulse_gen --pulse--> inj_nmos --drain--> p1 of dco
+               |        |  inj_en (latched while ref is low)
+               |        +--pulse_copy--> tdc start, divider reset release
+               |
+               |    c[5:0] f[6:0]   dco: 5 stages, coarse C bank, fine gate-load bank
+               |   --------------->  p1..p5 --p3--> outbuf --> clock-tree stub --> clk_out
+               |                      |p5
+               |                      +--> replica stage gated by win --> tdc stop
+               |                      |p4                     |p2
+               |                      +--> divider --dout--> window flop --win--> tdc, ctrl
+               |                                 | q[3:0]
+               v                                 v
+       ctrl (SystemVerilog): tdc decode, FTL, sequencer, counters, lock detect, registers
+```
+
+## Results
+
+Every figure below comes from the schematic (no layout exists), from the run named beside it.
+Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| closed loop locks at tt (all blocks transistors, logic in XSPICE) | RESULT_LOCKED | 1 | loop bench, tt, `make loop CORNER=tt` |
+| settling from a phase error and 3 fine codes of frequency error | RESULT_SETTLE | | loop bench, tt |
+| reference spur at tt | RESULT_SPUR | at most -30 dBc | loop bench, tt |
+| power locked at 4.0 GHz, tt | RESULT_POWER | at most 12 mW | loop bench, tt |
+| timing error e in lock (least, greatest) | RESULT_E | | loop bench, tt |
+| CPU time of the transistor loop deck | RESULT_CPU | | loop bench, tt |
+| DCO range, tt 25 °C | 2.02 to 6.49 GHz | covers 3.2 to 4.8 GHz | dco bench, tt 25 °C |
+| DCO range, worst corners | fmin 3.06 GHz (ff 0 °C), fmax 4.93 GHz (ss 105 °C) | 3.2 and 4.8 GHz | dco bench, ff 0 °C and ss 105 °C |
+| least coarse-band overlap | 22.4 % (ss 0 °C) | at least 10 % | dco bench, ss 0 °C |
+| fine gain near 4.0 GHz | 1.37 to 1.52 MHz a code | | dco bench, every corner |
+| injection pulse width | 37.4 to 48.1 ps | 35 to 55 ps | injection bench, every corner and temperature |
+| Dtau1 | 38 to 57 ps | at least 12 ps | injection bench, every corner and temperature |
+| output edge, far end of the stub | 6.9 to 16.5 ps | at most 25 ps | outbuf bench, tt, ss, ff |
+| output duty cycle, far end | 50.0 to 50.4 % | 50 ± 3 % | outbuf bench, tt, ss, ff |
+
+## Getting started
+
+You need the tools that the machine provides (ngspice 45 with OSDI and XSPICE `d_cosim`, xschem,
+Icarus Verilog 13, Yosys) and the ASAP7 kit under `$PDK_ROOT`. The project is signed off by the
+`signoff` command, which it needs as a tool: only a last line of `SIGNOFF PASS` is signed off,
+`SIGNOFF OPEN` means that every failing item is on `signoff/pending`.
+
+Run the closed loop at the typical corner (this sets up the Python environment, the netlists and
+the logic first):
+
+```
+make loop CORNER=tt
+```
+
+Run the tests and the sign-off, as CI does:
+
+```
+bash .ci/run
+```
+
+`make test` is the test command itself: pytest on `tests/`, then `signoff run` on every
+configuration in `signoff/`, failing on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+Other targets: `make setup`, `make netlists`, `make rtl` and `make dco-bench CORNER=ss`.
+
+## CPU time and the loop bench
+
+The transistor loop deck holds about DEVICES FinFETs. RESULT_CPU_TEXT A full settling run of 50
+reference cycles therefore takes well under 30 minutes at a corner, so the loop bench runs the
+whole settling run on transistors and does not use the two-run alternative that the
+specification allows.
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| `cells/` | xschem leaf cells and the project's ASAP7 FinFET, capacitor, resistor and wire-load symbols |
+| `spice/` | hand-written SPICE above the leaf cells, up to the core `ringinject` |
+| `rtl/` | the logic, `ctrl` and its submodules |
+| `benches/` | bench scripts and the logic harness for the loop deck |
+| `ringinject/` | the ngspice runner and the measurement code |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `tests/` | pytest tests of the measurement code, the runner and the logic |
+| `doc/` | block pages, the design review table and the record of design failures |
