@@ -9,11 +9,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ringinject import measure, spice  # noqa: E402
 
-CELLS = ("div_clock", "tspc23_first", "tspc23", "tspc23_ext", "tspc23_last", "div_dout", "retime_ff", "div_inv")
+CELLS = ("div_clock", "tspc23_first", "tspc23", "tspc23_ext", "tspc23_last", "div_dout", "retime_ff",
+         "div_inv")
 KIT_CELLS = ("BUFx4_ASAP7_75t_R", "HB1xp67_ASAP7_75t_R")
 INCLUDES = ("divider.sp", "retime.sp")
 
-# DCO maximum of each corner plus 10 %, in GHz
+# The DCO's highest frequency plus 10 %, in GHz. These sit 5 to 10 % above the dco bench's fmax
+# at 0 and 105 C (6.67, 5.43 and 7.83 GHz) so that later DCO changes stay covered.
 FMAX_GHZ = {"tt": 7.7, "ss": 6.6, "ff": 9.2}
 
 FREF = 250e6
@@ -157,8 +159,6 @@ write {stem}.raw {' '.join(probes)}
     return load(ctx, stem, stop)
 
 
-# ---------------------------------------------------------------- ring placement
-
 def hold_run(ctx, stem, cnode):
     """Ring with the divider held in reset: period, buffer delay and the p1 fall to release on"""
     vdd = ctx.vdd
@@ -209,8 +209,6 @@ def release_stimulus(vdd, ring):
     return pulse, div_rst
 
 
-# ---------------------------------------------------------------- window and ratio
-
 def window_run(ctx, ratio, ring):
     vdd = ctx.vdd
     stop = ring["target"] + (WINDOWS * ratio + 1.5) * ring["period"]
@@ -234,7 +232,7 @@ def check_window(ctx, ratio, time, data):
         return result
     release = release[0]
 
-    # win edges against the p2 falls that clocked them
+    # match win edges to the p2 falls that clocked them
     win_rises = crossings(time, data["v(win)"], vdd, "rise", after=release)
     win_falls = crossings(time, data["v(win)"], vdd, "fall", after=release)
     if level_at(time, data["v(win)"], release, vdd):
@@ -256,14 +254,14 @@ def check_window(ctx, ratio, time, data):
         if index.size and result["delay"] > period / 2:
             result["problems"].append("win moves more than half a period after its p2 fall")
 
-    # dout pulses against the p4 rises
+    # count p4 rises up to each dout pulse
     dout_rises = crossings(time, data["v(dout)"], vdd, "rise", after=release)
     dout_index = (np.searchsorted(p4_rises, dout_rises) - 1).tolist()
     if dout_index != want_rise:
         result["problems"].append(f"dout rises after p4 rises {dout_index}, wanted {want_rise}")
     result["ratio_ok"] = len(dout_index) >= 2 and dout_index[1] - dout_index[0] == ratio
 
-    # time from each dout edge to the p2 fall that samples it
+    # measure each dout edge against the p2 fall that samples it
     dout_edges = np.sort(np.concatenate([dout_rises, crossings(time, data["v(dout)"], vdd, "fall",
                                                                after=release)]))
     following = np.searchsorted(p2_falls, dout_edges)
@@ -272,8 +270,6 @@ def check_window(ctx, ratio, time, data):
         result["margin"] = float(np.min(p2_falls[following[usable]] - dout_edges[usable]))
     return result
 
-
-# ---------------------------------------------------------------- cal16 count and hold
 
 def cal16_run(ctx, ring):
     """Two enable windows in cal16 with a freeze after each"""
@@ -303,19 +299,19 @@ def check_cal16(ctx, time, data, freezes):
     clock_falls = crossings(time, clock, vdd, "fall", after=release)
     dout_rises = crossings(time, data["v(dout)"], vdd, "rise", after=release)
 
-    # ratio in gated edges
+    # check the ratio in gated edges
     steps = np.diff(np.searchsorted(clock_falls, dout_rises))
     if np.any(steps != 16):
         problems.append(f"dout every {steps.tolist()} gated edges")
 
-    # no runt on the gated clock
+    # look for runt pulses on the gated clock
     upper = crossings(time, clock, vdd, "fall", after=release, fraction=0.8)
     lower = crossings(time, clock, vdd, "fall", after=release, fraction=0.2)
     if upper.size != lower.size:
         problems.append("runt pulse on the gated clock")
 
     for start, stop in freezes:
-        # q holds still while ce is low
+        # check that q holds still while ce is low
         settle = start + 0.5e-9
         inside = (time > settle) & (time < stop)
         for bit in range(4):
@@ -325,7 +321,7 @@ def check_cal16(ctx, time, data, freezes):
             elif np.any(np.abs(wave - np.round(wave / vdd) * vdd) > 0.2 * vdd):
                 problems.append(f"q{bit} drifts by more than 20 % of vdd while ce is low")
 
-        # gated edges against the pulses and q read at the end of the freeze
+        # compare gated edges with the pulses and q at the end of the freeze
         gated = int(np.sum(clock_falls < settle))
         pulses = int(np.sum(dout_rises < settle))
         count = read_count(time, data, stop - 1e-12, vdd)
@@ -335,8 +331,6 @@ def check_cal16(ctx, time, data, freezes):
             problems.append(f"{gated} gated edges do not match {pulses} pulses and q {count}")
     return problems
 
-
-# ---------------------------------------------------------------- fastest clock
 
 def fmax_run(ctx, ratios):
     """Divider on a fast clock source, reset and restarted at each ratio"""
@@ -391,7 +385,7 @@ write fmax.raw v(clock) v(dout) v(rst)
     dout_rises = crossings(time, data["v(dout)"], vdd, "rise")
     releases = crossings(time, data["v(rst)"], vdd, "fall")
 
-    # first pulse N - 1 edges after the release, then every N
+    # expect the first pulse N - 1 edges after the release, then every N
     wrong = []
     for (end, ratio), release in zip(segments, releases):
         first = np.searchsorted(clock_rises, release)
@@ -401,8 +395,6 @@ write fmax.raw v(clock) v(dout) v(rst)
             wrong.append((ratio, counts))
     return wrong
 
-
-# ---------------------------------------------------------------- main
 
 def absolute_run_dir(argv):
     """ngspice runs inside the run folder, so a relative --run-dir would break the includes"""
@@ -420,7 +412,7 @@ def main():
     spice.log(f"corner {ctx.label}, run folder {ctx.run_dir}")
     fit = fit_ring(ctx)
 
-    # window rule and ratio at every N of the loop, each at N times the reference
+    # check the window rule and ratio at every N of the loop, each at N times the reference
     ndiv_errors = window_errors = 0
     margins, delays = [], []
     power = None
@@ -442,7 +434,7 @@ def main():
             power = sum(measure.mean_power(time, data[name], ctx.vdd, begin, time[-1])
                         for name in ("i(vdiv)", "i(vretime)"))
 
-    # cal16 count and hold at the fastest ring
+    # check the cal16 count and hold at the fastest ring
     spice.log("cal16 run: two enable windows at the corner's fastest ring, a freeze after each")
     ring = place_ring(ctx, "hold_fmax", FMAX_GHZ[ctx.corner] * 1e9, fit)
     time, data, freezes = cal16_run(ctx, ring)
@@ -450,7 +442,7 @@ def main():
     for problem in problems:
         spice.log(f"cal16: {problem}")
 
-    # every cell at the fastest clock
+    # run each group of ratios at the fastest clock
     spice.log(f"fmax run at {FMAX_GHZ[ctx.corner]:g} GHz, N {', '.join(map(str, FMAX_RATIOS))}")
     wrong = fmax_run(ctx, FMAX_RATIOS)
     for ratio, counts in wrong:

@@ -168,8 +168,11 @@ case below held for the plan as written.
    * - 4
      - The divider's count format is undefined, and no transistor run covers calibration counting
        or N other than 16.
-     - DIVIDER_STATUS
-     - DIVIDER_COVER
+     - Fixed in the divider. q counts up from 15 after reset, win rises as q goes from 14 to 15,
+       and the edges since reset are 16 k + ((q + 1) mod 16) (``doc/divider.md``). The logic that
+       reads q for calibration comes with band search.
+     - Divider bench at every corner: ``ndiv_errors`` for N = 13 to 19, ``cal16_ok`` (two gated
+       cal16 windows with freezes), ``fmax_ok`` (N = 8 to 31 at the corner's fastest clock).
    * - 5
      - The model-agreement row fits b to the same response it checks, and hardly sees the FTL.
      - Not built yet. The rule (b from the injector bench, a frequency step as well as a phase

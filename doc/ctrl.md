@@ -185,3 +185,7 @@ rules, found by reading the plan, are part of its description.
   restarted only after that, from an injected edge.
 - Cold start must be run from several ring phases, including the one that needs the longest
   drift, not from one phase.
+- The divider's q bits count up from 15 after reset, and win rises as q goes from 14 to 15, so
+  the divided edges since the reset are 16 k + ((q + 1) mod 16), where k is the number of win
+  rising edges (see `doc/divider.md`). A count that reads q as the plain low bits is off by up to
+  16 edges.

@@ -25,9 +25,20 @@ fight.
 
 ## dout taken from the first cell's modulus flop
 
-The reset state that makes the window rule hold at every N has the first cell's modulus flop
-high, so dout would be high in reset and win would give the logic a false count edge, even
-after the release if ce is still low. A second copy of that flop drives dout and resets low.
+A cycle model of the chain found no reset state with the first cell's modulus flop low that
+gives the first window N cycles after the release at every N, because that flop also triggers
+the first swallow at odd N. With the flop reset high, dout would be high in reset, and win would
+give the logic a false count edge whenever rst is released with ce low. A second copy of that
+flop drives dout and resets low.
+
+## Enable latch made a runt clock at tt and 0 C
+
+The first clock gate latched ce while clk was low, with a C2MOS latch clocked by clk and an
+inverted copy. Its pull-down stayed open for an inverter delay after clk rose, so a ce edge
+there changed the enable inside the high half of clk and cut a runt from ck. A TSPC sampling
+flop in its place still dipped ck by 0.15 V through the precharge race of its output stage. ce
+is now sampled on the falling edge of clk by a C2MOS master-slave flop, and the cal16 counts stay
+consistent with ce stepped over a whole period at tt, ss and ff.
 
 ## Bench operating point fails on the kit buffer
 

@@ -1,3 +1,5 @@
+# Loop and bench failures
+
 ## Extra clock edges in the logic from an adc_bridge
 
 A counter in Icarus, clocked through an `adc_bridge` with `in_low` 0.3 V and `in_high` 0.4 V,

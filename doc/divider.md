@@ -1,0 +1,161 @@
+# Divider and retime
+
+The divider counts rising edges of the ring node p4 and marks every Nth one. Its output dout
+becomes the TDC window win in the retime block, and during calibration the same chain, forced
+to divide by 16, gives the low four bits of the frequency count. The chain is four 2/3 cells in
+true single-phase clock (TSPC) logic with range extension, so N runs from 8 to 31. All figures
+on this page come from the schematic.
+
+## Ports
+
+| block | port | direction | use |
+|---|---|---|---|
+| divider | vdd, vss | supply | |
+| divider | clk | in | ring node p4 (4+4 fins of gate load) |
+| divider | ce | in | clock enable from ctrl, sampled on falling edges of clk |
+| divider | n4..n0 | in | divide ratio N in binary |
+| divider | rst | in | active-high reset, from the retime block |
+| divider | cal16 | in | forces divide by 16 |
+| divider | dout | out | high for one clk period once every N periods |
+| divider | q3..q0 | out | chain state, a binary count in cal16 (see below) |
+| retime | dout, p2 | in | divider output and ring node p2 (2+2 fins) |
+| retime | pulse_copy, div_rst | in | TDC start pulse and the divider reset from ctrl |
+| retime | win | out | TDC window and count clock clk_cnt |
+| retime | rst | out | divider reset |
+| retime_ff | d, ck, q | in, in, out | D flip-flop on the rising edge of ck |
+
+## Normal operation
+
+### Clock gate
+
+The first cell is clocked by ck, a NAND of clk and an enable, so ck falls on every enabled
+rising edge of clk. Every flop in the chain triggers on the falling edge of its clock. The
+enable is ce, sampled on the falling edge of clk by a small C2MOS master-slave flop, and gated
+by rst. It therefore changes only while clk is low, and a count window opens and closes on
+whole clk cycles with no runt pulse.
+
+### 2/3 cells
+
+Cell i holds a prescaler flop p and a modulus flop m. On each falling edge of its clock:
+
+    p <= not (p or (m and n_i and not cal16))
+    m <= p and mod_i
+
+mod_i is m of the next cell. mod_3 is tied active, and mod_2 = m_3 or (not n4 and not cal16),
+which takes the last cell out of the loop when n4 is low. Cell i + 1 is clocked by pb_i (not
+p_i), so it steps when p_i rises. Each cell divides by 2, and by 3 once per output cycle when
+its bit is set, which gives N = 16 n4 + 8 n3 + 4 n2 + 2 n1 + n0. With n4 low the ratio is
+8 + 4 n2 + 2 n1 + n0 whatever n3 is, so ratios below 8 cannot be set.
+
+### Output and reset
+
+dout comes from its own flop, dout <= p_0 and m_1. This is the function of m_0, but the flop
+resets low. While rst is high the chain holds p = 0000, m = 1111, dout = 0 and ck high. That is
+the state just after a dout rising edge, with every cell clock high, so the reset devices only
+fight keepers. After the release, dout rises on clk rising edge number N - 1 (counting from 0)
+and then every N edges, for any N.
+
+You must release rst while clk is low. In the loop, rst falls 13 to 23 ps after the injected
+edge t0, which leaves at least 40 ps (ss, N = 19) before p4 rises at t0 + 0.3T. In calibration,
+release rst while ce is low.
+
+### Window
+
+The retime block holds two retime_ff flops. One samples div_rst on the rising edge of
+pulse_copy and drives rst. The other samples dout on falling edges of p2, through the clock
+inverter div_inv, and drives win. dout changes 20 to 38 ps after a p4 rising edge and p2 falls
+0.3T later, so win is high over [t0 + mNT - 0.4T, t0 + mNT + 0.6T) for every m >= 1 and low
+otherwise, delayed by 18 to 31 ps. The delay is short enough for win to be high before p5
+rises at t0 + mNT - 0.1T, with about 34 ps to spare at ss and N = 19. The reset state is chosen
+so that the first window comes N cycles after t0.
+
+## Calibration count
+
+With cal16 high every cell divides by 2 and the chain is a ripple counter. The logic reads q
+with the count of win rising edges. Note that q_i is pb_i, the complement of the prescaler
+state, because cell i + 1 steps when q_i falls. Reading the p nodes instead would give a
+down-count.
+
+| property | value |
+|---|---|
+| q after reset | 15 (1111) |
+| step | q + 1 mod 16 on each rising edge of clk that passes the clock gate |
+| dout and win | rise on the edge that takes q from 14 to 15 |
+| edges since reset | E = 16 k + ((q + 1) mod 16), with k the win rising edges since reset |
+| counted edge | a rising edge of clk counts if ce was high at the falling edge before it |
+
+A window of 37 edges, for example, ends with k = 2 and q = 4. Outside cal16 the q bits follow
+the 2/3 cells and are not a count.
+
+## Holding still
+
+With ce low the first cell stops with its clock high, while cells 1 to 3 stop with their clock
+at either level, depending on q. Each flop output has a keeper that works while its clock is
+high, and in cells 1 to 3 the evaluate node has one that works while the clock is low. The
+clock devices that discharge the latch and evaluate nodes of those cells are rvt, so a floating
+high node leaks upwards. q held for 300 ns with ce low at ss and at ff, both at 105 C, and the
+count carried on correctly when the clock resumed (runs build/runs/div_hold_ss_105 and
+div_hold_ff_105, decks hold21.sp and hold26.sp).
+
+## Sizes
+
+| cell | devices | sizes | reason |
+|---|---|---|---|
+| div_clock | 26 | NAND 3 fins n and 2 fins p on clk, the rest 1 fin | clk may carry 4+4 fins, so the ce flop runs from its own inverter pair |
+| tspc23_first | 38 | 2 fins, lvt | cell 0 runs at the clk rate, and its clock is high whenever it stops, so it needs no low-side hold |
+| tspc23 | 42 | 2 fins, rvt clock devices | cell 1 is on the modulus path to dout, which must settle within one clk period |
+| tspc23_ext | 46 | 1 fin | cell 2, quarter rate, with the range extension gate |
+| tspc23_last | 40 | 1 fin | cell 3, eighth rate |
+| div_dout | 17 | 2 fins | sets the dout delay that the window margin depends on |
+| retime_ff | 11 | 1 and 2 fins | TSPC flop with an output inverter |
+| div_inv | 2 | 2+2 fins | the most p2 may carry |
+
+The divider holds 209 devices and the retime block 24. The keepers account for 39 of the 209.
+Without the evaluate-node keepers the count was lost after 20 to 60 ns with ce low at ss and
+105 C.
+
+## Results
+
+The bench runs the divider and retime on a five-stage bench ring whose node load is fitted so
+that it runs at N x 250 MHz for each N from 13 to 19. It releases rst on a pulse_copy edge
+aligned with a p1 fall, as the loop does, and counts p2 and p4 cycles against win and dout for
+two windows. It then checks two cal16 windows with a freeze after each at the corner's fastest
+ring, and the ratio at N = 8, 11, 13, 16, 19 and 31 on a clock source at that speed.
+
+| corner | temp (C) | ndiv_errors | window_errors | cal16_ok | fmax_ok | window_margin_ps | win_delay_ps | power_mw | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 25 | 0 | 0 | 1 | 1 | 33.7 | 23.8 | 0.020 | div_tt |
+| ss | 105 | 0 | 0 | 1 | 1 | 24.9 | 31.4 | 0.019 | div_ss |
+| ff | 0 | 0 | 0 | 1 | 1 | 39.0 | 18.9 | 0.023 | div_ff |
+| tt | 0 | 0 | 0 | 1 | 1 | 34.2 | 23.6 | 0.019 | div_tt_0 |
+| tt | 105 | 0 | 0 | 1 | 1 | 32.5 | 24.6 | 0.022 | div_tt_105 |
+| ss | 0 | 0 | 0 | 1 | 1 | 27.3 | 30.3 | 0.017 | div_ss_0 |
+| ff | 105 | 0 | 0 | 1 | 1 | 37.5 | 19.8 | 0.026 | div_ff_105 |
+
+window_margin_ps is the least time from a dout edge to the p2 fall that samples it (it is
+smallest at N = 19), win_delay_ps the largest delay of a win edge after its p2 fall, and
+power_mw the divider and retime supply at N = 16 (4.0 GHz). Run folders are under build/runs/.
+
+The fastest clocks in the bench are 7.7, 6.6 and 9.2 GHz at tt, ss and ff, 5 to 10 % above the
+DCO bench's fmax plus 10 %. Runs outside the bench, all at the corner temperature, found:
+
+- Every N from 8 to 31 divides correctly at 13.5 GHz at tt, 10.0 GHz at ss and 14.0 GHz at ff
+  (div_fmax_tt, div_fmax_ff, and div_fmax_ss, which holds the last deck, at 11.5 GHz). At
+  11.5 GHz at ss the first pulse after the release comes one edge early at even N. The path
+  from a clk edge through p_0, cell 1's modulus flop and mb1 back to the output flop then takes
+  about 96 ps, more than the clk period.
+- cal16 counts stay consistent with ce edges stepped in eighths of a period over one period at
+  tt 0 C, ss 105 C and ff 0 C (div_cephase_tt_0, div_cephase_ss_105, div_cephase_ff_0).
+- With the project's DCO at tt (c = 18, f = 39, 4.05 GHz) in place of the bench ring, the window
+  rule holds at N = 13, 16 and 19 with a window margin of 38 ps (div_dco_tt). p4 rises at
+  t0 + 0.32T there, against 0.30T on the bench ring.
+
+## Testbench
+
+Run the bench from the project folder:
+
+    .venv/bin/python benches/divider.py --corner ss --run-dir build/runs/div_ss
+
+It takes about 3 minutes a corner on one core and exits non-zero when a simulation fails. The
+bench ring and its fit are in benches/divider.py, so the bench needs no file outside the
+project. Update FMAX_GHZ there when the DCO's range moves.
