@@ -42,7 +42,24 @@ logic in XSPICE and runs 237 ns on transistors. It counts the loop locked when t
 in the lock window (codes 1 and 2) and the fine code within ±2 codes for at least 16 reference
 cycles at the end.
 
-LOOP_TABLE
+| figure | tt | ss | ff |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| cycles in the lock window at the end | 25 | 27 | 25 |
+| band, settled fine code | 18, 50 | 5, 54 | 40, 49 |
+| fine gain (MHz a code) | 1.40 | 1.52 | 1.40 |
+| e at the first pulse (ps) | -69 | -49 | -68 |
+| settling from the first pulse (ns) | 68 | 60 | 68 |
+| e in lock, least and greatest (ps) | -5.3, -2.7 | -2.6, 1.2 | -9.5, -4.0 |
+| reference spur (dBc) | -36.4 | -33.9 | -37.7 |
+| power, locked (mW) | 0.33 | 0.25 | 0.45 |
+| CPU time (s a simulated ns) | 3.9 | 3.8 | 3.8 |
+
+The power counts the IP's supply: the DCO, pulse generator, injector, TDC, divider, retime
+flops, output buffer and the kit cells at the logic boundary. The reference driver and the
+clock-tree loads run from supplies of their own. The logic's own power comes from its flow,
+which is not built yet. The tt column is from `make loop CORNER=tt`; ss and ff are from
+`benches/loop.py --corner ss` and `--corner ff`.
 
 ![lock transient at tt](img/loop_lock_tt.png)
 
@@ -52,7 +69,65 @@ pull the next falling edge in, so the ring walks in over a few cycles before the
 
 ## Blocks
 
-BLOCK_TABLES
+### DCO
+
+Bench `benches/dco.py` at each corner and temperature (see `doc/dco.md`).
+
+| corner | temp (°C) | fmin (GHz) | fmax (GHz) | least overlap (%) | Kfine (MHz a code) | power at 4 GHz (mW) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 2.067 | 6.666 | 52.5 | 1.37 | 0.208 |
+| tt | 25 | 2.018 | 6.486 | 52.4 | 1.40 | 0.203 |
+| tt | 105 | 1.908 | 6.051 | 52.5 | 1.47 | 0.194 |
+| ss | 0 | 1.364 | 5.431 | 22.4 | 1.42 | 0.137 |
+| ss | 105 | 1.264 | 4.933 | 22.8 | 1.52 | 0.127 |
+| ff | 0 | 3.056 | 7.829 | 73.2 | 1.43 | 0.309 |
+| ff | 105 | 2.813 | 7.123 | 72.8 | 1.51 | 0.289 |
+
+### Injection
+
+Bench `benches/injection.py` (see `doc/injection.md`). A(e*) is the advance of the ring by one
+pulse at e = 3.5 ps, which the loop no longer uses as its set-point.
+
+| corner | temp (°C) | pulse (ps) | Dtau1 (ps) | injection strength | A at e = 3.5 ps (ps) |
+|---|---|---|---|---|---|
+| tt | 0 / 25 / 105 | 41.4 / 41.9 / 43.1 | 41.8 / 42.2 / 46.6 | 0.598 / 0.596 / 0.588 | 8.30 / 8.13 / 8.10 |
+| ss | 0 / 105 | 46.2 / 48.1 | 43.6 / at least 56.9 | 0.594 / 0.575 | 7.78 / 7.65 |
+| ff | 0 / 105 | 37.4 / 38.8 | 38.1 / 41.6 | 0.597 / 0.588 | 8.41 / 8.35 |
+
+### TDC
+
+Bench `benches/tdc.py` at tt (see `doc/tdc.md`). The rising coarse sweep puts the code
+boundaries at -6.53, -3.52, 0.48, 3.49, 7.50, 11.51, 14.51 and 18.52 ps, with an LSB of 3.60 ps
+(0.145 of a stage delay). The loop holds the 1|2 boundary, at -3.52 ps. The flops carry about
+1 ps of hysteresis, which is open on `signoff/pending`.
+
+### Divider and retime
+
+Bench `benches/divider.py` (see `doc/divider.md`). Every ratio from 13 to 19 divides and meets
+the window rule at tt, ss and ff and at 0 and 105 °C, cal16 counts and holds, and every ratio
+from 8 to 31 divides at the corner's fastest clock (7.7, 6.6 and 9.2 GHz at tt, ss and ff). The
+least margin of the window flop is 24.9 ps (ss, N = 19).
+
+### Output buffer
+
+Bench `benches/outbuf.py` (see `doc/outbuf.md`), at the far end of the clock-tree stub.
+
+| corner | edge, 20 to 80 % (ps) | duty cycle (%) | outbuf power (mW) |
+|---|---|---|---|
+| tt | 10.4 | 50.0 | 0.099 |
+| ss | 16.5 | 50.0 | 0.099 |
+| ff | 6.9 | 50.1 | 0.102 |
+
+### Device count
+
+| block | FinFETs |
+|---|---|
+| dco | 80 |
+| pulse_gen, inj_nmos | 27, 1 |
+| tdc | 186 |
+| divider, retime | 209, 24 |
+| outbuf | 6 |
+| IP blocks in all | 533 |
 
 ## Not yet measured
 
