@@ -141,6 +141,7 @@ def free_running_deck(ctx, stand_ins, coarse, fine, stop):
     deck += "Xstub vddtree 0 clk_out stub\n"
     deck += ring_start(prefix)
     deck += f"""
+.save v({prefix}p1)
 .control
 tran 1p {stop:.4g} uic
 write free.raw v({prefix}p1)
@@ -283,7 +284,10 @@ def loop_deck(ctx, stand_ins, vvp, stop):
     deck += "Xstub vddtree 0 clk_out stub\n"
     deck += ring_start(prefix)
     probes = " ".join(f"v({prefix}{node})" for node in ("p1", "p5", "pulse")) + " v(xstub.far) i(vdd)"
+
+    # keep only the probes: every node of the core over the whole run would take about 8 GB
     deck += f"""
+.save {probes}
 .control
 tran 1p {stop:.4g} uic
 write loop.raw {probes}

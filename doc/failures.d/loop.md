@@ -66,3 +66,11 @@ about 8 ps, and in lock the ring must lose exactly A each reference cycle, so th
 8 ps. The logic now holds e on a programmable TDC code boundary (register SETPOINT), and the
 loop uses the boundary between codes 1 and 2, where e* is about -3.5 ps and A about 4.5 ps. The
 same run then gave -36.1 dBc with 25 cycles in the lock window (run build/runs/loop_tt4).
+
+## Loop runs killed for memory
+
+In the first whole sign-off run the three loop runs ran side by side, and the kernel killed the
+ss run at 180 ns with 8.5 GB in use (the tt and ff runs held 10.8 and 9.9 GB). ngspice keeps
+every node of the core, about 5000 vectors, at every time point unless told otherwise. The loop
+decks now save only the vectors that the bench measures, and a 3 ns run of the core peaks at
+49 MB.
