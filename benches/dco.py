@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ringinject import spice  # noqa: E402
+from ringinject import measure, spice  # noqa: E402
 
 CELLS = ["dco_header", "dco_stage", "dco_fine"]
 KIT_CELLS = ["HB1xp67_ASAP7_75t_R"]
@@ -92,19 +92,11 @@ def build_deck(ctx, runs, kit):
     return "\n".join(lines)
 
 
-def rising_edges(time, wave, level):
-    """Interpolated rising crossings of one level"""
-    above = wave >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def measure(ctx, stem, periods_used):
+def period_and_power(ctx, stem, periods_used):
     """Mean period and supply power over the last whole periods of one run"""
     data = spice.read_raw(ctx.run_dir / f"{stem}.raw")
     time = data["time"]
-    edges = rising_edges(time, data["v(p1)"], ctx.vdd / 2)
+    edges = measure.crossings(time, data["v(p1)"], ctx.vdd / 2, "rise")
     if len(edges) < periods_used + 2:
         return None
     edges = edges[-(periods_used + 1):]
@@ -128,7 +120,7 @@ def simulate(ctx, kit, runs, length, periods_used, label):
             deck_stem = f"{label}_{attempt}_{number:02d}"
             spice.run(ctx, build_deck(ctx, stems, kit), deck_stem)
             for (key, *_), (stem, *_) in zip(chunk, stems):
-                found = measure(ctx, stem, periods_used)
+                found = period_and_power(ctx, stem, periods_used)
                 if found is not None:
                     results[key] = found
         pending = [run for run in pending if run[0] not in results]

@@ -60,8 +60,9 @@ Findings on the plan
      - With the replica stage in the start path, zero error read 10 LSB below the TDC range.
      - serious
      - The replica of a ring stage is in the stop path and the code boundary is centred on e*.
-     - TDC bench prints ``setpoint_ps`` and ``setpoint_error_ps`` (own row at tt). The other
-       corners and N = 13 and 19 stay pending.
+     - TDC bench prints ``setpoint_ps`` and ``setpoint_error_ps`` (own row, every corner). The
+       row is pending: the TDC flops carry about 1 ps of hysteresis, so the bench's fine sweep
+       fails at tt, and N = 13 and 19 are not run yet.
    * - DR-7
      - The TDC LSB spread times the trim residual exceeds the bandwidth window.
      - serious

@@ -38,7 +38,7 @@ Rows that are not met or not built yet are listed in `signoff/pending`, which CI
 | reference spur | -36.4 dBc (tt), -33.9 dBc (ss), -37.7 dBc (ff) | at most -30 dBc | loop bench at each corner |
 | power locked at 4.0 GHz, tt | 0.33 mW | at most 12 mW | loop bench, tt |
 | timing error e in lock (least, greatest) | -5.3 and -2.7 ps | | loop bench, tt |
-| CPU time of the transistor loop deck | 3.9 s a simulated ns | | loop bench, tt |
+| CPU time of the transistor loop deck | 3.4 to 3.9 s a simulated ns | | loop bench, tt (sign-off run and `make loop`) |
 | DCO range, tt 25 °C | 2.02 to 6.49 GHz | covers 3.2 to 4.8 GHz | dco bench, tt 25 °C |
 | DCO range, worst corners | fmin 3.06 GHz (ff 0 °C), fmax 4.93 GHz (ss 105 °C) | 3.2 and 4.8 GHz | dco bench, ff 0 °C and ss 105 °C |
 | least coarse-band overlap | 22.4 % (ss 0 °C) | at least 10 % | dco bench, ss 0 °C |
@@ -77,10 +77,11 @@ Other targets: `make setup`, `make netlists`, `make rtl` and `make dco-bench COR
 
 The transistor loop deck holds 775 FinFETs: 533 in the IP's own blocks, 140 in the kit cells
 that stand for the logic's drivers and inputs, and 102 in the reference driver, the clock-tree
-stub's loads and the enable tie. On one thread it runs at 3.9 s a simulated nanosecond at tt
-(loop bench, `cpu_s_per_ns`), with KLU and a 1 ps step, so a settling run of 50 reference cycles
+stub's loads and the enable tie. On one thread it runs at 3.4 to 3.9 s a simulated nanosecond at
+tt (loop bench, `cpu_s_per_ns`, in a whole sign-off run and in `make loop CORNER=tt`), with KLU
+and a 1 ps step, so a settling run of 50 reference cycles
 takes about 13 minutes and the bench as a whole, with its eight free-running runs that find the
-band and fine gain, about 18 minutes. That is under 30 minutes, so the loop bench runs the whole
+band and fine gain, about 16 to 18 minutes. A whole `.ci/run` took 19 minutes on this machine. That is under 30 minutes, so the loop bench runs the whole
 settling run on transistors and does not use the two runs that the specification allows
 instead.
 

@@ -53,13 +53,13 @@ cycles at the end.
 | e in lock, least and greatest (ps) | -5.3, -2.7 | -2.6, 1.2 | -9.5, -4.0 |
 | reference spur (dBc) | -36.4 | -33.9 | -37.7 |
 | power, locked (mW) | 0.33 | 0.25 | 0.45 |
-| CPU time (s a simulated ns) | 3.9 | 3.8 | 3.8 |
+| CPU time (s a simulated ns) | 3.4 | 3.4 | 3.5 |
 
 The power counts the IP's supply: the DCO, pulse generator, injector, TDC, divider, retime
 flops, output buffer and the kit cells at the logic boundary. The reference driver and the
 clock-tree loads run from supplies of their own. The logic's own power comes from its flow,
-which is not built yet. The tt column is from `make loop CORNER=tt`; ss and ff are from
-`benches/loop.py --corner ss` and `--corner ff`.
+which is not built yet. The columns are from the loop bench in a whole sign-off run
+(`bash .ci/run`); `make loop CORNER=tt` gives the same figures at tt.
 
 ![lock transient at tt](img/loop_lock_tt.png)
 

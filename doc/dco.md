@@ -133,9 +133,8 @@ supply. The kit buffers run on a supply of their own too.
 
 Every transient starts from an initial condition (uic) with one ring node out of step. An
 operating point of a deck with the kit buffers falls back on gmin stepping, and the gate loads of
-this DCO then raise singular-matrix warnings, which the runner treats as errors. A bench that
-includes the DCO should therefore start the ring the same way. The frequency measurement helpers
-are local to the bench until ringinject/measure.py lands.
+this DCO then leave internal nodes that are singular in DC. A bench that includes the DCO should
+therefore start the ring the same way.
 
 ## Limits
 

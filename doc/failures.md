@@ -1,0 +1,261 @@
+# Design failures
+
+Each note below records something that did not work during the first cut, with its cause and the
+fix. The notes are grouped by block. The runs they name are this project's benches, on the
+schematic.
+
+## Loop and bench failures
+
+### Extra clock edges in the logic from an adc_bridge
+
+A counter in Icarus, clocked through an `adc_bridge` with `in_low` 0.3 V and `in_high` 0.4 V,
+counted two for every rising edge. The bridge gives an unknown level between its thresholds,
+and Verilog treats both 0 to x and x to 1 as rising edges. Every bridge into the logic now
+uses one threshold (`in_low` equal to `in_high`, at vdd/2).
+
+### Fifteen Newton iterations a time point
+
+The first free-running runs of the core took 20 s for 2.6 ns, with 15 iterations a time point.
+The kit's standard cells come with extracted parasitic networks, and ngspice's default sparse
+solver converged poorly on them. With `.options klu` the same run takes 3.9 s at 3 iterations a
+point, so every transient deck now asks for KLU (`.noise` keeps the default solver).
+
+### Operating point of the whole core fails
+
+With `.ic` on the ring nodes, the operating point of the core did not converge under KLU, and
+source and gmin stepping failed too. The fine bank's gate loads, whose source and drain are one
+net, leave internal nodes that are singular in DC. The loop decks start from `uic` with the ring
+nodes set by `.ic`, as the DCO bench does.
+
+### Time step too small on a reference edge
+
+The first closed-loop runs stopped with "Timestep too small" at 10.2 ns and then at 14.2 ns,
+each time exactly at the end of a falling ramp of the PULSE source of the reference, once
+`d_cosim` had events within a picosecond of that breakpoint. Raising the `d_cosim` delay from
+1 ps to 5 ps only moved the failure. The reference is now a sine squared by two kit BUFx4
+buffers, which gives 5 ps edges and puts no breakpoints in the run, and the `d_cosim` delay is
+5 ps, which is small against the 4 ns reference period.
+
+### Bring-up with behavioural blocks did not meet the lock rule
+
+With the DCO and outbuf as transistors and pulse_gen, TDC and divider as behavioural Verilog,
+the loop pulled the fine code from 82 down to 72 while the reading was saturated slow, and then
+dithered between codes 71 and 73 with readings of 2 to 4. Only 9 cycles at the end met the lock
+rule (16 needed). The behavioural TDC measures e from bridge events that carry up to one time
+step of jitter each, so its reading moved by a code where a real TDC would not. The run showed
+the sign, the restart of the divider from an injected edge and the capture timing, which was
+its purpose, and the stand-ins were replaced one at a time after it.
+
+### Behavioural TDC against the transistor pulse generator
+
+With the transistor pulse_gen and divider in place, the behavioural TDC read saturated slow for
+every cycle and the FTL ran the fine code down from 56 to 25. The behavioural TDC timed the pulse
+from the reference edge plus a fixed 30 ps, while the transistor pulse_gen has its own delay.
+The behavioural TDC now times its start from the pulse_copy node of the circuit.
+
+### Stop edge ahead of the start edge in the behavioural TDC
+
+After the fix above the behavioural TDC still read saturated slow. In the loop the windowed p5
+edge comes about a tenth of a period before the injection, so it arrives before this cycle's
+pulse_copy edge, and the model measured it against the previous cycle's start, 4 ns earlier. The
+model now measures against the previous start plus one reference period. With it the loop
+locked with pulse_gen, inj_nmos and the divider in transistors (22 cycles in the lock window,
+spur -29.8 dBc, e from 2.1 to 5.4 ps, run build/runs/loop_bringup2).
+
+### Spur at the limit with the planned set-point
+
+With every block in transistors the loop locked at tt on the first attempt (17 cycles in the
+lock window, settling in 68 ns, run build/runs/loop_bringup3), but the spur was -30.4 dBc
+against the -30 dBc row. The plan took the pulse's advance A to be equal to e, so that a
+set-point of 3.5 ps would leave a 3.5 ps sawtooth. The injection bench measures A(3.5 ps) at
+about 8 ps, and in lock the ring must lose exactly A each reference cycle, so the sawtooth is
+8 ps. The logic now holds e on a programmable TDC code boundary (register SETPOINT), and the
+loop uses the boundary between codes 1 and 2, where e* is about -3.5 ps and A about 4.5 ps. The
+same run then gave -36.1 dBc with 25 cycles in the lock window (run build/runs/loop_tt4).
+
+### Loop runs killed for memory
+
+In the first whole sign-off run the three loop runs ran side by side, and the kernel killed the
+ss run at 180 ns with 8.5 GB in use (the tt and ff runs held 10.8 and 9.9 GB). ngspice keeps
+every node of the core, about 5000 vectors, at every time point unless told otherwise. The loop
+decks now save only the vectors that the bench measures, and a 3 ns run of the core peaks at
+49 MB.
+
+## Logic failures
+
+### The port named ref
+
+`ref` is a reserved word in SystemVerilog, so the harness could not name its reference port as
+the architecture does. The port is the escaped name `\ref `, which d_cosim still finds by its
+position.
+
+### A case statement on a string
+
+In Icarus 13, a `case` on a string variable compared wrongly without any warning, and the harness
+took the wrong branch for a preset key. The harness compares keys with if and else.
+
+### $isunknown on a concatenation of nets
+
+`$isunknown` on a concatenation of nets returned 1 with every net at a known level, so the reset
+testbench reported false unknowns. The testbench puts the outputs on one vector net first and
+tests that.
+
+## DCO failures
+
+### Operating point raised singular-matrix errors
+
+The first bench decks computed an operating point. The kit buffers (HB1xp67_ASAP7_75t_R) send it
+into gmin stepping, and the OSDI gate loads, whose source and drain share one net, then leave
+internal nodes without a conductance, which the runner reports as singular-matrix errors. Every
+transient now starts with uic from an initial condition that puts one ring node out of step.
+
+### Ideal fixed load lost the top band at ss
+
+A fixed ideal capacitor of 8 fF per node set the top band at tt, but at ss 105 C that band kept
+only 0.623 of its tt frequency, because the capacitor grows with cap_scale while the ring slows.
+The fixed load is now a pair of 93-fin gate loads per node, which keeps 0.758 and lets the tt range
+stay at 2.0 to 6.5 GHz.
+
+### Coarse steps were not binary
+
+With capacitors in exact binary ratio the LSB step was 78 % of the mean and the carry into bit 4
+was 170 %, because the 0.15 fF wire load on each switch node weakens a small capacitor far more than
+a large one. The capacitors were resized from the series formula and then trimmed from measured
+carry steps, which brought every coarse step within 0.94 to 1.04 of its neighbours.
+
+### Fine code was not monotonic
+
+With the PMOS gate loads driven straight from the kit buffers, the step from fine code 31 to 32 was
+-7 MHz. The ring pushed charge into the weakly driven bit lines (f5 swung from 0.56 to 0.83 V), so a
+large bit lost a larger share of its load than a small one. Decoupling capacitors on the lines
+fixed the steps but delayed bit 6 by nearly a nanosecond, and a carry from 63 to 64 then slipped
+the edges by 16 ps. Local inverters now drive NMOS gate loads, with bits 1 to 6 split over adjacent
+nodes, which gives steps of 99 to 105 % and a 2 ps slip at that carry.
+
+### Relative run folder broke the includes
+
+With `--run-dir build/runs/dco_tt` the deck included `build/runs/dco_tt/header.spice`, which ngspice
+could not find because it runs inside the run folder. The bench resolves the run folder, header and
+netlist paths before it writes a deck.
+
+## Injection failures
+
+### Pulse width spread of an inverter chain
+
+The first pulse_gen set the width with three inverters and gate loads. Its width ran from 21.2 ps at ff and 0 C to 34.9 ps at ss and 105 C, a ratio of 1.64 against the 1.57 that the 35 to 55 ps window allows. Inverter delay follows the drive current, which moves with process, supply and temperature together. The chain was replaced by an ideal resistor into a MOS gate load. The gate capacitance at mid-swing grows at ff and shrinks at ss, which offsets the resistor's scale, and the ratio fell to 1.29.
+
+### Run aborts with an rvt gate load
+
+A trial delay stage with an nmos_rvt gate load (drain, source and bulk on vss) stopped at ss and 105 C with a timestep too small at the first input edge, after an operating point with an implausible supply current. The same stage with slvt or lvt loads ran at every corner. The gate loads are slvt.
+
+### Pulse width follows the wire load at ss
+
+With 32 fins of gate load on the RC node, doubling the wire load (cwire 0.3 fF) moved the width at ss from 44.1 to 51.1 ps, more than half of it from the RC node alone. At ss the gate load is small, so 0.18 fF of wire is a large share of it. The gate load was raised to 64 fins and the resistor cut to 14.5 kOhm, and the doubled wire load now gives 53.7 ps at ss.
+
+### pulse_copy late
+
+With the copy path scaled down to 2-fin stack devices, pulse_copy rose 2.5 ps after the pulse at tt and 3.8 ps after it at ss. The copy stack and its drain load were made equal to the NAND3 and only the output inverter was left smaller, which brought the offset within 0.4 ps at every corner.
+
+### Advance biased by the DCO settling
+
+Measured against a period taken just before the pulse, the advance drifted by 0.1 ps at tt and by more at ss and 0 C. After a kick start the DCO period keeps rising for about 3 ns (by 1.4 ps a cycle at ss and 0 C at first), because the nodes behind the off switches of the coarse bank float and settle slowly. Every injection run now starts from the node voltages at the end of a 4 ns free run, and the advance is taken against a run without the pulse from the same state.
+
+### Injection strength below 0.95
+
+With 24 fins the injection strength is 0.59, and 96 fins (with the driver scaled) only reach 0.74. Near the set-point the pulse arrives while p1 is already falling, so the stage's own pull-down shares the transition and part of the timing error survives, roughly in the ratio of the stage current to the sum of both. This is not fixed in this block and is reported to the lead.
+
+## TDC failures
+
+### Inverter chain too slow for a 4 ps LSB
+A first look at a tap chain of inverters gave 3.0 to 4.7 ps per inverter at tt with only the next gate as load (1 to 4 fins). Almost the whole LSB would then be intrinsic delay, which follows the transistors and not the coarse bank, so the LSB could not track the ring stage delay. The taps were changed to eight parallel drivers on the same input whose loads grow by one unit of ring-node load per tap.
+
+### Kit buffers stalled the transient
+With two kit buffers (BUFx4 and BUFx2 from the extracted kit netlist) switching in the bench, the time step fell to about 1e-17 s and 1 ns of simulation did not finish in 5 minutes. Either buffer alone ran normally. The start and window sources now drive inverters of the bench's own, and the kit buffers are kept only on the static codes.
+
+### Pass-gate latch loaded the taps
+The first capture element was a transmission-gate latch opened by a short pulse. The stored state pulled on the lightly loaded taps while the gate was open, so a tap's delay depended on the previous code and the code boundaries came out about twice the tap spacing apart. Gate inputs were needed.
+
+### Keeper fight made the threshold depend on the old state
+A clocked-inverter latch with a weak keeper removed the loading, but its write threshold moved with the stored value because the clocked inverter had to overpower the keeper. With the slow edges of the heavily loaded taps this gave a hysteresis of several picoseconds and boundaries 8 ps apart on a rising sweep. The TSPC flop avoids most of this, because its input stage decides without a fight and its keeper acts only after the decision.
+
+### Predicted ring edges drifted
+The bench first placed the start edges from the period of an idle ring. The window loads p5 through the replica, which changed the period by about 0.03 %, so e moved 0.7 ps a cycle instead of 0.5 ps. Every sweep now runs the ring with the same window pattern first and places each reference edge against the measured natural edge of its own cycle.
+
+### Late rising taps corrupted the TSPC flops
+With taps that rise on arrival, a tap arriving within about 10 ps after the clock edge pulled x low while y was still discharging. The flop then kept its old value through the keeper, so tap 0 read one at every e below the range. The taps now fall on arrival, and a falling input cannot reach x while clk is high.
+
+### Slow falling clock let a late tap through
+A tap that fell during the clock-high phase discharged y on the slow falling clock edge, because the clocked input PMOS turned on before the evaluation foot turned off, and the output flipped about 120 ps after the stop edge. The clocked input PMOS is now a 2-fin sram device, which turns on only below the foot's threshold.
+
+### Flop decision depends on the old word near a boundary
+A fine sweep started at e = 5.5 ps read code 4 where the rising coarse sweep of the same run setup read code 3, about 1 ps past the boundary. Near a boundary y is only partly discharged and the keeper settles the output towards its old value. This is not fixed yet and shows up as monotonic = 0 when both sweeps are combined.
+
+## Divider failures
+
+### Keeper stronger than the TSPC output stage
+
+The first cells held each flop output with a plain weak inverter (1 fin rvt, 60 nm). In the
+1-fin cells the keeper's NMOS matched the output stage's two series PMOS, so the output of cell 2
+stopped at 0.2 V and the chain never produced dout. The pull-down half of the keeper is now in
+series with a clock device, so it is off whenever the output stage drives the node.
+
+### Count lost while the clock is held low
+
+With ce low for 300 ns at ss and 105 C, q1 flipped after about 20 to 60 ns. The cells after the
+first are clocked by the previous cell's pb, so they can stop with their clock low, where the
+TSPC evaluate node floats. The evaluate node now has a keeper (output and latch node in series,
+so it never fights an evaluation), and the clock devices that discharge the latch and evaluate
+nodes are rvt so that a floating high node leaks upwards. The first cell, whose clock is held
+high when stopped, keeps the faster lvt devices.
+
+### Unconditional evaluate keeper divided by 8 in cal16
+
+The first version of that keeper was a single weak NMOS gated by the output. In the 1-fin cells
+it outweighed the two series PMOS of the evaluate stage at ss and 105 C, so the modulus flops of
+cells 2 and 3 stuck high and cal16 divided by 8. Adding the latch node in series removed the
+fight.
+
+### dout taken from the first cell's modulus flop
+
+A cycle model of the chain found no reset state with the first cell's modulus flop low that
+gives the first window N cycles after the release at every N, because that flop also triggers
+the first swallow at odd N. With the flop reset high, dout would be high in reset, and win would
+give the logic a false count edge whenever rst is released with ce low. A second copy of that
+flop drives dout and resets low.
+
+### Enable latch made a runt clock at tt and 0 C
+
+The first clock gate latched ce while clk was low, with a C2MOS latch clocked by clk and an
+inverted copy. Its pull-down stayed open for an inverter delay after clk rose, so a ce edge
+there changed the enable inside the high half of clk and cut a runt from ck. A TSPC sampling
+flop in its place still dipped ck by 0.15 V through the precharge race of its output stage. ce
+is now sampled on the falling edge of clk by a C2MOS master-slave flop, and the cal16 counts stay
+consistent with ce stepped over a whole period at tt, ss and ff.
+
+### Bench operating point fails on the kit buffer
+
+ngspice gave NaN on every node of BUFx4_ASAP7_75t_R in the operating point when its input sat
+at 0 V, so no transient started. The bench now starts with `uic` and sets the ring nodes with
+`.ic`.
+
+## Output buffer failures
+
+### Singular matrix while the ring starts
+
+A trial chain with a 48-fin last stage reported a singular matrix on the second chain node during dynamic gmin stepping at ss, which the runner then treated as an error. Only the ring nodes had initial conditions, so the operating point had to settle the chain against the forced p3. Giving every chain node an initial condition that agrees with p3 removed the warning.
+
+### Operating point fails at ss and 0 C
+
+With the DCO in the deck, the transient operating point failed at ss and 0 C with a timestep too small on an internal node of a code buffer, so the run aborted. The testbench now starts the transient with `uic` from the same initial conditions, and every corner and temperature runs.
+
+### Relative run folder breaks the includes
+
+The first runs with `--run-dir build/runs/outbuf_tt` stopped because ngspice could not find the corner header. ngspice runs inside the run folder, and the runner then wrote the include paths as given. The runner now resolves the folder itself, so the testbench's own workaround was removed.
+
+### Duty cycle high on the DCO
+
+On the stand-in ring the far-end duty cycle was within 0.4 % of 50, but on the DCO it rose to 51.7 % at tt and 52.0 % at ss. The DCO header holds the ring's high level near 0.64 V, so an input stage that switches at vdd/2 sees p3 high for only 48 % of the period. The first PMOS was cut from 4 to 3 fins, which lowers the threshold towards the middle of the ring swing and brings the duty cycle to 50.0 to 50.4 %.
+
+### Unbalanced far-end rise at ss
+
+With equal PMOS and NMOS fins in every stage, the far-end rise was 23 % slower than the fall at ss (18.8 ps against 15.3 ps). The PMOS of the second and last stages was raised to 1.25 times the NMOS, which brought the rise to 16.4 ps.
