@@ -159,3 +159,17 @@ def test_harness_log(tmp_path):
     locked_rows = [row for row in rows if row[1] == "LOCKED"]
     assert all(row[7] == "1" and row[8] == "1" for row in locked_rows)
     assert all(49 <= int(row[5]) <= 52 for row in locked_rows)
+
+
+@pytest.mark.parametrize("defines", [[], ["-DBEHAV_TDC"], ["-DBEHAV_TDC", "-DBEHAV_DIVIDER"]])
+def test_bring_up_harness_builds(tmp_path, defines):
+    stand_ins = ROOT / "benches" / "behavioural"
+    sources = RTL + [HARNESS, stand_ins / "behav_blocks.sv", stand_ins / "loop_behav.sv"]
+    command = [tool("iverilog"), "-g2012", "-Wall", *defines, "-o", str(tmp_path / "behav.vvp"),
+               "-s", "loop_behav"] + [str(source) for source in sources]
+    print(f"compiling loop_behav with {' '.join(defines) or 'no stand-ins in the logic'}",
+          flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    messages = result.stdout + result.stderr
+    assert result.returncode == 0, f"iverilog failed for loop_behav:\n{messages}"
+    assert not re.search(r"warning|sorry", messages, re.IGNORECASE), messages

@@ -44,7 +44,8 @@ dithered between codes 71 and 73 with readings of 2 to 4. Only 9 cycles at the e
 rule (16 needed). The behavioural TDC measures e from bridge events that carry up to one time
 step of jitter each, so its reading moved by a code where a real TDC would not. The run showed
 the sign, the restart of the divider from an injected edge and the capture timing, which was
-its purpose, and the stand-ins were replaced one at a time after it.
+its purpose, and the stand-ins were replaced one at a time after it. The bring-up runs can be repeated with
+`benches/loop.py --stand-in pulse_gen,inj_nmos,tdc,divider` and smaller sets of stand-ins.
 
 ### Behavioural TDC against the transistor pulse generator
 
