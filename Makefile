@@ -9,7 +9,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: setup netlists rtl loop dco-bench test signoff clean
+.PHONY: setup netlists rtl loop dco-bench dco-sweep test signoff clean
 
 setup: .venv/ok netlists rtl
 
@@ -36,6 +36,10 @@ loop: setup
 
 dco-bench: setup
 	signoff sim $(CONFIG) dco --corner $(CORNER)
+
+# every band at both fine ends, which CI's carry-pair sweep stands for
+dco-sweep: setup
+	$(PYTHON) benches/dco.py --all-bands --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) --run-dir build/runs/dco_sweep_$(CORNER)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

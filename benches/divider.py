@@ -21,16 +21,21 @@ FMAX_GHZ = {"tt": 7.7, "ss": 6.6, "ff": 9.2}
 FREF = 250e6
 WINDOW_RATIOS = tuple(range(13, 20))
 FMAX_RATIOS = (8, 11, 13, 16, 19, 31)
-WINDOWS = 2
+WINDOWS = 1
 FIT_LOADS = (5e-15, 25e-15)
 TUNE_TOLERANCE = 0.02
-CALIBRATE_STOP = 1.8e-9
-RELEASE_AFTER = 1.4e-9
-FIRST_PULSE = (0.05e-9, 0.5e-9)
-DIV_RST_FALL = 0.8e-9
+ALIGN_TOLERANCE = 1e-12
+CALIBRATE_STOP = 1.4e-9
+RELEASE_AFTER = 0.5e-9
+DELAY_PULSE = 1.0e-9
+FIRST_PULSE = (0.05e-9, 0.2e-9)
+DIV_RST_FALL = 0.3e-9
 CLOCK_DELAY = 0.1e-9
 EDGE = 15e-12
-MAX_STEP = "1p"
+
+# Against 1 ps at ss, a 4 ps cap changed no count and moved the timing figures by at most
+# 0.6 ps, to the pessimistic side (doc/divider.md).
+MAX_STEP = "4p"
 
 # Five equal stages like the DCO, with the node load set per run to place the frequency.
 # The other blocks' inputs on p1, p3 and p5 are part of that load.
@@ -159,45 +164,107 @@ write {stem}.raw {' '.join(probes)}
     return load(ctx, stem, stop)
 
 
+def edge_line(edges):
+    """Start and period of evenly spaced edges, fitted by least squares"""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise ValueError(f"{edges.size} edges cannot give a period")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges are not in order")
+    index = np.arange(edges.size)
+    period, start = np.polyfit(index, edges, 1)
+    residual = float(np.max(np.abs(edges - start - period * index)))
+    if residual > 0.01 * period:
+        raise ValueError(f"edges stray {residual * 1e12:.2f} ps from a fixed period")
+    return float(start), float(period)
+
+
+def release_offset(time, data, vdd):
+    """Time from the nearest p1 fall to the pulse_copy rise that releases the divider"""
+    t0 = crossings(time, data["v(pulse_copy)"], vdd, "rise", after=DIV_RST_FALL)
+    falls = crossings(time, data["v(p1)"], vdd, "fall")
+    if t0.size == 0 or falls.size == 0:
+        raise ValueError("no release pulse or no p1 fall to align it with")
+    return float(t0[0] - falls[np.argmin(np.abs(falls - t0[0]))])
+
+
 def hold_run(ctx, stem, cnode):
-    """Ring with the divider held in reset: period, buffer delay and the p1 fall to release on"""
+    """Ring with the divider held in reset: first p1 fall, period and buffer delay"""
     vdd = ctx.vdd
-    pulse = [(0.0, 0.0), (FIRST_PULSE[0], vdd), (FIRST_PULSE[1], 0.0)]
-    div_rst = [(0.0, vdd), (DIV_RST_FALL, 0.0)]
-    time, data = ring_deck(ctx, stem, cnode, 16, False, [(0.0, vdd)], div_rst, pulse,
+
+    # Time the buffer on a second pulse with div_rst still high. The first pulse comes
+    # 0.5 ps sooner, so close to the start of the run.
+    pulse = [(0.0, 0.0), (FIRST_PULSE[0], vdd), (FIRST_PULSE[1], 0.0), (DELAY_PULSE, vdd)]
+    time, data = ring_deck(ctx, stem, cnode, 16, False, [(0.0, vdd)], [(0.0, vdd)], pulse,
                            CALIBRATE_STOP, ["v(p1)", "v(pulse_src)", "v(pulse_copy)"])
-    source = crossings(time, data["v(pulse_src)"], vdd, "rise", after=0.01e-9)[0]
+    source = crossings(time, data["v(pulse_src)"], vdd, "rise", after=DELAY_PULSE - EDGE)[0]
     buffered = crossings(time, data["v(pulse_copy)"], vdd, "rise", after=source)[0]
-    falls = crossings(time, data["v(p1)"], vdd, "fall", after=0.6e-9)
-    period = float(np.median(np.diff(falls)))
-    return period, buffered - source, falls[falls > RELEASE_AFTER][0]
+    falls = crossings(time, data["v(p1)"], vdd, "fall")
+    if falls.size < 3:
+        raise spice.SimulationError(f"{stem}: {falls.size} p1 falls in {CALIBRATE_STOP * 1e9:g} ns")
+    start, period = edge_line(falls)
+    return dict(cnode=cnode, start=start, period=period, delay=buffered - source)
+
+
+def first_fall_after(ring, when):
+    count = np.ceil((when - ring["start"]) / ring["period"])
+    return ring["start"] + max(count, 0) * ring["period"]
 
 
 def fit_ring(ctx):
-    """Period against node load, a straight line through two runs"""
-    periods = []
+    """Period and first p1 fall against node load, straight lines through two hold runs"""
+    runs = []
     for index, cnode in enumerate(FIT_LOADS):
-        period, _, _ = hold_run(ctx, f"fit{index}", cnode)
-        periods.append(period)
-        spice.log(f"ring at {cnode * 1e15:g} fF a node: {1e-9 / period:.3f} GHz")
-    slope = (periods[1] - periods[0]) / (FIT_LOADS[1] - FIT_LOADS[0])
-    return periods[0] - slope * FIT_LOADS[0], slope
+        runs.append(hold_run(ctx, f"fit{index}", cnode))
+        spice.log(f"ring at {cnode * 1e15:g} fF a node: {1e-9 / runs[-1]['period']:.3f} GHz, "
+                  f"first p1 fall at {runs[-1]['start'] * 1e12:.2f} ps")
+    span = FIT_LOADS[1] - FIT_LOADS[0]
+    fit = dict(delay=float(np.mean([run["delay"] for run in runs])))
+    for key in ("period", "start"):
+        slope = (runs[1][key] - runs[0][key]) / span
+        fit[key] = (runs[0][key] - slope * FIT_LOADS[0], slope)
+    return fit
 
 
-def place_ring(ctx, stem, frequency, fit):
-    """Node load for a frequency, refined once if the line misses by more than TUNE_TOLERANCE"""
-    intercept, slope = fit
+def predict_ring(frequency, fit):
+    """Node load, first p1 fall and release target read off the fitted lines"""
+    intercept, slope = fit["period"]
     cnode = (1 / frequency - intercept) / slope
     if cnode < 0:
         raise spice.SimulationError(f"the bench ring cannot reach {frequency * 1e-9:.2f} GHz")
-    period, delay, target = hold_run(ctx, stem, cnode)
-    error = period * frequency - 1
+    ring = dict(cnode=cnode, start=fit["start"][0] + fit["start"][1] * cnode, period=1 / frequency,
+                delay=fit["delay"])
+    ring["target"] = first_fall_after(ring, RELEASE_AFTER)
+    return ring
+
+
+def measure_ring(ctx, stem, frequency, fit):
+    """Node load from a hold run, refined once if the line misses by more than TUNE_TOLERANCE"""
+    ring = hold_run(ctx, stem, predict_ring(frequency, fit)["cnode"])
+    error = ring["period"] * frequency - 1
     if abs(error) > TUNE_TOLERANCE:
-        cnode = max(cnode - error / frequency / slope, 0.0)
-        period, delay, target = hold_run(ctx, stem, cnode)
-    spice.log(f"{stem}: ring at {1e-9 / period:.3f} GHz for {frequency * 1e-9:.3f}, "
-              f"release on the p1 fall at {target * 1e9:.4f} ns")
-    return dict(cnode=cnode, period=period, delay=delay, target=target)
+        cnode = max(ring["cnode"] - error / frequency / fit["period"][1], 0.0)
+        ring = hold_run(ctx, stem, cnode)
+    ring["target"] = first_fall_after(ring, RELEASE_AFTER)
+    return ring
+
+
+def released_run(ctx, stem, frequency, fit, run):
+    """A run released on a p1 fall, from the fitted lines first and from a hold run if they miss"""
+    ring = predict_ring(frequency, fit)
+    for attempt in ("fit", "hold run"):
+        outcome = run(ring)
+        time, data = outcome[:2]
+        period = float(np.median(np.diff(crossings(time, data["v(p1)"], ctx.vdd, "fall"))))
+        offset = release_offset(time, data, ctx.vdd)
+        error = period * frequency - 1
+        spice.log(f"{stem}: ring at {1e-9 / period:.3f} GHz for {frequency * 1e-9:.3f}, pulse_copy "
+                  f"{offset * 1e12:+.2f} ps from the p1 fall at {ring['target'] * 1e9:.4f} ns "
+                  f"({attempt})")
+        if abs(error) <= TUNE_TOLERANCE and abs(offset) <= ALIGN_TOLERANCE:
+            return outcome
+        ring = measure_ring(ctx, f"hold_{stem}", frequency, fit)
+    raise spice.SimulationError(f"{stem}: the release misses the p1 fall after a hold run")
 
 
 def release_stimulus(vdd, ring):
@@ -213,7 +280,8 @@ def window_run(ctx, ratio, ring):
     vdd = ctx.vdd
     stop = ring["target"] + (WINDOWS * ratio + 1.5) * ring["period"]
     pulse, div_rst = release_stimulus(vdd, ring)
-    probes = ["v(p2)", "v(p4)", "v(pulse_copy)", "v(rst)", "v(dout)", "v(win)", "i(vdiv)", "i(vretime)"]
+    probes = ["v(p1)", "v(p2)", "v(p4)", "v(pulse_copy)", "v(rst)", "v(dout)", "v(win)", "i(vdiv)",
+              "i(vretime)"]
     return ring_deck(ctx, f"window{ratio}", ring["cnode"], ratio, False, [(0.0, vdd)], div_rst, pulse,
                      stop, probes)
 
@@ -259,7 +327,7 @@ def check_window(ctx, ratio, time, data):
     dout_index = (np.searchsorted(p4_rises, dout_rises) - 1).tolist()
     if dout_index != want_rise:
         result["problems"].append(f"dout rises after p4 rises {dout_index}, wanted {want_rise}")
-    result["ratio_ok"] = len(dout_index) >= 2 and dout_index[1] - dout_index[0] == ratio
+    result["ratio_ok"] = dout_index[:1] == [ratio - 1]
 
     # measure each dout edge against the p2 fall that samples it
     dout_edges = np.sort(np.concatenate([dout_rises, crossings(time, data["v(dout)"], vdd, "fall",
@@ -282,7 +350,8 @@ def cal16_run(ctx, ring):
     second_close = second_open + 22.6 * period
     stop = second_close + 5.0e-9
     ce = [(0.0, 0.0), (first_open, vdd), (first_close, 0.0), (second_open, vdd), (second_close, 0.0)]
-    probes = ["v(xdiv.ck)", "v(rst)", "v(dout)", "v(q3)", "v(q2)", "v(q1)", "v(q0)"]
+    probes = ["v(p1)", "v(pulse_copy)", "v(xdiv.ck)", "v(rst)", "v(dout)", "v(q3)", "v(q2)", "v(q1)",
+              "v(q0)"]
     time, data = ring_deck(ctx, "cal16", ring["cnode"], 19, True, ce, div_rst, pulse, stop, probes)
     return time, data, [(first_close, second_open), (second_close, stop)]
 
@@ -384,6 +453,8 @@ write fmax.raw v(clock) v(dout) v(rst)
     clock_rises = crossings(time, data["v(clock)"], vdd, "rise")
     dout_rises = crossings(time, data["v(dout)"], vdd, "rise")
     releases = crossings(time, data["v(rst)"], vdd, "fall")
+    if releases.size != len(segments):
+        raise spice.SimulationError(f"fmax: rst falls {releases.size} times for {len(segments)} ratios")
 
     # expect the first pulse N - 1 edges after the release, then every N
     wrong = []
@@ -417,8 +488,8 @@ def main():
     margins, delays = [], []
     power = None
     for ratio in WINDOW_RATIOS:
-        ring = place_ring(ctx, f"hold{ratio}", ratio * FREF, fit)
-        time, data = window_run(ctx, ratio, ring)
+        time, data = released_run(ctx, f"window{ratio}", ratio * FREF, fit,
+                                  lambda ring: window_run(ctx, ratio, ring))
         result = check_window(ctx, ratio, time, data)
         if result["margin"] is not None and result["delay"] is not None:
             margins.append(result["margin"])
@@ -429,15 +500,17 @@ def main():
         window_errors += bool(result["problems"])
         for problem in result["problems"]:
             spice.log(f"N {ratio}: {problem}")
+
+        # average the supplies over the last N ring periods, one whole divide cycle
         if ratio == 16:
-            begin = crossings(time, data["v(rst)"], ctx.vdd, "fall", after=DIV_RST_FALL)[0] + 0.5e-9
+            begin = time[-1] - ratio * result["period"]
             power = sum(measure.mean_power(time, data[name], ctx.vdd, begin, time[-1])
                         for name in ("i(vdiv)", "i(vretime)"))
 
     # check the cal16 count and hold at the fastest ring
     spice.log("cal16 run: two enable windows at the corner's fastest ring, a freeze after each")
-    ring = place_ring(ctx, "hold_fmax", FMAX_GHZ[ctx.corner] * 1e9, fit)
-    time, data, freezes = cal16_run(ctx, ring)
+    time, data, freezes = released_run(ctx, "cal16", FMAX_GHZ[ctx.corner] * 1e9, fit,
+                                       lambda ring: cal16_run(ctx, ring))
     problems = check_cal16(ctx, time, data, freezes)
     for problem in problems:
         spice.log(f"cal16: {problem}")

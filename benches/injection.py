@@ -17,21 +17,31 @@ SETPOINT_PS = 3.5
 SETUP = 25e-12
 SPREAD_PS = 2.9
 EDGE = 15e-12
-MAX_STEP = "0.5p"
+
+# Edge times below a picosecond are read from runs at MAX_STEP. The tuning and settling runs only
+# pick codes and leave a state, so they take the coarser cap allowed for a frequency.
+MAX_STEP = "2p"
+FREE_STEP = "4p"
 
 # The coarse bank's off-switch nodes float and take about 3 ns to settle, so every injection run
-# starts from the state at the end of one long free run instead of from a kick.
-SETTLE_TIME = 4e-9
+# starts from the state at the end of one long free run instead of from a kick. The settling run
+# continues from the end of the fine tuning run, which already holds the final coarse code, so
+# the two runs give those nodes 4 ns.
 FREE_RUN = 1.6e-9
+SETTLE_TIME = 2.4e-9
 
-# the pulse lands after this many ring periods of free running
-LEAD_PERIODS = 3
+# A restart settles within START_SKIP. The pulse is aimed at the first natural fall LEAD_PERIODS
+# later, which leaves at least one free cycle before a pulse half a period early. The p5 to p1
+# delay that sets e is within 0.005 ps of its settled value in that first cycle.
+START_SKIP = 100e-12
+LEAD_PERIODS = 2.25
 TAIL_PERIODS = 3.4
 
-# timing errors of the advance scan, before refinement, and of the low side, logged only
-SCAN_PS = [20.0, 40.0, 60.0, 80.0, 100.0]
-LOW_PS = [-10.0, -5.0]
+# Aimed timing errors of the advance scan, run from the top down until one pairs. An aim within
+# REPEAT_PS of one already run gives the same result, so that run is used again.
+SCAN_PS = [100.0, 80.0, 60.0, 40.0, 20.0]
 REFINE_STEPS = 2
+REPEAT_PS = 0.1
 AIM_TRIES = 3
 AIM_TOLERANCE = 0.3e-12
 
@@ -120,28 +130,38 @@ class Bench:
     def ref_pulse(self, rise):
         return f"PULSE(0 {self.vdd} {rise - EDGE / 2:.6e} {EDGE:g} {EDGE:g} 2n 4n)"
 
-    def simulate(self, lines, stem, stop, vectors, start=0.0):
-        lines += [f".tran 0.1p {stop:.6e} {start:.6e} {MAX_STEP} uic", ".control", "run",
+    def simulate(self, lines, stem, stop, vectors, start=0.0, step=None):
+        """Transient from the initial conditions; no vectors writes every node"""
+        lines += [f".tran 0.1p {stop:.6e} {start:.6e} {step or MAX_STEP} uic", ".control", "run",
                   f"write {stem}.raw {' '.join(vectors)}", ".endc", ".end", ""]
         spice.run(self.ctx, "\n".join(lines), stem)
         return spice.read_raw(self.ctx.run_dir / f"{stem}.raw")
 
     def crossings(self, data, name, edge):
-        """Crossings of vdd/2, skipping the first 100 ps in which the uic start settles"""
+        """Crossings of vdd/2, skipping the start in which the uic restart settles"""
         found = measure.crossings(data["time"], data[f"v({name})"], self.half, edge)
-        return found[found > 100e-12]
+        return found[found > START_SKIP]
+
+    @staticmethod
+    def final_state(data):
+        return {name: float(values[-1]) for name, values in data.items()
+                if name.startswith("v(") and "#" not in name}
 
     # free-running ring
 
-    def free_run(self, stem):
+    def free_run(self, stem, keep_state=False):
+        """Period of a ring started cold, optionally keeping its final node voltages"""
+        self.state = None
         lines = self.head(f"* injection bench, free ring c {self.coarse} f {self.fine}")
         lines += self.ring()
         lines += self.injection("0", "0")
-        data = self.simulate(lines, stem, FREE_RUN, ["v(p1)"])
+        data = self.simulate(lines, stem, FREE_RUN, [] if keep_state else ["v(p1)"], step=FREE_STEP)
         falls = self.crossings(data, "p1", "fall")
         falls = falls[falls > FREE_RUN / 3]
         if falls.size < 3:
             raise spice.SimulationError(f"the ring did not start in {stem}")
+        if keep_state:
+            self.state = self.final_state(data)
         return float(np.median(np.diff(falls)))
 
     def tune(self):
@@ -156,24 +176,29 @@ class Bench:
 
         # trim with the fine code, whose step is far smaller than a band
         base, self.fine = self.fine, self.fine + (FINE_PROBE if coarse_period < TARGET_PERIOD else -FINE_PROBE)
-        probe = self.free_run("tune_fine")
+        probe = self.free_run("tune_fine", keep_state=True)
         slope = (probe - coarse_period) / (self.fine - base)
         self.fine = int(np.clip(round(base + (TARGET_PERIOD - coarse_period) / slope), 0, 127))
-        self.period = self.free_run("tune_final")
-        spice.log(f"ring at c {self.coarse} f {self.fine}: {1e-9 / self.period:.3f} GHz")
+        spice.log(f"ring tuned to c {self.coarse} f {self.fine}")
 
     def settle(self):
-        """Long free run whose final node voltages start every later run"""
+        """Free run from the fine tuning run's end whose final node voltages start every later run
+
+        inj_en is held high with ref low, as in every injection run, so no input moves at a restart.
+        """
+        if self.state is None:
+            raise spice.SimulationError("no tuning state to settle from")
         lines = self.head("* injection bench, settling")
         lines += self.ring()
-        lines += self.injection("0", "0")
-        start = SETTLE_TIME - 6 * self.period
-        data = self.simulate(lines, "settle", SETTLE_TIME, [], start=start)
+        lines += self.injection("0", f"{self.vdd}")
+        start = SETTLE_TIME - 6 * TARGET_PERIOD
+        data = self.simulate(lines, "settle", SETTLE_TIME, [], start=start, step=FREE_STEP)
         falls = self.crossings(data, "p1", "fall")
-        self.period = float(np.median(np.diff(falls)))
-        self.state = {name: float(values[-1]) for name, values in data.items()
-                      if name.startswith("v(") and "#" not in name}
-        spice.log(f"settled at {1e-9 / self.period:.3f} GHz, restarting from {len(self.state)} node voltages")
+        if falls.size < 4:
+            raise spice.SimulationError("the ring stopped while settling")
+        self.state = self.final_state(data)
+        spice.log(f"settled at c {self.coarse} f {self.fine}, {1e-9 / np.median(np.diff(falls)):.3f} GHz, "
+                  f"restarting from {len(self.state)} node voltages")
 
     # enable sequence without the ring
 
@@ -226,7 +251,7 @@ class Bench:
             data = self.simulate(lines, stem, edge + 0.15e-9, ["v(pulse)"])
             rises = self.crossings(data, "pulse", "rise")
             falls = self.crossings(data, "pulse", "fall")
-            peak = data["v(pulse)"][data["time"] > 100e-12].max()
+            peak = data["v(pulse)"][data["time"] > START_SKIP].max()
             if rising and (rises.size != 1 or falls.size != 1 or falls[0] - rises[0] < 0.95 * width):
                 raise spice.SimulationError(f"inj_en raised {SETUP * 1e12:.0f} ps before ref gave no whole pulse")
             if not rising and peak > 0.1 * self.vdd:
@@ -237,8 +262,10 @@ class Bench:
 
     def inject(self, error_ps, stem):
         """Pulse aimed at a timing error, giving e, the advance and the pulse edges"""
-        natural = self.anchor + np.arange(0, 12) * self.period
-        natural = natural[natural > LEAD_PERIODS * self.period][0]
+        natural = self.schedule[self.schedule > START_SKIP + LEAD_PERIODS * self.period]
+        if natural.size == 0:
+            raise spice.SimulationError(f"the schedule run is too short for {stem}")
+        natural = natural[0]
         rise = natural - error_ps * 1e-12 - self.latency
         lines = self.head(f"* injection bench, e {error_ps:g} ps")
         lines += self.ring()
@@ -281,20 +308,50 @@ class Bench:
         """Free ring in the injection deck itself, for the natural p1 falls of every run"""
         lines = self.head("* injection bench, schedule")
         lines += self.ring()
-        lines += self.injection("0", "0")
-        stop = (LEAD_PERIODS + 1 + TAIL_PERIODS + 1) * self.period
+        lines += self.injection("0", f"{self.vdd}")
+        stop = START_SKIP + (LEAD_PERIODS + 1 + TAIL_PERIODS + 1) * TARGET_PERIOD * 1.02
         data = self.simulate(lines, "schedule", stop, ["v(p1)"])
         self.schedule = self.crossings(data, "p1", "fall")
-        self.anchor = self.schedule[0]
+        if self.schedule.size < 3:
+            raise spice.SimulationError(f"the schedule holds only {self.schedule.size} p1 falls")
+        self.period = float(np.median(np.diff(self.schedule)))
+        spice.log(f"schedule at {1e-9 / self.period:.4f} GHz")
 
 
-def scan(bench, points):
-    """(e, advance, pulse edges) for each aimed error"""
+def scan(bench, points, done=None):
+    """(e, advance, pulse edges) for each aimed error, reusing the runs in done"""
     results = []
     for aim in points:
+        repeat = [aimed for aimed in (done or {}) if abs(aimed - aim) < REPEAT_PS]
+        if repeat:
+            spice.log(f"aim {aim:.2f} ps repeats {repeat[0]:.2f} ps")
+            results.append(done[repeat[0]])
+            continue
         stem = f"inject_{aim:+.2f}".replace(".", "p").replace("+", "").replace("-", "m")
         results.append(bench.inject(aim, stem))
+        if done is not None:
+            done[aim] = results[-1]
     return results
+
+
+def largest_advance(bench, found):
+    """Best of found and of a scan down to the first aim that pairs, refined twice about the best"""
+    done = {}
+    found = list(found)
+    for aim in SCAN_PS:
+        found += scan(bench, [aim], done)
+        if np.isfinite(found[-1][1]):
+            break
+
+    # halve the step about the best point
+    step = abs(SCAN_PS[1] - SCAN_PS[0])
+    for _ in range(REFINE_STEPS):
+        step /= 2
+        best = max((item for item in found if np.isfinite(item[1])), key=lambda item: item[1])
+        found += [item for item in scan(bench, [best[0] * 1e12 - step, best[0] * 1e12 + step], done)
+                  if not any(item is other for other in found)]
+    valid = sorted((item for item in found if np.isfinite(item[1])), key=lambda item: item[0])
+    return max(valid, key=lambda item: item[1]), valid
 
 
 def main():
@@ -329,15 +386,8 @@ def main():
               f"{(centre[1] - low_a) / (centre[0] - low_e):.3f} and "
               f"{(high_a - centre[1]) / (high_e - centre[0]):.3f}")
 
-    # scan for the largest advance, then halve the step about the best point
-    found = [centre] + sides + scan(bench, LOW_PS + SCAN_PS)
-    step = SCAN_PS[1] - SCAN_PS[0]
-    for _ in range(REFINE_STEPS):
-        step /= 2
-        best = max((item for item in found if np.isfinite(item[1])), key=lambda item: item[1])
-        found += scan(bench, [best[0] * 1e12 - step, best[0] * 1e12 + step])
-    valid = sorted((item for item in found if np.isfinite(item[1])), key=lambda item: item[0])
-    best = max(valid, key=lambda item: item[1])
+    # search for the largest advance, which lies at the top of the pairable range
+    best, valid = largest_advance(bench, [centre] + sides)
     spice.log(f"largest advance at e {best[0] * 1e12:.1f} ps")
     for error, advance, _ in valid:
         spice.log(f"  e {error * 1e12:7.2f} ps  advance {advance * 1e12:7.2f} ps")

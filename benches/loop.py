@@ -49,6 +49,10 @@ SETPOINT_CODE = 2
 ADVANCE_PS = 4.5
 LOCK_LOW, LOCK_HIGH = SETPOINT_CODE - 1, SETPOINT_CODE
 REF_DELAY = 1.0e-9
+
+# About 60 points a ring period. The step is capped by tmax almost everywhere, so a 4 ps cap runs
+# 3.3 times faster than 1 ps; it moved a free-running period by 0.05 % at ss.
+STEP = "4p"
 HARNESS = spice.ROOT / "build" / "rtl" / "loop_harness.vvp"
 
 CORE_PORTS = ("ref cl5 cl4 cl3 cl2 cl1 cl0 fl6 fl5 fl4 fl3 fl2 fl1 fl0 nl4 nl3 nl2 nl1 nl0 "
@@ -143,7 +147,7 @@ def free_running_deck(ctx, stand_ins, coarse, fine, stop):
     deck += f"""
 .save v({prefix}p1)
 .control
-tran 1p {stop:.4g} uic
+tran {STEP} {stop:.4g} 0 {STEP} uic
 write free.raw v({prefix}p1)
 .endc
 .end
@@ -172,17 +176,22 @@ def calibrate(ctx, stand_ins):
             measured[coarse, fine] = free_running_frequency(ctx, stand_ins, coarse, fine)
         return measured[coarse, fine]
 
-    # find the lowest band at or below the target with the fine code at mid-scale
-    low, high = 0, 63
-    while low < high:
-        middle = (low + high) // 2
-        if frequency(middle, 64) > TARGET:
-            low = middle + 1
+    # guess the band from two probes, the period being close to linear in the coarse code
+    first, second = 16, 48
+    slope = (1 / frequency(second, 64) - 1 / frequency(first, 64)) / (second - first)
+    guess = first + (1 / TARGET - 1 / frequency(first, 64)) / slope
+    band = int(np.clip(np.ceil(guess), 0, 63))
+
+    # step to the lowest band at or below the target with the fine code at mid-scale
+    for _ in range(64):
+        if frequency(band, 64) > TARGET:
+            if band == 63:
+                raise spice.SimulationError("no band reaches down to the target")
+            band += 1
+        elif band > 0 and frequency(band - 1, 64) <= TARGET:
+            band -= 1
         else:
-            high = middle
-    if frequency(low, 64) > TARGET:
-        raise spice.SimulationError("no band reaches down to the target")
-    band = low
+            break
     if band > 0 and frequency(band - 1, 64) - TARGET < TARGET - frequency(band, 64):
         band -= 1
 
@@ -289,7 +298,7 @@ def loop_deck(ctx, stand_ins, vvp, stop):
     deck += f"""
 .save {probes}
 .control
-tran 1p {stop:.4g} uic
+tran {STEP} {stop:.4g} 0 {STEP} uic
 write loop.raw {probes}
 .endc
 .end
@@ -414,7 +423,7 @@ def plot(ctx, prefix, rows, path):
 def main(argv):
     parser = argparse.ArgumentParser(description="closed-loop bench")
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins")
-    parser.add_argument("--track-cycles", type=int, default=36)
+    parser.add_argument("--track-cycles", type=int, default=28)
     parser.add_argument("--pullin", type=int, default=3)
     parser.add_argument("--offset-codes", type=float, default=3.0)
     parser.add_argument("--plot", help="while designing: write a PNG of the lock transient")
@@ -429,8 +438,9 @@ def main(argv):
     ctx = spice.context(rest, cells=cells_for(stand_ins), kit_cells=KIT_CELLS, name="loop")
     spice.log(f"loop bench at {ctx.label}, stand-ins: {', '.join(stand_ins) or 'none'}")
 
-    # reset, synchroniser, five register writes and start, then pull-in and restart
-    start_cycles = 2 + 2 + 2 * 6 + 1 + args.pullin + 3
+    # set-up and start on the harness's bus clock (3.2 ns), INJ from the second reference rise,
+    # then pull-in and restart
+    start_cycles = 1 + args.pullin + 3
     stop = REF_DELAY + (start_cycles + args.track_cycles) * TREF
     prefix = "" if stand_ins else "xcore."
     if args.analyse_only and not ctx.under_signoff:

@@ -17,6 +17,14 @@ module loop_harness (
 );
 
   localparam logic [7:0] CONTROL = 8'h00;
+  // The set-up writes run on a 5 GHz bus clock of the harness's own, so that the transistor deck
+  // does not spend a dozen reference cycles on them. The logic moves to the reference after the
+  // start write, so the sequencer enters INJ on the first reference edge that follows.
+  localparam integer     SETUP_HALF_PS = 100;
+
+  logic        setup_clk;
+  logic        on_ref;
+  wire         clk_logic = on_ref ? \ref  : setup_clk;
 
   logic        rst_n;
   logic        psel;
@@ -34,7 +42,7 @@ module loop_harness (
   time         edge_time;
 
   ctrl dut (
-    .clk     (\ref ),
+    .clk     (clk_logic),
     .clk_cnt (clk_cnt),
     .rst_n   (rst_n),
     .t       (t),
@@ -147,15 +155,25 @@ module loop_harness (
     $fclose(preset_file);
   endtask
 
+  // One rising edge of the logic's clock: a set-up clock period, or the next reference edge
+  task automatic clock_edge();
+    if (on_ref) begin
+      @(posedge \ref );
+    end else begin
+      #(SETUP_HALF_PS) setup_clk = 1'b1;
+      #(SETUP_HALF_PS) setup_clk = 1'b0;
+    end
+  endtask
+
   task automatic apb_write(input logic [7:0] address, input logic [15:0] data);
     psel    <= 1'b1;
     penable <= 1'b0;
     pwrite  <= 1'b1;
     paddr   <= address;
     pwdata  <= data;
-    @(posedge \ref );
+    clock_edge();
     penable <= 1'b1;
-    @(posedge \ref );
+    clock_edge();
     psel    <= 1'b0;
     penable <= 1'b0;
     pwrite  <= 1'b0;
@@ -167,22 +185,28 @@ module loop_harness (
     pwrite  = 1'b0;
     paddr   = '0;
     pwdata  = '0;
+    setup_clk = 1'b0;
+    on_ref  = 1'b0;
     read_preset();
 
     // Pulse reset after every process is waiting, so the outputs are never unknown after time zero.
     rst_n = 1'b1;
     #0 rst_n = 1'b0;
 
-    // Hold reset for two reference cycles, then wait out the synchroniser
-    repeat (2) @(posedge \ref );
+    // Hold reset for two clock cycles, then wait out the synchroniser
+    repeat (2) clock_edge();
     rst_n <= 1'b1;
-    repeat (2) @(posedge \ref );
+    repeat (2) clock_edge();
 
-    // Write presets and start
+    // Write presets and start on the set-up clock
     foreach (write_address[i])
       apb_write(write_address[i], write_data[i]);
     apb_write(CONTROL, 16'h0001);
-    $display("loop_harness: start written at %0t ps", $time);
+
+    // Hand the logic to the reference while both clocks are low
+    wait (\ref  == 1'b0);
+    on_ref = 1'b1;
+    $display("loop_harness: logic on the reference at %0t ps", $time);
   end
 
   // Log every reference cycle

@@ -1,5 +1,7 @@
 """TDC bench"""
 
+import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -21,11 +23,21 @@ TUNE_STEP = 8
 # A bench reference cycle is three ring periods, not 16, to keep a corner near 10 minutes.
 # The flops are static, so the shorter cycle changes nothing in the capture.
 PERIODS_PER_CYCLE = 3
-COARSE_PS = np.arange(-16.0, 26.01, 1.0)
+LOW_PS, HIGH_PS = -16.0, 26.0
+COARSE_POINTS = 25
+BRACKET_PS = 1.0
+SETPOINT_BRACKET_PS = 0.5
+REFINE_RUNS = 3
 FINE_SPAN_PS = 1.0
 FINE_STEP_PS = 0.1
 EDGE = 15e-12
-MAX_STEP = "0.5p"
+LEAD_IN = 0.3e-9
+CALIBRATION_LENGTH = 2.1e-9
+TUNE_LENGTH = 1.5e-9
+# The sweeps take 2 ps, which moved the set-point by about +0.12 ps against 0.5 ps at tt
+# (doc/tdc.md). The tune only picks a whole coarse code, so it may take 4 ps.
+MAX_STEP = "2p"
+TUNE_MAX_STEP = "4p"
 
 # stand-ins for the injector drain and the window, outbuf and divider clock inputs
 RING_LOADS = """
@@ -87,7 +99,7 @@ def code_sources(vdd, coarse, fine):
     return "\n".join(lines)
 
 
-def deck(ctx, dut, codes, ref_edges, win_edges, stop_time, raw, vectors):
+def deck(ctx, dut, codes, ref_edges, win_edges, stop_time, raw, vectors, max_step=None):
     """DCO, pulse_gen, injector gate and TDC for one run"""
     vdd = ctx.vdd
     taps = " ".join(f"t{i}" for i in range(7, -1, -1))
@@ -124,7 +136,7 @@ def deck(ctx, dut, codes, ref_edges, win_edges, stop_time, raw, vectors):
                 for net in ("ref", "pulse", "pulse_copy", "win")),
         ".options reltol=1e-4",
         ".control",
-        f"tran 0.1p {stop_time:.6e} 0 {MAX_STEP} uic",
+        f"tran 0.1p {stop_time:.6e} 0 {max_step or ctx.extra.get('max_step', MAX_STEP)} uic",
         f"write {raw} {' '.join(vectors)}",
         ".endc",
         ".end",
@@ -132,77 +144,94 @@ def deck(ctx, dut, codes, ref_edges, win_edges, stop_time, raw, vectors):
     return "\n".join(lines) + "\n"
 
 
-def free_run(ctx, dut, codes, stem, length=2.0e-9):
-    """Period and p1 falls of the free-running ring"""
-    data = run(ctx, deck(ctx, dut, codes, [], [], length, f"{stem}.raw", ["v(p1)"]), stem)
-    falls = measure.crossings(data["time"], data["v(p1)"], ctx.vdd / 2, "fall")
-    falls = falls[falls > length / 3]
-    if falls.size < 3:
-        raise spice.SimulationError(f"the ring did not start in {stem}")
-    return float(np.median(measure.periods(falls))), falls
-
-
 def run(ctx, text, stem):
     spice.run(ctx, text, stem)
     return spice.read_raw(ctx.run_dir / f"{stem}.raw")
 
 
+def free_run(ctx, dut, codes, stem, length=TUNE_LENGTH):
+    """Period and p1 falls of the free-running ring"""
+    data = run(ctx, deck(ctx, dut, codes, [], [], length, f"{stem}.raw", ["v(p1)"],
+                         TUNE_MAX_STEP), stem)
+    falls = measure.crossings(data["time"], data["v(p1)"], ctx.vdd / 2, "fall")
+    if falls[falls > length / 3].size < 3:
+        raise spice.SimulationError(f"the ring did not start in {stem}")
+    return float(np.median(measure.periods(falls[falls > length / 3]))), falls
+
+
 def tune(ctx, dut):
     """Coarse code nearest 4.0 GHz, the period being close to linear in the code"""
     coarse, fine = START_CODES
-    first, _ = free_run(ctx, dut, (coarse, fine), "tune_first")
+    first, first_falls = free_run(ctx, dut, (coarse, fine), "tune_first")
     other = coarse + (TUNE_STEP if first < TARGET_PERIOD else -TUNE_STEP)
-    second, _ = free_run(ctx, dut, (other, fine), "tune_second")
+    second, second_falls = free_run(ctx, dut, (other, fine), "tune_second")
     slope = (second - first) / (other - coarse)
     best = int(np.clip(round(coarse + (TARGET_PERIOD - first) / slope), 0, 63))
     spice.log(f"coarse code {best} for 4.0 GHz (period {first * 1e12:.1f} ps at {coarse}, "
               f"{second * 1e12:.1f} ps at {other})")
-    return best, fine
+
+    # interpolate the edges of the chosen code, to place the calibration windows
+    count = min(first_falls.size, second_falls.size)
+    share = (best - coarse) / (other - coarse)
+    falls = first_falls[:count] + share * (second_falls[:count] - first_falls[:count])
+    period = first + share * (second - first)
+    return (best, fine), falls, period
 
 
-def window_edges(planned, period):
+def calibrate(ctx, dut, codes, falls, period):
+    """p1 falls and period of the ring with its window running, and the delay to the pulse"""
+    # Run the window from the tuned edges, because it loads p5 and slows the ring.
+    count = math.ceil((CALIBRATION_LENGTH - LEAD_IN) / (PERIODS_PER_CYCLE * period)) + 1
+    windows = window_edges(predict_edges(falls, period, count), period)
+    probe = 1.0e-9
+    ref_edges = [(probe, True), (probe + 0.5e-9, False)]
+    data = run(ctx, deck(ctx, dut, codes, ref_edges, windows, CALIBRATION_LENGTH, "idle.raw",
+                         ["v(p1)", "v(pulse)"]), "idle")
+    falls = measure.crossings(data["time"], data["v(p1)"], ctx.vdd / 2, "fall")
+    if falls.size < 6 or falls[-1] < CALIBRATION_LENGTH - 0.5e-9:
+        raise spice.SimulationError("the ring did not start")
+    pulse = measure.crossings(data["time"], data["v(pulse)"], ctx.vdd / 2, "rise")
+    if pulse.size != 1:
+        raise spice.SimulationError(f"{pulse.size} pulses from one reference edge")
+    period = float(falls[-1] - falls[-1 - PERIODS_PER_CYCLE]) / PERIODS_PER_CYCLE
+    return falls, period, float(pulse[0] - probe)
+
+
+def predict_edges(falls, period, count):
+    """Natural p1 fall of each cycle, from the idle run where it reaches and extrapolated beyond"""
+    start = int(np.searchsorted(falls, LEAD_IN))
+    index = start + PERIODS_PER_CYCLE * np.arange(count)
+    last = falls.size - 1
+    inside = index <= last
+    return np.where(inside, falls[np.minimum(index, last)], falls[-1] + (index - last) * period)
+
+
+def window_edges(natural, period):
     """Window high from 0.4 T before to 0.6 T after the set-point instant of each cycle"""
     edges = []
-    for t_nat in planned:
+    for t_nat in natural:
         nominal = t_nat - SETPOINT_PS * 1e-12
         edges += [(nominal - 0.4 * period, True), (nominal + 0.6 * period, False)]
     return edges
 
 
-def calibrate(ctx, dut, codes):
-    """Free-running period and phase, and the delay from reference to pulse"""
-    probe = 1.0e-9
-    ref_edges = [(probe, True), (probe + 0.5e-9, False)]
-    data = run(ctx, deck(ctx, dut, codes, ref_edges, [], 3.0e-9, "idle.raw",
-                         ["v(p1)", "v(pulse)"]), "idle")
-    falls = measure.crossings(data["time"], data["v(p1)"], ctx.vdd / 2, "fall")
-    falls = falls[falls > 1.8e-9]
-    if falls.size < 3:
-        raise spice.SimulationError("the ring did not start")
-    pulse = measure.crossings(data["time"], data["v(pulse)"], ctx.vdd / 2, "rise")
-    if pulse.size != 1:
-        raise spice.SimulationError(f"{pulse.size} pulses from one reference edge")
-    return float(np.median(measure.periods(falls))), falls[-1], float(pulse[0] - probe)
-
-
-def sweep(ctx, dut, codes, errors_ps, period, anchor, latency, stem):
-    """One reference cycle of a few ring periods for each planned error"""
+def sweep(ctx, dut, codes, plan, errors_ps, stem):
+    """One reference cycle for each planned error, against the given natural edges"""
     vdd = ctx.vdd
-    planned = anchor + PERIODS_PER_CYCLE * period * (np.arange(len(errors_ps)) + 2)
-    windows = window_edges(planned, period)
-    stop_time = planned[-1] + 1.6 * period
-
-    # find the natural edges with the window running and the reference idle
-    data = run(ctx, deck(ctx, dut, codes, [], windows, stop_time, f"{stem}_ring.raw",
-                         ["v(p1)"]), f"{stem}_ring")
-    falls = measure.crossings(data["time"], data["v(p1)"], vdd / 2, "fall")
-    natural = np.array([falls[np.argmin(np.abs(falls - t))] for t in planned])
+    count = len(errors_ps)
+    natural = plan["natural"][:count]
+    period = plan["period"]
+    latency = plan["latency"]
+    stop_time = natural[-1] + 1.6 * period
 
     # place each reference edge against its own natural edge
     ref_edges = []
     for t_nat, error in zip(natural, errors_ps):
         rise = t_nat - error * 1e-12 - latency
         ref_edges += [(rise, True), (rise + 0.5 * PERIODS_PER_CYCLE * period, False)]
+
+    # keep the window pattern of the first run, so the ring repeats its edges
+    windows = plan["windows"][:2 * count]
     vectors = ["v(p1)", "v(p5)", "v(pulse)"] + [f"v(t{i})" for i in range(8)] + ["i(vtdc)"]
     data = run(ctx, deck(ctx, dut, codes, ref_edges, windows, stop_time, f"{stem}.raw",
                          vectors), stem)
@@ -213,32 +242,80 @@ def sweep(ctx, dut, codes, errors_ps, period, anchor, latency, stem):
     p1_fall = measure.crossings(time, data["v(p1)"], vdd / 2, "fall")
     t0 = measure.crossings(time, data["v(pulse)"], vdd / 2, "rise")
     t0 = t0[t0 > natural[0] - period]
-    if t0.size != len(errors_ps):
-        raise spice.SimulationError(f"{t0.size} pulses in {stem}, {len(errors_ps)} planned")
+    if t0.size != count:
+        raise spice.SimulationError(f"{t0.size} pulses in {stem}, {count} planned")
     errors = measure.injection_errors(p5_rise, t0, p1_fall, period) * 1e12
+    edges = np.array([p1_fall[np.argmin(np.abs(p1_fall - t))] for t in natural])
 
     # read the word a period and a half after each stop
     bits = np.array([np.interp(t0 + 1.5 * period, time, data[f"v(t{i})"]) > vdd / 2
                      for i in range(8)]).T
-    codes_read = bits.sum(axis=1)
+    found = bits.sum(axis=1)
     bubbles = int(sum(np.any(row[1:] & ~row[:-1]) for row in bits))
 
     # sum the charge drawn by the TDC
     window = (time > t0[0] - period) & (time < t0[-1] + 2 * period)
     charge = -np.trapezoid(data["i(vtdc)"][window], time[window])
-    energy = charge * vdd / len(errors_ps)
-    return errors, codes_read, bubbles, energy
+    energy = charge * vdd / count
+    # The first cycle comes early in the ring's start, so its own e is left out here.
+    spice.log(f"{stem}: codes {' '.join(str(code) for code in found)}, natural edges within "
+              f"{np.max(np.abs(edges - natural)) * 1e12:.3f} ps and e within "
+              f"{np.max(np.abs(errors - errors_ps)[1:], initial=0):.3f} ps of the plan")
+    return errors, found, bubbles, energy, edges
 
 
-def boundaries(errors, codes):
-    """Error at each code boundary m-1|m, the middle of the gap between both sides"""
+def brackets(errors, codes):
+    """Highest e read below and lowest e read at or above each code boundary m-1|m"""
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes)
+    if errors.shape != codes.shape or errors.ndim != 1:
+        raise ValueError(f"{errors.shape} errors against {codes.shape} codes")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors hold NaN or inf")
+    if np.any((codes < 0) | (codes > 8)):
+        raise ValueError("a code lies outside 0 to 8")
     result = {}
     for m in range(1, 9):
         below = errors[codes < m]
         above = errors[codes >= m]
         if below.size and above.size:
-            result[m] = 0.5 * (below.max() + above.min())
+            result[m] = (float(below.max()), float(above.min()))
     return result
+
+
+def staircase(spans, widths):
+    """Rising trial errors that split every bracket wider than its width, with their boundaries"""
+    # Allow a tenth over the width, because a trial lands a few hundredths of a picosecond off
+    # its plan and would otherwise cost a further run.
+    trials = {}
+    for m, (low, high) in sorted(spans.items()):
+        width = widths.get(m)
+        if width is None or high - low <= 1.1 * width:
+            continue
+        count = math.ceil((high - low) / width - 1e-9)
+        for part in range(1, count):
+            error = round(low + (high - low) * part / count, 3)
+            trials.setdefault(error, []).append(m)
+    order = sorted(trials)
+    return np.array(order), [trials[error] for error in order]
+
+
+def refined_widths(spans):
+    """Bracket widths for the two lowest and two highest boundaries and the set-point"""
+    found = sorted(spans)
+    widths = {m: BRACKET_PS for m in found[:2] + found[-2:]}
+    if SETPOINT_CODE in spans:
+        widths[SETPOINT_CODE] = SETPOINT_BRACKET_PS
+    return widths
+
+
+def ladder(low, high, step):
+    """Rising errors a step apart from just above low to at least high"""
+    if not (np.isfinite(low) and np.isfinite(high)) or step <= 0:
+        raise ValueError(f"no ladder from {low} to {high} in steps of {step}")
+    low, high = min(low, high), max(low, high)
+    count = max(1, math.ceil((high - low) / step - 1e-9))
+    return low + step * np.arange(1, count + 1)
 
 
 def monotonic(errors, codes):
@@ -246,43 +323,99 @@ def monotonic(errors, codes):
     return bool(np.all(np.diff(codes[order]) >= 0))
 
 
-def characterize(ctx, dut, codes=None):
-    """Coarse sweep, then a fine sweep about the set-point boundary"""
+def characterize(ctx, dut):
+    """Coarse sweep, refinement of the outer and set-point boundaries, then a fine ladder"""
     spice.log(f"corner {ctx.label}, run folder {ctx.run_dir}")
-    codes = codes or tune(ctx, dut)
-    period, anchor, latency = calibrate(ctx, dut, codes)
+    codes, falls, period = tune(ctx, dut)
+    falls, period, latency = calibrate(ctx, dut, codes, falls, period)
     spice.log(f"ring period {period * 1e12:.2f} ps, reference to pulse {latency * 1e12:.1f} ps")
 
-    spice.log(f"coarse sweep of {COARSE_PS.size} cycles")
-    errors, found, bubbles, energy = sweep(ctx, dut, codes, COARSE_PS, period, anchor, latency,
-                                           "coarse")
-    edges = boundaries(errors, found)
+    # coarse sweep from predicted edges
+    coarse = np.linspace(LOW_PS, HIGH_PS, COARSE_POINTS)
+    natural = predict_edges(falls, period, coarse.size)
+    plan = dict(natural=natural, period=period, latency=latency,
+                windows=window_edges(natural, period))
+    spice.log(f"coarse sweep of {coarse.size} cycles")
+    errors, found, bubbles, energy, edges = sweep(ctx, dut, codes, plan, coarse, "coarse")
+
+    # later runs repeat the coarse window pattern, so its own edges place them
+    plan["natural"] = edges
+    everything = [(errors, found)]
+
+    # split the wide brackets, each run rising from a cycle at the bottom of the range
+    for attempt in range(REFINE_RUNS):
+        spans = brackets(*map(np.concatenate, zip(*everything)))
+        trials, steps = staircase(spans, refined_widths(spans))
+        if not trials.size:
+            break
+        spice.log(f"refine run {attempt + 1} at " + ", ".join(f"{e:.2f}" for e in trials)
+                  + " ps")
+        stem = f"refine{attempt + 1}"
+        result = sweep(ctx, dut, codes, plan, np.concatenate([[LOW_PS], trials]), stem)
+        if result[1][0] >= min(min(m) for m in steps):
+            raise spice.SimulationError(f"{stem} started from code {result[1][0]}")
+        everything.append(result[:2])
+        bubbles += result[2]
+    spans = brackets(*map(np.concatenate, zip(*everything)))
+    trials, steps = staircase(spans, refined_widths(spans))
+    if trials.size:
+        raise spice.SimulationError(f"boundaries {sorted(set(sum(steps, [])))} still too wide "
+                                    f"after {REFINE_RUNS} runs")
+    edges = {m: 0.5 * (low + high) for m, (low, high) in spans.items()}
     if SETPOINT_CODE not in edges:
         raise spice.SimulationError(f"no set-point boundary in the coarse sweep (codes {found})")
     spice.log("coarse boundaries " + ", ".join(f"{m}: {v:.2f} ps" for m, v in edges.items()))
-
-    centre = edges[SETPOINT_CODE]
-    fine = np.arange(centre - FINE_SPAN_PS, centre + FINE_SPAN_PS + 1e-9, FINE_STEP_PS)
-    spice.log(f"fine sweep of {fine.size} cycles about {centre:.2f} ps")
-    fine_errors, fine_found, fine_bubbles, _ = sweep(ctx, dut, codes, fine, period, anchor,
-                                                     latency, "fine")
-    fine_edges = boundaries(fine_errors, fine_found)
-    if SETPOINT_CODE not in fine_edges:
-        raise spice.SimulationError(f"no set-point boundary in the fine sweep (codes {fine_found})")
-    setpoint = fine_edges[SETPOINT_CODE]
-
     steps = sorted(edges)
     if len(steps) < 3:
         raise spice.SimulationError(f"only {len(steps)} code boundaries in the sweep")
     lsb = np.polyfit(steps, [edges[m] for m in steps], 1)[0]
-    everything = (np.concatenate([errors, fine_errors]), np.concatenate([found, fine_found]))
+    spice.log(f"lsb {lsb:.3f} ps")
+
+    # rise through the set-point bracket from the bottom of the range
+    low, high = spans[SETPOINT_CODE]
+    fine = np.concatenate([[LOW_PS], ladder(low, high, FINE_STEP_PS)])
+    spice.log(f"fine sweep of {fine.size - 1} cycles about {edges[SETPOINT_CODE]:.2f} ps")
+    fine_errors, fine_found, fine_bubbles, _, _ = sweep(ctx, dut, codes, plan, fine, "fine")
+    everything.append((fine_errors, fine_found))
+    if fine_found[0] >= SETPOINT_CODE:
+        raise spice.SimulationError(f"the fine sweep started from code {fine_found[0]}")
+    # every cycle so far was approached from below, so the ladder narrows the same bracket
+    rising = brackets(*map(np.concatenate, zip(*everything))).get(SETPOINT_CODE)
+    if rising is None:
+        raise spice.SimulationError(f"no set-point boundary in the fine sweep (codes {fine_found})")
+    low, high = rising
+    if high - low > 1.5 * FINE_STEP_PS:
+        raise spice.SimulationError(f"the fine sweep left {low:.2f} to {high:.2f} ps open")
+    setpoint = 0.5 * (low + high)
+    spice.log(f"set-point boundary from below {setpoint:.2f} ps")
+
+    # come down from the top of the range to the lower end of the fine window
+    check = np.array([HIGH_PS, setpoint - FINE_SPAN_PS])
+    check_errors, check_found, check_bubbles, _, _ = sweep(ctx, dut, codes, plan, check, "check")
+    everything.append((check_errors, check_found))
+    if check_found[0] < SETPOINT_CODE:
+        raise spice.SimulationError(f"the check started from code {check_found[0]}")
+    spice.log(f"from above, {check_errors[1]:.2f} ps read code {check_found[1]}")
+    if check_found[1] >= SETPOINT_CODE:
+        raise spice.SimulationError(f"no set-point boundary in the fine sweep: "
+                                    f"{check_errors[1]:.2f} ps read code {check_found[1]} "
+                                    f"from above")
+    bubbles += fine_bubbles + check_bubbles
+
+    all_errors, all_found = map(np.concatenate, zip(*everything))
     return dict(codes=codes, period=period, lsb=lsb, setpoint=setpoint, edges=edges,
-                monotonic=monotonic(*everything), bubbles=bubbles + fine_bubbles,
+                monotonic=monotonic(all_errors, all_found), bubbles=bubbles,
                 energy=energy)
 
 
 def main():
     ctx = spice.context(sys.argv[1:], cells=CELLS, kit_cells=KIT_CELLS, name="tdc")
+
+    # rerun the sweeps at another step cap to check the chosen one
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--max-step", default=MAX_STEP)
+    ctx.extra["max_step"] = parser.parse_known_args(sys.argv[1:])[0].max_step
+    spice.log(f"sweeps capped at {ctx.extra['max_step']}")
     result = characterize(ctx, ["dco.sp", "tdc.sp"])
     if result["bubbles"]:
         spice.log(f"{result['bubbles']} words with bubbles")

@@ -71,19 +71,32 @@ bash .ci/run
 `make test` is the test command itself: pytest on `tests/`, then `signoff run` on every
 configuration in `signoff/`, failing on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-Other targets: `make setup`, `make netlists`, `make rtl` and `make dco-bench CORNER=ss`.
+Other targets: `make setup`, `make netlists`, `make rtl`, `make dco-bench CORNER=ss` and `make dco-sweep CORNER=ss TEMP=105`, which sweeps all 64 bands where CI sweeps the carry pairs (see doc/dco.md).
 
 ## CPU time and the loop bench
 
 The transistor loop deck holds 775 FinFETs: 533 in the IP's own blocks, 140 in the kit cells
 that stand for the logic's drivers and inputs, and 102 in the reference driver, the clock-tree
-stub's loads and the enable tie. On one thread it runs at 3.4 to 3.9 s a simulated nanosecond at
-tt (loop bench, `cpu_s_per_ns`, in a whole sign-off run and in `make loop CORNER=tt`), with KLU
-and a 1 ps step, so a settling run of 50 reference cycles
-takes about 13 minutes and the bench as a whole, with its eight free-running runs that find the
-band and fine gain, about 16 to 18 minutes. A whole `.ci/run` took 19 minutes on this machine. That is under 30 minutes, so the loop bench runs the whole
-settling run on transistors and does not use the two runs that the specification allows
-instead.
+stub's loads and the enable tie. On this machine an ASAP7 device costs about 10 us a Newton
+iteration when one job runs and about 18 us when eight run side by side, as they do in CI.
+
+| step cap | CPU a simulated ns, one job | same, eight jobs (CI) | run |
+|---|---|---|---|
+| 1 ps | 24 s | 36 s | first ns of the ss loop deck, by hand, and the ss loop in a sign-off run |
+| 2 ps | 15 s | | first ns of the ss loop deck, by hand |
+| 4 ps | 7.5 s | 11.8 s | first ns of the ss loop deck, by hand, and `cpu_s_per_ns` of the loop bench at tt |
+
+At a 1 ps step a settling run of 50 reference cycles would take about 2 hours in CI. The time
+step is capped by tmax almost everywhere, so the loop bench runs with a 4 ps cap (about 60 points
+a ring period). Against a 1 ps cap this moved the period of a free-running ring by 0.05 %
+(0.21 ps in 414 ps, core at ss), which the FTL absorbs like any other frequency offset. The logic
+writes its presets and the start on a bus clock of the harness's own, so the run spends no
+reference cycles on register writes, and the settling run is 141 ns long (35 reference cycles).
+It takes about 28 minutes at tt under CI's load and about 18 minutes alone, and the bench as a
+whole, with its six free-running runs that find the band and fine gain, about 30 minutes. That
+is at the specification's 30-minute line, so the loop bench still runs the whole settling run on
+transistors and does not use the two runs that the specification allows instead. On a machine
+that is slower still, the two runs must take its place.
 
 ## Layout of the tree
 

@@ -44,7 +44,10 @@ load fins on p2 to p5.
 
 The figures below come from the schematic, each from one run of benches/dco.py at its corner and
 temperature, with the run folder build/runs/dco_CORNER_TEMP (for example build/runs/dco_ss_105).
-Each folder holds the bench output (bench.out) and the tuning table (tuning.csv).
+Each folder holds the bench output (bench.out) and the tuning table (tuning.csv). These runs swept
+every band with a 1 ps step, which is the bench's `--all-bands` sweep at a finer step. The bench as it
+runs now (carry pairs, 4 ps sweep step) gives the same figures at ss 105 C to the digits of the
+table except fmax, which reads 4.921 GHz (see Running the bench).
 
 | corner | temp (C) | fmin (GHz) | fmax (GHz) | least overlap (%) | Kfine (MHz/code) | fine span (coarse steps) | power at 4 GHz (mW) | codes for 4.0 GHz (c, f) |
 |---|---|---|---|---|---|---|---|---|
@@ -111,12 +114,18 @@ Run the bench from the project folder, one corner at a time.
 
     .venv/bin/python benches/dco.py --corner ss --temp 105 --run-dir build/runs/dco_ss_105
 
-It probes the top and bottom bands, runs every band at fine 0 and 127 (128 transients of about
-five periods each, measured over the last three), and then runs three longer transients around
-the 4.0 GHz code for Kfine (over 16 codes) and the supply power. A run takes 1.5 to 3.5 minutes on
-one core, the longest at ss 105 C. It fails if any run fails or does not oscillate. Add `--plot`
-to write doc/img/dco_tuning_tt.png. The module constant CELLS lists the leaf cells that the bench
-needs.
+The bench probes the top band (c = 0, f = 0) and the bottom band (c = 63, f = 127) to size its
+runs. It then runs the 20 bands of the carry pairs (below) at fine 0 and 127, each transient about
+five predicted periods long and measured over its last three. The bottom probe is used as its own
+sweep point because it ran the same codes with a longer lead-in. Next it brackets the band for
+4.0 GHz with a few more bands, runs the neighbours of that band at fine 0 for the coarse step, and
+runs three longer transients (11.5 periods, measured over the last eight) around the 4.0 GHz code
+for Kfine (over 16 codes) and the supply power. It fails if any run fails or does not oscillate,
+or if the measured bands do not bracket 4.0 GHz.
+
+Add `--all-bands` to sweep every band at both fine ends (128 runs) in place of the carry pairs.
+Add `--plot` to write doc/img/dco_tuning_tt.png, together with `--all-bands` so that the curves
+hold every band. The module constant CELLS lists the leaf cells that the bench needs.
 
 | figure | meaning |
 |---|---|
@@ -126,6 +135,76 @@ needs.
 | power_4g_mw | mean power from vdd at the codes nearest 4.0 GHz |
 | band_4g, fine_4g | the codes for 4.0 GHz |
 | fine_span_steps | fine span over the mean coarse step at that band |
+
+The run folder also receives tuning.csv with the frequencies of every band that was run and the
+overlap of every pair of which both bands were run.
+
+### Swept bands
+
+A step of the coarse code from c to c + 1 clears the trailing ones of c and sets the bit above
+them. The coarse step, and with it the overlap of the pair, therefore depends on which bits flip
+(the carry class, 0 to 5 trailing ones) and on the frequency of the band. Every bit is one switch
+with its own capacitor, so within a class the same capacitors switch at every pair, and the
+overlap changes slowly and smoothly with the band frequency. The least overlap of a class is then
+found at its lowest or highest pair, and the bench runs exactly these 11 of the 63 pairs.
+
+| trailing ones of c | pairs (c, c + 1) that are run | pairs in the class |
+|---|---|---|
+| 0 | 0/1, 62/63 | 32 |
+| 1 | 1/2, 61/62 | 16 |
+| 2 | 3/4, 59/60 | 8 |
+| 3 | 7/8, 55/56 | 4 |
+| 4 | 15/16, 47/48 | 2 |
+| 5 | 31/32 | 1 |
+
+Either code only adds load, so fmax is found at c = 0, f = 0 and fmin at c = 63, f = 127, and
+both lie in this set.
+
+The subset was checked against a full sweep at ss 105 C (`--all-bands`, 4 ps sweep step, run
+folder build/runs/dco_cpu/all_bands, schematic). Both find the least overlap of 22.76 % at the
+pair 15/16, and every other figure that comes from the sweep (fmin, fmax, the codes for 4.0 GHz and
+the fine span) is the same in both. The full sweep at a 1 ps step (build/runs/dco_cpu/before) also
+finds its least overlap, 22.77 %, at the pair 15/16. Within every class but one, the least
+overlap of the full sweep lies at an end of the class. In the class with two trailing ones, the
+pair 35/36 (26.23 %) lies 0.03 points below the end pair 59/60 (26.26 %) and 3.5 points above the
+least overlap of all pairs. Run `--all-bands` at a corner to record the full curves when the coarse
+bank changes.
+
+The band for 4.0 GHz is the band whose fine span holds 4.0 GHz nearest its middle. The position of
+4.0 GHz in a band's span falls as the band rises, so the bench interpolates between the two
+measured bands that straddle the middle of the span and runs the two bands around the estimate
+until two adjacent bands straddle it. At ss 105 C that took one more band (c = 5), and c = 6 at
+fine 0 for the coarse step.
+
+### Step caps and run time
+
+| runs | step cap | difference against a 1 ps step at ss 105 C |
+|---|---|---|
+| probes, sweep and bracketing | 4 ps, and at most a fiftieth of the predicted period | periods longer by 0.11 to 0.50 ps (0.014 to 0.25 %) over all 128 sweep runs, fmax 4.921 against 4.933 GHz, least overlap 22.76 against 22.77 % |
+| the two Kfine runs (8 codes below and above) | 2 ps | both periods longer by 0.07 ps, kfine_mhz 1.5235 against 1.5244 |
+| the run at the 4.0 GHz code (power, fine_4g) | 1 ps | kept, because a 2 ps step lengthens the period by 0.07 ps, which is 0.8 of a fine code and moves fine_4g from 44 to 43, and a 4 ps step by 0.36 ps |
+
+The longer periods lower fmax by 0.25 % at ss 105 C, which is on the safe side of its limit. The
+other corners were not rerun. The 4 ps step also moves the estimate of the 4.0 GHz code, around
+which the Kfine runs are placed, from 47 to 43 at ss 105 C. The code found from the detail runs is
+44 in both cases, and kfine_mhz reads 1.5235 against 1.5182 MHz because its 16 codes are now
+centred nearer that code. The supply power is integrated from the first to the last measured edge,
+with the current interpolated at both edges, which raised power_4g_mw by 0.06 % on the same run.
+
+The comparison runs are build/runs/dco_cpu/before (the bench with every band and a 1 ps step),
+build/runs/dco_cpu/all_bands and build/runs/dco_cpu/steps (the three detail runs at 1, 2 and 4 ps),
+all at ss 105 C from the schematic.
+
+The CPU time of one bench run at ss 105 C, the slowest corner, was measured with `/usr/bin/time -f
+"%U user %S sys %e wall"` around the bench command, which counts the ngspice processes. Other jobs
+shared the 8-core machine during every measurement (load average 3 to 7), so a run on an idle
+machine takes less.
+
+| sweep | transients | CPU (s) | run folder |
+|---|---|---|---|
+| carry pairs (default) | 47 | 181, 206 and 203 in three runs | build/runs/dco_cpu |
+| every band (`--all-bands`, detail runs all at 1 ps) | 132 | 592 | build/runs/dco_cpu/all_bands |
+| every band at a 1 ps step (the bench before the step caps) | 133 | 2073 | build/runs/dco_cpu/before |
 
 The bench loads the ring nodes with stand-ins for the blocks on them: a 24-fin NMOS drain with its
 gate low on p1, a 2 + 2 fin inverter on p2 and 4 + 4 fin inverters on p3 to p5, each on its own

@@ -116,11 +116,27 @@ Without the evaluate-node keepers the count was lost after 20 to 60 ns with ce l
 
 ## Results
 
-The bench runs the divider and retime on a five-stage bench ring whose node load is fitted so
-that it runs at N x 250 MHz for each N from 13 to 19. It releases rst on a pulse_copy edge
-aligned with a p1 fall, as the loop does, and counts p2 and p4 cycles against win and dout for
-two windows. It then checks two cal16 windows with a freeze after each at the corner's fastest
-ring, and the ratio at N = 8, 11, 13, 16, 19 and 31 on a clock source at that speed.
+The bench runs the divider and retime on a five-stage bench ring whose node load is set so that
+it runs at N x 250 MHz for each N from 13 to 19. It releases rst on a pulse_copy edge aligned
+with a p1 fall, as the loop does, and counts p2 and p4 cycles against win and dout over the first
+window. It then checks two cal16 windows with a freeze after each at the corner's fastest ring,
+and the ratio at N = 8, 11, 13, 16, 19 and 31 on a clock source at that speed, two pulses at
+each.
+
+| figure | meaning |
+|---|---|
+| ndiv_errors | ratios whose first dout pulse after the release does not come on p4 rising edge N - 1 |
+| window_errors | ratios at which a win or dout edge breaks the window rule |
+| cal16_ok | 1 when the cal16 count, the gated clock and the hold of q are all correct |
+| fmax_ok | 1 when every fmax ratio pulses after N and 2N edges |
+| window_margin_ps | least time from a dout edge to the p2 fall that samples it |
+| win_delay_ps | largest delay of a win edge after its p2 fall |
+| power_mw | divider and retime supply at N = 16, over the last 16 ring periods of the run |
+
+The table below was made with the earlier bench (two windows a ratio, a 1 ps step). The bench as
+it runs now gives the same counts at ss 105 C, with the timing figures moved as described under
+Step cap and run length. It printed 0, 0, 1 and 1, a window margin of 24.61 ps, a win delay of
+31.87 ps and 0.01894 mW there (run build/runs/divider_cpu/final, 4 ps step).
 
 | corner | temp (C) | ndiv_errors | window_errors | cal16_ok | fmax_ok | window_margin_ps | win_delay_ps | power_mw | run |
 |---|---|---|---|---|---|---|---|---|---|
@@ -132,9 +148,8 @@ ring, and the ratio at N = 8, 11, 13, 16, 19 and 31 on a clock source at that sp
 | ss | 0 | 0 | 0 | 1 | 1 | 27.3 | 30.3 | 0.017 | div_ss_0 |
 | ff | 105 | 0 | 0 | 1 | 1 | 37.5 | 19.8 | 0.026 | div_ff_105 |
 
-window_margin_ps is the least time from a dout edge to the p2 fall that samples it (it is
-smallest at N = 19), win_delay_ps the largest delay of a win edge after its p2 fall, and
-power_mw the divider and retime supply at N = 16 (4.0 GHz). Run folders are under build/runs/.
+window_margin_ps is smallest at N = 19 and win_delay_ps largest at N = 13. Run folders are
+under build/runs/.
 
 The fastest clocks in the bench are 7.7, 6.6 and 9.2 GHz at tt, ss and ff, 5 to 10 % above the
 DCO bench's fmax plus 10 %. Runs outside the bench, all at the corner temperature, found:
@@ -156,6 +171,77 @@ Run the bench from the project folder:
 
     .venv/bin/python benches/divider.py --corner ss --run-dir build/runs/div_ss
 
-It takes about 3 minutes a corner on one core and exits non-zero when a simulation fails. The
-bench ring and its fit are in benches/divider.py, so the bench needs no file outside the
-project. Update FMAX_GHZ there when the DCO's range moves.
+It exits non-zero when a simulation fails. The bench ring and its fit are in benches/divider.py,
+so the bench needs no file outside the project. Update FMAX_GHZ there when the DCO's range
+moves. tests/test_divider_bench.py covers the bench's ring fit and release measurement.
+
+### Ring placement
+
+Two hold runs, with the divider held in reset and the ring at 5 and 25 fF a node, give the ring
+period and the time of the first p1 fall. Both are straight lines in the node load to within
+0.1 ps at ss, so the bench reads the load for each frequency and the p1 fall to release on from
+these lines instead of running a hold run at every N. The kit buffer's delay from pulse_src to
+pulse_copy is timed on a second pulse in the hold runs, because the first pulse, close to the
+start of the run, passes 0.5 ps sooner.
+
+After each window and cal16 run the bench checks that the ring ran within 2 % of its frequency
+and that pulse_copy rose within 1 ps of a p1 fall. If either misses, it measures the ring in a
+hold run at that load, refines the load once if the frequency is still off, and repeats the
+run. At ss 105 C no run needed this, and pulse_copy rose 0.47 to 0.58 ps after the p1 fall
+(run build/runs/divider_cpu/final).
+
+### One window a ratio
+
+At the release the chain holds p = 0000, m = 1111 with every cell clock high, which is its state
+just after a dout rising edge, and the dout flop feeds nothing back into the chain. Every later
+window therefore repeats the first edge for edge, so the bench checks one window per N, followed
+by 1.5 ring periods in which dout and win must fall and stay low. In the two-window bench at ss
+105 C (1 ps step, run build/runs/divider_cpu/before), the win and dout edges of the second window
+matched those of the first to 0.01 ps at every N from 13 to 19. The steady-state cycle at speed
+is still covered by the fmax run, which counts two pulses at each of its ratios.
+
+The divider is held in reset from the first pulse at 0.05 ns, div_rst falls at 0.3 ns, and the
+release comes on the first p1 fall after 0.5 ns (it was after 1.4 ns). The bench ring runs at its
+final period from its first cycle.
+
+### Step cap and run length
+
+Every run uses trapezoidal integration with a 4 ps step cap, which is 52 to 77 points a ring
+period in the window runs and 38 at the 6.6 GHz of cal16 and fmax at ss. The same decks were run
+with a 1 ps cap at ss 105 C (schematic, decks from build/runs/divider_cpu/after, 1 ps runs in
+build/runs/divider_cpu/step1p).
+
+| figure | 1 ps | 4 ps |
+|---|---|---|
+| ratios and window rule, N = 13, 16, 19 | no errors | no errors |
+| cal16 freezes (gated edges, q) | 37 and 4, 60 and 11 | 37 and 4, 60 and 11 |
+| fmax counts, every ratio | N, 2N | N, 2N |
+| dout after the clock rise in fmax (ps) | 27.76 | 27.91 |
+| window margin at N = 19 (ps) | 24.73 | 24.61 |
+| win delay at N = 13 (ps) | 31.37 | 31.87 |
+| win delay at N = 19 (ps) | 28.72 | 29.33 |
+| power at N = 16 (mW) | 0.018942 | 0.018938 |
+| ring period at N = 13 and 19 (ps) | 307.45, 210.07 | 307.79, 210.57 |
+
+Every count is the same. The 4 ps step makes window_margin_ps 0.1 to 0.2 ps smaller and
+win_delay_ps 0.5 to 0.6 ps larger, both on the pessimistic side, and slows the bench ring by up
+to 0.24 %. The ring is placed from hold runs at the same step, so the window runs sit at their
+frequencies to within 0.05 %. Note that at ff the fmax clock of 9.2 GHz gets 27 points a period,
+and the step was compared against 1 ps at ss only.
+
+power_mw is now averaged over exactly one divide cycle (the last 16 ring periods of the N = 16
+run). The earlier bench averaged from 0.5 ns after the release to the end of the second window,
+which gave 0.01904 mW in the before run against 0.01894 mW now.
+
+### Run time
+
+| bench | runs at ss 105 C | CPU time | run |
+|---|---|---|---|
+| earlier (1 ps, two windows, a hold run at every N) | 2 fit, 8 or more hold, 7 window, cal16, fmax | about 32 minutes (estimated) | build/runs/divider_cpu/before |
+| now (4 ps, one window) | 2 fit, 7 window, cal16, fmax | 346 s | build/runs/divider_cpu/final |
+
+The earlier bench was stopped after 21 minutes, at the start of its cal16 run, and the estimate
+adds the 1 ps runs of the cal16 and fmax decks. Both times were measured with
+`/usr/bin/time` around the bench command on this machine, with other jobs running (load average
+2 to 5). In the present bench the fmax run takes about 150 s, the cal16 run 60 s, each window run
+15 to 22 s and each fit run 5 s.

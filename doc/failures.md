@@ -36,6 +36,27 @@ each time exactly at the end of a falling ramp of the PULSE source of the refere
 buffers, which gives 5 ps edges and puts no breakpoints in the run, and the `d_cosim` delay is
 5 ps, which is small against the 4 ns reference period.
 
+### The loop bench timed out in CI
+
+A CI run stopped the loop bench at tt after its 40-minute limit. The machine had changed under
+the project: the 100-inverter check of the designer notes took 9.3 s alone where the notes give
+4.9 s, and the loop deck ran at 24 s a simulated ns alone and 36 s with eight jobs side by side,
+against 3.4 s when the bench was written. A 237 ns settling run would have taken over two hours.
+The first nanosecond of the loop deck, run with step caps of 1, 2 and 4 ps, took 1026, 527 and
+272 time points, so the step was set by tmax and not by the truncation error. The loop bench now
+caps the step at 4 ps, the harness writes the presets and the start on a bus clock of its own
+instead of spending 16 reference cycles on them, the band search starts from two probes instead
+of a bisection, and the run tracks for 28 cycles instead of 36. The bench at tt with 32 tracking
+cycles took 33 minutes with seven other jobs running and locked with 24 cycles in the window.
+Every other bench was cut to a few minutes a corner in the same way (see the block pages).
+
+### Step caps that the decks did not take
+
+A 4 ps cap on the TDC sweep deck stopped with "Timestep too small" at a reference edge (node
+`xbuffer_en.n_m0_g`), so the TDC bench keeps a 2 ps cap. The divider's fmax clock, rewritten as a
+`floor()` B source to avoid the extra points after each PULSE breakpoint, stopped the same way at
+11.6 ns, and the PULSE source stays.
+
 ### Bring-up with behavioural blocks did not meet the lock rule
 
 With the DCO and outbuf as transistors and pulse_gen, TDC and divider as behavioural Verilog,

@@ -86,20 +86,43 @@ stand-ins for the window clock, outbuf, divider and TDC replica inputs. pulse_co
 by a retime_ff clock input and a stand-in for the first TDC tap. The DCO codes also pass
 through HB1xp67 buffers. The testbench works through these steps:
 
-1. It tunes the DCO to 4.0 GHz at the corner, the coarse code from two free runs and the
-   fine code from two more.
-2. It runs the ring free for 4 ns and keeps the final node voltages. The nodes behind the
-   off switches of the coarse bank settle slowly, so every later run starts from this state.
+1. It tunes the DCO to 4.0 GHz at the corner, the coarse code from two free runs of 1.6 ns
+   and the fine code from two more.
+2. It continues the last tuning run, which already holds the final coarse code, for another
+   2.4 ns at the final fine code and keeps the final node voltages. The nodes behind the off
+   switches of the coarse bank settle slowly, so they get 4 ns at their code, and every later
+   run starts from this state. inj_en is already high here, as in every injection run.
 3. It runs the enable sequence on an idle drain. inj_en rises while ref is high and falls in
    the middle of the next pulse, which must give exactly one whole pulse, with pulse_copy on
    every edge. Two more runs change inj_en 25 ps before a ref edge and must give a whole
    pulse or none.
 4. It runs the ring once without a pulse (the schedule run), and then once for every aimed
    timing error with one pulse. It aims at e* = 3.5 ps first and corrects the aim until it
-   lands within 0.3 ps.
+   lands within 0.3 ps, then runs e* ± 2.9 ps for the injection strength.
+5. It searches for the largest advance. The aims 100, 80, 60, 40 and 20 ps are run from the
+   top down until one pairs, and the step is then halved twice about the best point (±10 ps,
+   then ±5 ps in e). An aim within 0.1 ps of one already run reuses that run.
 
-Each injection run takes about 5 s, and the testbench takes 70 to 100 s a corner. It exits
-non-zero when a simulation fails or the enable sequence goes wrong.
+Note that .ic cannot set the internal drain and thermal nodes of the BSIM-CMG devices (ngspice
+warns of an IC on a non-existent node and starts them at 0 V), so the ring nodes jump by up to
+0.3 V at every restart. The schedule run and every injection run start from the same state and
+share the jump, and edges in the first 100 ps are skipped. A restart from a state taken in the
+middle of the schedule was tried to shorten the injection runs further and did not continue the
+schedule's edges, so it is not used.
+
+The pulse is aimed at the first natural p1 fall more than 100 ps plus 2.25 periods after the
+restart. This leaves at least one free cycle before a pulse that comes half a period early,
+and the p5 to p1 delay that sets e is already within 0.005 ps of its settled value in the
+first cycle after the restart. The testbench exits non-zero when a simulation fails or the
+enable sequence goes wrong.
+
+The search relies on the shape of A(e). In every scan recorded here (the table under the
+injection strength and the full scan in build/runs/injection_cpu/before), A(e) rises with e up
+to the point where e can no longer be paired, so the highest aim that pairs gives the largest
+advance of the scan, and the points below it cannot win. The earlier version ran every scan point and also e = -10 and -5 ps, which were only
+logged. At ss and 105 C both versions pick the same points for dtau1. If A(e) ever fell with e,
+the shortened scan could only report a smaller dtau1, so it cannot turn a failing design into a
+passing one.
 
 The figures are defined as follows. All times are crossings of vdd/2.
 
@@ -110,13 +133,15 @@ The figures are defined as follows. All times are crossings of vdd/2.
 | pulse_ps | fall minus rise of pulse at the inj_nmos gate, in the run at e* |
 | pulse_copy_offset_ps | rise of pulse_copy minus t0, in the run at e*, positive when pulse_copy is late |
 | injection_strength | (A(e2) - A(e1)) / (e2 - e1), with e1 and e2 aimed at 0.6 and 6.4 ps (e* ± 2.9 ps) |
-| dtau1_ps | the largest advance over e* and e* ± 2.9 ps, e aimed at -10, -5, 20, 40, 60, 80 and 100 ps, and two halvings of the step about the best point. A run counts only when e can be paired and the ring returns to one edge a period. |
+| dtau1_ps | the largest advance over e*, e* ± 2.9 ps and the search of step 5. A run counts only when e can be paired and the ring returns to one edge a period. |
 | pulse_gen_power_mw | mean power from the pulse_gen supply over one reference period holding one pulse, in the enable sequence |
 
 ## Results
 
 The figures below come from the schematic, in the run folders named, with the DCO as it stood
-when they ran.
+when they ran. Every row except the last was made by the earlier version of the testbench, with
+a 0.5 ps step cap in every run, and has not been rerun. The last row is the current testbench
+at ss and 105 C (step caps as in the next section).
 
 | corner | temp (C) | pulse_ps | pulse_copy_offset_ps | dtau1_ps | injection_strength | A(e*) (ps) | power (mW) | run |
 |---|---|---|---|---|---|---|---|---|
@@ -127,10 +152,43 @@ when they ran.
 | ss | 105 | 48.1 | 0.42 | 56.9 | 0.575 | 7.65 | 0.0011 | build/runs/inj_ss |
 | ff | 0 | 37.4 | -0.10 | 38.1 | 0.597 | 8.41 | 0.0013 | build/runs/inj_ff |
 | ff | 105 | 38.8 | 0.30 | 41.6 | 0.588 | 8.35 | 0.0020 | build/runs/inj_ff_105 |
+| ss | 105 | 48.1 | 0.43 | 57.1 | 0.573 | 7.81 | 0.0011 | build/runs/injection_cpu |
 
 With the wire load doubled (cwire 0.3 fF), the width is 53.7 ps at ss and 39.7 ps at ff
 (build/runs/inj_ss_wire2 and inj_ff_wire2). At ss the scan stops at e = 92.6 ps, beyond which
 e can no longer be paired, so Dtau1 there is at least 56.9 ps.
+
+## Step cap and run time
+
+The runs that give edge times (the enable sequence, the schedule and every injection run) use
+trap integration with a 2 ps step cap, about 125 points a 4 GHz period. The tuning and settling
+runs only pick codes and leave a state, so they use a 4 ps cap. The table compares the figures
+at ss and 105 C with the same tuning and settling runs (codes c 5, f 42) and only the cap of the
+other runs changed. All of them are from the schematic.
+
+| cap | pulse_ps | pulse_copy_offset_ps | injection_strength | A(e1), A(e2) (ps) | dtau1_ps | power (mW) | run |
+|---|---|---|---|---|---|---|---|
+| 0.5 ps | 48.100 | 0.415 | 0.5744 | 6.14, 9.50 | 56.95 | 0.0011274 | build/runs/injection_cpu/cap_0.5p |
+| 2 ps | 48.057 | 0.426 | 0.5732 | 6.18, 9.54 | 57.12 | 0.0011304 | build/runs/injection_cpu |
+| 4 ps | 47.974 | 0.445 | 0.5780 | 6.26, 9.62 | 56.96 | 0.0011410 | build/runs/injection_cpu/cap_4p |
+
+At 2 ps the pulse width and the pulse_copy offset stay within 0.05 ps of the 0.5 ps run, and
+the injection strength within 0.002. A(e) moves by +0.04 ps at both side points, which cancels
+in the strength. dtau1_ps moves by 0.17 ps, mostly because the best point lands 0.18 ps higher
+in e, where A(e) rises by about 0.76 ps a picosecond. The power moves by 0.3 %. A 4 ps cap about
+triples the error of the pulse width and of the pulse_copy offset and adds 1.2 % to the power,
+and the advance then varies by up to 0.05 ps from one cycle to the next, so that cap is used
+only for tuning and settling.
+
+At ss and 105 C the testbench takes 90 s of CPU when run alone and 122 s with a load average of
+about 5 from other jobs (build/runs/injection_cpu/after and build/runs/injection_cpu, with the
+same figures). It makes 4 tuning runs, 1 settling run, 3 enable runs, the schedule and 9
+injection runs, with one more when the first aim at e* misses by more than 0.3 ps, as it does
+there. The earlier version
+took 614 s of CPU at the same corner (build/runs/injection_cpu/before). It ran 5 tuning runs, a
+4 ns settling run and 14 injection runs, each with a lead of 3 periods, at a 0.5 ps cap. Its
+figures there were pulse_ps 48.101, pulse_copy_offset_ps 0.416, injection_strength 0.5749,
+dtau1_ps 56.87 and 0.0011274 mW, with the fine code tuned to 46 instead of 42.
 
 ## Injection strength and the advance at the set-point
 
@@ -150,6 +208,11 @@ does, which shortens the next stage's delay, so a pulse that arrives exactly at 
 edge still moves the ring by about 6 ps. In lock the advance equals the phase the ring loses
 over N periods, so the sawtooth on the output, and the reference spur, follow A(e*) rather
 than e*. At the planned set-point the sawtooth is about 8 ps, which gives -29.8 dBc at 4.0 GHz and tt.
+
+The values of A(e) below come from the full scan of the earlier version of the testbench at a
+0.5 ps cap. The ss row was rerun at that version in build/runs/injection_cpu/before and gave the
+same values. The current testbench no longer runs e = -10 and -5 ps, and it runs the aims of
+20 and 40 ps only when no higher aim pairs.
 
 | e (ps) | -10 | -5 | 0.6 | 3.4 | 6.4 | 20 | 45 |
 |---|---|---|---|---|---|---|---|
