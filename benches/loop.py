@@ -51,7 +51,8 @@ LOCK_LOW, LOCK_HIGH = SETPOINT_CODE - 1, SETPOINT_CODE
 REF_DELAY = 1.0e-9
 
 # About 60 points a ring period. The step is capped by tmax almost everywhere, so a 4 ps cap runs
-# 3.3 times faster than 1 ps; it moved a free-running period by 0.05 % at ss.
+# 3.3 times faster than 1 ps; it moved a free-running period by 0.05 % at ss. A run that stops on
+# a too-small time step is run again with the cap halved (spice.run).
 STEP = "4p"
 HARNESS = spice.ROOT / "build" / "rtl" / "loop_harness.vvp"
 
@@ -123,7 +124,7 @@ def ring_start(prefix):
             f"v({prefix}p5)=0\n")
 
 
-def free_running_deck(ctx, stand_ins, coarse, fine, stop):
+def free_running_deck(ctx, stand_ins, coarse, fine, stop, step):
     """The core with constant codes, no reference and the divider held"""
     includes = spice_files(stand_ins) + (() if stand_ins else ("ringinject.sp",))
     deck = spice.deck_head(ctx, "* loop bench: free-running core", includes)
@@ -147,7 +148,7 @@ def free_running_deck(ctx, stand_ins, coarse, fine, stop):
     deck += f"""
 .save v({prefix}p1)
 .control
-tran {STEP} {stop:.4g} 0 {STEP} uic
+tran {step} {stop:.4g} 0 {step} uic
 write free.raw v({prefix}p1)
 .endc
 .end
@@ -157,7 +158,7 @@ write free.raw v({prefix}p1)
 
 def free_running_frequency(ctx, stand_ins, coarse, fine):
     stop = 2.6e-9
-    deck, prefix = free_running_deck(ctx, stand_ins, coarse, fine, stop)
+    deck, prefix = free_running_deck(ctx, stand_ins, coarse, fine, stop, STEP)
     spice.run(ctx, deck, f"free_c{coarse}_f{fine}")
     waves = spice.read_raw(ctx.run_dir / "free.raw")
     edges = measure.crossings(waves["time"], waves[f"v({prefix}p1)"], ctx.vdd / 2, "rise")
@@ -279,7 +280,7 @@ def stand_in_lines(stand_ins):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(ctx, stand_ins, vvp, stop):
+def loop_deck(ctx, stand_ins, vvp, stop, step):
     includes = spice_files(stand_ins) + (() if stand_ins else ("ringinject.sp",))
     deck = spice.deck_head(ctx, "* loop bench: closed loop", includes)
     deck += supplies_and_reference(True)
@@ -298,7 +299,7 @@ def loop_deck(ctx, stand_ins, vvp, stop):
     deck += f"""
 .save {probes}
 .control
-tran {STEP} {stop:.4g} 0 {STEP} uic
+tran {step} {stop:.4g} 0 {step} uic
 write loop.raw {probes}
 .endc
 .end
@@ -454,12 +455,13 @@ def main(argv):
 
         # run the closed loop
         vvp = harness(ctx, stand_ins)
-        deck, prefix = loop_deck(ctx, stand_ins, vvp, stop)
+        deck, prefix = loop_deck(ctx, stand_ins, vvp, stop, STEP)
         spice.log(f"closed loop for {stop * 1e9:.0f} ns")
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         spice.run(ctx, deck, "loop")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        settings["cpu"] = cpu
+        step = max(spice.step_cap((ctx.run_dir / "loop.sp").read_text()))
+        settings.update(cpu=cpu, step_ps=step * 1e12)
         (ctx.run_dir / "settings.txt").write_text(json.dumps(settings))
 
     rows = read_log(ctx.run_dir / "ctrl_log.txt")
@@ -467,6 +469,7 @@ def main(argv):
     figures["coarse"] = settings["coarse"]
     figures["kfine_mhz"] = settings["gain"] / 1e6
     figures["cpu_s_per_ns"] = cpu / (stop * 1e9)
+    figures["step_ps"] = settings["step_ps"]
     for name, value in figures.items():
         spice.figure(name, value)
     if args.plot:

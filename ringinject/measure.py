@@ -259,10 +259,13 @@ def injection_errors(p5_rise, pulse_rise, p1_fall, period=None):
     that fall comes within half a period. For each injection the delay d is the
     median own delay of the free-running p5 rises since the previous pulse rise
     (from the start of the run for the first pulse), or, when there are none,
-    of those up to the next pulse rise. The injection is paired with the p5 rise
-    whose natural fall p5 + d lies nearest t0, and e = p5 + d - t0, so e is
-    positive when the ring is slow. An injection without a free-running cycle
-    on either side, or without a p5 rise within half a period, raises.
+    of those up to the next pulse rise. A p5 rise after t0 may already have been
+    moved by the pulse, so the natural rises are the last p5 rise before t0 and
+    that rise plus one period. The injection is paired with the natural rise
+    whose fall p5 + d lies nearest t0, and e = p5 + d - t0, so e is positive
+    when the ring is slow. An injection without a free-running cycle on either
+    side, without a p5 rise before it, or without a natural fall within half a
+    period, raises.
     """
     p5_rise = _increasing("p5_rise", p5_rise, 2)
     pulse_rise = _increasing("pulse_rise", pulse_rise, 1)
@@ -291,7 +294,10 @@ def injection_errors(p5_rise, pulse_rise, p1_fall, period=None):
         chosen = before if before.any() else behind
         if not chosen.any():
             raise ValueError(f"no free-running cycle next to the injection at {t0:.6e} s")
-        natural = p5_rise + np.median(delay[chosen])
+        earlier = p5_rise[p5_rise < t0]
+        if earlier.size == 0:
+            raise ValueError(f"no p5 rise before the injection at {t0:.6e} s")
+        natural = earlier[-1] + np.array([0.0, period]) + np.median(delay[chosen])
 
         # pair the nearest natural fall
         error = natural[np.argmin(np.abs(natural - t0))] - t0

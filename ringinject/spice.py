@@ -162,20 +162,77 @@ r"could not find a valid modelname", r"unknown subckt", r"Unknown model",
 ]
 
 
-def run(ctx, deck, stem, timeout=None, allowed=()):
-    """Write a deck beside a .spiceinit and run ngspice on it; fail on any error in the log"""
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+TRAN_LINE = re.compile(r"^([ \t]*\.?tran)((?:[ \t]+\S+)+?)([ \t]+uic)?[ \t]*$", re.I | re.M)
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 4p, 0.5p or 2.6e-09"""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)s?", text.strip(),
+                         re.I)
+    if not match:
+        raise SimulationError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2).lower(), 1.0)
+
+
+def step_cap(deck):
+    """The step cap of each tran line of a deck, in seconds (TMAX, else TSTEP)"""
+    caps = []
+    for match in TRAN_LINE.finditer(deck):
+        values = [spice_number(word) for word in match.group(2).split()]
+        if len(values) < 2:
+            raise SimulationError(f"tran line without a stop time: {match.group(0).strip()}")
+        caps.append(values[3] if len(values) > 3 else values[0])
+    return caps
+
+
+def halve_step(deck):
+    """The deck with the step cap of every tran line halved"""
+    def halve(match):
+        values = [spice_number(word) for word in match.group(2).split()]
+        if len(values) < 2:
+            raise SimulationError(f"tran line without a stop time: {match.group(0).strip()}")
+        if len(values) > 3:
+            values[3] /= 2
+            values[0] = min(values[0], values[3])
+        else:
+            values[0] /= 2
+        words = " ".join(f"{value:.6g}" for value in values)
+        return f"{match.group(1)} {words}{match.group(3) or ''}"
+
+    text, count = TRAN_LINE.subn(halve, deck)
+    if count == 0:
+        raise SimulationError("the deck has no tran line")
+    return text
+
+
+def run(ctx, deck, stem, timeout=None, allowed=(), halvings=2):
+    """Write a deck beside a .spiceinit and run ngspice on it; fail on any error in the log
+
+    A run that stops on a too-small time step is run again from the start with every step cap
+    halved, at most halvings times; the deck in {stem}.sp is the one that ran last, and each
+    stopped run's log is kept as {stem}_stopped{n}.log.
+    """
     ctx.run_dir.mkdir(parents=True, exist_ok=True)
     osdi = pdk_root() / "asap7/models/osdi/bsimcmg.osdi"
     (ctx.run_dir / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
     path = ctx.run_dir / f"{stem}.sp"
-    path.write_text(deck)
     log_path = ctx.run_dir / f"{stem}.log"
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
-    with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=ctx.run_dir, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=timeout)
-    text = log_path.read_text(errors="replace")
+    for attempt in range(halvings + 1):
+        path.write_text(deck)
+        with open(log_path, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=ctx.run_dir, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        text = log_path.read_text(errors="replace")
+        if attempt < halvings and re.search(r"Timestep too small", text) and step_cap(deck):
+            log_path.rename(ctx.run_dir / f"{stem}_stopped{attempt + 1}.log")
+            deck = halve_step(deck)
+            caps = ", ".join(f"{cap * 1e12:g} ps" for cap in sorted(set(step_cap(deck))))
+            log(f"{stem} stopped on a too-small time step; running it again with a step cap of {caps}")
+            continue
+        break
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode}; see {log_path}")
     for pattern in ERROR_PATTERNS:

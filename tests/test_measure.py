@@ -368,6 +368,21 @@ def test_injection_errors_of_known_size_and_sign():
     assert measure.injection_errors(p5, pulses, p1) == pytest.approx(errors, abs=1e-18)
 
 
+def test_injection_errors_ignore_a_p5_rise_moved_by_the_pulse():
+    errors = [40e-12, 60e-12, 3e-12]
+    p5, pulses, p1 = ring_run(errors, [25e-12] * 3)
+    for t0 in pulses:
+        moved = (p5 > t0) & (p5 < t0 + T / 2)
+        p5[moved] += 18e-12
+    assert measure.injection_errors(p5, pulses, p1, T) == pytest.approx(errors, abs=1e-18)
+
+
+def test_injection_errors_refuse_a_pulse_before_the_ring():
+    p5 = 1e-9 + np.arange(20) * T
+    with pytest.raises(ValueError):
+        measure.injection_errors(p5, [0.5e-9], p5 + 0.1 * T, T)
+
+
 def test_injection_errors_skip_the_disturbed_cycles():
     errors = [2e-12, 5e-12, 8e-12, 1e-12]
     p5, pulses, p1 = ring_run(errors, [25e-12] * 4, ratio=4)

@@ -89,14 +89,19 @@ iteration when one job runs and about 18 us when eight run side by side, as they
 At a 1 ps step a settling run of 50 reference cycles would take about 2 hours in CI. The time
 step is capped by tmax almost everywhere, so the loop bench runs with a 4 ps cap (about 60 points
 a ring period). Against a 1 ps cap this moved the period of a free-running ring by 0.05 %
-(0.21 ps in 414 ps, core at ss), which the FTL absorbs like any other frequency offset. The logic
-writes its presets and the start on a bus clock of the harness's own, so the run spends no
-reference cycles on register writes, and the settling run is 141 ns long (35 reference cycles).
-It takes about 28 minutes at tt under CI's load and about 18 minutes alone, and the bench as a
-whole, with its six free-running runs that find the band and fine gain, about 30 minutes. That
-is at the specification's 30-minute line, so the loop bench still runs the whole settling run on
-transistors and does not use the two runs that the specification allows instead. On a machine
-that is slower still, the two runs must take its place.
+(0.21 ps in 414 ps, core at ss), which the FTL absorbs like any other frequency offset. A run
+that stops on a too-small time step is run again from the start with the cap halved, which the
+loop deck at ff needs (it stops 20 ps after the pulse at 21.1 ns with a 4 ps cap), and the bench
+prints the cap that ran as `step_ps`. The logic writes its presets and the start on a bus clock
+of the harness's own, so the run spends no reference cycles on register writes, and the settling
+run is 141 ns long (35 reference cycles). It takes about 28 minutes at tt and ss under CI's load
+and about 18 minutes alone, and the bench as a whole, with its six free-running runs that find
+the band and fine gain, about 30 minutes. At ff the stopped run and the 2 ps rerun take about
+twice that. The tt and ss runs sit at the specification's 30-minute line and the ff run is over
+it, where the specification lets two shorter runs (a settling run on behavioural oscillator and
+dividers, and ten reference cycles on transistors) stand in. Those two runs are not built, so
+the loop bench runs the whole settling run on transistors at every corner, and CI takes about
+an hour instead of its 30-minute aim. Both are on `signoff/pending` (`loop_two_runs`).
 
 ## Layout of the tree
 

@@ -96,10 +96,12 @@ pulse at e = 3.5 ps, which the loop no longer uses as its set-point.
 
 ### TDC
 
-Bench `benches/tdc.py` at tt (see `doc/tdc.md`). The rising coarse sweep puts the code
-boundaries at -6.53, -3.52, 0.48, 3.49, 7.50, 11.51, 14.51 and 18.52 ps, with an LSB of 3.60 ps
-(0.145 of a stage delay). The loop holds the 1|2 boundary, at -3.52 ps. The flops carry about
-1 ps of hysteresis, which is open on `signoff/pending`.
+Bench `benches/tdc.py` at tt with a 2 ps step cap (see `doc/tdc.md`). Approached from below,
+the code boundaries lie at -7.31, -3.20, -0.01, 3.91, 7.85, 11.80, 15.25 and 18.23 ps, with an
+LSB of 3.70 ps (0.149 of a stage delay), and the refined 1|2 boundary, which the loop holds, at
+-3.35 ps. Approached from above, the same boundary reads 1.05 to 1.2 ps lower, because the flops
+settle a marginal decision towards their old output. The bench fails on that hysteresis, which
+is open on `signoff/pending`.
 
 ### Divider and retime
 

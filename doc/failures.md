@@ -55,7 +55,23 @@ Every other bench was cut to a few minutes a corner in the same way (see the blo
 A 4 ps cap on the TDC sweep deck stopped with "Timestep too small" at a reference edge (node
 `xbuffer_en.n_m0_g`), so the TDC bench keeps a 2 ps cap. The divider's fmax clock, rewritten as a
 `floor()` B source to avoid the extra points after each PULSE breakpoint, stopped the same way at
-11.6 ns, and the PULSE source stays.
+11.6 ns, and the PULSE source stays. The first sign-off run with the new caps then stopped the
+same way in three places that the single-corner runs had not reached: the loop deck at ff (20 ps
+after the pulse at 21.1 ns, 4 ps cap), the divider's fmax deck at tt and ff (4 ps) and the
+injection run at the set-point at ff (2 ps). At ff the loop deck stopped at the same instant with
+`itl4=50` and with `rshunt=1e12`, and `method=gear` stopped at 0.5 ns, so the cause is a step
+that jumps across a fast event rather than a floating node. `spice.run` now runs a deck that
+stops on a too-small time step again from the start with every cap halved, at most twice, and
+keeps the stopped run's log beside it.
+
+### e read high beyond the p5-to-p1 delay
+
+`injection_errors` paired each pulse with the measured p5 rise whose natural p1 fall lay nearest
+it. When e exceeds the p5-to-p1 delay (about 25 ps), that p5 rise comes after the pulse, which
+has already moved it. In the injection bench at ss and 105 °C the rise came 18.5 ps late, so a
+pulse 74 ps ahead of the natural fall read e = 92.6 ps. The natural rises are now the last p5
+rise before the pulse and that rise plus one period. The loop at tt read its starting phase error
+as 27.7 ps instead of 29.1 ps, and every figure near the set-point stayed the same.
 
 ### Bring-up with behavioural blocks did not meet the lock rule
 

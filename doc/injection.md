@@ -155,8 +155,10 @@ at ss and 105 C (step caps as in the next section).
 | ss | 105 | 48.1 | 0.43 | 57.1 | 0.573 | 7.81 | 0.0011 | build/runs/injection_cpu |
 
 With the wire load doubled (cwire 0.3 fF), the width is 53.7 ps at ss and 39.7 ps at ff
-(build/runs/inj_ss_wire2 and inj_ff_wire2). At ss the scan stops at e = 92.6 ps, beyond which
-e can no longer be paired, so Dtau1 there is at least 56.9 ps.
+(build/runs/inj_ss_wire2 and inj_ff_wire2). At ss the scan stopped at a reading of e = 92.6 ps,
+beyond which e could no longer be paired, so Dtau1 there is at least 56.9 ps. That reading was
+taken before the pairing fix in doc/failures.md (e read about 18 ps high at that point); the
+advance is unaffected.
 
 ## Step cap and run time
 
