@@ -335,12 +335,16 @@ def scan(bench, points, done=None):
 
 
 def largest_advance(bench, found):
-    """Best of found and of a scan down to the first aim that pairs, refined twice about the best"""
+    """Best of found and of a scan down to the first aim that pairs with a positive advance,
+    refined twice about the best"""
     done = {}
     found = list(found)
+
+    # A pulse that lands while p1 is still rising disturbs more than the next falling edge and
+    # reads as a large negative advance (-80 ps at e = 100 ps, ss), so the scan goes on below it.
     for aim in SCAN_PS:
         found += scan(bench, [aim], done)
-        if np.isfinite(found[-1][1]):
+        if np.isfinite(found[-1][1]) and found[-1][1] > 0:
             break
 
     # halve the step about the best point

@@ -40,6 +40,25 @@ def test_search_finds_the_top_of_the_pairable_range():
     assert ring.aims == pytest.approx([100.0, 80.0, 60.0, 65.0, 85.0, 75.0])
 
 
+class SlippingRing(Ring):
+    """Ring whose top aims pair with a large negative advance"""
+
+    def inject(self, aim_ps, stem):
+        error, advance, info = super().inject(aim_ps, stem)
+        if np.isfinite(advance) and error * 1e12 > 93.0 - 15.0 + 10.0:
+            return error, advance - 250e-12, info
+        return error, advance, info
+
+
+def test_search_goes_on_below_a_slipped_aim():
+    print("searching a ring whose top aim pairs with a large negative advance")
+    ring = SlippingRing(limit_ps=200.0)
+    best, _ = injection.largest_advance(ring, [])
+    assert ring.aims[:2] == pytest.approx([100.0, 80.0])
+    assert best[1] > 0
+    assert best[0] * 1e12 <= 88.0
+
+
 def test_search_keeps_a_larger_point_given_to_it():
     print("checking that a given point larger than every scan point wins")
     given = (3.5e-12, 80e-12, {})
