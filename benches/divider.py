@@ -36,6 +36,9 @@ EDGE = 15e-12
 # Against 1 ps at ss, a 4 ps cap changed no count and moved the timing figures by at most
 # 0.6 ps, to the pessimistic side (doc/divider.md).
 MAX_STEP = "4p"
+# The fmax clock runs up to 9.2 GHz (ff), and its deck stopped on a too-small time step with
+# 4 ps and 2 ps caps at tt and ff in a sign-off run, so it keeps 1 ps.
+FMAX_STEP = "1p"
 
 # Five equal stages like the DCO, with the node load set per run to place the frequency.
 # The other blocks' inputs on p1, p3 and p5 are part of that load.
@@ -443,7 +446,7 @@ Cw_clockb clockb 0 {{cwire*cap_scale}}
     deck += f"""
 .options reltol=1e-4
 .control
-tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP} uic
+tran 1p {stop * 1e12:.0f}p 0 {FMAX_STEP} uic
 write fmax.raw v(clock) v(dout) v(rst)
 .endc
 .end

@@ -207,7 +207,9 @@ final period from its first cycle.
 ### Step cap and run length
 
 Every run uses trapezoidal integration with a 4 ps step cap, which is 52 to 77 points a ring
-period in the window runs and 38 at the 6.6 GHz of cal16 and fmax at ss. The same decks were run
+period in the window runs and 38 at the 6.6 GHz of cal16 at ss. The fmax run keeps a 1 ps cap,
+because in a sign-off run its deck stopped on a too-small time step with 4 ps and with 2 ps at
+tt and ff (9.2 GHz at ff). The table's 4 ps column for fmax is from ss only. The same decks were run
 with a 1 ps cap at ss 105 C (schematic, decks from build/runs/divider_cpu/after, 1 ps runs in
 build/runs/divider_cpu/step1p).
 
@@ -226,8 +228,7 @@ build/runs/divider_cpu/step1p).
 Every count is the same. The 4 ps step makes window_margin_ps 0.1 to 0.2 ps smaller and
 win_delay_ps 0.5 to 0.6 ps larger, both on the pessimistic side, and slows the bench ring by up
 to 0.24 %. The ring is placed from hold runs at the same step, so the window runs sit at their
-frequencies to within 0.05 %. Note that at ff the fmax clock of 9.2 GHz gets 27 points a period,
-and the step was compared against 1 ps at ss only.
+frequencies to within 0.05 %. The step was compared against 1 ps at ss only.
 
 power_mw is now averaged over exactly one divide cycle (the last 16 ring periods of the N = 16
 run). The earlier bench averaged from 0.5 ns after the release to the end of the second window,
