@@ -424,7 +424,7 @@ def plot(ctx, prefix, rows, path):
 def main(argv):
     parser = argparse.ArgumentParser(description="closed-loop bench")
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins")
-    parser.add_argument("--track-cycles", type=int, default=28)
+    parser.add_argument("--track-cycles", type=int, default=36)
     parser.add_argument("--pullin", type=int, default=3)
     parser.add_argument("--offset-codes", type=float, default=3.0)
     parser.add_argument("--plot", help="while designing: write a PNG of the lock transient")

@@ -151,7 +151,7 @@ case below held for the plan as written.
        the pulse meets a falling edge (31 cycles at N = 13, 99 if FLL exits one count off), so a
        good chip can end in cal_fail.
      - Not built yet. The pull-in length is a register, and the loop run at tt shows the drift
-       (e from -67 ps at the first pulse, locked about 8 cycles later). The rule for the
+       (e from 27.7 ps at the first pulse, the TDC reading the set-point about 13 cycles later). The rule for the
        calibrating sequencer is in ``doc/ctrl.md``.
      - Pending: model cold start from several ring phases.
    * - 2

@@ -29,24 +29,25 @@ the logic is SystemVerilog, and the benches and measurements are Python.
 ## Results
 
 Every figure below comes from the schematic (no layout exists), from the run named beside it.
+The sign-off run is `bash .ci/run` on a clean clone of commit 1483a6b.
 Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| closed loop locks (all blocks transistors, logic in XSPICE) | 1 at tt, ss and ff (25, 27 and 25 cycles in the lock window) | 1 | loop bench at each corner |
-| settling from the first pulse (phase error -69 ps, fine code 3 slow) | 68 ns | | loop bench, tt |
-| reference spur | -36.4 dBc (tt), -33.9 dBc (ss), -37.7 dBc (ff) | at most -30 dBc | loop bench at each corner |
-| power locked at 4.0 GHz, tt | 0.33 mW | at most 12 mW | loop bench, tt |
-| timing error e in lock (least, greatest) | -5.3 and -2.7 ps | | loop bench, tt |
-| CPU time of the transistor loop deck | 3.4 to 3.9 s a simulated ns | | loop bench, tt (sign-off run and `make loop`) |
-| DCO range, tt 25 °C | 2.02 to 6.49 GHz | covers 3.2 to 4.8 GHz | dco bench, tt 25 °C |
-| DCO range, worst corners | fmin 3.06 GHz (ff 0 °C), fmax 4.93 GHz (ss 105 °C) | 3.2 and 4.8 GHz | dco bench, ff 0 °C and ss 105 °C |
-| least coarse-band overlap | 22.4 % (ss 0 °C) | at least 10 % | dco bench, ss 0 °C |
-| fine gain near 4.0 GHz | 1.37 to 1.52 MHz a code | | dco bench, every corner |
-| injection pulse width | 37.4 to 48.1 ps | 35 to 55 ps | injection bench, every corner and temperature |
-| Dtau1 | 38 to 57 ps | at least 12 ps | injection bench, every corner and temperature |
-| output edge, far end of the stub | 6.9 to 16.5 ps | at most 25 ps | outbuf bench, tt, ss, ff |
-| output duty cycle, far end | 50.0 to 50.4 % | 50 ± 3 % | outbuf bench, tt, ss, ff |
+| closed loop locks (all blocks transistors, logic in XSPICE) | 1 at tt and ss (20 and 18 cycles in the lock window at the end), FF_LOCK | 1 | loop bench at each corner, sign-off run |
+| settling from the first pulse (phase error 27.7 ps, fine code 3 slow) | 48 ns | | loop bench, tt, sign-off run |
+| reference spur | -35.5 dBc (tt), -33.6 dBc (ss), FF_SPUR | at most -30 dBc | loop bench at each corner, sign-off run |
+| power locked at 4.0 GHz, tt | 0.33 mW | at most 12 mW | loop bench, tt, sign-off run |
+| timing error e in lock (least, greatest) | -5.8 and -1.4 ps | | loop bench, tt, sign-off run |
+| CPU time of the transistor loop deck | 11.5 s a simulated ns (4 ps step cap, eight jobs running) | | loop bench, tt, sign-off run |
+| DCO range, worst corners | fmin 3.053 GHz (ff 0 °C), fmax 4.921 GHz (ss 105 °C) | 3.2 and 4.8 GHz | dco bench, sign-off run |
+| least coarse-band overlap | 22.4 % (ss 0 °C) | at least 10 % | dco bench, sign-off run |
+| fine gain near 4.0 GHz | 1.38 to 1.52 MHz a code | | dco bench, every corner and temperature, sign-off run |
+| injection pulse width | 37.4 to 48.1 ps | 35 to 55 ps | injection bench, tt, ss and ff, sign-off run |
+| Dtau1 | 38.5 to 60.7 ps | at least 12 ps | injection bench, tt, ss and ff, sign-off run |
+| injection strength b | 0.57 to 0.60 (unmet, pending) | at least 0.95 | injection bench, tt, ss and ff, sign-off run |
+| output edge, far end of the stub | 6.9 to 16.5 ps | at most 25 ps | outbuf bench, tt, ss, ff, sign-off run |
+| output duty cycle, far end | 49.98 to 50.11 % | 50 ± 3 % | outbuf bench, tt, ss, ff, sign-off run |
 
 ## Getting started
 
@@ -94,14 +95,16 @@ that stops on a too-small time step is run again from the start with the cap hal
 loop deck at ff needs (it stops 20 ps after the pulse at 21.1 ns with a 4 ps cap), and the bench
 prints the cap that ran as `step_ps`. The logic writes its presets and the start on a bus clock
 of the harness's own, so the run spends no reference cycles on register writes, and the settling
-run is 141 ns long (35 reference cycles). It takes about 28 minutes at tt and ss under CI's load
-and about 18 minutes alone, and the bench as a whole, with its six free-running runs that find
-the band and fine gain, about 30 minutes. At ff the stopped run and the 2 ps rerun take about
-twice that. The tt and ss runs sit at the specification's 30-minute line and the ff run is over
-it, where the specification lets two shorter runs (a settling run on behavioural oscillator and
-dividers, and ten reference cycles on transistors) stand in. Those two runs are not built, so
-the loop bench runs the whole settling run on transistors at every corner, and CI takes about
-an hour instead of its 30-minute aim. Both are on `signoff/pending` (`loop_two_runs`).
+run is 173 ns long (43 reference cycles, 36 of them tracking). With 28 tracking cycles the ff
+run ended with only 13 cycles in the lock window, because its first readings after the restart
+were saturated fast and the FTL first moved the wrong way for a few cycles. The run takes about
+33 minutes at tt and ss under CI's load and about 21 minutes alone, and the bench as a whole,
+with its six free-running runs that find the band and fine gain, about 36 minutes. At ff the
+stopped run and the 2 ps rerun take about twice that. Every corner is over the specification's
+30-minute line, where it lets two shorter runs (a settling run on behavioural oscillator and
+dividers, and ten reference cycles on transistors) stand in. Those two runs are not built, so the
+loop bench runs the whole settling run on transistors at every corner, and CI takes over an hour
+instead of its 30-minute aim. Both are on `signoff/pending` (`loop_two_runs`).
 
 ## Layout of the tree
 

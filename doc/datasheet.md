@@ -38,34 +38,38 @@ HB1xp67 cell, which stands for the logic's own driver or input.
 
 The loop bench (`benches/loop.py`, run by `make loop CORNER=...`) measures the DCO on the core
 at its corner, presets the band and a fine code three codes slow of the set-point, starts the
-logic in XSPICE and runs 237 ns on transistors. It counts the loop locked when the TDC code stays
-in the lock window (codes 1 and 2) and the fine code within ±2 codes for at least 16 reference
-cycles at the end.
+logic in XSPICE and runs 173 ns on transistors with a 4 ps step cap (a run that stops on a
+too-small time step is run again with the cap halved). It counts the loop locked when the TDC
+code stays in the lock window (codes 1 and 2) and the fine code within ±2 codes for at least 16
+reference cycles at the end.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | 1 | 1 |
-| cycles in the lock window at the end | 25 | 27 | 25 |
-| band, settled fine code | 18, 50 | 5, 54 | 40, 49 |
-| fine gain (MHz a code) | 1.40 | 1.52 | 1.40 |
-| e at the first pulse (ps) | -69 | -49 | -68 |
-| settling from the first pulse (ns) | 68 | 60 | 68 |
-| e in lock, least and greatest (ps) | -5.3, -2.7 | -2.6, 1.2 | -9.5, -4.0 |
-| reference spur (dBc) | -36.4 | -33.9 | -37.7 |
-| power, locked (mW) | 0.33 | 0.25 | 0.45 |
-| CPU time (s a simulated ns) | 3.4 | 3.4 | 3.5 |
+| locked | 1 | 1 | FF_locked |
+| cycles in the lock window at the end | 20 | 18 | FF_lock_cycles |
+| band, settled fine code | 18, 46.5 | 5, 51 | FF_band |
+| fine gain (MHz a code) | 1.39 | 1.51 | FF_kfine |
+| e at the first pulse (ps) | 27.7 | 70.4 | FF_e_start |
+| settling from the first pulse (ns) | 48 | 56 | FF_settle |
+| e in lock, least and greatest (ps) | -5.8, -1.4 | -3.2, 1.2 | FF_e |
+| reference spur (dBc) | -35.5 | -33.6 | FF_spur |
+| power, locked (mW) | 0.33 | 0.25 | FF_power |
+| step cap that ran (ps) | 4 | 4 | FF_step |
+| CPU time (s a simulated ns, eight jobs running) | 11.5 | 10.3 | FF_cpu |
 
 The power counts the IP's supply: the DCO, pulse generator, injector, TDC, divider, retime
 flops, output buffer and the kit cells at the logic boundary. The reference driver and the
 clock-tree loads run from supplies of their own. The logic's own power comes from its flow,
-which is not built yet. The columns are from the loop bench in a whole sign-off run
-(`bash .ci/run`); `make loop CORNER=tt` gives the same figures at tt.
+which is not built yet. The columns are from the loop bench in the sign-off run of commit
+1483a6b (`bash .ci/run` on a clean clone). At ss the lock window holds 18 cycles, two more than
+the rule needs.
 
 ![lock transient at tt](img/loop_lock_tt.png)
 
-The plot was made with `.venv/bin/python benches/loop.py --corner tt --plot
-doc/img/loop_lock_tt.png`. e at the first pulse is the start's phase error. The pulse can only
-pull the next falling edge in, so the ring walks in over a few cycles before the FTL starts.
+The plot was made from a run with 32 tracking cycles (`.venv/bin/python benches/loop.py --corner
+tt --track-cycles 32 --plot doc/img/loop_lock_tt.png`), four more than the bench's default. e at
+the first pulse is the start's phase error. The pulse can only pull the next falling edge in, so
+the ring walks in over a few cycles before the FTL starts.
 
 ## Blocks
 
@@ -75,24 +79,28 @@ Bench `benches/dco.py` at each corner and temperature (see `doc/dco.md`).
 
 | corner | temp (°C) | fmin (GHz) | fmax (GHz) | least overlap (%) | Kfine (MHz a code) | power at 4 GHz (mW) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 2.067 | 6.666 | 52.5 | 1.37 | 0.208 |
-| tt | 25 | 2.018 | 6.486 | 52.4 | 1.40 | 0.203 |
-| tt | 105 | 1.908 | 6.051 | 52.5 | 1.47 | 0.194 |
-| ss | 0 | 1.364 | 5.431 | 22.4 | 1.42 | 0.137 |
-| ss | 105 | 1.264 | 4.933 | 22.8 | 1.52 | 0.127 |
-| ff | 0 | 3.056 | 7.829 | 73.2 | 1.43 | 0.309 |
-| ff | 105 | 2.813 | 7.123 | 72.8 | 1.51 | 0.289 |
+| tt | 0 | 2.066 | 6.650 | 52.5 | 1.38 | 0.208 |
+| tt | 105 | 1.907 | 6.036 | 52.5 | 1.48 | 0.194 |
+| ss | 0 | 1.363 | 5.419 | 22.4 | 1.43 | 0.137 |
+| ss | 105 | 1.264 | 4.921 | 22.8 | 1.52 | 0.127 |
+| ff | 0 | 3.053 | 7.811 | 73.3 | 1.43 | 0.309 |
+| ff | 105 | 2.811 | 7.106 | 72.8 | 1.52 | 0.289 |
+
+The figures are from the sign-off run of commit 1483a6b, which sweeps the carry pairs of the
+coarse bank with a 4 ps step cap. `make dco-sweep` sweeps every band (doc/dco.md).
 
 ### Injection
 
-Bench `benches/injection.py` (see `doc/injection.md`). A(e*) is the advance of the ring by one
-pulse at e = 3.5 ps, which the loop no longer uses as its set-point.
+Bench `benches/injection.py` (see `doc/injection.md`), in the sign-off run of commit 1483a6b.
+A(e*) is the advance of the ring by one pulse at e = 3.5 ps, which the loop no longer uses as its
+set-point. At ff several injection runs stopped on a too-small time step with a 2 ps cap and ran
+again with 1 ps.
 
-| corner | temp (°C) | pulse (ps) | Dtau1 (ps) | injection strength | A at e = 3.5 ps (ps) |
-|---|---|---|---|---|---|
-| tt | 0 / 25 / 105 | 41.4 / 41.9 / 43.1 | 41.8 / 42.2 / 46.6 | 0.598 / 0.596 / 0.588 | 8.30 / 8.13 / 8.10 |
-| ss | 0 / 105 | 46.2 / 48.1 | 43.6 / at least 56.9 | 0.594 / 0.575 | 7.78 / 7.65 |
-| ff | 0 / 105 | 37.4 / 38.8 | 38.1 / 41.6 | 0.597 / 0.588 | 8.41 / 8.35 |
+| corner | pulse (ps) | Dtau1 (ps) | injection strength | pulse_copy offset (ps) |
+|---|---|---|---|---|
+| tt (25 °C) | 41.8 | 42.3 | 0.595 | -0.03 |
+| ss (105 °C) | 48.1 | 60.7 | 0.573 | 0.43 |
+| ff (0 °C) | 37.4 | 38.5 | 0.597 | -0.08 |
 
 ### TDC
 
@@ -101,24 +109,33 @@ the code boundaries lie at -7.31, -3.20, -0.01, 3.91, 7.85, 11.80, 15.25 and 18.
 LSB of 3.70 ps (0.149 of a stage delay), and the refined 1|2 boundary, which the loop holds, at
 -3.35 ps. Approached from above, the same boundary reads 1.05 to 1.2 ps lower, because the flops
 settle a marginal decision towards their old output. The bench fails on that hysteresis, which
-is open on `signoff/pending`.
+is open on `signoff/pending`. In the sign-off run of commit 1483a6b the bench failed the same way
+at tt, failed at ss because the 7|8 boundary moved between runs, and at ff gave an LSB of 3.77 ps
+and the 1|2 boundary at -6.05 ps, 2.55 ps from the set-point.
 
 ### Divider and retime
 
-Bench `benches/divider.py` (see `doc/divider.md`). Every ratio from 13 to 19 divides and meets
-the window rule at tt, ss and ff and at 0 and 105 °C, cal16 counts and holds, and every ratio
-from 8 to 31 divides at the corner's fastest clock (7.7, 6.6 and 9.2 GHz at tt, ss and ff). The
-least margin of the window flop is 24.9 ps (ss, N = 19).
+Bench `benches/divider.py` (see `doc/divider.md`), in the sign-off run of commit 1483a6b. Every
+ratio from 13 to 19 divides and meets the window rule at tt, ss and ff, cal16 counts and holds,
+and every ratio from 8 to 31 divides at the corner's fastest clock (7.7, 6.6 and 9.2 GHz at tt,
+ss and ff).
+
+| corner | window margin (ps) | win delay (ps) | power at N = 16 (mW) |
+|---|---|---|---|
+| tt (25 °C) | 33.3 | 24.9 | 0.0198 |
+| ss (105 °C) | 24.6 | 31.9 | 0.0189 |
+| ff (0 °C) | 38.5 | 19.5 | 0.0229 |
 
 ### Output buffer
 
-Bench `benches/outbuf.py` (see `doc/outbuf.md`), at the far end of the clock-tree stub.
+Bench `benches/outbuf.py` (see `doc/outbuf.md`), at the far end of the clock-tree stub, in the
+sign-off run of commit 1483a6b.
 
 | corner | edge, 20 to 80 % (ps) | duty cycle (%) | outbuf power (mW) |
 |---|---|---|---|
-| tt | 10.4 | 50.0 | 0.099 |
-| ss | 16.5 | 50.0 | 0.099 |
-| ff | 6.9 | 50.1 | 0.102 |
+| tt | 10.4 | 49.99 | 0.099 |
+| ss | 16.5 | 49.98 | 0.099 |
+| ff | 6.9 | 50.11 | 0.102 |
 
 ### Device count
 

@@ -46,9 +46,16 @@ The first nanosecond of the loop deck, run with step caps of 1, 2 and 4 ps, took
 272 time points, so the step was set by tmax and not by the truncation error. The loop bench now
 caps the step at 4 ps, the harness writes the presets and the start on a bus clock of its own
 instead of spending 16 reference cycles on them, the band search starts from two probes instead
-of a bisection, and the run tracks for 28 cycles instead of 36. The bench at tt with 32 tracking
-cycles took 33 minutes with seven other jobs running and locked with 24 cycles in the window.
-Every other bench was cut to a few minutes a corner in the same way (see the block pages).
+of a bisection. The bench at tt with 32 tracking cycles took 33 minutes with seven other jobs
+running and locked with 24 cycles in the window. Every other bench was cut to a few minutes a
+corner in the same way (see the block pages).
+
+### Too few tracking cycles at ff
+
+With 28 tracking cycles, tt and ss locked with 20 and 18 cycles in the window, but ff ended with
+13. At ff the first readings after the restart were saturated fast (code 0) for six cycles, so
+the FTL raised the fine code from 85 to 87 before the ring walked in, and the reading only
+settled in codes 1 and 2 at 89 ns. The run tracks for 36 cycles again.
 
 ### Step caps that the decks did not take
 
@@ -71,7 +78,11 @@ it. When e exceeds the p5-to-p1 delay (about 25 ps), that p5 rise comes after th
 has already moved it. In the injection bench at ss and 105 °C the rise came 18.5 ps late, so a
 pulse 74 ps ahead of the natural fall read e = 92.6 ps. The natural rises are now the last p5
 rise before the pulse and that rise plus one period. The loop at tt read its starting phase error
-as 27.7 ps instead of 29.1 ps, and every figure near the set-point stayed the same.
+as 27.7 ps instead of 29.1 ps, and every figure near the set-point stayed the same. The
+injection bench's search, however, had stopped at the first aim that paired, and aims of 80 and
+100 ps now paired with large negative advances, so a sign-off run printed a Dtau1 of about 20 ps
+at every corner. The search now goes on below an aim with a negative advance, and Dtau1 at ss
+and 105 °C reads 60.7 ps at e = 75.8 ps.
 
 ### Bring-up with behavioural blocks did not meet the lock rule
 

@@ -100,8 +100,11 @@ through HB1xp67 buffers. The testbench works through these steps:
    timing error with one pulse. It aims at e* = 3.5 ps first and corrects the aim until it
    lands within 0.3 ps, then runs e* ± 2.9 ps for the injection strength.
 5. It searches for the largest advance. The aims 100, 80, 60, 40 and 20 ps are run from the
-   top down until one pairs, and the step is then halved twice about the best point (±10 ps,
-   then ±5 ps in e). An aim within 0.1 ps of one already run reuses that run.
+   top down until one pairs with a positive advance, and the step is then halved twice about
+   the best point (±10 ps, then ±5 ps in e). An aim within 0.1 ps of one already run reuses
+   that run. A pulse that lands while p1 is still rising disturbs more than the next falling
+   edge and reads as a large negative advance (-80 ps at e = 100 ps and -58 ps at e = 80 ps at
+   ss and 105 °C, run build/runs/injection_fix), so the scan goes on below such an aim.
 
 Note that .ic cannot set the internal drain and thermal nodes of the BSIM-CMG devices (ngspice
 warns of an IC on a non-existent node and starts them at 0 V), so the ring nodes jump by up to
@@ -118,8 +121,11 @@ enable sequence goes wrong.
 
 The search relies on the shape of A(e). In every scan recorded here (the table under the
 injection strength and the full scan in build/runs/injection_cpu/before), A(e) rises with e up
-to the point where e can no longer be paired, so the highest aim that pairs gives the largest
-advance of the scan, and the points below it cannot win. The earlier version ran every scan point and also e = -10 and -5 ps, which were only
+to the point where the pulse starts to disturb the rising edge, so the highest aim with a
+positive advance gives the largest advance of the scan, and the points below it cannot win.
+Before the pairing fix in doc/failures.md, the aims above that point did not pair at all; since
+the fix they pair and read a negative advance, and the first sign-off run with the fix stopped
+its scan on them and printed a Dtau1 of about 20 ps at every corner. The earlier version ran every scan point and also e = -10 and -5 ps, which were only
 logged. At ss and 105 C both versions pick the same points for dtau1. If A(e) ever fell with e,
 the shortened scan could only report a smaller dtau1, so it cannot turn a failing design into a
 passing one.
