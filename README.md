@@ -29,17 +29,17 @@ the logic is SystemVerilog, and the benches and measurements are Python.
 ## Results
 
 Every figure below comes from the schematic (no layout exists), from the run named beside it.
-The sign-off run is `bash .ci/run` on a clean clone of commit 1483a6b.
+The sign-off run is `bash .ci/run` on a clean clone of commit 166e3b1.
 Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| closed loop locks (all blocks transistors, logic in XSPICE) | 1 at tt and ss (20 and 18 cycles in the lock window at the end), FF_LOCK | 1 | loop bench at each corner, sign-off run |
+| closed loop locks (all blocks transistors, logic in XSPICE) | 1 at tt, ss and ff (28, 26 and 21 cycles in the lock window at the end) | 1 | loop bench at each corner, sign-off run |
 | settling from the first pulse (phase error 27.7 ps, fine code 3 slow) | 48 ns | | loop bench, tt, sign-off run |
-| reference spur | -35.5 dBc (tt), -33.6 dBc (ss), FF_SPUR | at most -30 dBc | loop bench at each corner, sign-off run |
+| reference spur | -35.5 dBc (tt), -33.1 dBc (ss), -38.1 dBc (ff) | at most -30 dBc | loop bench at each corner, sign-off run |
 | power locked at 4.0 GHz, tt | 0.33 mW | at most 12 mW | loop bench, tt, sign-off run |
 | timing error e in lock (least, greatest) | -5.8 and -1.4 ps | | loop bench, tt, sign-off run |
-| CPU time of the transistor loop deck | 11.5 s a simulated ns (4 ps step cap, eight jobs running) | | loop bench, tt, sign-off run |
+| CPU time of the transistor loop deck | 11.1 s a simulated ns (4 ps step cap, eight jobs running) | | loop bench, tt, sign-off run |
 | DCO range, worst corners | fmin 3.053 GHz (ff 0 °C), fmax 4.921 GHz (ss 105 °C) | 3.2 and 4.8 GHz | dco bench, sign-off run |
 | least coarse-band overlap | 22.4 % (ss 0 °C) | at least 10 % | dco bench, sign-off run |
 | fine gain near 4.0 GHz | 1.38 to 1.52 MHz a code | | dco bench, every corner and temperature, sign-off run |
@@ -100,7 +100,7 @@ run ended with only 13 cycles in the lock window, because its first readings aft
 were saturated fast and the FTL first moved the wrong way for a few cycles. The run takes about
 33 minutes at tt and ss under CI's load and about 21 minutes alone, and the bench as a whole,
 with its six free-running runs that find the band and fine gain, about 36 minutes. At ff the
-stopped run and the 2 ps rerun take about twice that. Every corner is over the specification's
+stopped run and the 2 ps rerun take about an hour, and the whole `.ci/run` took 61 minutes. Every corner is over the specification's
 30-minute line, where it lets two shorter runs (a settling run on behavioural oscillator and
 dividers, and ten reference cycles on transistors) stand in. Those two runs are not built, so the
 loop bench runs the whole settling run on transistors at every corner, and CI takes over an hour

@@ -45,24 +45,23 @@ reference cycles at the end.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | 1 | FF_locked |
-| cycles in the lock window at the end | 20 | 18 | FF_lock_cycles |
-| band, settled fine code | 18, 46.5 | 5, 51 | FF_band |
-| fine gain (MHz a code) | 1.39 | 1.51 | FF_kfine |
-| e at the first pulse (ps) | 27.7 | 70.4 | FF_e_start |
-| settling from the first pulse (ns) | 48 | 56 | FF_settle |
-| e in lock, least and greatest (ps) | -5.8, -1.4 | -3.2, 1.2 | FF_e |
-| reference spur (dBc) | -35.5 | -33.6 | FF_spur |
-| power, locked (mW) | 0.33 | 0.25 | FF_power |
-| step cap that ran (ps) | 4 | 4 | FF_step |
-| CPU time (s a simulated ns, eight jobs running) | 11.5 | 10.3 | FF_cpu |
+| locked | 1 | 1 | 1 |
+| cycles in the lock window at the end | 28 | 26 | 21 |
+| band, settled fine code | 18, 46 | 5, 51 | 39, 82 |
+| fine gain (MHz a code) | 1.39 | 1.51 | 1.43 |
+| e at the first pulse (ps) | 27.7 | 70.4 | -106.9 |
+| settling from the first pulse (ns) | 48 | 56 | 76 |
+| e in lock, least and greatest (ps) | -5.8, -1.4 | -3.2, 2.5 | -8.8, -4.3 |
+| reference spur (dBc) | -35.5 | -33.1 | -38.1 |
+| power, locked (mW) | 0.33 | 0.25 | 0.45 |
+| step cap that ran (ps) | 4 | 4 | 2 |
+| CPU time (s a simulated ns; tt and ss with eight jobs running, ff at 2 ps mostly alone) | 11.1 | 10.0 | 18.9 |
 
 The power counts the IP's supply: the DCO, pulse generator, injector, TDC, divider, retime
 flops, output buffer and the kit cells at the logic boundary. The reference driver and the
 clock-tree loads run from supplies of their own. The logic's own power comes from its flow,
 which is not built yet. The columns are from the loop bench in the sign-off run of commit
-1483a6b (`bash .ci/run` on a clean clone). At ss the lock window holds 18 cycles, two more than
-the rule needs.
+166e3b1 (`bash .ci/run` on a clean clone).
 
 ![lock transient at tt](img/loop_lock_tt.png)
 
@@ -86,12 +85,12 @@ Bench `benches/dco.py` at each corner and temperature (see `doc/dco.md`).
 | ff | 0 | 3.053 | 7.811 | 73.3 | 1.43 | 0.309 |
 | ff | 105 | 2.811 | 7.106 | 72.8 | 1.52 | 0.289 |
 
-The figures are from the sign-off run of commit 1483a6b, which sweeps the carry pairs of the
+The figures are from the sign-off run of commit 166e3b1, which sweeps the carry pairs of the
 coarse bank with a 4 ps step cap. `make dco-sweep` sweeps every band (doc/dco.md).
 
 ### Injection
 
-Bench `benches/injection.py` (see `doc/injection.md`), in the sign-off run of commit 1483a6b.
+Bench `benches/injection.py` (see `doc/injection.md`), in the sign-off run of commit 166e3b1.
 A(e*) is the advance of the ring by one pulse at e = 3.5 ps, which the loop no longer uses as its
 set-point. At ff several injection runs stopped on a too-small time step with a 2 ps cap and ran
 again with 1 ps.
@@ -109,13 +108,13 @@ the code boundaries lie at -7.31, -3.20, -0.01, 3.91, 7.85, 11.80, 15.25 and 18.
 LSB of 3.70 ps (0.149 of a stage delay), and the refined 1|2 boundary, which the loop holds, at
 -3.35 ps. Approached from above, the same boundary reads 1.05 to 1.2 ps lower, because the flops
 settle a marginal decision towards their old output. The bench fails on that hysteresis, which
-is open on `signoff/pending`. In the sign-off run of commit 1483a6b the bench failed the same way
+is open on `signoff/pending`. In the sign-off run of commit 166e3b1 the bench failed the same way
 at tt, failed at ss because the 7|8 boundary moved between runs, and at ff gave an LSB of 3.77 ps
 and the 1|2 boundary at -6.05 ps, 2.55 ps from the set-point.
 
 ### Divider and retime
 
-Bench `benches/divider.py` (see `doc/divider.md`), in the sign-off run of commit 1483a6b. Every
+Bench `benches/divider.py` (see `doc/divider.md`), in the sign-off run of commit 166e3b1. Every
 ratio from 13 to 19 divides and meets the window rule at tt, ss and ff, cal16 counts and holds,
 and every ratio from 8 to 31 divides at the corner's fastest clock (7.7, 6.6 and 9.2 GHz at tt,
 ss and ff).
@@ -129,7 +128,7 @@ ss and ff).
 ### Output buffer
 
 Bench `benches/outbuf.py` (see `doc/outbuf.md`), at the far end of the clock-tree stub, in the
-sign-off run of commit 1483a6b.
+sign-off run of commit 166e3b1.
 
 | corner | edge, 20 to 80 % (ps) | duty cycle (%) | outbuf power (mW) |
 |---|---|---|---|
