@@ -237,7 +237,7 @@ With taps that rise on arrival, a tap arriving within about 10 ps after the cloc
 A tap that fell during the clock-high phase discharged y on the slow falling clock edge, because the clocked input PMOS turned on before the evaluation foot turned off, and the output flipped about 120 ps after the stop edge. The clocked input PMOS is now a 2-fin sram device, which turns on only below the foot's threshold.
 
 ### Flop decision depends on the old word near a boundary
-A fine sweep started at e = 5.5 ps read code 4 where the rising coarse sweep of the same run setup read code 3, about 1 ps past the boundary. Near a boundary y is only partly discharged and the keeper settles the output towards its old value. This is not fixed yet and shows up as monotonic = 0 when both sweeps are combined.
+A fine sweep started at e = 5.5 ps read code 4 where the rising coarse sweep of the same run setup read code 3, about 1 ps past the boundary. Near a boundary y is only partly discharged and the keeper settles the output towards its old value. This is not fixed yet and shows up as monotonic = 0 when both sweeps are combined. The old fine sweep's result also depended on the word the flops powered up with, so it approached the boundary from an undefined side. The TDC bench now states the side of every approach, and at tt (2 ps cap) the 1|2 boundary read from above lies 1.05 to 1.2 ps below the one read from below (-3.35 ps). At ss in a sign-off run the 7|8 boundary moved between runs and its bisection failed. The fix belongs to the flop rework on the pending list.
 
 ## Divider failures
 
