@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by cells/draw/dco.py. Make changes in the script and run it again.} -400 -440 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=en}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by cells/draw/pulse_gen.py. Make changes in the script and run it again.} -400 -360 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=gate}
