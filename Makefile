@@ -9,7 +9,20 @@ NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: setup netlists rtl loop dco-bench dco-sweep test signoff clean
+.PHONY: setup netlists rtl loop dco-bench bench dco-sweep test clean
+
+# Run one bench through signoff sim, which prints the figures and the rows and exits 1 when a row
+# is unmet or not measured yet. The target fails only when a run of the bench did not finish
+# (every bench marks its run folder on the way out).
+define sim_bench
+	@rm -rf build/signoff/ringinject.sim.$(1)
+	-signoff sim $(CONFIG) $(1) --corner $(CORNER) $(2)
+	@runs=$$(find build/signoff/ringinject.sim.$(1) -name command.log 2>/dev/null | wc -l); \
+	finished=$$(find build/signoff/ringinject.sim.$(1) -name finished 2>/dev/null | wc -l); \
+	if [ "$$runs" -eq 0 ] || [ "$$runs" -ne "$$finished" ]; then \
+	  echo "make: $$((runs - finished)) of $$runs runs of bench $(1) did not finish"; exit 1; \
+	fi
+endef
 
 setup: .venv/ok netlists rtl
 
@@ -31,11 +44,16 @@ build/rtl/loop_harness.vvp: $(RTL) benches/loop_harness.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s loop_harness $(RTL) benches/loop_harness.sv
 
+# the full settling run on transistors; CI's loop bench runs the model and a short transistor run
 loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(call sim_bench,loop,--at full=1)
 
 dco-bench: setup
-	signoff sim $(CONFIG) dco --corner $(CORNER)
+	$(call sim_bench,dco)
+
+# any bench at one corner, for example make bench BENCH=tdc CORNER=ss
+bench: setup
+	$(call sim_bench,$(BENCH))
 
 # every band at both fine ends, which CI's carry-pair sweep stands for
 dco-sweep: setup
@@ -45,9 +63,14 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"; cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
 	  status=$${PIPESTATUS[0]}; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	  echo "CPU seconds of every bench run of $$name:"; \
+	  find build/signoff/$$name -path '*/spec/*' -name command.log -exec grep -H '^cpu_s = ' {} + \
+	    | sed -E 's|build/signoff/[^/]+/spec/||; s|/command.log:cpu_s = | |' | sort \
+	    | awk '{ print; total += $$2 } END { printf "total %.0f s (%.1f min)\n", total, total / 60 }'; \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	  [ $$status -eq 0 ] || exit 1; \
 	done
 

@@ -531,6 +531,7 @@ def main():
     spice.figure("window_margin_ps", 1e12 * min(margins))
     spice.figure("win_delay_ps", 1e12 * max(delays))
     spice.figure("power_mw", 1e3 * power)
+    spice.finish(ctx)
 
 
 if __name__ == "__main__":

@@ -134,6 +134,7 @@ def main():
     spice.figure("duty_error_pct", abs(far["duty"] - 50))
     spice.figure("power_mw", 1e3 * buffer_power)
     spice.figure("power_with_ring_mw", 1e3 * (buffer_power + ring_power))
+    spice.finish(ctx)
 
 
 if __name__ == "__main__":

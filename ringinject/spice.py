@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -303,3 +304,16 @@ def figure(name, value, digits=5):
     if value is None or not np.isfinite(value):
         raise SimulationError(f"figure {name} has no value")
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def finish(ctx):
+    """Print the run's CPU time and mark the run folder as finished
+
+    The CPU time is this process's and every simulator's that it waited for. The marker tells
+    the make targets that the bench ran through, whatever its rows say.
+    """
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    figure("cpu_s", seconds, digits=6)
+    (ctx.run_dir / "finished").write_text(f"{seconds:.1f}\n")
