@@ -13,7 +13,9 @@ module loop_harness (
   output wire       ce,
   output wire       inj_en,
   output wire       div_rst,
-  output wire       locked
+  output wire       locked,
+  output wire [4:0] d,
+  output wire [2:0] u
 );
 
   localparam logic [7:0] CONTROL = 8'h00;
@@ -38,6 +40,7 @@ module loop_harness (
 
   logic [7:0]  write_address [$];
   logic [15:0] write_data [$];
+  logic        cold_start;
   integer      log_file;
   time         edge_time;
 
@@ -61,7 +64,9 @@ module loop_harness (
     .ce      (ce),
     .inj_en  (inj_en),
     .div_rst (div_rst),
-    .status  (status)
+    .status  (status),
+    .d       (d),
+    .u       (u)
   );
 
   assign locked = status[0];
@@ -69,6 +74,9 @@ module loop_harness (
   function automatic string state_name(input logic [3:0] code);
     case (code)
       4'd0:    return "RESET";
+      4'd1:    return "BAND";
+      4'd2:    return "GAIN";
+      4'd3:    return "FLL";
       4'd4:    return "INJ";
       4'd5:    return "TRACK";
       4'd6:    return "LOCKED";
@@ -102,11 +110,13 @@ module loop_harness (
       fail_preset(line_number, {"expected 'key value', got '", line, "'"});
 
     if (key == "coarse") begin
-      address = 8'h04;
-      limit   = 63;
+      address    = 8'h04;
+      limit      = 63;
+      cold_start = 1'b0;
     end else if (key == "fine") begin
-      address = 8'h08;
-      limit   = 127;
+      address    = 8'h08;
+      limit      = 127;
+      cold_start = 1'b0;
     end else if (key == "ndiv") begin
       address = 8'h0C;
       limit   = 31;
@@ -125,6 +135,12 @@ module loop_harness (
     end else if (key == "setpoint") begin
       address = 8'h3C;
       limit   = 7;
+    end else if (key == "trim") begin
+      address = 8'h40;
+      limit   = 31;
+    end else if (key == "dither") begin
+      address = 8'h44;
+      limit   = 1;
     end else begin
       fail_preset(line_number, {"unknown key '", key, "'"});
     end
@@ -187,6 +203,7 @@ module loop_harness (
     pwdata  = '0;
     setup_clk = 1'b0;
     on_ref  = 1'b0;
+    cold_start = 1'b1;
     read_preset();
 
     // Pulse reset after every process is waiting, so the outputs are never unknown after time zero.
@@ -198,15 +215,23 @@ module loop_harness (
     rst_n <= 1'b1;
     repeat (2) clock_edge();
 
-    // Write presets and start on the set-up clock
+    // Park the sequencer, which calibrates on its own after reset, then write presets
+    apb_write(CONTROL, 16'h0002);
     foreach (write_address[i])
       apb_write(write_address[i], write_data[i]);
-    apb_write(CONTROL, 16'h0001);
+
+    // A preset file with codes starts INJ from them, one without calibrates from BAND on the reference
+    if (!cold_start)
+      apb_write(CONTROL, 16'h0001);
 
     // Hand the logic to the reference while both clocks are low
     wait (\ref  == 1'b0);
     on_ref = 1'b1;
     $display("loop_harness: logic on the reference at %0t ps", $time);
+    if (cold_start) begin
+      apb_write(CONTROL, 16'h0004);
+      $display("loop_harness: calibration started at %0t ps", $time);
+    end
   end
 
   // Log every reference cycle
@@ -214,7 +239,7 @@ module loop_harness (
     log_file = $fopen("ctrl_log.txt", "w");
     if (log_file == 0)
       $fatal(1, "loop_harness: cannot write ctrl_log.txt");
-    $fdisplay(log_file, "time_ps state t k r2 f c locked count");
+    $fdisplay(log_file, "time_ps state t k r2 f c locked count u d");
     $fflush(log_file);
   end
 
@@ -222,8 +247,8 @@ module loop_harness (
   always @(posedge \ref ) begin
     edge_time = $time;
     #1;
-    $fdisplay(log_file, "%0d %s %b %0d %0d %0d %0d %0d %0d", edge_time, state_name(dut.state),
-              dut.tdc_word, dut.k, dut.r2, f, c, locked, dut.count);
+    $fdisplay(log_file, "%0d %s %b %0d %0d %0d %0d %0d %0d %0d %0d", edge_time,
+              state_name(dut.state), dut.tdc_word, dut.k, dut.r2, f, c, locked, dut.count, u, d);
     $fflush(log_file);
   end
 

@@ -23,7 +23,9 @@ module ctrl (
   output logic        ce,
   output logic        inj_en,
   output logic        div_rst,
-  output logic [1:0]  status
+  output logic [1:0]  status,
+  output logic [4:0]  d,
+  output logic [2:0]  u
 );
 
   logic              rst_sync_n;
@@ -34,6 +36,8 @@ module ctrl (
   logic              in_window;
   logic              start;
   logic              stop;
+  logic              calibrate;
+  logic              ndiv_written;
   logic [5:0]        coarse;
   logic [6:0]        fine;
   logic [4:0]        ndiv;
@@ -42,17 +46,43 @@ module ctrl (
   logic [3:0]        ki_shift;
   logic [7:0]        kp;
   logic [2:0]        setpoint;
+  logic [4:0]        trim;
+  logic              dither_enable;
+  logic [15:0]       gain_target;
+  logic [7:0]        fll_slow;
+  logic [7:0]        inj_slow;
   logic [3:0]        state;
   logic [1:0]        attempts;
+  logic [5:0]        band;
+  logic [6:0]        ftl_preset;
   logic              inj_request;
   logic              div_hold;
   logic              ftl_load;
   logic              ftl_enable;
+  logic              calibrating;
+  logic              dither_run;
+  logic [2:0]        dither_phase;
   logic              locked;
   logic              cal_fail;
+  logic              preset_mode;
+  logic [4:0]        gain_mantissa;
+  logic [3:0]        gain_shift;
+  logic [15:0]       gain_count;
+  logic [6:0]        fll_code;
+  logic [6:0]        inj_code;
+  logic [4:0]        ki_mantissa_used;
+  logic [3:0]        ki_shift_used;
   logic [22:0]       integrator;
   logic [11:0]       count_total;
   logic [7:0]        count;
+  logic [3:0]        q_meta;
+  logic [3:0]        q_sync;
+  logic [3:0]        q_held;
+  logic              window_go;
+  logic [7:0]        window_length;
+  logic              window_done;
+  logic              window_ce;
+  logic [15:0]       window_count;
 
   // Synchronise reset release
   reset_sync ref_reset (
@@ -94,6 +124,8 @@ module ctrl (
     .pready      (pready),
     .start       (start),
     .stop        (stop),
+    .calibrate   (calibrate),
+    .ndiv_written (ndiv_written),
     .coarse      (coarse),
     .fine        (fine),
     .ndiv        (ndiv),
@@ -102,6 +134,11 @@ module ctrl (
     .ki_shift    (ki_shift),
     .kp          (kp),
     .setpoint    (setpoint),
+    .trim        (trim),
+    .dither_enable (dither_enable),
+    .gain_target (gain_target),
+    .fll_slow    (fll_slow),
+    .inj_slow    (inj_slow),
     .state       (state),
     .attempts    (attempts),
     .locked      (locked),
@@ -113,35 +150,70 @@ module ctrl (
     .k           (k),
     .r2          (r2),
     .count       (count),
-    .count_total (count_total)
+    .count_total (count_total),
+    .gain_mantissa (gain_mantissa),
+    .gain_shift  (gain_shift),
+    .gain_count  (gain_count),
+    .fll_code    (fll_code),
+    .inj_code    (inj_code),
+    .window_count (window_count)
   );
 
   sequencer sequence_control (
-    .clk         (clk),
-    .rst_n       (rst_sync_n),
-    .start       (start),
-    .stop        (stop),
-    .pullin      (pullin),
-    .in_window   (in_window),
-    .state       (state),
-    .attempts    (attempts),
-    .inj_request (inj_request),
-    .div_hold    (div_hold),
-    .ftl_load    (ftl_load),
-    .ftl_enable  (ftl_enable),
-    .locked      (locked),
-    .cal_fail    (cal_fail)
+    .clk           (clk),
+    .rst_n         (rst_sync_n),
+    .start         (start),
+    .stop          (stop),
+    .calibrate     (calibrate),
+    .ndiv_written  (ndiv_written),
+    .coarse_preset (coarse),
+    .fine_preset   (fine),
+    .ndiv          (ndiv),
+    .pullin        (pullin),
+    .gain_target   (gain_target),
+    .fll_slow      (fll_slow),
+    .inj_slow      (inj_slow),
+    .k             (k),
+    .r2            (r2),
+    .f             (f),
+    .count_go      (window_go),
+    .count_length  (window_length),
+    .count_done    (window_done),
+    .count         (window_count),
+    .state         (state),
+    .attempts      (attempts),
+    .coarse        (band),
+    .ftl_preset    (ftl_preset),
+    .ftl_load      (ftl_load),
+    .ftl_enable    (ftl_enable),
+    .inj_request   (inj_request),
+    .div_hold      (div_hold),
+    .cal16         (calibrating),
+    .dither_run    (dither_run),
+    .dither_phase  (dither_phase),
+    .locked        (locked),
+    .cal_fail      (cal_fail),
+    .preset_mode   (preset_mode),
+    .gain_mantissa (gain_mantissa),
+    .gain_shift    (gain_shift),
+    .gain_count    (gain_count),
+    .fll_code      (fll_code),
+    .inj_code      (inj_code)
   );
+
+  // Use the preset gain on the preset path and the calibrated one otherwise
+  assign ki_mantissa_used = preset_mode ? ki_mantissa : gain_mantissa;
+  assign ki_shift_used    = preset_mode ? ki_shift : gain_shift;
 
   ftl filter (
     .clk         (clk),
     .rst_n       (rst_sync_n),
     .load        (ftl_load),
     .enable      (ftl_enable),
-    .preset      (fine),
+    .preset      (ftl_preset),
     .r2          (r2),
-    .ki_mantissa (ki_mantissa),
-    .ki_shift    (ki_shift),
+    .ki_mantissa (ki_mantissa_used),
+    .ki_shift    (ki_shift_used),
     .kp          (kp),
     .f           (f),
     .integrator  (integrator)
@@ -156,21 +228,54 @@ module ctrl (
     .per_cycle (count)
   );
 
-  // Move injection and divider reset on the falling edge, where pulse_gen and retime_ff expect them
+  // Bring q over, which is static once a window has closed
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      q_meta <= '0;
+      q_sync <= '0;
+      q_held <= '0;
+    end else begin
+      q_meta <= q;
+      q_sync <= q_meta;
+      q_held <= q_sync;
+    end
+
+  count_window window (
+    .clk       (clk),
+    .rst_n     (rst_sync_n),
+    .go        (window_go),
+    .length    (window_length),
+    .win_total (count_total),
+    .q_sync    (q_held),
+    .ce        (window_ce),
+    .done      (window_done),
+    .count     (window_count)
+  );
+
+  // Move injection, divider reset and the TDC codes on the falling edge, 2 ns away from the start edge
   always_ff @(negedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       inj_en  <= 1'b0;
       div_rst <= 1'b1;
+      d       <= 5'd16;
+      u       <= '0;
     end else begin
       inj_en  <= inj_request;
       div_rst <= div_hold;
+      d       <= trim;
+      u       <= dither_run && dither_enable ? dither_step(dither_phase) : 3'd0;
     end
 
+  // Bit-reversed order, so every half of the period spans the whole dither range
+  function automatic logic [2:0] dither_step(input logic [2:0] phase);
+    return {phase[0], phase[1], phase[2]};
+  endfunction
+
   // Drive the remaining outputs
-  assign c      = coarse;
+  assign c      = band;
   assign n      = ndiv;
-  assign cal16  = 1'b0;
-  assign ce     = 1'b1;
+  assign cal16  = calibrating;
+  assign ce     = calibrating ? window_ce : 1'b1;
   assign status = {cal_fail, locked};
 
 endmodule

@@ -15,6 +15,8 @@ module ctrl_regs (
 
   output logic              start,
   output logic              stop,
+  output logic              calibrate,
+  output logic              ndiv_written,
   output logic [5:0]        coarse,
   output logic [6:0]        fine,
   output logic [4:0]        ndiv,
@@ -23,6 +25,11 @@ module ctrl_regs (
   output logic [3:0]        ki_shift,
   output logic [7:0]        kp,
   output logic [2:0]        setpoint,
+  output logic [4:0]        trim,
+  output logic              dither_enable,
+  output logic [15:0]       gain_target,
+  output logic [7:0]        fll_slow,
+  output logic [7:0]        inj_slow,
 
   input  logic [3:0]        state,
   input  logic [1:0]        attempts,
@@ -35,7 +42,13 @@ module ctrl_regs (
   input  logic [3:0]        k,
   input  logic signed [4:0] r2,
   input  logic [7:0]        count,
-  input  logic [11:0]       count_total
+  input  logic [11:0]       count_total,
+  input  logic [4:0]        gain_mantissa,
+  input  logic [3:0]        gain_shift,
+  input  logic [15:0]       gain_count,
+  input  logic [6:0]        fll_code,
+  input  logic [6:0]        inj_code,
+  input  logic [15:0]       window_count
 );
 
   localparam logic [7:0] CONTROL     = 8'h00;
@@ -54,6 +67,15 @@ module ctrl_regs (
   localparam logic [7:0] COUNT       = 8'h34;
   localparam logic [7:0] COUNT_TOTAL = 8'h38;
   localparam logic [7:0] SETPOINT    = 8'h3C;
+  localparam logic [7:0] TRIM        = 8'h40;
+  localparam logic [7:0] DITHER      = 8'h44;
+  localparam logic [7:0] GAIN_TARGET = 8'h48;
+  localparam logic [7:0] FLL_SLOW    = 8'h4C;
+  localparam logic [7:0] INJ_SLOW    = 8'h50;
+  localparam logic [7:0] KI_CAL      = 8'h54;
+  localparam logic [7:0] GAIN_COUNT  = 8'h58;
+  localparam logic [7:0] CAL_CODES   = 8'h5C;
+  localparam logic [7:0] CAL_COUNT   = 8'h60;
 
   logic        write;
   logic [15:0] integrator_high;
@@ -66,29 +88,43 @@ module ctrl_regs (
   // Write settings
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      start       <= 1'b0;
-      stop        <= 1'b0;
-      coarse      <= 6'd32;
-      fine        <= 7'd64;
-      ndiv        <= 5'd16;
-      pullin      <= 8'd25;
-      ki_mantissa <= 5'd21;
-      ki_shift    <= 4'd6;
-      kp          <= 8'd0;
-      setpoint    <= 3'd2;
+      start         <= 1'b0;
+      stop          <= 1'b0;
+      calibrate     <= 1'b0;
+      ndiv_written  <= 1'b0;
+      coarse        <= 6'd32;
+      fine          <= 7'd64;
+      ndiv          <= 5'd16;
+      pullin        <= 8'd60;
+      ki_mantissa   <= 5'd21;
+      ki_shift      <= 4'd6;
+      kp            <= 8'd0;
+      setpoint      <= 3'd2;
+      trim          <= 5'd16;
+      dither_enable <= 1'b1;
+      gain_target   <= 16'd1274;
+      fll_slow      <= 8'd74;
+      inj_slow      <= 8'd115;
     end else begin
-      start <= write && paddr == CONTROL && pwdata[0];
-      stop  <= write && paddr == CONTROL && pwdata[1];
+      start        <= write && paddr == CONTROL && pwdata[0];
+      stop         <= write && paddr == CONTROL && pwdata[1];
+      calibrate    <= write && paddr == CONTROL && pwdata[2];
+      ndiv_written <= write && paddr == NDIV;
       if (write)
         case (paddr)
-          COARSE:      coarse      <= pwdata[5:0];
-          FINE:        fine        <= pwdata[6:0];
-          NDIV:        ndiv        <= pwdata[4:0];
-          PULLIN:      pullin      <= pwdata[7:0];
-          KI_MANTISSA: ki_mantissa <= pwdata[4:0];
-          KI_SHIFT:    ki_shift    <= pwdata[3:0];
-          KP:          kp          <= pwdata[7:0];
+          COARSE:      coarse        <= pwdata[5:0];
+          FINE:        fine          <= pwdata[6:0];
+          NDIV:        ndiv          <= pwdata[4:0];
+          PULLIN:      pullin        <= pwdata[7:0];
+          KI_MANTISSA: ki_mantissa   <= pwdata[4:0];
+          KI_SHIFT:    ki_shift      <= pwdata[3:0];
+          KP:          kp            <= pwdata[7:0];
           SETPOINT:    if (pwdata[2:0] != 3'd0) setpoint <= pwdata[2:0];
+          TRIM:        trim          <= pwdata[4:0];
+          DITHER:      dither_enable <= pwdata[0];
+          GAIN_TARGET: gain_target   <= pwdata;
+          FLL_SLOW:    fll_slow      <= pwdata[7:0];
+          INJ_SLOW:    inj_slow      <= pwdata[7:0];
           default: ;
         endcase
     end
@@ -112,6 +148,15 @@ module ctrl_regs (
       COUNT:       prdata = 16'(count);
       COUNT_TOTAL: prdata = 16'(count_total);
       SETPOINT:    prdata = 16'(setpoint);
+      TRIM:        prdata = 16'(trim);
+      DITHER:      prdata = 16'(dither_enable);
+      GAIN_TARGET: prdata = gain_target;
+      FLL_SLOW:    prdata = 16'(fll_slow);
+      INJ_SLOW:    prdata = 16'(inj_slow);
+      KI_CAL:      prdata = {4'b0, gain_shift, 3'b0, gain_mantissa};
+      GAIN_COUNT:  prdata = gain_count;
+      CAL_CODES:   prdata = {1'b0, inj_code, 1'b0, fll_code};
+      CAL_COUNT:   prdata = window_count;
       default:     prdata = '0;
     endcase
   end

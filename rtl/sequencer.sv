@@ -1,133 +1,641 @@
-// Start-up sequencer
+// Calibrating sequencer
 `timescale 1ps/1ps
 
 module sequencer (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       start,
-  input  logic       stop,
-  input  logic [7:0] pullin,
-  input  logic       in_window,
-  output logic [3:0] state,
-  output logic [1:0] attempts,
-  output logic       inj_request,
-  output logic       div_hold,
-  output logic       ftl_load,
-  output logic       ftl_enable,
-  output logic       locked,
-  output logic       cal_fail
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              start,
+  input  logic              stop,
+  input  logic              calibrate,
+  input  logic              ndiv_written,
+
+  input  logic [5:0]        coarse_preset,
+  input  logic [6:0]        fine_preset,
+  input  logic [4:0]        ndiv,
+  input  logic [7:0]        pullin,
+  input  logic [15:0]       gain_target,
+  input  logic [7:0]        fll_slow,
+  input  logic [7:0]        inj_slow,
+
+  input  logic [3:0]        k,
+  input  logic signed [4:0] r2,
+  input  logic [6:0]        f,
+
+  output logic              count_go,
+  output logic [7:0]        count_length,
+  input  logic              count_done,
+  input  logic [15:0]       count,
+
+  output logic [3:0]        state,
+  output logic [1:0]        attempts,
+  output logic [5:0]        coarse,
+  output logic [6:0]        ftl_preset,
+  output logic              ftl_load,
+  output logic              ftl_enable,
+  output logic              inj_request,
+  output logic              div_hold,
+  output logic              cal16,
+  output logic              dither_run,
+  output logic [2:0]        dither_phase,
+  output logic              locked,
+  output logic              cal_fail,
+  output logic              preset_mode,
+  output logic [4:0]        gain_mantissa,
+  output logic [3:0]        gain_shift,
+  output logic [15:0]       gain_count,
+  output logic [6:0]        fll_code,
+  output logic [6:0]        inj_code
 );
 
   typedef enum logic [3:0] {
     RESET  = 4'd0,
+    BAND   = 4'd1,
+    GAIN   = 4'd2,
+    FLL    = 4'd3,
     INJ    = 4'd4,
     TRACK  = 4'd5,
     LOCKED = 4'd6,
     FAIL   = 4'd7
   } state_t;
 
-  // Skip the reading from the first divided edge, which follows the release by one cycle.
-  localparam int SETTLE     = 2;
-  localparam int LOCK_RUN   = 32;
-  localparam int TRACK_MAX  = 128;
-  localparam int MISS_LIMIT = 4;
-  localparam int TRIES      = 3;
+  typedef enum logic [3:0] {
+    WARM_UP     = 4'd0,
+    SEARCH      = 4'd1,
+    THIS_BAND   = 4'd2,
+    NEIGHBOUR   = 4'd3,
+    END_BAND    = 4'd4,
+    GAIN_LOW    = 4'd5,
+    GAIN_HIGH   = 4'd6,
+    GAIN_DIVIDE = 4'd7,
+    INTERPOLATE = 4'd8,
+    FLL_WINDOW  = 4'd9,
+    FLL_CORRECT = 4'd10,
+    INJ_CODE    = 4'd11
+  } step_t;
 
-  state_t      current;
-  state_t      next;
-  logic        enter_inj;
-  logic        timeout;
-  logic        lock_reached;
-  logic        lock_lost;
-  logic [8:0]  cycle_count;
-  logic [4:0]  lock_run;
-  logic [15:0] miss_history;
-  logic [15:0] miss_next;
-  logic [4:0]  miss_count;
+  localparam logic [7:0] WARM_UP_CYCLES = 8'd8;
+  localparam logic [7:0] BAND_CYCLES    = 8'd16;
+  localparam logic [7:0] GAIN_CYCLES    = 8'd96;
+  localparam logic [7:0] FLL_CYCLES     = 8'd128;
+  localparam logic [6:0] GAIN_LOW_CODE  = 7'd16;
+  localparam logic [6:0] GAIN_HIGH_CODE = 7'd112;
+  localparam logic [6:0] MID_CODE       = 7'd64;
+  localparam logic [2:0] FLL_WINDOWS    = 3'd4;
+  localparam int         SETTLE         = 2;
+  localparam int         TRACK_MAX      = 128;
+  localparam int         LOCK_PERIODS   = 4;
+  localparam int         SATURATE_LIMIT = 4;
+  localparam int         RAIL_CYCLES    = 8;
+  localparam int         TRIES          = 3;
 
-  // Watch the window in TRACK and LOCKED
-  assign lock_reached = in_window && (lock_run == 5'(LOCK_RUN - 1));
-  assign timeout      = cycle_count == 9'(TRACK_MAX - 1);
-  assign miss_next    = {miss_history[14:0], !in_window};
+  state_t             current;
+  step_t              step;
+  logic               waiting;
+  logic [5:0]         band;
+  logic [5:0]         band_mask;
+  logic [5:0]         neighbour;
+  logic [15:0]        band_count;
+  logic               band_known;
+  logic [15:0]        slow_count;
+  logic               rail_high;
+  logic [15:0]        gain_low_count;
+  logic [6:0]         code;
+  logic [2:0]         fll_windows;
+  logic               railed;
+
+  logic [8:0]         cycle_count;
+  logic signed [8:0]  period_sum;
+  logic [2:0]         good_periods;
+  logic [15:0]        saturate_history;
+  logic [3:0]         rail_run;
+
+  logic               divide_go;
+  logic [27:0]        divide_numerator;
+  logic [17:0]        divide_denominator;
+  logic               divide_negative;
+  logic               divide_done;
+  logic [27:0]        divide_quotient;
+  logic signed [28:0] rounded;
+
+  logic [12:0]        fll_shortfall;
+  logic [12:0]        inj_shortfall;
+  logic [15:0]        target_band;
+  logic [15:0]        target_gain;
+  logic [15:0]        target_fll;
+  logic [15:0]        target_inj;
+  logic signed [21:0] error;
+  logic signed [21:0] error_band;
+  logic signed [21:0] error_slow;
+  logic               count_fast;
+  logic               in_tolerance;
+  logic [4:0]         pick_mantissa;
+  logic [3:0]         pick_shift;
+  logic               pick_found;
+  logic signed [8:0]  period_total;
+  logic               period_good;
+  logic               lock_reached;
+  logic [16:0]        saturate_next;
+  logic [4:0]         saturate_count;
+  logic               lock_lost;
+  logic               on_rail;
+  logic               rail_reached;
+  logic               track_timeout;
+
+  divide #(.NUM(28), .DEN(18)) divider (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .go          (divide_go),
+    .numerator   (divide_numerator),
+    .denominator (divide_denominator),
+    .done        (divide_done),
+    .quotient    (divide_quotient)
+  );
+
+  // Target count in sixteenths of a divider edge, W N (1 - slow / 2^16)
+  function automatic logic [15:0] target(input logic [7:0] window, input logic [4:0] ratio,
+                                         input logic [12:0] ratio_slow);
+    logic [11:0] cycles;
+    logic [20:0] shortfall;
+    cycles    = 12'(window) * 12'(ratio);
+    shortfall = 21'(window) * 21'(ratio_slow);
+    return {cycles, 4'b0} - 16'(shortfall >> 12);
+  endfunction
+
+  function automatic logic signed [21:0] count_error(input logic [15:0] edges,
+                                                     input logic [15:0] aim);
+    return $signed({2'b0, edges, 4'b0}) - $signed({6'b0, aim});
+  endfunction
+
+  function automatic logic [21:0] magnitude(input logic signed [21:0] value);
+    return value < 0 ? 22'(-value) : 22'(value);
+  endfunction
+
+  function automatic logic [6:0] clamp_code(input logic signed [28:0] value);
+    return value < 0 ? 7'd0 : value > 127 ? 7'd127 : value[6:0];
+  endfunction
+
+  // Compare the count with its target
+  assign fll_shortfall = 13'(ndiv) * 13'(fll_slow);
+  assign inj_shortfall = 13'(ndiv) * 13'(inj_slow);
+  assign target_band   = target(BAND_CYCLES, ndiv, fll_shortfall);
+  assign target_gain   = target(GAIN_CYCLES, ndiv, fll_shortfall);
+  assign target_fll    = target(FLL_CYCLES, ndiv, fll_shortfall);
+  assign target_inj    = target(FLL_CYCLES, ndiv, inj_shortfall);
+  assign error        = count_error(count, step == FLL_WINDOW ? target_fll : target_band);
+  assign count_fast   = error >= 0;
+  assign in_tolerance = magnitude(error) <= 22'd16;
+  assign error_band   = count_error(band_count, target_band);
+  assign error_slow   = count_error(slow_count, target_band);
+
+  // Apply the sign of a rounded division
+  assign rounded = divide_negative ? -$signed({1'b0, divide_quotient}) :
+                                     $signed({1'b0, divide_quotient});
+
+  // Pick the smallest shift whose rounded mantissa lies in 16 to 31
+  always_comb begin
+    logic [27:0] mantissa;
+    pick_found    = 1'b0;
+    pick_mantissa = '0;
+    pick_shift    = '0;
+    for (int shift = 15; shift >= 0; shift--) begin
+      mantissa = (divide_quotient + (28'd1 << (15 - shift))) >> (16 - shift);
+      if (mantissa >= 16 && mantissa <= 31) begin
+        pick_found    = 1'b1;
+        pick_mantissa = 5'(mantissa);
+        pick_shift    = 4'(shift);
+      end
+    end
+  end
+
+  // Judge lock on the mean reading of each dither period
+  assign period_total = period_sum + 9'(r2);
+  assign period_good  = period_total >= -9'sd8 && period_total <= 9'sd8;
+  assign lock_reached = current == TRACK && dither_phase == 3'd7 && period_good &&
+                        good_periods == 3'(LOCK_PERIODS - 1);
+
+  // Count TDC saturation over the last 16 readings
+  assign saturate_next = {saturate_history, k == 4'd0 || k == 4'd8};
 
   always_comb begin
-    miss_count = '0;
+    saturate_count = '0;
     for (int i = 0; i < 16; i++)
-      miss_count = miss_count + 5'(miss_next[i]);
+      saturate_count = saturate_count + 5'(saturate_next[i]);
   end
 
-  assign lock_lost = miss_count >= 5'(MISS_LIMIT);
+  assign lock_lost     = current == LOCKED && saturate_count >= 5'(SATURATE_LIMIT);
+  assign on_rail       = f == 7'd0 || f == 7'd127;
+  assign rail_reached  = on_rail && rail_run == 4'(RAIL_CYCLES - 1) && !preset_mode;
+  assign track_timeout = current == TRACK && cycle_count == 9'(TRACK_MAX - 1);
 
-  // Pick the next state
-  always_comb begin
-    next = current;
-    case (current)
-      INJ:
-        if (cycle_count == {1'b0, pullin} + 9'(SETTLE))
-          next = TRACK;
-      TRACK:
-        if (lock_reached)
-          next = LOCKED;
-        else if (timeout && attempts == 2'(TRIES - 1))
-          next = FAIL;
-        else if (timeout)
-          next = INJ;
-      LOCKED:
-        if (lock_lost)
-          next = TRACK;
-      default:
-        next = current;
-    endcase
-    if (start)
-      next = INJ;
-    if (stop)
-      next = RESET;
-  end
-
-  assign enter_inj = (next == INJ) && (current != INJ || start);
-
-  // Advance state and counters
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      current      <= RESET;
-      cycle_count  <= '0;
-      lock_run     <= '0;
-      miss_history <= '0;
-      attempts     <= '0;
-      locked       <= 1'b0;
-      cal_fail     <= 1'b0;
+      current            <= RESET;
+      step               <= WARM_UP;
+      waiting            <= 1'b0;
+      band               <= 6'd32;
+      band_mask          <= 6'd32;
+      neighbour          <= '0;
+      band_count         <= '0;
+      band_known         <= 1'b0;
+      slow_count         <= '0;
+      rail_high          <= 1'b0;
+      gain_low_count     <= '0;
+      gain_count         <= '0;
+      gain_mantissa      <= 5'd21;
+      gain_shift         <= 4'd6;
+      code               <= MID_CODE;
+      fll_code           <= MID_CODE;
+      inj_code           <= MID_CODE;
+      fll_windows        <= '0;
+      railed             <= 1'b0;
+      attempts           <= '0;
+      preset_mode        <= 1'b0;
+      cycle_count        <= '0;
+      period_sum         <= '0;
+      good_periods       <= '0;
+      dither_phase       <= '0;
+      saturate_history   <= '0;
+      rail_run           <= '0;
+      count_go           <= 1'b0;
+      count_length       <= '0;
+      divide_go          <= 1'b0;
+      divide_numerator   <= '0;
+      divide_denominator <= '0;
+      divide_negative    <= 1'b0;
+      locked             <= 1'b0;
+      cal_fail           <= 1'b0;
     end else begin
-      current <= next;
-      locked  <= next == LOCKED;
-      cal_fail <= next == FAIL;
+      count_go  <= 1'b0;
+      divide_go <= 1'b0;
 
-      if (next != current || enter_inj)
-        cycle_count <= '0;
-      else if (cycle_count != '1)
+      // Count cycles in the state
+      if (cycle_count != '1)
         cycle_count <= cycle_count + 1'b1;
 
-      if (current == TRACK && next == TRACK && in_window)
-        lock_run <= lock_run + 1'b1;
-      else
-        lock_run <= '0;
+      // Step the dither and its period sums
+      if (current == TRACK || current == LOCKED) begin
+        dither_phase <= dither_phase + 3'd1;
+        if (dither_phase == 3'd7) begin
+          period_sum   <= '0;
+          good_periods <= period_good ? good_periods + 3'd1 : '0;
+        end else begin
+          period_sum <= period_total;
+        end
+        rail_run <= on_rail ? rail_run + 4'd1 : '0;
+      end else begin
+        dither_phase <= '0;
+        period_sum   <= '0;
+        good_periods <= '0;
+        rail_run     <= '0;
+      end
+      saturate_history <= current == LOCKED ? saturate_next[15:0] : '0;
 
-      if (current == LOCKED && next == LOCKED)
-        miss_history <= miss_next;
-      else
-        miss_history <= '0;
+      case (current)
+        // Calibrate after a reset, but stay parked after a stop
+        RESET:
+          if (cycle_count == 9'd1 && !preset_mode)
+            begin_band();
 
-      if (start || stop)
+        BAND, GAIN, FLL:
+          if (waiting && count_done) begin
+            waiting <= 1'b0;
+            counted();
+          end else if (waiting && divide_done) begin
+            waiting <= 1'b0;
+            divided();
+          end
+
+        INJ:
+          if (cycle_count == {1'b0, pullin} + 9'(SETTLE)) begin
+            current     <= TRACK;
+            cycle_count <= '0;
+          end
+
+        TRACK:
+          if (lock_reached) begin
+            current  <= LOCKED;
+            attempts <= '0;
+            railed   <= 1'b0;
+            locked   <= 1'b1;
+          end else if (rail_reached) begin
+            rail_move(f == 7'd127);
+          end else if (track_timeout) begin
+            fail_attempt();
+            if (attempts != 2'(TRIES - 1)) begin
+              if (preset_mode)
+                enter_inj();
+              else
+                begin_fll(fll_code, 1'b1);
+            end
+          end
+
+        LOCKED:
+          if (lock_lost || rail_reached) begin
+            locked <= 1'b0;
+            if (rail_reached)
+              rail_move(f == 7'd127);
+            else if (preset_mode)
+              enter_inj();
+            else
+              begin_fll(fll_code, 1'b1);
+          end
+
+        default: ;
+      endcase
+
+      // Commands override the sequence, and a new divide ratio calibrates unless parked
+      if ((calibrate || (ndiv_written && current != RESET)) && !stop) begin
         attempts <= '0;
-      else if (current == TRACK && timeout && !lock_reached)
-        attempts <= attempts + 1'b1;
+        railed   <= 1'b0;
+        begin_band();
+      end
+      if (start && !stop) begin
+        preset_mode <= 1'b1;
+        attempts    <= '0;
+        railed      <= 1'b0;
+        cal_fail    <= 1'b0;
+        enter_inj();
+      end
+      if (stop) begin
+        current     <= RESET;
+        cycle_count <= '0;
+        waiting     <= 1'b0;
+        locked      <= 1'b0;
+        cal_fail    <= 1'b0;
+        preset_mode <= 1'b1;
+      end
     end
 
+  // Open a count window at the present codes
+  task automatic open_window(input logic [7:0] length);
+    count_go     <= 1'b1;
+    count_length <= length;
+    waiting      <= 1'b1;
+  endtask
+
+  // Start round(a / b) for b > 0, or floor(a / b) without rounding
+  task automatic start_divide(input logic signed [24:0] a, input logic [15:0] b,
+                              input logic rounding);
+    logic [24:0] size;
+    size = a < 0 ? 25'(-a) : 25'(a);
+    divide_go       <= 1'b1;
+    divide_negative <= a < 0;
+    if (rounding) begin
+      divide_numerator   <= 28'({size, 1'b0}) + 28'(b);
+      divide_denominator <= {1'b0, b, 1'b0};
+    end else begin
+      divide_numerator   <= 28'(size);
+      divide_denominator <= 18'(b);
+    end
+    waiting <= 1'b1;
+  endtask
+
+  task automatic begin_band();
+    current     <= BAND;
+    step        <= WARM_UP;
+    cycle_count <= '0;
+    preset_mode <= 1'b0;
+    locked      <= 1'b0;
+    cal_fail    <= 1'b0;
+    band        <= 6'd32;
+    band_mask   <= 6'd32;
+    band_known  <= 1'b0;
+    code        <= MID_CODE;
+    open_window(WARM_UP_CYCLES);
+  endtask
+
+  task automatic begin_fll(input logic [6:0] start_code, input logic warm_up);
+    current     <= FLL;
+    cycle_count <= '0;
+    code        <= start_code;
+    fll_windows <= '0;
+    if (warm_up) begin
+      step <= WARM_UP;
+      open_window(WARM_UP_CYCLES);
+    end else begin
+      step <= FLL_WINDOW;
+      open_window(FLL_CYCLES);
+    end
+  endtask
+
+  task automatic enter_inj();
+    current     <= INJ;
+    cycle_count <= '0;
+    waiting     <= 1'b0;
+    locked      <= 1'b0;
+  endtask
+
+  task automatic enter_fail();
+    current  <= FAIL;
+    waiting  <= 1'b0;
+    locked   <= 1'b0;
+    cal_fail <= 1'b1;
+  endtask
+
+  // A failed FLL or TRACK attempt; the third one ends in FAIL
+  task automatic fail_attempt();
+    if (attempts == 2'(TRIES - 1))
+      enter_fail();
+    attempts <= attempts + 2'd1;
+  endtask
+
+  // A fine rail moves one band; a second one in a row searches again
+  task automatic rail_move(input logic too_fast);
+    locked <= 1'b0;
+    if (railed || (too_fast && band == 6'd63) || (!too_fast && band == 6'd0)) begin
+      fail_attempt();
+      if (attempts != 2'(TRIES - 1)) begin
+        current     <= BAND;
+        step        <= WARM_UP;
+        cycle_count <= '0;
+        band        <= 6'd32;
+        band_mask   <= 6'd32;
+        band_known  <= 1'b0;
+        code        <= MID_CODE;
+        open_window(WARM_UP_CYCLES);
+      end
+    end else begin
+      railed <= 1'b1;
+      band   <= too_fast ? band + 6'd1 : band - 6'd1;
+      begin_fll(MID_CODE, current != FLL);
+    end
+  endtask
+
+  // Act on a finished count
+  task automatic counted();
+    case (step)
+      WARM_UP:
+        if (current == FLL) begin
+          step <= FLL_WINDOW;
+          open_window(FLL_CYCLES);
+        end else begin
+          step <= SEARCH;
+          band <= band_mask;
+          open_window(BAND_CYCLES);
+        end
+
+      // Keep a bit while the ring is still at or above the target
+      SEARCH: begin
+        if (count_fast) begin
+          band_count <= count;
+          band_known <= 1'b1;
+        end
+        band_mask <= band_mask >> 1;
+        if (band_mask != 6'd1) begin
+          band <= (count_fast ? band : band & ~band_mask) | (band_mask >> 1);
+          open_window(BAND_CYCLES);
+        end else if (count_fast && band == 6'd63) begin
+          end_band(1'b1);
+        end else if (count_fast) begin
+          step      <= NEIGHBOUR;
+          neighbour <= band;
+          band      <= band + 6'd1;
+          open_window(BAND_CYCLES);
+        end else if (band_known) begin
+          slow_count <= count;
+          band <= magnitude(error) < magnitude(error_band) ? band : band & ~6'd1;
+          begin_gain();
+        end else begin
+          slow_count <= count;
+          step       <= THIS_BAND;
+          band       <= band & ~6'd1;
+          open_window(BAND_CYCLES);
+        end
+      end
+
+      // Band 0 had not been counted, and band 1 was slow
+      THIS_BAND:
+        if (count_fast) begin
+          band <= magnitude(error_slow) < magnitude(error) ? 6'd1 : 6'd0;
+          begin_gain();
+        end else begin
+          end_band(1'b0);
+        end
+
+      // Keep the nearer of the two bands
+      NEIGHBOUR: begin
+        if (magnitude(error) >= magnitude(error_band))
+          band <= neighbour;
+        begin_gain();
+      end
+
+      END_BAND:
+        if (rail_high ? error > 0 : error < 0)
+          enter_fail();
+        else
+          begin_gain();
+
+      GAIN_LOW: begin
+        gain_low_count <= count;
+        step           <= GAIN_HIGH;
+        code           <= GAIN_HIGH_CODE;
+        open_window(GAIN_CYCLES);
+      end
+
+      // D = C(16) - C(112), then KI = GAIN_TARGET / (256 D) as mantissa and shift
+      GAIN_HIGH: begin
+        gain_count <= gain_low_count - count;
+        if ($signed(gain_low_count - count) <= 0) begin
+          enter_fail();
+        end else begin
+          step <= GAIN_DIVIDE;
+          start_divide(25'({gain_target, 8'b0}), gain_low_count - count, 1'b0);
+        end
+      end
+
+      // Check the ring against the target and correct the code by the measured gain
+      FLL_WINDOW:
+        if (in_tolerance) begin
+          fll_code  <= code;
+          step      <= INJ_CODE;
+          start_divide(25'(9 * count_error(count, target_inj)), {gain_count[14:0], 1'b0}, 1'b1);
+        end else if ((code == 7'd127 && count_fast) || (code == 7'd0 && !count_fast)) begin
+          rail_move(count_fast);
+        end else begin
+          if (fll_windows == FLL_WINDOWS - 3'd1) begin
+            fail_attempt();
+            fll_windows <= '0;
+          end else begin
+            fll_windows <= fll_windows + 3'd1;
+          end
+          if (fll_windows != FLL_WINDOWS - 3'd1 || attempts != 2'(TRIES - 1)) begin
+            step <= FLL_CORRECT;
+            start_divide(25'(9 * error), {gain_count[14:0], 1'b0}, 1'b1);
+          end
+        end
+
+      default: ;
+    endcase
+  endtask
+
+  // Count an end band once more at its far fine rail
+  task automatic end_band(input logic high);
+    step      <= END_BAND;
+    rail_high <= high;
+    code      <= high ? 7'd127 : 7'd0;
+    open_window(BAND_CYCLES);
+  endtask
+
+  task automatic begin_gain();
+    current     <= GAIN;
+    cycle_count <= '0;
+    step        <= GAIN_LOW;
+    code        <= GAIN_LOW_CODE;
+    open_window(GAIN_CYCLES);
+  endtask
+
+  // Act on a finished division
+  task automatic divided();
+    case (step)
+      GAIN_DIVIDE:
+        if (!pick_found) begin
+          enter_fail();
+        end else begin
+          gain_mantissa <= pick_mantissa;
+          gain_shift    <= pick_shift;
+          step          <= INTERPOLATE;
+          start_divide(25'(6 * count_error(gain_low_count, target_gain)), gain_count, 1'b1);
+        end
+
+      // Interpolate from the low gain count to the FLL target
+      INTERPOLATE:
+        begin_fll(clamp_code(29'(GAIN_LOW_CODE) + rounded), 1'b0);
+
+      // Step the code by the correction, at least one code towards the target
+      FLL_CORRECT: begin
+        logic signed [28:0] delta;
+        delta = rounded != 0 ? rounded : count_fast ? 29'sd1 : -29'sd1;
+        code <= clamp_code($signed({22'b0, code}) + delta);
+        step <= FLL_WINDOW;
+        open_window(FLL_CYCLES);
+      end
+
+      // Hold the ring an absolute INJ_SLOW slow through pull-in
+      INJ_CODE: begin
+        inj_code <= clamp_code($signed({22'b0, code}) + rounded);
+        enter_inj();
+      end
+
+      default: ;
+    endcase
+  endtask
+
   // Drive the loop
-  assign state       = current;
-  assign inj_request = current == INJ || current == TRACK || current == LOCKED;
-  assign div_hold    = !((current == INJ && cycle_count >= {1'b0, pullin}) ||
-                         current == TRACK || current == LOCKED);
-  assign ftl_load    = next == RESET || enter_inj;
-  assign ftl_enable  = current == TRACK || current == LOCKED;
+  assign state        = current;
+  assign coarse       = (current == RESET || preset_mode) ? coarse_preset : band;
+  assign inj_request  = current == INJ || current == TRACK || current == LOCKED;
+  assign div_hold     = !((current == INJ && cycle_count >= {1'b0, pullin}) ||
+                          current == BAND || current == GAIN || current == FLL ||
+                          current == TRACK || current == LOCKED);
+  assign cal16        = current == BAND || current == GAIN || current == FLL;
+  assign dither_run   = current == TRACK || current == LOCKED;
+  assign ftl_enable   = current == TRACK || current == LOCKED;
+  assign ftl_load     = !(current == TRACK || current == LOCKED || current == FAIL) ||
+                        (current == INJ && cycle_count == {1'b0, pullin} + 9'(SETTLE));
+  assign ftl_preset   = current == RESET ? fine_preset :
+                        current == INJ ? (cycle_count == {1'b0, pullin} + 9'(SETTLE) ?
+                                          (preset_mode ? fine_preset : fll_code) :
+                                          (preset_mode ? fine_preset : inj_code)) :
+                        code;
 
 endmodule

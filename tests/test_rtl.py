@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 HARNESS = ROOT / "benches" / "loop_harness.sv"
 BENCHES = ROOT / "tests" / "rtl"
+LOGIC = ROOT / "benches" / "logic"
+
+sys.path.insert(0, str(ROOT / "benches"))
+import logic as logic_bench  # noqa: E402
 
 HARNESS_PORTS = [
     ("INPUT", 1, "ref"),
@@ -25,6 +30,8 @@ HARNESS_PORTS = [
     ("OUTPUT", 1, "inj_en"),
     ("OUTPUT", 1, "div_rst"),
     ("OUTPUT", 1, "locked"),
+    ("OUTPUT", 5, "d"),
+    ("OUTPUT", 3, "u"),
 ]
 
 GOOD_PRESET = """\
@@ -49,7 +56,7 @@ def tool(name):
 
 
 def compile_bench(top, sources, output):
-    command = [tool("iverilog"), "-g2012", "-Wall", "-I", str(BENCHES),
+    command = [tool("iverilog"), "-g2012", "-Wall", "-I", str(LOGIC),
                "-o", str(output), "-s", top] + [str(s) for s in sources]
     print(f"compiling {top}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
@@ -87,8 +94,20 @@ def test_sequencer(tmp_path):
     check_bench("tb_sequencer", tmp_path)
 
 
+def reset_test(tmp_path, design):
+    image = compile_bench("tb_reset", design + [LOGIC / "tb_reset.sv"], tmp_path / "tb_reset.vvp")
+    code, output = run_bench(image, tmp_path)
+    assert code == 0, output
+    return logic_bench.parse_reset(output)
+
+
 def test_reset_unknowns(tmp_path):
-    check_bench("tb_reset_unknowns", tmp_path)
+    assert reset_test(tmp_path, RTL) == 0
+
+
+def test_reset_test_counts_unknown_bits(tmp_path):
+    # the stub leaves c[1:0] unknown and u[2:0] floating
+    assert reset_test(tmp_path, [BENCHES / "ctrl_unknown_stub.sv"]) == 5
 
 
 def test_count_crossing(tmp_path):
@@ -137,7 +156,8 @@ def test_harness_log(tmp_path):
         assert f"loop_harness: preset {key}" in output
 
     lines = (tmp_path / "ctrl_log.txt").read_text().splitlines()
-    assert lines[0].split() == ["time_ps", "state", "t", "k", "r2", "f", "c", "locked", "count"]
+    assert lines[0].split() == ["time_ps", "state", "t", "k", "r2", "f", "c", "locked", "count",
+                                "u", "d"]
     rows = [line.split() for line in lines[1:]]
     assert len(rows) == cycles
     print(f"  {len(rows)} log lines, last: {lines[-1]}", flush=True)
@@ -160,6 +180,26 @@ def test_harness_log(tmp_path):
     assert all(row[7] == "1" and row[8] == "1" for row in locked_rows)
     assert all(49 <= int(row[5]) <= 52 for row in locked_rows)
 
+    # dither steps through all eight codes in every period, the trim code stays at reset
+    dither = [int(row[9]) for row in rows if row[1] == "LOCKED"]
+    assert len(dither) >= 16
+    assert all(sorted(dither[i:i + 8]) == list(range(8)) for i in range(len(dither) - 8))
+    assert all(int(row[9]) == 0 for row in rows if row[1] in ("RESET", "INJ"))
+    assert all(int(row[10]) == 16 for row in rows)
+
+
+def test_harness_cold_start(tmp_path):
+    # a preset file without codes calibrates from BAND, started on the reference
+    (tmp_path / "preset.txt").write_text("ndiv 17\n")
+    image = compile_bench("tb_harness", RTL + [HARNESS, BENCHES / "tb_harness.sv"],
+                          tmp_path / "tb_harness.vvp")
+    code, output = run_bench(image, tmp_path, "+cycles=60", "+allow_unlocked")
+    assert code == 0, output
+    assert "loop_harness: calibration started" in output
+    states = [line.split()[1] for line in (tmp_path / "ctrl_log.txt").read_text().splitlines()[1:]]
+    assert "BAND" in states and "INJ" not in states
+    assert states[states.index("BAND"):] == ["BAND"] * len(states[states.index("BAND"):])
+
 
 @pytest.mark.parametrize("defines", [[], ["-DBEHAV_TDC"], ["-DBEHAV_TDC", "-DBEHAV_DIVIDER"]])
 def test_bring_up_harness_builds(tmp_path, defines):
@@ -173,3 +213,82 @@ def test_bring_up_harness_builds(tmp_path, defines):
     messages = result.stdout + result.stderr
     assert result.returncode == 0, f"iverilog failed for loop_behav:\n{messages}"
     assert not re.search(r"warning|sorry", messages, re.IGNORECASE), messages
+
+
+CASE_TEXT = """\
+INFO corner tt: T0 154.18 ps
+CASES 2
+INFO one_case FLL exit at 2.191 us
+CASE one_case tt 2.571 PASS
+CHECK two_case tt FAIL cold start: no lock
+CASE two_case tt -1.000 FAIL
+RESULT tt failures 1 cal_fail_cases 1 cal_fail_flagged 0
+tb_logic.sv:528: $finish called at 3094005000 (1fs)
+"""
+
+
+def test_case_parse_known_answer():
+    result = logic_bench.parse_cases(CASE_TEXT, "tt")
+    assert [case["name"] for case in result["cases"]] == ["one_case", "two_case"]
+    assert result["cases"][0]["lock_us"] == pytest.approx(2.571)
+    assert [case["passed"] for case in result["cases"]] == [True, False]
+    assert (result["failures"], result["fail_cases"], result["flagged"]) == (1, 1, 0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (CASE_TEXT.replace("RESULT tt failures 1 cal_fail_cases 1 cal_fail_flagged 0\n", ""),
+     "no result line"),
+    (CASE_TEXT.replace("CASE one_case tt 2.571 PASS\n", ""), "case lines"),
+    (CASE_TEXT.replace("CASE one_case tt 2.571 PASS", "CASE one_case tt 2.5x71 PASS"), "garbled"),
+    (CASE_TEXT.replace("CHECK two_case tt FAIL cold start: no lock\n", ""), "failures against"),
+    (CASE_TEXT.replace("CASE one_case tt", "CASE one_case ss"), "another corner"),
+    ("", "no result line"),
+])
+def test_case_parse_rejects(text, message):
+    with pytest.raises(logic_bench.BenchError, match=message):
+        logic_bench.parse_cases(text, "tt")
+
+
+def test_reset_parse():
+    assert logic_bench.parse_reset("INFO a\nRESET_UNKNOWNS 3\n") == 3
+    for text in ("", "RESET_UNKNOWNS 3\nRESET_UNKNOWNS 3\n", "RESET_UNKNOWNS three\n",
+                 "RESET_UNKNOWNS 50\n"):
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.parse_reset(text)
+
+
+def test_summary_takes_worst_of_both_orders():
+    tt = {"corner": "tt", "failures": 0, "fail_cases": 2, "flagged": 2}
+    ss = {"corner": "ss", "failures": 3, "fail_cases": 2, "flagged": 1}
+    ff = {"corner": "ff", "failures": 0, "fail_cases": 2, "flagged": 2}
+    for order in ([tt, ss, ff], [ff, ss, tt]):
+        assert logic_bench.summarise(order, 0) == {"failures": 3, "cal_fail_flagged": 0,
+                                                   "reset_unknowns": 0}
+    ss["flagged"] = 2
+    assert logic_bench.summarise([tt, ss, ff], 2)["cal_fail_flagged"] == 1
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.summarise([tt, ss], 0)
+
+
+def test_logic_bench_case(tmp_path):
+    # one cold start closed around the tt model, through the bench's own compile and parse
+    image = logic_bench.compile_bench("tb_logic", tmp_path)
+    text = logic_bench.run_image(image, tmp_path, f"+params={logic_bench.CASES}/logic_params_tt.txt",
+                                 "+only=cold_n16_phase7")
+    lines = [line for line in text.splitlines() if line.startswith(("CASE ", "CHECK", "RESULT"))]
+    print("\n".join(lines), flush=True)
+    assert re.fullmatch(r"CASE cold_n16_phase7 tt \d\.\d+ PASS", lines[0])
+    assert lines[-1] == "RESULT tt failures 0 cal_fail_cases 0 cal_fail_flagged 0"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corner tt\nfmax_ghz 6.4\n", "lacks a parameter"),
+    ("corner tt\nfmax_gz 6.4\n", "unknown key"),
+    ("corner tt\nfmax_ghz 6.4 7\n", "garbled"),
+])
+def test_logic_bench_rejects_parameters(tmp_path, text, message):
+    params = tmp_path / "params.txt"
+    params.write_text(text)
+    image = logic_bench.compile_bench("tb_logic", tmp_path)
+    with pytest.raises(logic_bench.BenchError, match=message):
+        logic_bench.run_image(image, tmp_path, f"+params={params}")

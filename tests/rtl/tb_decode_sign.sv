@@ -46,7 +46,7 @@ module tb_decode_sign;
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .prdata(prdata), .pready(pready),
     .c(c), .f(f), .n(n), .cal16(cal16), .ce(ce), .inj_en(inj_en), .div_rst(div_rst),
-    .status(status)
+    .status(status), .d(), .u()
   );
 
   task automatic check(input bit ok, input string message);

@@ -28,6 +28,8 @@ module tb_sequencer;
   wire         inj_en;
   wire         div_rst;
   wire  [1:0]  status;
+  wire  [4:0]  d;
+  wire  [2:0]  u;
 
   integer      failures = 0;
   time         last_fall = 0;
@@ -48,7 +50,7 @@ module tb_sequencer;
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .prdata(prdata), .pready(pready),
     .c(c), .f(f), .n(n), .cal16(cal16), .ce(ce), .inj_en(inj_en), .div_rst(div_rst),
-    .status(status)
+    .status(status), .d(d), .u(u)
   );
 
   task automatic check(input bit ok, input string message);
@@ -80,7 +82,7 @@ module tb_sequencer;
       pulses++;
 
   always @(negedge div_rst)
-    if (rst_n === 1'b1 && pulses_at_release < 0)
+    if (rst_n === 1'b1 && dut.state == INJ && pulses_at_release < 0)
       pulses_at_release = pulses;
 
   always @(f)
@@ -118,7 +120,11 @@ module tb_sequencer;
     rst_n <= 1'b1;
     repeat (2) @(posedge clk);
 
-    // Set presets and check read-back
+    // Park the calibration, then set presets and check read-back
+    apb_write(8'h00, 16'h0002);
+    repeat (2) @(posedge clk);
+    @(negedge clk);
+    #1 check(cal16 === 1'b0 && div_rst === 1'b1, "a stop write parks the sequencer in RESET");
     apb_write(8'h3C, 16'd4);
     apb_write(8'h04, 16'd20);
     apb_write(8'h08, 16'(FINE_PRESET));
@@ -153,21 +159,23 @@ module tb_sequencer;
     apb_read(8'h20, read_value);
     check(read_value[11:8] == LOCKED && read_value[0], $sformatf("STATUS reads %h", read_value));
 
-    // Lose lock with 4 misses in 16
+    // Lose lock with 4 saturated readings in 16
     repeat (3) begin
-      reading = 6;
+      reading = 8;
       @(posedge clk);
       reading = 4;
       repeat (3) @(posedge clk);
     end
     repeat (3) @(posedge clk);
-    check(dut.state == LOCKED, "3 misses in 16 keep lock");
-    reading = 6;
+    check(dut.state == LOCKED, "3 saturated readings in 16 keep lock");
+    reading = 0;
     repeat (3) @(posedge clk);
-    check(dut.state == TRACK && status[0] === 1'b0, "4 misses in 16 clear lock and return to TRACK");
+    check(dut.state == INJ && status[0] === 1'b0,
+          "4 saturated readings in 16 clear lock and restart INJ on the preset path");
 
     // Fail three attempts with a saturated reading
     reading = 8;
+    wait_state(TRACK, PULLIN + 8, "pull-in after the loss of lock");
     wait_state(INJ, 130, "TRACK without lock restarts INJ");
     wait_state(TRACK, PULLIN + 8, "second attempt tracking");
     wait_state(INJ, 130, "second failure restarts INJ");

@@ -1,0 +1,580 @@
+// Logic bench around the loop model
+`timescale 1ps/1fs
+
+module tb_logic;
+
+  localparam int    HOLD_CYCLES = 128;
+  localparam int    FAIL_CYCLES = 64;
+  localparam real   LOCK_LIMIT_PS = 4.0e6;
+  localparam real   NOMINAL_FREF_MHZ = 250.0;
+  localparam int    SETPOINT_CODE = 2;
+  localparam real   A_STAR_PS = 4.5;
+  localparam real   BAND_SLACK_COUNTS = 2.0;
+  localparam real   DRIFT_PER_CYCLE = 2.5e-5;
+  localparam real   DRIFT_LIMIT_PS = 10.0e6;
+  localparam logic [3:0] BAND = 4'd1, GAIN = 4'd2, FLL = 4'd3, INJ = 4'd4, FAIL = 4'd7;
+
+  typedef enum int {
+    COLD, FLL_FAST, FLL_SLOW, CAL_FAIL, N_WRITE, JUMP_EARLY, JUMP_LATE, RESET_MID, DRIFT
+  } kind_t;
+
+  // Corner parameters
+  string       corner = "";
+  real         fmax_ghz = 0.0;
+  real         fmin_ghz = 0.0;
+  real         kfine_mhz = 0.0;
+  real         lsb_over_stage = 0.0;
+  real         e_star_ps = 1.0e9;
+  real         advance_e[$];
+  real         advance_a[$];
+
+  // DCO and ring state
+  real         t0_ps;
+  real         tc_ps;
+  real         tf_ps;
+  real         speed = 1.0;
+  real         drift = 0.0;
+  real         tref_ps = 4000.0;
+  real         theta = 0.0;
+  real         ring_freq = 0.25;
+  real         e_ps = 0.0;
+  real         e_tdc_ps = 0.0;
+  real         lsb_ps = 3.7;
+  real         start_e_ps = 0.0;
+  bit          start_pending = 1'b0;
+  bit          divider_held = 1'b1;
+  bit          tdc_valid = 1'b0;
+  real         stop_index = 0.0;
+  logic [3:0]  q_count = 4'd15;
+  logic        ce_sampled = 1'b0;
+  integer      divide_ratio = 16;
+
+  // Case state
+  string       case_name;
+  kind_t       case_kind;
+  real         event_time = 0.0;
+  real         run_start = 0.0;
+  integer      run_length = 0;
+  bit          watching = 1'b0;
+  bit          perturb_pending = 1'b0;
+  real         perturb_counts = 0.0;
+  integer      failures = 0;
+  integer      case_failures = 0;
+  integer      cases_run = 0;
+  integer      fail_cases = 0;
+  integer      fail_flagged = 0;
+  real         last_fall = -1.0;
+  logic [3:0]  previous_state = 4'd0;
+  logic [2:0]  u_history [0:7];
+  integer      dither_edges = 0;
+  string       only = "";
+  bit          trace = 1'b0;
+
+  // Logic under test
+  logic        ref_clk = 1'b0;
+  logic        clk_cnt = 1'b0;
+  logic        rst_n = 1'b1;
+  logic [7:0]  t = 8'd0;
+  logic [3:0]  q = 4'd15;
+  logic        clk;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [15:0] pwdata = '0;
+  wire  [15:0] prdata;
+  wire         pready;
+  wire  [5:0]  c;
+  wire  [6:0]  f;
+  wire  [4:0]  n;
+  wire         cal16;
+  wire         ce;
+  wire         inj_en;
+  wire         div_rst;
+  wire  [1:0]  status;
+  wire  [4:0]  d;
+  wire  [2:0]  u;
+
+  assign clk = ref_clk;
+
+  ctrl dut (
+    .clk(ref_clk), .clk_cnt(clk_cnt), .rst_n(rst_n), .t(t), .q(q),
+    .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+    .prdata(prdata), .pready(pready),
+    .c(c), .f(f), .n(n), .cal16(cal16), .ce(ce), .inj_en(inj_en), .div_rst(div_rst),
+    .status(status), .d(d), .u(u)
+  );
+
+  `include "apb_tasks.svh"
+
+  // Read the corner parameters, refusing anything unexpected
+  task automatic read_parameters(input string path);
+    integer file;
+    integer line_number;
+    integer fields;
+    string  line;
+    string  key;
+    real    first;
+    real    second;
+    string  extra;
+
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "ERROR cannot open parameter file %s", path);
+    line_number = 0;
+    while ($fgets(line, file) != 0) begin
+      line_number++;
+      key = "";
+      extra = "";
+      fields = $sscanf(line, "%s %f %f %s", key, first, second, extra);
+      if (fields <= 0 || key.substr(0, 0) == "#")
+        continue;
+      if (key == "corner") begin
+        void'($sscanf(line, "%s %s", key, corner));
+      end else if (key == "advance" && fields == 3) begin
+        advance_e.push_back(first);
+        advance_a.push_back(second);
+      end else if (fields != 2) begin
+        $fatal(1, "ERROR %s line %0d is garbled: %s", path, line_number, line);
+      end else if (key == "fmax_ghz") begin
+        fmax_ghz = first;
+      end else if (key == "fmin_ghz") begin
+        fmin_ghz = first;
+      end else if (key == "kfine_mhz") begin
+        kfine_mhz = first;
+      end else if (key == "lsb_over_stage") begin
+        lsb_over_stage = first;
+      end else if (key == "e_star_ps") begin
+        e_star_ps = first;
+      end else begin
+        $fatal(1, "ERROR %s line %0d has the unknown key %s", path, line_number, key);
+      end
+    end
+    $fclose(file);
+
+    if (corner == "" || fmax_ghz <= 0.0 || fmin_ghz <= 0.0 || fmin_ghz >= fmax_ghz ||
+        kfine_mhz <= 0.0 || lsb_over_stage <= 0.0 || e_star_ps > 100.0 || advance_e.size() < 3)
+      $fatal(1, "ERROR %s lacks a parameter", path);
+    for (int i = 1; i < advance_e.size(); i++)
+      if (advance_e[i] <= advance_e[i - 1])
+        $fatal(1, "ERROR %s: advance points must rise in e", path);
+
+    // Make the period linear in both codes through fmax, fmin and Kfine at 4 GHz
+    t0_ps = 1.0e3 / fmax_ghz;
+    tf_ps = kfine_mhz / 16.0;
+    tc_ps = (1.0e3 / fmin_ghz - t0_ps - 127.0 * tf_ps) / 63.0;
+    $display("INFO corner %s: T0 %.2f ps, %.3f ps a band, %.4f ps a fine code", corner, t0_ps,
+             tc_ps, tf_ps);
+  endtask
+
+  function automatic real period_ps(input integer band, input integer code);
+    return speed * (t0_ps + band * tc_ps + code * tf_ps);
+  endfunction
+
+  // Advance of one pulse, linear between the recorded points, zero 10 ps below the first
+  function automatic real advance_ps(input real error_ps);
+    integer last;
+    last = advance_e.size() - 1;
+    if (error_ps <= advance_e[0] - 10.0)
+      return 0.0;
+    if (error_ps <= advance_e[0])
+      return advance_a[0] * (error_ps - advance_e[0] + 10.0) / 10.0;
+    if (error_ps >= advance_e[last])
+      return advance_a[last];
+    for (int i = 1; i <= last; i++)
+      if (error_ps <= advance_e[i])
+        return advance_a[i - 1] + (advance_a[i] - advance_a[i - 1]) *
+               (error_ps - advance_e[i - 1]) / (advance_e[i] - advance_e[i - 1]);
+    return advance_a[last];
+  endfunction
+
+  function automatic logic [7:0] thermometer(input integer ones);
+    return 8'((1 << ones) - 1);
+  endfunction
+
+  // Clock the reference
+  initial forever begin
+    #(tref_ps / 2.0) ref_clk = 1'b1;
+    #(tref_ps / 2.0) ref_clk = 1'b0;
+  end
+
+  always @(negedge ref_clk)
+    last_fall = $realtime;
+
+  // Count divider edges inside one reference cycle while cal16 is set
+  task automatic count_edges(input real theta_start, input real frequency, input real span_ps);
+    real half;
+    real elapsed;
+    real due;
+    half = $floor(theta_start * 2.0) + 1.0;
+    elapsed = 0.0;
+    forever begin
+      due = (half / 2.0 - theta_start) / frequency;
+      if (due >= span_ps)
+        break;
+      #(due - elapsed);
+      elapsed = due;
+      if (half - 2.0 * $floor(half / 2.0) == 0.0) begin
+        if (ce_sampled)
+          q_count = q_count + 4'd1;
+        q = q_count;
+      end else begin
+        ce_sampled = ce;
+        clk_cnt = q_count == 4'd15;
+      end
+      half = half + 1.0;
+    end
+  endtask
+
+  // Step the ring model once a reference cycle
+  always @(posedge ref_clk) begin
+    real    theta_before;
+    real    dither_ps;
+    integer ones;
+    logic   held_before;
+
+    // Let the ring run over the last cycle, slowing it when it drifts
+    theta = theta + ring_freq * tref_ps;
+    speed = speed * (1.0 + drift);
+    theta_before = theta;
+    tdc_valid = 1'b0;
+
+    // Inject, placing the first pulse at the chosen start phase
+    if (inj_en === 1'b1) begin
+      if (start_pending) begin
+        theta = $floor(theta + 0.5) - start_e_ps * ring_freq;
+        theta_before = theta;
+        start_pending = 1'b0;
+      end
+      e_ps = ($floor(theta + 0.5) - theta) / ring_freq;
+      if (trace)
+        $display("TRACE %.3f us pulse e %.2f ps advance %.2f ps", ($realtime - event_time) / 1.0e6,
+                 e_ps, advance_ps(e_ps));
+      theta = theta + advance_ps(e_ps) * ring_freq;
+    end else begin
+      start_pending = 1'b1;
+    end
+
+    // Release or hold the divider on the pulse_copy edge
+    held_before = divider_held;
+    divider_held = div_rst !== 1'b0;
+    if (divider_held) begin
+      q_count = 4'd15;
+      q = q_count;
+      clk_cnt = 1'b0;
+    end else if (held_before) begin
+      stop_index = $floor(theta + 0.5);
+    end else if (cal16 !== 1'b1) begin
+      stop_index = stop_index + divide_ratio;
+      e_tdc_ps = (stop_index - theta_before) / ring_freq;
+      tdc_valid = 1'b1;
+    end
+
+    // Let the logic move its codes
+    #1;
+    divide_ratio = n;
+    ring_freq = 1.0 / period_ps(c, f);
+    lsb_ps = lsb_over_stage / (10.0 * ring_freq);
+
+    // Read the TDC, one cycle late for the logic
+    if (tdc_valid) begin
+      dither_ps = lsb_ps * u / 8.0;
+      ones = SETPOINT_CODE + $rtoi($floor((e_tdc_ps + dither_ps - e_star_ps) / lsb_ps));
+      if (ones < 0)
+        ones = 0;
+      if (ones > 8)
+        ones = 8;
+      #99 t = thermometer(ones);
+      #200 clk_cnt = 1'b1;
+      #100 clk_cnt = 1'b0;
+    end else if (!divider_held && cal16 === 1'b1) begin
+      fork
+        count_edges(theta + ring_freq, ring_freq, tref_ps);
+      join_none
+    end
+  end
+
+  task automatic fail_check(input string message);
+    $display("CHECK %s %s FAIL %s", case_name, corner, message);
+    case_failures++;
+  endtask
+
+  // Check that injection only moves on a falling reference edge
+  always @(inj_en)
+    if (rst_n === 1'b1 && $realtime != last_fall && cases_run > 0)
+      fail_check($sformatf("inj_en changed at %.1f ps, away from a falling edge", $realtime));
+
+  // Distance of a band at mid-scale fine code from the FLL target, in counts of a 16-cycle window
+  function automatic real band_distance(input integer band);
+    real distance;
+    distance = 16.0 * tref_ps * (1.0 / period_ps(band, 64) - divide_ratio / (tref_ps + A_STAR_PS));
+    return distance < 0.0 ? -distance : distance;
+  endfunction
+
+  // Check the dither and the trim code, the band kept, and the FLL's residual at its exit
+  always @(posedge ref_clk) begin
+    real distance;
+    real slip_ps;
+    bit  seen [0:7];
+    bit  whole;
+    #3;
+    if (rst_n === 1'b1 && cases_run > 0) begin
+      if (d !== 5'd16)
+        fail_check($sformatf("trim code %b, not the reset value 16", d));
+
+      if (dut.state == 4'd5 || dut.state == 4'd6) begin
+        for (int i = 7; i > 0; i--)
+          u_history[i] = u_history[i - 1];
+        u_history[0] = u;
+        dither_edges++;
+        if (dither_edges >= 9) begin
+          foreach (seen[i])
+            seen[i] = 1'b0;
+          foreach (u_history[i])
+            seen[u_history[i]] = 1'b1;
+          whole = 1'b1;
+          foreach (seen[i])
+            whole = whole && seen[i];
+          if (!whole)
+            fail_check("eight dither steps in a row do not cover all eight codes");
+        end
+      end else begin
+        dither_edges = 0;
+        if (previous_state != 4'd5 && previous_state != 4'd6 && u !== 3'd0)
+          fail_check($sformatf("dither code %0d outside TRACK and LOCKED", u));
+      end
+
+      if (previous_state == BAND && dut.state == GAIN) begin
+        distance = band_distance(c);
+        for (int side = -1; side <= 1; side += 2)
+          if (c + side >= 0 && c + side <= 63 &&
+              band_distance(c + side) < distance - BAND_SLACK_COUNTS)
+            fail_check($sformatf("BAND kept band %0d, %.1f counts from the target, over band %0d",
+                                 c, distance, c + side));
+      end
+
+      if (previous_state == FLL && dut.state == INJ) begin
+        slip_ps = tref_ps * (divide_ratio / tref_ps - ring_freq) / ring_freq;
+        $display("INFO %s FLL exit at %.3f us: c %0d, f %0d, ring %.2f ps slow a cycle, D %0d, KI %0d/2^%0d",
+                 case_name, ($realtime - event_time) / 1.0e6, c, dut.fll_code, slip_ps,
+                 dut.gain_count, dut.gain_mantissa, dut.gain_shift);
+        if (slip_ps <= 0.0)
+          fail_check($sformatf("FLL left the ring fast (%.2f ps a cycle)", slip_ps));
+        if (perturb_pending) begin
+          speed = speed / (1.0 + perturb_counts / (128.0 * tref_ps * ring_freq));
+          perturb_pending = 1'b0;
+          $display("INFO %s ring moved by %0.0f count of a 128-cycle window", case_name,
+                   perturb_counts);
+        end
+      end
+      previous_state = dut.state;
+    end
+  end
+
+  // Trace state changes and finished counts
+  always @(dut.state)
+    if (trace)
+      $display("TRACE %.3f us state %0d c %0d f %0d", ($realtime - event_time) / 1.0e6, dut.state,
+               c, f);
+
+  always @(posedge ref_clk)
+    if (trace && dut.window_done)
+      $display("TRACE %.3f us step %0d count %0d c %0d f %0d", ($realtime - event_time) / 1.0e6,
+               dut.sequence_control.step, dut.window_count, c, f);
+
+  // Watch for a run of locked cycles with the error near the set-point
+  always @(posedge ref_clk) begin
+    real centre;
+    #4;
+    if (watching) begin
+      centre = e_star_ps - lsb_ps * 7.0 / 16.0;
+      if (status[0] === 1'b1 && tdc_valid && e_tdc_ps >= centre - 1.5 * lsb_ps &&
+          e_tdc_ps <= centre + 1.5 * lsb_ps) begin
+        if (run_length == 0)
+          run_start = $realtime;
+        run_length++;
+      end else begin
+        run_length = 0;
+      end
+    end
+  end
+
+  // Wait for lock held over HOLD_CYCLES, within the limit from the event
+  task automatic wait_lock(input string what, output real lock_us);
+    real deadline;
+    run_length = 0;
+    watching = 1'b1;
+    deadline = event_time + LOCK_LIMIT_PS + (HOLD_CYCLES + 8) * tref_ps;
+    while (run_length < HOLD_CYCLES && $realtime < deadline)
+      @(posedge ref_clk);
+    #5;
+    watching = 1'b0;
+    lock_us = (run_start - event_time) / 1.0e6;
+    if (run_length < HOLD_CYCLES) begin
+      lock_us = -1.0;
+      fail_check($sformatf("%s: no lock held for %0d cycles within %.1f us (state %0d, c %0d, f %0d)",
+                           what, HOLD_CYCLES, LOCK_LIMIT_PS / 1.0e6, dut.state, c, f));
+    end else if (run_start - event_time > LOCK_LIMIT_PS) begin
+      fail_check($sformatf("%s: lock after %.3f us", what, lock_us));
+    end
+  endtask
+
+  task automatic apb_write_ref(input logic [7:0] address, input logic [15:0] data);
+    apb_write(address, data);
+  endtask
+
+  // Run one case from reset
+  task automatic run_case(input string name, input kind_t kind, input integer ratio,
+                          input real fref_mhz, input real start_ps, input real dco_speed);
+    real lock_us;
+    real relock_us;
+    real shown_us;
+    logic [5:0] parked_c;
+    logic [6:0] parked_f;
+    string verdict;
+
+    if (only != "" && name != only)
+      return;
+    case_name = name;
+    case_kind = kind;
+    case_failures = 0;
+    speed = dco_speed;
+    drift = 0.0;
+    start_e_ps = start_ps;
+    perturb_pending = kind == FLL_FAST || kind == FLL_SLOW;
+    perturb_counts = kind == FLL_FAST ? 1.0 : -1.0;
+    lock_us = -1.0;
+    relock_us = -1.0;
+
+    // Reset with the new reference
+    rst_n = 1'b0;
+    tref_ps = 1.0e6 / fref_mhz;
+    repeat (3) @(posedge ref_clk);
+    cases_run++;
+    #(tref_ps / 4.0) rst_n = 1'b1;
+    event_time = $realtime;
+    if (ratio != 16)
+      apb_write_ref(8'h0C, 16'(ratio));
+
+    if (kind == RESET_MID) begin
+      wait (dut.state == GAIN);
+      repeat (20) @(posedge ref_clk);
+      #(tref_ps / 3.0) rst_n = 1'b0;
+      repeat (2) @(posedge ref_clk);
+      #(tref_ps / 4.0) rst_n = 1'b1;
+      event_time = $realtime;
+      $display("INFO %s reset again during GAIN", name);
+    end
+
+    if (kind == CAL_FAIL) begin
+      fail_cases++;
+      while (status[1] !== 1'b1 && $realtime < event_time + LOCK_LIMIT_PS)
+        @(posedge ref_clk);
+      lock_us = ($realtime - event_time) / 1.0e6;
+      if (status[1] !== 1'b1) begin
+        fail_check("cal_fail never set");
+      end else begin
+        repeat (2) @(posedge ref_clk);
+        parked_c = c;
+        parked_f = f;
+        repeat (FAIL_CYCLES) begin
+          @(posedge ref_clk);
+          #5;
+          if (inj_en !== 1'b0 || c !== parked_c || f !== parked_f || dut.state != FAIL ||
+              status !== 2'b10) begin
+            fail_check($sformatf("cal_fail without parked codes and injection off (c %0d, f %0d, inj_en %b)",
+                                 c, f, inj_en));
+            break;
+          end
+        end
+        if (case_failures == 0)
+          fail_flagged++;
+      end
+    end else begin
+      wait_lock("cold start", lock_us);
+      if (kind == N_WRITE && lock_us >= 0.0) begin
+        apb_write_ref(8'h0C, 16'(ratio + 1));
+        event_time = $realtime;
+        wait_lock("relock after a write of N", relock_us);
+      end
+      if (kind == DRIFT && lock_us >= 0.0) begin
+        parked_c = c;
+        drift = DRIFT_PER_CYCLE;
+        event_time = $realtime;
+        while (c == parked_c && $realtime < event_time + DRIFT_LIMIT_PS)
+          @(posedge ref_clk);
+        drift = 0.0;
+        if (c == parked_c) begin
+          fail_check($sformatf("band %0d kept while the ring drifted %.1f %% slow", c,
+                               (speed - 1.0) * 100.0));
+        end else begin
+          $display("INFO %s band %0d to %0d after %.3f us of drift", name, parked_c, c,
+                   ($realtime - event_time) / 1.0e6);
+          if (c != parked_c - 6'd1)
+            fail_check($sformatf("the rail moved band %0d to %0d, not to its faster neighbour",
+                                 parked_c, c));
+          event_time = $realtime;
+          wait_lock("relock after a move to the neighbouring band", relock_us);
+        end
+      end
+      if ((kind == JUMP_EARLY || kind == JUMP_LATE) && lock_us >= 0.0) begin
+        @(posedge ref_clk);
+        #10 theta = theta + (kind == JUMP_EARLY ? -0.5 : 0.5);
+        event_time = $realtime;
+        wait_lock("recovery from a jump of half a DCO period", relock_us);
+      end
+    end
+
+    shown_us = relock_us >= 0.0 ? relock_us : lock_us;
+    verdict = case_failures == 0 ? "PASS" : "FAIL";
+    $display("CASE %s %s %.3f %s", name, corner, shown_us, verdict);
+    failures += case_failures;
+  endtask
+
+  initial begin
+    string  path;
+    real    target_period;
+    real    band_position;
+    real    phases [0:7];
+    integer ratios [0:2];
+
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "ERROR no +params=FILE given");
+    read_parameters(path);
+    void'($value$plusargs("only=%s", only));
+    trace = $test$plusargs("trace");
+
+    // Start phases as a fraction of the period, and one just after p1 has fallen
+    phases = '{-0.495, -0.375, -0.25, -0.125, 0.125, 0.25, 0.375, 0.0};
+    ratios = '{13, 16, 19};
+    $display("CASES 38");
+
+    foreach (ratios[r])
+      for (int p = 0; p < 8; p++)
+        run_case($sformatf("cold_n%0d_phase%0d", ratios[r], p), COLD, ratios[r], NOMINAL_FREF_MHZ,
+                 p == 7 ? -1.0 : phases[p] * 1.0e6 / (NOMINAL_FREF_MHZ * ratios[r]), 1.0);
+
+    run_case("fll_one_count_fast", FLL_FAST, 16, NOMINAL_FREF_MHZ, -0.25 * 250.0, 1.0);
+    run_case("fll_one_count_slow", FLL_SLOW, 16, NOMINAL_FREF_MHZ, -0.25 * 250.0, 1.0);
+
+    // Move the target across one band step at mid-scale fine code
+    target_period = 1.0e6 / (16.0 * NOMINAL_FREF_MHZ) * (1.0 + 4.5e-6 * NOMINAL_FREF_MHZ);
+    band_position = $floor((target_period - t0_ps - 64.0 * tf_ps) / tc_ps);
+    for (int step = 0; step < 5; step++)
+      run_case($sformatf("band_step_%0d", step), COLD, 16, NOMINAL_FREF_MHZ, 20.0,
+               target_period / (t0_ps + (band_position + step / 5.0) * tc_ps + 64.0 * tf_ps));
+
+    run_case("above_top_band", CAL_FAIL, 31, 270.0, 0.0, 1.0);
+    run_case("below_bottom_band", CAL_FAIL, 8, 125.0, 0.0, 1.0);
+    run_case("write_n_while_locked", N_WRITE, 16, NOMINAL_FREF_MHZ, 10.0, 1.0);
+    run_case("phase_jump_early", JUMP_EARLY, 16, NOMINAL_FREF_MHZ, 10.0, 1.0);
+    run_case("phase_jump_late", JUMP_LATE, 16, NOMINAL_FREF_MHZ, 10.0, 1.0);
+    run_case("reset_during_gain", RESET_MID, 16, NOMINAL_FREF_MHZ, 30.0, 1.0);
+    run_case("drift_to_fine_rail", DRIFT, 16, NOMINAL_FREF_MHZ, 30.0, 1.0);
+
+    $display("RESULT %s failures %0d cal_fail_cases %0d cal_fail_flagged %0d", corner, failures,
+             fail_cases, fail_flagged);
+    $finish;
+  end
+
+endmodule

@@ -1,18 +1,21 @@
 # Loop control (ctrl)
 
 The loop control is synthesisable SystemVerilog in `rtl/`. It runs on the 250 MHz reference
-(`clk`), decodes the TDC word, runs the frequency-tracking loop (FTL) on the fine code, and
-sequences injection and the divider restart. It also counts the retimed divider output in a
-second clock domain and holds a small APB register block. In this version the coarse code, the
-divide ratio and the starting fine code come from preset registers. Band search, gain
-normalisation and the FLL are not included yet.
+(`clk`) and brings the loop up on its own after reset. It finds the coarse band, measures the fine
+gain and sets the integral gain from it, tunes the ring to run a little slow, turns injection on
+and restarts the divider, and then tracks the TDC reading with the frequency-tracking loop (FTL).
+It counts the divider output in a second clock domain for the calibration, drives the TDC's
+start-delay trim and dither codes, and holds an APB register block. A preset path, started by a
+register write, skips the calibration and starts injection from codes that you give.
 
 | module | file | function |
 |---|---|---|
-| `ctrl` | `rtl/ctrl.sv` | top level, TDC capture, falling-edge outputs |
+| `ctrl` | `rtl/ctrl.sv` | top level, TDC capture, q synchroniser, falling-edge outputs, dither order |
+| `sequencer` | `rtl/sequencer.sv` | states, band search, gain and FLL arithmetic, lock detect, retries |
+| `count_window` | `rtl/count_window.sv` | gated count windows and the edge count |
+| `divide` | `rtl/divide.sv` | sequential divider, 4 quotient bits a cycle |
 | `tdc_decode` | `rtl/tdc_decode.sv` | ones count and reading |
 | `ftl` | `rtl/ftl.sv` | integral and proportional filter on the fine code |
-| `sequencer` | `rtl/sequencer.sv` | states, pull-in, lock detect, retries |
 | `count_sync` | `rtl/count_sync.sv` | gray counter on `clk_cnt` and its crossing |
 | `ctrl_regs` | `rtl/ctrl_regs.sv` | APB register block |
 | `reset_sync` | `rtl/reset_sync.sv` | reset synchroniser, one for each clock |
@@ -22,10 +25,10 @@ normalisation and the FLL are not included yet.
 | port | dir | width | description |
 |---|---|---|---|
 | `clk` | in | 1 | reference clock, 250 MHz |
-| `clk_cnt` | in | 1 | retimed divider output (the window), counted in its own domain |
+| `clk_cnt` | in | 1 | retimed divider output (win), counted in its own domain |
 | `rst_n` | in | 1 | reset, asserted low asynchronously, released through a synchroniser in each domain |
 | `t` | in | 8 | TDC thermometer word, `t[0]` is the first tap |
-| `q` | in | 4 | divider state bits, reserved for calibration and not used yet |
+| `q` | in | 4 | divider state, a binary count while `cal16` is set |
 | `psel`, `penable`, `pwrite` | in | 1 | APB control |
 | `paddr` | in | 8 | byte address |
 | `pwdata` | in | 16 | write data |
@@ -34,38 +37,144 @@ normalisation and the FLL are not included yet.
 | `c` | out | 6 | coarse code, higher is slower |
 | `f` | out | 7 | fine code, higher is slower |
 | `n` | out | 5 | divide ratio |
-| `cal16` | out | 1 | divide-by-16 for calibration, held low in this version |
-| `ce` | out | 1 | divider clock enable, held high in this version |
+| `cal16` | out | 1 | divide by 16 for counting, set in BAND, GAIN and FLL |
+| `ce` | out | 1 | divider clock enable, the count window in BAND, GAIN and FLL, high otherwise |
 | `inj_en` | out | 1 | injection enable, changes on a falling edge of `clk` |
 | `div_rst` | out | 1 | divider reset, changes on a falling edge of `clk` |
 | `status` | out | 2 | `status[0]` locked, `status[1]` cal_fail |
+| `d` | out | 5 | TDC start-delay trim code from TRIM, changes on a falling edge of `clk` |
+| `u` | out | 3 | TDC dither code, changes on a falling edge of `clk` |
 
-Every output is driven from a register or a constant and is known from the moment `rst_n` is
-asserted, so the XSPICE bridges never see X or Z.
+Every output comes from a register or a constant and is known from the moment `rst_n` is
+asserted. `d` and `u` move on the falling edge so that the DACs settle 2 ns ahead of the next
+start edge.
 
 ## Operation
 
-After reset the block waits in RESET with injection off, the divider held and the codes
-following the preset registers. You start it by writing 1 to bit 0 of CONTROL.
+The sequencer leaves RESET two cycles after reset is released and calibrates without any
+register write. The state code reads back in STATUS.
 
 | state | code | action | exit |
 |---|---|---|---|
-| RESET | 0 | `c`, `f`, `n` follow the presets, `inj_en` low, `div_rst` high | start written |
-| INJ | 4 | `inj_en` set, fine code loaded from FINE and held, divider released after the pull-in | PULLIN + 3 cycles after entry |
-| TRACK | 5 | FTL on the TDC reading | 32 readings in a row in the lock window, or 128 cycles |
-| LOCKED | 6 | FTL on the TDC reading, `status[0]` set | 4 readings outside the lock window within the last 16 |
-| FAIL | 7 | `inj_en` low, divider held, codes parked, `status[1]` set | start written |
+| RESET | 0 | `c` and `f` follow COARSE and FINE, injection off, divider held | 2 cycles after reset, or a command |
+| BAND | 1 | binary search of `c` at `f` = 64, 16-cycle counts, then the nearer of the two bands that bracket the target | 6 or 7 counts, or an end band out of reach (FAIL) |
+| GAIN | 2 | 96-cycle counts at `f` = 16 and `f` = 112, KI mantissa and shift, fine code interpolated to the FLL target | 2 counts and 2 divisions |
+| FLL | 3 | 128-cycle counts at the fine code, corrected by the measured gain until the count is within one of the target | count within 1, or a rail move |
+| INJ | 4 | `inj_en` set, fine code held so the ring runs 7 ps a cycle slow, divider held for PULLIN cycles, then released on an injected edge | PULLIN + 2 cycles |
+| TRACK | 5 | FTL on the TDC reading from the FLL's code, dither running | 4 dither periods in the lock window (LOCKED), 128 cycles (FLL, a failed attempt) |
+| LOCKED | 6 | as TRACK, `status[0]` set | 4 saturated readings in 16 (FLL), fine rail (next band) |
+| FAIL | 7 | injection off, divider held, codes parked, `status[1]` set | a write of NDIV or a command |
 
-The INJ timing is set by the analog blocks. `inj_en` rises on the first falling edge in INJ, and
-pulse_gen makes the first pulse on the next rising edge. After PULLIN injected pulses `div_rst`
-falls on a falling edge, and retime_ff releases the divider on the next injected edge. The
-reading from the first divided edge is skipped, so the first reading used in TRACK comes from
-the second window after the release.
+In the bench the cold start takes 2.5 to 3.2 us (see Results). BAND takes about 0.7 us, GAIN
+0.9 us, one FLL window 0.55 us, INJ 0.25 us (PULLIN 60) and TRACK at least 4 dither periods.
 
-TRACK without lock for 128 cycles counts as a failed attempt. The first two failures restart
-INJ with the divider held again and the fine code reloaded from FINE (injection stays on). The
-third failure moves to FAIL. A start write from any state restarts INJ and clears the attempt
-count, and a stop write (bit 1 of CONTROL) returns to RESET.
+### Counting
+
+In BAND, GAIN and FLL the divider counts by 16 (`cal16`), and `ce` opens it for exactly W
+reference cycles. The divider samples `ce` on falling ring edges, so every window holds whole DCO
+cycles. ctrl counts the rising edges of `clk_cnt` (win) in the gray counter of `count_sync`. The
+divider edges since any earlier point are
+
+    E = 16 k + ((q + 1) mod 16)
+
+with k the win rising edges (see the divider page), and a window's count is E after it minus E
+before it. `q` and the win count cross into `clk` through three flops each. The first samples one
+reference cycle after the window has closed, when the divider has stopped and nothing ripples,
+and the count is taken four cycles after the close. The window opens one cycle after a code
+change so that the DCO has settled. Each window therefore takes W + 7 reference cycles. Every
+entry into counting starts with an 8-cycle window whose count is discarded. It sets the starting
+E and lets the reset synchroniser of the count domain release, which needs two win edges.
+
+### Band search
+
+Every count is compared with the FLL target below, at W = 16. A search bit is kept while the ring
+is at or above the target, so the search ends at the slowest band r that still reaches it, and
+band r + 1 falls short. The nearer of the two by count is kept. Both counts are usually known from
+the search, otherwise the missing band is counted once more. If r is 63 and still fast, band 63
+is counted again at `f` = 127, and if r is 0 and band 0 is slow, band 0 is counted again at
+`f` = 0. If the end band still misses the target at its far rail, the sequencer goes to FAIL.
+
+### Gain normalisation
+
+The two 96-cycle counts give
+
+    D = C(16) - C(112) = 96 * 96 * Kfine * Tref = 9216 Kfine Tref
+
+with Kfine in Hz a code. The TDC LSB tracks the ring period: the tdc bench measured 0.1507 of a
+stage delay at tt (run build/runs/tdc_cpu/cap_0.5p), and a stage delay is T/10, so
+LSB * f = alpha = 0.0151. The FTL's loop gain is then
+
+    g = KI Kfine Tref / (f LSB) = KI D / (9216 alpha)
+
+For g = 0.036 the logic sets KI = K / D with K = 0.036 * 9216 * alpha = 4.98, held in GAIN_TARGET
+as K * 256 = 1274. KI is m * 2^-s (KI_CAL), with the mantissa m from 16 to 31 and s the
+smallest shift that puts it there:
+
+    Q = floor(256 GAIN_TARGET / D)
+    m(s) = floor((Q + 2^(15 - s)) / 2^(16 - s)) = round(GAIN_TARGET 2^s / (256 D)), rounding halves up
+
+A D of zero or less, or no shift from 0 to 15 that gives 16 to 31, ends in FAIL. At tt the bench
+counted C(16) = 1569 and C(112) = 1517, so D = 52, Q = 6272, s = 8 and m = 25 (KI = 0.098,
+g = 0.0366). The same arithmetic applied to a DCO's frequencies at codes 16 and 112, with the
+counts floored to whole DCO cycles in a 96-cycle window, gives the KI that this logic would set.
+
+### FLL
+
+The FLL aims the ring at A(e*) slow, 4.5 ps a reference cycle, which is the advance that the
+pulse makes at the set-point. With a = A(e*) fref = 1.125e-3 a window of W cycles must count
+W N / (1 + a) divider edges (2045.7 at N = 16, W = 128). The logic keeps targets in sixteenths of
+a count:
+
+    T(W) = 16 W N - floor(W N FLL_SLOW / 2^12),   FLL_SLOW = round(2^16 a / (1 + a)) = 74
+
+The first fine code is interpolated from the gain counts, and each 128-cycle count that misses
+by more than one count moves the code by the measured gain:
+
+    code  = 16 + round(6 (16 C(16) - T(96)) / D)
+    step  = round(9 (16 C - T(128)) / (2 D)),  at least one code towards the target
+    exit when |16 C - T(128)| <= 16
+
+A count above the target (a fast ring) raises the code. At exit the code is kept for TRACK, and
+the code for INJ is moved to run the ring 7 ps a cycle slow, an absolute figure, with
+INJ_SLOW = round(2^16 b / (1 + b)) = 115 for b = 7 ps * fref:
+
+    inj_code = fll_code + round(9 (16 C - T'(128)) / (2 D)),  T' from INJ_SLOW
+
+Four windows without an exit count as one failed attempt, and the FLL carries on.
+
+### Injection, tracking and lock
+
+INJ sets `inj_en` on a falling edge, so pulse_gen never makes a runt pulse, and holds the INJ
+code for PULLIN cycles with the FTL off. A ring 7 ps slow walks onto the pulse from any start
+phase within about 25 cycles at N = 13. `div_rst` then falls and retime_ff releases the divider
+on the next injected edge. The reading from the first divided edge is skipped.
+
+TRACK starts the FTL from the FLL's code. The dither code `u` steps once a cycle through 0, 4,
+2, 6, 1, 5, 3, 7 (bit-reversed, so every half of the period spans the whole range and the
+dither adds little below its own rate). Lock is judged on the sum of the 8 readings of each
+dither period in half-LSB units (r2), which must lie within ±8, half a code of the set-point.
+Four such periods in a row set LOCKED. In LOCKED, 4 saturated readings (k = 0 or 8) within 16
+cycles drop lock and return to FLL with injection off. A fine code at 0 or 127 for 8 cycles in
+TRACK or LOCKED moves to the neighbouring band (a code at 127 means the ring is still fast, so
+the next slower band) and starts FLL there at `f` = 64. The same move is made when an FLL window
+finds the ring past a rail.
+
+## cal_fail, retries and N writes
+
+A write to NDIV restarts the calibration from BAND with injection off, whatever the state,
+unless the sequencer is parked in RESET after a stop. The gain trim is measured again with it,
+because it belongs to the band.
+
+The sequencer sets cal_fail (`status[1]`) and parks in FAIL when:
+
+- an end band misses the target at its far fine rail (target above band 0 or below band 63),
+- the gain count D is not positive or gives no mantissa,
+- three attempts fail, where an attempt is a TRACK that runs 128 cycles without lock, four FLL
+  windows without an exit, or a second rail move in a row (which also restarts BAND).
+
+In FAIL injection is off, the divider is held and `c` and `f` keep the values they had. The state
+is left only by a register write: NDIV or a calibrate command restarts BAND, a start takes the
+preset path, and a stop returns to RESET. A successful lock clears the attempt count.
 
 ## TDC decode and FTL
 
@@ -74,32 +183,19 @@ used at the next rising edge. The decode counts ones, so a bubble moves the read
 than its own size.
 
     k  = number of ones in t                     (0 to 8)
-    r  = k - S + 0.5 LSB,  held as r2 = 2k - 2S + 1   (half-LSB units)
+    r2 = 2k - 2S + 1                             (half-LSB units)
 
-S is the SETPOINT register (1 to 7, reset value 2). The loop holds e on the boundary between
-codes S - 1 and S, and the lock window is k = S - 1 or S. The reset value puts e* near -3.5 ps,
-where the pulse advances the ring by about 4.5 ps. The TDC was drawn with its 3|4 boundary near
-3.5 ps, where the advance is about 8 ps and the spur would sit at the -30 dBc limit. The reading
-is positive when the ring is slow (e above the set-point). Because a higher fine
-code makes the ring slower, a positive reading must lower the fine code. At each rising edge in
-TRACK or LOCKED the filter computes
+S is SETPOINT (1 to 7, reset value 2), and the loop holds e on the boundary between codes S - 1
+and S. The reset value puts e* near -3.5 ps, where the pulse advances the ring by about 4.5 ps.
+The reading is positive when the ring is slow, so a positive reading lowers the fine code. At
+each rising edge in TRACK or LOCKED the filter computes
 
-    I <- sat(I - KI * r)
-    f <- clamp(round(I - KP * r), 0, 127)
+    I <- sat(I - KI r)
+    f <- clamp(round(I - KP r), 0, 127)
 
-with KI = KI_MANTISSA * 2^-KI_SHIFT and KP = KP / 16, both in fine codes per LSB. The new
-integrator value is used in the same edge, so the loop has only the one cycle of TDC latency
-of the loop equations. The integrator has 7 integer and 16 fractional bits and saturates at 0 and
-just below 128 instead of wrapping. Rounding is half up. The reset gains (KI = 21 * 2^-6 = 0.33,
-KP = 0) give a loop gain of about 0.09 a cycle with a fine step of 1.1 ps of e and a 4 ps LSB.
-
-## Frequency count
-
-A 12-bit counter on `clk_cnt` is kept in gray code and crosses into the `clk` domain through two
-flops. Each reference cycle the converted value is differenced with the previous one, which gives
-the number of `clk_cnt` rising edges per reference cycle (1 in lock, where the window rises once
-per cycle). The difference lags the edges by about two cycles. The testbench checks the crossing with a
-600 MHz count clock, about the fastest divided output at the ff corner.
+with KI = m 2^-s from GAIN (or KI_MANTISSA and KI_SHIFT on the preset path) and KP = KP / 16,
+both in fine codes a LSB. The new integrator value is used in the same edge, so the loop has only
+the one cycle of TDC latency. The integrator has 7 integer and 16 fractional bits and saturates.
 
 ## Registers
 
@@ -107,14 +203,14 @@ Addresses are byte addresses on the 16-bit APB port. Unused bits read 0.
 
 | address | name | access | bits | reset | description |
 |---|---|---|---|---|---|
-| 0x00 | CONTROL | W | [0] start, [1] stop | 0 | single-cycle commands, read 0 |
-| 0x04 | COARSE | RW | [5:0] | 32 | coarse code |
-| 0x08 | FINE | RW | [6:0] | 64 | starting fine code |
-| 0x0C | NDIV | RW | [4:0] | 16 | divide ratio |
-| 0x10 | PULLIN | RW | [7:0] | 25 | pull-in length in injected pulses |
-| 0x14 | KI_MANTISSA | RW | [4:0] | 21 | integral gain mantissa |
-| 0x18 | KI_SHIFT | RW | [3:0] | 6 | integral gain shift |
-| 0x1C | KP | RW | [7:0] | 0 | proportional gain in 1/16 fine code per LSB |
+| 0x00 | CONTROL | W | [0] start, [1] stop, [2] calibrate | 0 | single-cycle commands, read 0 |
+| 0x04 | COARSE | RW | [5:0] | 32 | coarse code in RESET and on the preset path |
+| 0x08 | FINE | RW | [6:0] | 64 | fine code in RESET and on the preset path |
+| 0x0C | NDIV | RW | [4:0] | 16 | divide ratio, a write restarts BAND |
+| 0x10 | PULLIN | RW | [7:0] | 60 | pull-in length in injected pulses |
+| 0x14 | KI_MANTISSA | RW | [4:0] | 21 | integral gain mantissa, preset path |
+| 0x18 | KI_SHIFT | RW | [3:0] | 6 | integral gain shift, preset path |
+| 0x1C | KP | RW | [7:0] | 0 | proportional gain in 1/16 fine code a LSB |
 | 0x20 | STATUS | R | [0] locked, [1] cal_fail, [5:4] failed attempts, [11:8] state | 0 | |
 | 0x24 | CODES | R | [6:0] f, [13:8] c | | codes in use |
 | 0x28 | INTEGRATOR | R | [15:0] | | integrator, 7 integer and 9 fractional bits |
@@ -122,70 +218,153 @@ Addresses are byte addresses on the 16-bit APB port. Unused bits read 0.
 | 0x30 | READING | R | [15:0] | | r2, sign extended |
 | 0x34 | COUNT | R | [7:0] | | `clk_cnt` edges in the last reference cycle |
 | 0x38 | COUNT_TOTAL | R | [11:0] | | running `clk_cnt` count |
-| 0x3C | SETPOINT | RW | [2:0] | 2 | upper TDC code of the set-point boundary; a write of 0 is ignored |
+| 0x3C | SETPOINT | RW | [2:0] | 2 | upper TDC code of the set-point boundary, a write of 0 is ignored |
+| 0x40 | TRIM | RW | [4:0] | 16 | TDC start-delay trim code `d` |
+| 0x44 | DITHER | RW | [0] enable | 1 | dither on in TRACK and LOCKED |
+| 0x48 | GAIN_TARGET | RW | [15:0] | 1274 | K of the gain normalisation, 8 fraction bits |
+| 0x4C | FLL_SLOW | RW | [7:0] | 74 | FLL target, 2^16 a / (1 + a) |
+| 0x50 | INJ_SLOW | RW | [7:0] | 115 | pull-in slip, 2^16 b / (1 + b) |
+| 0x54 | KI_CAL | R | [4:0] m, [11:8] s | 21, 6 | integral gain from GAIN |
+| 0x58 | GAIN_COUNT | R | [15:0] | | D from GAIN |
+| 0x5C | CAL_CODES | R | [6:0] FLL code, [14:8] INJ code | | |
+| 0x60 | CAL_COUNT | R | [15:0] | | last window count |
 
-## Loop harness
+## Preset path and the loop harness
 
-`benches/loop_harness.sv` wraps `ctrl` for the XSPICE `d_cosim` model in the loop deck. Its ports
-are, in this order, `ref`, `clk_cnt`, `t[7:0]`, `q[3:0]`, then `c[5:0]`, `f[6:0]`, `n[4:0]`,
-`cal16`, `ce`, `inj_en`, `div_rst`, `locked`. Vectors map MSB first, so the deck lists
-`t7` to `t0`. Because `ref` is a SystemVerilog keyword, the port is the escaped name `\ref `,
-which VPI reports as `ref`. Every bridge into the logic must use one threshold
-(`in_low` = `in_high`), because an X between two thresholds reaches Icarus as an extra rising edge.
+A start command (CONTROL bit 0) from any state goes straight to INJ with `c` from COARSE and `f`
+from FINE, runs PULLIN pulses of pull-in and restarts the divider, then tracks with KI_MANTISSA
+and KI_SHIFT. On this path a TRACK timeout and a loss of lock return to INJ instead of FLL, and
+the rail rule is off. A stop command (bit 1) parks the sequencer in RESET, where `c` and `f`
+follow the preset registers and an NDIV write does not start a calibration. A calibrate command
+(bit 2) leaves the preset path and starts BAND.
+
+`benches/loop_harness.sv` wraps `ctrl` for the XSPICE `d_cosim` model in the loop and model
+decks. Its ports are, in this order, `ref`, `clk_cnt`, `t[7:0]`, `q[3:0]`, then `c[5:0]`,
+`f[6:0]`, `n[4:0]`, `cal16`, `ce`, `inj_en`, `div_rst`, `locked`, `d[4:0]`, `u[2:0]`. Vectors map
+MSB first. Because `ref` is a SystemVerilog keyword, the port is the escaped name `\ref `, which
+VPI reports as `ref`. Every bridge into the logic must use one threshold (`in_low` = `in_high`),
+because an X between two thresholds reaches Icarus as an extra rising edge.
 
 The harness reads `preset.txt` from the working folder. Each line is `key value` with a decimal
 value, and blank lines and lines starting with `#` are skipped. The keys are `coarse`, `fine`,
-`ndiv`, `pullin`, `ki_mantissa`, `ki_shift` and `kp`. A missing file, an unknown key, a value out
-of range or any other text makes the harness print an error and stop with `$fatal`.
+`ndiv`, `pullin`, `ki_mantissa`, `ki_shift`, `kp`, `setpoint`, `trim` and `dither`. A missing
+file, an unknown key, a value out of range or any other text makes the harness print an error and
+stop with `$fatal`.
 
-The harness holds `rst_n` low for the first 2 reference cycles, waits 2 cycles for the
-synchroniser, writes one register per key in file order (2 cycles each) and then writes start.
-Keys left out keep their reset values, so you shorten the start-up by listing only the keys that
-differ. With the three keys `coarse`, `fine` and `pullin`, INJ begins on the 13th rising edge.
+The harness holds `rst_n` low for 2 cycles and waits 2 for the synchroniser, all on a 5 GHz bus
+clock of its own, so the deck spends no reference cycles on set-up. It then writes stop, which
+parks the calibration that starts after reset, and one register per key in file order.
 
-Every rising edge of `ref` adds one line to `ctrl_log.txt` in the working folder, sampled 1 ps
-after the edge so that the new codes are shown.
+- With a `coarse` or `fine` key it writes start, moves the logic to the reference, and INJ
+  begins on the next reference edge.
+- Without either it moves to the reference and writes calibrate there, so the whole cold start,
+  BAND included, runs on the reference.
+
+Every rising edge of `ref` adds one line to `ctrl_log.txt`, sampled 1 ps after the edge so that
+the new codes are shown.
 
 | column | content |
 |---|---|
 | `time_ps` | time of the rising edge in ps |
-| `state` | RESET, INJ, TRACK, LOCKED or FAIL |
+| `state` | RESET, BAND, GAIN, FLL, INJ, TRACK, LOCKED or FAIL |
 | `t` | captured TDC word, `t[7]` first |
 | `k`, `r2` | decode of that word, used at this edge |
 | `f`, `c` | codes after this edge |
 | `locked` | lock status |
 | `count` | `clk_cnt` edges per reference cycle |
+| `u`, `d` | dither and trim codes in force at this edge's pulse |
+
+## Logic bench
+
+`benches/logic.py` compiles `benches/logic/tb_logic.sv` with `rtl/` in Icarus and closes the
+loop around the model's equations, once for each corner's parameters in
+`tests/cases/logic_params_{tt,ss,ff}.txt`:
+
+    e[k] = e[k-1] - A(e[k-1]) + Tref (N fref - f[k]) / f[k]
+    f    = 1 / (T0 + c Tc + code Tf)
+    r[k] = 2 + floor((e[k] + LSB u[k] / 8 - e*) / LSB),   LSB = alpha / f, read one cycle late
+
+The period is linear in both codes through the DCO page's fmax and fmin, with Tf from its Kfine
+at 4 GHz. A(e) is linear between the injection page's recorded points, zero 10 ps below the first
+and held beyond the last. The tt set-point and LSB come from the TDC page, and ss and ff use the
+plan's values because the TDC has no set-point run there yet. Each file names its sources.
+
+The bench makes the divider from the modelled ring phase: every falling ring edge samples `ce`,
+every rising edge with `ce` sampled high steps `q`, and win follows `q` = 15. The TDC measures
+against the ring edge that the divider marks after its restart, so a ring that slips a cycle
+saturates the TDC as the circuit would. It runs 38 cases at each corner, two corners at a time:
+
+| case | checks |
+|---|---|
+| `cold_nN_phaseP` | N = 13, 16, 19, first pulse at -0.495, -0.375, -0.25, -0.125, 0.125, 0.25 and 0.375 of a period, and 1 ps after p1 has fallen |
+| `fll_one_count_fast`, `_slow` | ring moved by one count of a 128-cycle window right after FLL |
+| `band_step_0` to `_4` | target moved across one band step in fifths |
+| `above_top_band`, `below_bottom_band` | N = 31 at 270 MHz and N = 8 at 125 MHz, which must end in FAIL |
+| `write_n_while_locked` | N = 17 written while locked at 16 |
+| `phase_jump_early`, `_late` | ring phase moved by half a period while locked |
+| `reset_during_gain` | reset 20 cycles into GAIN |
+| `drift_to_fine_rail` | ring slowed 2.5e-5 a cycle while locked until the band moves |
+
+A locking case passes when LOCKED holds for 128 cycles with e within 1.5 LSB of the dithered
+set-point, starting within 4 us of reset, the N write, the jump or the band move. A cal_fail case
+passes when `status[1]` is set within 4 us and the codes, `inj_en` and the state then stay put
+for 64 cycles. In every case these must also hold: BAND keeps a band no more than 2 counts
+further from the target than either neighbour, the ring leaves FLL slow, `inj_en` changes only
+on a falling edge, eight dither codes in a row are all different, `u` is 0 outside TRACK and
+LOCKED, and `d` stays at 16.
+
+`benches/logic/tb_reset.sv` asserts reset with `t`, `q` and `clk_cnt` unknown, runs the
+calibration, the preset path, every register read and a second reset, and counts the output bits
+(49 of them, `prdata` included) that are ever X or Z.
+
+    .venv/bin/python benches/logic.py --run-dir build/runs/logic
+
+It prints `failures`, `cal_fail_flagged` and `reset_unknowns` on stdout, a line for every case on
+stderr, and exits non-zero when a compile, a simulation or a line of its output fails. Add
+`+only=NAME +trace` to a `vvp` run of `tb_logic.vvp` in the run folder to follow one case.
+
+### Results
+
+These figures come from the logic closed around the model's equations in Icarus, not from the
+schematic (run build/runs/logic_bench, 12 to 18 s of CPU depending on the load).
+
+| corner | cold start N = 13, 16, 19 (us) | band steps (us) | N write (us) | phase jump (us) | reset in GAIN (us) | rail move (us) | failures |
+|---|---|---|---|---|---|---|---|
+| tt | 3.06, 2.57, 2.60 | 2.57 to 3.18 | 2.47 | 1.04 | 2.64 | 1.59 | 0 |
+| ss | 2.51, 2.51, 3.18 | 2.51 to 2.54 | 2.53 | 1.07 | 3.09 | 1.65 | 0 |
+| ff | 2.51, 3.18, 2.51 | 2.60 to 2.64 | 2.53 | 1.04 | 2.64 | 1.59 | 0 |
+
+The cold start does not depend on the start phase, because the pull-in has always caught the ring
+before the divider restarts. The longest walk, from -0.495 of a period at N = 13, takes 22 pulses
+of the 60. The 3.2 us starts are those that need one FLL correction. Both cal_fail cases were
+flagged at every corner (cal_fail_flagged 1), and the reset test found no unknown output bit.
+The ring left FLL 3.4 to 7.4 ps slow a cycle in the model, and GAIN set KI to 25/2^8 at tt and
+24/2^8 at ss and ff at N = 16 (g of 0.036 to 0.037).
+
+Not exercised by a case: a second rail move in a row, four FLL windows without an exit, and a
+mantissa out of range. The preset path's three failed attempts are covered by `tb_sequencer`.
+
+### Planted fault
+
+`tests/faults/logic_band_compare.patch` makes the band search keep the farther of the two bands
+that bracket the target. The fine span still reaches the target from there, so every case locks,
+but the band check fails in 22 cases. This was run with the bench on a patched copy of the tree
+outside the project, where the unpatched copy gave 0 failures.
 
 ## Testbenches
 
-The testbenches are in `tests/rtl/` and are run by `tests/test_rtl.py`.
+The unit testbenches are in `tests/rtl/` and are run with the bench's own checks by
+`tests/test_rtl.py`.
 
-    cd /work/main && .venv/bin/python -m pytest -q tests/test_rtl.py
+    .venv/bin/python -m pytest -q tests/test_rtl.py
 
 | testbench | checks |
 |---|---|
-| `tb_decode_sign` | r2 = 2k - 2S + 1 and the lock window for k = 0 to 8 at every set-point S, the reset value of SETPOINT, a bubble word, a slow reading lowers f and a fast one raises it |
-| `tb_sequencer` | `inj_en` and `div_rst` change only on falling edges, f held in pull-in, release after PULLIN pulses, lock and loss of lock, three failed attempts to FAIL, restart, closed loop on a ring model |
-| `tb_reset_unknowns` | no output or register is X or Z after reset, with unknown `t`, `q` and `clk_cnt` |
+| `tb_decode_sign` | r2 and the lock window for every k and set-point, a bubble word, a slow reading lowers f and a fast one raises it |
+| `tb_sequencer` | the preset path: a stop parks, f held in pull-in, release after PULLIN pulses, lock, loss of lock, three failed attempts to FAIL, restart, closed loop on a ring model |
 | `tb_count` | per-cycle count at one edge a cycle, at 600 MHz and with the clock stopped |
-| `tb_harness` | the harness with a ring model reaches LOCKED, and its log is checked by the test |
+| `tb_harness` | the harness with a ring model reaches LOCKED, its log and dither, and a cold start from BAND |
 
-The test also checks the harness port order and that a missing or malformed `preset.txt` fails
-the run.
-
-## Rules for the calibrating sequencer
-
-Band search, gain normalisation and FLL come with the next part of this block. The following
-rules, found by reading the plan, are part of its description.
-
-- A pulse that lands while p1 is low does nothing, so a ring that leaves FLL only slightly slow
-  can drift for tens of cycles before its falling edge meets the pulse (about 31 cycles at
-  N = 13 with 3.5 ps a cycle, 99 cycles when FLL exits one count off). During pull-in the ring
-  must be held a known amount slow (about 7 ps a cycle for about 60 cycles), and the divider
-  restarted only after that, from an injected edge.
-- Cold start must be run from several ring phases, including the one that needs the longest
-  drift, not from one phase.
-- The divider's q bits count up from 15 after reset, and win rises as q goes from 14 to 15, so
-  the divided edges since the reset are 16 k + ((q + 1) mod 16), where k is the number of win
-  rising edges (see `doc/divider.md`). A count that reads q as the plain low bits is off by up to
-  16 edges.
+The test also runs one cold start of the logic bench, its parameter checks, the reset test (and
+against `ctrl_unknown_stub.sv`, which must count 5 bits), the bench's output parsing, the harness
+port order and its rejection of a bad `preset.txt`.

@@ -149,6 +149,47 @@ took the wrong branch for a preset key. The harness compares keys with if and el
 testbench reported false unknowns. The testbench puts the outputs on one vector net first and
 tests that.
 
+### Cold start close to the 4 us row
+
+The first calibrating sequencer locked at tt, N = 16, 3.6 us after reset in the logic bench. The
+divider took one quotient bit a cycle (26 cycles for each of four divisions), and the band search
+counted the final band again although the search had already counted it or its neighbour. The
+divider now takes four bits a cycle and the search reuses its own counts, which brought the same
+start to 2.6 us and every cold start to 2.5 to 3.2 us (run build/runs/logic_bench).
+
+### Divider edges lost at reference edges in the logic bench
+
+The bench's divider model scheduled the ring edges of each reference cycle up to 2 ps before the
+next reference edge, so edges in that gap were never counted. A 128-cycle FLL count came out two
+counts low, and the FLL left the ring 1.9 ps slow instead of 4.5 ps. Each cycle's edges now run up
+to the start of the next cycle.
+
+### No reset at time zero in the logic bench
+
+The bench declared `rst_n` with an initial value of 0, which makes no falling edge, so the
+asynchronous resets never fired and every count was X. The bench now starts `rst_n` high and
+pulls it low at the start of each case, as the loop harness does.
+
+### Constant part-select in an always_comb block
+
+Icarus 13 answered a part-select of a local variable inside `always_comb` with "sorry: constant
+selects in always_* processes are not fully supported", which the RTL tests treat as a warning.
+The divider and the mantissa pick use shifts and size casts instead.
+
+### Planted band fault not caught
+
+The first planted fault, a band search that keeps the farther of the two bands bracketing the
+target, passed every case, because the fine span reaches the target from either band and the
+lock rows do not see which band was kept. The bench now checks at every exit from BAND that no
+neighbour lies more than 2 counts nearer the target, and the same patch fails 22 cases.
+
+### Calibration after reset in the loop harness
+
+The sequencer now calibrates on its own two cycles after reset, which would have moved the coarse
+code away from the preset while the loop harness was still writing its presets. The harness
+first writes stop, which parks the sequencer in RESET where the codes follow the presets, and
+only then writes the presets and start.
+
 ## DCO failures
 
 ### Operating point raised singular-matrix errors
