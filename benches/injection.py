@@ -10,13 +10,27 @@ from ringinject import measure, spice  # noqa: E402
 
 CELLS = ["pulse_gen", "inj_nmos", "dco_header", "dco_stage", "dco_fine", "retime_ff"]
 KIT_CELLS = ["BUFx4_ASAP7_75t_R", "HB1xp67_ASAP7_75t_R"]
-TARGET_PERIOD = 250e-12
+REFERENCE = 250e6
+RATIO = 16
+SWEEP_RATIOS = (13, 19)
 START_CODES = (17, 76)
+COARSE_PROBE = 8
+COARSE_TRIES = 2
 FINE_PROBE = 32
-SETPOINT_PS = 3.5
 SETUP = 25e-12
-SPREAD_PS = 2.9
 EDGE = 15e-12
+
+# The loop holds e on the 1|2 TDC boundary, trimmed to e* = -3.5 ps at every corner and ratio.
+# b is the least-squares slope of A(e) through the runs within e* +- WINDOW_PS. The aims are set
+# inside the window by the aim tolerance, so a run that misses its aim still counts.
+SETPOINT_PS = -3.5
+WINDOW_PS = 2.9
+WINDOW_AIMS_PS = (-0.87, -2.6, 0.87, 2.6)
+MIN_POINTS = 3
+
+# injection_strength is the secant of A(e) across 3.5 +- 2.9 ps, steeper than at the set-point
+STRENGTH_PS = 3.5
+SPREAD_PS = 2.9
 
 # Edge times below a picosecond are read from runs at MAX_STEP. The tuning and settling runs only
 # pick codes and leave a state, so they take the coarser cap allowed for a frequency.
@@ -82,8 +96,14 @@ class Bench:
         self.half = ctx.vdd / 2
         self.kit = self.kit_include()
         self.coarse, self.fine = START_CODES
+        self.target = 1 / (RATIO * REFERENCE)
+        self.tag = ""
+        self.coarse_period = None
+        self.coarse_slope = None
         self.latency = None
         self.period = None
+        self.schedules = {}
+        self.ran_cap = None
         self.state = None
 
     def kit_include(self):
@@ -132,9 +152,12 @@ class Bench:
 
     def simulate(self, lines, stem, stop, vectors, start=0.0, step=None):
         """Transient from the initial conditions; no vectors writes every node"""
+        stem = self.tag + stem
         lines += [f".tran 0.1p {stop:.6e} {start:.6e} {step or MAX_STEP} uic", ".control", "run",
                   f"write {stem}.raw {' '.join(vectors)}", ".endc", ".end", ""]
         spice.run(self.ctx, "\n".join(lines), stem)
+        deck = (self.ctx.run_dir / f"{stem}.sp").read_text()
+        self.ran_cap = round(min(spice.step_cap(deck)) * 1e15)
         return spice.read_raw(self.ctx.run_dir / f"{stem}.raw")
 
     def crossings(self, data, name, edge):
@@ -165,21 +188,46 @@ class Bench:
         return float(np.median(np.diff(falls)))
 
     def tune(self):
-        """Codes nearest 4.0 GHz at this corner, the period being close to linear in each code"""
-        first = self.free_run("tune_first")
-        other = self.coarse + (8 if first < TARGET_PERIOD else -8)
-        base, self.coarse = self.coarse, other
-        second = self.free_run("tune_second")
-        slope = (second - first) / (other - base)
-        self.coarse = int(np.clip(round(base + (TARGET_PERIOD - first) / slope), 0, 63))
-        coarse_period = self.free_run("tune_coarse")
+        """Codes nearest the target period, the period being close to linear in each code
+
+        Without a coarse slope from an earlier tuning, a probe 8 codes away measures it.
+        """
+        periods = {self.coarse: self.free_run(f"tune_c{self.coarse}")}
+        if self.coarse_slope is None:
+            base = self.coarse
+            self.coarse += COARSE_PROBE if periods[base] < self.target else -COARSE_PROBE
+            periods[self.coarse] = self.free_run(f"tune_c{self.coarse}")
+            self.coarse_slope = (periods[self.coarse] - periods[base]) / (self.coarse - base)
+
+        # step to the predicted band until it repeats
+        for _ in range(COARSE_TRIES):
+            nearest = min(periods, key=lambda code: abs(periods[code] - self.target))
+            code = round(nearest + (self.target - periods[nearest]) / self.coarse_slope)
+            code = int(np.clip(code, 0, 63))
+            if code in periods:
+                break
+            self.coarse = code
+            periods[code] = self.free_run(f"tune_c{code}")
+        self.coarse = min(periods, key=lambda code: abs(periods[code] - self.target))
+        self.coarse_period = periods[self.coarse]
 
         # trim with the fine code, whose step is far smaller than a band
-        base, self.fine = self.fine, self.fine + (FINE_PROBE if coarse_period < TARGET_PERIOD else -FINE_PROBE)
-        probe = self.free_run("tune_fine", keep_state=True)
-        slope = (probe - coarse_period) / (self.fine - base)
-        self.fine = int(np.clip(round(base + (TARGET_PERIOD - coarse_period) / slope), 0, 127))
-        spice.log(f"ring tuned to c {self.coarse} f {self.fine}")
+        base = self.fine
+        self.fine += FINE_PROBE if self.coarse_period < self.target else -FINE_PROBE
+        probe = self.free_run(f"tune_f{self.fine}", keep_state=True)
+        slope = (probe - self.coarse_period) / (self.fine - base)
+        self.fine = int(np.clip(round(base + (self.target - self.coarse_period) / slope), 0, 127))
+        spice.log(f"ring tuned to c {self.coarse} f {self.fine} for {1e-9 / self.target:.3f} GHz")
+
+    def retarget(self, ratio):
+        """Aim the next tuning at another divide ratio, from the band predicted by this one"""
+        target = 1 / (ratio * REFERENCE)
+        code = self.coarse + (target - self.coarse_period) / self.coarse_slope
+        self.coarse = int(np.clip(round(code), 0, 63))
+        self.fine = START_CODES[1]
+        self.target = target
+        self.tag = f"n{ratio}_"
+        self.state = None
 
     def settle(self):
         """Free run from the fine tuning run's end whose final node voltages start every later run
@@ -191,7 +239,7 @@ class Bench:
         lines = self.head("* injection bench, settling")
         lines += self.ring()
         lines += self.injection("0", f"{self.vdd}")
-        start = SETTLE_TIME - 6 * TARGET_PERIOD
+        start = SETTLE_TIME - 6 * self.target
         data = self.simulate(lines, "settle", SETTLE_TIME, [], start=start, step=FREE_STEP)
         falls = self.crossings(data, "p1", "fall")
         if falls.size < 4:
@@ -272,6 +320,7 @@ class Bench:
         lines += self.injection(self.ref_pulse(rise), f"{self.vdd}")
         stop = natural + TAIL_PERIODS * self.period
         data = self.simulate(lines, stem, stop, ["v(p1)", "v(p5)", "v(pulse)", "v(pulse_copy)"])
+        schedule, period = self.schedule_at(self.ran_cap)
 
         pulse_rise = self.crossings(data, "pulse", "rise")
         pulse_fall = self.crossings(data, "pulse", "fall")
@@ -283,39 +332,88 @@ class Bench:
         t0 = pulse_rise[0]
 
         try:
-            error = measure.injection_errors(p5_rise, pulse_rise, p1_fall, self.period)[0]
+            error = measure.injection_errors(p5_rise, pulse_rise, p1_fall, period)[0]
         except ValueError as problem:
-            spice.log(f"{stem}: no timing error ({problem})")
+            spice.log(f"{self.tag}{stem}: no timing error ({problem})")
             return np.nan, np.nan, None
 
         # compare the falls after the pulse with the same ring left alone
-        later = p1_fall[p1_fall > t0 + 1.5 * self.period]
+        later = p1_fall[p1_fall > t0 + 1.5 * period]
         spacing = np.diff(later)
-        if later.size < 2 or np.any(np.abs(spacing / self.period - 1) > 0.05):
-            spice.log(f"{stem}: the ring did not settle to one edge a period after the pulse")
+        if later.size < 2 or np.any(np.abs(spacing / period - 1) > 0.05):
+            spice.log(f"{self.tag}{stem}: the ring did not settle to one edge a period after the pulse")
             return error, np.nan, None
-        natural_falls = self.schedule[np.searchsorted(self.schedule, t0 + error - self.period / 2):]
-        cycles = np.round((later - natural_falls[0]) / self.period).astype(int)
+        natural_falls = schedule[np.searchsorted(schedule, t0 + error - period / 2):]
+        cycles = np.round((later - natural_falls[0]) / period).astype(int)
         if cycles[-1] >= natural_falls.size:
             raise spice.SimulationError(f"the schedule run is too short for {stem}")
         advances = natural_falls[cycles] - later
         edges = {"width": pulse_fall[0] - t0, "copy": copy_rise[copy_rise > t0 - 50e-12][0] - t0}
-        spice.log(f"{stem}: e {error * 1e12:6.2f} ps, advance {advances.mean() * 1e12:6.2f} ps "
+        spice.log(f"{self.tag}{stem}: e {error * 1e12:6.2f} ps, advance {advances.mean() * 1e12:6.2f} ps "
                   f"(cycles {' '.join(f'{a * 1e12:.2f}' for a in advances)})")
         return error, float(advances.mean()), edges
 
-    def schedule_run(self):
+    def schedule_run(self, step=MAX_STEP):
         """Free ring in the injection deck itself, for the natural p1 falls of every run"""
         lines = self.head("* injection bench, schedule")
         lines += self.ring()
         lines += self.injection("0", f"{self.vdd}")
-        stop = START_SKIP + (LEAD_PERIODS + 1 + TAIL_PERIODS + 1) * TARGET_PERIOD * 1.02
-        data = self.simulate(lines, "schedule", stop, ["v(p1)"])
-        self.schedule = self.crossings(data, "p1", "fall")
-        if self.schedule.size < 3:
-            raise spice.SimulationError(f"the schedule holds only {self.schedule.size} p1 falls")
-        self.period = float(np.median(np.diff(self.schedule)))
-        spice.log(f"schedule at {1e-9 / self.period:.4f} GHz")
+        stop = START_SKIP + (LEAD_PERIODS + 1 + TAIL_PERIODS + 1) * self.target * 1.02
+        stem = "schedule" if step == MAX_STEP else f"schedule_{step}"
+        data = self.simulate(lines, stem, stop, ["v(p1)"], step=step)
+        falls = self.crossings(data, "p1", "fall")
+        if falls.size < 3:
+            raise spice.SimulationError(f"the schedule holds only {falls.size} p1 falls")
+        period = float(np.median(np.diff(falls)))
+        self.schedules[self.ran_cap] = falls, period
+        if step == MAX_STEP:
+            self.schedules = {self.ran_cap: (falls, period)}
+            self.schedule, self.period = falls, period
+        spice.log(f"{self.tag}schedule at {1e-9 / period:.4f} GHz, {self.ran_cap / 1e3:g} ps step cap")
+
+    def schedule_at(self, cap):
+        """Schedule run at the step cap of an injection run
+
+        spice.run halves the cap of a run that stops on a too-small step. The ring's period moves
+        by up to 0.08 ps a cycle between a 2 ps and a 1 ps cap, so such a run is compared with a
+        schedule at its own cap.
+        """
+        if cap not in self.schedules:
+            spice.log(f"running the schedule again at a {cap / 1e3:g} ps step cap")
+            self.schedule_run(step=f"{cap / 1e3:g}p")
+        if cap not in self.schedules:
+            raise spice.SimulationError(f"the schedule did not run at a {cap / 1e3:g} ps step cap")
+        return self.schedules[cap]
+
+
+def window_slope(errors, advances, centre, half_width, min_points=MIN_POINTS):
+    """Least-squares line of A(e) through the points within centre +- half_width
+
+    Returns the slope, the line's value at the centre and the number of points. Fewer than
+    min_points in the window, or points spanning less than half of it, raise.
+    """
+    errors = np.asarray(errors, dtype=float)
+    advances = np.asarray(advances, dtype=float)
+    if errors.ndim != 1 or errors.shape != advances.shape:
+        raise ValueError(f"{errors.size} timing errors against {advances.size} advances")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(advances))):
+        raise ValueError("the scan holds NaN or inf")
+    if not (np.isfinite(centre) and np.isfinite(half_width) and half_width > 0):
+        raise ValueError(f"window {centre} +- {half_width} is not a window")
+
+    # keep the points in the window
+    offset = errors - centre
+    inside = np.abs(offset) <= half_width
+    count = int(inside.sum())
+    if count < min_points:
+        raise ValueError(f"{count} points within {centre * 1e12:.2f} +- {half_width * 1e12:.2f} ps, "
+                         f"at least {min_points} are needed")
+    if np.ptp(offset[inside]) < half_width:
+        raise ValueError(f"the points span {np.ptp(offset[inside]) * 1e12:.2f} ps, "
+                         f"less than half the window")
+
+    slope, level = np.polyfit(offset[inside], advances[inside], 1)
+    return float(slope), float(level), count
 
 
 def scan(bench, points, done=None):
@@ -358,6 +456,34 @@ def largest_advance(bench, found):
     return max(valid, key=lambda item: item[1]), valid
 
 
+def setpoint_strength(bench):
+    """b and A(e*) from the runs about the set-point, with the runs themselves
+
+    The first aim is repeated, with the pulse latency corrected by its miss, until it lands
+    within the aim tolerance. Every usable run in the window is a point of the fit.
+    """
+    runs = []
+    for _ in range(AIM_TRIES):
+        runs += scan(bench, [SETPOINT_PS + WINDOW_AIMS_PS[0]])
+        if runs[-1][2] is None:
+            raise spice.SimulationError("no usable injection at the set-point")
+        miss = runs[-1][0] - (SETPOINT_PS + WINDOW_AIMS_PS[0]) * 1e-12
+        bench.latency -= miss
+        if abs(miss) < AIM_TOLERANCE:
+            break
+    runs += scan(bench, [SETPOINT_PS + aim for aim in WINDOW_AIMS_PS[1:]])
+
+    # fit the usable runs
+    usable = [run for run in runs if run[2] is not None]
+    if len(usable) < len(runs):
+        spice.log(f"{len(runs) - len(usable)} runs about the set-point gave no advance")
+    slope, level, count = window_slope([run[0] for run in usable], [run[1] for run in usable],
+                                       SETPOINT_PS * 1e-12, WINDOW_PS * 1e-12)
+    spice.log(f"{bench.tag}b at e* = {SETPOINT_PS:g} ps is {slope:.4f}, A(e*) {level * 1e12:.2f} ps, "
+              f"least squares over {count} points within +-{WINDOW_PS:g} ps")
+    return slope, level, usable
+
+
 def main():
     ctx = spice.context(sys.argv[1:], cells=CELLS, kit_cells=KIT_CELLS, name="injection")
 
@@ -372,35 +498,42 @@ def main():
     power = bench.enable_run()
     bench.schedule_run()
 
-    # aim at the set-point, correcting the aim by what each try missed
-    for _ in range(AIM_TRIES):
-        centre = scan(bench, [SETPOINT_PS])[0]
-        if centre[2] is None:
-            raise spice.SimulationError("no usable injection at the set-point")
-        miss = centre[0] - SETPOINT_PS * 1e-12
-        bench.latency -= miss
-        if abs(miss) < AIM_TOLERANCE:
-            break
-    sides = scan(bench, [SETPOINT_PS - SPREAD_PS, SETPOINT_PS + SPREAD_PS])
+    # fit A(e) about the set-point
+    setpoint, advance, window = setpoint_strength(bench)
+    centre = min(window, key=lambda run: abs(run[0] - SETPOINT_PS * 1e-12))
+
+    # take the secant across 3.5 ps for injection_strength
+    sides = scan(bench, [STRENGTH_PS - SPREAD_PS, STRENGTH_PS + SPREAD_PS])
     if any(item[2] is None for item in sides):
-        raise spice.SimulationError("no usable injection beside the set-point")
+        raise spice.SimulationError(f"no usable injection beside e = {STRENGTH_PS:g} ps")
     (low_e, low_a, _), (high_e, high_a, _) = sides
     strength = (high_a - low_a) / (high_e - low_e)
-    spice.log(f"advance at the set-point {centre[1] * 1e12:.2f} ps, local slopes "
-              f"{(centre[1] - low_a) / (centre[0] - low_e):.3f} and "
-              f"{(high_a - centre[1]) / (high_e - centre[0]):.3f}")
+    spice.log(f"secant of A(e) from {low_e * 1e12:.2f} to {high_e * 1e12:.2f} ps is {strength:.4f}")
 
     # search for the largest advance, which lies at the top of the pairable range
-    best, valid = largest_advance(bench, [centre] + sides)
+    best, valid = largest_advance(bench, window + sides)
     spice.log(f"largest advance at e {best[0] * 1e12:.1f} ps")
-    for error, advance, _ in valid:
-        spice.log(f"  e {error * 1e12:7.2f} ps  advance {advance * 1e12:7.2f} ps")
+    for error, value, _ in valid:
+        spice.log(f"  e {error * 1e12:7.2f} ps  advance {value * 1e12:7.2f} ps")
 
     spice.figure("pulse_ps", centre[2]["width"] * 1e12)
     spice.figure("dtau1_ps", best[1] * 1e12)
     spice.figure("injection_strength", strength)
+    spice.figure("b_setpoint", setpoint)
+    spice.figure("a_setpoint_ps", advance * 1e12)
     spice.figure("pulse_copy_offset_ps", centre[2]["copy"] * 1e12)
     spice.figure("pulse_gen_power_mw", power * 1e3)
+
+    # sweep the divide ratio at tt only, on the set-point runs alone
+    if ctx.corner == "tt":
+        for ratio in SWEEP_RATIOS:
+            bench.retarget(ratio)
+            bench.tune()
+            bench.settle()
+            bench.schedule_run()
+            setpoint, _, _ = setpoint_strength(bench)
+            spice.figure(f"b_setpoint_n{ratio}", setpoint)
+    spice.finish(ctx)
 
 
 if __name__ == "__main__":

@@ -70,3 +70,151 @@ def test_search_fails_when_nothing_pairs():
     print("checking that a ring that never pairs fails the search")
     with pytest.raises(ValueError):
         injection.largest_advance(Ring(offset_ps=200.0), [])
+
+
+# least-squares slope about the set-point
+
+def kinked(errors_ps):
+    """A(e) in ps with slope 0.34 below e = -5 ps and 0.50 above, 3.72 ps at the kink"""
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    return 3.72 + np.where(errors_ps < -5.0, 0.34, 0.50) * (errors_ps + 5.0)
+
+
+def test_window_slope_of_a_known_line():
+    print("fitting A = 4.5 ps + 0.45 (e - e*) about e* = -3.5 ps")
+    errors = np.array([-6.1, -4.8, -3.5, -2.2, -0.9]) * 1e-12
+    advances = 4.5e-12 + 0.45 * (errors + 3.5e-12)
+    slope, level, count = injection.window_slope(errors, advances, -3.5e-12, 2.9e-12)
+    assert slope == pytest.approx(0.45, rel=1e-9)
+    assert level == pytest.approx(4.5e-12, rel=1e-9)
+    assert count == 5
+
+
+def test_window_slope_keeps_only_the_window():
+    print("checking that points outside e* +- 2.9 ps do not move the fit")
+    errors = np.array([-9.0, -6.3, -3.5, -0.7, 0.6, 6.4]) * 1e-12
+    advances = 4.5e-12 + 0.45 * (errors + 3.5e-12)
+    advances[0] = 40e-12
+    advances[-2:] = [-20e-12, 30e-12]
+    slope, level, count = injection.window_slope(errors, advances, -3.5e-12, 2.9e-12)
+    assert count == 3
+    assert slope == pytest.approx(0.45, rel=1e-9)
+    assert level == pytest.approx(4.5e-12, rel=1e-9)
+
+
+def test_window_slope_follows_the_window():
+    print("fitting a kinked A(e) over two unequal windows, points in both orders")
+    errors_ps = np.linspace(-8.0, 8.0, 33)
+    errors, advances = errors_ps * 1e-12, kinked(errors_ps) * 1e-12
+
+    # above the kink the line is exact
+    high, _, high_count = injection.window_slope(errors, advances, 3.5e-12, 2.9e-12)
+    assert high == pytest.approx(0.50, rel=1e-9)
+    assert high_count == 11
+
+    # across the kink the slope lies between its sides, as the least-squares sum gives it
+    inside = np.abs(errors_ps + 3.5) <= 2.9
+    expected = np.polyfit(errors_ps[inside], kinked(errors_ps[inside]), 1)[0]
+    wide, _, wide_count = injection.window_slope(errors, advances, -3.5e-12, 2.9e-12)
+    narrow, _, narrow_count = injection.window_slope(errors, advances, -3.5e-12, 1.1e-12)
+    assert wide == pytest.approx(expected, rel=1e-9)
+    assert 0.34 < wide < 0.50
+    assert narrow == pytest.approx(0.50, rel=1e-9)
+    assert (wide_count, narrow_count) == (11, 5)
+
+    # the order of the points does not matter
+    again, _, _ = injection.window_slope(errors[::-1], advances[::-1], -3.5e-12, 2.9e-12)
+    assert again == pytest.approx(wide, rel=1e-12)
+
+
+def test_window_slope_fails_with_too_few_points():
+    print("checking that two points in the window fail")
+    errors = np.array([-9.0, -5.0, -2.0, 3.0]) * 1e-12
+    with pytest.raises(ValueError, match="at least 3"):
+        injection.window_slope(errors, kinked(errors * 1e12) * 1e-12, -3.5e-12, 2.9e-12)
+
+
+def test_window_slope_fails_on_bunched_points():
+    print("checking that points bunched at the centre fail")
+    errors = np.array([-3.7, -3.5, -3.3, -3.2]) * 1e-12
+    with pytest.raises(ValueError, match="span"):
+        injection.window_slope(errors, kinked(errors * 1e12) * 1e-12, -3.5e-12, 2.9e-12)
+
+
+@pytest.mark.parametrize("errors, advances, half_width", [
+    ([-6.0e-12, -3.5e-12, np.nan, -1.0e-12], [3e-12, 4e-12, 5e-12, 6e-12], 2.9e-12),
+    ([-6.0e-12, -3.5e-12, -1.0e-12], [3e-12, 4e-12], 2.9e-12),
+    ([-6.0e-12, -3.5e-12, -1.0e-12], [3e-12, 4e-12, 6e-12], 0.0),
+    ([], [], 2.9e-12),
+])
+def test_window_slope_fails_on_garbled_input(errors, advances, half_width):
+    print("checking that a garbled scan fails")
+    with pytest.raises(ValueError):
+        injection.window_slope(errors, advances, -3.5e-12, half_width)
+
+
+class AimedRing:
+    """Stand-in whose e misses the aim by the latency error, with the kinked A(e)"""
+
+    def __init__(self, miss_ps=0.8, broken_aims=()):
+        self.latency = 10e-12 + miss_ps * 1e-12
+        self.broken = broken_aims
+        self.tag = ""
+        self.aims = []
+
+    def inject(self, aim_ps, stem):
+        self.aims.append(aim_ps)
+        error_ps = aim_ps + (self.latency - 10e-12) * 1e12
+        if any(abs(aim_ps - broken) < 1e-9 for broken in self.broken):
+            return np.nan, np.nan, None
+        return error_ps * 1e-12, kinked(error_ps) * 1e-12, {}
+
+
+def test_setpoint_scan_corrects_its_aim_and_fits_the_window():
+    print("running the set-point scan on a stand-in that first misses by 0.8 ps")
+    ring = AimedRing()
+    slope, level, runs = injection.setpoint_strength(ring)
+    assert ring.aims == pytest.approx([-4.37, -4.37, -6.1, -2.63, -0.9])
+    errors_ps = np.array([run[0] for run in runs]) * 1e12
+    assert errors_ps == pytest.approx([-3.57, -4.37, -6.1, -2.63, -0.9])
+    expected = np.polyfit(errors_ps, kinked(errors_ps), 1)[0]
+    assert slope == pytest.approx(expected, rel=1e-9)
+    assert level * 1e12 == pytest.approx(kinked(-3.5), abs=0.2)
+
+
+def test_setpoint_scan_fails_when_the_window_empties():
+    print("checking that a scan left with two usable runs fails")
+    ring = AimedRing(miss_ps=0.0, broken_aims=(-6.1, -2.63))
+    with pytest.raises(ValueError, match="at least 3"):
+        injection.setpoint_strength(ring)
+
+
+class ScheduleBench(injection.Bench):
+    """Bench without decks whose schedule runs store the falls under a given cap"""
+
+    def __init__(self, stored_cap):
+        self.tag = ""
+        self.stored_cap = stored_cap
+        self.schedules = {2000: ("falls at 2 ps", 250.0e-12)}
+        self.steps = []
+
+    def schedule_run(self, step=injection.MAX_STEP):
+        self.steps.append(step)
+        self.schedules[self.stored_cap] = ("falls at 1 ps", 249.9e-12)
+
+
+def test_schedule_matches_the_cap_of_a_halved_run():
+    print("checking that a run halved to 1 ps is compared with a schedule at 1 ps")
+    bench = ScheduleBench(stored_cap=1000)
+    assert bench.schedule_at(2000) == ("falls at 2 ps", 250.0e-12)
+    assert bench.steps == []
+    assert bench.schedule_at(1000) == ("falls at 1 ps", 249.9e-12)
+    assert bench.schedule_at(1000) == ("falls at 1 ps", 249.9e-12)
+    assert bench.steps == ["1p"]
+
+
+def test_schedule_fails_when_it_cannot_run_at_the_cap():
+    print("checking that a schedule halved again fails")
+    bench = ScheduleBench(stored_cap=500)
+    with pytest.raises(injection.spice.SimulationError):
+        bench.schedule_at(1000)

@@ -349,3 +349,32 @@ On the stand-in ring the far-end duty cycle was within 0.4 % of 50, but on the D
 ### Unbalanced far-end rise at ss
 
 With equal PMOS and NMOS fins in every stage, the far-end rise was 23 % slower than the fall at ss (18.8 ps against 15.3 ps). The PMOS of the second and last stages was raised to 1.25 times the NMOS, which brought the rise to 16.4 ps.
+
+### Injection strength out of reach for a pull-down on one node
+
+The own row injection_strength (b of at least 0.95) was attempted three times at tt, each
+measured as the secant of A(e) across 3.5 ± 2.9 ps with the pulse_gen driver scaled with the
+fins: 24 fins gave 0.596 (build/runs/inj_tt), 48 fins 0.694 (build/runs/inj_fins48_tt) and
+96 fins 0.748 (build/runs/inj_fins96_tt). At the loop's set-point, e* = -3.5 ps, the 24-fin
+injector gives 0.44 to 0.47 over the corners (build/runs/injection_final_tt, injection_final_ss
+and injection_final2_ff). There the ring's own fall on p1 has passed vdd/2 before the pulse
+does, and the p2 stage has begun to switch. A pull-down on p1 can only speed up the rest of
+the fall, and the charge that p2 has already taken stays, so part of the error survives any
+injector. An ideal conductance of 20 ohm or 5 ohm from p1 to vss, switched by the pulse in
+place of inj_nmos (analysis runs build/runs/injection_bound_tt and injection_bound5ohm_tt, from
+a copy of the testbench outside the project), gave b of 0.726 and 0.744 at e* and no slope
+above 0.884 from e = -10 to 6.4 ps. It also raised A(e*) to 7.3 ps, against the 4.5 ps that the
+spur allows. No single pull-down injector can reach 0.95 at the set-point, so the row stays
+unmet with 0.748 as its best figure. Multiphase injection, in a later issue, is where b is
+measured again.
+
+### Advance read high at ff after a halved step cap
+
+At ff nearly every injection run stops on a too-small time step in the kit buffer of the DCO
+enable about 25 ps after the pulse, and the runner runs it again at a 1 ps cap. The advance was
+still taken against the schedule run at 2 ps, whose ring is 0.075 ps a cycle slower, so every
+advance at ff read 0.47 ps high (a_setpoint_ps 5.15 against 4.68 ps, build/runs/injection_final_ff
+and injection_final2_ff). b was unaffected because every point shared the error. The testbench
+now compares each run with a schedule run at its own cap. Starting every later run at 1 ps
+instead cost more CPU (214 against 206 s, build/runs/injection_final3_ff), because the runs that
+pass at 2 ps then ran at 1 ps as well, so it was dropped.

@@ -86,49 +86,45 @@ stand-ins for the window clock, outbuf, divider and TDC replica inputs. pulse_co
 by a retime_ff clock input and a stand-in for the first TDC tap. The DCO codes also pass
 through HB1xp67 buffers. The testbench works through these steps:
 
-1. It tunes the DCO to 4.0 GHz at the corner, the coarse code from two free runs of 1.6 ns
-   and the fine code from two more.
-2. It continues the last tuning run, which already holds the final coarse code, for another
-   2.4 ns at the final fine code and keeps the final node voltages. The nodes behind the off
-   switches of the coarse bank settle slowly, so they get 4 ns at their code, and every later
-   run starts from this state. inj_en is already high here, as in every injection run.
+1. It tunes the DCO to 4.0 GHz (N = 16). A free run of 1.6 ns at the start codes and one 8
+   coarse codes away give the coarse slope, the band nearest the target is run if it is a new
+   one, and a fine probe of 32 codes sets the fine code.
+2. It continues the fine probe for another 2.4 ns at the final fine code and keeps the final
+   node voltages. The nodes behind the off switches of the coarse bank settle slowly, so they
+   get 4 ns at their code, and every later run starts from this state. inj_en is already high
+   here, as in every injection run.
 3. It runs the enable sequence on an idle drain. inj_en rises while ref is high and falls in
    the middle of the next pulse, which must give exactly one whole pulse, with pulse_copy on
    every edge. Two more runs change inj_en 25 ps before a ref edge and must give a whole
    pulse or none.
 4. It runs the ring once without a pulse (the schedule run), and then once for every aimed
-   timing error with one pulse. It aims at e* = 3.5 ps first and corrects the aim until it
-   lands within 0.3 ps, then runs e* ± 2.9 ps for the injection strength.
+   timing error with one pulse. Four pulses are aimed about the set-point (see the next
+   section), then two at 0.6 and 6.4 ps for injection_strength.
 5. It searches for the largest advance. The aims 100, 80, 60, 40 and 20 ps are run from the
    top down until one pairs with a positive advance, and the step is then halved twice about
    the best point (±10 ps, then ±5 ps in e). An aim within 0.1 ps of one already run reuses
    that run. A pulse that lands while p1 is still rising disturbs more than the next falling
-   edge and reads as a large negative advance (-80 ps at e = 100 ps and -58 ps at e = 80 ps at
-   ss and 105 °C, run build/runs/injection_fix), so the scan goes on below such an aim.
+   edge and reads as a large negative advance (-80 ps at e = 100 ps and -59 ps at e = 80 ps at
+   ss, run build/runs/injection_final_ss), so the scan goes on below such an aim.
+6. At tt only, it retunes the ring to 3.25 and 4.75 GHz (N = 13 and 19) from the coarse slope
+   of step 1, and repeats the settling, the schedule and the four aims about the set-point.
 
 Note that .ic cannot set the internal drain and thermal nodes of the BSIM-CMG devices (ngspice
 warns of an IC on a non-existent node and starts them at 0 V), so the ring nodes jump by up to
 0.3 V at every restart. The schedule run and every injection run start from the same state and
 share the jump, and edges in the first 100 ps are skipped. A restart from a state taken in the
-middle of the schedule was tried to shorten the injection runs further and did not continue the
-schedule's edges, so it is not used.
+middle of the schedule did not continue the schedule's edges, so it is not used.
 
 The pulse is aimed at the first natural p1 fall more than 100 ps plus 2.25 periods after the
 restart. This leaves at least one free cycle before a pulse that comes half a period early,
 and the p5 to p1 delay that sets e is already within 0.005 ps of its settled value in the
-first cycle after the restart. The testbench exits non-zero when a simulation fails or the
-enable sequence goes wrong.
+first cycle after the restart. The testbench exits non-zero when a simulation fails, the
+enable sequence goes wrong or the fit about the set-point has too few points.
 
-The search relies on the shape of A(e). In every scan recorded here (the table under the
-injection strength and the full scan in build/runs/injection_cpu/before), A(e) rises with e up
-to the point where the pulse starts to disturb the rising edge, so the highest aim with a
-positive advance gives the largest advance of the scan, and the points below it cannot win.
-Before the pairing fix in doc/failures.md, the aims above that point did not pair at all; since
-the fix they pair and read a negative advance, and the first sign-off run with the fix stopped
-its scan on them and printed a Dtau1 of about 20 ps at every corner. The earlier version ran every scan point and also e = -10 and -5 ps, which were only
-logged. At ss and 105 C both versions pick the same points for dtau1. If A(e) ever fell with e,
-the shortened scan could only report a smaller dtau1, so it cannot turn a failing design into a
-passing one.
+The search relies on the shape of A(e). In every scan recorded here, A(e) rises with e up to
+the point where the pulse starts to disturb the rising edge, so the highest aim with a positive
+advance gives the largest advance of the scan. If A(e) ever fell with e, the search could only
+report a smaller dtau1, so it cannot turn a failing design into a passing one.
 
 The figures are defined as follows. All times are crossings of vdd/2.
 
@@ -136,100 +132,140 @@ The figures are defined as follows. All times are crossings of vdd/2.
 |---|---|
 | e | t_nat - t0, where t0 is the rise of pulse at the inj_nmos gate. t_nat is a rise of p5 plus D, the median delay from a p5 rise to the next p1 fall over the free cycles of the same run before the pulse, taking the p5 rise that puts t_nat nearest t0 (ringinject.measure.injection_errors). |
 | advance A(e) | the mean, over the p1 falls from 1.5 to 3.4 periods after t0, of the time of the matching fall in the schedule run minus the time of the fall in the injection run |
-| pulse_ps | fall minus rise of pulse at the inj_nmos gate, in the run at e* |
-| pulse_copy_offset_ps | rise of pulse_copy minus t0, in the run at e*, positive when pulse_copy is late |
-| injection_strength | (A(e2) - A(e1)) / (e2 - e1), with e1 and e2 aimed at 0.6 and 6.4 ps (e* ± 2.9 ps) |
-| dtau1_ps | the largest advance over e*, e* ± 2.9 ps and the search of step 5. A run counts only when e can be paired and the ring returns to one edge a period. |
+| b_setpoint | slope of the least-squares line through A(e) of every run with e within e* ± 2.9 ps, e* = -3.5 ps, at N = 16 |
+| a_setpoint_ps | value of the same line at e* |
+| b_setpoint_n13, b_setpoint_n19 | b_setpoint at N = 13 and 19, printed at tt only |
+| injection_strength | (A(e2) - A(e1)) / (e2 - e1), with e1 and e2 aimed at 0.6 and 6.4 ps |
+| pulse_ps | fall minus rise of pulse at the inj_nmos gate, in the run nearest e* |
+| pulse_copy_offset_ps | rise of pulse_copy minus t0, in the run nearest e*, positive when pulse_copy is late |
+| dtau1_ps | the largest advance over every run at N = 16. A run counts only when e can be paired and the ring returns to one edge a period. |
 | pulse_gen_power_mw | mean power from the pulse_gen supply over one reference period holding one pulse, in the enable sequence |
+
+## Injection strength at the set-point
+
+The loop holds e on the boundary between TDC codes 1 and 2, which the start-delay trim places
+at e* = -3.5 ps at every corner and divide ratio. The loop's gain acts as g/b, so KI is designed
+for the slope b of A(e) there, and b must lie within 0.40 to 0.50.
+
+The testbench aims four pulses at e* - 2.6, e* - 0.87, e* + 0.87 and e* + 2.6 ps. The first of
+them is repeated, with the pulse latency corrected by its miss, until it lands within 0.3 ps.
+Every run whose e lies within e* ± 2.9 ps is a point of the least-squares line
+A(e) = a_setpoint + b_setpoint (e - e*), so a missed first aim that still lands in the window
+adds a fifth point. The fit needs at least 3 points that span at least 2.9 ps, or the
+testbench fails. The aims sit 0.3 ps inside the window so that a run which misses its aim by
+the aim tolerance still counts.
+
+injection_strength, which the own row of at least 0.95 reads, keeps its earlier definition,
+the secant of A(e) across 3.5 ± 2.9 ps. A(e) is steeper there than at the set-point, so it
+gives the highest b that this injector reaches, and the loop never runs at that point.
+
+| corner | N | b_setpoint | points in the fit | a_setpoint_ps | injection_strength | run |
+|---|---|---|---|---|---|---|
+| tt | 16 | 0.465 | 4 | 4.50 | 0.596 | build/runs/injection_final_tt |
+| tt | 13 | 0.497 | 4 | 6.17 | | build/runs/injection_final_tt |
+| tt | 19 | 0.434 | 4 | 3.47 | | build/runs/injection_final_tt |
+| ss | 16 | 0.441 | 5 | 4.24 | 0.574 | build/runs/injection_final_ss |
+| ff | 16 | 0.473 | 4 | 4.68 | 0.597 | build/runs/injection_final2_ff |
+
+All of these come from the schematic. Note that b at N = 13 is at the top of the range, and it
+is measured at tt only, so the model should take b for each ratio from this table rather than
+one value for all.
 
 ## Results
 
-The figures below come from the schematic, in the run folders named, with the DCO as it stood
-when they ran. Every row except the last was made by the earlier version of the testbench, with
-a 0.5 ps step cap in every run, and has not been rerun. The last row is the current testbench
-at ss and 105 C (step caps as in the next section).
+The figures below come from the schematic, from the runs named. The corners run at their own
+temperatures (tt 25 °C, ss 105 °C, ff 0 °C).
 
-| corner | temp (C) | pulse_ps | pulse_copy_offset_ps | dtau1_ps | injection_strength | A(e*) (ps) | power (mW) | run |
-|---|---|---|---|---|---|---|---|---|
-| tt | 25 | 41.9 | -0.06 | 42.2 | 0.596 | 8.13 | 0.0010 | build/runs/inj_tt |
-| tt | 0 | 41.4 | -0.14 | 41.8 | 0.598 | 8.30 | 0.0010 | build/runs/inj_tt_0 |
-| tt | 105 | 43.1 | 0.35 | 46.6 | 0.588 | 8.10 | 0.0015 | build/runs/inj_tt_105 |
-| ss | 0 | 46.2 | -0.22 | 43.6 | 0.594 | 7.78 | 0.0008 | build/runs/inj_ss_0 |
-| ss | 105 | 48.1 | 0.42 | 56.9 | 0.575 | 7.65 | 0.0011 | build/runs/inj_ss |
-| ff | 0 | 37.4 | -0.10 | 38.1 | 0.597 | 8.41 | 0.0013 | build/runs/inj_ff |
-| ff | 105 | 38.8 | 0.30 | 41.6 | 0.588 | 8.35 | 0.0020 | build/runs/inj_ff_105 |
-| ss | 105 | 48.1 | 0.43 | 57.1 | 0.573 | 7.81 | 0.0011 | build/runs/injection_cpu |
+| corner | pulse_ps | pulse_copy_offset_ps | dtau1_ps | power (mW) | CPU (s) | run |
+|---|---|---|---|---|---|---|
+| tt | 41.75 | -0.06 | 42.3 | 0.0010 | 180 | build/runs/injection_final_tt |
+| ss | 47.98 | 0.35 | 61.3 | 0.0011 | 103 | build/runs/injection_final_ss |
+| ff | 37.43 | -0.10 | 38.0 | 0.0013 | 206 | build/runs/injection_final2_ff |
+
+The CPU time was taken with a load average of 4 to 5 from other jobs. At tt it includes the
+runs at N = 13 and 19 (about 75 s). At ff almost every injection run stops on a too-small time
+step in the kit buffer of the DCO enable shortly after the pulse and runs again at a 1 ps cap,
+which doubles its cost.
+
+An earlier version of the testbench, with a 0.5 ps step cap and e* at 3.5 ps, also ran at the
+other temperatures. Its figures have not been rerun.
+
+| corner | temp (°C) | pulse_ps | pulse_copy_offset_ps | dtau1_ps | injection_strength | run |
+|---|---|---|---|---|---|---|
+| tt | 0 | 41.4 | -0.14 | 41.8 | 0.598 | build/runs/inj_tt_0 |
+| tt | 105 | 43.1 | 0.35 | 46.6 | 0.588 | build/runs/inj_tt_105 |
+| ss | 0 | 46.2 | -0.22 | 43.6 | 0.594 | build/runs/inj_ss_0 |
+| ff | 105 | 38.8 | 0.30 | 41.6 | 0.588 | build/runs/inj_ff_105 |
 
 With the wire load doubled (cwire 0.3 fF), the width is 53.7 ps at ss and 39.7 ps at ff
-(build/runs/inj_ss_wire2 and inj_ff_wire2). At ss the scan stopped at a reading of e = 92.6 ps,
-beyond which e could no longer be paired, so Dtau1 there is at least 56.9 ps. That reading was
-taken before the pairing fix in doc/failures.md (e read about 18 ps high at that point); the
-advance is unaffected.
+(build/runs/inj_ss_wire2 and inj_ff_wire2).
 
-## Step cap and run time
+## Step cap
 
 The runs that give edge times (the enable sequence, the schedule and every injection run) use
 trap integration with a 2 ps step cap, about 125 points a 4 GHz period. The tuning and settling
-runs only pick codes and leave a state, so they use a 4 ps cap. The table compares the figures
-at ss and 105 C with the same tuning and settling runs (codes c 5, f 42) and only the cap of the
-other runs changed. All of them are from the schematic.
+runs only pick codes and leave a state, so they use a 4 ps cap. At ss the table compares the
+caps with the same tuning and settling runs (codes c 5, f 42). All rows are from the schematic.
 
-| cap | pulse_ps | pulse_copy_offset_ps | injection_strength | A(e1), A(e2) (ps) | dtau1_ps | power (mW) | run |
+| cap | pulse_ps | pulse_copy_offset_ps | injection_strength | A(0.6 ps), A(6.4 ps) | dtau1_ps | power (mW) | run |
 |---|---|---|---|---|---|---|---|
 | 0.5 ps | 48.100 | 0.415 | 0.5744 | 6.14, 9.50 | 56.95 | 0.0011274 | build/runs/injection_cpu/cap_0.5p |
 | 2 ps | 48.057 | 0.426 | 0.5732 | 6.18, 9.54 | 57.12 | 0.0011304 | build/runs/injection_cpu |
 | 4 ps | 47.974 | 0.445 | 0.5780 | 6.26, 9.62 | 56.96 | 0.0011410 | build/runs/injection_cpu/cap_4p |
 
 At 2 ps the pulse width and the pulse_copy offset stay within 0.05 ps of the 0.5 ps run, and
-the injection strength within 0.002. A(e) moves by +0.04 ps at both side points, which cancels
-in the strength. dtau1_ps moves by 0.17 ps, mostly because the best point lands 0.18 ps higher
-in e, where A(e) rises by about 0.76 ps a picosecond. The power moves by 0.3 %. A 4 ps cap about
-triples the error of the pulse width and of the pulse_copy offset and adds 1.2 % to the power,
-and the advance then varies by up to 0.05 ps from one cycle to the next, so that cap is used
-only for tuning and settling.
+the slope of A(e) within 0.002. A 4 ps cap about triples the error of the pulse width and of the
+pulse_copy offset, and the advance then varies by up to 0.05 ps from one cycle to the next, so
+that cap is used only for tuning and settling.
 
-At ss and 105 C the testbench takes 90 s of CPU when run alone and 122 s with a load average of
-about 5 from other jobs (build/runs/injection_cpu/after and build/runs/injection_cpu, with the
-same figures). It makes 4 tuning runs, 1 settling run, 3 enable runs, the schedule and 9
-injection runs, with one more when the first aim at e* misses by more than 0.3 ps, as it does
-there. The earlier version
-took 614 s of CPU at the same corner (build/runs/injection_cpu/before). It ran 5 tuning runs, a
-4 ns settling run and 14 injection runs, each with a lead of 3 periods, at a 0.5 ps cap. Its
-figures there were pulse_ps 48.101, pulse_copy_offset_ps 0.416, injection_strength 0.5749,
-dtau1_ps 56.87 and 0.0011274 mW, with the fine code tuned to 46 instead of 42.
+A run that stops on a too-small time step is run again by the runner with its cap halved. The
+ring's period moves by up to 0.08 ps a cycle between a 2 ps and a 1 ps cap, so the testbench
+compares such a run with a schedule run at the same cap, which it runs once when it is first
+needed. Without this, every advance at ff read 0.47 ps high.
 
-## Injection strength and the advance at the set-point
+## Why b stays below 0.95
 
-The injection strength does not reach 0.95. Near e* the pulse arrives while p1 is already
-falling, so the stage's own pull-down shares the transition and part of the error survives,
-roughly in the ratio of the stage current to the sum of both. More fins help slowly and raise
-the advance at e*, as the runs below show at tt (the pulse_gen driver scaled with the fins).
+The own row injection_strength asks for b of at least 0.95, so that one pulse removes nearly
+the whole timing error. At the set-point the ring's own fall on p1 has passed vdd/2 3.5 ps
+before the pulse does, and the pull-up of the p2 stage is already conducting. A pull-down on
+p1 can only finish the rest of that fall sooner. The charge that p2 has taken by then grows
+with -e and is not removed, so that part of the error survives the pulse whatever the size of
+the injector.
 
-| inj_nmos | injection_strength | A(e*) (ps) | dtau1_ps | pulse_ps | run |
+Three injectors were run at tt, with the pulse_gen driver scaled with the fins. Each was
+measured across 3.5 ± 2.9 ps, where A(e) is steeper than at the set-point.
+
+| inj_nmos | injection_strength | A(3.4 ps) (ps) | dtau1_ps | pulse_ps | run |
 |---|---|---|---|---|---|
 | 24 fins | 0.596 | 8.13 | 42.2 | 41.9 | build/runs/inj_tt |
 | 48 fins | 0.694 | 9.93 | 58.1 | 40.2 | build/runs/inj_fins48_tt |
 | 96 fins | 0.748 | 11.76 | 59.0 | 36.1 | build/runs/inj_fins96_tt |
 
-Note that the advance at e = 0 is not zero. The pulse drives p1 down much faster than the ring
-does, which shortens the next stage's delay, so a pulse that arrives exactly at the natural
-edge still moves the ring by about 6 ps. In lock the advance equals the phase the ring loses
-over N periods, so the sawtooth on the output, and the reference spur, follow A(e*) rather
-than e*. At the planned set-point the sawtooth is about 8 ps, which gives -29.8 dBc at 4.0 GHz and tt.
+To bound what any pull-down on p1 can do, the testbench's decks were run at tt with the drain of
+inj_nmos moved off p1 and an ideal conductance from p1 to vss that is switched on while the pulse
+is above vdd/2. This is an analysis run only. It was made from a copy of the testbench that is
+not kept in the project, because an ideal switch must never stand in for the injector.
 
-The values of A(e) below come from the full scan of the earlier version of the testbench at a
-0.5 ps cap. The ss row was rerun at that version in build/runs/injection_cpu/before and gave the
-same values. The current testbench no longer runs e = -10 and -5 ps, and it runs the aims of
-20 and 40 ps only when no higher aim pairs.
+| pull-down | b at e* (5 points) | A(e*) (ps) | steepest slope, e = -10 to 6.4 ps | run |
+|---|---|---|---|---|
+| 20 ohm, ideal | 0.726 | 7.30 | 0.868 (3.5 to 6.4 ps) | build/runs/injection_bound_tt |
+| 5 ohm, ideal | 0.744 | 7.54 | 0.884 (3.5 to 6.4 ps) | build/runs/injection_bound5ohm_tt |
 
-| e (ps) | -10 | -5 | 0.6 | 3.4 | 6.4 | 20 | 45 |
-|---|---|---|---|---|---|---|---|
-| A(e), tt (ps) | 2.00 | 3.72 | 6.53 | 8.13 | 10.00 | 18.95 | 31.72 |
-| A(e), ss 105 C (ps) | 1.88 | 3.50 | 6.15 | 7.65 | 9.52 | 18.49 | 31.76 |
-| A(e), ff 0 C (ps) | 2.16 | 3.94 | 6.78 | 8.41 | 10.26 | 19.12 | 31.51 |
+Even an ideal pull-down reaches only 0.74 at the set-point and stays below 0.89 up to
+e = 6.4 ps, so no single pull-down injector on one ring node can reach 0.95 there. A stronger
+injector also raises A(e*), which sets the reference spur (7.3 ps for the ideal pull-down against
+4.5 ps for inj_nmos). To keep A(e*) at 4.5 ps, the set-point would have to move to about
+e = -7.8 ps, where the slope of the ideal pull-down is only about 0.57. The row therefore stays
+unmet with its best figure, 0.748 (96 fins). b is measured again for the progressive multiphase
+injection of a later issue.
 
-An advance of 3.5 ps (the sawtooth the spur budget assumes) is reached at e = -5 to -6 ps, where
-the slope of A(e), and so the injection strength, is only 0.35 to 0.5. A larger inj_nmos moves
-this point to lower e without raising the slope there. If you keep e* at 3.5 ps, the loop sees
-b of about 0.59 and a sawtooth of about 8 ps. If you lower the TDC boundary to about -5.5 ps,
-the sawtooth falls to the planned 3.5 ps and b to about 0.4.
+The values of A(e) below are from the schematic. The columns at e = -10, -5, 20 and 45 ps come
+from the earlier version of the testbench, which also ran those points. The other columns come
+from the current runs named in the section above and are headed by their aims, which the runs
+shown met within 0.3 ps.
+
+| e (ps) | -10 | -6.1 | -5 | -4.37 | -2.63 | -0.9 | 0.6 | 6.4 | 20 | 45 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A(e), tt (ps) | 2.00 | 3.33 | 3.72 | 3.92 | 4.87 | 5.76 | 6.59 | 10.06 | 18.95 | 31.72 |
+| A(e), ss 105 °C (ps) | 1.88 | 3.13 | 3.50 | 3.82 | 4.59 | 5.43 | 6.22 | 9.58 | 18.49 | 31.76 |
+| A(e), ff 0 °C (ps) | 2.16 | 3.49 | 3.94 | 4.12 | 5.06 | 5.96 | 6.78 | 10.26 | 19.12 | 31.51 |
