@@ -7,10 +7,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import injection  # noqa: E402
 from ringinject import measure, spice  # noqa: E402
 
-CELLS = ["dco_header", "dco_stage", "dco_fine"]
-KIT_CELLS = ["HB1xp67_ASAP7_75t_R"]
+CELLS = ["dco_header", "dco_stage", "dco_fine", "pulse_gen", "inj_nmos", "retime_ff"]
+KIT_CELLS = ["HB1xp67_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 BUFFER = "HB1xp67_ASAP7_75t_R"
 BANDS = 64
 CODES = 128
@@ -19,14 +20,49 @@ PLOT = spice.ROOT / "doc" / "img" / "dco_tuning_tt.png"
 
 # transient lengths in predicted periods
 SWEEP_PERIODS = 4.4
-DETAIL_PERIODS = 10.5
 BATCH = 20
 
-# step caps, with at least 50 steps a period on the sweep
+# Every run takes at least 50 steps a period, and the probes and calibration runs are also capped
+# at 4 ps.
 SWEEP_STEP = 4e-12
 SWEEP_STEPS_PER_PERIOD = 50
-GAIN_STEP = 2e-12
-DETAIL_STEP = 1e-12
+
+# calibration as the logic runs it
+FREF = 250e6
+NDIVS = range(13, 20)
+BAND_CYCLES = 16
+GAIN_CYCLES = 96
+MID_CODE = 64
+GAIN_CODES = (16, 112)
+LOCAL_CODES = 4
+SHIFTS = 16
+A_STAR = 4.5e-12
+
+# GAIN_TARGET carries 8 fraction bits and FLL_SLOW is the aim in units of 2^-16
+GAIN_TARGET = 1274
+FLL_SLOW = round(A_STAR * FREF * 2**16)
+
+# Lock range at N = 16, run at one temperature a corner: the one of the rows' temperatures
+# nearest the corner's own.
+ROW_TEMPS = (0, 105)
+LOCK_NDIV = 16
+LOCK_STEP = "4p"
+
+# Sweeps of the lag a reference cycle, as shares of Dtau1 at the first and last cycle, and cycles
+SLOW_SWEEP = (0.95, 1.6, 6)
+FAST_SWEEP = (0.07, -0.07, 4)
+
+# The fast sweep's first pulse lands where one pulse gives back more than the first lag (about
+# 9 ps at 5 ps at every corner), and the error walks down from there.
+FAST_AIM = 5e-12
+
+# A cycle is held when the pulse gives back at least this share of the cycle's lag, in its direction.
+HOLD_SHARE = 0.75
+SCHEDULE_PERIODS = 9
+
+# The reference is a tanh-squared sine, whose edges of about 14 ps match the pulse source of
+# the injection bench, so its latency holds. It has no breakpoints.
+SHARPNESS = 100
 
 # ring-node stand-ins for inj_nmos, the window clock, outbuf, divider and TDC replica
 STANDINS = """
@@ -183,54 +219,167 @@ def overlaps(fast, slow):
     return shares
 
 
-def target_position(fast, slow, band, target):
-    """Where the target lies in a band's fine span, 0 at fine 0 and 1 at the last fine code"""
-    # period is close to linear in the fine code
-    return (1 / target - 1 / fast[band]) / (1 / slow[band] - 1 / fast[band])
+def window_count(freq_ghz, cycles):
+    """Whole DCO cycles in a window of reference cycles, as the gated counter reads them"""
+    freq_ghz = float(freq_ghz)
+    if not np.isfinite(freq_ghz) or freq_ghz <= 0:
+        raise ValueError(f"no count for a frequency of {freq_ghz} GHz")
+    return int(np.floor(freq_ghz * 1e9 * cycles / FREF))
 
 
-def bands_to_bracket(fast, slow, target):
-    """Bands still to run before the band for the target is known, none once it is
+def count_target(ndiv, cycles):
+    """Count that the logic aims at, in sixteenths of a DCO cycle, the ring running A* slow"""
+    whole = cycles * ndiv
+    return 16 * whole - (whole * FLL_SLOW >> 12)
 
-    The position of the target in a band's span falls as the band rises, so the best band is one
-    of the two adjacent bands on either side of position 0.5.
+
+def fll_target_ghz(ndiv):
+    """Frequency at which the ring loses A* a reference cycle"""
+    return ndiv * FREF / (1 + A_STAR * FREF) / 1e9
+
+
+def band_search(counts, ndiv):
+    """(band, None) once the logic's band search has decided, else (None, next band to count)
+
+    counts maps a band to its 16-cycle count at fine code 64. The search keeps a bit while the
+    count is at or above the target, then counts the neighbour on the far side of the target and
+    keeps the nearer band, the searched one on a tie. An end band on the wrong side of the target
+    is kept, and the fine code then shows whether the target is reachable.
     """
-    bands = sorted(band for band in fast if band in slow)
-    if not bands:
-        raise spice.SimulationError("no band was measured at both fine ends")
-    position = {band: target_position(fast, slow, band, target) for band in bands}
-    if bands[0] == 0 and position[0] <= 0.5 or bands[-1] == BANDS - 1 and position[BANDS - 1] >= 0.5:
-        return []
-    for low, high in zip(bands[:-1], bands[1:]):
-        if position[low] >= 0.5 >= position[high]:
-            if high == low + 1:
-                return []
+    target = count_target(ndiv, BAND_CYCLES)
+    band = 0
+    for bit in reversed(range(6)):
+        trial = band | (1 << bit)
+        if trial not in counts:
+            return None, trial
+        if 16 * counts[trial] >= target:
+            band = trial
+    if band not in counts:
+        return None, band
 
-            # interpolate inside the bracket and run the two bands around the estimate
-            estimate = low + (position[low] - 0.5) / (position[low] - position[high]) * (high - low)
-            below = int(np.clip(np.floor(estimate), low, high - 1))
-            return [band for band in (below, below + 1) if low < band < high]
-    raise spice.SimulationError(f"the measured bands do not bracket {target} GHz")
+    # count the neighbour on the far side
+    fast = 16 * counts[band] >= target
+    if (fast and band == BANDS - 1) or (not fast and band == 0):
+        return band, None
+    neighbour = band + 1 if fast else band - 1
+    if neighbour not in counts:
+        return None, neighbour
+    if abs(16 * counts[neighbour] - target) >= abs(16 * counts[band] - target):
+        return band, None
+    return neighbour, None
 
 
-def band_for_target(fast, slow, target):
-    """Band whose fine span holds the target nearest its middle, and the fine code there"""
-    best = None
-    for band in sorted(band for band in fast if band in slow):
-        if slow[band] <= target <= fast[band]:
-            position = target_position(fast, slow, band, target)
-            if best is None or abs(position - 0.5) < abs(best[1] - 0.5):
-                best = (band, position)
-    if best is None:
-        raise spice.SimulationError(f"no band reaches {target} GHz")
-    band, position = best
-    return band, int(round(position * (CODES - 1)))
+def gain_trim(low_count, high_count):
+    """(D, m, s) that the logic takes from its gain counts at fine 16 and 112"""
+    difference = low_count - high_count
+    if difference <= 0:
+        raise spice.SimulationError(f"the fine code does not slow the ring (D = {difference})")
+
+    # Round GAIN_TARGET / (256 D) to a mantissa of 16 to 31 at the smallest shift, as the logic does
+    quotient = (GAIN_TARGET << 8) // difference
+    for shift in range(SHIFTS):
+        mantissa = (quotient + (1 << (15 - shift))) >> (16 - shift)
+        if 16 <= mantissa <= 31:
+            return difference, mantissa, shift
+    raise spice.SimulationError(f"no mantissa of 16 to 31 for D = {difference}")
+
+
+def calibrated_code(low_ghz, high_ghz, target_ghz):
+    """Fine code at which the ring runs at the target, the period being close to linear in the code"""
+    low, high = GAIN_CODES
+    position = (1 / target_ghz - 1 / low_ghz) / (1 / high_ghz - 1 / low_ghz)
+    code = low + position * (high - low)
+    if not np.isfinite(code) or not 0 <= code <= CODES - 1:
+        raise spice.SimulationError(f"{target_ghz:.4f} GHz lies outside the band's fine range (code {code:.1f})")
+    return int(round(code))
+
+
+def local_codes(code):
+    """Codes LOCAL_CODES below and above a code, kept inside the fine range"""
+    low = int(np.clip(code - LOCAL_CODES, 0, CODES - 1 - 2 * LOCAL_CODES))
+    return low, low + 2 * LOCAL_CODES
+
+
+def normalised_gain(local_hz, mantissa, shift):
+    """Fine gain after the trim over nominal, D_local m 2^-s / K"""
+    local_count = local_hz / FREF * GAIN_CYCLES * (GAIN_CODES[1] - GAIN_CODES[0])
+    return local_count * mantissa / 2**shift / (GAIN_TARGET / 256)
+
+
+def worst_gain(values):
+    """(value furthest from 1, least, greatest) of the normalised gains"""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("the normalised gains must be a non-empty list of numbers")
+    return float(values[np.argmax(np.abs(values - 1))]), float(values.min()), float(values.max())
 
 
 def guess_period(top, bottom, band, fine):
     """Predicted period, linear in the band between the probed ends"""
     guess = top + (bottom - top) * band / (BANDS - 1)
-    return guess * 1.05 if fine else guess
+    return guess * (1 + 0.05 * fine / (CODES - 1))
+
+
+def calibrate(ctx, kit, top, bottom):
+    """Band, trim and local gain of every divide ratio, from the logic's counts on this ring"""
+    mid = {}
+    counts = {}
+    bands = {}
+
+    # search the bands of all divide ratios together, one level of the search a batch
+    for level in range(BANDS):
+        wanted = set()
+        for ndiv in NDIVS:
+            if ndiv not in bands:
+                band, needed = band_search(counts, ndiv)
+                if band is None:
+                    wanted.add(needed)
+                else:
+                    bands[ndiv] = band
+        if not wanted:
+            break
+        spice.log(f"band search, counting bands {', '.join(map(str, sorted(wanted)))}")
+        runs = [(band, band, MID_CODE, guess_period(top, bottom, band, MID_CODE)) for band in sorted(wanted)]
+        for band, (period, _) in simulate(ctx, kit, runs, SWEEP_PERIODS, 3, f"search{level}", SWEEP_STEP).items():
+            mid[band] = 1e-9 / period
+            counts[band] = window_count(mid[band], BAND_CYCLES)
+
+    # count each chosen band at the two gain codes
+    runs = [((band, code), band, code, guess_period(top, bottom, band, code))
+            for band in sorted(set(bands.values())) for code in GAIN_CODES]
+    spice.log(f"gain counts at bands {', '.join(map(str, sorted(set(bands.values()))))}")
+    gain_runs = simulate(ctx, kit, runs, SWEEP_PERIODS, 3, "gain", SWEEP_STEP)
+    gain_ghz = {key: 1e-9 / period for key, (period, _) in gain_runs.items()}
+
+    # find the calibrated code and run the codes around it
+    codes = {}
+    for ndiv, band in bands.items():
+        codes[ndiv] = calibrated_code(gain_ghz[band, GAIN_CODES[0]], gain_ghz[band, GAIN_CODES[1]],
+                                      fll_target_ghz(ndiv))
+    runs = {(band, code): (band, code) for ndiv, band in bands.items() for code in local_codes(codes[ndiv])}
+    runs = [(key, band, code, guess_period(top, bottom, band, code)) for key, (band, code) in sorted(runs.items())]
+    spice.log("local gain around the calibrated codes")
+    local_runs = simulate(ctx, kit, runs, SWEEP_PERIODS, 3, "local", SWEEP_STEP)
+
+    # trim and normalise as the logic would
+    results = {}
+    for ndiv in NDIVS:
+        band = bands[ndiv]
+        low_count = window_count(gain_ghz[band, GAIN_CODES[0]], GAIN_CYCLES)
+        high_count = window_count(gain_ghz[band, GAIN_CODES[1]], GAIN_CYCLES)
+        difference, mantissa, shift = gain_trim(low_count, high_count)
+        low, high = local_codes(codes[ndiv])
+        low_ghz, high_ghz = (1e-9 / local_runs[band, code][0] for code in (low, high))
+        local_hz = (low_ghz - high_ghz) * 1e9 / (high - low)
+        gain = normalised_gain(local_hz, mantissa, shift)
+        results[ndiv] = {"band": band, "code": codes[ndiv], "low_count": low_count, "high_count": high_count,
+                         "difference": difference, "mantissa": mantissa, "shift": shift,
+                         "local_mhz": local_hz / 1e6, "kfine_norm": gain, "low_ghz": low_ghz,
+                         "high_ghz": high_ghz, "power": [local_runs[band, code][1] for code in (low, high)]}
+        spice.log(f"N {ndiv}: band {band}, counts {low_count} and {high_count} (D {difference}), "
+                  f"m {mantissa} s {shift}, code {codes[ndiv]}, {local_hz / 1e6:.4f} MHz a code, "
+                  f"kfine_norm {gain:.4f}")
+    return results, mid, gain_ghz
 
 
 def plot(ctx, fast, slow, band, code):
@@ -259,6 +408,193 @@ def plot(ctx, fast, slow, band, code):
     spice.log(f"tuning curves written to {PLOT}")
 
 
+def runs_lock_range(ctx):
+    """Whether this run's temperature is the one of the rows' temperatures nearest the corner's own"""
+    own = spice.corners()[ctx.corner]["temp"]
+    return all(abs(ctx.temp - own) <= abs(temp - own) for temp in ROW_TEMPS)
+
+
+def free_period(falls, pulses, ndiv):
+    """Mean free-running period, from a line through the p1 falls of each gap between pulses
+
+    The two falls after each pulse are left out, because the ring is still settling there.
+    """
+    slopes = []
+    for start, stop in zip(pulses[:-1], pulses[1:]):
+        inside = falls[(falls > start) & (falls < stop)][2:]
+        if inside.size >= ndiv // 2:
+            slopes.append(np.polyfit(np.arange(inside.size), inside, 1)[0])
+    if not slopes:
+        raise ValueError("no free-running stretch between pulses")
+    return float(np.mean(slopes))
+
+
+def held_cycles(errors, pulses, period, ndiv):
+    """Lag, advance and held flag of each reference cycle between two pulses
+
+    The lag of a cycle is what the free ring loses against the reference in it, and the
+    advance is what the pulse at its start gave back, so the error moves by the difference.
+    A cycle is held when neither the error nor the edge moved by half a period or more, so the
+    ring did not slip, and the pulse gave back at least HOLD_SHARE of the lag, in the lag's
+    direction. Giving back more is held too, because the error is then still walking to the
+    point that a falling lag holds.
+    """
+    errors = np.asarray(errors, dtype=float)
+    pulses = np.asarray(pulses, dtype=float)
+    if errors.size != pulses.size or pulses.size < 2:
+        raise ValueError("need an error for each of at least two pulses")
+    lag = ndiv * period - np.diff(pulses)
+    advance = errors[:-1] + lag - errors[1:]
+    slipped = (np.abs(np.diff(errors)) >= period / 2) | (np.abs(advance) >= period / 2)
+    held = ~slipped & (advance * np.sign(lag) >= HOLD_SHARE * np.abs(lag))
+    return lag, advance, held
+
+
+def sweep_edge(lag, advance, held, side):
+    """Lag at the edge of lock that a sweep crossed
+
+    On the slow side this is the largest advance that a pulse gave in a held cycle. The error
+    passes the top of the advance curve on its way out of lock, however fast the sweep. On the
+    fast side it is the smallest lag of a held cycle, because the pull of the pulse fades as the
+    error grows more negative and the error cannot follow a sweep into that region. The sweep
+    must start held and end out of lock, or it did not cross the edge.
+    """
+    lag = np.asarray(lag, dtype=float)
+    advance = np.asarray(advance, dtype=float)
+    held = np.asarray(held, dtype=bool)
+    if not lag.size == advance.size == held.size or lag.size < 2:
+        raise ValueError("the sweep needs a lag, an advance and a held flag for at least two cycles")
+    if not np.all(np.isfinite(lag)) or not np.all(np.isfinite(advance)):
+        raise ValueError("the sweep holds a lag or an advance that is not a number")
+    if side not in ("slow", "fast"):
+        raise ValueError(f"side must be slow or fast, not {side!r}")
+    if not held[0]:
+        raise spice.SimulationError(f"the {side} sweep did not start in lock")
+    if held[-1]:
+        raise spice.SimulationError(f"the {side} sweep ended still in lock")
+    if side == "slow":
+        return float(advance[held].max())
+    return float(lag[held].min())
+
+
+def free_running_span(fast_lag, slow_lag, ndiv):
+    """Span in Hz of free-running frequency between two lags a reference cycle, at FREF"""
+    if not fast_lag < slow_lag:
+        raise ValueError(f"the fast edge ({fast_lag:.3g} s) must lie below the slow edge ({slow_lag:.3g} s)")
+    period = 1 / FREF
+    return ndiv / (period + fast_lag) - ndiv / (period + slow_lag)
+
+
+def aim_for_lag(valid, lag):
+    """Timing error on the rising side of the advance curve where the advance equals lag
+
+    Below the lowest point of the scan the aim is that point.
+    """
+    points = sorted((error, advance) for error, advance, _ in valid)
+    best = max(range(len(points)), key=lambda index: points[index][1])
+    rising = points[:best + 1]
+    errors = np.array([error for error, _ in rising])
+    advances = np.array([advance for _, advance in rising])
+    if advances.size < 2 or np.any(np.diff(advances) <= 0):
+        raise spice.SimulationError("the advance scan does not rise towards its largest advance")
+    return float(np.interp(lag, advances, errors))
+
+
+def schedule(bench, step):
+    """Natural p1 falls and free period of the settled ring in the sweep deck, at the sweep's step"""
+    lines = bench.head("* dco bench, lock sweep schedule")
+    lines += bench.ring()
+    lines += bench.injection("0", f"{bench.vdd}")
+    stop = injection.START_SKIP + SCHEDULE_PERIODS * bench.period
+    data = bench.simulate(lines, f"sweep_schedule_{step}", stop, ["v(p1)"], step=step)
+    falls = bench.crossings(data, "p1", "fall")
+    if falls.size < 4:
+        raise spice.SimulationError(f"the sweep schedule holds only {falls.size} p1 falls")
+    return falls, float(np.median(np.diff(falls)))
+
+
+def sweep_run(bench, stem, natural, period, lags, cycles, aim, step):
+    """Ring under a reference whose lag a cycle ramps between two lags, one pulse a cycle"""
+    first = natural[natural > injection.START_SKIP + injection.LEAD_PERIODS * period][0] - aim - bench.latency
+    start_freq, end_freq = (1 / (LOCK_NDIV * period - lag) for lag in lags)
+
+    # ramp the reference frequency, so the lag moves about evenly from the first cycle to the last
+    chirp = (end_freq - start_freq) / ((cycles - 1) / start_freq)
+    delay = f"(time-{first:.9e})"
+    phase = f"({start_freq:.9e}*{delay}+{chirp / 2:.9e}*{delay}*{delay})"
+    source = f"Bref ref_source 0 V={{vdd/2}}*(1+tanh({SHARPNESS}*sin(2*pi*{phase})))"
+
+    lines = bench.head(f"* dco bench, lock sweep {stem}")
+    lines += bench.ring()
+    feed = bench.injection("0", f"{bench.vdd}")
+    kept = [line for line in feed if not line.startswith("Vref ")]
+    if len(kept) != len(feed) - 1:
+        raise spice.SimulationError("the injection deck has no reference source to replace")
+    lines += [source] + kept
+
+    # stop two ring periods after the last pulse
+    last = (np.sqrt(start_freq**2 + 2 * chirp * cycles) - start_freq) / chirp if chirp else cycles / start_freq
+    stop = first + last + bench.latency + 2 * period
+    data = bench.simulate(lines, stem, stop, ["v(p1)", "v(p5)", "v(pulse)"], step=step)
+
+    pulses = bench.crossings(data, "pulse", "rise")
+    falls = bench.crossings(data, "p1", "fall")
+    rises = bench.crossings(data, "p5", "rise")
+    if pulses.size != cycles + 1:
+        raise spice.SimulationError(f"{stem} made {pulses.size} pulses, not {cycles + 1}")
+    free = free_period(falls, pulses, LOCK_NDIV)
+    errors = measure.injection_errors(rises, pulses, falls, free)
+    lag, advance, held = held_cycles(errors, pulses, free, LOCK_NDIV)
+    for number, (error, cycle_lag, cycle_advance, flag) in enumerate(zip(errors, lag, advance, held)):
+        spice.log(f"{stem} cycle {number}: e {error * 1e12:7.2f} ps, lag {cycle_lag * 1e12:7.2f} ps, "
+                  f"advance {cycle_advance * 1e12:7.2f} ps, {'held' if flag else 'not held'}")
+    return lag, advance, held
+
+
+def lock_range(ctx, coarse, fine):
+    """Dtau1 from one pulse, then the lock range from two sweeps of the reference at N = 16"""
+    bench = injection.Bench(ctx)
+    bench.coarse, bench.fine = coarse, fine
+    spice.log(f"lock range at N = {LOCK_NDIV} with the ring at c {coarse} f {fine}")
+    bench.free_run("free", keep_state=True)
+    bench.settle()
+    bench.enable_run()
+    bench.schedule_run()
+
+    # largest advance of one pulse, as the injection bench finds it
+    best, valid = injection.largest_advance(bench, [])
+    dtau1 = best[1]
+    spice.log(f"largest advance {dtau1 * 1e12:.2f} ps at e {best[0] * 1e12:.1f} ps")
+    spice.figure("dtau1_ps", dtau1 * 1e12)
+
+    # sweep out of lock on both sides, each starting at the error that its first lag holds
+    step = LOCK_STEP
+    natural, period = schedule(bench, step)
+    edges = {}
+    for side, (start, end, cycles) in (("slow", SLOW_SWEEP), ("fast", FAST_SWEEP)):
+        aim = aim_for_lag(valid, start * dtau1) if side == "slow" else FAST_AIM
+        spice.log(f"{side} sweep: lag {start * dtau1 * 1e12:.1f} to {end * dtau1 * 1e12:.1f} ps "
+                  f"over {cycles} cycles, first pulse at e {aim * 1e12:.1f} ps")
+        lag, advance, held = sweep_run(bench, f"sweep_{side}", natural, period, (start * dtau1, end * dtau1),
+                                       cycles, aim, step)
+        edges[side] = sweep_edge(lag, advance, held, side)
+
+        # The ring runs about 0.3 ps a period faster at half the cap, which shifts every lag by
+        # 5 ps. A sweep that stopped on a too-small step and ran at a finer cap therefore sets the
+        # cap and the schedule of the next one, whose lags reach only 3 ps past zero.
+        ran = min(spice.step_cap((ctx.run_dir / f"{bench.tag}sweep_{side}.sp").read_text()))
+        if ran < spice.spice_number(step):
+            step = f"{ran * 1e12:g}p"
+            natural, period = schedule(bench, step)
+    spice.log(f"held from a lag of {edges['fast'] * 1e12:.2f} ps to {edges['slow'] * 1e12:.2f} ps a cycle")
+
+    measured = free_running_span(edges["fast"], edges["slow"], LOCK_NDIV)
+    theory = dtau1 * FREF / bench.period
+    spice.figure("lock_range_mhz", measured / 1e6)
+    spice.figure("lock_range_theory_mhz", theory / 1e6)
+    spice.figure("lock_range_ratio", measured / theory)
+
+
 def main():
     parser = argparse.ArgumentParser(add_help=False)
     parser.add_argument("--plot", action="store_true")
@@ -272,83 +608,64 @@ def main():
     kit = kit_include(ctx)
     spice.log(f"dco bench at {ctx.label}, runs in {ctx.run_dir}")
 
-    # find both ends to size the sweep runs
+    # find both ends, which give fmax and fmin and size the sweep runs
     spice.log("probing the top band")
     top = simulate(ctx, kit, [("top", 0, 0, 1 / 2.5e9)], SWEEP_PERIODS, 3, "probe", SWEEP_STEP)["top"][0]
     spice.log("probing the bottom band")
-    bottom_run = simulate(ctx, kit, [("bottom", BANDS - 1, CODES - 1, 4.5 * top)], SWEEP_PERIODS, 3, "probe",
-                          SWEEP_STEP)["bottom"]
-    bottom = bottom_run[0]
+    bottom = simulate(ctx, kit, [("bottom", BANDS - 1, CODES - 1, 4.5 * top)], SWEEP_PERIODS, 3, "probe",
+                      SWEEP_STEP)["bottom"][0]
+    spice.figure("fmin_ghz", 1e-9 / bottom)
+    spice.figure("fmax_ghz", 1e-9 / top)
 
-    # sweep the carry pairs, or every band, at both fine ends
+    # Sweep the carry pairs, or every band, at both fine ends. These runs take 50 steps a period
+    # with no 4 ps cap, so the two bands of a pair share one step rule.
     bands = range(BANDS) if options.all_bands else carry_bands()
     runs = [((band, fine), band, fine, guess_period(top, bottom, band, fine))
             for band in bands for fine in (0, CODES - 1)]
-
-    # The bottom probe already ran the last band at the last fine code with a longer lead-in.
-    runs = [run for run in runs if run[0] != (BANDS - 1, CODES - 1)]
-    spice.log(f"sweeping {len(runs) + 1} runs over {len(bands)} bands")
-    sweep = simulate(ctx, kit, runs, SWEEP_PERIODS, 3, "sweep", SWEEP_STEP)
-    sweep[(BANDS - 1, CODES - 1)] = bottom_run
+    spice.log(f"sweeping {len(runs)} runs over {len(bands)} bands")
+    sweep = simulate(ctx, kit, runs, SWEEP_PERIODS, 3, "sweep", np.inf)
     fast = {band: 1e-9 / period for (band, fine), (period, _) in sweep.items() if fine == 0}
     slow = {band: 1e-9 / period for (band, fine), (period, _) in sweep.items() if fine == CODES - 1}
     shares = overlaps(fast, slow)
     unmeasured = [band for band in bands if band + 1 in bands and band not in shares]
     if unmeasured:
         raise spice.SimulationError(f"no overlap for the pairs above bands {unmeasured}")
-    worst = min(shares, key=shares.get)
-    spice.log(f"least overlap between bands {worst} and {worst + 1} "
-              f"({trailing_ones(worst)} trailing ones)")
+    worst_pair = min(shares, key=shares.get)
+    spice.log(f"least overlap between bands {worst_pair} and {worst_pair + 1} "
+              f"({trailing_ones(worst_pair)} trailing ones)")
+    spice.figure("overlap_pct", float(shares[worst_pair] * 100))
 
-    # bracket the band for the target and run its neighbours at fine 0
-    for search in range(BANDS):
-        more = bands_to_bracket(fast, slow, TARGET_GHZ)
-        if not more:
-            break
-        runs = [((band, fine), band, fine, guess_period(top, bottom, band, fine))
-                for band in more for fine in (0, CODES - 1)]
-        neighbours = {min(max(band + offset, 0), BANDS - 1) for band in more for offset in (-1, 1)}
-        runs += [((band, 0), band, 0, guess_period(top, bottom, band, 0))
-                 for band in sorted(neighbours - set(more) - set(fast))]
-        spice.log(f"bracketing {TARGET_GHZ} GHz with bands {', '.join(map(str, more))}")
-        for (band, fine), (period, _) in simulate(ctx, kit, runs, SWEEP_PERIODS, 3, f"near{search}",
-                                                  SWEEP_STEP).items():
-            (fast if fine == 0 else slow)[band] = 1e-9 / period
-    band, code = band_for_target(fast, slow, TARGET_GHZ)
-    above, below = max(band - 1, 0), min(band + 1, BANDS - 1)
-    missing = [other for other in (above, below) if other not in fast]
-    if missing:
-        runs = [((other, 0), other, 0, guess_period(top, bottom, other, 0)) for other in missing]
-        for (other, _), (period, _) in simulate(ctx, kit, runs, SWEEP_PERIODS, 3, "edge", SWEEP_STEP).items():
-            fast[other] = 1e-9 / period
+    # calibrate every divide ratio as the logic would
+    results, mid, gain_ghz = calibrate(ctx, kit, top, bottom)
+    worst, least, greatest = worst_gain([result["kfine_norm"] for result in results.values()])
 
-    # measure fine gain and power near the target
-    low = min(max(code - 8, 0), CODES - 17)
-    high = low + 16
-    guess = 1e-9 / TARGET_GHZ
-    spice.log(f"fine gain and power at band {band} around fine code {code}")
+    # figures near 4.0 GHz from the calibration at N = 16
+    centre = results[16]
+    band = centre["band"]
+    low, high = local_codes(centre["code"])
+    position = (1 / TARGET_GHZ - 1 / centre["low_ghz"]) / (1 / centre["high_ghz"] - 1 / centre["low_ghz"])
+    fine_target = int(np.clip(round(low + position * (high - low)), 0, CODES - 1))
+    neighbour = band + 1 if band + 1 in mid else band - 1
+    if neighbour not in mid:
+        raise spice.SimulationError(f"no neighbour of band {band} was counted")
+    span = (gain_ghz[band, GAIN_CODES[0]] - gain_ghz[band, GAIN_CODES[1]]) * (CODES - 1) / (GAIN_CODES[1] - GAIN_CODES[0])
 
-    # The gain runs take a coarser step than the run at the code because the step lengthens the
-    # period of both ends alike. At the ends of the fine range one of them is the run at the code,
-    # and then both keep the finer step.
-    gain_step = DETAIL_STEP if code in (low, high) else GAIN_STEP
-    caps = {low: gain_step, high: gain_step, code: DETAIL_STEP}
-    detail = simulate(ctx, kit, [(low, band, low, guess), (code, band, code, guess), (high, band, high, guess)],
-                      DETAIL_PERIODS, 8, "detail", caps)
-    kfine = (1e-9 / detail[low][0] - 1e-9 / detail[high][0]) / (high - low) * 1e3
-    at_code = 1e-9 / detail[code][0]
-    fine_target = int(np.clip(round(code + (at_code - TARGET_GHZ) * 1e3 / kfine), 0, CODES - 1))
-    step = (fast[above] - fast[below]) / (below - above)
-    spice.log(f"{at_code:.4f} GHz at band {band} fine {code}")
-
-    spice.figure("fmin_ghz", float(min(min(fast.values()), min(slow.values()))))
-    spice.figure("fmax_ghz", float(max(max(fast.values()), max(slow.values()))))
-    spice.figure("overlap_pct", float(shares[worst] * 100))
-    spice.figure("kfine_mhz", float(kfine))
-    spice.figure("power_4g_mw", float(detail[code][1] * 1e3))
+    spice.figure("kfine_norm", worst)
+    spice.figure("kfine_norm_min", least)
+    spice.figure("kfine_norm_max", greatest)
+    spice.figure("kfine_mhz", float(centre["local_mhz"]))
+    spice.figure("power_4g_mw", float(np.mean(centre["power"]) * 1e3))
     spice.figure("band_4g", float(band))
     spice.figure("fine_4g", float(fine_target))
-    spice.figure("fine_span_steps", float((fast[band] - slow[band]) / step))
+    spice.figure("fine_span_steps", float(span / abs(mid[band] - mid[neighbour])))
+
+    # keep the calibration for the record
+    table = ctx.run_dir / "calibration.csv"
+    keys = ["band", "code", "low_count", "high_count", "difference", "mantissa", "shift", "local_mhz", "kfine_norm"]
+    rows = ["ndiv," + ",".join(keys)]
+    rows += [f"{ndiv}," + ",".join(f"{result[key]:.5g}" for key in keys) for ndiv, result in results.items()]
+    table.write_text("\n".join(rows) + "\n")
+    spice.log(f"calibration table written to {table}")
 
     # keep the curves for the record
     table = ctx.run_dir / "tuning.csv"
@@ -364,10 +681,16 @@ def main():
     if options.plot:
         plot(ctx, fast, slow, band, fine_target)
 
+    if runs_lock_range(ctx):
+        lock_range(ctx, band, fine_target)
+    else:
+        spice.log(f"the lock range runs at one temperature a corner, not at {ctx.temp:g} C")
+    spice.finish(ctx)
+
 
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimulationError as error:
+    except (spice.SimulationError, ValueError) as error:
         spice.log(f"failed: {error}")
         sys.exit(1)

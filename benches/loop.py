@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import os
 import re
 import resource
 import subprocess
@@ -14,6 +15,10 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 from ringinject import measure, spice  # noqa: E402
+
+CELLS_DIR = spice.ROOT / "cells"
+SPICE_DIR = spice.ROOT / "spice"
+HARNESS = spice.ROOT / "build" / "rtl" / "loop_harness.vvp"
 
 BLOCK_PREFIXES = {
     "dco": ("dco_",),
@@ -36,33 +41,82 @@ BLOCK_INSTANCES = {
 }
 KIT_CELLS = ("HB1xp67_ASAP7_75t_R", "BUFx4_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R")
 
+# logic outputs and the core ports that they drive, bit by bit from the top
+LOGIC_NODES = {"c": "cl", "f": "fl", "n": "nl", "cal16": "cal16l", "ce": "cel", "inj_en": "injl",
+               "div_rst": "drstl", "locked": "locked", "d": "dl", "u": "ul"}
+
 FREF = 250e6
 TREF = 1 / FREF
 NDIV = 16
 TARGET = NDIV * FREF
 LSB_PS = 4.0
-LOOP_GAIN = 0.09
+DITHER_PERIOD = 8
+
+# The full run keeps the gain of its recorded runs. The run in lock uses the plan's g of 0.036,
+# which is what the model is compared against.
+FULL_LOOP_GAIN = 0.09
+LOOP_GAIN = 0.036
+
+# Lock is judged as the logic judges it: the mean reading over every dither period within half a
+# code of the set-point boundary. The full run must end with two dither periods of it.
+FULL_LOCK_CYCLES = 16
 
 # The loop holds e on the boundary between TDC codes 1 and 2 (e* about -3.5 ps at tt), where the
-# pulse advances the ring by about 4.5 ps; the preset aims a few codes slow of that.
+# pulse advances the ring by about 4.5 ps; the full run's preset aims a few codes slow of that.
 SETPOINT_CODE = 2
 ADVANCE_PS = 4.5
 LOCK_LOW, LOCK_HIGH = SETPOINT_CODE - 1, SETPOINT_CODE
-REF_DELAY = 1.0e-9
+FIRST_RISE = 1.0e-9
+TRIM_MID = 16
 
 # About 60 points a ring period. The step is capped by tmax almost everywhere, so a 4 ps cap runs
 # 3.3 times faster than 1 ps; it moved a free-running period by 0.05 % at ss. A run that stops on
 # a too-small time step is run again with the cap halved (spice.run).
 STEP = "4p"
-HARNESS = spice.ROOT / "build" / "rtl" / "loop_harness.vvp"
 
-CORE_PORTS = ("ref cl5 cl4 cl3 cl2 cl1 cl0 fl6 fl5 fl4 fl3 fl2 fl1 fl0 nl4 nl3 nl2 nl1 nl0 "
-              "cal16l cel injl drstl tl7 tl6 tl5 tl4 tl3 tl2 tl1 tl0 ql3 ql2 ql1 ql0 cntl clk_out")
+# Steps of the run in lock. Both move the pulse earlier against the ring, towards the slow side,
+# because on the fast side A(e) falls towards the edge of the lock range.
+PHASE_STEP_PS = 6.0
+FREQUENCY_STEP_CODES = 3
+RAMP = 50e-12
+
+# The run in lock: INJ with no pull-in, so the first pulse releases the divider, then whole
+# dither periods without a step, then the two steps and their responses.
+LOCK_PULLIN = 0
+QUIET_CYCLES = DITHER_PERIOD
+PHASE_CYCLES = 5
+FREQUENCY_CYCLES = 10
+
+# The running divider slows the ring by about 0.23 ps a period at tt (3.7 ps a reference cycle,
+# nearly 3 fine codes) against a held one. The fine code of the run in lock is therefore set from
+# the ring's period with the divider running, measured over the last 2 ns of a 5 ns free run.
+NATURAL_STOP = 5e-9
+NATURAL_SPAN = 2e-9
+
+# The alignment run stops this long before the first pulse and carries the ring's period over
+# its last 1.5 ns on to the pulse.
+ALIGN_LEAD = 1.2e-9
+ALIGN_SPAN = 1.5e-9
+
+# The count reaches the logic through a synchroniser, so its first cycles after the restart read 0.
+COUNT_LATENCY = 6
+
+# The model's settling run starts like the full run: a few codes slow and a phase error.
+SETTLE_CYCLES = 72
+SETTLE_PULLIN = 3
+SETTLE_OFFSET_CODES = 3
+SETTLE_E_START_PS = 25.0
+
+# The harness writes its presets on a 5 GHz bus clock of its own: two reset cycles, two
+# synchroniser cycles, then two cycles a write, counting a park write and the start.
+SETUP_PERIOD = 0.2e-9
+EXTRA_WRITES = 2
+RISE_AFTER_SETUP = 0.15e-9
 
 
 def block_cells(block):
     """Leaf cells of a block, by the prefixes of their schematics"""
-    names = sorted(path.stem for path in (spice.ROOT / "cells").glob("*.sch"))
+    names = sorted(path.stem for path in CELLS_DIR.glob("*.sch"))
     found = tuple(name for name in names if name.startswith(BLOCK_PREFIXES[block]))
     if not found:
         raise spice.SimulationError(f"no leaf cells of {block} in cells/")
@@ -78,21 +132,43 @@ def cells_for(stand_ins):
 
 
 def spice_files(stand_ins):
+    """The SPICE levels above the leaf cells, by path"""
     files = []
     for block, names in BLOCK_SPICE.items():
         if block not in stand_ins:
             files += names
-    return tuple(files) + ("stub.sp",)
+    return tuple(str(SPICE_DIR / name) for name in files + ["stub.sp"])
 
 
-def core_body(stand_ins):
-    """The core's lines, flattened, without the blocks that stand-ins replace"""
-    lines = (spice.ROOT / "spice" / "ringinject.sp").read_text().splitlines()
+def core_file():
+    return str(SPICE_DIR / "ringinject.sp")
+
+
+def core_lines():
+    lines = Path(core_file()).read_text().splitlines()
     starts = [index for index, line in enumerate(lines) if line.startswith(".subckt ringinject ")]
     ends = [index for index, line in enumerate(lines) if line.startswith(".ends")]
     if len(starts) != 1 or not ends:
         raise spice.SimulationError("spice/ringinject.sp has no subckt ringinject")
-    body = lines[starts[0] + 1:ends[-1]]
+    return lines[starts[0]:ends[-1]]
+
+
+def core_ports():
+    """Ports of the core after vdd and vss, from its subckt line"""
+    lines = core_lines()
+    words = lines[0].split()[2:]
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    if words[:2] != ["vdd", "vss"]:
+        raise spice.SimulationError("the core's ports do not begin with vdd vss")
+    return words[2:]
+
+
+def core_body(stand_ins):
+    """The core's lines, flattened, without the blocks that stand-ins replace"""
+    body = core_lines()[1:]
     while body and body[0].startswith("+"):
         body.pop(0)
     dropped = [name for block in stand_ins for name in BLOCK_INSTANCES.get(block, ())]
@@ -100,20 +176,76 @@ def core_body(stand_ins):
     return "Vground vss 0 0\n" + "\n".join(lines) + "\n"
 
 
+def harness_ports(vvp):
+    """Inputs and outputs of the compiled harness, in order, with their widths"""
+    text = Path(vvp).read_text(errors="replace")
+    root = re.search(r"^\S+ \.scope module, \"(\w+)\".*?(?=^\S+ \.scope )", text, re.M | re.S)
+    if not root:
+        raise spice.SimulationError(f"{vvp} has no root module")
+    ports = {"INPUT": [], "OUTPUT": []}
+    for match in re.finditer(r"\.port_info \d+ /(INPUT|OUTPUT) (\d+) \"([^\"]+)\"", root.group(0)):
+        ports[match.group(1)].append((match.group(3).strip(), int(match.group(2))))
+    if not ports["INPUT"] or not ports["OUTPUT"]:
+        raise spice.SimulationError(f"{vvp} lists no ports for {root.group(1)}")
+    return ports["INPUT"], ports["OUTPUT"]
+
+
+def bit_nodes(prefix, width):
+    if width == 1:
+        return [prefix]
+    return [f"{prefix}{bit}" for bit in reversed(range(width))]
+
+
+def logic_outputs(vvp):
+    """Core nodes driven by the harness, in the order of its output vector"""
+    nodes = []
+    for name, width in harness_ports(vvp)[1]:
+        if name not in LOGIC_NODES:
+            raise spice.SimulationError(f"harness output {name} has no node in the bench")
+        nodes += bit_nodes(LOGIC_NODES[name], width)
+    driven = set(nodes) - {"locked"}
+    inputs = {port for port in core_ports() if port[:-1] in ("cl", "fl", "nl", "dl", "ul")
+              or port in ("cal16l", "cel", "injl", "drstl")}
+    if driven != inputs:
+        raise spice.SimulationError(
+            f"harness and core disagree: driven {sorted(driven - inputs)}, "
+            f"undriven {sorted(inputs - driven)}")
+    return nodes
+
+
 def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def supplies_and_reference(running):
-    source = f"SIN({{vdd/2}} {{vdd/2}} {FREF:g} 0 0 -90)" if running else "DC 0"
-    return f"""
+def supplies():
+    return """
 * supplies: the IP, the reference driver and the clock tree apart
-Vdd vdd 0 {{vdd}}
-Vref_supply vddref 0 {{vdd}}
-Vtree vddtree 0 {{vdd}}
+Vdd vdd 0 {vdd}
+Vref_supply vddref 0 {vdd}
+Vtree vddtree 0 {vdd}
+"""
 
+
+def reference(first_rise, phase_step=None, frequency_step=None):
+    """A sine at fref squared by two kit buffers, rising through vdd/2 at first_rise + k Tref
+
+    The sine runs from time zero. Held at 0 V until its first rise, it slowed the set-up of the
+    loop deck 3.4 times, because the kit buffers converge poorly with their input on the rail.
+
+    phase_step is (time, seconds): every later edge comes that much earlier. frequency_step is
+    (time, ratio): from that time on the reference runs faster by the ratio. Both are smoothed
+    over about 0.2 ns so that the source sets no breakpoint.
+    """
+    advance = "0"
+    if phase_step:
+        when, size = phase_step
+        advance += f"+{size:.6g}*(1+tanh((time-{when:.12g})/{RAMP:g}))/2"
+    if frequency_step:
+        when, ratio = frequency_step
+        advance += f"+{ratio:.6g}*(time-{when:.12g})*(1+tanh((time-{when:.12g})/{RAMP:g}))/2"
+    return f"""
 * reference: a sine squared by two kit buffers
-Vref refsrc 0 {source}
+Bref refsrc 0 V={{vdd/2}}*(1+sin({2 * np.pi * FREF:.12g}*(time-{first_rise:.12g}+{advance})))
 Xref_shaper 0 vddref refsrc refmid BUFx4_ASAP7_75t_R
 Xref_driver 0 vddref refmid ref BUFx4_ASAP7_75t_R
 """
@@ -124,25 +256,36 @@ def ring_start(prefix):
             f"v({prefix}p5)=0\n")
 
 
-def free_running_deck(ctx, stand_ins, coarse, fine, stop, step):
-    """The core with constant codes, no reference and the divider held"""
-    includes = spice_files(stand_ins) + (() if stand_ins else ("ringinject.sp",))
+def core_instance(stand_ins):
+    if stand_ins:
+        return "", "\n* the core, flattened\n" + core_body(stand_ins) + stand_in_lines(stand_ins)
+    return "xcore.", f"\nXcore vdd 0 {' '.join(core_ports())} ringinject\n"
+
+
+def free_running_deck(ctx, stand_ins, coarse, fine, stop, step, divider=False):
+    """The core with constant codes and no injection
+
+    Without divider the reference is held low and the divider held. With it the reference runs
+    and its first edge releases the divider, which loads the ring as in lock.
+    """
+    includes = spice_files(stand_ins) + (() if stand_ins else (core_file(),))
     deck = spice.deck_head(ctx, "* loop bench: free-running core", includes)
-    deck += supplies_and_reference(False)
-    levels = dict(zip([f"cl{bit}" for bit in reversed(range(6))], bits(coarse, 6)))
-    levels.update(zip([f"fl{bit}" for bit in reversed(range(7))], bits(fine, 7)))
-    levels.update(zip([f"nl{bit}" for bit in reversed(range(5))], bits(NDIV, 5)))
-    levels.update({"cal16l": 0, "cel": 1, "injl": 0, "drstl": 1})
+    deck += supplies()
+    deck += reference(FIRST_RISE) if divider else "\n* reference held low\nVref ref 0 0\n"
+    levels = dict(zip(bit_nodes("cl", 6), bits(coarse, 6)))
+    levels.update(zip(bit_nodes("fl", 7), bits(fine, 7)))
+    levels.update(zip(bit_nodes("nl", 5), bits(NDIV, 5)))
+    levels.update({"cal16l": 0, "cel": 1, "injl": 0, "drstl": 0 if divider else 1})
+    trim = [port for port in core_ports() if port[:-1] == "dl"]
+    levels.update(zip(trim, bits(TRIM_MID, len(trim))))
+    levels.update({port: 0 for port in core_ports() if port[:-1] == "ul"})
     deck += "\n* codes held by sources\n"
     for name, level in levels.items():
         deck += f"V{name} {name} 0 {{{level}*vdd}}\n"
+    prefix, core = core_instance(stand_ins)
+    deck += core
     if stand_ins:
-        prefix = ""
-        deck += "\n* the core, flattened\n" + core_body(stand_ins) + stand_in_lines(stand_ins)
         deck += "Vpulse_b pulse_b 0 0\nVpulse_copy_b pulse_copy_b 0 0\nVwin_b win_b 0 0\n"
-    else:
-        prefix = "xcore."
-        deck += f"Xcore vdd 0 {CORE_PORTS} ringinject\n"
     deck += "Xstub vddtree 0 clk_out stub\n"
     deck += ring_start(prefix)
     deck += f"""
@@ -154,6 +297,19 @@ write free.raw v({prefix}p1)
 .end
 """
     return deck, prefix
+
+
+def natural_period(ctx, coarse, fine):
+    """Free-running period of the ring with the divider running, as the loop loads it"""
+    deck, prefix = free_running_deck(ctx, (), coarse, fine, NATURAL_STOP, STEP, divider=True)
+    spice.run(ctx, deck, "natural")
+    waves = spice.read_raw(ctx.run_dir / "free.raw")
+    falls = measure.crossings(waves["time"], waves[f"v({prefix}p1)"], ctx.vdd / 2, "fall")
+    falls = falls[falls > NATURAL_STOP - NATURAL_SPAN]
+    period = float(np.mean(measure.periods(falls)))
+    spice.log(f"ring period with the divider running at coarse {coarse} fine {fine}: "
+              f"{period * 1e12:.3f} ps")
+    return period
 
 
 def free_running_frequency(ctx, stand_ins, coarse, fine):
@@ -205,20 +361,41 @@ def calibrate(ctx, stand_ins):
     return band, code, gain
 
 
-def preset(ctx, coarse, code_target, gain, offset_codes, pullin):
-    """Codes a few steps slow of the set-point, and KI for the planned loop gain"""
+def ki_setting(loop_gain, ps_per_code):
+    """KI mantissa and shift nearest to a loop gain g = KI ps_per_code / LSB
+
+    The FTL adds mantissa / 2^shift codes a code of reading.
+    """
+    ki = loop_gain * LSB_PS / ps_per_code
+    best = None
+    for shift in range(16):
+        mantissa = int(round(ki * 2 ** shift))
+        if 1 <= mantissa <= 31:
+            error = abs(mantissa / 2 ** shift - ki)
+            if best is None or error < best[2]:
+                best = (mantissa, shift, error)
+    if best is None:
+        raise spice.SimulationError(f"KI {ki:.4g} lies outside the mantissa and shift range")
+    return best[0], best[1]
+
+
+def write_preset(ctx, coarse, fine, pullin, mantissa, shift):
+    text = (f"coarse {coarse}\nfine {fine}\npullin {pullin}\nki_mantissa {mantissa}\n"
+            f"ki_shift {shift}\nsetpoint {SETPOINT_CODE}\n")
+    (ctx.run_dir / "preset.txt").write_text(text)
+
+
+def preset(ctx, coarse, code_target, gain, offset_codes, pullin, loop_gain):
+    """Codes offset_codes slow of the set-point, and KI for the loop gain"""
     ps_per_code = TREF * gain / TARGET * 1e12
     setpoint_code = code_target + ADVANCE_PS / ps_per_code
     fine = int(round(setpoint_code + offset_codes))
-    ki = LOOP_GAIN * LSB_PS / ps_per_code
-    mantissa = int(np.clip(round(ki * 64), 1, 31))
-    text = (f"coarse {coarse}\nfine {fine}\npullin {pullin}\nki_mantissa {mantissa}\n"
-            f"setpoint {SETPOINT_CODE}\n")
-    (ctx.run_dir / "preset.txt").write_text(text)
+    mantissa, shift = ki_setting(loop_gain, ps_per_code)
+    write_preset(ctx, coarse, fine, pullin, mantissa, shift)
     spice.log(f"preset coarse {coarse} fine {fine} (set-point code {setpoint_code:.1f}), "
-              f"{ps_per_code:.2f} ps of e a code, KI {mantissa}/64")
+              f"{ps_per_code:.2f} ps of e a code, KI {mantissa}/2^{shift}")
     return {"coarse": coarse, "fine": fine, "setpoint_code": setpoint_code,
-            "ps_per_code": ps_per_code, "ki": mantissa / 64}
+            "ps_per_code": ps_per_code, "ki": mantissa / 2 ** shift, "pullin": pullin}
 
 
 def harness(ctx, stand_ins):
@@ -249,10 +426,9 @@ def logic_lines(ctx, stand_ins, vvp):
         "t_rise=15p t_fall=15p input_load=1e-15",
         f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=5p',
     ]
-    outputs = ([f"cl{bit}" for bit in reversed(range(6))] + [f"fl{bit}" for bit in reversed(range(7))]
-               + [f"nl{bit}" for bit in reversed(range(5))] + ["cal16l", "cel", "injl", "drstl", "locked"])
-    t_nodes = [f"tl{bit}" for bit in reversed(range(8))]
-    q_nodes = [f"ql{bit}" for bit in reversed(range(4))]
+    outputs = logic_outputs(vvp)
+    t_nodes = bit_nodes("tl", 8)
+    q_nodes = bit_nodes("ql", 4)
     if stand_ins:
         inputs = ["ref", "p1", "p2", "p4", "p5", "pulse_copy", "cntl"] + t_nodes + q_nodes
         outputs += ["pulse_b", "pulse_copy_b", "win_b"]
@@ -280,27 +456,24 @@ def stand_in_lines(stand_ins):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(ctx, stand_ins, vvp, stop, step):
-    includes = spice_files(stand_ins) + (() if stand_ins else ("ringinject.sp",))
+def loop_deck(ctx, stand_ins, vvp, stop, step, source, probes=("p1", "p5", "pulse"),
+              raw="loop.raw"):
+    includes = spice_files(stand_ins) + (() if stand_ins else (core_file(),))
     deck = spice.deck_head(ctx, "* loop bench: closed loop", includes)
-    deck += supplies_and_reference(True)
+    deck += supplies() + source
     deck += logic_lines(ctx, stand_ins, vvp)
-    if stand_ins:
-        prefix = ""
-        deck += "\n* the core, flattened\n" + core_body(stand_ins) + stand_in_lines(stand_ins)
-    else:
-        prefix = "xcore."
-        deck += f"\nXcore vdd 0 {CORE_PORTS} ringinject\n"
+    prefix, core = core_instance(stand_ins)
+    deck += core
     deck += "Xstub vddtree 0 clk_out stub\n"
     deck += ring_start(prefix)
-    probes = " ".join(f"v({prefix}{node})" for node in ("p1", "p5", "pulse")) + " v(xstub.far) i(vdd)"
+    saved = " ".join(f"v({prefix}{node})" for node in probes) + " v(xstub.far) i(vdd)"
 
     # keep only the probes: every node of the core over the whole run would take about 8 GB
     deck += f"""
-.save {probes}
+.save {saved}
 .control
 tran {step} {stop:.4g} 0 {step} uic
-write loop.raw {probes}
+write {raw} {saved}
 .endc
 .end
 """
@@ -312,48 +485,76 @@ def read_log(path):
     if not path.exists():
         raise spice.SimulationError(f"{path} is missing")
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != ["time_ps", "state", "t", "k", "r2", "f", "c", "locked",
-                                         "count"]:
+    columns = ["time_ps", "state", "t", "k", "r2", "f", "c", "locked", "count"]
+    if not lines or lines[0].split() not in (columns, columns + ["u", "d"]):
         raise spice.SimulationError(f"{path} has no header line")
+    width = len(lines[0].split())
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != 9 or not re.fullmatch(r"[01xz]{8}", fields[2]):
+        if len(fields) != width or not re.fullmatch(r"[01xz]{8}", fields[2]):
             raise spice.SimulationError(f"{path} line {number} is garbled: {line!r}")
         try:
-            rows.append({"time": int(fields[0]) * 1e-12, "state": fields[1], "k": int(fields[3]),
-                         "r2": int(fields[4]), "f": int(fields[5]), "c": int(fields[6]),
-                         "locked": int(fields[7]), "count": int(fields[8])})
+            row = {"time": int(fields[0]) * 1e-12, "state": fields[1], "k": int(fields[3]),
+                   "r2": int(fields[4]), "f": int(fields[5]), "c": int(fields[6]),
+                   "locked": int(fields[7]), "count": int(fields[8])}
+            if width == 11:
+                row.update(u=int(fields[9]), d=int(fields[10]))
         except ValueError:
             raise spice.SimulationError(f"{path} line {number} is garbled: {line!r}") from None
+        rows.append(row)
     return rows
 
 
-def analyse(ctx, prefix, rows, settings):
+def ring_edges(ctx, waves, prefix):
+    half = ctx.vdd / 2
+    time = waves["time"]
+    return (measure.crossings(time, waves[f"v({prefix}pulse)"], half, "rise"),
+            measure.crossings(time, waves[f"v({prefix}p5)"], half, "rise"),
+            measure.crossings(time, waves[f"v({prefix}p1)"], half, "fall"))
+
+
+def pulse_errors(pulses, p5_rise, p1_fall):
+    """e of each pulse in ps, NaN where no ring edge pairs with it"""
+    errors = []
+    for pulse in pulses:
+        try:
+            errors.append(measure.injection_errors(p5_rise, np.array([pulse]), p1_fall,
+                                                   1 / TARGET)[0] * 1e12)
+        except ValueError:
+            errors.append(np.nan)
+    return np.array(errors)
+
+
+def spur(ctx, waves, start, cycles):
+    """Larger of the two reference sidebands at the far end of the stub"""
+    lower, upper = measure.sidebands_dbc(waves["time"], waves["v(xstub.far)"], FREF, NDIV, start,
+                                         cycles)
+    spice.log(f"reference sidebands over {cycles} cycles: lower {lower:.2f} dBc, "
+              f"upper {upper:.2f} dBc")
+    return max(lower, upper)
+
+
+def analyse_full(ctx, prefix, rows, settings):
     waves = spice.read_raw(ctx.run_dir / "loop.raw")
     time = waves["time"]
-    half = ctx.vdd / 2
-    pulses = measure.crossings(time, waves[f"v({prefix}pulse)"], half, "rise")
+    pulses, p5_rise, p1_fall = ring_edges(ctx, waves, prefix)
     if pulses.size == 0:
         raise spice.SimulationError("no injection pulse in the run")
-    p5_rise = measure.crossings(time, waves[f"v({prefix}p5)"], half, "rise")
-    p1_fall = measure.crossings(time, waves[f"v({prefix}p1)"], half, "fall")
 
     # phase error at the first injection that can be paired with a ring edge
     figures = {"locked": 0, "lock_cycles": 0}
-    for pulse in pulses[:4]:
-        try:
-            first = measure.injection_errors(p5_rise, np.array([pulse]), p1_fall, 1 / TARGET)
-        except ValueError:
-            continue
-        figures["e_start_ps"] = first[0] * 1e12
-        break
+    first = pulse_errors(pulses[:4], p5_rise, p1_fall)
+    if np.isfinite(first).any():
+        figures["e_start_ps"] = first[np.isfinite(first)][0]
 
     tracking = [row for row in rows if row["state"] in ("TRACK", "LOCKED")]
     if tracking:
         codes = np.array([row["k"] for row in tracking])
         fine = np.array([row["f"] for row in tracking])
-        locked, tail, start = measure.lock_tail(codes, fine, LOCK_LOW, LOCK_HIGH, 2, 16)
+        start = measure.settled_index(codes, LOCK_LOW, LOCK_HIGH, DITHER_PERIOD)
+        tail = codes.size - start
+        locked = tail >= FULL_LOCK_CYCLES
         figures["locked"] = int(locked)
         figures["lock_cycles"] = tail
         figures["fine_final"] = float(np.median(fine[start:])) if tail else float(fine[-1])
@@ -367,9 +568,7 @@ def analyse(ctx, prefix, rows, settings):
         cycles = int((time[-1] - window_start) // TREF)
         window_stop = window_start + cycles * TREF
         figures["settle_ns"] = (window_start - pulses[0]) * 1e9
-        clock = measure.crossings(time, waves["v(xstub.far)"], half, "rise")
-        clock = clock[(clock >= window_start) & (clock <= window_stop)]
-        figures["spur_dbc"] = measure.spur_dbc(clock, FREF)
+        figures["spur_dbc"] = spur(ctx, waves, window_start, cycles)
         figures["power_mw"] = measure.mean_power(time, waves["i(vdd)"], ctx.vdd, window_start,
                                                  window_stop) * 1e3
         in_window = (pulses >= window_start) & (pulses < window_stop)
@@ -383,26 +582,17 @@ def analyse(ctx, prefix, rows, settings):
     return figures
 
 
-def plot(ctx, prefix, rows, path):
-    """Fine code, TDC code and e against time, for the datasheet"""
+def plot(ctx, prefix, rows, path, title):
+    """Fine code, TDC code and e against time"""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     waves = spice.read_raw(ctx.run_dir / "loop.raw")
-    time = waves["time"]
-    half = ctx.vdd / 2
-    pulses = measure.crossings(time, waves[f"v({prefix}pulse)"], half, "rise")
-    p5_rise = measure.crossings(time, waves[f"v({prefix}p5)"], half, "rise")
-    p1_fall = measure.crossings(time, waves[f"v({prefix}p1)"], half, "fall")
-    points = []
-    for pulse in pulses:
-        try:
-            error = measure.injection_errors(p5_rise, np.array([pulse]), p1_fall, 1 / TARGET)[0]
-        except ValueError:
-            continue
-        points.append((pulse * 1e9, error * 1e12))
+    pulses, p5_rise, p1_fall = ring_edges(ctx, waves, prefix)
+    errors = pulse_errors(pulses, p5_rise, p1_fall)
+    paired = np.isfinite(errors)
     tracking = [row for row in rows if row["state"] != "RESET"]
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.6))
     axes[0].step([row["time"] * 1e9 for row in tracking], [row["f"] for row in tracking],
@@ -411,70 +601,375 @@ def plot(ctx, prefix, rows, path):
     axes[1].step([row["time"] * 1e9 for row in tracking], [row["k"] for row in tracking],
                  where="post")
     axes[1].set_ylabel("TDC code")
-    axes[2].plot(*zip(*points), "o", markersize=3)
+    axes[2].plot(pulses[paired] * 1e9, errors[paired], "o", markersize=3)
     axes[2].set_ylabel("e (ps)")
     axes[2].set_xlabel("time (ns)")
-    axes[0].set_title(f"closed loop on transistors, {ctx.label}, schematic")
+    axes[0].set_title(f"{title}, {ctx.label}, schematic")
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=80)
     spice.log(f"wrote {path}")
 
 
-def main(argv):
-    parser = argparse.ArgumentParser(description="closed-loop bench")
-    parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins")
-    parser.add_argument("--track-cycles", type=int, default=36)
-    parser.add_argument("--pullin", type=int, default=3)
-    parser.add_argument("--offset-codes", type=float, default=3.0)
-    parser.add_argument("--plot", help="while designing: write a PNG of the lock transient")
-    parser.add_argument("--analyse-only", action="store_true",
-                        help="while designing: measure the last run in the run folder again")
-    args, rest = parser.parse_known_args(argv)
-    stand_ins = tuple(name for name in args.stand_in.split(",") if name)
-    unknown = set(stand_ins) - set(BLOCK_PREFIXES)
-    if unknown:
-        parser.error(f"unknown blocks {sorted(unknown)}")
+def child_cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    ctx = spice.context(rest, cells=cells_for(stand_ins), kit_cells=KIT_CELLS, name="loop")
-    spice.log(f"loop bench at {ctx.label}, stand-ins: {', '.join(stand_ins) or 'none'}")
 
+def full_run(ctx, args, stand_ins):
+    """The settling run on transistors, from preset codes with a phase error"""
     # set-up and start on the harness's bus clock (3.2 ns), INJ from the second reference rise,
     # then pull-in and restart
     start_cycles = 1 + args.pullin + 3
-    stop = REF_DELAY + (start_cycles + args.track_cycles) * TREF
+    stop = FIRST_RISE + (start_cycles + args.track_cycles) * TREF
     prefix = "" if stand_ins else "xcore."
     if args.analyse_only and not ctx.under_signoff:
         settings = json.loads((ctx.run_dir / "settings.txt").read_text())
-        cpu = settings["cpu"]
     else:
         # measure the band, fine code and fine gain on this corner's core
         coarse, code_target, gain = calibrate(ctx, stand_ins)
-        settings = preset(ctx, coarse, code_target, gain, args.offset_codes, args.pullin)
+        settings = preset(ctx, coarse, code_target, gain, args.offset_codes, args.pullin,
+                          FULL_LOOP_GAIN)
         settings.update(coarse=coarse, gain=gain)
 
         # run the closed loop
         vvp = harness(ctx, stand_ins)
-        deck, prefix = loop_deck(ctx, stand_ins, vvp, stop, STEP)
+        deck, prefix = loop_deck(ctx, stand_ins, vvp, stop, STEP, reference(FIRST_RISE))
         spice.log(f"closed loop for {stop * 1e9:.0f} ns")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        before = child_cpu()
         spice.run(ctx, deck, "loop")
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         step = max(spice.step_cap((ctx.run_dir / "loop.sp").read_text()))
-        settings.update(cpu=cpu, step_ps=step * 1e12)
+        settings.update(cpu=child_cpu() - before, step_ps=step * 1e12)
         (ctx.run_dir / "settings.txt").write_text(json.dumps(settings))
 
     rows = read_log(ctx.run_dir / "ctrl_log.txt")
-    figures = analyse(ctx, prefix, rows, settings)
+    figures = analyse_full(ctx, prefix, rows, settings)
     figures["coarse"] = settings["coarse"]
     figures["kfine_mhz"] = settings["gain"] / 1e6
-    figures["cpu_s_per_ns"] = cpu / (stop * 1e9)
+    figures["cpu_s_per_ns"] = settings["cpu"] / (stop * 1e9)
     figures["step_ps"] = settings["step_ps"]
     for name, value in figures.items():
         spice.figure(name, value)
     if args.plot:
-        plot(ctx, prefix, rows, Path(args.plot))
+        plot(ctx, prefix, rows, Path(args.plot), "closed loop on transistors")
+    spice.finish(ctx)
     return 0
+
+
+def lock_schedule(pullin):
+    """Pulse numbers of the run in lock, the first pulse being 0
+
+    TRACK starts at pulse pullin + 2, and the FTL first acts at the next rise.
+    """
+    quiet = pullin + 3
+    phase = quiet + QUIET_CYCLES
+    frequency = phase + PHASE_CYCLES
+    return {"quiet": quiet, "phase": phase, "frequency": frequency,
+            "last": frequency + FREQUENCY_CYCLES - 1}
+
+
+def handover_time(ctx):
+    """When the harness hands the logic to the reference, from the writes of preset.txt"""
+    writes = sum(1 for line in (ctx.run_dir / "preset.txt").read_text().splitlines()
+                 if line.split()) + EXTRA_WRITES
+    return SETUP_PERIOD * (4 + 2 * writes)
+
+
+def align(ctx, vvp, first_rise, e_start_ps):
+    """Delay of the reference that puts the first pulse e_start_ps before the ring's natural edge
+
+    The deck runs up to just before the first pulse. Until then the ring does not see the
+    reference, so its natural edges can be carried on to the pulse.
+    """
+    stop = first_rise + TREF - ALIGN_LEAD
+    deck, prefix = loop_deck(ctx, (), vvp, stop, STEP, reference(first_rise),
+                             probes=("p1", "pulse_copy", "pulse"), raw="align.raw")
+    spice.log(f"free ring up to the first pulse, {stop * 1e9:.2f} ns")
+    spice.run(ctx, deck, "align")
+    waves = spice.read_raw(ctx.run_dir / "align.raw")
+    time = waves["time"]
+    half = ctx.vdd / 2
+
+    # the logic must have entered INJ on the planned rise
+    rows = read_log(ctx.run_dir / "ctrl_log.txt")
+    states = [row["state"] for row in rows if row["time"] > first_rise]
+    if not states or states[0] != "INJ":
+        raise spice.SimulationError(f"the logic did not enter INJ on the rise at "
+                                    f"{first_rise * 1e9:.2f} ns (states {states})")
+    if measure.crossings(time, waves[f"v({prefix}pulse)"], half, "rise").size:
+        raise spice.SimulationError("a pulse came before the planned first pulse")
+    copies = measure.crossings(time, waves[f"v({prefix}pulse_copy)"], half, "rise")
+    copies = copies[copies > first_rise]
+    if copies.size != 1:
+        raise spice.SimulationError(f"{copies.size} pulse_copy edges after the INJ rise, not 1")
+
+    # carry the natural p1 edges on to the first pulse
+    falls = measure.crossings(time, waves[f"v({prefix}p1)"], half, "fall")
+    falls = falls[falls > stop - ALIGN_SPAN]
+    period = float(np.mean(measure.periods(falls)))
+    pulse = copies[0] + TREF
+    target = pulse + e_start_ps * 1e-12
+    natural = falls[-1] + period * np.round((target - falls[-1]) / period)
+    delay = natural - target
+    spice.log(f"ring period {period * 1e12:.2f} ps before the first pulse; reference delayed "
+              f"{delay * 1e12:.1f} ps for e = {e_start_ps:.1f} ps")
+    return delay, pulse + delay
+
+
+def pulse_rows(rows, pulses):
+    """The logic's row at the rise that makes each pulse"""
+    times = np.array([row["time"] for row in rows])
+    found = []
+    for pulse in pulses:
+        index = int(np.argmin(np.abs(times - pulse)))
+        if abs(times[index] - pulse) > 0.1e-9:
+            raise spice.SimulationError(f"no logic row at the pulse at {pulse * 1e9:.3f} ns")
+        found.append(rows[index])
+    return found
+
+
+def count_errors(counts):
+    """Cycles that do not hold exactly one divided edge, after the count first shows"""
+    counts = np.asarray(counts)
+    shown = np.flatnonzero(counts != 0)
+    if shown.size == 0 or shown[0] > COUNT_LATENCY:
+        return len(counts)
+    return int(np.sum(counts[shown[0]:] != 1))
+
+
+def phase_corrected(deviation, step_ps):
+    """e moved with the step by at least half of it, and came back to half of that"""
+    sign = np.sign(step_ps)
+    return bool(sign * deviation[0] > abs(step_ps) / 2
+                and sign * deviation[-1] < sign * deviation[0] / 2)
+
+
+def frequency_corrected(deviation, sign, fine_before, fine_after):
+    """e moved the way of the step (sign 1 towards slow) and turned back, while the FTL moved
+    the fine code at least one code the other way (a lower code is faster)"""
+    turned = sign * deviation
+    return bool(turned.max() > 0 and turned[-1] < turned.max()
+                and sign * (fine_after - fine_before) <= -1)
+
+
+def analyse_lock(ctx, prefix, rows, plan, first_pulse):
+    """Figures of the run in lock, on the schematic"""
+    waves = spice.read_raw(ctx.run_dir / "loop.raw")
+    pulses, p5_rise, p1_fall = ring_edges(ctx, waves, prefix)
+    last = plan["last"]
+    if pulses.size < last + 1:
+        raise spice.SimulationError(f"{pulses.size} pulses in the run, not {last + 1}")
+    if abs(pulses[0] - first_pulse) > 20e-12:
+        raise spice.SimulationError(f"first pulse at {pulses[0] * 1e9:.4f} ns, planned at "
+                                    f"{first_pulse * 1e9:.4f} ns")
+    errors = pulse_errors(pulses[:last + 1], p5_rise, p1_fall)
+    if not np.isfinite(errors).all():
+        unpaired = np.flatnonzero(~np.isfinite(errors))
+        raise spice.SimulationError(f"no ring edge pairs with pulses {unpaired}")
+    logged = pulse_rows(rows, pulses[:last + 1])
+    readings = np.array([row["k"] for row in logged[1:]] + [np.nan])
+    fine = np.array([row["f"] for row in logged])
+    spice.log("pulse  e (ps)  reading  fine  state")
+    for number, (error, row) in enumerate(zip(errors, logged)):
+        spice.log(f"{number:5d} {error:7.2f} {readings[number]:8.0f} {row['f']:5d}  {row['state']}")
+
+    # measure the undisturbed dither period
+    quiet = slice(plan["quiet"], plan["phase"])
+    start = pulses[plan["quiet"] - 1] + 0.4e-9
+    stop = start + QUIET_CYCLES * TREF
+    figures = {
+        "spur_dbc": spur(ctx, waves, start, QUIET_CYCLES),
+        "power_mw": measure.mean_power(waves["time"], waves["i(vdd)"], ctx.vdd, start, stop) * 1e3,
+        "e_min_ps": errors[quiet].min(),
+        "e_max_ps": errors[quiet].max(),
+        "e_start_ps": errors[0],
+    }
+    mean_reading = measure.dither_means(readings[quiet], QUIET_CYCLES)[0]
+    figures["count_errors"] = count_errors([row["count"] for row in logged])
+    states = {row["state"] for row in logged[plan["quiet"]:]}
+    figures["mean_reading"] = mean_reading
+    reference_e = errors[quiet].mean()
+    fine_before = float(np.median(fine[quiet]))
+
+    # take each response against the undisturbed mean
+    phase = errors[plan["phase"]:plan["phase"] + PHASE_CYCLES] - reference_e
+    frequency = errors[plan["frequency"]:last + 1] - reference_e
+    fine_after = float(fine[-1])
+    phase_right = phase_corrected(phase, PHASE_STEP_PS)
+    frequency_right = frequency_corrected(frequency, 1.0, fine_before, fine_after)
+    spice.log(f"phase step: e moved {phase[0]:+.2f} ps and came back to {phase[-1]:+.2f} ps")
+    spice.log(f"frequency step: e rose to {frequency.max():+.2f} ps and came back to "
+              f"{frequency[-1]:+.2f} ps, fine code {fine_before:.1f} to {fine_after:.0f}")
+    held = (figures["count_errors"] == 0 and states <= {"TRACK", "LOCKED"}
+            and LOCK_LOW <= mean_reading <= LOCK_HIGH)
+    figures["transistors_locked"] = int(held and phase_right and frequency_right)
+    responses = {"phase": phase, "frequency": frequency, "e_before": reference_e,
+                 "fine_before": fine_before}
+    return figures, responses
+
+
+def settling_run(ctx, model, fits):
+    """The model's settling run from preset codes with a phase error; its lock codes"""
+    coarse = int(fits["coarse"])
+    lock_fine = fits["fine"] + ADVANCE_PS / fits["ps_per_code"]
+    mantissa, shift = model.gain_setting(fits, NDIV, LOOP_GAIN)
+    scenario = {"ndiv": NDIV, "cycles": SETTLE_CYCLES, "start": "lock",
+                "e_start_ps": SETTLE_E_START_PS, "pullin": SETTLE_PULLIN,
+                "codes": {"coarse": coarse, "fine": int(round(lock_fine + SETTLE_OFFSET_CODES)),
+                          "ki_mantissa": mantissa, "ki_shift": shift}}
+    table = model.run(ctx, fits, scenario, folder="model_settle")
+    first = first_pulse_cycle(table)
+    codes = np.asarray(table["code"])[first:]
+    settled = measure.settled_index(codes, LOCK_LOW, LOCK_HIGH, DITHER_PERIOD)
+    time = np.asarray(table["time_ns"])[first:]
+    figures = {"model_locked": int(table["locked"][-1] == 1 and settled < codes.size)}
+    if settled < codes.size:
+        figures["settle_ns"] = time[settled] - time[0]
+    fine = np.asarray(table["fine"])[-DITHER_PERIOD:]
+    spice.log(f"model settling run: e from {table['e_ps'][first]:.1f} ps, settled after "
+              f"{settled} cycles, fine code {scenario['codes']['fine']} to {fine.mean():.1f}")
+    lock = {"coarse": int(table["coarse"][-1]), "fine": int(round(fine.mean())),
+            "ki_mantissa": mantissa, "ki_shift": shift}
+    return figures, lock, int(table["cycle"][first])
+
+
+def first_pulse_cycle(table):
+    """Index of the model's first pulse: the cycle after the one that enters INJ"""
+    states = list(table["state"])
+    if "INJ" not in states:
+        raise spice.SimulationError("the model run never entered INJ")
+    return states.index("INJ") + 1
+
+
+def model_steps(ctx, model, fits, lock, plan, lead, e_start_ps, frequency_step_ps):
+    """e of the model at each pulse after each step, from the same start as the transistor run
+
+    The model starts from its own lock codes, at the same e and with the same KI, so that both
+    runs start in lock. lead is the model's cycle of the first pulse. The model takes one
+    stimulus a run, so the phase step's own tail is added to the frequency step's response, as
+    the transistor run makes the two steps one after the other.
+    """
+    runs = {}
+    for kind, pulse, size in (("phase_step", plan["phase"], -PHASE_STEP_PS),
+                              ("frequency_step", plan["frequency"] - 1, -frequency_step_ps)):
+        scenario = {"ndiv": NDIV, "cycles": lead + plan["last"] + 2, "start": "lock",
+                    "e_start_ps": e_start_ps, "pullin": LOCK_PULLIN, "codes": lock,
+                    "stimulus": {"kind": kind, "cycle": lead + pulse, "size_ps": size}}
+        table = model.run(ctx, fits, scenario, folder=f"model_{kind}")
+        first = first_pulse_cycle(table)
+        if int(table["cycle"][first]) != lead:
+            raise spice.SimulationError(f"the model's first pulse came at cycle "
+                                        f"{table['cycle'][first]} in the {kind} run, not {lead}")
+        errors = np.asarray(table["e_ps"])[first:first + plan["last"] + 1]
+        if errors.size != plan["last"] + 1:
+            raise spice.SimulationError(f"the model's {kind} run is too short")
+        runs[kind] = errors - errors[plan["quiet"]:plan["phase"]].mean()
+    phase = runs["phase_step"]
+    frequency = runs["frequency_step"] + phase
+    return {"phase": phase[plan["phase"]:plan["phase"] + PHASE_CYCLES],
+            "frequency": frequency[plan["frequency"]:plan["last"] + 1]}
+
+
+def two_runs(ctx, args):
+    from ringinject import model
+
+    figures = {}
+
+    # fit the blocks, then settle the model, which gives the codes of the lock
+    fits = model.fit(ctx, NDIV)
+    (ctx.run_dir / "fits.json").write_text(json.dumps(fits, indent=1))
+    model.print_fits(fits)
+    settled, model_lock, lead = settling_run(ctx, model, fits)
+    lock = dict(model_lock)
+    figures.update(settled)
+    ps_per_code = fits["ps_per_code"]
+    e_start_ps = fits["setpoint_ps"]
+
+    # move the fine code to where the ring, loaded as in lock, runs A(e*) slow a cycle
+    period = natural_period(ctx, lock["coarse"], lock["fine"])
+    slow_ps = (NDIV * period - TREF) * 1e12
+    fine = int(round(lock["fine"] + (ADVANCE_PS - slow_ps) / ps_per_code))
+    figures["fine_offset_codes"] = fine - lock["fine"]
+    lock = dict(lock, fine=fine)
+    write_preset(ctx, lock["coarse"], lock["fine"], LOCK_PULLIN, lock["ki_mantissa"],
+                 lock["ki_shift"])
+    spice.log(f"ring {slow_ps:.2f} ps slow a cycle; lock codes: coarse {lock['coarse']} fine "
+              f"{lock['fine']}, {ps_per_code:.2f} ps of e a code, "
+              f"KI {lock['ki_mantissa']}/2^{lock['ki_shift']}")
+    plan = lock_schedule(LOCK_PULLIN)
+    vvp = harness(ctx, ())
+    first_rise = handover_time(ctx) + RISE_AFTER_SETUP
+
+    # put the ring's edge at the first pulse, then run in lock with the two steps
+    delay, first_pulse = align(ctx, vvp, first_rise, e_start_ps)
+    start = first_rise + delay
+    source_rise = start + TREF * (1 + np.arange(plan["last"] + 1))
+    frequency_step_ps = FREQUENCY_STEP_CODES * ps_per_code
+    ratio = frequency_step_ps * 1e-12 / TREF
+    phase_step = (source_rise[plan["phase"]] - 3e-9, PHASE_STEP_PS * 1e-12)
+    frequency_step = (source_rise[plan["frequency"] - 1] - PHASE_STEP_PS * 1e-12, ratio)
+    stop = first_pulse + plan["last"] * TREF + 0.2e-9
+    source = reference(start, phase_step, frequency_step)
+    deck, prefix = loop_deck(ctx, (), vvp, stop, STEP, source)
+    spice.log(f"transistor run in lock for {stop * 1e9:.1f} ns: phase step of {PHASE_STEP_PS} ps "
+              f"at pulse {plan['phase']}, frequency step of {frequency_step_ps:.2f} ps a cycle "
+              f"at pulse {plan['frequency']}")
+    before = child_cpu()
+    spice.run(ctx, deck, "loop")
+    cpu = child_cpu() - before
+    step = max(spice.step_cap((ctx.run_dir / "loop.sp").read_text()))
+    rows = read_log(ctx.run_dir / "ctrl_log.txt")
+    measured, responses = analyse_lock(ctx, prefix, rows, plan, first_pulse)
+    figures.update(measured)
+    figures["step_ps"] = step * 1e12
+    figures["transistor_cpu_s"] = cpu
+    figures["frequency_step_ps"] = frequency_step_ps
+    saved = {key: np.asarray(value).tolist() for key, value in responses.items()}
+
+    # run the same steps from the same state in the model
+    predicted = model_steps(ctx, model, fits, model_lock, plan, lead, e_start_ps,
+                            frequency_step_ps)
+    saved.update({f"model_{key}": value.tolist() for key, value in predicted.items()})
+    phase_error = measure.step_error_pct(responses["phase"], predicted["phase"], PHASE_STEP_PS)
+    frequency_error = measure.step_error_pct(responses["frequency"], predicted["frequency"],
+                                             frequency_step_ps)
+    figures.update(phase_error_pct=phase_error, frequency_error_pct=frequency_error,
+                   model_error_pct=max(phase_error, frequency_error),
+                   locked=int(figures["model_locked"] and figures["transistors_locked"]))
+    (ctx.run_dir / "responses.json").write_text(json.dumps(saved, indent=1))
+    for name, value in figures.items():
+        spice.figure(name, value)
+    if args.plot:
+        plot(ctx, prefix, rows, Path(args.plot), "transistor run in lock")
+    spice.finish(ctx)
+    return 0
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="closed-loop bench")
+    parser.add_argument("--full", action="store_true",
+                        help="the whole settling run on transistors instead of the two runs")
+    parser.add_argument("--stand-in", default="",
+                        help="with --full: blocks replaced by behavioural stand-ins")
+    parser.add_argument("--track-cycles", type=int, default=36)
+    parser.add_argument("--pullin", type=int, default=3)
+    parser.add_argument("--offset-codes", type=float, default=3.0)
+    parser.add_argument("--plot", help="while designing: write a PNG of the transistor run")
+    parser.add_argument("--analyse-only", action="store_true",
+                        help="while designing: measure the last run in the run folder again")
+    args, rest = parser.parse_known_args(argv)
+    full = args.full or float(os.environ.get("SIGNOFF_FULL") or 0) != 0
+    stand_ins = tuple(name for name in args.stand_in.split(",") if name)
+    unknown = set(stand_ins) - set(BLOCK_PREFIXES)
+    if unknown:
+        parser.error(f"unknown blocks {sorted(unknown)}")
+    if stand_ins and not full:
+        parser.error("stand-ins run with --full only")
+
+    ctx = spice.context(rest, cells=cells_for(stand_ins), kit_cells=KIT_CELLS, name="loop")
+    if full:
+        spice.log(f"full loop bench at {ctx.label}, stand-ins: {', '.join(stand_ins) or 'none'}")
+        return full_run(ctx, args, stand_ins)
+    return two_runs(ctx, args)
 
 
 if __name__ == "__main__":

@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ringinject import measure, spice  # noqa: E402
 
-CELLS = ["tdc_taps", "tdc_stop", "tdc_flop", "dco_header", "dco_stage", "dco_fine",
-         "pulse_gen", "inj_nmos", "retime_ff"]
+CELLS = ["tdc_taps", "tdc_trim", "tdc_dither", "tdc_stop", "tdc_flop", "dco_header", "dco_stage",
+         "dco_fine", "pulse_gen", "inj_nmos", "retime_ff"]
 KIT_CELLS = ["HB1xp67_ASAP7_75t_R"]
 
 # the loop holds e on the boundary between codes 1 and 2
@@ -38,6 +38,21 @@ TUNE_LENGTH = 1.5e-9
 # (doc/tdc.md). The tune only picks a whole coarse code, so it may take 4 ps.
 MAX_STEP = "2p"
 TUNE_MAX_STEP = "4p"
+
+# start-delay DACs: the sweeps hold the trim at mid-code and the dither at 4, next to the mean of
+# its sequence
+TRIM_MID = 16
+DITHER_SWEEP = 4
+TRIM_TOP = 31
+DITHER_TOP = 7
+DAC_LENGTH = 0.6e-9
+DAC_EDGE = 0.35e-9
+DAC_MAX_STEP = "1p"
+# The flop decides when its input stage node x has risen through about the threshold of the
+# evaluate device, so arrivals are read on x rather than on the slow tap edges.
+ARRIVAL_LEVEL = 1 / 3
+NDIVS = (13, 16, 19)
+FREF = 250e6
 
 # stand-ins for the injector drain and the window, outbuf and divider clock inputs
 RING_LOADS = """
@@ -85,12 +100,14 @@ def buffer(source, out, fins):
     ])
 
 
-def code_sources(vdd, coarse, fine):
+def code_sources(vdd, coarse, fine, trim=TRIM_MID, dither=DITHER_SWEEP):
     """Static codes and enables through kit buffers, as the logic drives them"""
     # Only static nets use kit buffers, because two switching kit buffers stalled the time step.
     levels = {"en": 1, "inj_en": 1}
     levels.update({f"c{bit}": (coarse >> bit) & 1 for bit in range(6)})
     levels.update({f"f{bit}": (fine >> bit) & 1 for bit in range(7)})
+    levels.update({f"d{bit}": (trim >> bit) & 1 for bit in range(5)})
+    levels.update({f"u{bit}": (dither >> bit) & 1 for bit in range(3)})
     lines = []
     for name, level in levels.items():
         lines.append(f"V{name} {name}_set 0 {vdd * level:.4f}")
@@ -105,6 +122,8 @@ def deck(ctx, dut, codes, ref_edges, win_edges, stop_time, raw, vectors, max_ste
     taps = " ".join(f"t{i}" for i in range(7, -1, -1))
     coarse = " ".join(f"c{bit}" for bit in range(5, -1, -1))
     fine = " ".join(f"f{bit}" for bit in range(6, -1, -1))
+    trim = " ".join(f"d{bit}" for bit in range(4, -1, -1))
+    dither = " ".join(f"u{bit}" for bit in range(2, -1, -1))
     lines = [
         spice.deck_head(ctx, "* tdc bench", dut),
         "Vss vss 0 0",
@@ -131,7 +150,7 @@ def deck(ctx, dut, codes, ref_edges, win_edges, stop_time, raw, vectors, max_ste
         f"Vwin win_src 0 {pwl(pulse_points(win_edges, vdd))}",
         buffer("win_src", "win", 4),
 
-        f"Xtdc vdd_tdc vss pulse_copy p5 win {coarse} {taps} tdc",
+        f"Xtdc vdd_tdc vss pulse_copy p5 win {coarse} {trim} {dither} {taps} tdc",
         "".join(f"Cw_{net} {net} vss {{cwire*cap_scale}}\n"
                 for net in ("ref", "pulse", "pulse_copy", "win")),
         ".options reltol=1e-4",
@@ -159,14 +178,23 @@ def free_run(ctx, dut, codes, stem, length=TUNE_LENGTH):
     return float(np.median(measure.periods(falls[falls > length / 3]))), falls
 
 
+def band_for(points, target):
+    """Coarse code whose period lies nearest target, from two (code, period) points"""
+    (first_code, first), (second_code, second) = points
+    if first_code == second_code or second == first:
+        raise ValueError("two distinct codes with distinct periods are needed")
+    slope = (second - first) / (second_code - first_code)
+    return int(np.clip(round(first_code + (target - first) / slope), 0, 63))
+
+
 def tune(ctx, dut):
     """Coarse code nearest 4.0 GHz, the period being close to linear in the code"""
     coarse, fine = START_CODES
     first, first_falls = free_run(ctx, dut, (coarse, fine), "tune_first")
     other = coarse + (TUNE_STEP if first < TARGET_PERIOD else -TUNE_STEP)
     second, second_falls = free_run(ctx, dut, (other, fine), "tune_second")
-    slope = (second - first) / (other - coarse)
-    best = int(np.clip(round(coarse + (TARGET_PERIOD - first) / slope), 0, 63))
+    points = ((coarse, first), (other, second))
+    best = band_for(points, TARGET_PERIOD)
     spice.log(f"coarse code {best} for 4.0 GHz (period {first * 1e12:.1f} ps at {coarse}, "
               f"{second * 1e12:.1f} ps at {other})")
 
@@ -175,7 +203,8 @@ def tune(ctx, dut):
     share = (best - coarse) / (other - coarse)
     falls = first_falls[:count] + share * (second_falls[:count] - first_falls[:count])
     period = first + share * (second - first)
-    return (best, fine), falls, period
+    bands = {ndiv: band_for(points, 1 / (ndiv * FREF)) for ndiv in NDIVS}
+    return (best, fine), falls, period, bands
 
 
 def calibrate(ctx, dut, codes, falls, period):
@@ -318,15 +347,161 @@ def ladder(low, high, step):
     return low + step * np.arange(1, count + 1)
 
 
+def dac_cases(corner):
+    """(N, trim, dither) of each TDC copy in the DAC run"""
+    cases = [(16, TRIM_MID, 0), (16, TRIM_MID, DITHER_TOP), (16, 0, 0), (16, TRIM_TOP, 0)]
+    if corner == "tt":
+        cases += [(ndiv, TRIM_MID, dither) for ndiv in (13, 19) for dither in (0, DITHER_TOP)]
+    return cases
+
+
+def dac_deck(ctx, dut, cases, bands):
+    """One pulse_gen and TDC a case, every one started by the same reference edge"""
+    vdd = ctx.vdd
+    lines = [
+        spice.deck_head(ctx, "* tdc bench: start-delay DACs", dut),
+        "Vss vss 0 0",
+        f"Vtdc vdd_tdc 0 {vdd}",
+        f"Vpulse vdd_pulse 0 {vdd}",
+        f"Vload vdd_load 0 {vdd}",
+        f"Vsrc vdd_src 0 {vdd}",
+        f"Vref ref_src 0 {pwl(pulse_points([(DAC_EDGE, True)], vdd))}",
+        buffer("ref_src", "ref", 8),
+        "Cw_ref ref vss {cwire*cap_scale}",
+        f"Vinj_en inj_en_set 0 {vdd}",
+        "Xbuffer_inj_en vss vdd_src inj_en_set inj_en HB1xp67_ASAP7_75t_R",
+        "Cw_inj_en inj_en vss {cwire*cap_scale}",
+    ]
+
+    # coarse codes of each band, shared by its copies
+    for ndiv in sorted({case[0] for case in cases}):
+        for bit in range(6):
+            level = (bands[ndiv] >> bit) & 1
+            lines += [f"Vc{bit}_n{ndiv} c{bit}_n{ndiv}_set 0 {vdd * level:.4f}",
+                      f"Xbuffer_c{bit}_n{ndiv} vss vdd_src c{bit}_n{ndiv}_set c{bit}_n{ndiv} "
+                      "HB1xp67_ASAP7_75t_R",
+                      f"Cw_c{bit}_n{ndiv} c{bit}_n{ndiv} vss {{cwire*cap_scale}}"]
+
+    # each copy with its own pulse_gen, injector gate and release flop as loads
+    vectors = []
+    for index, (ndiv, trim, dither) in enumerate(cases):
+        bits = {f"d{bit}": (trim >> bit) & 1 for bit in range(5)}
+        bits.update({f"u{bit}": (dither >> bit) & 1 for bit in range(3)})
+        for name, level in bits.items():
+            net = f"{name}_{index}"
+            lines += [f"V{net} {net}_set 0 {vdd * level:.4f}",
+                      f"Xbuffer_{net} vss vdd_src {net}_set {net} HB1xp67_ASAP7_75t_R",
+                      f"Cw_{net} {net} vss {{cwire*cap_scale}}"]
+        coarse = " ".join(f"c{bit}_n{ndiv}" for bit in range(5, -1, -1))
+        trim_nets = " ".join(f"d{bit}_{index}" for bit in range(4, -1, -1))
+        dither_nets = " ".join(f"u{bit}_{index}" for bit in range(2, -1, -1))
+        taps = " ".join(f"t{i}_{index}" for i in range(7, -1, -1))
+        lines += [
+            f"Xpulse{index} vdd_pulse vss ref inj_en pulse{index} start{index} pulse_gen",
+            f"Xinject{index} vdd_load vss pulse{index} vdd_load inj_nmos",
+            f"Xrelease{index} vdd_load vss vss start{index} release{index} retime_ff",
+            f"Cw_pulse{index} pulse{index} vss {{cwire*cap_scale}}",
+            f"Cw_start{index} start{index} vss {{cwire*cap_scale}}",
+            f"Xdac{index} vdd_tdc vss start{index} vss vss {coarse} {trim_nets} {dither_nets} "
+            f"{taps} tdc",
+        ]
+        vectors += [f"v(start{index})"] + [f"v(xdac{index}.xflop{k}.x)" for k in range(8)]
+    lines += [
+        ".options reltol=1e-4",
+        ".control",
+        f"tran 0.1p {DAC_LENGTH:.4e} 0 {DAC_MAX_STEP} uic",
+        f"write dac.raw {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def arrivals(time, start, stages, level, after):
+    """Rise of each flop input stage through level after the start edge, in ps from that edge"""
+    edges = measure.crossings(time, start, level, "rise")
+    edges = edges[edges > after]
+    if edges.size != 1:
+        raise ValueError(f"{edges.size} start edges after {after * 1e9:.2f} ns, one expected")
+    result = []
+    for stage in stages:
+        rises = measure.crossings(time, stage, level, "rise")
+        rises = rises[rises > edges[0]]
+        if rises.size == 0:
+            raise ValueError("a flop input stage never rose after the start edge")
+        result.append((rises[0] - edges[0]) * 1e12)
+    return np.array(result)
+
+
+def arrival_lsb(times):
+    """Step between neighbouring taps, from a straight line through the eight arrivals"""
+    times = np.asarray(times, dtype=float)
+    if times.shape != (8,) or not np.all(np.isfinite(times)):
+        raise ValueError(f"eight finite arrivals expected, got {times}")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError(f"arrivals do not rise with the tap: {np.round(times, 2)}")
+    return float(np.polyfit(np.arange(8), times, 1)[0])
+
+
+def start_shift(later, earlier):
+    """Mean delay of one set of arrivals behind another"""
+    later, earlier = np.asarray(later, dtype=float), np.asarray(earlier, dtype=float)
+    if later.shape != (8,) or earlier.shape != (8,):
+        raise ValueError("eight arrivals expected in each set")
+    if not (np.all(np.isfinite(later)) and np.all(np.isfinite(earlier))):
+        raise ValueError("arrivals hold NaN or inf")
+    return float(np.mean(later - earlier))
+
+
+def dac_figures(results):
+    """Trim step and range, and dither span in tap steps, from arrivals keyed by (N, d, u)"""
+    needed = [(16, TRIM_MID, 0), (16, TRIM_MID, DITHER_TOP), (16, 0, 0), (16, TRIM_TOP, 0)]
+    missing = [case for case in needed if case not in results]
+    if missing:
+        raise ValueError(f"no arrivals for {missing}")
+    figures = {}
+    trim_range = start_shift(results[16, 0, 0], results[16, TRIM_TOP, 0])
+    figures["trim_range_ps"] = trim_range
+    figures["trim_step_ps"] = trim_range / TRIM_TOP
+    for ndiv in NDIVS:
+        if (ndiv, TRIM_MID, 0) not in results or (ndiv, TRIM_MID, DITHER_TOP) not in results:
+            continue
+        base = results[ndiv, TRIM_MID, 0]
+        span = start_shift(base, results[ndiv, TRIM_MID, DITHER_TOP]) / arrival_lsb(base)
+        figures["dither_span_lsb" if ndiv == 16 else f"dither_span_lsb_n{ndiv}"] = span
+    return figures
+
+
+def dac_figures_printed(figures):
+    """Figures in a fixed order"""
+    order = ["trim_step_ps", "trim_range_ps", "dither_span_lsb", "dither_span_lsb_n13",
+             "dither_span_lsb_n19"]
+    return [(name, figures[name]) for name in order if name in figures]
+
+
+def measure_dacs(ctx, dut, bands):
+    """Start delay against the DAC codes, on copies of the TDC with no ring"""
+    cases = dac_cases(ctx.corner)
+    spice.log("DAC run: " + ", ".join(f"N {n} (c {bands[n]}) d {d} u {u}" for n, d, u in cases))
+    data = run(ctx, dac_deck(ctx, dut, cases, bands), "dac")
+    results = {}
+    for index, case in enumerate(cases):
+        stages = [data[f"v(xdac{index}.xflop{k}.x)"] for k in range(8)]
+        results[case] = arrivals(data["time"], data[f"v(start{index})"], stages,
+                                 ARRIVAL_LEVEL * ctx.vdd, DAC_EDGE - LEAD_IN)
+        spice.log(f"N {case[0]} d {case[1]} u {case[2]}: arrivals "
+                  + " ".join(f"{value:.2f}" for value in results[case]) + " ps")
+    return dac_figures(results)
+
+
 def monotonic(errors, codes):
     order = np.argsort(errors)
     return bool(np.all(np.diff(codes[order]) >= 0))
 
 
-def characterize(ctx, dut):
+def characterize(ctx, dut, tuned):
     """Coarse sweep, refinement of the outer and set-point boundaries, then a fine ladder"""
-    spice.log(f"corner {ctx.label}, run folder {ctx.run_dir}")
-    codes, falls, period = tune(ctx, dut)
+    codes, falls, period, _ = tuned
     falls, period, latency = calibrate(ctx, dut, codes, falls, period)
     spice.log(f"ring period {period * 1e12:.2f} ps, reference to pulse {latency * 1e12:.1f} ps")
 
@@ -414,9 +589,23 @@ def main():
     # rerun the sweeps at another step cap to check the chosen one
     parser = argparse.ArgumentParser()
     parser.add_argument("--max-step", default=MAX_STEP)
-    ctx.extra["max_step"] = parser.parse_known_args(sys.argv[1:])[0].max_step
+    parser.add_argument("--only", choices=("dac", "sweeps"))
+    args = parser.parse_known_args(sys.argv[1:])[0]
+    ctx.extra["max_step"] = args.max_step
+    dut = ["dco.sp", "tdc.sp"]
+    spice.log(f"corner {ctx.label}, run folder {ctx.run_dir}")
+    tuned = tune(ctx, dut)
+
+    # start-delay DACs first, on their own short run
+    if args.only != "sweeps":
+        for name, value in dac_figures_printed(measure_dacs(ctx, dut, tuned[3])):
+            spice.figure(name, value)
+    if args.only == "dac":
+        spice.finish(ctx)
+        return
+
     spice.log(f"sweeps capped at {ctx.extra['max_step']}")
-    result = characterize(ctx, ["dco.sp", "tdc.sp"])
+    result = characterize(ctx, dut, tuned)
     if result["bubbles"]:
         spice.log(f"{result['bubbles']} words with bubbles")
     stage = result["period"] / 10
@@ -426,6 +615,7 @@ def main():
     spice.figure("lsb_over_stage", result["lsb"] * 1e-12 / stage)
     spice.figure("monotonic", 1.0 if result["monotonic"] else 0.0)
     spice.figure("power_mw", result["energy"] * 250e6 * 1e3)
+    spice.finish(ctx)
 
 
 if __name__ == "__main__":

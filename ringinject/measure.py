@@ -318,3 +318,107 @@ def worst(values, sense):
     if sense == "abs":
         return float(values[np.argmax(np.abs(values))])
     raise ValueError(f"sense must be one of {SENSES}, not {sense!r}")
+
+
+def _fourier(time, value, frequencies):
+    """Fourier integral of the piecewise-linear waveform through the samples, at each frequency"""
+    result = []
+    for frequency in frequencies:
+        omega = 2 * np.pi * frequency
+        step = np.diff(time)
+        slope = np.diff(value) / step
+
+        # integrate each segment exactly: the boundary terms cancel between segments
+        turn = np.exp(-1j * omega * time)
+        ends = 1j / omega * (value[-1] * turn[-1] - value[0] * turn[0])
+        angle = omega * step
+        change = turn[:-1] * (-2 * np.sin(angle / 2) ** 2 - 1j * np.sin(angle))
+        result.append(ends + np.sum(slope * change) / omega ** 2)
+    return np.array(result)
+
+
+def sidebands_dbc(time, value, fref, ndiv, start, cycles):
+    """Lower and upper reference sidebands of a locked clock waveform, in dBc
+
+    The waveform is taken as piecewise linear between its samples and cut to
+    cycles whole reference cycles from start. Its Fourier integral over that
+    window is taken exactly at the carrier ndiv fref and at (ndiv - 1) fref and
+    (ndiv + 1) fref, which are whole multiples of the window's inverse, so a
+    locked clock leaks nothing between them. Each sideband is given against the
+    carrier. Unlike an estimate from the edge times, this keeps the amplitude
+    modulation and both edges of the clock, which can make the sidebands unequal.
+    """
+    time, value = _waveform(time, value)
+    fref = _positive("fref", fref)
+    start = _number("start", start)
+    if int(ndiv) != ndiv or ndiv < 2:
+        raise ValueError(f"ndiv must be a whole number of at least 2, not {ndiv}")
+    if int(cycles) != cycles or cycles < 2:
+        raise ValueError(f"cycles must be a whole number of at least 2, not {cycles}")
+    stop = start + cycles / fref
+    if not (time[0] <= start and stop <= time[-1]):
+        raise ValueError(f"window {start} to {stop} lies outside the run ({time[0]} to {time[-1]})")
+
+    # cut the waveform to the window
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, value)
+
+    # compare the sidebands with the carrier
+    lower, carrier, upper = np.abs(_fourier(grid - start, samples,
+                                            np.array([ndiv - 1, ndiv, ndiv + 1]) * fref))
+    if carrier == 0:
+        raise ValueError("the waveform has no carrier at ndiv fref")
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(lower / carrier), 20 * np.log10(upper / carrier)
+
+
+def step_error_pct(measured, model, step):
+    """Largest difference between two step responses over the step size, in percent
+
+    measured and model hold the deviation of the same quantity (e in ps) in the
+    same cycles after the same step, each against its own level before the step.
+    """
+    measured = _series("measured", measured, 1)
+    model = _series("model", model, 1)
+    if measured.size != model.size:
+        raise ValueError(f"{measured.size} measured cycles against {model.size} of the model")
+    step = _number("step", step)
+    if step == 0:
+        raise ValueError("step is zero")
+    return float(np.max(np.abs(measured - model)) / abs(step) * 100)
+
+
+def dither_means(codes, period=8):
+    """Mean TDC reading over each whole dither period, from the first reading"""
+    codes = _series("codes", codes, 1)
+    if int(period) != period or period < 1:
+        raise ValueError(f"period must be a whole number of at least 1, not {period}")
+    whole = codes.size // int(period)
+    if whole == 0:
+        raise ValueError(f"{codes.size} readings hold no whole dither period of {period}")
+    return codes[:whole * int(period)].reshape(whole, int(period)).mean(axis=1)
+
+
+def settled_index(codes, low, high, period=8):
+    """First reading from which the mean over every run of period readings lies in [low, high]
+
+    Returns len(codes) when even the last run of period readings lies outside.
+    """
+    codes = _series("codes", codes, 1)
+    if int(period) != period or period < 1:
+        raise ValueError(f"period must be a whole number of at least 1, not {period}")
+    if low > high:
+        raise ValueError(f"low ({low}) lies above high ({high})")
+    period = int(period)
+    if codes.size < period:
+        raise ValueError(f"{codes.size} readings hold no run of {period}")
+
+    # find the last run outside the window
+    means = np.convolve(codes, np.ones(period) / period, mode="valid")
+    outside = np.flatnonzero((means < low - 1e-9) | (means > high + 1e-9))
+    if outside.size == 0:
+        return 0
+    if outside[-1] == means.size - 1:
+        return codes.size
+    return int(outside[-1] + 1)

@@ -85,37 +85,277 @@ def test_overlap_rejects_an_empty_span():
         dco.overlaps({0: 5.0, 2: 4.6}, {0: 4.7, 2: 4.4})
 
 
-# band for the target
+# counts and band search
 
-@pytest.mark.parametrize("target", [2.4, 3.2, 4.0, 4.3, 4.9])
-def test_bracketing_finds_the_band_of_the_full_sweep(target):
-    print(f"checking the band search at {target} GHz")
-    fast, slow = model_bands()
-    expected = dco.band_for_target(fast, slow, target)
-    found_fast = {band: fast[band] for band in dco.carry_bands()}
-    found_slow = {band: slow[band] for band in dco.carry_bands()}
-    for _ in range(dco.BANDS):
-        more = dco.bands_to_bracket(found_fast, found_slow, target)
-        if not more:
-            break
-        for band in more:
-            found_fast[band], found_slow[band] = fast[band], slow[band]
-    assert dco.bands_to_bracket(found_fast, found_slow, target) == []
-    assert dco.band_for_target(found_fast, found_slow, target) == expected
-    assert len(found_fast) < 26
+def test_window_count_is_the_floor_of_whole_cycles():
+    print("checking the gated count")
+    assert dco.window_count(4.0, dco.BAND_CYCLES) == 256
+    assert dco.window_count(4.0, dco.GAIN_CYCLES) == 1536
+    assert dco.window_count(3.9999, dco.GAIN_CYCLES) == 1535
+    assert dco.window_count(2.0, dco.BAND_CYCLES) == 128
 
 
-def test_band_for_target_position():
-    print("checking the fine code for the target")
-    fast, slow = model_bands()
-    band, code = dco.band_for_target(fast, slow, 1e3 / (200.0 + 9.5 * 20 + 7.0))
-    assert (band, code) == (20, 64)
+@pytest.mark.parametrize("freq", [0.0, -4.0, np.nan, np.inf])
+def test_window_count_rejects_garbage(freq):
+    print(f"checking a count at {freq} GHz")
+    with pytest.raises(ValueError):
+        dco.window_count(freq, dco.BAND_CYCLES)
 
 
-def test_target_out_of_range_fails():
-    print("checking a target that no band reaches")
-    fast, slow = model_bands()
+def test_count_target_aims_slow():
+    print("checking the count target")
+    assert dco.FLL_SLOW == 74
+    assert dco.count_target(16, dco.BAND_CYCLES) == 16 * 256 - 4
+    assert dco.count_target(13, 128) == 16 * 1664 - 30
+    assert dco.fll_target_ghz(16) == pytest.approx(4.0 / (1 + 4.5e-12 * 250e6), rel=1e-12)
+
+
+def search(counts, ndiv):
+    """Run the band search on a full table, returning the band and the bands it counted"""
+    counted = []
+    known = {}
+    for _ in range(16):
+        band, wanted = dco.band_search(known, ndiv)
+        if band is not None:
+            return band, counted
+        counted.append(wanted)
+        known[wanted] = counts[wanted]
+    raise AssertionError("the band search did not end")
+
+
+def band_table(counts_near):
+    """16-cycle counts falling by 5 a band, with the bands given in counts_near replaced"""
+    counts = {band: 400 - 5 * band for band in range(dco.BANDS)}
+    counts.update(counts_near)
+    return counts
+
+
+def test_band_search_keeps_the_nearer_neighbour():
+    print("checking a neighbour nearer the target than the searched band")
+    # the target at N = 16 is 4092 sixteenths, 255.75 counts
+    band, counted = search(band_table({28: 258, 29: 255}), 16)
+    assert counted == [32, 16, 24, 28, 30, 29]
+    assert band == 29
+
+
+def test_band_search_keeps_the_searched_band():
+    print("checking a searched band nearer the target than its neighbour")
+    band, counted = search(band_table({28: 256, 29: 250}), 16)
+    assert counted == [32, 16, 24, 28, 30, 29]
+    assert band == 28
+
+
+def test_band_search_end_bands():
+    print("checking targets beyond both end bands")
+    band, counted = search({band: 900 - band for band in range(dco.BANDS)}, 16)
+    assert band == dco.BANDS - 1
+    assert counted == [32, 48, 56, 60, 62, 63]
+    band, counted = search({band: 100 - band for band in range(dco.BANDS)}, 16)
+    assert band == 0
+    assert counted == [32, 16, 8, 4, 2, 1, 0]
+
+
+def test_band_search_against_every_band():
+    print("checking the search against the nearest band of a smooth table")
+    counts = {band: int(600 - 5.3 * band) for band in range(dco.BANDS)}
+    for ndiv in dco.NDIVS:
+        band, _ = search(counts, ndiv)
+        target = dco.count_target(ndiv, dco.BAND_CYCLES)
+        assert abs(16 * counts[band] - target) == min(abs(16 * value - target) for value in counts.values())
+
+
+# gain arithmetic
+
+def test_gain_trim_of_known_counts():
+    print("checking mantissa and shift")
+    # quotient (1274 << 8) // 55 = 5929, and round(5929 / 256) = 23
+    assert dco.gain_trim(1551, 1496) == (55, 23, 8)
+    assert dco.gain_trim(1600, 1490) == (110, 23, 9)
+    assert dco.gain_trim(1275, 1237) == (38, 17, 7)
+    assert dco.gain_trim(1100, 1000) == (100, 25, 9)
+
+
+def test_gain_trim_rejects_a_fine_code_without_gain():
+    print("checking counts that do not fall with the code")
     with pytest.raises(dco.spice.SimulationError):
-        dco.band_for_target(fast, slow, 9.0)
+        dco.gain_trim(1500, 1500)
     with pytest.raises(dco.spice.SimulationError):
-        dco.bands_to_bracket({}, {}, 4.0)
+        dco.gain_trim(1490, 1500)
+
+
+def test_normalised_gain_of_a_known_gain():
+    print("checking kfine_norm")
+    # D_local = Kfine Tref 9216 = 55 counts at 1.4919 MHz a code
+    local_hz = 55 / (4e-9 * 9216)
+    assert dco.normalised_gain(local_hz, 23, 8) == pytest.approx(55 * 23 / 256 / (1274 / 256), rel=1e-9)
+    assert dco.normalised_gain(local_hz, 23, 8) == pytest.approx(0.99294, abs=1e-5)
+
+
+def test_normalised_gain_of_a_linear_ring_is_near_one():
+    print("checking the whole arithmetic on a ring whose period is linear in the code")
+    for slope_ps in (0.05, 0.09, 0.14):
+        freq = {code: 1e3 / (240.0 + slope_ps * code) for code in range(dco.CODES)}
+        difference, mantissa, shift = dco.gain_trim(dco.window_count(freq[16], dco.GAIN_CYCLES),
+                                                     dco.window_count(freq[112], dco.GAIN_CYCLES))
+        local_hz = (freq[60] - freq[68]) * 1e9 / 8
+        gain = dco.normalised_gain(local_hz, mantissa, shift)
+        assert 0.93 < gain < 1.07
+
+
+def test_calibrated_code_and_local_codes():
+    print("checking the calibrated code")
+    low, high = 1e3 / 250.0, 1e3 / 262.0
+    assert dco.calibrated_code(low, high, 1e3 / 256.0) == 64
+    assert dco.calibrated_code(low, high, 1e3 / 250.5) == 20
+    with pytest.raises(dco.spice.SimulationError):
+        dco.calibrated_code(low, high, 1e3 / 240.0)
+    assert dco.local_codes(60) == (56, 64)
+    assert dco.local_codes(2) == (0, 8)
+    assert dco.local_codes(126) == (119, 127)
+
+
+@pytest.mark.parametrize("values, worst", [([0.9, 1.05], 0.9), ([1.05, 0.9], 0.9),
+                                           ([1.15, 0.9], 1.15), ([0.9, 1.15], 1.15)])
+def test_worst_gain_in_both_orders(values, worst):
+    print(f"checking the worst of {values}")
+    assert dco.worst_gain(values) == (worst, min(values), max(values))
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan], [[1.0, 1.1]]])
+def test_worst_gain_rejects_garbage(values):
+    print(f"checking the worst of {values}")
+    with pytest.raises(ValueError):
+        dco.worst_gain(values)
+
+
+# lock range
+
+PERIOD = 250e-12
+NDIV = 16
+
+
+def pulse_train(errors, lags):
+    """Pulse and p1 fall times of a ring of PERIOD whose error moves as given"""
+    pulses = [1e-9]
+    for lag in lags:
+        pulses.append(pulses[-1] + NDIV * PERIOD - lag)
+    falls = []
+    for pulse, error in zip(pulses, errors):
+        falls += [pulse + error + PERIOD * cycle for cycle in range(NDIV)]
+    return np.array(pulses), np.array(sorted(falls))
+
+
+def sweep(lags_ps, advances_ps, first_ps=40.0):
+    """Errors and pulses of a ring whose pulses give the advances against the lags"""
+    lags = np.array(lags_ps) * 1e-12
+    errors = [first_ps * 1e-12]
+    for lag, advance in zip(lags, np.array(advances_ps) * 1e-12):
+        errors.append(errors[-1] - advance + lag)
+    pulses, _ = pulse_train(errors, lags)
+    return errors, pulses
+
+
+def test_held_cycles_recover_the_advance():
+    print("checking lag and advance of a known sweep")
+    errors, pulses = sweep([30.0, 32.0, 34.0, 36.0], [29.0, 31.5, 15.0, 5.0])
+    lag, advance, held = dco.held_cycles(errors, pulses, PERIOD, NDIV)
+    assert lag == pytest.approx(np.array([30.0, 32.0, 34.0, 36.0]) * 1e-12, abs=1e-16)
+    assert advance == pytest.approx(np.array([29.0, 31.5, 15.0, 5.0]) * 1e-12, abs=1e-16)
+    assert list(held) == [True, True, False, False]
+    assert dco.sweep_edge(lag, advance, held, "slow") == pytest.approx(31.5e-12)
+
+
+def test_held_cycles_on_the_fast_side():
+    print("checking a sweep through zero lag")
+    errors, pulses = sweep([6.0, 4.0, 2.0, -1.0, -3.0], [8.0, 6.0, 4.0, 3.0, 2.0], first_ps=5.0)
+    lag, advance, held = dco.held_cycles(errors, pulses, PERIOD, NDIV)
+    assert list(held) == [True, True, True, False, False]
+    assert dco.sweep_edge(lag, advance, held, "fast") == pytest.approx(2e-12)
+
+
+def test_held_cycles_take_a_retarding_pulse():
+    print("checking a pulse that holds a fast ring back")
+    errors, pulses = sweep([-4.0, -4.0, -4.0], [-3.0, -1.0, 3.0], first_ps=-100.0)
+    _, _, held = dco.held_cycles(errors, pulses, PERIOD, NDIV)
+    assert list(held) == [True, False, False]
+
+
+def test_held_cycles_see_a_slip():
+    print("checking an error that wraps by a period")
+    errors, pulses = sweep([60.0, 60.0], [50.0, 60.0], first_ps=100.0)
+    errors[2] -= PERIOD
+    _, advance, held = dco.held_cycles(errors, pulses, PERIOD, NDIV)
+    assert advance[1] > 60e-12
+    assert list(held) == [True, False]
+
+
+def test_held_cycles_see_an_edge_moved_by_more_than_half_a_period():
+    print("checking a pulse on the rising edge that wraps the error")
+    # seen at ss 105 C: the error went from 87.1 to -2.0 ps against a lag of 78.6 ps
+    errors, pulses = sweep([70.0, 78.63], [65.0, 167.72], first_ps=82.09)
+    _, advance, held = dco.held_cycles(errors, pulses, PERIOD, NDIV)
+    assert abs(errors[2] - errors[1]) < PERIOD / 2
+    assert advance[1] == pytest.approx(167.72e-12)
+    assert list(held) == [True, False]
+
+
+def test_held_cycles_reject_garbage():
+    print("checking errors that do not match the pulses")
+    errors, pulses = sweep([10.0, 10.0], [10.0, 10.0])
+    with pytest.raises(ValueError):
+        dco.held_cycles(errors[:2], pulses, PERIOD, NDIV)
+
+
+def test_sweep_edge_needs_both_ends():
+    print("checking sweeps that did not cross the edge")
+    lag = [1e-12, 2e-12, 3e-12]
+    with pytest.raises(dco.spice.SimulationError):
+        dco.sweep_edge(lag, lag, [False, True, False], "slow")
+    with pytest.raises(dco.spice.SimulationError):
+        dco.sweep_edge(lag, lag, [True, True, True], "fast")
+    with pytest.raises(ValueError):
+        dco.sweep_edge(lag, lag, [True, True, False], "up")
+    with pytest.raises(ValueError):
+        dco.sweep_edge(lag, [1e-12, np.nan, 1e-12], [True, True, False], "slow")
+    with pytest.raises(ValueError):
+        dco.sweep_edge(lag[:2], lag, [True, True, False], "slow")
+
+
+def test_free_period_of_a_known_ring():
+    print("checking the free-running period between pulses")
+    pulses, falls = pulse_train([3e-12, 6e-12, 2e-12], [5e-12, 5e-12])
+    assert dco.free_period(falls, pulses, NDIV) == pytest.approx(PERIOD, rel=1e-9)
+    with pytest.raises(ValueError):
+        dco.free_period(falls[:3], pulses, NDIV)
+
+
+def test_free_running_span():
+    print("checking the span of free-running frequency")
+    span = dco.free_running_span(0.0, 42e-12, NDIV)
+    assert span == pytest.approx(16 / 4e-9 - 16 / 4.042e-9, rel=1e-9)
+    assert span == pytest.approx(41.56e6, rel=1e-3)
+    with pytest.raises(ValueError):
+        dco.free_running_span(42e-12, 0.0, NDIV)
+
+
+def test_aim_for_lag_on_the_rising_side():
+    print("checking the aim of a sweep")
+    valid = [(e * 1e-12, a * 1e-12, None) for e, a in [(80, -17), (5, 9), (25, 22), (65, 42), (50, 36)]]
+    assert dco.aim_for_lag(valid, 22e-12) == pytest.approx(25e-12)
+    assert dco.aim_for_lag(valid, 39e-12) == pytest.approx(57.5e-12)
+    with pytest.raises(dco.spice.SimulationError):
+        dco.aim_for_lag([(e * 1e-12, a * 1e-12, None) for e, a in [(5, 9), (25, 8), (65, 42)]], 20e-12)
+
+
+@pytest.mark.parametrize("corner, temp, runs", [("tt", 0, True), ("tt", 105, False), ("tt", 25, True),
+                                                ("ss", 105, True), ("ss", 0, False), ("ff", 0, True),
+                                                ("ff", 105, False)])
+def test_lock_range_runs_once_a_corner(corner, temp, runs):
+    print(f"checking whether the lock range runs at {corner} {temp} C")
+
+    class Run:
+        pass
+
+    ctx = Run()
+    ctx.corner, ctx.temp = corner, temp
+    assert dco.runs_lock_range(ctx) == runs

@@ -448,3 +448,137 @@ def test_worst_magnitude_keeps_the_sign(values):
 def test_worst_refuses_bad_input(values, sense):
     with pytest.raises(ValueError):
         measure.worst(values, sense)
+
+
+# reference sidebands
+
+def edge_train(rises, falls, edge=10e-12, vdd=0.7):
+    """Clock through vdd/2 at the given rising and falling edges, with linear edges"""
+    corners = [(rises[0] - T / 4, 0.0)]
+    for rise, fall in zip(rises, falls):
+        corners += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd),
+                    (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    return triangle(corners)
+
+
+def modulated_sine(beta, am, cycles=12):
+    """Sine carrier at F0 with phase modulation beta and amplitude modulation am at FREF"""
+    time = np.sort(np.random.default_rng(3).uniform(0, cycles / FREF, cycles * 5000))
+    time = np.concatenate([[0.0], time, [cycles / FREF]])
+    envelope = 1 + am * np.cos(2 * np.pi * FREF * time)
+    phase = 2 * np.pi * F0 * time + beta * np.sin(2 * np.pi * FREF * time)
+    return time, 0.35 + 0.35 * envelope * np.sin(phase)
+
+
+def test_sidebands_of_a_phase_modulated_edge_train():
+    amplitude = 1e-12
+    rises = 50e-12 + T * np.arange(N * 12)
+    shift = amplitude * np.sin(2 * np.pi * FREF * rises + 0.3)
+    time, value = edge_train(rises + shift, rises + T / 2 + shift)
+    lower, upper = measure.sidebands_dbc(time, value, FREF, N, 0.5e-9, 10)
+    expected = 20 * np.log10(np.pi * F0 * amplitude)
+    assert expected == pytest.approx(-38.02, abs=0.01)
+    assert lower == pytest.approx(expected, abs=0.05)
+    assert upper == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("am", [0.01, -0.01], ids=["upper larger", "lower larger"])
+def test_sidebands_apart_in_both_orders(am):
+    from scipy.special import jv
+
+    beta = 0.02
+    time, value = modulated_sine(beta, am)
+    lower, upper = measure.sidebands_dbc(time, value, FREF, N, 0.0, 12)
+    side = am / 2 * (jv(0, beta) + jv(2, beta))
+    assert upper == pytest.approx(20 * np.log10(abs(jv(1, beta) + side) / jv(0, beta)), abs=0.02)
+    assert lower == pytest.approx(20 * np.log10(abs(side - jv(1, beta)) / jv(0, beta)), abs=0.02)
+    assert (upper > lower + 9) if am > 0 else (lower > upper + 9)
+
+
+def test_sidebands_ignore_a_modulation_at_twice_the_reference():
+    rises = 50e-12 + T * np.arange(N * 12)
+    shift = 3e-12 * np.sin(4 * np.pi * FREF * rises)
+    time, value = edge_train(rises + shift, rises + T / 2 + shift)
+    assert max(measure.sidebands_dbc(time, value, FREF, N, 0.5e-9, 10)) < -90
+
+
+@pytest.mark.parametrize("change, args", [
+    (None, (FREF, N, -1e-9, 4)), (None, (FREF, N, 0.0, 20)), (None, (FREF, 16.5, 0.0, 4)),
+    (None, (FREF, N, 0.0, 1)), (None, (0.0, N, 0.0, 4)), ("nan", (FREF, N, 0.0, 4)),
+    ("backwards", (FREF, N, 0.0, 4)), ("flat", (FREF, N, 0.0, 4))],
+    ids=["before the run", "past the run", "fractional ratio", "one cycle", "zero fref",
+         "nan", "backwards", "no carrier"])
+def test_sidebands_refuse_bad_input(change, args):
+    time, value = modulated_sine(0.02, 0.0)
+    if change == "nan":
+        value[100] = np.nan
+    elif change == "backwards":
+        time[[100, 101]] = time[[101, 100]]
+    elif change == "flat":
+        value = np.zeros_like(value)
+    with pytest.raises(ValueError):
+        measure.sidebands_dbc(time, value, *args)
+
+
+# step-response error
+
+def test_step_error_of_a_known_pair():
+    measured = [6.0, 3.3, 1.8, 1.0]
+    model = [6.0, 3.0, 1.5, 1.1]
+    assert measure.step_error_pct(measured, model, 6.0) == pytest.approx(5.0)
+    assert measure.step_error_pct(model, measured, -6.0) == pytest.approx(5.0)
+
+
+def test_step_error_catches_a_swapped_sign():
+    assert measure.step_error_pct([6.0, 3.0], [-6.0, -3.0], 6.0) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("measured, model, step", [
+    ([1.0, 2.0], [1.0], 6.0), ([1.0], [1.0], 0.0), ([1.0, np.nan], [1.0, 2.0], 6.0),
+    ([], [], 6.0), ([1.0], [1.0], np.inf)],
+    ids=["lengths differ", "zero step", "nan", "empty", "infinite step"])
+def test_step_error_refuses_bad_input(measured, model, step):
+    with pytest.raises(ValueError):
+        measure.step_error_pct(measured, model, step)
+
+
+# dither periods
+
+def test_dither_means_of_whole_periods():
+    codes = [1, 2] * 4 + [2, 2, 1, 2, 2, 3, 2, 2] + [7]
+    assert measure.dither_means(codes) == pytest.approx([1.5, 2.0])
+    assert measure.dither_means(codes[:16], 4) == pytest.approx([1.5, 1.5, 1.75, 2.25])
+
+
+@pytest.mark.parametrize("codes, period", [([1, 2, 1], 8), ([1, 2], 0), ([1, np.nan], 1)],
+                         ids=["no whole period", "zero period", "nan"])
+def test_dither_means_refuse_bad_input(codes, period):
+    with pytest.raises(ValueError):
+        measure.dither_means(codes, period)
+
+
+# settling of the mean reading
+
+def test_settled_index_after_a_slow_start():
+    codes = [8, 8, 7, 5, 4, 3, 2, 1, 2, 1, 2, 1, 2, 1, 2, 1, 2, 1, 2, 1, 2, 1]
+    index = measure.settled_index(codes, 1, 2, 4)
+    assert index == 5
+    assert measure.settled_index(codes[::-1][:8], 1, 2, 4) == 0
+
+
+def test_settled_index_of_a_run_that_leaves():
+    codes = [1, 2] * 8 + [3, 4, 4, 4]
+    assert measure.settled_index(codes, 1, 2, 4) == len(codes)
+
+
+def test_settled_index_takes_the_last_excursion():
+    codes = [1, 2] * 4 + [4, 4] + [1, 2] * 4
+    assert measure.settled_index(codes, 1, 2, 4) == 9
+
+
+@pytest.mark.parametrize("codes, low, high, period", [
+    ([1, 2], 1, 2, 4), ([1, 2, 1, 2], 2, 1, 2), ([1, np.nan, 1, 2], 1, 2, 2), ([1, 2], 1, 2, 0)],
+    ids=["too short", "swapped bounds", "nan", "zero period"])
+def test_settled_index_refuses_bad_input(codes, low, high, period):
+    with pytest.raises(ValueError):
+        measure.settled_index(codes, low, high, period)

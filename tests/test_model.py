@@ -1,0 +1,137 @@
+"""Tests of the loop model's measurement code"""
+
+import numpy as np
+import pytest
+
+from ringinject import model, spice
+
+
+def test_tone_amplitude_is_read_back():
+    print("two tones of known size and phase on a mean and a trend")
+    index = np.arange(1024)
+    values = 3.0 + 0.01 * index + 2.0 * np.cos(2 * np.pi * 10 / 1024 * index + 0.5) \
+        + 0.5 * np.sin(2 * np.pi * 30 / 1024 * index)
+    found = model.tone_amplitudes(values, [10 / 1024, 30 / 1024])
+    assert abs(found[0]) == pytest.approx(2.0, rel=1e-6)
+    assert np.angle(found[0]) == pytest.approx(0.5, abs=1e-6)
+    assert abs(found[1]) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_tone_amplitude_rejects_garbled_series():
+    print("NaN, too few samples and a tone beyond half a cycle must fail")
+    with pytest.raises(ValueError):
+        model.tone_amplitudes([1.0, np.nan] * 20, [0.1])
+    with pytest.raises(ValueError):
+        model.tone_amplitudes([1.0, 2.0, 3.0], [0.1])
+    with pytest.raises(ValueError):
+        model.tone_amplitudes(np.ones(100), [0.6])
+
+
+def test_loop_equations_match_the_plan():
+    print("the z-domain check of the plan: 3.1 MHz at b 0.50, g 0.032 and 5.7 MHz at b 0.40, g 0.040")
+    assert model.loop_bandwidth_hz(0.50, 0.032) / 1e6 == pytest.approx(3.07, abs=0.05)
+    assert model.loop_bandwidth_hz(0.40, 0.040) / 1e6 == pytest.approx(5.74, abs=0.05)
+    frequencies = np.linspace(1e6, 20e6, 400)
+    _, jitter = model.loop_equations(0.40, 0.040, frequencies)
+    assert model.peaking_db(np.abs(jitter)) == pytest.approx(0.89, abs=0.05)
+
+
+def simulated_loop(b, g, cycles=1400, start=100):
+    """The loop equations run cycle by cycle under reference tones, as the ring-side stimulus"""
+    tones = [(m * model.FREF / 1024, 1.0 / (2 * np.sin(np.pi * m / 1024)), 0.0)
+             for m in (6, 10, 14, 18, 24, 32)]
+    index = np.arange(cycles)
+    reference = np.zeros(cycles)
+    for frequency, amplitude, _ in tones:
+        reference += np.where(index >= start, amplitude * np.sin(
+            2 * np.pi * frequency * (index - start) / model.FREF), 0.0)
+    error = np.zeros(cycles)
+    slip = np.zeros(cycles)
+    for k in range(2, cycles):
+        error[k] = (1 - b) * error[k - 1] + slip[k] - (reference[k] - reference[k - 1])
+        if k + 1 < cycles:
+            slip[k + 1] = slip[k] - g * error[k - 1]
+    ps_per_code = 1.4
+    table = {"ndiv": 16, "cycle": index, "coarse": np.zeros(cycles), "fine": slip / ps_per_code,
+             "reference_ps": reference, "phase": 16 * index - (1 - b) * error / 250.0}
+    fits = {"period_coefficients": [250.0, 0.0, 0.0, ps_per_code / 16, 0.0, 0.0]}
+    return table, fits, np.array([tone[0] for tone in tones])
+
+
+def test_transfer_measurement_recovers_the_loop_equations():
+    print("tones through the loop equations give back H, the jitter transfer and g")
+    b, g = 0.45, 0.036
+    table, fits, frequencies = simulated_loop(b, g)
+    gains = model.ftl_transfer(table, fits, frequencies, 300, "fine")
+    jitter = model.jitter_transfer(table, frequencies, 300)
+    expected, expected_jitter = model.loop_equations(b, g, frequencies)
+    assert gains == pytest.approx(np.abs(expected), rel=0.01)
+    assert jitter == pytest.approx(np.abs(expected_jitter), rel=0.01)
+    assert model.fit_loop_gain(b, frequencies, gains) == pytest.approx(g, rel=0.02)
+
+
+def test_a_loop_of_twice_the_gain_is_told_apart():
+    print("g doubled must read about twice the fitted gain and a wider bandwidth")
+    table, fits, frequencies = simulated_loop(0.45, 0.072)
+    gains = model.ftl_transfer(table, fits, frequencies, 300, "fine")
+    fitted = model.fit_loop_gain(0.45, frequencies, gains)
+    assert fitted == pytest.approx(0.072, rel=0.02)
+    assert model.loop_bandwidth_hz(0.45, fitted) > 1.6 * model.loop_bandwidth_hz(0.45, 0.036)
+
+
+def test_bandwidth_crossing_and_peaking_in_both_orders():
+    print("a gain falling through -3 dB between two tones, and the larger of two unequal peaks")
+    tones = np.array([1e6, 2e6, 4e6, 8e6])
+    gains = np.array([1.0, 0.9, 0.5, 0.3])
+    found = model.bandwidth_hz(tones, gains)
+    assert 2e6 < found < 4e6
+    assert model.peaking_db([1.2, 1.1]) == pytest.approx(20 * np.log10(1.2))
+    assert model.peaking_db([1.1, 1.2]) == pytest.approx(20 * np.log10(1.2))
+    with pytest.raises(ValueError):
+        model.bandwidth_hz(tones, [1.0, 0.9, 0.8, 0.75])
+    with pytest.raises(ValueError):
+        model.bandwidth_hz(tones[::-1], gains)
+
+
+def test_advance_fit_reproduces_a_known_curve():
+    print("the oscillator's pulse fitted to a curve it can make gives that curve back")
+    parameters = (1.2, 5.0, -6.0)
+    errors = np.array([-12.0, -8.0, -4.5, -1.5, 2.0, 8.0, 20.0])
+    advances = model.pulse_flow(parameters, errors, 80.0)
+    found, misses = model.fit_advance(errors, advances, 80.0)
+    assert np.max(np.abs(misses)) < 0.01
+    setpoint, strength = model.setpoint_from_fit(found, 80.0)
+    assert model.pulse_flow(found, [setpoint], 80.0)[0] == pytest.approx(model.ADVANCE_TARGET_PS,
+                                                                         abs=0.01)
+    assert 0.2 < strength < 0.8
+    with pytest.raises(ValueError):
+        model.fit_advance(errors[:3], advances[:3], 80.0)
+
+
+def test_slow_ring_advance_is_larger():
+    print("a pulse on a slow ring (positive e) advances it more than on a fast one")
+    advances = model.pulse_flow((1.2, 5.0, -6.0), [-5.0, 5.0], 80.0)
+    assert advances[1] > advances[0] > 0
+
+
+def test_log_reading_and_garbled_lines(tmp_path):
+    print("the logic's log with u and d is read; a garbled line and a missing file fail")
+    header = "time_ps state t k r2 f c locked count u d\n"
+    path = tmp_path / "ctrl_log.txt"
+    path.write_text(header + "1000 LOCKED 00000011 2 1 37 18 1 1 5 16\n")
+    rows = model.read_log(path)
+    assert rows[0]["k"] == 2 and rows[0]["u"] == 5 and rows[0]["d"] == 16
+    path.write_text(header + "1000 LOCKED 0000x011 2 1 37 18 1 1 5 16\n")
+    with pytest.raises(spice.SimulationError):
+        model.read_log(path)
+    path.write_text(header + "1000 LOCKED 00000011 2 1 37\n")
+    with pytest.raises(spice.SimulationError):
+        model.read_log(path)
+    with pytest.raises(spice.SimulationError):
+        model.read_log(tmp_path / "missing.txt")
+    ftl = tmp_path / "ftl_log.txt"
+    ftl.write_text("time_ps integrator ki_mantissa ki_shift\n1000 2424832 22 8\n")
+    assert model.read_ftl_log(ftl)[1000] == (37.0, 22, 8)
+    ftl.write_text("time_ps integrator ki_mantissa ki_shift\n1000 abc 22 8\n")
+    with pytest.raises(spice.SimulationError):
+        model.read_ftl_log(ftl)

@@ -45,9 +45,10 @@ load fins on p2 to p5.
 The figures below come from the schematic, each from one run of benches/dco.py at its corner and
 temperature, with the run folder build/runs/dco_CORNER_TEMP (for example build/runs/dco_ss_105).
 Each folder holds the bench output (bench.out) and the tuning table (tuning.csv). These runs swept
-every band with a 1 ps step, which is the bench's `--all-bands` sweep at a finer step. The bench as it
-runs now (carry pairs, 4 ps sweep step) gives the same figures at ss 105 C to the digits of the
-table except fmax, which reads 4.921 GHz (see Running the bench).
+every band with a 1 ps step, which is the bench's `--all-bands` sweep at a finer step, and took the
+Kfine, fine span, power and code columns from detail runs that the bench no longer makes. The bench
+as it runs now gives fmin, fmax and the least overlap within 0.4 % of the table (see Running the
+bench).
 
 | corner | temp (C) | fmin (GHz) | fmax (GHz) | least overlap (%) | Kfine (MHz/code) | fine span (coarse steps) | power at 4 GHz (mW) | codes for 4.0 GHz (c, f) |
 |---|---|---|---|---|---|---|---|---|
@@ -108,20 +109,108 @@ its top band at ss 105 C, and one with 80 + 80 fin gate loads keeps 0.758
 (build/runs/dco_explore/fixed_load.txt). The top band is therefore set by gate loads, and the low
 end by the capacitors, which gives 3.06 GHz at ff 0 C from 2.02 GHz at tt.
 
+## Fine gain after calibration
+
+The sequencer trims the integral gain of the FTL from two counts of the ring, so that the loop
+gain holds at every band and corner. The bench repeats that calibration on its own measured
+frequencies for every divide ratio from 13 to 19, with the same arithmetic as the logic:
+
+| step | computation |
+|---|---|
+| count | whole DCO cycles in a window of W reference cycles, floor(f W Tref) |
+| band search | binary search of c at fine code 64 on 16-cycle counts against the FLL target 16 N (1 - FLL_SLOW 2^-16), FLL_SLOW = 74; a bit is kept while the count is at or above the target, then the neighbour on the far side is counted and the nearer band kept (the searched one on a tie) |
+| gain counts | D = C(16) - C(112) in windows of W = 96, so D = Kfine Tref 9216 |
+| trim | m = round(K 2^s / D) in 16 to 31 at the smallest shift s, K = GAIN_TARGET / 256 = 1274 / 256 |
+| calibrated code | the fine code where the ring runs at N fref / (1 + A* fref), A* = 4.5 ps, with the period interpolated between codes 16 and 112 |
+| local gain | Kfine_local from the codes 4 below to 4 above the calibrated code |
+| result | kfine_norm = Kfine_local Tref 9216 m 2^-s / K |
+
+A value of 1 means that the loop sees the gain that GAIN_TARGET was set for. What remains is the
+count quantisation (one count of D is 1.3 to 2.9 %), the rounding of the mantissa (up to 3 %) and
+the difference between the local slope and the secant from code 16 to 112. The bench prints the
+value furthest from 1 as kfine_norm (row fine_gain, 0.8 to 1.2), with kfine_norm_min and
+kfine_norm_max, and writes the calibration of every N to calibration.csv in its run folder.
+
+| corner | temp (C) | kfine_norm | least | greatest | D at N = 13 and 19 | run folder |
+|---|---|---|---|---|---|---|
+| tt | 0 | 1.045 | 0.970 | 1.045 | 34, 71 | build/runs/dco_bench_tt_0 |
+| tt | 105 | 0.963 | 0.963 | 1.032 | 36, 78 | build/runs/dco_bench_tt_105 |
+| ss | 0 | 1.026 | 0.981 | 1.026 | 35, 72 | build/runs/dco_bench_ss_0 |
+| ss | 105 | 1.015 | 0.996 | 1.015 | 38, 79 | build/runs/dco_bench_ss_105 |
+| ff | 0 | 0.971 | 0.971 | 1.027 | 35, 74 | build/runs/dco_bench_ff_0 |
+| ff | 105 | 1.045 | 0.967 | 1.045 | 36, 77 | build/runs/dco_bench_ff_105 |
+
+All figures come from the schematic.
+
+## Injection lock range
+
+The pulse on p1 can only pull the falling edge earlier. Each reference cycle a ring of
+free-running period T0 loses the lag l = N T0 - Tref against the reference, and in lock the pulse
+gives it back, so the ring is held only while 0 < l <= Dtau1, the largest advance of one pulse.
+The injection-locking reference gives, in its section on progressive multiphase injection, the lock
+range of a ring injected on one node as dw = -(dtau1 / Tinj) w0, where dtau1 < 0 is the change of
+that stage's delay. Here Tinj = Tref and dtau1 = -Dtau1, so the free-running frequency may lie up
+to Dtau1 f0 / Tref below N fref and never above it. The bench prints this as
+lock_range_theory_mhz.
+
+The bench measures the span at N = 16 on the ring, pulse_gen and inj_nmos of the injection bench,
+with the ring at the codes for 4.0 GHz from the calibration. It first finds Dtau1 with the
+injection bench's own search and prints it as dtau1_ps. It then runs two transients under a
+reference whose frequency ramps, so that the lag changes by about the same amount each cycle:
+
+| sweep | lag at the first and last cycle | cycles | first pulse |
+|---|---|---|---|
+| slow | 0.95 and 1.6 Dtau1 | 6 | where one pulse of the scan gives back the first lag |
+| fast | 0.07 and -0.07 Dtau1 | 4 | at e = 5 ps |
+
+The reference is a sine squared by tanh and fed through a kit BUFx4, which gives edges of about
+14 ps and no breakpoints. For every cycle the bench reads e from p5, as the loop does, the lag
+from the pulse spacing and the ring's own free period between pulses, and the advance that the
+pulse gave back, A = e(k) + l(k) - e(k+1). A cycle is held when neither e nor the edge moved by
+half a period and the pulse gave back at least 75 % of the lag in the lag's direction. The slow
+edge is the largest advance of a held cycle, which the error passes on its way out of lock however
+fast the sweep. The fast edge is the smallest lag of a held cycle. Each sweep must start held and
+end out of lock, or the bench fails. lock_range_mhz is the span of free-running frequency between
+the two edges at 250 MHz, N / (Tref + l_fast) - N / (Tref + l_slow).
+
+| corner | temp (C) | dtau1_ps | slow edge (ps) | fast edge (ps) | lock_range_mhz | theory (MHz) | ratio | run folder |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 41.84 | 41.02 | 0.28 | 40.33 | 41.87 | 0.963 | build/runs/dco_bench_tt_0 |
+| ss | 105 | 58.37 | 69.70 | 0.47 | 68.04 | 58.34 | 1.166 | build/runs/dco_bench_ss_105 |
+| ff | 0 | 38.03 | 38.06 | 0.08 | 37.62 | 38.06 | 0.988 | build/runs/dco_bench_ff_0 |
+
+The figures come from the schematic. The ss run used the previous slow sweep (0.95 to 1.3 Dtau1
+over 5 cycles), which also ended out of lock.
+
+Both figures describe a one-sided range. In every fast sweep the ring is held while the lag is
+positive and lost at the first negative lag (-1.6 to -2.1 ps), because a pull-down gives back an
+advance but never a delay. The measured span therefore runs from just above zero lag to the
+largest advance, as the reference's formula says. The fast edge reads up to one sweep step (about
+2 ps) above zero, so the measured span can be up to 5 % short. At tt and ff the slow edge matches
+Dtau1 within 2 %, so a ring held by a pulse every cycle gains no more than what one pulse into the
+free ring gives back. At ss 105 C the advance rises steeply just below the point where it drops to
+a delay. Single pulses gave 58.4 ps at e = 74.9 ps, 68.3 ps at 77.4 ps and 89.8 ps at 78.6 ps,
+and -56 ps at 80 ps (runs in build/runs/dco_lock_ss105). The injection bench's search stops at
+74.9 ps, while the held sweep reached 69.7 ps, so the measured range is 17 % wider than the
+theory. Above a slope of 2 the error does not settle on one value and alternates from cycle to
+cycle, so the top of that range is held without a steady phase.
+
+The lock range adds about 170 to 250 s of CPU, so it runs at one temperature a corner, the one of
+0 and 105 C nearest the corner's own (tt and ff at 0 C, ss at 105 C). The other runs print no
+lock range figures.
+
 ## Running the bench
 
 Run the bench from the project folder, one corner at a time.
 
     .venv/bin/python benches/dco.py --corner ss --temp 105 --run-dir build/runs/dco_ss_105
 
-The bench probes the top band (c = 0, f = 0) and the bottom band (c = 63, f = 127) to size its
-runs. It then runs the 20 bands of the carry pairs (below) at fine 0 and 127, each transient about
-five predicted periods long and measured over its last three. The bottom probe is used as its own
-sweep point because it ran the same codes with a longer lead-in. Next it brackets the band for
-4.0 GHz with a few more bands, runs the neighbours of that band at fine 0 for the coarse step, and
-runs three longer transients (11.5 periods, measured over the last eight) around the 4.0 GHz code
-for Kfine (over 16 codes) and the supply power. It fails if any run fails or does not oscillate,
-or if the measured bands do not bracket 4.0 GHz.
+The bench probes the top band (c = 0, f = 0) and the bottom band (c = 63, f = 127), which give
+fmax and fmin and size the other runs. It then runs the 20 bands of the carry pairs (below) at
+fine 0 and 127, each transient about five predicted periods long and measured over its last three.
+Next it calibrates every divide ratio (about 45 short runs), and last it measures the lock range.
+It fails if any run fails or does not oscillate, if a calibrated code falls outside the fine
+range, or if a sweep does not cross its edge of lock.
 
 Add `--all-bands` to sweep every band at both fine ends (128 runs) in place of the carry pairs.
 Add `--plot` to write doc/img/dco_tuning_tt.png, together with `--all-bands` so that the curves
@@ -129,15 +218,18 @@ hold every band. The module constant CELLS lists the leaf cells that the bench n
 
 | figure | meaning |
 |---|---|
-| fmin_ghz, fmax_ghz | lowest and highest frequency over all codes |
+| fmin_ghz, fmax_ghz | lowest and highest frequency over all codes, from the probes |
 | overlap_pct | least overlap of adjacent bands |
-| kfine_mhz | fine gain near 4.0 GHz, from codes 8 below to 8 above the 4.0 GHz code |
-| power_4g_mw | mean power from vdd at the codes nearest 4.0 GHz |
-| band_4g, fine_4g | the codes for 4.0 GHz |
-| fine_span_steps | fine span over the mean coarse step at that band |
+| kfine_norm, kfine_norm_min, kfine_norm_max | normalised fine gain after the trim, the value furthest from 1, the least and the greatest over N = 13 to 19 |
+| kfine_mhz | local fine gain at the calibrated code for N = 16 |
+| power_4g_mw | mean supply power of the two local runs for N = 16 |
+| band_4g, fine_4g | band for N = 16 and the fine code for 4.0 GHz in it |
+| fine_span_steps | fine span (codes 16 to 112, scaled to 127 codes) over the coarse step at fine 64 |
+| dtau1_ps | largest advance of one pulse, from the injection bench's search |
+| lock_range_mhz, lock_range_theory_mhz, lock_range_ratio | measured span of free-running frequency at N = 16, the reference's formula, and their ratio |
 
 The run folder also receives tuning.csv with the frequencies of every band that was run and the
-overlap of every pair of which both bands were run.
+overlap of every pair of which both bands were run, and calibration.csv.
 
 ### Swept bands
 
@@ -157,54 +249,36 @@ found at its lowest or highest pair, and the bench runs exactly these 11 of the 
 | 4 | 15/16, 47/48 | 2 |
 | 5 | 31/32 | 1 |
 
-Either code only adds load, so fmax is found at c = 0, f = 0 and fmin at c = 63, f = 127, and
-both lie in this set.
-
 The subset was checked against a full sweep at ss 105 C (`--all-bands`, 4 ps sweep step, run
 folder build/runs/dco_cpu/all_bands, schematic). Both find the least overlap of 22.76 % at the
-pair 15/16, and every other figure that comes from the sweep (fmin, fmax, the codes for 4.0 GHz and
-the fine span) is the same in both. The full sweep at a 1 ps step (build/runs/dco_cpu/before) also
-finds its least overlap, 22.77 %, at the pair 15/16. Within every class but one, the least
-overlap of the full sweep lies at an end of the class. In the class with two trailing ones, the
-pair 35/36 (26.23 %) lies 0.03 points below the end pair 59/60 (26.26 %) and 3.5 points above the
-least overlap of all pairs. Run `--all-bands` at a corner to record the full curves when the coarse
-bank changes.
-
-The band for 4.0 GHz is the band whose fine span holds 4.0 GHz nearest its middle. The position of
-4.0 GHz in a band's span falls as the band rises, so the bench interpolates between the two
-measured bands that straddle the middle of the span and runs the two bands around the estimate
-until two adjacent bands straddle it. At ss 105 C that took one more band (c = 5), and c = 6 at
-fine 0 for the coarse step.
+pair 15/16. Within every class but one, the least overlap of the full sweep lies at an end of the
+class. In the class with two trailing ones, the pair 35/36 (26.23 %) lies 0.03 points below the
+end pair 59/60 (26.26 %) and 3.5 points above the least overlap of all pairs. Run `--all-bands` at
+a corner to record the full curves when the coarse bank changes.
 
 ### Step caps and run time
 
-| runs | step cap | difference against a 1 ps step at ss 105 C |
+| runs | step cap | effect at ss 105 C |
 |---|---|---|
-| probes, sweep and bracketing | 4 ps, and at most a fiftieth of the predicted period | periods longer by 0.11 to 0.50 ps (0.014 to 0.25 %) over all 128 sweep runs, fmax 4.921 against 4.933 GHz, least overlap 22.76 against 22.77 % |
-| the two Kfine runs (8 codes below and above) | 2 ps | both periods longer by 0.07 ps, kfine_mhz 1.5235 against 1.5244 |
-| the run at the 4.0 GHz code (power, fine_4g) | 1 ps | kept, because a 2 ps step lengthens the period by 0.07 ps, which is 0.8 of a fine code and moves fine_4g from 44 to 43, and a 4 ps step by 0.36 ps |
+| probes (fmin, fmax) | 4 ps, and at most a fiftieth of the period | periods 0.014 to 0.25 % longer than at 1 ps |
+| carry-pair sweep | a fiftieth of the predicted period | frequencies 0.1 to 0.3 % below a 4 ps sweep, least overlap 22.99 against 22.76 % at the same pair, other pairs up to 1 point higher |
+| calibration | 4 ps | local gain 1.5 % above a run of 10.5 periods at a 1 ps cap (band 5, codes 40 and 48), the span from code 16 to 112 within 0.1 % |
+| lock range | the injection bench's caps, 4 ps for the sweeps | a sweep that stops on a too-small step runs at 2 ps, and the next sweep then starts at that cap |
 
-The longer periods lower fmax by 0.25 % at ss 105 C, which is on the safe side of its limit. The
-other corners were not rerun. The 4 ps step also moves the estimate of the 4.0 GHz code, around
-which the Kfine runs are placed, from 47 to 43 at ss 105 C. The code found from the detail runs is
-44 in both cases, and kfine_mhz reads 1.5235 against 1.5182 MHz because its 16 codes are now
-centred nearer that code. The supply power is integrated from the first to the last measured edge,
-with the current interpolated at both edges, which raised power_4g_mw by 0.06 % on the same run.
+The comparison runs are build/runs/dco_accuracy_ss (calibration caps), build/runs/dco_step_ss105
+(sweep cap) and build/runs/dco_gain_ss105 (sweep at 4 ps), all from the schematic.
 
-The comparison runs are build/runs/dco_cpu/before (the bench with every band and a 1 ps step),
-build/runs/dco_cpu/all_bands and build/runs/dco_cpu/steps (the three detail runs at 1, 2 and 4 ps),
-all at ss 105 C from the schematic.
+The CPU time below was measured with `/usr/bin/time` around the bench command, with two bench runs
+and other jobs sharing the 8-core machine.
 
-The CPU time of one bench run at ss 105 C, the slowest corner, was measured with `/usr/bin/time -f
-"%U user %S sys %e wall"` around the bench command, which counts the ngspice processes. Other jobs
-shared the 8-core machine during every measurement (load average 3 to 7), so a run on an idle
-machine takes less.
-
-| sweep | transients | CPU (s) | run folder |
+| corner | temp (C) | lock range | CPU (s) |
 |---|---|---|---|
-| carry pairs (default) | 47 | 181, 206 and 203 in three runs | build/runs/dco_cpu |
-| every band (`--all-bands`, detail runs all at 1 ps) | 132 | 592 | build/runs/dco_cpu/all_bands |
-| every band at a 1 ps step (the bench before the step caps) | 133 | 2073 | build/runs/dco_cpu/before |
+| tt | 0 | yes | 377 |
+| tt | 105 | no | 139 |
+| ss | 0 | no | 107 |
+| ss | 105 | yes | 229 |
+| ff | 0 | yes | 370 |
+| ff | 105 | no | 118 |
 
 The bench loads the ring nodes with stand-ins for the blocks on them: a 24-fin NMOS drain with its
 gate low on p1, a 2 + 2 fin inverter on p2 and 4 + 4 fin inverters on p3 to p5, each on its own

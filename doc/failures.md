@@ -378,3 +378,48 @@ and injection_final2_ff). b was unaffected because every point shared the error.
 now compares each run with a schedule run at its own cap. Starting every later run at 1 ps
 instead cost more CPU (214 against 206 s, build/runs/injection_final3_ff), because the runs that
 pass at 2 ps then ran at 1 ps as well, so it was dropped.
+
+### Lock-range sweeps read held cycles wrongly
+
+The first lock-range sweeps of the DCO bench judged a cycle held when the error moved by less than
+half the lag. On the fast sweep at tt the error trails a falling lag, so cycles at 6 ps of lag read
+as lost and the span came out at 0.69 of the theory (build/runs/dco_lock_tt25). A count of p1
+falls between pulses then flagged a slip wherever e crossed zero, and at ss 105 C a pulse that
+moved the edge by more than half a period looked held, because e wrapped to a small change. A
+cycle is now held when the pulse gives back at least 75 % of the lag in its direction and neither
+e nor the advance moves by half a period.
+
+### Lock-range sweep plan off by the step cap
+
+The sweep's lags were planned from the injection bench's schedule at 2 ps, but the sweep ran at
+4 ps, where the ring is slower, so every lag read 5 to 6 ps high. At ff the sweeps stop on a
+too-small step and run again at 2 ps, which moved the lags the other way, and the fast sweep began
+at a negative lag and failed (build/runs/dco_bench_ff_0). The bench now plans from a schedule at
+the sweep's own cap and moves the second sweep to the cap that the first one ran at. The slow sweep
+at ff also ended still in lock, because its advance falls gently past the top, so it now runs to
+1.6 Dtau1 over 6 cycles.
+
+### Probe and sweep at different step caps
+
+With the carry-pair sweep at 50 steps a period and the bottom probe at 4 ps reused as the sweep
+point of band 63, the overlap of the pair 62/63 at ss 105 C read 28.3 % against 23.4 %. The
+probes now give only fmin and fmax, and the sweep runs band 63 itself.
+
+## Loop model failures
+
+### Divider window one ring edge late
+
+The model harness first sampled ce only while the divider reset was low, so the p4 edge that
+follows the release was not counted and the window opened 1.2 periods after the pulse. The TDC
+then never updated. ce is now sampled whatever the reset, as in div_clock.
+
+### Verilog-A phase offset lost
+
+OpenVAF's idt ignored its initial-condition argument in the transient, so every ring started at
+phase 0. The start phase is now added outside the integral.
+
+### Frozen ring ran slow for a cycle
+
+A ring held still until the first start window ran at the window integral's speed, which ended a
+little short of one and slowed the first cycle by about 6 ps. It now runs at full speed once half
+the window has passed.
