@@ -72,7 +72,7 @@ bash .ci/run
 `make test` is the test command itself: pytest on `tests/`, then `signoff run` on every
 configuration in `signoff/`, failing on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-Other targets: `make setup`, `make netlists`, `make rtl`, `make dco-bench CORNER=ss` and `make dco-sweep CORNER=ss TEMP=105`, which sweeps all 64 bands where CI sweeps the carry pairs (see doc/dco.md).
+Other targets: `make setup`, `make netlists`, `make rtl`, `make logic`, `make model CORNER=tt`, `make bench BENCH=tdc CORNER=ss`, `make dco-bench CORNER=ss` and `make dco-sweep CORNER=ss TEMP=105`, which sweeps all 64 bands where CI sweeps the carry pairs (see doc/dco.md).
 
 ## CPU time and the loop bench
 
@@ -101,10 +101,11 @@ were saturated fast and the FTL first moved the wrong way for a few cycles. The 
 33 minutes at tt and ss under CI's load and about 21 minutes alone, and the bench as a whole,
 with its six free-running runs that find the band and fine gain, about 36 minutes. At ff the
 stopped run and the 2 ps rerun take about an hour, and the whole `.ci/run` took 61 minutes. Every corner is over the specification's
-30-minute line, where it lets two shorter runs (a settling run on behavioural oscillator and
-dividers, and ten reference cycles on transistors) stand in. Those two runs are not built, so the
-loop bench runs the whole settling run on transistors at every corner, and CI takes over an hour
-instead of its 30-minute aim. Both are on `signoff/pending` (`loop_two_runs`).
+30-minute line, where it lets two shorter runs stand in. CI's loop bench now runs those two: the
+model's settling run, fitted at the corner, and a transistor run started in lock with a phase and
+a frequency step. `make loop CORNER=tt` still runs the full settling run (`--at full=1`). The
+two-run bench had not been run to the end when it landed, so `loop_two_runs` and
+`model_agreement` stay on `signoff/pending`.
 
 ## Layout of the tree
 
