@@ -9,7 +9,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: setup netlists rtl loop dco-bench bench logic model dco-sweep test clean
+.PHONY: setup netlists rtl loop dco-bench bench logic model dco-sweep test datasheet clean
 
 # Run one bench through signoff sim, which prints the figures and the rows and exits 1 when a row
 # is unmet or not measured yet. The target fails only when a run of the bench did not finish
@@ -81,6 +81,10 @@ test: setup
 	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	  [ $$status -eq 0 ] || exit 1; \
 	done
+
+# doc/datasheet.md from the last sign-off run that make test left in build/signoff
+datasheet: .venv/ok
+	$(PYTHON) -m ringinject.datasheet --run build/signoff/ringinject --out doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -20,7 +20,7 @@ FMAX_GHZ = {"tt": 7.7, "ss": 6.6, "ff": 9.2}
 
 FREF = 250e6
 WINDOW_RATIOS = tuple(range(13, 20))
-FMAX_RATIOS = (8, 11, 13, 16, 19, 31)
+FMAX_RATIOS = (8, 13, 19, 31)
 WINDOWS = 1
 FIT_LOADS = (5e-15, 25e-15)
 TUNE_TOLERANCE = 0.02

@@ -34,20 +34,22 @@ Findings on the plan
      - serious
      - A reference window retimed onto a ring edge gates the divider, and the count is read one
        cycle after the window closes.
-     - Divider bench in cal16 (``cal16_ok``). The gated-count logic comes with band search and is
-       pending.
+     - Divider bench in cal16 (``cal16_ok``), and the logic bench, whose band search counts the
+       gated /16 output at N = 13, 16 and 19 for the tt, ss and ff parameter sets.
    * - DR-3
      - Binary search with the fine code at mid-scale leaves targets out of fine reach, and FLL had
        no exit.
      - serious
      - Count the neighbouring band and keep the nearer; a fine rail moves band; repeated misses end
        in cal_fail.
-     - Pending: logic bench sweep of the target across one band step.
+     - Logic bench cases ``band_step_0`` to ``band_step_4`` (target moved across one band step)
+       and ``fll_one_count_fast``/``fll_one_count_slow``, for the tt, ss and ff parameter sets.
    * - DR-4
      - A target above the top band ended the search at an unmeasured band and hung the sequencer.
      - serious
      - An end band is counted once more at its far fine rail, and cal_fail is decided from it.
-     - Pending: logic bench cases above and below the band range.
+     - Logic bench cases ``above_top_band`` and ``below_bottom_band``, which must end in a
+       flagged cal_fail (``cal_fail_flagged``), and the cold starts at N = 19.
    * - DR-5
      - Restarting the divider on a reference edge marks the wrong cycle for half the start phases,
        so the TDC saturates.
@@ -72,13 +74,14 @@ Findings on the plan
    * - DR-8
      - FLL aimed at zero error, the edge of the one-sided lock range.
      - serious
-     - FLL aims at e* slow with 128-cycle windows.
-     - Pending: model cold start and the logic bench.
+     - FLL aims at e* slow with 128-cycle windows. See RV-7 for the revised aim.
+     - Logic bench cold starts from 8 ring phases at N = 13, 16 and 19, and the model's
+       ``cold_lock_us`` at every corner and N.
    * - DR-9
      - A write of N while locked needs a band beyond the old fine reach.
      - serious
      - A write to the divide ratio restarts from band search with injection off.
-     - Pending: logic bench case that changes N while locked.
+     - Logic bench case ``write_n_while_locked``.
    * - DR-10
      - A 2.5 GHz low end at tt puts fmin above 3.2 GHz at ff, and the ss coarse step leaves about
        9 % of overlap.
@@ -91,7 +94,8 @@ Findings on the plan
      - Jitter-transfer peaking reaches 1.9 dB when the injection strength b falls to 0.7.
      - moderate
      - g centred at 0.09 and b of at least 0.95.
-     - Injection bench ``injection_strength`` (own row). Peaking waits for the model.
+     - Injection bench ``injection_strength`` (own row, out of reach, see DR-13) and the model's
+       ``jtf_peaking_db`` at every corner and N, with the measured b.
 
 Findings from simulation
 ------------------------
@@ -126,10 +130,11 @@ plan's text was not edited.
        shares the edge with the injector, and a larger injector raises b slowly (0.75 at four
        times the fins) while it raises A.
      - serious
-     - None yet. The FTL's gain acts as g/b, so KI must be set for the measured b, and the
-       peaking row must be judged by the model with the measured b.
-     - Injection bench ``injection_strength`` (own row, pending). The model rows wait for the
-       model.
+     - The FTL's gain acts as g/b, so KI is set for b measured at the set-point (RV-1) and the
+       model carries the fitted A(e). Three attempts and an ideal pull-down show 0.95 out of reach
+       for one injected node (``doc/attempts``).
+     - Injection bench ``injection_strength`` (out of reach, printed unmet), ``b_setpoint`` at
+       every corner, and the model rows at every corner and N.
 
 Second review of the plan
 -------------------------
@@ -150,10 +155,10 @@ case below held for the plan as written.
        is low does nothing, and a ring left 3.5 ps slow drifts over up to half a period before
        the pulse meets a falling edge (31 cycles at N = 13, 99 if FLL exits one count off), so a
        good chip can end in cal_fail.
-     - Not built yet. The pull-in length is a register, and the loop run at tt shows the drift
-       (e from 27.7 ps at the first pulse, the TDC reading the set-point about 13 cycles later). The rule for the
-       calibrating sequencer is in ``doc/ctrl.md``.
-     - Pending: model cold start from several ring phases.
+     - Fixed in the sequencer. INJ holds the fine code so the ring runs 7 ps a cycle slow for
+       PULLIN pulses (60 by default) before the divider restarts (RV-7).
+     - Logic bench cold starts from 8 ring phases at N = 13, 16 and 19, and the model's
+       ``cold_lock_us`` (worst of 8 ring phases) at every corner and N.
    * - 2
      - 15 mV of threshold mismatch moves the TDC set-point by about 3.4 ps at 3 sigma, over twice
        its budget, and nothing trims it.
@@ -163,9 +168,10 @@ case below held for the plan as written.
    * - 3
      - In lock the TDC acts as a comparator, so the FTL's gain, and its bandwidth, are far above
        the plan's linear figure.
-     - Not built yet. The loop run at tt shows the comparator: the reading dithers between codes
-       1 and 2.
-     - Pending: the model's bandwidth row, measured with a stimulus well below one LSB.
+     - Fixed by the dither DAC u (RV-2), which spans 7/8 of an LSB in 8 steps, and lock judged on
+       the mean reading of each dither period (RV-8).
+     - The model's ``ftl_bw_mhz``, measured with a stimulus well below one LSB, at every corner
+       and N. The dither DAC's span is the TDC bench's ``dither_span_lsb``.
    * - 4
      - The divider's count format is undefined, and no transistor run covers calibration counting
        or N other than 16.
@@ -176,6 +182,69 @@ case below held for the plan as written.
        cal16 windows with freezes), ``fmax_ok`` (N = 8 to 31 at the corner's fastest clock).
    * - 5
      - The model-agreement row fits b to the same response it checks, and hardly sees the FTL.
-     - Not built yet. The rule (b from the injector bench, a frequency step as well as a phase
-       step, the larger error reported) is kept for the model.
-     - Pending: loop bench ``model_error_pct``.
+     - Fixed in the loop bench. b comes from the injection fit, the transistor run makes a phase
+       step and a frequency step, and the larger error is reported.
+     - Loop bench ``model_error_pct`` at every corner (``doc/loop.md``).
+
+Review of the revised plan
+--------------------------
+
+After the first loop locked on transistors, the plan was revised: the set-point moved to the
+1|2 TDC boundary, KI was set for the measured b, a start-delay DAC pair was added for dither and
+trim, the pull-in was lengthened and CI's loop moved to the two runs. A reading of the revision
+against the measured figures, by arithmetic only, raised eight findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - b measured near e = +3.5 ps (0.57 to 0.60) is not b at the new set-point (0.44 to 0.47),
+       so a g of 0.054 runs the loop at 6.9 MHz.
+     - serious
+     - b is measured at the set-point, and g is centred at 0.036 within ±12 %.
+     - Injection bench ``b_setpoint`` at every corner (0.465 tt, 0.441 ss, 0.473 ff) and at
+       N = 13 and 19 at tt. The model's ``ftl_bw_mhz`` at every corner and N.
+   * - RV-2
+     - One 4-bit DAC cannot carry both a one-LSB dither and a ±5 ps trim.
+     - serious
+     - A 5-bit trim DAC of about 0.5 ps steps and a 3-bit dither DAC at one eighth of a tap unit.
+     - TDC bench ``trim_step_ps``, ``dither_span_lsb`` at every corner and at N = 13 and 19 at tt.
+   * - RV-3
+     - A trim by counting the free-running ring resolves one fine code, 1.45 ps of A.
+     - serious
+     - The trim measures A with injection on by skipping a pulse.
+     - Not built: the skip-pulse trim is not in the sequencer yet, and TRIM holds the code that
+       you write (``signoff/pending``, setpoint_trim).
+   * - RV-4
+     - A count with injection off drops lock for 4 us and turns cold start into 7.4 to 8.2 us.
+     - serious
+     - The trim runs in LOCKED with lock held, outside cold start.
+     - The model's ``cold_lock_us`` runs no trim. The trim case itself waits for RV-3.
+   * - RV-5
+     - A spur taken over the stepped cycles reads 0.6 ps of mean A too high.
+     - serious
+     - The transistor run starts in lock with a whole undisturbed dither period for spur, power,
+       count and sign, then the two steps.
+     - Loop bench ``spur_dbc`` and ``model_error_pct`` at every corner (``doc/loop.md``).
+   * - RV-6
+     - CI's CPU passes 100 minutes with sweeps over N and mismatch seeds at every corner.
+     - moderate
+     - Sweeps over N and seeds run at tt only, on the shortest deck.
+     - ``make test`` prints the CPU seconds of every bench run and their total.
+   * - RV-7
+     - FLL aimed at a fast ring once e* is -3.5 ps, so pull-in from the worst phase at N = 13
+       took about 130 cycles.
+     - moderate
+     - FLL aims at the ring running A(e*) slow, and INJ holds +7 ps a cycle.
+     - Logic bench cold starts from 8 ring phases at N = 13, 16 and 19 (2.5 to 3.2 us).
+   * - RV-8
+     - With dither on, one excursion reads 3 codes and restarts a 32-cycle lock count.
+     - moderate
+     - Lock is judged on the mean reading of each 8-cycle dither period.
+     - Logic bench cold starts and the model's ``cold_lock_us``.

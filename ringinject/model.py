@@ -162,7 +162,12 @@ def fit_dco(ctx):
     # weight the fine ends, which set Kfine, above the span, which only picks bands
     weights = np.where((fine == 0) | (fine == CODES - 1), 4.0, 1.0)
     terms = period_terms(coarse, fine)
-    coefficients, *_ = np.linalg.lstsq(terms * weights[:, None], measured * weights, rcond=None)
+
+    # Fit without the f^2 term, because the fine bank is linear in its code. A free f^2 term
+    # took up the coarse misfit at ss and made the period fall with the fine code.
+    linear = terms[:, :5]
+    coefficients, *_ = np.linalg.lstsq(linear * weights[:, None], measured * weights, rcond=None)
+    coefficients = np.append(coefficients, 0.0)
     error = terms @ coefficients - measured
     for (band, code), value, miss in zip(keys, measured, error):
         spice.log(f"  c {band:2d} f {code:3d}: {value:8.2f} ps, fit {miss:+.3f} ps")

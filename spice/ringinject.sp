@@ -4,7 +4,7 @@
 * output drivers and input cells, so each block sees its real driver and load.
 .subckt ringinject vdd vss ref
 + cl5 cl4 cl3 cl2 cl1 cl0 fl6 fl5 fl4 fl3 fl2 fl1 fl0 nl4 nl3 nl2 nl1 nl0
-+ cal16l cel injl drstl
++ cal16l cel injl drstl dl4 dl3 dl2 dl1 dl0 ul2 ul1 ul0
 + tl7 tl6 tl5 tl4 tl3 tl2 tl1 tl0 ql3 ql2 ql1 ql0 cntl clk_out
 
 * codes and controls from ctrl
@@ -30,6 +30,14 @@ Xbuf_cal16 vss vdd cal16l cal16 HB1xp67_ASAP7_75t_R
 Xbuf_ce vss vdd cel ce HB1xp67_ASAP7_75t_R
 Xbuf_inj vss vdd injl inj_en HB1xp67_ASAP7_75t_R
 Xbuf_drst vss vdd drstl div_rst HB1xp67_ASAP7_75t_R
+Xbuf_d4 vss vdd dl4 d4 HB1xp67_ASAP7_75t_R
+Xbuf_d3 vss vdd dl3 d3 HB1xp67_ASAP7_75t_R
+Xbuf_d2 vss vdd dl2 d2 HB1xp67_ASAP7_75t_R
+Xbuf_d1 vss vdd dl1 d1 HB1xp67_ASAP7_75t_R
+Xbuf_d0 vss vdd dl0 d0 HB1xp67_ASAP7_75t_R
+Xbuf_u2 vss vdd ul2 u2 HB1xp67_ASAP7_75t_R
+Xbuf_u1 vss vdd ul1 u1 HB1xp67_ASAP7_75t_R
+Xbuf_u0 vss vdd ul0 u0 HB1xp67_ASAP7_75t_R
 
 * results to ctrl
 Xbuf_t7 vss vdd t7 tl7 HB1xp67_ASAP7_75t_R
@@ -55,7 +63,7 @@ Xpulse vdd vss ref inj_en pulse pulse_copy pulse_gen
 Xinj vdd vss pulse p1 inj_nmos
 
 * timing error
-Xtdc vdd vss pulse_copy p5 win c5 c4 c3 c2 c1 c0 t7 t6 t5 t4 t3 t2 t1 t0 tdc
+Xtdc vdd vss pulse_copy p5 win c5 c4 c3 c2 c1 c0 d4 d3 d2 d1 d0 u2 u1 u0 t7 t6 t5 t4 t3 t2 t1 t0 tdc
 
 * divider, its reset release and the window
 Xdivider vdd vss p4 ce n4 n3 n2 n1 n0 rst cal16 dout q3 q2 q1 q0 divider
@@ -81,6 +89,14 @@ Cw_cal16 cal16 vss {cwire*cap_scale}
 Cw_ce ce vss {cwire*cap_scale}
 Cw_inj_en inj_en vss {cwire*cap_scale}
 Cw_div_rst div_rst vss {cwire*cap_scale}
+Cw_d4 d4 vss {cwire*cap_scale}
+Cw_d3 d3 vss {cwire*cap_scale}
+Cw_d2 d2 vss {cwire*cap_scale}
+Cw_d1 d1 vss {cwire*cap_scale}
+Cw_d0 d0 vss {cwire*cap_scale}
+Cw_u2 u2 vss {cwire*cap_scale}
+Cw_u1 u1 vss {cwire*cap_scale}
+Cw_u0 u0 vss {cwire*cap_scale}
 Cw_en en vss {cwire*cap_scale}
 Cw_pulse pulse vss {cwire*cap_scale}
 Cw_pulse_copy pulse_copy vss {cwire*cap_scale}

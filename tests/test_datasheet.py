@@ -1,0 +1,73 @@
+"""Datasheet generator"""
+
+import pytest
+
+from ringinject import datasheet
+
+CONFIG = """\
+[[spec]]
+name = "ftl_bandwidth"
+figure = "model.ftl_bw_mhz"
+about = "Loop bandwidth (model)"
+
+[[spec]]
+name = "output_edge"
+figure = "outbuf.edge_ps"
+about = "Far-end edge (transistors)"
+"""
+
+TABLE = """\
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Loop bandwidth (model) | at least 3, at most 6 | 3.7 | MHz | ss ndiv=16 | 3.7 | 4.1 | met |
+| Far-end edge (transistors) | at most 25 | 16.5 | ps | ss | 6.9 | 16.5 | met on the schematic |
+"""
+
+
+def write_run(tmp_path, table=TABLE):
+    spec = tmp_path / "run" / "spec"
+    (spec / "model" / "tt_ndiv_16").mkdir(parents=True)
+    (spec / "table.md").write_text(table)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                     "output_edge,ss,16.5,ps,schematic\n")
+    (spec / "model" / "tt_ndiv_16" / "command.log").write_text(
+        "[model] fitting\nfitted_loop_gain = 0.0337\n    x = f(y)\n")
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    return tmp_path / "run", config
+
+
+def test_rows_carry_their_source_and_pending(tmp_path):
+    run, config = write_run(tmp_path)
+    pending = tmp_path / "pending"
+    pending.write_text("ringinject:spec:ftl_bandwidth   not met at ff\n")
+    text = datasheet.build(run, config, pending)
+    assert "| ftl_bandwidth | at least 3, at most 6 | 3.7 | MHz | ss ndiv=16 | model | met, pending |" in text
+    assert "| output_edge | at most 25 | 16.5 | ps | ss | schematic | met on the schematic |" in text
+    assert "| fitted_loop_gain |  | 0.0337 |" in text
+
+
+def test_printed_figures_skip_code_lines(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("a = 1.5\nb = -2e-3\n  outputs = logic_outputs(vvp)\nc = nan\n")
+    assert datasheet.printed_figures(log) == pytest.approx({"a": 1.5, "b": -0.002, "c": float("nan")},
+                                                           nan_ok=True)
+
+
+def test_missing_table_fails(tmp_path):
+    run, config = write_run(tmp_path)
+    (run / "spec" / "table.md").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.build(run, config, tmp_path / "none")
+
+
+def test_garbled_table_fails(tmp_path):
+    run, config = write_run(tmp_path, TABLE.replace("| met |\n", "| met | extra |\n"))
+    with pytest.raises(datasheet.DatasheetError, match="cells"):
+        datasheet.build(run, config, tmp_path / "none")
+
+
+def test_row_in_no_configuration_fails(tmp_path):
+    run, config = write_run(tmp_path, TABLE.replace("Far-end edge", "Near-end edge"))
+    with pytest.raises(datasheet.DatasheetError, match="no configuration"):
+        datasheet.build(run, config, tmp_path / "none")

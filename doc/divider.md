@@ -120,8 +120,8 @@ The bench runs the divider and retime on a five-stage bench ring whose node load
 it runs at N x 250 MHz for each N from 13 to 19. It releases rst on a pulse_copy edge aligned
 with a p1 fall, as the loop does, and counts p2 and p4 cycles against win and dout over the first
 window. It then checks two cal16 windows with a freeze after each at the corner's fastest ring,
-and the ratio at N = 8, 11, 13, 16, 19 and 31 on a clock source at that speed, two pulses at
-each.
+and the ratio at N = 8, 13, 19 and 31 on a clock source at that speed, two pulses at each.
+N = 8 and 31 are the ends of the divider's range and 13 and 19 the ends of the product's.
 
 | figure | meaning |
 |---|---|

@@ -423,3 +423,29 @@ phase 0. The start phase is now added outside the integral.
 A ring held still until the first start window ran at the window integral's speed, which ended a
 little short of one and slowed the first cycle by about 6 ps. It now runs at full speed once half
 the window has passed.
+
+### Fitted period fell with the fine code at ss
+
+The first CI run of the model bench stopped at ss for N = 16 and 19 with "the fitted period does
+not rise with the fine code in band 5". The period fit had a free f² term, which took up the
+misfit of the quadratic in the coarse code (up to 2 ps at ss) and came out at -3.8e-4 ps a
+code². Over the code range that codes_for searches, the period then fell with the fine code.
+The fine bank is a set of switched gate loads and its period is linear in the code (the ends and
+middle of band 0 at ss lie within 0.01 ps of a line), so the fit now leaves f² out. The ss model
+run at N = 16 then gave 3.74 MHz, 0.73 dB and 2.50 us (model, run build/runs/model_ss16 of a
+clone).
+
+## Loop bench failures
+
+### Harness and core disagreed on the DAC ports
+
+The first CI run of the two-run loop bench stopped before any simulation with "harness and core
+disagree: driven dl0..dl4, ul0..ul2". The logic had gained the trim and dither outputs d and u,
+and the harness drove them, but the core had no ports for them. The core now takes dl4..dl0 and
+ul2..ul0 through kit buffers, as it takes the other codes, and passes d and u to the TDC.
+
+### Records of the out-of-reach row were taken as text
+
+The injection_strength row listed its three attempts as sentences, and signoff read each one as
+the path of a record file, so the row errored. The three attempts are now records in
+doc/attempts/, one file each.

@@ -29,7 +29,7 @@ not fitted, because the scan does not pair there.
 
 | number | how it is fitted |
 |---|---|
-| T(c, f) | free runs of the DCO through kit buffers (benches/dco.py's deck): 8 bands at fine code 64 and both fine ends of the bands nearest N = 13, 16 and 19, least squares, the fine ends weighted 4 |
+| T(c, f) | free runs of the DCO through kit buffers (benches/dco.py's deck): 8 bands at fine code 64 and both fine ends of the bands nearest N = 13, 16 and 19, least squares, the fine ends weighted 4, with t02 held at 0 because the fine bank is linear in its code |
 | A(e), pulse delay | the injection bench's own runs (benches/injection.py) at the codes for N: 7 pulses aimed at e = -12 to 20 ps |
 | set-point e* and b | e* is where the fitted A(e) is 4.5 ps, the set-point trim's target, and b is the slope there |
 | TDC taps and LSB | one run of tdc_taps at the band for N, start driven by an edge; the eight tap delays become the boundaries, and LSB is their mean step |
