@@ -109,27 +109,48 @@ def main(argv):
         spice.log(f"cold start from ring phase {phase:.3f}: locked after {lock:.3f} us")
         times.append(lock)
 
-    # FTL bandwidth and jitter transfer under the stimulus
+    # identify the loop's gain under the stimulus
+    # The tones ask for a slip of LSB/16 a cycle, a seventh of one fine code, so their own gains
+    # scatter about the loop equations with the fine code's limit cycle. The figures therefore
+    # come from the loop equations at the gain that the run shows: KI from the calibration, the
+    # fine code's step from the DCO fit and the TDC's mean reading against e over the window.
+    b = fits["strength"]
+    ki = float(stimulus_table["ki"][-1])
+    tdc_slope = model.tdc_gain_per_ps(stimulus_table, window_start)
+    loop_gain = ki * fits["ps_per_code"] * tdc_slope
+    design_gain = ki * fits["ps_per_code"] / fits["lsb_ps"]
+    bandwidth = model.loop_bandwidth_hz(b, loop_gain)
+    sweep = np.geomspace(0.1e6, 100e6, 400)
+    peaking = model.peaking_db(np.abs(model.loop_equations(b, loop_gain, sweep)[1]))
+
+    # check the identified loop against the tones
     frequencies = np.array([tone[0] for tone in tones(fits)])
     gains = model.ftl_transfer(stimulus_table, fits, frequencies, window_start, "fine")
     jitter = model.jitter_transfer(stimulus_table, frequencies, window_start)
-    ki = float(stimulus_table["ki"][-1])
-    loop_gain = ki * fits["ps_per_code"] / fits["lsb_ps"]
-    fitted_gain = model.fit_loop_gain(fits["strength"], frequencies, gains)
-    theory, _ = model.loop_equations(fits["strength"], loop_gain, frequencies)
+    theory, _ = model.loop_equations(b, loop_gain, frequencies)
     for frequency, gain, expected, transfer in zip(frequencies, gains, np.abs(theory), jitter):
         spice.log(f"  {frequency / 1e6:5.2f} MHz: FTL {gain:.3f} (loop equations {expected:.3f}), "
                   f"jitter transfer {transfer:.4f}")
+    try:
+        tone_gain = model.fit_loop_gain(b, frequencies, gains)
+        tone_bandwidth = model.loop_bandwidth_hz(b, tone_gain)
+    except ValueError as error:
+        spice.log(f"no loop fits the tones' own gains: {error}")
+        tone_gain = tone_bandwidth = None
     window = stimulus_table["cycle"] >= window_start
     error = stimulus_table["e_ps"][window]
 
     spice.figure("ki", ki)
+    spice.figure("tdc_lsb_in_loop_ps", 1 / tdc_slope)
+    spice.figure("design_loop_gain", design_gain)
     spice.figure("loop_gain", loop_gain)
-    spice.figure("ftl_bw_theory_mhz", model.loop_bandwidth_hz(fits["strength"], loop_gain) / 1e6)
-    spice.figure("fitted_loop_gain", fitted_gain)
+    if tone_gain is not None:
+        spice.figure("tone_loop_gain", tone_gain)
+        spice.figure("ftl_bw_tones_mhz", tone_bandwidth / 1e6)
+    spice.figure("jtf_peaking_tones_db", model.peaking_db(jitter))
     spice.figure("stimulus_e_rms_ps", float(np.std(error)))
-    spice.figure("ftl_bw_mhz", model.loop_bandwidth_hz(fits["strength"], fitted_gain) / 1e6)
-    spice.figure("jtf_peaking_db", model.peaking_db(jitter))
+    spice.figure("ftl_bw_mhz", bandwidth / 1e6)
+    spice.figure("jtf_peaking_db", peaking)
     spice.figure("cold_lock_us", max(times))
     spice.finish(ctx)
     return 0

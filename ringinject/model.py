@@ -285,12 +285,13 @@ def fit_injection(ctx, fits, ndiv):
             "setpoint_ps": setpoint, "strength": strength}
 
 
-def tdc_deck(ctx, coarse):
-    """tdc_taps driven by a start edge, and a kit buffer driving a code net"""
+def tdc_deck(ctx, coarse, dac_codes=((16, 0), (16, 7), (0, 0), (31, 0))):
+    """tdc_taps driven by a start edge, a kit buffer driving a code net, and the start-delay
+    DACs in front of copies of the taps at the codes that give their steps"""
     vdd = ctx.vdd
     levels = {f"c{bit}": (coarse >> bit) & 1 for bit in range(2, 6)}
-    lines = [spice.deck_head(ctx, "* model fit: tdc taps and code buffer"), "Vss vss 0 0",
-             f"Vdd vdd 0 {vdd}", f"Vsrc vdd_src 0 {vdd}"]
+    lines = [spice.deck_head(ctx, "* model fit: tdc taps, start-delay DACs and code buffer"),
+             "Vss vss 0 0", f"Vdd vdd 0 {vdd}", f"Vsrc vdd_src 0 {vdd}"]
     for name, level in levels.items():
         lines.append(f"V{name} {name}_set 0 {vdd * level:.4f}")
         lines.append(f"Xbuffer_{name} vss vdd_src {name}_set {name} HB1xp67_ASAP7_75t_R")
@@ -307,20 +308,48 @@ def tdc_deck(ctx, coarse):
         "Xcode vss vdd_src code_src code HB1xp67_ASAP7_75t_R",
         "Cw_code code vss {cwire*cap_scale}",
         "Ccode_load code vss {2f*cap_scale}",
+    ]
+
+    # The DACs take their start from pulse_gen, because their step depends on the start edge.
+    lines += [f"Vref ref_src 0 PWL(0 0 200p 0 215p {vdd})",
+              "Xref vss vdd_src ref_src ref HB1xp67_ASAP7_75t_R",
+              "Cw_ref ref vss {cwire*cap_scale}"]
+    for index, (trim, dither) in enumerate(dac_codes):
+        trim_nets = " ".join("vdd" if (trim >> bit) & 1 else "vss" for bit in range(4, -1, -1))
+        dither_nets = " ".join("vdd" if (dither >> bit) & 1 else "vss" for bit in range(2, -1, -1))
+        taps = " ".join(f"dac{index}_tap{i}" for i in range(7, -1, -1))
+        lines += [
+            f"Xpulse{index} vdd vss ref vdd pulse{index} dac{index}_start pulse_gen",
+            f"Xdither{index} vdd vss dac{index}_start c5 c4 c3 {dither_nets} dac{index}_u "
+            "tdc_dither",
+            f"Xtrim{index} vdd vss dac{index}_u {trim_nets} dac{index}_t tdc_trim",
+            f"Ndummy{index}_n vss dac{index}_t vss vss nmos_lvt l=20n nfin=2",
+            f"Ndummy{index}_p vdd dac{index}_t vdd vdd pmos_lvt l=20n nfin=2",
+            f"Xtaps{index} vdd vss dac{index}_t c5 c4 c3 c2 {taps} tdc_taps",
+            "".join(f"Cw_dac{index}_{net} {net} vss {{cwire*cap_scale}}\n" for net in
+                    (f"pulse{index}", f"dac{index}_start", f"dac{index}_u", f"dac{index}_t")),
+        ]
+    dac_vectors = " ".join(f"v(dac{index}_start) " + " ".join(f"v(dac{index}_tap{i})"
+                                                              for i in range(8))
+                           for index in range(len(dac_codes)))
+    lines += [
         ".ic v(start)=0 v(start_mid)={vdd}",
         ".control",
         f"tran 0.1p 800p 0 {TAP_STEP} uic",
-        "write taps.raw v(start) v(code) " + " ".join(f"v(tap{i})" for i in range(8)),
+        "write taps.raw v(start) v(code) " + " ".join(f"v(tap{i})" for i in range(8))
+        + " " + dac_vectors,
         ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def fit_tdc(ctx, fits, ndiv):
-    """LSB from the tap delays at the band for N, and the kit buffer delay of a code"""
+    """LSB from the tap delays at the band for N, the kit buffer delay of a code, and the steps
+    of the start-delay DACs at that band"""
+    dac_codes = ((16, 0), (16, 7), (0, 0), (31, 0))
     sub = sub_context(ctx, "fit_tdc")
     coarse, _ = codes_for(fits, ndiv)
     netlist = Path(sub.netlist).read_text(errors="replace").lower()
-    deck = tdc_deck(sub, coarse)
+    deck = tdc_deck(sub, coarse, dac_codes)
     if "hb1xp67_asap7_75t_r" not in netlist:
         kit = sub.run_dir / "kit_cells.spice"
         kit.write_text(spice.kit_subckts(["HB1xp67_ASAP7_75t_R"]))
@@ -329,17 +358,22 @@ def fit_tdc(ctx, fits, ndiv):
     waves = spice.read_raw(sub.run_dir / "taps.raw")
     half = ctx.vdd / 2
     time = waves["time"]
-    start = measure.crossings(time, waves["v(start)"], half, "rise")
-    if start.size < 1:
-        raise spice.SimulationError("the TDC start never rose")
-    taps = []
-    for index in range(8):
-        falls = measure.crossings(time, waves[f"v(tap{index})"], half, "fall")
-        falls = falls[falls > start[0]]
-        if falls.size < 1:
-            raise spice.SimulationError(f"tap {index} never fell after the start edge")
-        taps.append(falls[0])
-    taps = np.array(taps) * 1e12
+
+    def falls_after(start_name, tap_name):
+        start = measure.crossings(time, waves[start_name], half, "rise")
+        if start.size < 1:
+            raise spice.SimulationError(f"{start_name} never rose")
+        result = []
+        for index in range(8):
+            falls = measure.crossings(time, waves[tap_name.format(index)], half, "fall")
+            falls = falls[falls > start[0]]
+            if falls.size < 1:
+                raise spice.SimulationError(f"{tap_name.format(index)} never fell after the "
+                                            "start edge")
+            result.append((falls[0] - start[0]) * 1e12)
+        return np.array(result)
+
+    taps = falls_after("v(start)", "v(tap{})")
     steps = np.diff(taps)
     if np.any(steps <= 0):
         raise spice.SimulationError(f"the taps are not in order: {np.round(taps, 2)}")
@@ -349,8 +383,21 @@ def fit_tdc(ctx, fits, ndiv):
     delay = (code[0] - 307.5e-12) * 1e12
     lsb = float(steps.mean())
     spice.log(f"tdc taps at c {coarse}: steps {' '.join(f'{s:.2f}' for s in steps)} ps")
+
+    # Reduce the DAC copies with the TDC bench's own reduction, whose trim and dither cases
+    # are keyed at N = 16; here that key stands for the band of this fit.
+    bench = load_bench("tdc")
+    falls = {(16, *codes): falls_after(f"v(dac{index}_start)", f"v(dac{index}_tap{{}})")
+             for index, codes in enumerate(dac_codes)}
+    dacs = bench.dac_figures(falls)
+    span = dacs["dither_span_lsb"]
+    dither = span * bench.arrival_lsb(falls[16, 16, 0]) / bench.DITHER_TOP
+    spice.log(f"start-delay DACs at c {coarse}: trim {dacs['trim_step_ps']:.3f} ps a step, "
+              f"dither {dither:.3f} ps a step ({span:.3f} LSB over its 7 steps)")
     return {"lsb_ps": lsb, "lsb_spread_pct": float((steps.max() - steps.min()) / lsb * 100),
-            "taps_ps": [float(value) for value in taps - taps[1]], "code_delay_ps": float(delay)}
+            "taps_ps": [float(value) for value in taps - taps[1]], "code_delay_ps": float(delay),
+            "trim_step_cell_ps": dacs["trim_step_ps"], "dither_step_cell_ps": dither,
+            "dither_span_cell_lsb": span}
 
 
 def fit(ctx, ndiv):
@@ -794,6 +841,28 @@ def lock_time_us(table, start_cycle):
     if first < start:
         raise ValueError("lock was asserted before the start")
     return float((first - start) / 1e3)
+
+
+def tdc_gain_per_ps(table, start, least_points=64):
+    """Mean TDC reading against e over the cycles from start: the slope in codes a ps
+
+    The dither spreads each code boundary over 7/8 of an LSB, so the mean reading is linear in e
+    near the set-point, and its slope is 1 / LSB as the FTL sees it. The loop's own limit cycle
+    moves e by about a picosecond, which is enough spread for the fit.
+    """
+    keep = np.asarray(table["cycle"]) >= start
+    error = np.asarray(table["e_ps"], dtype=float)[keep]
+    code = np.asarray(table["code"], dtype=float)[keep]
+    if error.size < least_points:
+        raise ValueError(f"{error.size} cycles are too few to fit the TDC's gain")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(code))):
+        raise ValueError("e or the reading holds NaN or inf")
+    if np.std(error) < 0.05:
+        raise ValueError(f"e spread {np.std(error):.3f} ps is too small to fit the TDC's gain")
+    slope = float(np.polyfit(error, code, 1)[0])
+    if slope <= 0:
+        raise ValueError(f"the reading falls as e rises (slope {slope:.4f} a ps)")
+    return slope
 
 
 def loop_equations(b, g, tones_hz):

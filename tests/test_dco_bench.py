@@ -168,11 +168,11 @@ def test_band_search_against_every_band():
 
 def test_gain_trim_of_known_counts():
     print("checking mantissa and shift")
-    # quotient (1274 << 8) // 55 = 5929, and round(5929 / 256) = 23
-    assert dco.gain_trim(1551, 1496) == (55, 23, 8)
-    assert dco.gain_trim(1600, 1490) == (110, 23, 9)
-    assert dco.gain_trim(1275, 1237) == (38, 17, 7)
-    assert dco.gain_trim(1100, 1000) == (100, 25, 9)
+    # quotient (1155 << 8) // 55 = 5376, and round(5376 / 256) = 21
+    assert dco.gain_trim(1551, 1496) == (55, 21, 8)
+    assert dco.gain_trim(1600, 1490) == (110, 21, 9)
+    assert dco.gain_trim(1275, 1237) == (38, 30, 8)
+    assert dco.gain_trim(1100, 1000) == (100, 23, 9)
 
 
 def test_gain_trim_rejects_a_fine_code_without_gain():
@@ -187,8 +187,8 @@ def test_normalised_gain_of_a_known_gain():
     print("checking kfine_norm")
     # D_local = Kfine Tref 9216 = 55 counts at 1.4919 MHz a code
     local_hz = 55 / (4e-9 * 9216)
-    assert dco.normalised_gain(local_hz, 23, 8) == pytest.approx(55 * 23 / 256 / (1274 / 256), rel=1e-9)
-    assert dco.normalised_gain(local_hz, 23, 8) == pytest.approx(0.99294, abs=1e-5)
+    assert dco.normalised_gain(local_hz, 22, 8) == pytest.approx(55 * 22 / 256 / (1155 / 256), rel=1e-9)
+    assert dco.normalised_gain(local_hz, 22, 8) == pytest.approx(1.04762, abs=1e-5)
 
 
 def test_normalised_gain_of_a_linear_ring_is_near_one():

@@ -135,3 +135,33 @@ def test_log_reading_and_garbled_lines(tmp_path):
     ftl.write_text("time_ps integrator ki_mantissa ki_shift\n1000 abc 22 8\n")
     with pytest.raises(spice.SimulationError):
         model.read_ftl_log(ftl)
+
+
+def dithered_readings(lsb_ps, count=2048, seed=3):
+    """e spread about a 1|2 boundary at 0 ps, read through an 8-step dither of 7/8 LSB"""
+    generator = np.random.default_rng(seed)
+    error = generator.normal(0.0, 1.0, count)
+    dither = np.arange(count) % 8
+    code = np.floor((error + lsb_ps * dither / 8 - lsb_ps * 3.5 / 8) / lsb_ps) + 2
+    return {"cycle": np.arange(count), "e_ps": error, "code": code}
+
+
+def test_tdc_gain_reads_one_over_the_lsb():
+    for lsb in (3.3, 6.6):
+        slope = model.tdc_gain_per_ps(dithered_readings(lsb), start=0)
+        assert slope == pytest.approx(1 / lsb, rel=0.06)
+
+
+def test_tdc_gain_refuses_a_reversed_or_thin_input():
+    table = dithered_readings(3.3)
+    reversed_table = dict(table, code=-table["code"])
+    with pytest.raises(ValueError, match="falls"):
+        model.tdc_gain_per_ps(reversed_table, start=0)
+    with pytest.raises(ValueError, match="too few"):
+        model.tdc_gain_per_ps(table, start=2000)
+    flat = dict(table, e_ps=np.zeros(2048))
+    with pytest.raises(ValueError, match="spread"):
+        model.tdc_gain_per_ps(flat, start=0)
+    broken = dict(table, e_ps=np.where(table["cycle"] == 5, np.nan, table["e_ps"]))
+    with pytest.raises(ValueError, match="NaN"):
+        model.tdc_gain_per_ps(broken, start=0)

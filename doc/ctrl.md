@@ -100,22 +100,24 @@ The two 96-cycle counts give
 
     D = C(16) - C(112) = 96 * 96 * Kfine * Tref = 9216 Kfine Tref
 
-with Kfine in Hz a code. The TDC LSB tracks the ring period: the tdc bench measured 0.1507 of a
-stage delay at tt (run build/runs/tdc_cpu/cap_0.5p), and a stage delay is T/10, so
-LSB * f = alpha = 0.0151. The FTL's loop gain is then
+with Kfine in Hz a code. The TDC LSB tracks the ring period, so LSB * f = alpha is nearly the
+same at every band. The LSB that counts is the one the FTL sees, the slope of the mean reading
+under the dither against e. The model's stimulus runs gave 3.65 ps at ff, N = 16 and 3.89 ps at
+tt, N = 13 (model, runs build/runs/model_ff16_id and model_tt13_id of a clone), so alpha is
+about 0.0136. The FTL's loop gain is then
 
     g = KI Kfine Tref / (f LSB) = KI D / (9216 alpha)
 
-For g = 0.036 the logic sets KI = K / D with K = 0.036 * 9216 * alpha = 4.98, held in GAIN_TARGET
-as K * 256 = 1274. KI is m * 2^-s (KI_CAL), with the mantissa m from 16 to 31 and s the
+For g = 0.036 the logic sets KI = K / D with K = 0.036 * 9216 * alpha = 4.51, held in GAIN_TARGET
+as K * 256 = 1155. KI is m * 2^-s (KI_CAL), with the mantissa m from 16 to 31 and s the
 smallest shift that puts it there:
 
     Q = floor(256 GAIN_TARGET / D)
     m(s) = floor((Q + 2^(15 - s)) / 2^(16 - s)) = round(GAIN_TARGET 2^s / (256 D)), rounding halves up
 
 A D of zero or less, or no shift from 0 to 15 that gives 16 to 31, ends in FAIL. At tt the bench
-counted C(16) = 1569 and C(112) = 1517, so D = 52, Q = 6272, s = 8 and m = 25 (KI = 0.098,
-g = 0.0366). The same arithmetic applied to a DCO's frequencies at codes 16 and 112, with the
+counted C(16) = 1569 and C(112) = 1517, so D = 52, Q = 5686, s = 8 and m = 22 (KI = 0.086,
+g = 0.0356). The same arithmetic applied to a DCO's frequencies at codes 16 and 112, with the
 counts floored to whole DCO cycles in a 96-cycle window, gives the KI that this logic would set.
 
 ### FLL
@@ -221,7 +223,7 @@ Addresses are byte addresses on the 16-bit APB port. Unused bits read 0.
 | 0x3C | SETPOINT | RW | [2:0] | 2 | upper TDC code of the set-point boundary, a write of 0 is ignored |
 | 0x40 | TRIM | RW | [4:0] | 16 | TDC start-delay trim code `d` |
 | 0x44 | DITHER | RW | [0] enable | 1 | dither on in TRACK and LOCKED |
-| 0x48 | GAIN_TARGET | RW | [15:0] | 1274 | K of the gain normalisation, 8 fraction bits |
+| 0x48 | GAIN_TARGET | RW | [15:0] | 1155 | K of the gain normalisation, 8 fraction bits |
 | 0x4C | FLL_SLOW | RW | [7:0] | 74 | FLL target, 2^16 a / (1 + a) |
 | 0x50 | INJ_SLOW | RW | [7:0] | 115 | pull-in slip, 2^16 b / (1 + b) |
 | 0x54 | KI_CAL | R | [4:0] m, [11:8] s | 21, 6 | integral gain from GAIN |

@@ -43,9 +43,19 @@ page and are not fitted.
 
 | figure | definition |
 |---|---|
-| ftl_bw_mhz | The loop first locks from a cold start, so KI comes from the sequencer's GAIN state. A run started in lock from those codes then moves the reference by six tones (1.46 to 7.81 MHz, Schroeder phases), each asking for a slip of LSB/16 a cycle, over 1024 cycles. The FTL transfer is the fine code's period correction against the slip asked at each tone. The figure is the -3 dB point of the loop equations whose gain g best fits those six gains, with b from the injection fit. |
-| jtf_peaking_db | largest gain over the same tones from the reference to the ring's edge after each pulse |
+| ftl_bw_mhz | The loop first locks from a cold start, so KI comes from the sequencer's GAIN state. A run started in lock from those codes then moves the reference by six tones (1.46 to 7.81 MHz, Schroeder phases), each asking for a slip of LSB/16 a cycle, over 1024 cycles. Over that window the TDC's mean reading is fitted against e, and its slope is the TDC's gain as the FTL sees it (printed as `tdc_lsb_in_loop_ps`). The figure is the -3 dB point of the loop equations at g = KI x (ps of e a fine code) / LSB, with b from the injection fit. |
+| jtf_peaking_db | largest jitter transfer of the same loop equations from 0.1 to 100 MHz |
 | cold_lock_us | worst time from the start of calibration to lock over 8 ring start phases |
+
+The bench also prints what the tones themselves give: `tone_loop_gain` and `ftl_bw_tones_mhz`
+(the g of the loop equations that best fits the six FTL gains) and `jtf_peaking_tones_db`. Each
+tone asks for a seventh of one fine code, and the e that it leaves at the lower tones is below
+LSB/8, the resolution of the dithered reading, so the tones see a quantised loop whose gain
+depends on their size. At ff, N = 16 they gave g = 0.022 against 0.038 from the reading's slope,
+and at tt, N = 13 0.031 against 0.044 (model, runs build/runs/model_ff16_id and model_tt13_id of
+a clone). The ring's own noise, which the model leaves out, also dithers the loop in the chip.
+The row is therefore judged on the loop equations at the identified gain, and the tone figures
+are kept beside it so that the difference stays in view.
 
 The loop equations used for the check are those of the plan's Loop equations section, with one
 cycle of TDC latency. tests/test_model.py checks that the measurement gives back H, the jitter
