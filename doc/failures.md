@@ -435,6 +435,19 @@ middle of band 0 at ss lie within 0.01 ps of a line), so the fit now leaves f² 
 run at N = 16 then gave 3.74 MHz, 0.73 dB and 2.50 us (model, run build/runs/model_ss16 of a
 clone).
 
+### Bandwidth from the tones scattered from 1.8 to 24 MHz
+
+The first CI run of the model bench read ftl_bw_mhz of 1.8 (ff, N = 19), 9.4 (tt, N = 13) and
+24 MHz (ff, N = 16), while the loop equations at the KI that the sequencer set gave 3.9 to 6.2
+MHz. Each tone asks for LSB/16 a cycle, a seventh of one fine code, and its gain scattered by up
+to 0.5 about the loop equations and sat low on average. Twice the window (2048 cycles) and the
+FTL's integrator in place of the fine code did not remove the scatter (model runs
+build/runs/model_ff16_w2048 and model_tt13_w2048 of a clone). The bench now identifies the TDC's
+gain from the mean reading against e over the same window and judges the row on the loop
+equations at that gain. The same runs also showed g 7 to 25 % above the 0.036 target with
+GAIN_TARGET 1274, because that value was set from an LSB of 0.1507 stage delays while the
+reading's slope gives 3.65 to 3.89 ps, so GAIN_TARGET is now 1155.
+
 ## Loop bench failures
 
 ### Harness and core disagreed on the DAC ports
