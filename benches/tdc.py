@@ -28,7 +28,9 @@ COARSE_POINTS = 25
 BRACKET_PS = 1.0
 SETPOINT_BRACKET_PS = 0.5
 REFINE_RUNS = 3
-FINE_SPAN_PS = 1.0
+# The check comes down from above in (first, step, count) ladders about the set-point, the
+# second only if the first never leaves code 2, so it sees up to 4 ps of hysteresis.
+DESCENTS = ((0.25, 0.25, 9), (-2.0, 0.5, 5))
 FINE_STEP_PS = 0.1
 EDGE = 15e-12
 LEAD_IN = 0.3e-9
@@ -165,6 +167,15 @@ def deck(ctx, dut, codes, ref_edges, win_edges, stop_time, raw, vectors, max_ste
 
 def run(ctx, text, stem):
     spice.run(ctx, text, stem)
+
+    # Keep a cap that a run had to halve for every later sweep, because the sweeps place their
+    # reference edges on the ring edges of the coarse run, which move with the cap.
+    asked = min(spice.step_cap(text))
+    ran = min(spice.step_cap((ctx.run_dir / f"{stem}.sp").read_text()))
+    sweep_cap = spice.spice_number(ctx.extra.get("max_step", MAX_STEP))
+    if ran < asked and math.isclose(asked, sweep_cap):
+        ctx.extra["max_step"] = f"{ran * 1e12:g}p"
+        spice.log(f"later sweeps capped at {ctx.extra['max_step']}")
     return spice.read_raw(ctx.run_dir / f"{stem}.raw")
 
 
@@ -460,14 +471,14 @@ def dac_figures(results):
     if missing:
         raise ValueError(f"no arrivals for {missing}")
     figures = {}
-    trim_range = start_shift(results[16, 0, 0], results[16, TRIM_TOP, 0])
+    trim_range = start_shift(results[16, TRIM_TOP, 0], results[16, 0, 0])
     figures["trim_range_ps"] = trim_range
     figures["trim_step_ps"] = trim_range / TRIM_TOP
     for ndiv in NDIVS:
         if (ndiv, TRIM_MID, 0) not in results or (ndiv, TRIM_MID, DITHER_TOP) not in results:
             continue
         base = results[ndiv, TRIM_MID, 0]
-        span = start_shift(base, results[ndiv, TRIM_MID, DITHER_TOP]) / arrival_lsb(base)
+        span = start_shift(results[ndiv, TRIM_MID, DITHER_TOP], base) / arrival_lsb(base)
         figures["dither_span_lsb" if ndiv == 16 else f"dither_span_lsb_n{ndiv}"] = span
     return figures
 
@@ -492,6 +503,23 @@ def measure_dacs(ctx, dut, bands):
         spice.log(f"N {case[0]} d {case[1]} u {case[2]}: arrivals "
                   + " ".join(f"{value:.2f}" for value in results[case]) + " ps")
     return dac_figures(results)
+
+
+def descending_bracket(errors, codes, m):
+    """Bracket of boundary m-1|m from a falling ladder, each cycle approached from the one above"""
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes)
+    if errors.shape != codes.shape or errors.ndim != 1 or errors.size < 2:
+        raise ValueError(f"{errors.shape} errors against {codes.shape} codes")
+    if not np.all(np.isfinite(errors)) or np.any(np.diff(errors) >= 0):
+        raise ValueError(f"the ladder does not fall: {np.round(errors, 2)}")
+    if codes[0] < m:
+        raise ValueError(f"the ladder starts below boundary {m} at {errors[0]:.2f} ps")
+    below = np.flatnonzero(codes < m)
+    if not below.size:
+        raise ValueError(f"no code under {m} down to {errors[-1]:.2f} ps")
+    first = below[0]
+    return float(errors[first]), float(errors[first - 1])
 
 
 def monotonic(errors, codes):
@@ -564,23 +592,34 @@ def characterize(ctx, dut, tuned):
     setpoint = 0.5 * (low + high)
     spice.log(f"set-point boundary from below {setpoint:.2f} ps")
 
-    # come down from the top of the range to the lower end of the fine window
-    check = np.array([HIGH_PS, setpoint - FINE_SPAN_PS])
-    check_errors, check_found, check_bubbles, _, _ = sweep(ctx, dut, codes, plan, check, "check")
-    everything.append((check_errors, check_found))
-    if check_found[0] < SETPOINT_CODE:
-        raise spice.SimulationError(f"the check started from code {check_found[0]}")
-    spice.log(f"from above, {check_errors[1]:.2f} ps read code {check_found[1]}")
-    if check_found[1] >= SETPOINT_CODE:
-        raise spice.SimulationError(f"no set-point boundary in the fine sweep: "
-                                    f"{check_errors[1]:.2f} ps read code {check_found[1]} "
-                                    f"from above")
+    # come down from the top of the range through the set-point, further if it is not passed
+    check_bubbles = 0
+    ladder_errors, ladder_codes = [], []
+    for index, (first, step, count) in enumerate(DESCENTS):
+        descent = setpoint + first - step * np.arange(count)
+        check = np.concatenate([[HIGH_PS], descent])
+        stem = "check" if index == 0 else f"check{index + 1}"
+        check_errors, check_found, bubbles_here, _, _ = sweep(ctx, dut, codes, plan, check, stem)
+        check_bubbles += bubbles_here
+        if check_found[0] < SETPOINT_CODE:
+            raise spice.SimulationError(f"{stem} started from code {check_found[0]}")
+        spice.log("from above: " + ", ".join(f"{e:.2f} ps code {c}" for e, c in
+                                             zip(check_errors[1:], check_found[1:])))
+        ladder_errors.append(check_errors[1:])
+        ladder_codes.append(check_found[1:])
+        if np.any(check_found[1:] < SETPOINT_CODE):
+            break
+    low, high = descending_bracket(np.concatenate(ladder_errors), np.concatenate(ladder_codes),
+                                   SETPOINT_CODE)
+    hysteresis = setpoint - 0.5 * (low + high)
+    spice.log(f"set-point boundary from above {0.5 * (low + high):.2f} ps, hysteresis "
+              f"{hysteresis:.2f} ps")
     bubbles += fine_bubbles + check_bubbles
 
     all_errors, all_found = map(np.concatenate, zip(*everything))
     return dict(codes=codes, period=period, lsb=lsb, setpoint=setpoint, edges=edges,
-                monotonic=monotonic(all_errors, all_found), bubbles=bubbles,
-                energy=energy)
+                hysteresis=hysteresis, monotonic=monotonic(all_errors, all_found),
+                bubbles=bubbles, energy=energy)
 
 
 def main():
@@ -612,6 +651,7 @@ def main():
     spice.figure("lsb_ps", result["lsb"])
     spice.figure("setpoint_ps", result["setpoint"])
     spice.figure("setpoint_error_ps", result["setpoint"] - SETPOINT_PS)
+    spice.figure("hysteresis_ps", result["hysteresis"])
     spice.figure("lsb_over_stage", result["lsb"] * 1e-12 / stage)
     spice.figure("monotonic", 1.0 if result["monotonic"] else 0.0)
     spice.figure("power_mw", result["energy"] * 250e6 * 1e3)

@@ -406,8 +406,8 @@ def fit(ctx, ndiv):
     The DCO's period is fitted over all bands and at both fine ends about N = 13, 16 and 19.
     A(e) comes from the injection bench's runs at the codes for ndiv and is fitted with the
     oscillator's own pulse. The TDC LSB is the mean tap step at the band for ndiv. The set-point
-    is the e where A(e) is ADVANCE_TARGET_PS, the trim's target, and the dither step is an
-    eighth of the LSB.
+    is the e where A(e) is ADVANCE_TARGET_PS, the trim's target, and the dither and trim steps
+    are those of the start-delay DAC cells at that band.
     """
     fits = {"corner": ctx.corner, "vdd": ctx.vdd, "temp": ctx.temp, "ndiv": int(ndiv)}
     fits.update(fit_dco(ctx))
@@ -419,7 +419,7 @@ def fit(ctx, ndiv):
     fits.update(coarse=coarse, fine=fine, kfine_mhz=float(-kfine),
                 ps_per_code=float(ndiv * (period_ps(fits, coarse, fine + 0.5)
                                           - period_ps(fits, coarse, fine - 0.5))),
-                dither_step_ps=fits["lsb_ps"] / 8, trim_step_ps=0.5,
+                dither_step_ps=fits["dither_step_cell_ps"], trim_step_ps=fits["trim_step_cell_ps"],
                 logic_delay_ps=1.0)
     return fits
 
@@ -428,7 +428,8 @@ def print_fits(fits):
     """Fitted numbers as figures on stdout"""
     names = ["fit_period_rms_ps", "fit_period_max_pct", "kfine_mhz", "ps_per_code", "slope", "knee",
              "centre", "cut_ps", "fit_advance_max_error_ps", "setpoint_ps", "strength",
-             "pulse_delay_ps", "lsb_ps", "lsb_spread_pct", "dither_step_ps", "code_delay_ps"]
+             "pulse_delay_ps", "lsb_ps", "lsb_spread_pct", "dither_step_ps", "trim_step_ps",
+             "dither_span_cell_lsb", "code_delay_ps"]
     for name in names:
         spice.figure(f"fit_{name}" if not name.startswith("fit_") else name, fits[name])
 

@@ -141,3 +141,113 @@ def test_predicted_edges_follow_the_run_then_the_period():
 def test_monotonic_sees_a_falling_code():
     assert tdc.monotonic(np.array([0.0, 1.0, 2.0]), np.array([0, 1, 1]))
     assert not tdc.monotonic(np.array([0.0, 1.0, 2.0]), np.array([0, 2, 1]))
+
+
+# start-delay DACs
+
+def arrivals_of(start_ps, lsb=LSB):
+    return start_ps + lsb * np.arange(8)
+
+
+def dac_results(trim_step=0.5, dither_step=LSB / 8, lsb=LSB):
+    """Arrivals of an ideal TDC whose start moves later with both codes"""
+    results = {}
+    for ndiv, d, u in tdc.dac_cases("tt"):
+        results[ndiv, d, u] = arrivals_of(40.0 + trim_step * d + dither_step * u, lsb)
+    return results
+
+
+def test_dac_figures_read_the_steps_of_an_ideal_tdc():
+    print("reducing the DAC run of an ideal TDC")
+    figures = tdc.dac_figures(dac_results())
+    assert figures["trim_step_ps"] == pytest.approx(0.5)
+    assert figures["trim_range_ps"] == pytest.approx(15.5)
+    for name in ("dither_span_lsb", "dither_span_lsb_n13", "dither_span_lsb_n19"):
+        assert figures[name] == pytest.approx(7 / 8)
+
+
+def test_dac_figures_turn_negative_when_a_code_moves_the_start_earlier():
+    print("swapping the sense of the trim and the dither")
+    figures = tdc.dac_figures(dac_results(trim_step=-0.5, dither_step=-LSB / 8))
+    assert figures["trim_step_ps"] == pytest.approx(-0.5)
+    assert figures["dither_span_lsb"] == pytest.approx(-7 / 8)
+
+
+def test_dac_figures_scale_the_dither_by_its_own_lsb():
+    results = dac_results()
+    results[13, tdc.TRIM_MID, 0] = arrivals_of(48.0, 2 * LSB)
+    results[13, tdc.TRIM_MID, tdc.DITHER_TOP] = arrivals_of(48.0 + 7 * LSB / 8, 2 * LSB)
+    figures = tdc.dac_figures(results)
+    assert figures["dither_span_lsb_n13"] == pytest.approx(7 / 16)
+    assert figures["dither_span_lsb"] == pytest.approx(7 / 8)
+
+
+def test_dac_figures_refuse_a_missing_or_garbled_case():
+    print("feeding a DAC run with a case missing and one garbled")
+    results = dac_results()
+    del results[16, 0, 0]
+    with pytest.raises(ValueError):
+        tdc.dac_figures(results)
+    results = dac_results()
+    results[16, tdc.TRIM_MID, 0] = results[16, tdc.TRIM_MID, 0][::-1]
+    with pytest.raises(ValueError):
+        tdc.dac_figures(results)
+    results = dac_results()
+    results[16, tdc.TRIM_TOP, 0] = np.full(8, np.nan)
+    with pytest.raises(ValueError):
+        tdc.dac_figures(results)
+
+
+def test_dac_cases_sweep_n_at_tt_only():
+    assert {case[0] for case in tdc.dac_cases("tt")} == {13, 16, 19}
+    assert {case[0] for case in tdc.dac_cases("ss")} == {16}
+    assert {case[0] for case in tdc.dac_cases("ff")} == {16}
+
+
+def test_arrivals_time_each_stage_from_the_start_edge():
+    print("timing flop input stages against a start ramp")
+    time = np.linspace(0.0, 100e-12, 10001)
+    start = np.clip((time - 20e-12) / 2e-12, 0.0, 1.0)
+    stages = [np.clip((time - (30e-12 + k * 3e-12)) / 2e-12, 0.0, 1.0) for k in range(8)]
+    found = tdc.arrivals(time, start, stages, 0.5, 10e-12)
+    assert np.allclose(found, 10.0 + 3.0 * np.arange(8), atol=0.01)
+    assert tdc.arrival_lsb(found) == pytest.approx(3.0, abs=0.01)
+
+
+def test_arrivals_refuse_a_stage_that_never_rises():
+    time = np.linspace(0.0, 100e-12, 1001)
+    start = np.clip((time - 20e-12) / 2e-12, 0.0, 1.0)
+    stages = [np.zeros_like(time)] * 8
+    with pytest.raises(ValueError):
+        tdc.arrivals(time, start, stages, 0.5, 10e-12)
+    with pytest.raises(ValueError):
+        tdc.arrivals(time, np.zeros_like(time), stages, 0.5, 10e-12)
+
+
+# set-point read from above
+
+def test_descending_bracket_finds_the_boundary_from_above():
+    print("coming down through a boundary with 1 ps of hysteresis")
+    errors = -3.25 - 0.25 * np.arange(9)
+    codes = np.where(errors > -4.6, 2, 1)
+    low, high = tdc.descending_bracket(errors, codes, 2)
+    assert (low, high) == (pytest.approx(-4.75), pytest.approx(-4.5))
+
+
+def test_descending_bracket_takes_the_first_lower_code():
+    errors = np.array([-3.0, -3.5, -4.0, -4.5])
+    assert tdc.descending_bracket(errors, np.array([2, 1, 2, 1]), 2) == (-3.5, -3.0)
+
+
+def test_descending_bracket_refuses_a_ladder_it_cannot_read():
+    print("feeding falling ladders that cannot bracket the boundary")
+    with pytest.raises(ValueError):
+        tdc.descending_bracket([-3.0, -3.5, -4.0], [2, 2, 2], 2)
+    with pytest.raises(ValueError):
+        tdc.descending_bracket([-3.0, -3.5, -4.0], [1, 1, 1], 2)
+    with pytest.raises(ValueError):
+        tdc.descending_bracket([-4.0, -3.5, -3.0], [2, 2, 1], 2)
+    with pytest.raises(ValueError):
+        tdc.descending_bracket([-3.0, np.nan], [2, 1], 2)
+    with pytest.raises(ValueError):
+        tdc.descending_bracket([-3.0, -3.5], [2], 2)

@@ -405,6 +405,48 @@ With the carry-pair sweep at 50 steps a period and the bottom probe at 4 ps reus
 point of band 63, the overlap of the pair 62/63 at ss 105 C read 28.3 % against 23.4 %. The
 probes now give only fmin and fmax, and the sweep runs band 63 itself.
 
+## TDC start-delay DAC failures
+
+### DAC delay moved the set-point
+
+The two start-delay DAC stages add about 35 ps to the start path. Copies of both stages in the
+stop path at the same codes still left the set-point 3.6 ps high at tt, because the copies are
+driven by p5 rather than by pulse_copy. The stop path's trim copy is now held at d = 24, which
+gives -3.68 ps at tt (tdc bench, schematic).
+
+### Trim step set by the logic's buffer
+
+The PMOS loads of the trim DAC took their charge from the d nets, which moved by 66 mV on every
+start edge even with a decoupling device of four times the load. The step fell to 0.40 ps and
+depended on the driver. Each bit now has a local buffer of one fin per four load fins, which
+gives 0.447 ps a step at tt.
+
+### Dither bank copies too small to switch
+
+The first dither units carried bank copies of about 0.01 to 0.05 fF, small against the 0.15 fF
+wire load on each switch node, so the coarse code hardly changed them and the span fell with a
+heavier band (0.63 LSB at N = 13 against 0.78 at N = 19). Units of 0.375 of a tap unit with a
+smaller gate part give 0.82, 0.88 and 0.80 LSB at N = 13, 16 and 19 at tt, but 0.655 at ss and
+0.979 at ff, so the dither's tracking over the corners stays open.
+
+### Dither step set by the start edge
+
+A design deck with a sharp start edge gave about half the span that pulse_copy gives for the
+same cells (0.42 against 0.76 LSB). The sizes are therefore set on the bench's DAC run, with
+pulse_gen driving the start.
+
+### Hysteresis check stopped the bench
+
+The check run that approached the set-point from above stopped the bench whenever the flops
+held their old decision by more than 1 ps. The bench now walks a falling ladder and prints
+hysteresis_ps (1.12 ps at tt, 2.15 ps at ss, 0.63 ps at ff), which the flop rework must bring
+down.
+
+### Mixed step caps misplaced the edges at ff
+
+The check run ran at 2 ps while the earlier sweeps had been halved to 1 ps after a too-small time
+step, so e landed up to 1.9 ps off its plan. Every sweep after a halving now keeps the halved cap.
+
 ## Loop model failures
 
 ### Divider window one ring edge late

@@ -5,8 +5,8 @@ bench's own corner. A Verilog-A ring (model/oscillator.va) keeps its phase in cy
 the fitted frequency of the codes, which arrive as voltages from dac_bridges. The injection pulse
 pulls the phase through a continuous phase-sensitivity function, so one pulse advances the edge
 by the fitted A(e). A behavioural TDC in the same file holds e at each start edge and compares
-it with the eight fitted tap boundaries, with the start-delay dither u (LSB/8 a step) and trim d
-(0.5 ps a step) applied before the comparison, so the reading carries no bridge jitter. rtl/ctrl
+it with the eight fitted tap boundaries, with the start-delay dither u and trim d (their fitted steps)
+applied before the comparison, so the reading carries no bridge jitter. rtl/ctrl
 runs in d_cosim (Icarus) inside benches/model_harness.sv, which wraps benches/loop_harness.sv
 and adds the divider, window and count path of the divider page. The deck is model/loop.sp,
 filled in by ringinject/model.py, and it echoes every fitted number into its log.
@@ -33,10 +33,10 @@ not fitted, because the scan does not pair there.
 | A(e), pulse delay | the injection bench's own runs (benches/injection.py) at the codes for N: 7 pulses aimed at e = -12 to 20 ps |
 | set-point e* and b | e* is where the fitted A(e) is 4.5 ps, the set-point trim's target, and b is the slope there |
 | TDC taps and LSB | one run of tdc_taps at the band for N, start driven by an edge; the eight tap delays become the boundaries, and LSB is their mean step |
+| dither and trim steps | copies of tdc_dither and tdc_trim ahead of tdc_taps in the same run, at (d, u) of (16, 0), (16, 7), (0, 0) and (31, 0), with pulse_gen driving the start as in the TDC |
 | code delay | the kit buffer delay of a code net in the same run, printed only |
 
-The dither step is taken as LSB/8 and the trim step as 0.5 ps, the TDC's design values. The
-divider delays in the harness (release 18 ps, dout 29 ps, window 24 ps) come from the divider
+The divider delays in the harness (release 18 ps, dout 29 ps, window 24 ps) come from the divider
 page and are not fitted.
 
 ## Figures
