@@ -447,6 +447,22 @@ down.
 The check run ran at 2 ps while the earlier sweeps had been halved to 1 ps after a too-small time
 step, so e landed up to 1.9 ps off its plan. Every sweep after a halving now keeps the halved cap.
 
+### Too-small time step at ff is not in the TDC gate loads
+
+At ff the TDC bench's idle run (2 ps cap) and the loop deck (4 ps cap) stop with "Timestep too
+small" while the injection pulse is rising, and the tt loop deck with the start-delay DACs
+stopped once at 96 ns on a 4 ps cap. The singular-matrix warning before each stop named a
+different node in each run (tap6, p4, c2, internal nodes of gate loads), none of them switching.
+Counted over 21 step caps from 1.5 to 2.5 ps, the stops stayed at the same instants with every
+source-equals-drain gate load removed from the TDC and pulse_gen, and with the whole TDC
+replaced by one inverter. Three slvt inverters loaded only by the wire estimate stop the same
+way at ff with a 3 to 5 ps cap, but not at tt or with 1 fF on their last node, and tolerances,
+the solver and the integration method do not change it (runs build/runs/timestep_small). The
+kit model ties both internal nodes of a gate load to its terminals through its 1 mOhm minimum
+resistance, so the earlier reading of these warnings as floating internal nodes does not hold.
+No circuit fix is found. The runner's rerun at half the cap stays the workaround, and the item
+stays on the pending list.
+
 ## Loop model failures
 
 ### Divider window one ring edge late
