@@ -374,7 +374,7 @@ class Bench:
     def schedule_at(self, cap):
         """Schedule run at the step cap of an injection run
 
-        spice.run halves the cap of a run that stops on a too-small step. The ring's period moves
+        spice.run shrinks the cap of a run that stops on a too-small step. The ring's period moves
         by up to 0.08 ps a cycle between a 2 ps and a 1 ps cap, so such a run is compared with a
         schedule at its own cap.
         """

@@ -71,7 +71,7 @@ TRIM_MID = 16
 
 # About 60 points a ring period. The step is capped by tmax almost everywhere, so a 4 ps cap runs
 # 3.3 times faster than 1 ps; it moved a free-running period by 0.05 % at ss. A run that stops on
-# a too-small time step is run again with the cap halved (spice.run).
+# a too-small time step is run again with a smaller cap (spice.run).
 STEP = "4p"
 
 # Steps of the run in lock. Both move the pulse earlier against the ring, towards the slow side,

@@ -168,7 +168,7 @@ def deck(ctx, dut, codes, ref_edges, win_edges, stop_time, raw, vectors, max_ste
 def run(ctx, text, stem):
     spice.run(ctx, text, stem)
 
-    # Keep a cap that a run had to halve for every later sweep, because the sweeps place their
+    # Keep a cap that a run had to shrink for every later sweep, because the sweeps place their
     # reference edges on the ring edges of the coarse run, which move with the cap.
     asked = min(spice.step_cap(text))
     ran = min(spice.step_cap((ctx.run_dir / f"{stem}.sp").read_text()))

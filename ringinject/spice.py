@@ -187,31 +187,37 @@ def step_cap(deck):
     return caps
 
 
-def halve_step(deck):
-    """The deck with the step cap of every tran line halved"""
-    def halve(match):
+def scale_step(deck, factor):
+    """The deck with the step cap of every tran line scaled by factor"""
+    def scale(match):
         values = [spice_number(word) for word in match.group(2).split()]
         if len(values) < 2:
             raise SimulationError(f"tran line without a stop time: {match.group(0).strip()}")
         if len(values) > 3:
-            values[3] /= 2
+            values[3] *= factor
             values[0] = min(values[0], values[3])
         else:
-            values[0] /= 2
+            values[0] *= factor
         words = " ".join(f"{value:.6g}" for value in values)
         return f"{match.group(1)} {words}{match.group(3) or ''}"
 
-    text, count = TRAN_LINE.subn(halve, deck)
+    text, count = TRAN_LINE.subn(scale, deck)
     if count == 0:
         raise SimulationError("the deck has no tran line")
     return text
 
 
-def run(ctx, deck, stem, timeout=None, allowed=(), halvings=2):
+# Step caps of the reruns after a too-small time step, against the deck's own cap. Whether a run
+# stops depends on its whole step history and not on the cap alone (doc/failures.md), so a
+# slightly smaller cap usually runs, and costs far less than half the cap.
+RERUN_CAPS = (0.8, 0.64, 0.5, 0.25)
+
+
+def run(ctx, deck, stem, timeout=None, allowed=(), reruns=RERUN_CAPS):
     """Write a deck beside a .spiceinit and run ngspice on it; fail on any error in the log
 
     A run that stops on a too-small time step is run again from the start with every step cap
-    halved, at most halvings times; the deck in {stem}.sp is the one that ran last, and each
+    scaled by the next factor of reruns; the deck in {stem}.sp is the one that ran last, and each
     stopped run's log is kept as {stem}_stopped{n}.log.
     """
     ctx.run_dir.mkdir(parents=True, exist_ok=True)
@@ -221,15 +227,16 @@ def run(ctx, deck, stem, timeout=None, allowed=(), halvings=2):
     log_path = ctx.run_dir / f"{stem}.log"
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
-    for attempt in range(halvings + 1):
+    original = deck
+    for attempt in range(len(reruns) + 1):
         path.write_text(deck)
         with open(log_path, "w") as handle:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=ctx.run_dir, stdout=handle,
                                     stderr=subprocess.STDOUT, timeout=timeout)
         text = log_path.read_text(errors="replace")
-        if attempt < halvings and re.search(r"Timestep too small", text) and step_cap(deck):
+        if attempt < len(reruns) and re.search(r"Timestep too small", text) and step_cap(deck):
             log_path.rename(ctx.run_dir / f"{stem}_stopped{attempt + 1}.log")
-            deck = halve_step(deck)
+            deck = scale_step(original, reruns[attempt])
             caps = ", ".join(f"{cap * 1e12:g} ps" for cap in sorted(set(step_cap(deck))))
             log(f"{stem} stopped on a too-small time step; running it again with a step cap of {caps}")
             continue

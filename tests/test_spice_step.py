@@ -37,7 +37,7 @@ def test_step_cap_is_tmax_else_tstep():
 
 def test_halving_keeps_every_other_word():
     deck = "* title\ntran 1p 3000p 0 4p uic\nwrite a.raw v(p1)\n.tran 0.1p 2n 1n 0.5p\n.end\n"
-    halved = spice.halve_step(deck)
+    halved = spice.scale_step(deck, 0.5)
     assert spice.step_cap(halved) == pytest.approx([2e-12, 0.25e-12])
     lines = halved.splitlines()
     assert lines[0] == "* title" and lines[2] == "write a.raw v(p1)" and lines[-1] == ".end"
@@ -49,10 +49,10 @@ def test_a_tran_line_without_stop_time_fails():
     with pytest.raises(spice.SimulationError):
         spice.step_cap("tran 1p\n")
     with pytest.raises(spice.SimulationError):
-        spice.halve_step("* no analysis\n.end\n")
+        spice.scale_step("* no analysis\n.end\n", 0.5)
 
 
-def fake_run(monkeypatch, tmp_path, deck, halvings=2):
+def fake_run(monkeypatch, tmp_path, deck, reruns=spice.RERUN_CAPS):
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     (bin_dir / "ngspice").write_text(FAKE_NGSPICE)
@@ -61,18 +61,26 @@ def fake_run(monkeypatch, tmp_path, deck, halvings=2):
     monkeypatch.setenv("PATH", f"{bin_dir}:/usr/bin:/bin")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     ctx = types.SimpleNamespace(run_dir=tmp_path / "run")
-    return ctx, spice.run(ctx, deck, "loop", halvings=halvings)
+    return ctx, spice.run(ctx, deck, "loop", reruns=reruns)
 
 
-def test_a_stopped_run_is_run_again_with_half_the_cap(monkeypatch, tmp_path):
+def test_a_stopped_run_is_run_again_with_smaller_caps(monkeypatch, tmp_path):
     ctx, text = fake_run(monkeypatch, tmp_path, "tran 4p 3000p 0 4p uic\n")
     assert "Data Rows" in text
-    assert len((ctx.run_dir / "calls.txt").read_text().splitlines()) == 3
+    calls = (ctx.run_dir / "calls.txt").read_text().splitlines()
+    assert len(calls) == 5
     assert spice.step_cap((ctx.run_dir / "loop.sp").read_text()) == pytest.approx([1e-12])
-    assert "Timestep too small" in (ctx.run_dir / "loop_stopped1.log").read_text()
-    assert (ctx.run_dir / "loop_stopped2.log").exists()
+    for number in range(1, 5):
+        assert "Timestep too small" in (ctx.run_dir / f"loop_stopped{number}.log").read_text()
+
+
+def test_rerun_caps_scale_the_original_cap(monkeypatch, tmp_path):
+    with pytest.raises(spice.SimulationError):
+        fake_run(monkeypatch, tmp_path, "tran 4p 3000p 0 4p uic\n", reruns=(0.8, 0.5))
+    caps = [spice.step_cap((tmp_path / "run" / "loop.sp").read_text())[0]]
+    assert caps == pytest.approx([2e-12])
 
 
 def test_a_run_still_stopped_after_the_last_halving_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
-        fake_run(monkeypatch, tmp_path, "tran 4p 3000p 0 4p uic\n", halvings=1)
+        fake_run(monkeypatch, tmp_path, "tran 4p 3000p 0 4p uic\n", reruns=(0.5,))

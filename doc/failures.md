@@ -463,6 +463,14 @@ resistance, so the earlier reading of these warnings as floating internal nodes 
 No circuit fix is found. The runner's rerun at half the cap stays the workaround, and the item
 stays on the pending list.
 
+### Halving the cap doubled the cost of a stopped run
+
+The runner reran a deck that stopped on a too-small time step at half its cap, so a loop deck
+that stopped at 96 ns of 108 cost about three times a clean run (tt, with the start-delay DACs,
+run build/runs/loop_tt of a clone). Whether a deck stops depends on its step history more than on
+its cap (6 of 21 caps between 1.5 and 2.5 ps stopped the TDC idle deck at ff), so the runner now
+tries 0.8, 0.64, 0.5 and 0.25 of the deck's cap in turn.
+
 ## Loop model failures
 
 ### Divider window one ring edge late

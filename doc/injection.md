@@ -218,7 +218,7 @@ the slope of A(e) within 0.002. A 4 ps cap about triples the error of the pulse 
 pulse_copy offset, and the advance then varies by up to 0.05 ps from one cycle to the next, so
 that cap is used only for tuning and settling.
 
-A run that stops on a too-small time step is run again by the runner with its cap halved. The
+A run that stops on a too-small time step is run again by the runner with a smaller cap. The
 ring's period moves by up to 0.08 ps a cycle between a 2 ps and a 1 ps cap, so the testbench
 compares such a run with a schedule run at the same cap, which it runs once when it is first
 needed. Without this, every advance at ff read 0.47 ps high.
