@@ -72,7 +72,8 @@ TRIM_MID = 16
 # About 60 points a ring period. The step is capped by tmax almost everywhere, so a 4 ps cap runs
 # 3.3 times faster than 1 ps; it moved a free-running period by 0.05 % at ss. A run that stops on
 # a too-small time step is run again with a smaller cap (spice.run).
-STEP = "4p"
+STEP_PS = 4.0
+STEP = f"{STEP_PS:g}p"
 
 # Steps of the run in lock. Both move the pulse earlier against the ring, towards the slow side,
 # because on the fast side A(e) falls towards the edge of the lock range.
@@ -299,10 +300,10 @@ write free.raw v({prefix}p1)
     return deck, prefix
 
 
-def natural_period(ctx, coarse, fine):
+def natural_period(ctx, coarse, fine, step=STEP):
     """Free-running period of the ring with the divider running, as the loop loads it"""
-    deck, prefix = free_running_deck(ctx, (), coarse, fine, NATURAL_STOP, STEP, divider=True)
-    spice.run(ctx, deck, "natural")
+    deck, prefix = free_running_deck(ctx, (), coarse, fine, NATURAL_STOP, step, divider=True)
+    spice.run(ctx, deck, "natural", reruns=())
     waves = spice.read_raw(ctx.run_dir / "free.raw")
     falls = measure.crossings(waves["time"], waves[f"v({prefix}p1)"], ctx.vdd / 2, "fall")
     falls = falls[falls > NATURAL_STOP - NATURAL_SPAN]
@@ -674,17 +675,17 @@ def handover_time(ctx):
     return SETUP_PERIOD * (4 + 2 * writes)
 
 
-def align(ctx, vvp, first_rise, e_start_ps):
+def align(ctx, vvp, first_rise, e_start_ps, step=STEP):
     """Delay of the reference that puts the first pulse e_start_ps before the ring's natural edge
 
     The deck runs up to just before the first pulse. Until then the ring does not see the
     reference, so its natural edges can be carried on to the pulse.
     """
     stop = first_rise + TREF - ALIGN_LEAD
-    deck, prefix = loop_deck(ctx, (), vvp, stop, STEP, reference(first_rise),
+    deck, prefix = loop_deck(ctx, (), vvp, stop, step, reference(first_rise),
                              probes=("p1", "pulse_copy", "pulse"), raw="align.raw")
     spice.log(f"free ring up to the first pulse, {stop * 1e9:.2f} ns")
-    spice.run(ctx, deck, "align")
+    spice.run(ctx, deck, "align", reruns=())
     waves = spice.read_raw(ctx.run_dir / "align.raw")
     time = waves["time"]
     half = ctx.vdd / 2
@@ -869,6 +870,54 @@ def model_steps(ctx, model, fits, lock, plan, lead, e_start_ps, frequency_step_p
             "frequency": frequency[plan["frequency"]:plan["last"] + 1]}
 
 
+def stopped_on_step(ctx, stem):
+    """True when the last run of stem stopped on a too-small time step"""
+    path = ctx.run_dir / f"{stem}.log"
+    return path.exists() and "Timestep too small" in path.read_text(errors="replace")
+
+
+def run_in_lock(ctx, model_lock, ps_per_code, plan, vvp, e_start_ps, step, figures):
+    """Free ring, alignment and the transistor run in lock at one step cap
+
+    Returns the time of the first pulse and the core's prefix. The CPU seconds of every run in
+    lock, stopped or not, add up in figures["transistor_cpu_s"].
+    """
+    # move the fine code to where the ring, loaded as in lock, runs A(e*) slow a cycle
+    lock = dict(model_lock)
+    period = natural_period(ctx, lock["coarse"], lock["fine"], step)
+    slow_ps = (NDIV * period - TREF) * 1e12
+    fine = int(round(lock["fine"] + (ADVANCE_PS - slow_ps) / ps_per_code))
+    figures["fine_offset_codes"] = fine - lock["fine"]
+    lock = dict(lock, fine=fine)
+    write_preset(ctx, lock["coarse"], lock["fine"], LOCK_PULLIN, lock["ki_mantissa"],
+                 lock["ki_shift"])
+    spice.log(f"ring {slow_ps:.2f} ps slow a cycle; lock codes: coarse {lock['coarse']} fine "
+              f"{lock['fine']}, {ps_per_code:.2f} ps of e a code, "
+              f"KI {lock['ki_mantissa']}/2^{lock['ki_shift']}, step cap {step}")
+    first_rise = handover_time(ctx) + RISE_AFTER_SETUP
+
+    # put the ring's edge at the first pulse, then run in lock with the two steps
+    delay, first_pulse = align(ctx, vvp, first_rise, e_start_ps, step)
+    start = first_rise + delay
+    source_rise = start + TREF * (1 + np.arange(plan["last"] + 1))
+    frequency_step_ps = FREQUENCY_STEP_CODES * ps_per_code
+    ratio = frequency_step_ps * 1e-12 / TREF
+    phase_step = (source_rise[plan["phase"]] - 3e-9, PHASE_STEP_PS * 1e-12)
+    frequency_step = (source_rise[plan["frequency"] - 1] - PHASE_STEP_PS * 1e-12, ratio)
+    stop = first_pulse + plan["last"] * TREF + 0.2e-9
+    source = reference(start, phase_step, frequency_step)
+    deck, prefix = loop_deck(ctx, (), vvp, stop, step, source)
+    spice.log(f"transistor run in lock for {stop * 1e9:.1f} ns: phase step of {PHASE_STEP_PS} ps "
+              f"at pulse {plan['phase']}, frequency step of {frequency_step_ps:.2f} ps a cycle "
+              f"at pulse {plan['frequency']}")
+    before = child_cpu()
+    try:
+        spice.run(ctx, deck, "loop", reruns=())
+    finally:
+        figures["transistor_cpu_s"] = figures.get("transistor_cpu_s", 0.0) + child_cpu() - before
+    return first_pulse, prefix
+
+
 def two_runs(ctx, args):
     from ringinject import model
 
@@ -879,49 +928,36 @@ def two_runs(ctx, args):
     (ctx.run_dir / "fits.json").write_text(json.dumps(fits, indent=1))
     model.print_fits(fits)
     settled, model_lock, lead = settling_run(ctx, model, fits)
-    lock = dict(model_lock)
     figures.update(settled)
     ps_per_code = fits["ps_per_code"]
     e_start_ps = fits["setpoint_ps"]
 
-    # move the fine code to where the ring, loaded as in lock, runs A(e*) slow a cycle
-    period = natural_period(ctx, lock["coarse"], lock["fine"])
-    slow_ps = (NDIV * period - TREF) * 1e12
-    fine = int(round(lock["fine"] + (ADVANCE_PS - slow_ps) / ps_per_code))
-    figures["fine_offset_codes"] = fine - lock["fine"]
-    lock = dict(lock, fine=fine)
-    write_preset(ctx, lock["coarse"], lock["fine"], LOCK_PULLIN, lock["ki_mantissa"],
-                 lock["ki_shift"])
-    spice.log(f"ring {slow_ps:.2f} ps slow a cycle; lock codes: coarse {lock['coarse']} fine "
-              f"{lock['fine']}, {ps_per_code:.2f} ps of e a code, "
-              f"KI {lock['ki_mantissa']}/2^{lock['ki_shift']}")
+    # Run the free ring, the alignment and the run in lock at one step cap. A run that stops on a
+    # too-small time step starts all three again at a smaller cap, because the ring's period, and
+    # so the edge that the first pulse meets, moves with the cap.
     plan = lock_schedule(LOCK_PULLIN)
     vvp = harness(ctx, ())
-    first_rise = handover_time(ctx) + RISE_AFTER_SETUP
-
-    # put the ring's edge at the first pulse, then run in lock with the two steps
-    delay, first_pulse = align(ctx, vvp, first_rise, e_start_ps)
-    start = first_rise + delay
-    source_rise = start + TREF * (1 + np.arange(plan["last"] + 1))
+    caps = (1.0,) + spice.RERUN_CAPS
+    for attempt, factor in enumerate(caps):
+        step = f"{STEP_PS * factor:.4g}p"
+        try:
+            first_pulse, prefix = run_in_lock(ctx, model_lock, ps_per_code, plan, vvp, e_start_ps,
+                                              step, figures)
+            break
+        except spice.SimulationError:
+            stem = next((name for name in ("natural", "align", "loop")
+                         if stopped_on_step(ctx, name)), None)
+            if stem is None or attempt == len(caps) - 1:
+                raise
+            (ctx.run_dir / f"{stem}.log").rename(ctx.run_dir / f"{stem}_stopped{attempt + 1}.log")
+            spice.log(f"{stem} stopped on a too-small time step; running the free ring, the "
+                      f"alignment and the run in lock again at {STEP_PS * caps[attempt + 1]:.3g} ps")
     frequency_step_ps = FREQUENCY_STEP_CODES * ps_per_code
-    ratio = frequency_step_ps * 1e-12 / TREF
-    phase_step = (source_rise[plan["phase"]] - 3e-9, PHASE_STEP_PS * 1e-12)
-    frequency_step = (source_rise[plan["frequency"] - 1] - PHASE_STEP_PS * 1e-12, ratio)
-    stop = first_pulse + plan["last"] * TREF + 0.2e-9
-    source = reference(start, phase_step, frequency_step)
-    deck, prefix = loop_deck(ctx, (), vvp, stop, STEP, source)
-    spice.log(f"transistor run in lock for {stop * 1e9:.1f} ns: phase step of {PHASE_STEP_PS} ps "
-              f"at pulse {plan['phase']}, frequency step of {frequency_step_ps:.2f} ps a cycle "
-              f"at pulse {plan['frequency']}")
-    before = child_cpu()
-    spice.run(ctx, deck, "loop")
-    cpu = child_cpu() - before
     step = max(spice.step_cap((ctx.run_dir / "loop.sp").read_text()))
     rows = read_log(ctx.run_dir / "ctrl_log.txt")
     measured, responses = analyse_lock(ctx, prefix, rows, plan, first_pulse)
     figures.update(measured)
     figures["step_ps"] = step * 1e12
-    figures["transistor_cpu_s"] = cpu
     figures["frequency_step_ps"] = frequency_step_ps
     saved = {key: np.asarray(value).tolist() for key, value in responses.items()}
 

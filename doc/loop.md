@@ -27,6 +27,11 @@ The bench runs these steps at its corner, at N = 16:
 6. The model runs the same phase step and the same frequency step from its own lock codes, with
    the same KI and the same start.
 
+Steps 3 to 5 run at one step cap (4 ps). If any of them stops on a too-small time step, all
+three run again at 0.8, 0.64, 0.5 and then 0.25 of that cap, because the ring's period, and so
+the edge that the first pulse meets, moves with the cap. A run in lock at 2 ps after an alignment
+at 4 ps put the first pulse 8 ps early at tt.
+
 The free run and the alignment run are needed because the ring's period depends on what loads
 it. With the divider running, the ring at tt runs 0.23 ps a period slower than with the divider
 held (3.7 ps a reference cycle, nearly 3 fine codes), and the model's DCO fit placed the lock
