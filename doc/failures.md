@@ -516,6 +516,15 @@ reading's slope gives 3.65 to 3.89 ps, so GAIN_TARGET is now 1155.
 
 ## Loop bench failures
 
+### First pulse 8 ps early after a rerun at a smaller cap
+
+With the start-delay DACs in the TDC, the tt run in lock stopped on a too-small time step at 96 ns
+and the runner ran it again at 2 ps, while the alignment had run at 4 ps. The ring's phase at the
+first pulse moved with the cap, so the first pulse met the ring at e = -11.8 ps instead of -3.7
+ps, the TDC read 0 for ten cycles and the run did not count as locked (run build/runs/loop_tt of a
+clone). The free ring, the alignment and the run in lock now run at one cap, and all three run
+again together after a stop.
+
 ### Harness and core disagreed on the DAC ports
 
 The first CI run of the two-run loop bench stopped before any simulation with "harness and core
