@@ -75,6 +75,10 @@ TRIM_MID = 16
 STEP_PS = 4.0
 STEP = f"{STEP_PS:g}p"
 
+# The run in lock starts at 3.2 ps. With the start-delay DACs in the TDC, four of five 4 ps runs
+# stopped on a too-small time step late in the run, which costs more than the smaller cap.
+LOCK_STEP_PS = 3.2
+
 # Steps of the run in lock. Both move the pulse earlier against the ring, towards the slow side,
 # because on the fast side A(e) falls towards the edge of the lock range.
 PHASE_STEP_PS = 6.0
@@ -659,9 +663,11 @@ def full_run(ctx, args, stand_ins):
 def lock_schedule(pullin):
     """Pulse numbers of the run in lock, the first pulse being 0
 
-    TRACK starts at pulse pullin + 2, and the FTL first acts at the next rise.
+    TRACK starts at pulse pullin + 2, and the FTL first acts at the next rise. The quiet period
+    starts two pulses later, once e has moved from its start to where the pulse balances the
+    ring's slip.
     """
-    quiet = pullin + 3
+    quiet = pullin + 4
     phase = quiet + QUIET_CYCLES
     frequency = phase + PHASE_CYCLES
     return {"quiet": quiet, "phase": phase, "frequency": frequency,
@@ -939,7 +945,7 @@ def two_runs(ctx, args):
     vvp = harness(ctx, ())
     caps = (1.0,) + spice.RERUN_CAPS
     for attempt, factor in enumerate(caps):
-        step = f"{STEP_PS * factor:.4g}p"
+        step = f"{LOCK_STEP_PS * factor:.4g}p"
         try:
             first_pulse, prefix = run_in_lock(ctx, model_lock, ps_per_code, plan, vvp, e_start_ps,
                                               step, figures)
@@ -951,7 +957,7 @@ def two_runs(ctx, args):
                 raise
             (ctx.run_dir / f"{stem}.log").rename(ctx.run_dir / f"{stem}_stopped{attempt + 1}.log")
             spice.log(f"{stem} stopped on a too-small time step; running the free ring, the "
-                      f"alignment and the run in lock again at {STEP_PS * caps[attempt + 1]:.3g} ps")
+                      f"alignment and the run in lock again at {LOCK_STEP_PS * caps[attempt + 1]:.3g} ps")
     frequency_step_ps = FREQUENCY_STEP_CODES * ps_per_code
     step = max(spice.step_cap((ctx.run_dir / "loop.sp").read_text()))
     rows = read_log(ctx.run_dir / "ctrl_log.txt")

@@ -171,7 +171,7 @@ def test_ki_setting_holds_the_loop_gain():
 
 def test_lock_schedule_keeps_the_quiet_period_whole():
     plan = loop.lock_schedule(0)
-    assert plan["quiet"] == 3
+    assert plan["quiet"] == 4
     assert plan["phase"] - plan["quiet"] == loop.DITHER_PERIOD
     assert plan["frequency"] - plan["phase"] == loop.PHASE_CYCLES
     assert plan["last"] - plan["frequency"] + 1 == loop.FREQUENCY_CYCLES

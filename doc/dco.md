@@ -131,16 +131,16 @@ the difference between the local slope and the secant from code 16 to 112. The b
 value furthest from 1 as kfine_norm (row fine_gain, 0.8 to 1.2), with kfine_norm_min and
 kfine_norm_max, and writes the calibration of every N to calibration.csv in its run folder.
 
-| corner | temp (C) | kfine_norm | least | greatest | D at N = 13 and 19 | run folder |
+| corner | temp (C) | kfine_norm | least | greatest | D at N = 13 and 19 | run |
 |---|---|---|---|---|---|---|
-| tt | 0 | 1.045 | 0.970 | 1.045 | 34, 71 | build/runs/dco_bench_tt_0 |
-| tt | 105 | 0.963 | 0.963 | 1.032 | 36, 78 | build/runs/dco_bench_tt_105 |
-| ss | 0 | 1.026 | 0.981 | 1.026 | 35, 72 | build/runs/dco_bench_ss_0 |
-| ss | 105 | 1.015 | 0.996 | 1.015 | 38, 79 | build/runs/dco_bench_ss_105 |
-| ff | 0 | 0.971 | 0.971 | 1.027 | 35, 74 | build/runs/dco_bench_ff_0 |
-| ff | 105 | 1.045 | 0.967 | 1.045 | 36, 77 | build/runs/dco_bench_ff_105 |
+| tt | 0 | 1.025 | 0.981 | 1.025 | 34, 71 | dco bench, sign-off run of a clean clone (commit deff84f) |
+| tt | 105 | 0.952 | 0.952 | 1.040 | 36, 78 | dco bench, sign-off run of a clean clone (commit deff84f) |
+| ss | 0 | 1.059 | 0.970 | 1.059 | 35, 72 | dco bench, sign-off run of a clean clone (commit deff84f) |
+| ss | 105 | 1.044 | 0.976 | 1.044 | 38, 79 | dco bench, sign-off run of a clean clone (commit deff84f) |
+| ff | 0 | 1.048 | 0.988 | 1.048 | 35, 74 | dco bench, sign-off run of a clean clone (commit deff84f) |
+| ff | 105 | 1.024 | 1.007 | 1.024 | 36, 77 | dco bench, sign-off run of a clean clone (commit deff84f) |
 
-All figures come from the schematic.
+GAIN_TARGET was 1155 in these runs. All figures come from the schematic.
 
 ## Injection lock range
 

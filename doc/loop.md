@@ -27,8 +27,9 @@ The bench runs these steps at its corner, at N = 16:
 6. The model runs the same phase step and the same frequency step from its own lock codes, with
    the same KI and the same start.
 
-Steps 3 to 5 run at one step cap (4 ps). If any of them stops on a too-small time step, all
-three run again at 0.8, 0.64, 0.5 and then 0.25 of that cap, because the ring's period, and so
+Steps 3 to 5 run at one step cap, 3.2 ps, because four of five runs at 4 ps stopped late on a
+too-small time step once the TDC held its DACs. If any of them stops, all three run again at
+0.8, 0.64, 0.5 and then 0.25 of that cap, because the ring's period, and so
 the edge that the first pulse meets, moves with the cap. A run in lock at 2 ps after an alignment
 at 4 ps put the first pulse 8 ps early at tt.
 
@@ -47,9 +48,10 @@ enters INJ with no pull-in, so the first pulse also releases the divider.
 |---|---|---|
 | 0 to 1 | INJ | injection on, FTL off, divider restarted by pulse 0 |
 | 2 | TRACK | the FTL acts from the next rise |
-| 3 to 10 | TRACK | one whole dither period without a step: spur, power, count, lock |
-| 11 to 15 | TRACK | every reference edge 6 ps earlier from pulse 11 on |
-| 16 to 25 | TRACK | reference period shorter by 3 fine codes (about 4.1 ps) from pulse 16 on |
+| 3 | TRACK | e moves from its start to where the pulse balances the ring's slip |
+| 4 to 11 | TRACK | one whole dither period without a step: spur, power, count, lock |
+| 12 to 16 | TRACK | every reference edge 6 ps earlier from pulse 12 on |
+| 17 to 26 | TRACK | reference period shorter by 3 fine codes (about 4.2 ps) from pulse 17 on |
 
 Both steps are made in the bench's reference source, a sine at 250 MHz squared by two kit
 buffers, and both move the pulse earlier against the ring, towards the slow side of e*. On the
@@ -62,13 +64,13 @@ sets no breakpoint.
 
 | check | rule |
 |---|---|
-| lock held | the mean TDC reading over the dither period of pulses 3 to 10 lies between codes 1 and 2 |
+| lock held | the mean TDC reading over the dither period of pulses 4 to 11 lies between codes 1 and 2 |
 | right count | every logic cycle after the count first shows holds exactly one divided edge, and the count shows within 6 cycles of the restart (it crosses a synchroniser) |
-| phase step corrected | e moves by more than half the step at pulse 11 and is back within half of that at pulse 15 |
-| frequency step corrected | e rises, turns back by pulse 25, and the fine code ends at least one code lower |
+| phase step corrected | e moves by more than half the step at pulse 12 and is back within half of that at pulse 16 |
+| frequency step corrected | e rises, turns back by pulse 26, and the fine code ends at least one code lower |
 | model settled | the model's logic asserts lock by the end of its 72 cycles, and the mean reading settles as above |
 
-Each response is e at each pulse minus the mean e of pulses 3 to 10 of the same run. The model's
+Each response is e at each pulse minus the mean e of pulses 4 to 11 of the same run. The model's
 frequency run holds the frequency step only, so the tail of its phase-step run is added to it,
 as the transistor run makes the two steps one after the other. The error of a response is its
 largest difference from the model's over the step size, with the frequency step's size taken as
@@ -79,12 +81,12 @@ the e it adds a reference cycle.
 | figure | source | meaning |
 |---|---|---|
 | `locked` | model and schematic | 1 when the model settles and the transistor run passes every rule above |
-| `spur_dbc` | schematic | larger of the two reference sidebands at the far end of the clock-tree stub, pulses 3 to 10 |
+| `spur_dbc` | schematic | larger of the two reference sidebands at the far end of the clock-tree stub, pulses 4 to 11 |
 | `power_mw` | schematic | mean power of the IP's supply over the same cycles |
 | `model_error_pct` | model against schematic | larger of `phase_error_pct` and `frequency_error_pct` |
 | `settle_ns` | model | time from the first pulse to the first reading after which every dither period's mean reading is in the lock window |
 | `fine_offset_codes` | schematic | fine code of the run in lock minus the model's lock code |
-| `e_min_ps`, `e_max_ps` | schematic | range of e over pulses 3 to 10 |
+| `e_min_ps`, `e_max_ps` | schematic | range of e over pulses 4 to 11 |
 | `step_ps`, `transistor_cpu_s`, `cpu_s` | schematic | step cap that ran, CPU seconds of the transistor run and of the whole bench |
 
 The sidebands come from the Fourier integral of the far-end waveform, taken exactly over whole
