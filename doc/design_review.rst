@@ -62,15 +62,16 @@ Findings on the plan
      - With the replica stage in the start path, zero error read 10 LSB below the TDC range.
      - serious
      - The replica of a ring stage is in the stop path and the code boundary is centred on e*.
-     - TDC bench prints ``setpoint_ps`` and ``setpoint_error_ps`` (own row, every corner). The
-       row is pending: the TDC flops carry about 1 ps of hysteresis, so the bench's fine sweep
-       fails at tt, and N = 13 and 19 are not run yet.
+     - TDC bench prints ``setpoint_ps`` and ``setpoint_error_ps`` (own row, every corner):
+       -0.18, +1.28 and -1.52 ps at tt, ss and ff before the trim, so the row is pending until the
+       trim in LOCKED is built. The bench also prints ``hysteresis_ps`` (1.1 to 2.2 ps).
    * - DR-7
      - The TDC LSB spread times the trim residual exceeds the bandwidth window.
      - serious
      - Taps loaded by scaled copies of the coarse bank, a 5-bit gain mantissa, and the capture
        latency in the loop equations.
-     - TDC bench prints ``lsb_over_stage``. The bandwidth rows wait for the model.
+     - TDC bench prints ``lsb_over_stage``, and the model's ``ftl_bw_mhz`` at every corner and
+       N shows the spread that remains (3.0 to 6.5 MHz, ``doc/model.md``).
    * - DR-8
      - FLL aimed at zero error, the edge of the one-sided lock range.
      - serious

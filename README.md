@@ -28,26 +28,54 @@ the logic is SystemVerilog, and the benches and measurements are Python.
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists), from the run named beside it.
-The sign-off run is `bash .ci/run` on a clean clone of commit 166e3b1.
-Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+Figures come from the schematic (no layout exists) or from the loop model, as the source column
+says, and from the sign-off run of `bash .ci/run` on a clean clone of commit deff84f unless the
+run column names another. Rows that are not met or not built yet are listed in
+`signoff/pending`, which CI prints. `make datasheet` gathers every row of a sign-off run into
+doc/datasheet.md.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| closed loop locks (all blocks transistors, logic in XSPICE) | 1 at tt, ss and ff (28, 26 and 21 cycles in the lock window at the end) | 1 | loop bench at each corner, sign-off run |
-| settling from the first pulse (phase error 27.7 ps, fine code 3 slow) | 48 ns | | loop bench, tt, sign-off run |
-| reference spur | -35.5 dBc (tt), -33.1 dBc (ss), -38.1 dBc (ff) | at most -30 dBc | loop bench at each corner, sign-off run |
-| power locked at 4.0 GHz, tt | 0.33 mW | at most 12 mW | loop bench, tt, sign-off run |
-| timing error e in lock (least, greatest) | -5.8 and -1.4 ps | | loop bench, tt, sign-off run |
-| CPU time of the transistor loop deck | 11.1 s a simulated ns (4 ps step cap, eight jobs running) | | loop bench, tt, sign-off run |
-| DCO range, worst corners | fmin 3.053 GHz (ff 0 °C), fmax 4.921 GHz (ss 105 °C) | 3.2 and 4.8 GHz | dco bench, sign-off run |
-| least coarse-band overlap | 22.4 % (ss 0 °C) | at least 10 % | dco bench, sign-off run |
-| fine gain near 4.0 GHz | 1.38 to 1.52 MHz a code | | dco bench, every corner and temperature, sign-off run |
-| injection pulse width | 37.4 to 48.1 ps | 35 to 55 ps | injection bench, tt, ss and ff, sign-off run |
-| Dtau1 | 38.5 to 60.7 ps | at least 12 ps | injection bench, tt, ss and ff, sign-off run |
-| injection strength b | 0.57 to 0.60 (unmet, pending) | at least 0.95 | injection bench, tt, ss and ff, sign-off run |
-| output edge, far end of the stub | 6.9 to 16.5 ps | at most 25 ps | outbuf bench, tt, ss, ff, sign-off run |
-| output duty cycle, far end | 49.98 to 50.11 % | 50 ± 3 % | outbuf bench, tt, ss, ff, sign-off run |
+| figure | value | limit | source | run |
+|---|---|---|---|---|
+| DCO range, worst corners | fmin 3.053 GHz (ff 0 °C), fmax 4.914 GHz (ss 105 °C) | 3.2 and 4.8 GHz | schematic | dco bench, every corner at 0 and 105 °C |
+| least coarse-band overlap | 22.6 % (ss 0 °C) | at least 10 % | schematic | dco bench |
+| fine gain after the gain trim, worst of N = 13 to 19 | 0.952 to 1.059 of nominal | 0.8 to 1.2 | schematic | dco bench, every corner and temperature |
+| injection lock range at N = 16, against the theory | 40.3 / 41.9 MHz (tt), 68.8 / 58.3 MHz (ss), 37.0 / 38.0 MHz (ff) | | schematic | dco bench |
+| b at the set-point | 0.441 to 0.474 (N = 16), 0.497 (N = 13, tt), 0.434 (N = 19, tt) | 0.40 to 0.50 | schematic | injection bench |
+| injection strength b across 3.5 ± 2.9 ps | 0.574 to 0.597 (out of reach, pending) | at least 0.95 | schematic | injection bench |
+| TDC set-point against -3.5 ps, untrimmed | -0.18 (tt), +1.28 (ss), -1.52 ps (ff, pending) | ±1.5 ps | schematic | tdc bench |
+| TDC trim step and range | 0.42 to 0.54 ps, 12.9 to 16.7 ps | | schematic | tdc bench |
+| dither span, N = 16 | 0.88 LSB (tt), 0.65 (ss), 0.98 (ff) | 7/8 LSB planned | schematic | tdc bench |
+| FTL bandwidth | 3.01 to 5.49 MHz, 6.54 MHz at ss N = 13 (pending) | 3 to 6 MHz | model | model bench, every corner at N = 13, 16, 19 |
+| jitter-transfer peaking | 0.40 to 0.94 dB | at most 1.5 dB | model | model bench |
+| cold start, worst of 8 ring phases | 2.50 to 3.23 us | at most 4 us | model | model bench |
+| logic bench | 0 failures, cal_fail flagged, 0 unknowns after reset | | RTL | logic bench |
+| loop locks (model settles, transistors hold lock) | 1 at tt and ff, 0 at ss on this commit (see below) | 1 | model and schematic | loop bench |
+| reference spur, undisturbed dither period | -35.1 (tt), -32.1 (ss), -35.5 dBc (ff) | at most -30 dBc | schematic | loop bench |
+| power locked at 4.0 GHz | 0.34 mW (tt) | at most 12 mW | schematic | loop bench |
+| model against transistors, phase step / frequency step | 4.0 / 31 % (tt), 46 / 66 % (ss), 2.1 / 55 % (ff) (pending) | at most 20 % | model and schematic | loop bench |
+| output edge, far end of the stub | 6.9 to 16.5 ps | at most 25 ps | schematic | outbuf bench |
+| output duty-cycle error, far end | 0.01 to 0.11 % | at most 3 % | schematic | outbuf bench |
+
+At ss the run in lock of commit deff84f read a mean TDC code of 2.125 over its quiet dither
+period, just outside the lock window of 1 to 2, because that period began while e was still
+moving from its start to where the pulse balances the ring's slip. The quiet period now starts
+one pulse later.
+
+The full settling run on transistors, `make loop CORNER=...`, starts the logic 3 fine codes slow
+of the set-point with a phase error and tracks for 36 reference cycles (g = 0.09, the gain of
+its recorded runs). Its figures are these (schematic):
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| locked, cycles in the lock window at the end | 1, 28 | 1, 26 | 1, 21 | sign-off run of a clean clone of commit 166e3b1, before the start-delay DACs |
+| settling from the first pulse | 48 ns | 56 ns | 76 ns | same |
+| reference spur | -35.5 dBc | -33.1 dBc | -38.1 dBc | same |
+| power, locked | 0.33 mW | 0.25 mW | 0.45 mW | same |
+| locked with the start-delay DACs, cycles in the window | 1, 21 | | | `make loop CORNER=tt`, clone of commit c33e017 |
+| settling, spur and power with the DACs | 76 ns, -35.2 dBc, 0.344 mW | | | same |
+
+With the DACs the 4 ps run at tt stopped on a too-small time step and its 2 ps rerun took 2628
+CPU seconds, so the full run is a make target and CI runs the two shorter runs.
 
 ## Getting started
 
@@ -72,40 +100,30 @@ bash .ci/run
 `make test` is the test command itself: pytest on `tests/`, then `signoff run` on every
 configuration in `signoff/`, failing on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-Other targets: `make setup`, `make netlists`, `make rtl`, `make logic`, `make model CORNER=tt`, `make bench BENCH=tdc CORNER=ss`, `make dco-bench CORNER=ss` and `make dco-sweep CORNER=ss TEMP=105`, which sweeps all 64 bands where CI sweeps the carry pairs (see doc/dco.md).
+Other targets: `make setup`, `make netlists`, `make rtl`, `make logic`, `make model CORNER=tt`, `make bench BENCH=tdc CORNER=ss`, `make dco-bench CORNER=ss` and `make dco-sweep CORNER=ss TEMP=105`, which sweeps all 64 bands where CI sweeps the carry pairs (see doc/dco.md), and `make datasheet`, which writes doc/datasheet.md from the last sign-off run.
 
 ## CPU time and the loop bench
 
-The transistor loop deck holds 775 FinFETs: 533 in the IP's own blocks, 140 in the kit cells
-that stand for the logic's drivers and inputs, and 102 in the reference driver, the clock-tree
-stub's loads and the enable tie. On this machine an ASAP7 device costs about 10 us a Newton
-iteration when one job runs and about 18 us when eight run side by side, as they do in CI.
+The transistor loop deck holds the whole core, the kit cells that stand for the logic's drivers
+and inputs, the reference driver and the clock-tree stub. On this machine it costs about 5 CPU
+seconds a simulated nanosecond at a 4 ps step cap when few jobs run, and about 1.6 times that when
+eight run side by side, as in CI. A settling run of 43 reference cycles therefore takes 30 to 60
+minutes a corner, over the specification's 30-minute line, so CI's loop bench runs the two
+shorter runs that the specification allows: the loop model's settling run, fitted at the
+corner, and 27 reference cycles on transistors started in lock, with a phase step and a
+frequency step (doc/loop.md).
 
-| step cap | CPU a simulated ns, one job | same, eight jobs (CI) | run |
-|---|---|---|---|
-| 1 ps | 24 s | 36 s | first ns of the ss loop deck, by hand, and the ss loop in a sign-off run |
-| 2 ps | 15 s | | first ns of the ss loop deck, by hand |
-| 4 ps | 7.5 s | 11.8 s | first ns of the ss loop deck, by hand, and `cpu_s_per_ns` of the loop bench at tt |
+`make test` prints the CPU seconds of every bench run and their sum. In the sign-off run of
+commit deff84f the sum was 156 minutes, against a budget of 150, and the run took about 48
+minutes on 8 cores. The loop bench took 72 minutes of it (1916, 960 and 1429 s at tt, ss and ff),
+because its 4 ps runs in lock at tt and ff stopped on a too-small time step late in the run and
+ran again at 3.2 ps. It now starts at 3.2 ps. The model bench took 29 minutes over its nine runs,
+the TDC bench 15, the divider and DCO benches 13 each, and the planted faults 5.
 
-At a 1 ps step a settling run of 50 reference cycles would take about 2 hours in CI. The time
-step is capped by tmax almost everywhere, so the loop bench runs with a 4 ps cap (about 60 points
-a ring period). Against a 1 ps cap this moved the period of a free-running ring by 0.05 %
-(0.21 ps in 414 ps, core at ss), which the FTL absorbs like any other frequency offset. A run
-that stops on a too-small time step is run again from the start with the cap halved, which the
-loop deck at ff needs (it stops 20 ps after the pulse at 21.1 ns with a 4 ps cap), and the bench
-prints the cap that ran as `step_ps`. The logic writes its presets and the start on a bus clock
-of the harness's own, so the run spends no reference cycles on register writes, and the settling
-run is 173 ns long (43 reference cycles, 36 of them tracking). With 28 tracking cycles the ff
-run ended with only 13 cycles in the lock window, because its first readings after the restart
-were saturated fast and the FTL first moved the wrong way for a few cycles. The run takes about
-33 minutes at tt and ss under CI's load and about 21 minutes alone, and the bench as a whole,
-with its six free-running runs that find the band and fine gain, about 36 minutes. At ff the
-stopped run and the 2 ps rerun take about an hour, and the whole `.ci/run` took 61 minutes. Every corner is over the specification's
-30-minute line, where it lets two shorter runs stand in. CI's loop bench now runs those two: the
-model's settling run, fitted at the corner, and a transistor run started in lock with a phase and
-a frequency step. `make loop CORNER=tt` still runs the full settling run (`--at full=1`). The
-two-run bench had not been run to the end when it landed, so `loop_two_runs` and
-`model_agreement` stay on `signoff/pending`.
+A deck that stops on a too-small time step is run again from the start at 0.8, 0.64, 0.5 and
+0.25 of its cap in turn. Whether a deck stops depends on its step history more than on its cap
+(doc/failures.md), so a slightly smaller cap usually runs. The bench prints the cap that ran as
+`step_ps`.
 
 ## Layout of the tree
 
