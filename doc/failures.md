@@ -525,6 +525,17 @@ ps, the TDC read 0 for ten cycles and the run did not count as locked (run build
 clone). The free ring, the alignment and the run in lock now run at one cap, and all three run
 again together after a stop.
 
+### Lock not counted at ss: the quiet period held the start transient
+
+In the first sign-off run of the two-run bench the ss run in lock read a mean TDC code of 2.125
+over its quiet dither period, just outside the lock window of 1 to 2, and lock_corners failed
+at ss. The quiet period began at pulse 3, while e was still moving from its start (-2.6 ps) to
+where the pulse balances the ring's slip (+0.3 ps), and that pulse read 3. The quiet period now
+begins at pulse 4. The ss run then read 2.0, on the edge of the window, because e sits about
+1.5 ps above the fitted e* there (the untrimmed TDC set-point is 1.28 ps high at ss), and the
+tt run read 1.375 (runs build/runs/loop_ss and loop_tt of a clone of a1f7a30). The set-point trim
+of the next issue is what centres it.
+
 ### Harness and core disagreed on the DAC ports
 
 The first CI run of the two-run loop bench stopped before any simulation with "harness and core
