@@ -29,8 +29,8 @@ the logic is SystemVerilog, and the benches and measurements are Python.
 ## Results
 
 Figures come from the schematic (no layout exists) or from the loop model, as the source column
-says, and from the sign-off run of `bash .ci/run` on a clean clone of commit deff84f unless the
-run column names another. Rows that are not met or not built yet are listed in
+says, and from the sign-off run of `bash .ci/run` on a clean clone of commit 8e9e482 unless the
+run column names another. The benches other than the loop gave the same figures at commit deff84f. Rows that are not met or not built yet are listed in
 `signoff/pending`, which CI prints. `make datasheet` gathers every row of a sign-off run into
 doc/datasheet.md.
 
@@ -49,17 +49,18 @@ doc/datasheet.md.
 | jitter-transfer peaking | 0.40 to 0.94 dB | at most 1.5 dB | model | model bench |
 | cold start, worst of 8 ring phases | 2.50 to 3.23 us | at most 4 us | model | model bench |
 | logic bench | 0 failures, cal_fail flagged, 0 unknowns after reset | | RTL | logic bench |
-| loop locks (model settles, transistors hold lock) | 1 at tt and ff, 0 at ss on this commit (see below) | 1 | model and schematic | loop bench |
-| reference spur, undisturbed dither period | -35.1 (tt), -32.1 (ss), -35.5 dBc (ff) | at most -30 dBc | schematic | loop bench |
+| loop locks (model settles, transistors hold lock) | 1 at tt, ss and ff | 1 | model and schematic | loop bench |
+| mean TDC code over the quiet dither period (lock window 1 to 2) | 1.375 (tt), 2.0 (ss), 1.75 (ff) | | schematic | loop bench |
+| reference spur, undisturbed dither period | -35.0 (tt), -33.2 (ss), -35.5 dBc (ff) | at most -30 dBc | schematic | loop bench |
 | power locked at 4.0 GHz | 0.34 mW (tt) | at most 12 mW | schematic | loop bench |
-| model against transistors, phase step / frequency step | 4.0 / 31 % (tt), 46 / 66 % (ss), 2.1 / 55 % (ff) (pending) | at most 20 % | model and schematic | loop bench |
+| model against transistors, phase step / frequency step | 2.9 / 44 % (tt), 43 / 65 % (ss), 2.1 / 56 % (ff) (pending) | at most 20 % | model and schematic | loop bench |
 | output edge, far end of the stub | 6.9 to 16.5 ps | at most 25 ps | schematic | outbuf bench |
 | output duty-cycle error, far end | 0.01 to 0.11 % | at most 3 % | schematic | outbuf bench |
 
-At ss the run in lock of commit deff84f read a mean TDC code of 2.125 over its quiet dither
-period, just outside the lock window of 1 to 2, because that period began while e was still
-moving from its start to where the pulse balances the ring's slip. The quiet period now starts
-one pulse later.
+At ss the mean code of 2.0 sits on the edge of the lock window, because e settles about 1.5 ps
+above the fitted e* there, where the untrimmed TDC set-point is 1.28 ps high. At commit deff84f
+the quiet period began one pulse earlier, caught the start transient and read 2.125, so lock
+was not counted at ss (doc/failures.md).
 
 The full settling run on transistors, `make loop CORNER=...`, starts the logic 3 fine codes slow
 of the set-point with a phase error and tracks for 36 reference cycles (g = 0.09, the gain of
@@ -114,11 +115,13 @@ corner, and 27 reference cycles on transistors started in lock, with a phase ste
 frequency step (doc/loop.md).
 
 `make test` prints the CPU seconds of every bench run and their sum. In the sign-off run of
-commit deff84f the sum was 156 minutes, against a budget of 150, and the run took about 48
-minutes on 8 cores. The loop bench took 72 minutes of it (1916, 960 and 1429 s at tt, ss and ff),
-because its 4 ps runs in lock at tt and ff stopped on a too-small time step late in the run and
-ran again at 3.2 ps. It now starts at 3.2 ps. The model bench took 29 minutes over its nine runs,
-the TDC bench 15, the divider and DCO benches 13 each, and the planted faults 5.
+commit 8e9e482 the sum was 127 minutes and the run took about 26 minutes on 8 cores. The loop
+bench took 48 minutes of it (931, 927 and 1045 s at tt, ss and ff, all at 3.2 ps), the model
+bench 29 over its nine runs, the DCO bench 15, the TDC bench 14, the divider bench 11 and the
+planted faults 4. At commit deff84f the loop bench still started at 4 ps, its runs in lock at tt
+and ff stopped on a too-small time step late in the run, and the sum was 156 minutes. The loop
+deck's stops are not predictable (see below), so the sum can still reach that figure on a run
+where one of them stops.
 
 A deck that stops on a too-small time step is run again from the start at 0.8, 0.64, 0.5 and
 0.25 of its cap in turn. Whether a deck stops depends on its step history more than on its cap

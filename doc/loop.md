@@ -96,30 +96,29 @@ ss.
 
 ## Results
 
-From the sign-off run of a clean clone of commit deff84f, at N = 16. The run in lock then began
-its quiet period at pulse 3 and ran at 4 ps first; tt and ff stopped on a too-small time step
-and ran again at 3.2 ps.
+From the sign-off run of a clean clone of commit 8e9e482, at N = 16, with every run in lock at
+3.2 ps.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| locked | 1 | 0 | 1 | model and schematic |
+| locked | 1 | 1 | 1 | model and schematic |
 | model settling, from e = 25 ps | 80 ns | 92 ns | 92 ns | model |
-| mean TDC code, quiet period | 1.375 | 2.125 | 1.75 | schematic |
-| e over the quiet period | -4.29 to -4.08 ps | -0.47 to 0.29 ps | -4.80 to -4.78 ps | schematic |
-| fine code offset from the model's lock | 5 | 9 | 5 | schematic |
-| spur_dbc | -35.1 | -32.1 | -35.5 | schematic |
+| mean TDC code, quiet period | 1.375 | 2.0 | 1.75 | schematic |
+| e over the quiet period | -4.21 to -4.06 ps | -1.45 to -1.03 ps | -4.80 to -4.79 ps | schematic |
+| fine code offset from the model's lock | 5 | 10 | 5 | schematic |
+| spur_dbc | -35.0 | -33.2 | -35.5 | schematic |
 | power_mw | 0.344 | 0.264 | 0.463 | schematic |
-| phase_error_pct | 4.0 | 46 | 2.1 | model against schematic |
-| frequency_error_pct | 31 | 66 | 55 | model against schematic |
-| step cap that ran | 3.2 ps | 4 ps | 3.2 ps | |
-| CPU of the bench | 1916 s | 960 s | 1429 s | |
+| phase_error_pct | 2.9 | 43 | 2.1 | model against schematic |
+| frequency_error_pct | 44 | 65 | 56 | model against schematic |
+| CPU of the bench | 931 s | 927 s | 1045 s | |
 
-At ss the quiet period began while e was still moving from its start (-2.6 ps) to where the pulse
-balances the ring's slip (+0.3 ps), and one reading of 3 put the mean at 2.125, outside the lock
-window of 1 to 2, so the run did not count as locked. The quiet period now starts one pulse later.
-The ss run also held e 3 ps above the fitted e*, where the untrimmed TDC set-point sits 1.28 ps
-high, and its phase step agrees with the model far less well than at tt and ff. The frequency
-step misses at every corner by one to two fine codes of slip, so model_agreement stays pending.
+The phase-step response agrees with the model within 3 % at tt and ff. At ss e holds about 1.5
+ps above the fitted e*, where the untrimmed TDC set-point sits 1.28 ps high, the mean code of 2.0
+lies on the edge of the lock window, and the phase step agrees far less well. The frequency step
+misses at every corner by one to two fine codes of slip. At tt the transistor FTL moved its
+first code about two cycles sooner after the step than the model's did. When a code moves
+depends on the fraction that the integrator holds when the step comes, and one code is a third
+of the step, so model_agreement stays pending.
 
 ## Full settling run
 
