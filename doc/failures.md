@@ -471,6 +471,16 @@ run build/runs/loop_tt of a clone). Whether a deck stops depends on its step his
 its cap (6 of 21 caps between 1.5 and 2.5 ps stopped the TDC idle deck at ff), so the runner now
 tries 0.8, 0.64, 0.5 and 0.25 of the deck's cap in turn.
 
+## Planted fault failures
+
+### Injector fault patched a schematic that nothing rebuilt
+
+The fault injector_fins patches cells/inj_nmos.sch in signoff's copy of the project, but the
+benches read build/netlists, which the copy takes over as built, so the injection bench in the
+copy ran the 24-fin injector and b_setpoint did not move (0.465 at tt, the clean figure). The
+fault now names `make netlists` as its build step. Run alone on the patched netlist, the bench
+gave b_setpoint 0.291 at tt (run build/runs/inj_fault_tt of a copy).
+
 ## Loop model failures
 
 ### Divider window one ring edge late
