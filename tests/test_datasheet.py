@@ -31,7 +31,7 @@ def write_run(tmp_path, table=TABLE):
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
                                      "output_edge,ss,16.5,ps,schematic\n")
     (spec / "model" / "tt_ndiv_16" / "command.log").write_text(
-        "[model] fitting\nfitted_loop_gain = 0.0337\n    x = f(y)\n")
+        "[model] fitting\nloop_gain = 0.0337\n    x = f(y)\n")
     config = tmp_path / "config.toml"
     config.write_text(CONFIG)
     return tmp_path / "run", config
@@ -44,7 +44,7 @@ def test_rows_carry_their_source_and_pending(tmp_path):
     text = datasheet.build(run, config, pending)
     assert "| ftl_bandwidth | at least 3, at most 6 | 3.7 | MHz | ss ndiv=16 | model | met, pending |" in text
     assert "| output_edge | at most 25 | 16.5 | ps | ss | schematic | met on the schematic |" in text
-    assert "| fitted_loop_gain |  | 0.0337 |" in text
+    assert "| loop_gain |  | 0.0337 |" in text
 
 
 def test_printed_figures_skip_code_lines(tmp_path):

@@ -118,7 +118,9 @@ frequency step (doc/loop.md).
 commit 8e9e482 the sum was 127 minutes and the run took about 26 minutes on 8 cores. The loop
 bench took 48 minutes of it (931, 927 and 1045 s at tt, ss and ff, all at 3.2 ps), the model
 bench 29 over its nine runs, the DCO bench 15, the TDC bench 14, the divider bench 11 and the
-planted faults 4. At commit deff84f the loop bench still started at 4 ps, its runs in lock at tt
+planted faults 4. A run of commit 2968afa with another sign-off running beside it took 141
+CPU minutes and about 34 minutes, and ended SIGNOFF OPEN with both faults caught. At commit
+deff84f the loop bench still started at 4 ps, its runs in lock at tt
 and ff stopped on a too-small time step late in the run, and the sum was 156 minutes. The loop
 deck's stops are not predictable (see below), so the sum can still reach that figure on a run
 where one of them stops.
