@@ -879,7 +879,7 @@ def model_steps(ctx, model, fits, lock, plan, lead, e_start_ps, frequency_step_p
 def stopped_on_step(ctx, stem):
     """True when the last run of stem stopped on a too-small time step"""
     path = ctx.run_dir / f"{stem}.log"
-    return path.exists() and "Timestep too small" in path.read_text(errors="replace")
+    return path.exists() and spice.stopped_on_step(path.read_text(errors="replace"))
 
 
 def run_in_lock(ctx, model_lock, ps_per_code, plan, vvp, e_start_ps, step, figures):

@@ -207,6 +207,11 @@ def scale_step(deck, factor):
     return text
 
 
+def stopped_on_step(text):
+    """True when an ngspice log stopped on a too-small time step"""
+    return re.search(r"Timestep too small", text) is not None
+
+
 # Step caps of the reruns after a too-small time step, against the deck's own cap. Whether a run
 # stops depends on its whole step history and not on the cap alone (doc/failures.md), so a
 # slightly smaller cap usually runs, and costs far less than half the cap.
@@ -234,7 +239,7 @@ def run(ctx, deck, stem, timeout=None, allowed=(), reruns=RERUN_CAPS):
             result = subprocess.run(["ngspice", "-b", path.name], cwd=ctx.run_dir, stdout=handle,
                                     stderr=subprocess.STDOUT, timeout=timeout)
         text = log_path.read_text(errors="replace")
-        if attempt < len(reruns) and re.search(r"Timestep too small", text) and step_cap(deck):
+        if attempt < len(reruns) and stopped_on_step(text) and step_cap(deck):
             log_path.rename(ctx.run_dir / f"{stem}_stopped{attempt + 1}.log")
             deck = scale_step(original, reruns[attempt])
             caps = ", ".join(f"{cap * 1e12:g} ps" for cap in sorted(set(step_cap(deck))))
