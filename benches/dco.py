@@ -269,14 +269,16 @@ def band_search(counts, ndiv):
     return neighbour, None
 
 
-def gain_trim(low_count, high_count):
-    """(D, m, s) that the logic takes from its gain counts at fine 16 and 112"""
+def gain_trim(low_count, high_count, ndiv):
+    """(D, m, s) that the logic takes from its gain counts at fine 16 and 112 for divide ratio
+    ndiv"""
     difference = low_count - high_count
     if difference <= 0:
         raise spice.SimulationError(f"the fine code does not slow the ring (D = {difference})")
 
-    # Round GAIN_TARGET / (256 D) to a mantissa of 16 to 31 at the smallest shift, as the logic does
-    quotient = (GAIN_TARGET << 8) // difference
+    # Round GAIN_TARGET N / (4096 D) to a mantissa of 16 to 31 at the smallest shift, as the
+    # logic does: KI goes as N, because the loop gain goes as KI Kfine / f
+    quotient = min(GAIN_TARGET * ndiv << 4, (1 << 24) - 1) // difference
     for shift in range(SHIFTS):
         mantissa = (quotient + (1 << (15 - shift))) >> (16 - shift)
         if 16 <= mantissa <= 31:
@@ -300,10 +302,11 @@ def local_codes(code):
     return low, low + 2 * LOCAL_CODES
 
 
-def normalised_gain(local_hz, mantissa, shift):
-    """Fine gain after the trim over nominal, D_local m 2^-s / K"""
+def normalised_gain(local_hz, mantissa, shift, ndiv):
+    """Fine gain after the trim over nominal, D_local m 2^-s (16 / N) / K: the trim aims KI D at
+    K N / 16"""
     local_count = local_hz / FREF * GAIN_CYCLES * (GAIN_CODES[1] - GAIN_CODES[0])
-    return local_count * mantissa / 2**shift / (GAIN_TARGET / 256)
+    return local_count * mantissa / 2**shift * 16 / ndiv / (GAIN_TARGET / 256)
 
 
 def worst_gain(values):
@@ -367,11 +370,11 @@ def calibrate(ctx, kit, top, bottom):
         band = bands[ndiv]
         low_count = window_count(gain_ghz[band, GAIN_CODES[0]], GAIN_CYCLES)
         high_count = window_count(gain_ghz[band, GAIN_CODES[1]], GAIN_CYCLES)
-        difference, mantissa, shift = gain_trim(low_count, high_count)
+        difference, mantissa, shift = gain_trim(low_count, high_count, ndiv)
         low, high = local_codes(codes[ndiv])
         low_ghz, high_ghz = (1e-9 / local_runs[band, code][0] for code in (low, high))
         local_hz = (low_ghz - high_ghz) * 1e9 / (high - low)
-        gain = normalised_gain(local_hz, mantissa, shift)
+        gain = normalised_gain(local_hz, mantissa, shift, ndiv)
         results[ndiv] = {"band": band, "code": codes[ndiv], "low_count": low_count, "high_count": high_count,
                          "difference": difference, "mantissa": mantissa, "shift": shift,
                          "local_mhz": local_hz / 1e6, "kfine_norm": gain, "low_ghz": low_ghz,

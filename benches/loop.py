@@ -848,32 +848,42 @@ def first_pulse_cycle(table):
 
 
 def model_steps(ctx, model, fits, lock, plan, lead, e_start_ps, frequency_step_ps):
-    """e of the model at each pulse after each step, from the same start as the transistor run
+    """e of the model at each pulse after each step, from the same state as the transistor run
 
-    The model starts from its own lock codes, at the same e and with the same KI, so that both
-    runs start in lock. lead is the model's cycle of the first pulse. The model takes one
-    stimulus a run, so the phase step's own tail is added to the frequency step's response, as
-    the transistor run makes the two steps one after the other.
+    lock holds the transistor run's codes and the ring's measured error: the model runs the same
+    coarse, fine and KI, its ring detuned so that it runs as slow a cycle as the transistor ring
+    was measured to run at those codes, and meets the first pulse at the same e. lead is the
+    model's cycle of the first pulse. Both steps come in one run, as on transistors, so the
+    integrator carries the phase step's share into the frequency step.
     """
-    runs = {}
-    for kind, pulse, size in (("phase_step", plan["phase"], -PHASE_STEP_PS),
-                              ("frequency_step", plan["frequency"] - 1, -frequency_step_ps)):
-        scenario = {"ndiv": NDIV, "cycles": lead + plan["last"] + 2, "start": "lock",
-                    "e_start_ps": e_start_ps, "pullin": LOCK_PULLIN, "codes": lock,
-                    "stimulus": {"kind": kind, "cycle": lead + pulse, "size_ps": size}}
-        table = model.run(ctx, fits, scenario, folder=f"model_{kind}")
-        first = first_pulse_cycle(table)
-        if int(table["cycle"][first]) != lead:
-            raise spice.SimulationError(f"the model's first pulse came at cycle "
-                                        f"{table['cycle'][first]} in the {kind} run, not {lead}")
-        errors = np.asarray(table["e_ps"])[first:first + plan["last"] + 1]
-        if errors.size != plan["last"] + 1:
-            raise spice.SimulationError(f"the model's {kind} run is too short")
-        runs[kind] = errors - errors[plan["quiet"]:plan["phase"]].mean()
-    phase = runs["phase_step"]
-    frequency = runs["frequency_step"] + phase
-    return {"phase": phase[plan["phase"]:plan["phase"] + PHASE_CYCLES],
-            "frequency": frequency[plan["frequency"]:plan["last"] + 1]}
+    detune = (lock["slow_ps"] - (NDIV * model.period_ps(fits, lock["coarse"], lock["fine"])
+                                 - model.TREF_PS)) / NDIV
+    codes = {key: lock[key] for key in ("coarse", "fine", "ki_mantissa", "ki_shift")}
+    scenario = {"ndiv": NDIV, "cycles": lead + plan["last"] + 2, "start": "lock",
+                "e_start_ps": e_start_ps, "pullin": LOCK_PULLIN, "codes": codes,
+                "detune_ps": detune,
+                "stimulus": [{"kind": "phase_step", "cycle": lead + plan["phase"],
+                              "size_ps": -PHASE_STEP_PS},
+                             {"kind": "frequency_step", "cycle": lead + plan["frequency"] - 1,
+                              "size_ps": -frequency_step_ps}]}
+    spice.log(f"model run in lock at coarse {codes['coarse']} fine {codes['fine']}, ring "
+              f"{lock['slow_ps']:.2f} ps slow a cycle (detune {detune:+.3f} ps a period)")
+    table = model.run(ctx, fits, scenario, folder="model_steps")
+    first = first_pulse_cycle(table)
+    if int(table["cycle"][first]) != lead:
+        raise spice.SimulationError(f"the model's first pulse came at cycle "
+                                    f"{table['cycle'][first]}, not {lead}")
+    errors = np.asarray(table["e_ps"])[first:first + plan["last"] + 1]
+    if errors.size != plan["last"] + 1:
+        raise spice.SimulationError("the model's run in lock is too short")
+    spice.log("model pulse  e (ps)  reading  fine")
+    readings = np.asarray(table["code"])[first:first + plan["last"] + 1]
+    fine = np.asarray(table["fine"])[first:first + plan["last"] + 1]
+    for number, (error, reading, code) in enumerate(zip(errors, readings, fine)):
+        spice.log(f"{number:11d} {error:7.2f} {reading:8.0f} {code:5.0f}")
+    deviation = errors - errors[plan["quiet"]:plan["phase"]].mean()
+    return {"phase": deviation[plan["phase"]:plan["phase"] + PHASE_CYCLES],
+            "frequency": deviation[plan["frequency"]:plan["last"] + 1]}
 
 
 def stopped_on_step(ctx, stem):
@@ -885,8 +895,9 @@ def stopped_on_step(ctx, stem):
 def run_in_lock(ctx, model_lock, ps_per_code, plan, vvp, e_start_ps, step, figures):
     """Free ring, alignment and the transistor run in lock at one step cap
 
-    Returns the time of the first pulse and the core's prefix. The CPU seconds of every run in
-    lock, stopped or not, add up in figures["transistor_cpu_s"].
+    Returns the time of the first pulse, the core's prefix and the codes of the run with the
+    ring's error a cycle at them (slow_ps). The CPU seconds of every run in lock, stopped or not,
+    add up in figures["transistor_cpu_s"].
     """
     # move the fine code to where the ring, loaded as in lock, runs A(e*) slow a cycle
     lock = dict(model_lock)
@@ -894,7 +905,7 @@ def run_in_lock(ctx, model_lock, ps_per_code, plan, vvp, e_start_ps, step, figur
     slow_ps = (NDIV * period - TREF) * 1e12
     fine = int(round(lock["fine"] + (ADVANCE_PS - slow_ps) / ps_per_code))
     figures["fine_offset_codes"] = fine - lock["fine"]
-    lock = dict(lock, fine=fine)
+    lock = dict(lock, fine=fine, slow_ps=slow_ps + (fine - lock["fine"]) * ps_per_code)
     write_preset(ctx, lock["coarse"], lock["fine"], LOCK_PULLIN, lock["ki_mantissa"],
                  lock["ki_shift"])
     spice.log(f"ring {slow_ps:.2f} ps slow a cycle; lock codes: coarse {lock['coarse']} fine "
@@ -921,7 +932,7 @@ def run_in_lock(ctx, model_lock, ps_per_code, plan, vvp, e_start_ps, step, figur
         spice.run(ctx, deck, "loop", reruns=())
     finally:
         figures["transistor_cpu_s"] = figures.get("transistor_cpu_s", 0.0) + child_cpu() - before
-    return first_pulse, prefix
+    return first_pulse, prefix, lock
 
 
 def two_runs(ctx, args):
@@ -947,8 +958,8 @@ def two_runs(ctx, args):
     for attempt, factor in enumerate(caps):
         step = f"{LOCK_STEP_PS * factor:.4g}p"
         try:
-            first_pulse, prefix = run_in_lock(ctx, model_lock, ps_per_code, plan, vvp, e_start_ps,
-                                              step, figures)
+            first_pulse, prefix, lock = run_in_lock(ctx, model_lock, ps_per_code, plan, vvp,
+                                                    e_start_ps, step, figures)
             break
         except spice.SimulationError:
             stem = next((name for name in ("natural", "align", "loop")
@@ -968,8 +979,7 @@ def two_runs(ctx, args):
     saved = {key: np.asarray(value).tolist() for key, value in responses.items()}
 
     # run the same steps from the same state in the model
-    predicted = model_steps(ctx, model, fits, model_lock, plan, lead, e_start_ps,
-                            frequency_step_ps)
+    predicted = model_steps(ctx, model, fits, lock, plan, lead, e_start_ps, frequency_step_ps)
     saved.update({f"model_{key}": value.tolist() for key, value in predicted.items()})
     phase_error = measure.step_error_pct(responses["phase"], predicted["phase"], PHASE_STEP_PS)
     frequency_error = measure.step_error_pct(responses["frequency"], predicted["frequency"],

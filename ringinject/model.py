@@ -453,52 +453,86 @@ def wave_text(points):
     return "\n+ ".join(lines)
 
 
+def stimulus_list(scenario):
+    """The scenario's stimuli as a list: none, one dict, or a list of dicts"""
+    stimulus = scenario.get("stimulus")
+    if not stimulus:
+        return []
+    if isinstance(stimulus, dict):
+        return [stimulus]
+    if isinstance(stimulus, list) and all(isinstance(item, dict) for item in stimulus):
+        return stimulus
+    raise ValueError(f"a stimulus is a dict or a list of dicts, not {stimulus!r}")
+
+
+def piecewise_sum(parts):
+    """Sum of piecewise-linear waves, each a list of (time, value) pairs held flat outside its
+    points, as (time, value) pairs at the union of their corners"""
+    times = np.unique(np.concatenate([[point[0] for point in part] for part in parts]))
+    values = np.zeros(times.size)
+    for part in parts:
+        corner_times, corner_values = map(np.array, zip(*part))
+        values += np.interp(times, corner_times, corner_values)
+    return list(zip(times.tolist(), values.tolist()))
+
+
 def stimulus_waves(fits, scenario, cycles):
     """The delay and detune sources of a scenario, and the reference offset of each edge that
     the delay stands for
 
     A reference edge late by r gives the same e as every ring edge early by r, since e is the
     difference of the two, so the reference source stays periodic and the stimulus moves the
-    ring. The offsets returned are those of the reference that the delay stands for.
+    ring. The offsets returned are those of the reference that the delay stands for. Phase and
+    frequency steps and fine steps add up; a modulation runs alone. detune_ps in the scenario
+    lengthens every ring period from the start, as a ring that runs off its code's fitted
+    period.
     """
     index = np.arange(cycles + 2)
     edges = FIRST_EDGE_PS + index * TREF_PS
     pulses = edges + fits["pulse_delay_ps"]
-    stimulus = scenario.get("stimulus") or {}
-    kind = stimulus.get("kind")
-    at = int(stimulus.get("cycle", 0))
+    end = pulses[-1] + TREF_PS
     offsets = np.zeros(index.size)
-    delay = "Vdelay delay 0 0"
-    detune = [(0.0, 0.0)]
-    if kind == "phase_step":
-        size = float(stimulus["size_ps"])
-        offsets = np.where(index >= at, size, 0.0)
-        middle = pulses[at] - TREF_PS / 2
-        delay = f"Vdelay delay 0 PWL({wave_text([(0.0, 0.0), (middle - 25, 0.0), (middle + 25, -size)])})"
-    elif kind == "frequency_step":
-        size = float(stimulus["size_ps"])
-        offsets = np.where(index >= at, (index - at) * size, 0.0)
-        end = pulses[-1] + TREF_PS
-        delay = ("Vdelay delay 0 PWL("
-                 + wave_text([(0.0, 0.0), (pulses[at], 0.0),
-                              (end, -(end - pulses[at]) / TREF_PS * size)]) + ")")
-    elif kind == "modulation":
-        begin = pulses[at]
-        terms = []
-        for frequency, amplitude, phase in stimulus["tones"]:
-            offsets = offsets + np.where(index >= at, amplitude * (np.sin(
-                2 * np.pi * frequency * (pulses - begin) * 1e-12 + phase) - np.sin(phase)), 0.0)
-            terms.append(f"{amplitude:.6g}*(sin({2 * np.pi * frequency:.9g}*(time-{begin * 1e-12:.9g})"
-                         f"+{phase:.6g})-{np.sin(phase):.6g})")
-        delay = "Bdelay delay 0 V=-(" + "\n+ +".join(terms) + f")*u(time-{begin * 1e-12:.9g})"
-    elif kind == "fine_step":
-        coarse, fine = fits["coarse"], fits["fine"]
-        shift = period_ps(fits, coarse, fine + stimulus["codes"]) - period_ps(fits, coarse, fine)
-        middle = pulses[at] - TREF_PS / 2
-        detune += [(middle - 5, 0.0), (middle + 5, float(shift))]
-    elif kind is not None:
-        raise ValueError(f"unknown stimulus {kind!r}")
-    detune.append((pulses[-1] + TREF_PS, detune[-1][1]))
+    delays = []
+    delay = None
+    base = float(scenario.get("detune_ps", 0.0))
+    detune = [(0.0, base), (end, base)]
+    stimuli = stimulus_list(scenario)
+    for stimulus in stimuli:
+        kind = stimulus.get("kind")
+        at = int(stimulus.get("cycle", 0))
+        if kind == "phase_step":
+            size = float(stimulus["size_ps"])
+            offsets = offsets + np.where(index >= at, size, 0.0)
+            middle = pulses[at] - TREF_PS / 2
+            delays.append([(0.0, 0.0), (middle - 25, 0.0), (middle + 25, -size)])
+        elif kind == "frequency_step":
+            size = float(stimulus["size_ps"])
+            offsets = offsets + np.where(index >= at, (index - at) * size, 0.0)
+            delays.append([(0.0, 0.0), (pulses[at], 0.0),
+                           (end, -(end - pulses[at]) / TREF_PS * size)])
+        elif kind == "modulation":
+            if len(stimuli) > 1:
+                raise ValueError("a modulation runs alone")
+            begin = pulses[at]
+            terms = []
+            for frequency, amplitude, phase in stimulus["tones"]:
+                offsets = offsets + np.where(index >= at, amplitude * (np.sin(
+                    2 * np.pi * frequency * (pulses - begin) * 1e-12 + phase) - np.sin(phase)), 0.0)
+                terms.append(f"{amplitude:.6g}*(sin({2 * np.pi * frequency:.9g}*(time-{begin * 1e-12:.9g})"
+                             f"+{phase:.6g})-{np.sin(phase):.6g})")
+            delay = "Bdelay delay 0 V=-(" + "\n+ +".join(terms) + f")*u(time-{begin * 1e-12:.9g})"
+        elif kind == "fine_step":
+            coarse, fine = fits["coarse"], fits["fine"]
+            shift = period_ps(fits, coarse, fine + stimulus["codes"]) - period_ps(fits, coarse, fine)
+            middle = pulses[at] - TREF_PS / 2
+            detune = piecewise_sum([detune, [(0.0, 0.0), (middle - 5, 0.0),
+                                             (middle + 5, float(shift)), (end, float(shift))]])
+        else:
+            raise ValueError(f"unknown stimulus {kind!r}")
+    if delay is None:
+        delay = "Vdelay delay 0 0"
+        if delays:
+            delay = f"Vdelay delay 0 PWL({wave_text(piecewise_sum(delays))})"
     return pulses, offsets, {"delay_source": delay, "detune_wave": wave_text(detune)}
 
 
@@ -573,7 +607,7 @@ def deck_text(ctx, fits, scenario, osdi, vvp, cycles):
         "cut": fits["cut_ps"], "cut_width": CUT_WIDTH_PS, "pulse_area": PULSE_AREA_PS,
         "sample_area": SAMPLE_AREA_PS,
         "taps": " ".join(f"tap{index}={value:.4f}" for index, value in enumerate(fits["taps_ps"])),
-        "boundary": fits["setpoint_ps"] - 3.5 * fits["dither_step_ps"],
+        "boundary": fits["setpoint_ps"] + fits.get("tdc_offset_ps", 0.0) - 3.5 * fits["dither_step_ps"],
         "dither_step": fits["dither_step_ps"], "trim_step": fits["trim_step_ps"],
         "lead": LEAD_PS, "code_edge": CODE_EDGE, "step": STEP, "stop": f"{stop:.1f}p",
         **wave_parts, **source_timing(fits),

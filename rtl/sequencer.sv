@@ -121,6 +121,8 @@ module sequencer (
   logic [12:0]        inj_shortfall;
   logic [15:0]        target_band;
   logic [15:0]        target_gain;
+  logic [20:0]        gain_product;
+  logic [24:0]        gain_numerator;
   logic [15:0]        target_fll;
   logic [15:0]        target_inj;
   logic signed [21:0] error;
@@ -173,6 +175,12 @@ module sequencer (
   function automatic logic [6:0] clamp_code(input logic signed [28:0] value);
     return value < 0 ? 7'd0 : value > 127 ? 7'd127 : value[6:0];
   endfunction
+
+  // The loop gain is g = KI Kfine Tref / (f LSB), and D counts Kfine while f = N fref, so KI
+  // goes as N / D to hold g at every N: KI = GAIN_TARGET N / (4096 D), which is GAIN_TARGET /
+  // (256 D) at N = 16. The product saturates for a GAIN_TARGET over 2^20 / N.
+  assign gain_product   = 21'(gain_target) * 21'(ndiv);
+  assign gain_numerator = gain_product[20] ? 25'h0ff_ffff : 25'({gain_product[19:0], 4'b0});
 
   // Compare the count with its target
   assign fll_shortfall = 13'(ndiv) * 13'(fll_slow);
@@ -532,14 +540,14 @@ module sequencer (
         open_window(GAIN_CYCLES);
       end
 
-      // D = C(16) - C(112), then KI = GAIN_TARGET / (256 D) as mantissa and shift
+      // D = C(16) - C(112), then KI = GAIN_TARGET N / (4096 D) as mantissa and shift
       GAIN_HIGH: begin
         gain_count <= gain_low_count - count;
         if ($signed(gain_low_count - count) <= 0) begin
           enter_fail();
         end else begin
           step <= GAIN_DIVIDE;
-          start_divide(25'({gain_target, 8'b0}), gain_low_count - count, 1'b0);
+          start_divide(gain_numerator, gain_low_count - count, 1'b0);
         end
       end
 

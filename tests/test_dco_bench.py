@@ -168,37 +168,43 @@ def test_band_search_against_every_band():
 
 def test_gain_trim_of_known_counts():
     print("checking mantissa and shift")
-    # quotient (1155 << 8) // 55 = 5376, and round(5376 / 256) = 21
-    assert dco.gain_trim(1551, 1496) == (55, 21, 8)
-    assert dco.gain_trim(1600, 1490) == (110, 21, 9)
-    assert dco.gain_trim(1275, 1237) == (38, 30, 8)
-    assert dco.gain_trim(1100, 1000) == (100, 23, 9)
+    # quotient (1155 16 << 4) // 55 = 5376, and round(5376 / 256) = 21
+    assert dco.gain_trim(1551, 1496, 16) == (55, 21, 8)
+    assert dco.gain_trim(1600, 1490, 16) == (110, 21, 9)
+    assert dco.gain_trim(1275, 1237, 16) == (38, 30, 8)
+    assert dco.gain_trim(1100, 1000, 16) == (100, 23, 9)
+    # KI goes as N: (1155 13 << 4) // 55 = 4368 gives 17, (1155 19 << 4) // 55 = 6384 gives 25
+    assert dco.gain_trim(1551, 1496, 13) == (55, 17, 8)
+    assert dco.gain_trim(1551, 1496, 19) == (55, 25, 8)
 
 
 def test_gain_trim_rejects_a_fine_code_without_gain():
     print("checking counts that do not fall with the code")
     with pytest.raises(dco.spice.SimulationError):
-        dco.gain_trim(1500, 1500)
+        dco.gain_trim(1500, 1500, 16)
     with pytest.raises(dco.spice.SimulationError):
-        dco.gain_trim(1490, 1500)
+        dco.gain_trim(1490, 1500, 16)
 
 
 def test_normalised_gain_of_a_known_gain():
     print("checking kfine_norm")
     # D_local = Kfine Tref 9216 = 55 counts at 1.4919 MHz a code
     local_hz = 55 / (4e-9 * 9216)
-    assert dco.normalised_gain(local_hz, 22, 8) == pytest.approx(55 * 22 / 256 / (1155 / 256), rel=1e-9)
-    assert dco.normalised_gain(local_hz, 22, 8) == pytest.approx(1.04762, abs=1e-5)
+    assert dco.normalised_gain(local_hz, 22, 8, 16) == pytest.approx(55 * 22 / 256 / (1155 / 256), rel=1e-9)
+    assert dco.normalised_gain(local_hz, 22, 8, 16) == pytest.approx(1.04762, abs=1e-5)
+    # at N = 13 the nominal KI D is 13/16 of that at 16, so the same KI reads 16/13 higher
+    assert dco.normalised_gain(local_hz, 22, 8, 13) == pytest.approx(1.04762 * 16 / 13, abs=1e-5)
 
 
 def test_normalised_gain_of_a_linear_ring_is_near_one():
     print("checking the whole arithmetic on a ring whose period is linear in the code")
-    for slope_ps in (0.05, 0.09, 0.14):
+    for slope_ps, ndiv in ((0.05, 13), (0.09, 16), (0.14, 19)):
         freq = {code: 1e3 / (240.0 + slope_ps * code) for code in range(dco.CODES)}
         difference, mantissa, shift = dco.gain_trim(dco.window_count(freq[16], dco.GAIN_CYCLES),
-                                                     dco.window_count(freq[112], dco.GAIN_CYCLES))
+                                                     dco.window_count(freq[112], dco.GAIN_CYCLES),
+                                                     ndiv)
         local_hz = (freq[60] - freq[68]) * 1e9 / 8
-        gain = dco.normalised_gain(local_hz, mantissa, shift)
+        gain = dco.normalised_gain(local_hz, mantissa, shift, ndiv)
         assert 0.93 < gain < 1.07
 
 

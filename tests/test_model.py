@@ -165,3 +165,50 @@ def test_tdc_gain_refuses_a_reversed_or_thin_input():
     broken = dict(table, e_ps=np.where(table["cycle"] == 5, np.nan, table["e_ps"]))
     with pytest.raises(ValueError, match="NaN"):
         model.tdc_gain_per_ps(broken, start=0)
+
+
+def test_steps_add_up_in_one_delay_wave():
+    print("a 6 ps phase step at cycle 3 and a 2 ps a cycle frequency step at cycle 5, together")
+    fits = {"pulse_delay_ps": 30.0}
+    scenario = {"stimulus": [{"kind": "phase_step", "cycle": 3, "size_ps": 6.0},
+                             {"kind": "frequency_step", "cycle": 5, "size_ps": 2.0}]}
+    pulses, offsets, parts = model.stimulus_waves(fits, scenario, 10)
+    assert offsets[2] == 0.0 and offsets[3] == 6.0 and offsets[5] == 6.0
+    assert offsets[7] == pytest.approx(6.0 + 2 * 2.0)
+    points = [float(word[:-1]) if word.endswith("p") else float(word)
+              for word in parts["delay_source"].split("PWL(")[1].rstrip(")").replace("\n+", " ").split()]
+    times, values = np.array(points[0::2]), np.array(points[1::2])
+    # the delay wave is minus the offset: -6 ps after the phase step, a further -2 ps a cycle later
+    assert np.interp(pulses[4], times, values) == pytest.approx(-6.0)
+    assert np.interp(pulses[8], times, values) == pytest.approx(-6.0 - 3 * 2.0)
+    # the same steps in the other order give the same wave
+    swapped = {"stimulus": scenario["stimulus"][::-1]}
+    assert model.stimulus_waves(fits, swapped, 10)[2] == parts
+
+
+def test_detune_holds_from_the_start_and_adds_a_fine_step():
+    print("a constant detune of 0.5 ps, with a fine step of one code on top")
+    fits = {"pulse_delay_ps": 30.0, "coarse": 10, "fine": 40.0,
+            "period_coefficients": [250.0, 0.0, 0.0, 0.1, 0.0, 0.0]}
+    shift = model.period_ps(fits, 10, 41.0) - model.period_ps(fits, 10, 40.0)
+    assert shift > 0
+    pulses, _, parts = model.stimulus_waves(fits, {"detune_ps": 0.5, "stimulus": {
+        "kind": "fine_step", "cycle": 4, "codes": 1}}, 8)
+    points = [float(word[:-1]) if word.endswith("p") else float(word)
+              for word in parts["detune_wave"].replace("\n+", " ").split()]
+    times, values = np.array(points[0::2]), np.array(points[1::2])
+    assert np.interp(0.0, times, values) == pytest.approx(0.5)
+    assert np.interp(pulses[6], times, values) == pytest.approx(0.5 + shift, rel=1e-5)
+
+
+def test_stimuli_that_cannot_run_are_refused():
+    print("a modulation with a step, an unknown kind and a garbled stimulus must fail")
+    fits = {"pulse_delay_ps": 30.0}
+    tones = {"kind": "modulation", "cycle": 2, "tones": [(1e6, 1.0, 0.0)]}
+    with pytest.raises(ValueError):
+        model.stimulus_waves(fits, {"stimulus": [tones, {"kind": "phase_step", "cycle": 3,
+                                                         "size_ps": 1.0}]}, 10)
+    with pytest.raises(ValueError):
+        model.stimulus_waves(fits, {"stimulus": {"kind": "nudge", "cycle": 3}}, 10)
+    with pytest.raises(ValueError):
+        model.stimulus_waves(fits, {"stimulus": "phase_step"}, 10)

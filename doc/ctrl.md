@@ -100,20 +100,24 @@ The two 96-cycle counts give
 
     D = C(16) - C(112) = 96 * 96 * Kfine * Tref = 9216 Kfine Tref
 
-with Kfine in Hz a code. The TDC LSB tracks the ring period, so LSB * f = alpha is nearly the
-same at every band. The LSB that counts is the one the FTL sees, the slope of the mean reading
-under the dither against e. The model's stimulus runs gave 3.65 ps at ff, N = 16 and 3.89 ps at
-tt, N = 13 (model, runs build/runs/model_ff16_id and model_tt13_id of a clone), so alpha is
-about 0.0136. The FTL's loop gain is then
+with Kfine in Hz a code. The TDC's taps do not copy the ring's band, so its LSB stays close to
+the same picoseconds at every band while f runs from 3.25 to 4.75 GHz: LSB f ran from 0.0106 at
+N = 13 to 0.0153 at N = 19 at ss (model, sign-off run of 8e9e482). The LSB that counts is the one
+the FTL sees, the slope of the mean reading under the dither against e: 3.65 ps at ff, N = 16 and
+3.89 ps at tt, N = 13 (model, runs build/runs/model_ff16_id and model_tt13_id of a clone). With
+f = N fref the FTL's loop gain is
 
-    g = KI Kfine Tref / (f LSB) = KI D / (9216 alpha)
+    g = KI Kfine Tref / (f LSB) = KI D / (9216 N fref LSB)
 
-For g = 0.036 the logic sets KI = K / D with K = 0.036 * 9216 * alpha = 4.51, held in GAIN_TARGET
-as K * 256 = 1155. KI is m * 2^-s (KI_CAL), with the mantissa m from 16 to 31 and s the
-smallest shift that puts it there:
+so the logic sets KI = K N / (16 D), which holds g = K / (9216 * 16 fref LSB) at every N. K stays
+4.51, held in GAIN_TARGET as K * 256 = 1155, which puts g at 0.036 for an LSB of 3.4 ps. The model
+bench at ss on the tree of this change identified an LSB in the loop of 3.11 to 3.38 ps and g of
+0.037 to 0.038 at N = 13, 16 and 19 (model, `make model CORNER=ss`). Before KI carried N, g ran from 0.032 to 0.045 and the
+bandwidth reached 6.54 MHz at ss, N = 13 (doc/failures.md). KI is m * 2^-s (KI_CAL), with the
+mantissa m from 16 to 31 and s the smallest shift that puts it there:
 
-    Q = floor(256 GAIN_TARGET / D)
-    m(s) = floor((Q + 2^(15 - s)) / 2^(16 - s)) = round(GAIN_TARGET 2^s / (256 D)), rounding halves up
+    Q = floor(16 N GAIN_TARGET / D)          (the product saturates at 2^24 - 1)
+    m(s) = floor((Q + 2^(15 - s)) / 2^(16 - s)) = round(GAIN_TARGET N 2^s / (4096 D)), rounding halves up
 
 A D of zero or less, or no shift from 0 to 15 that gives 16 to 31, ends in FAIL. At tt the bench
 counted C(16) = 1569 and C(112) = 1517, so D = 52, Q = 5686, s = 8 and m = 22 (KI = 0.086,

@@ -558,3 +558,14 @@ ul2..ul0 through kit buffers, as it takes the other codes, and passes d and u to
 The injection_strength row listed its three attempts as sentences, and signoff read each one as
 the path of a record file, so the row errored. The three attempts are now records in
 doc/attempts/, one file each.
+
+### FTL bandwidth over 6 MHz at ss, N = 13: the gain trim left out f
+
+The model bench put the FTL's bandwidth at 6.54 MHz at ss, N = 13, and 3.01 MHz at ss, N = 19
+(model, sign-off run of 8e9e482). The gain trim set KI = K / D, which holds g = KI Kfine Tref /
+(f LSB) only while LSB f is constant. The TDC's taps do not follow the ring's band, so the LSB
+stays near the same picoseconds while f runs from 3.25 to 4.75 GHz, and LSB f ran from 0.0106 to
+0.0153 over N at ss. The logic now sets KI = K N / (16 D): f = N fref is known to it, and the
+gain at N = 16 is unchanged. At ss the identified g is then 0.037 to 0.038 at N = 13, 16 and 19
+and the bandwidth 5.05, 4.24 and 3.83 MHz (model, `make model CORNER=ss` on the tree of this
+change).
