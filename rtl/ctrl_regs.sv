@@ -102,7 +102,7 @@ module ctrl_regs (
       setpoint      <= 3'd2;
       trim          <= 5'd16;
       dither_enable <= 1'b1;
-      gain_target   <= 16'd1155;
+      gain_target   <= 16'd1260;
       fll_slow      <= 8'd74;
       inj_slow      <= 8'd115;
     end else begin

@@ -109,19 +109,22 @@ f = N fref the FTL's loop gain is
 
     g = KI Kfine Tref / (f LSB) = KI D / (9216 N fref LSB)
 
-so the logic sets KI = K N / (16 D), which holds g = K / (9216 * 16 fref LSB) at every N. K stays
-4.51, held in GAIN_TARGET as K * 256 = 1155, which puts g at 0.036 for an LSB of 3.4 ps. The model
-bench at ss on the tree of this change identified an LSB in the loop of 3.11 to 3.38 ps and g of
-0.037 to 0.038 at N = 13, 16 and 19 (model, `make model CORNER=ss`). Before KI carried N, g ran from 0.032 to 0.045 and the
-bandwidth reached 6.54 MHz at ss, N = 13 (doc/failures.md). KI is m * 2^-s (KI_CAL), with the
+so the logic sets KI = K N / (16 D), which holds g = K / (9216 * 16 fref LSB) at every N. K is
+4.92, held in GAIN_TARGET as K * 256 = 1260. The LSB that the loop sees still moves with the band
+and the corner (2.9 to 4.9 ps, mostly through the dither's span), so K was set on the model's
+identified gains at K = 4.51 (1155): they put the bandwidth at 2.87 to 5.05 MHz over tt, ss and ff
+and N = 13, 16 and 19 (model, `make model` at each corner on the tree of commit cc452aa), and the
+loop equations at those gains put 9 % more gain at 3.2 to 5.7 MHz, the centre of the row. Before KI
+carried N, g ran from 0.032 to 0.045 and the bandwidth reached 6.54 MHz at ss, N = 13
+(doc/failures.md). KI is m * 2^-s (KI_CAL), with the
 mantissa m from 16 to 31 and s the smallest shift that puts it there:
 
     Q = floor(16 N GAIN_TARGET / D)          (the product saturates at 2^24 - 1)
     m(s) = floor((Q + 2^(15 - s)) / 2^(16 - s)) = round(GAIN_TARGET N 2^s / (4096 D)), rounding halves up
 
-A D of zero or less, or no shift from 0 to 15 that gives 16 to 31, ends in FAIL. At tt the bench
-counted C(16) = 1569 and C(112) = 1517, so D = 52, Q = 5686, s = 8 and m = 22 (KI = 0.086,
-g = 0.0356). The same arithmetic applied to a DCO's frequencies at codes 16 and 112, with the
+A D of zero or less, or no shift from 0 to 15 that gives 16 to 31, ends in FAIL. At tt the dco bench
+counted C(16) = 1569 and C(112) = 1517 at N = 16, so D = 52, Q = 6203, s = 8 and m = 24 (KI =
+0.094). The same arithmetic applied to a DCO's frequencies at codes 16 and 112, with the
 counts floored to whole DCO cycles in a 96-cycle window, gives the KI that this logic would set.
 
 ### FLL
@@ -227,7 +230,7 @@ Addresses are byte addresses on the 16-bit APB port. Unused bits read 0.
 | 0x3C | SETPOINT | RW | [2:0] | 2 | upper TDC code of the set-point boundary, a write of 0 is ignored |
 | 0x40 | TRIM | RW | [4:0] | 16 | TDC start-delay trim code `d` |
 | 0x44 | DITHER | RW | [0] enable | 1 | dither on in TRACK and LOCKED |
-| 0x48 | GAIN_TARGET | RW | [15:0] | 1155 | K of the gain normalisation, 8 fraction bits |
+| 0x48 | GAIN_TARGET | RW | [15:0] | 1260 | K of the gain normalisation, 8 fraction bits |
 | 0x4C | FLL_SLOW | RW | [7:0] | 74 | FLL target, 2^16 a / (1 + a) |
 | 0x50 | INJ_SLOW | RW | [7:0] | 115 | pull-in slip, 2^16 b / (1 + b) |
 | 0x54 | KI_CAL | R | [4:0] m, [11:8] s | 21, 6 | integral gain from GAIN |

@@ -120,7 +120,7 @@ frequencies for every divide ratio from 13 to 19, with the same arithmetic as th
 | count | whole DCO cycles in a window of W reference cycles, floor(f W Tref) |
 | band search | binary search of c at fine code 64 on 16-cycle counts against the FLL target 16 N (1 - FLL_SLOW 2^-16), FLL_SLOW = 74; a bit is kept while the count is at or above the target, then the neighbour on the far side is counted and the nearer band kept (the searched one on a tie) |
 | gain counts | D = C(16) - C(112) in windows of W = 96, so D = Kfine Tref 9216 |
-| trim | m = round(K N 2^s / (16 D)) in 16 to 31 at the smallest shift s, K = GAIN_TARGET / 256 = 1155 / 256 |
+| trim | m = round(K N 2^s / (16 D)) in 16 to 31 at the smallest shift s, K = GAIN_TARGET / 256 = 1260 / 256 |
 | calibrated code | the fine code where the ring runs at N fref / (1 + A* fref), A* = 4.5 ps, with the period interpolated between codes 16 and 112 |
 | local gain | Kfine_local from the codes 4 below to 4 above the calibrated code |
 | result | kfine_norm = Kfine_local Tref 9216 m 2^-s 16 / (N K) |
@@ -140,7 +140,7 @@ kfine_norm_max, and writes the calibration of every N to calibration.csv in its 
 | ff | 0 | 1.048 | 0.988 | 1.048 | 35, 74 | dco bench, sign-off run of a clean clone (commit deff84f) |
 | ff | 105 | 1.024 | 1.007 | 1.024 | 36, 77 | dco bench, sign-off run of a clean clone (commit deff84f) |
 
-GAIN_TARGET was 1155 in these runs, before KI carried N; with N in KI the figure moves only by the mantissa's rounding. All figures come from the schematic.
+GAIN_TARGET was 1155 in these runs, before KI carried N. A new GAIN_TARGET or N in KI moves kfine_norm only by the mantissa's rounding, because the nominal moves with it. All figures come from the schematic.
 
 ## Injection lock range
 

@@ -569,3 +569,8 @@ stays near the same picoseconds while f runs from 3.25 to 4.75 GHz, and LSB f ra
 gain at N = 16 is unchanged. At ss the identified g is then 0.037 to 0.038 at N = 13, 16 and 19
 and the bandwidth 5.05, 4.24 and 3.83 MHz (model, `make model CORNER=ss` on the tree of this
 change).
+
+With N in KI the spread moved to the other end: 2.87 MHz at ff, N = 13, where the dither spans
+1.06 LSB and the loop sees an LSB of 4.86 ps, and 3.46 to 5.05 MHz elsewhere (model, `make model`
+at tt, ss and ff on the tree of commit cc452aa). GAIN_TARGET went from 1155 to 1260, which the
+loop equations at the identified gains put at 3.2 to 5.7 MHz with at most 0.9 dB of peaking.
