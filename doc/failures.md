@@ -574,3 +574,21 @@ With N in KI the spread moved to the other end: 2.87 MHz at ff, N = 13, where th
 1.06 LSB and the loop sees an LSB of 4.86 ps, and 3.46 to 5.05 MHz elsewhere (model, `make model`
 at tt, ss and ff on the tree of commit cc452aa). GAIN_TARGET went from 1155 to 1260, which the
 loop equations at the identified gains put at 3.2 to 5.7 MHz with at most 0.9 dB of peaking.
+
+### Model against transistors on the frequency step: one fine code decides it
+
+The frequency-step response missed the model by 44 to 65 % in the sign-off run of 8e9e482, while
+the phase step agreed within 3 % at tt and ff. The model ran each step alone from its own lock
+codes, and the frequency step's response was taken with the phase step's tail added, so the
+integrator's share of the phase step, a third to half a fine code, was missing when the frequency
+step came. The model now runs both steps in one run at the transistor run's coarse, fine and KI
+codes, its ring detuned to run exactly as slow a cycle as the transistor ring measured at those
+codes. Rerun against the transistor responses of the sign-off run of 86d3463, this left the phase
+step at 2.2 % and the frequency step at 48 % at tt, because the transistor loop moved its fine
+code at the first cycle after the step and the model at the fourth. With the model's TDC
+boundary moved by -0.5 and -1.0 ps the frequency step gave 48 % and 40 %, and at ff a boundary of
+-1.52 ps (the tdc bench's untrimmed error) gave 36 % against 59 % (model reruns in exp/ folders
+outside the repository). One fine code is 1.41 ps a cycle against a step of 4.2 ps a cycle, so
+a code that moves one cycle apart costs 33 % on its own, and which cycle it moves in turns on
+the integrator's fraction and on sub-picosecond differences in the TDC boundary and in A(e).
+The row stays on the pending list with its figures.
