@@ -9,7 +9,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: setup netlists rtl loop dco-bench bench logic model dco-sweep test datasheet clean
+.PHONY: setup netlists rtl loop dco-bench bench logic model dco-sweep wireload test datasheet clean
 
 # Run one bench through signoff sim, which prints the figures and the rows and exits 1 when a row
 # is unmet or not measured yet. The target fails only when a run of the bench did not finish
@@ -66,6 +66,10 @@ bench: setup
 # every band at both fine ends, which CI's carry-pair sweep stands for
 dco-sweep: setup
 	$(PYTHON) benches/dco.py --all-bands --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) --run-dir build/runs/dco_sweep_$(CORNER)
+
+# the injection and TDC benches again with every wire load doubled, at tt, ss and ff
+wireload: setup
+	$(PYTHON) benches/wireload.py --out doc/wireload.md
 
 test: setup
 	$(PYTHON) -m pytest -q tests

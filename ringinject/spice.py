@@ -107,20 +107,26 @@ def kit_subckts(names):
     return "\n".join(out) + "\n"
 
 
-def standalone_context(corner, temp=None, cells=(), kit_cells=(), run_dir=None, name="bench"):
-    """A context like signoff's, for runs while designing"""
+def standalone_context(corner, temp=None, cells=(), kit_cells=(), run_dir=None, name="bench",
+                       cwire=None):
+    """A context like signoff's, for runs while designing; cwire overrides the corner's wire load"""
     table = corners()
     if corner not in table:
         raise SimulationError(f"unknown corner {corner}")
     spec = table[corner]
     temp = spec["temp"] if temp is None else temp
+    params = dict(spec["params"])
+    if cwire is not None:
+        if not (np.isfinite(cwire) and cwire >= 0):
+            raise SimulationError(f"cwire {cwire} is not a capacitance")
+        params["cwire"] = cwire
     run_dir = Path(run_dir or ROOT / "build" / "runs" / f"{name}_{corner}_{temp:g}").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     model = pdk_root() / "asap7/models/ngspice" / MODEL_FILES[spec["process"]]
     header = run_dir / "header.spice"
     lines = [f"* {corner} temp={temp:g}", f".include {model}", ".option seed=1",
              f".temp {temp:g}", f".param vdd={spec['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in spec["params"].items()]
+    lines += [f".param {key}={value}" for key, value in params.items()]
     header.write_text("\n".join(lines) + "\n")
     netlist = run_dir / "cells.spice"
     parts = [f"* cells of {name}"]
@@ -133,7 +139,7 @@ def standalone_context(corner, temp=None, cells=(), kit_cells=(), run_dir=None, 
         parts.append(kit_subckts(kit_cells))
     netlist.write_text("\n".join(parts) + "\n")
     return Context(corner=corner, process=spec["process"], vdd=spec["vdd"], temp=temp,
-                   params=dict(spec["params"]), run_dir=run_dir, header=header,
+                   params=params, run_dir=run_dir, header=header,
                    netlist=netlist)
 
 
@@ -147,8 +153,10 @@ def context(argv, cells=(), kit_cells=(), name="bench"):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--run-dir")
+    parser.add_argument("--cwire", type=float, help="wire load on each local net, in farads")
     args, _ = parser.parse_known_args(argv)
-    return standalone_context(args.corner, args.temp, cells, kit_cells, args.run_dir, name)
+    return standalone_context(args.corner, args.temp, cells, kit_cells, args.run_dir, name,
+                              args.cwire)
 
 
 SPICEINIT = """set num_threads=1

@@ -592,3 +592,14 @@ outside the repository). One fine code is 1.41 ps a cycle against a step of 4.2 
 a code that moves one cycle apart costs 33 % on its own, and which cycle it moves in turns on
 the integrator's fraction and on sub-picosecond differences in the TDC boundary and in A(e).
 The row stays on the pending list with its figures.
+
+### TDC flop reads 1 after a late start edge when the wire loads double
+
+With every wire load doubled (0.3 fF, `make wireload` on the tree of cc452aa), flops 0 and 1 of
+the TDC read 1 in every cycle at tt and ff down to e = -16 ps, so the TDC bench found no 1|2
+boundary, and at ss the boundary sat 3.73 ps from e* with 3.66 ps of hysteresis (doc/wireload.md).
+The cause is charge sharing in the flop's input stage. Node a, between the clocked pull-up N2 and
+the data pull-up N1, floats at vdd while clk is high. When the tap falls in that phase it shares
+onto x through N1, x rises to about 0.28 V, and N5 discharges the floating y until q flips
+(hand-made decks of the refine run with the inner nodes written out, both wire loads). The same
+mechanism is behind the flops' hysteresis at the normal wire load.
