@@ -602,4 +602,5 @@ The cause is charge sharing in the flop's input stage. Node a, between the clock
 the data pull-up N1, floats at vdd while clk is high. When the tap falls in that phase it shares
 onto x through N1, x rises to about 0.28 V, and N5 discharges the floating y until q flips
 (hand-made decks of the refine run with the inner nodes written out, both wire loads). The same
-mechanism is behind the flops' hysteresis at the normal wire load.
+charge sharing shows at the normal wire load, where y fell below vdd/2 within one cycle in the
+same decks.
