@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 HERE = ROOT / "benches" / "logic"
 CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "ss", "ff")
-EXPECTED_CASES = 38
+EXPECTED_CASES = 40
 OUTPUT_BITS = 49
 TIMEOUT_S = 300
 

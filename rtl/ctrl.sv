@@ -47,6 +47,17 @@ module ctrl (
   logic [7:0]        kp;
   logic [2:0]        setpoint;
   logic [4:0]        trim;
+  logic              trim_written;
+  logic              trim_enable;
+  logic              trim_control_written;
+  logic [6:0]        trim_target;
+  logic [3:0]        trim_interval;
+  logic [3:0]        trim_rounds;
+  logic              trim_dither_hold;
+  logic [2:0]        trim_dither;
+  logic [4:0]        trim_code;
+  logic              trim_fail;
+  logic              trim_settled;
   logic              dither_enable;
   logic [15:0]       gain_target;
   logic [7:0]        fll_slow;
@@ -135,6 +146,12 @@ module ctrl (
     .kp          (kp),
     .setpoint    (setpoint),
     .trim        (trim),
+    .trim_written (trim_written),
+    .trim_enable (trim_enable),
+    .trim_control_written (trim_control_written),
+    .trim_target (trim_target),
+    .trim_interval (trim_interval),
+    .trim_rounds (trim_rounds),
     .dither_enable (dither_enable),
     .gain_target (gain_target),
     .fll_slow    (fll_slow),
@@ -143,6 +160,9 @@ module ctrl (
     .attempts    (attempts),
     .locked      (locked),
     .cal_fail    (cal_fail),
+    .trim_fail   (trim_fail),
+    .trim_settled (trim_settled),
+    .trim_code   (trim_code),
     .c           (c),
     .f           (f),
     .integrator  (integrator),
@@ -173,6 +193,13 @@ module ctrl (
     .gain_target   (gain_target),
     .fll_slow      (fll_slow),
     .inj_slow      (inj_slow),
+    .trim_enable   (trim_enable),
+    .trim_load     (trim_written),
+    .trim_preset   (trim),
+    .trim_restart  (trim_control_written),
+    .trim_target   (trim_target),
+    .trim_interval (trim_interval),
+    .trim_rounds   (trim_rounds),
     .k             (k),
     .r2            (r2),
     .f             (f),
@@ -198,7 +225,12 @@ module ctrl (
     .gain_shift    (gain_shift),
     .gain_count    (gain_count),
     .fll_code      (fll_code),
-    .inj_code      (inj_code)
+    .inj_code      (inj_code),
+    .trim_code     (trim_code),
+    .trim_fail     (trim_fail),
+    .trim_settled  (trim_settled),
+    .trim_dither_hold (trim_dither_hold),
+    .trim_dither   (trim_dither)
   );
 
   // Use the preset gain on the preset path and the calibrated one otherwise
@@ -262,8 +294,9 @@ module ctrl (
     end else begin
       inj_en  <= inj_request;
       div_rst <= div_hold;
-      d       <= trim;
-      u       <= dither_run && dither_enable ? dither_step(dither_phase) : 3'd0;
+      d       <= trim_code;
+      u       <= trim_dither_hold ? trim_dither :
+                 dither_run && dither_enable ? dither_step(dither_phase) : 3'd0;
     end
 
   // Bit-reversed order, so every half of the period spans the whole dither range

@@ -26,6 +26,12 @@ module ctrl_regs (
   output logic [7:0]        kp,
   output logic [2:0]        setpoint,
   output logic [4:0]        trim,
+  output logic              trim_written,
+  output logic              trim_enable,
+  output logic              trim_control_written,
+  output logic [6:0]        trim_target,
+  output logic [3:0]        trim_interval,
+  output logic [3:0]        trim_rounds,
   output logic              dither_enable,
   output logic [15:0]       gain_target,
   output logic [7:0]        fll_slow,
@@ -35,6 +41,9 @@ module ctrl_regs (
   input  logic [1:0]        attempts,
   input  logic              locked,
   input  logic              cal_fail,
+  input  logic              trim_fail,
+  input  logic              trim_settled,
+  input  logic [4:0]        trim_code,
   input  logic [5:0]        c,
   input  logic [6:0]        f,
   input  logic [22:0]       integrator,
@@ -76,6 +85,10 @@ module ctrl_regs (
   localparam logic [7:0] GAIN_COUNT  = 8'h58;
   localparam logic [7:0] CAL_CODES   = 8'h5C;
   localparam logic [7:0] CAL_COUNT   = 8'h60;
+  localparam logic [7:0] TRIM_CONTROL  = 8'h64;
+  localparam logic [7:0] TRIM_TARGET   = 8'h68;
+  localparam logic [7:0] TRIM_INTERVAL = 8'h6C;
+  localparam logic [7:0] TRIM_ROUNDS   = 8'h70;
 
   logic        write;
   logic [15:0] integrator_high;
@@ -105,11 +118,19 @@ module ctrl_regs (
       gain_target   <= 16'd1260;
       fll_slow      <= 8'd74;
       inj_slow      <= 8'd115;
+      trim_written  <= 1'b0;
+      trim_enable   <= 1'b1;
+      trim_control_written <= 1'b0;
+      trim_target   <= 7'd39;
+      trim_interval <= 4'd4;
+      trim_rounds   <= 4'd1;
     end else begin
       start        <= write && paddr == CONTROL && pwdata[0];
       stop         <= write && paddr == CONTROL && pwdata[1];
       calibrate    <= write && paddr == CONTROL && pwdata[2];
       ndiv_written <= write && paddr == NDIV;
+      trim_written <= write && paddr == TRIM;
+      trim_control_written <= write && paddr == TRIM_CONTROL;
       if (write)
         case (paddr)
           COARSE:      coarse        <= pwdata[5:0];
@@ -125,6 +146,10 @@ module ctrl_regs (
           GAIN_TARGET: gain_target   <= pwdata;
           FLL_SLOW:    fll_slow      <= pwdata[7:0];
           INJ_SLOW:    inj_slow      <= pwdata[7:0];
+          TRIM_CONTROL:  trim_enable   <= pwdata[0];
+          TRIM_TARGET:   trim_target   <= pwdata[6:0];
+          TRIM_INTERVAL: trim_interval <= pwdata[3:0];
+          TRIM_ROUNDS:   trim_rounds   <= pwdata[3:0];
           default: ;
         endcase
     end
@@ -140,7 +165,7 @@ module ctrl_regs (
       KI_MANTISSA: prdata = 16'(ki_mantissa);
       KI_SHIFT:    prdata = 16'(ki_shift);
       KP:          prdata = 16'(kp);
-      STATUS:      prdata = {4'b0, state, 2'b0, attempts, 2'b0, cal_fail, locked};
+      STATUS:      prdata = {4'b0, state, 2'b0, attempts, trim_settled, trim_fail, cal_fail, locked};
       CODES:       prdata = {2'b0, c, 1'b0, f};
       INTEGRATOR:  prdata = integrator_high;
       TDC:         prdata = {4'b0, k, tdc_word};
@@ -148,7 +173,7 @@ module ctrl_regs (
       COUNT:       prdata = 16'(count);
       COUNT_TOTAL: prdata = 16'(count_total);
       SETPOINT:    prdata = 16'(setpoint);
-      TRIM:        prdata = 16'(trim);
+      TRIM:        prdata = 16'(trim_code);
       DITHER:      prdata = 16'(dither_enable);
       GAIN_TARGET: prdata = gain_target;
       FLL_SLOW:    prdata = 16'(fll_slow);
@@ -157,6 +182,10 @@ module ctrl_regs (
       GAIN_COUNT:  prdata = gain_count;
       CAL_CODES:   prdata = {1'b0, inj_code, 1'b0, fll_code};
       CAL_COUNT:   prdata = window_count;
+      TRIM_CONTROL:  prdata = 16'(trim_enable);
+      TRIM_TARGET:   prdata = 16'(trim_target);
+      TRIM_INTERVAL: prdata = 16'(trim_interval);
+      TRIM_ROUNDS:   prdata = 16'(trim_rounds);
       default:     prdata = '0;
     endcase
   end

@@ -16,6 +16,13 @@ module sequencer (
   input  logic [15:0]       gain_target,
   input  logic [7:0]        fll_slow,
   input  logic [7:0]        inj_slow,
+  input  logic              trim_enable,
+  input  logic              trim_load,
+  input  logic [4:0]        trim_preset,
+  input  logic              trim_restart,
+  input  logic [6:0]        trim_target,
+  input  logic [3:0]        trim_interval,
+  input  logic [3:0]        trim_rounds,
 
   input  logic [3:0]        k,
   input  logic signed [4:0] r2,
@@ -44,7 +51,12 @@ module sequencer (
   output logic [3:0]        gain_shift,
   output logic [15:0]       gain_count,
   output logic [6:0]        fll_code,
-  output logic [6:0]        inj_code
+  output logic [6:0]        inj_code,
+  output logic [4:0]        trim_code,
+  output logic              trim_fail,
+  output logic              trim_settled,
+  output logic              trim_dither_hold,
+  output logic [2:0]        trim_dither
 );
 
   typedef enum logic [3:0] {
@@ -142,6 +154,11 @@ module sequencer (
   logic               on_rail;
   logic               rail_reached;
   logic               track_timeout;
+  logic               trim_run;
+  logic               skip_pulse;
+  logic               pulse_missed;
+  logic               jump_reading;
+  logic               recovering;
 
   divide #(.NUM(28), .DEN(18)) divider (
     .clk         (clk),
@@ -151,6 +168,32 @@ module sequencer (
     .denominator (divide_denominator),
     .done        (divide_done),
     .quotient    (divide_quotient)
+  );
+
+  // Trim the set-point in LOCKED after a calibration
+  assign trim_run = current == LOCKED && !preset_mode && trim_enable;
+
+  setpoint_trim trim (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .run          (trim_run),
+    .load         (trim_load),
+    .load_code    (trim_preset),
+    .restart      (trim_restart),
+    .dither_phase (dither_phase),
+    .r2           (r2),
+    .target       (trim_target),
+    .interval     (trim_interval),
+    .rounds       (trim_rounds),
+    .skip_pulse   (skip_pulse),
+    .pulse_missed (pulse_missed),
+    .jump_reading (jump_reading),
+    .recovering   (recovering),
+    .dither_hold  (trim_dither_hold),
+    .dither_code  (trim_dither),
+    .code         (trim_code),
+    .fail         (trim_fail),
+    .settled      (trim_settled)
   );
 
   // Target count in sixteenths of a divider edge, W N (1 - slow / 2^16)
@@ -221,8 +264,8 @@ module sequencer (
   assign lock_reached = current == TRACK && dither_phase == 3'd7 && period_good &&
                         good_periods == 3'(LOCK_PERIODS - 1);
 
-  // Count TDC saturation over the last 16 readings
-  assign saturate_next = {saturate_history, k == 4'd0 || k == 4'd8};
+  // Count TDC saturation over the last 16 readings, leaving out the two about a skipped pulse
+  assign saturate_next = {saturate_history, (k == 4'd0 || k == 4'd8) && !pulse_missed && !jump_reading};
 
   always_comb begin
     saturate_count = '0;
@@ -631,13 +674,14 @@ module sequencer (
   // Drive the loop
   assign state        = current;
   assign coarse       = (current == RESET || preset_mode) ? coarse_preset : band;
-  assign inj_request  = current == INJ || current == TRACK || current == LOCKED;
+  assign inj_request  = current == INJ || current == TRACK || (current == LOCKED && !skip_pulse);
   assign div_hold     = !((current == INJ && cycle_count >= {1'b0, pullin}) ||
                           current == BAND || current == GAIN || current == FLL ||
                           current == TRACK || current == LOCKED);
   assign cal16        = current == BAND || current == GAIN || current == FLL;
   assign dither_run   = current == TRACK || current == LOCKED;
-  assign ftl_enable   = current == TRACK || current == LOCKED;
+  assign ftl_enable   = current == TRACK ||
+                        (current == LOCKED && !pulse_missed && !jump_reading && !recovering);
   assign ftl_load     = !(current == TRACK || current == LOCKED || current == FAIL) ||
                         (current == INJ && cycle_count == {1'b0, pullin} + 9'(SETTLE));
   assign ftl_preset   = current == RESET ? fine_preset :

@@ -94,6 +94,10 @@ def test_sequencer(tmp_path):
     check_bench("tb_sequencer", tmp_path)
 
 
+def test_setpoint_trim(tmp_path):
+    check_bench("tb_trim", tmp_path)
+
+
 def reset_test(tmp_path, design):
     image = compile_bench("tb_reset", design + [LOGIC / "tb_reset.sv"], tmp_path / "tb_reset.vvp")
     code, output = run_bench(image, tmp_path)

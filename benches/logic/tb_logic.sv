@@ -12,10 +12,18 @@ module tb_logic;
   localparam real   BAND_SLACK_COUNTS = 2.0;
   localparam real   DRIFT_PER_CYCLE = 2.5e-5;
   localparam real   DRIFT_LIMIT_PS = 10.0e6;
-  localparam logic [3:0] BAND = 4'd1, GAIN = 4'd2, FLL = 4'd3, INJ = 4'd4, FAIL = 4'd7;
+  localparam logic [3:0] BAND = 4'd1, GAIN = 4'd2, FLL = 4'd3, INJ = 4'd4, LOCKED = 4'd6,
+                         FAIL = 4'd7;
+  localparam real   TRIM_MOVE_PS = 4.0;
+  localparam real   TRIM_RAIL_PS = 12.0;
+  localparam int    TRIM_DECISION_CYCLES = 64 * 34;
+  localparam int    TRIM_DECISIONS = 16;
+  localparam int    TRIM_RAIL_DECISIONS = 20;
+  localparam logic [7:0] STATUS = 8'h20, TRIM = 8'h40;
 
   typedef enum int {
-    COLD, FLL_FAST, FLL_SLOW, CAL_FAIL, N_WRITE, JUMP_EARLY, JUMP_LATE, RESET_MID, DRIFT
+    COLD, FLL_FAST, FLL_SLOW, CAL_FAIL, N_WRITE, JUMP_EARLY, JUMP_LATE, RESET_MID, DRIFT,
+    TRIM_RETURN, TRIM_RAIL
   } kind_t;
 
   // Corner parameters
@@ -25,6 +33,7 @@ module tb_logic;
   real         kfine_mhz = 0.0;
   real         lsb_over_stage = 0.0;
   real         e_star_ps = 1.0e9;
+  real         trim_step_ps = 0.0;
   real         advance_e[$];
   real         advance_a[$];
 
@@ -41,7 +50,15 @@ module tb_logic;
   real         e_tdc_ps = 0.0;
   real         lsb_ps = 3.7;
   real         start_e_ps = 0.0;
-  bit          start_pending = 1'b0;
+  integer      off_cycles = 2;
+  bit          off_in_lock = 1'b0;
+  bit          jump_cycle = 1'b0;
+  integer      skips_seen = 0;
+  real         boundary_shift_ps = 0.0;
+  logic [22:0] held_integrator;
+  logic [6:0]  held_fine;
+  bit          check_hold = 1'b0;
+  logic [4:0]  previous_d = 5'd16;
   bit          divider_held = 1'b1;
   bit          tdc_valid = 1'b0;
   real         stop_index = 0.0;
@@ -146,6 +163,8 @@ module tb_logic;
         lsb_over_stage = first;
       end else if (key == "e_star_ps") begin
         e_star_ps = first;
+      end else if (key == "trim_step_ps") begin
+        trim_step_ps = first;
       end else begin
         $fatal(1, "ERROR %s line %0d has the unknown key %s", path, line_number, key);
       end
@@ -153,7 +172,8 @@ module tb_logic;
     $fclose(file);
 
     if (corner == "" || fmax_ghz <= 0.0 || fmin_ghz <= 0.0 || fmin_ghz >= fmax_ghz ||
-        kfine_mhz <= 0.0 || lsb_over_stage <= 0.0 || e_star_ps > 100.0 || advance_e.size() < 3)
+        kfine_mhz <= 0.0 || lsb_over_stage <= 0.0 || e_star_ps > 100.0 || trim_step_ps <= 0.0 ||
+        advance_e.size() < 3)
       $fatal(1, "ERROR %s lacks a parameter", path);
     for (int i = 1; i < advance_e.size(); i++)
       if (advance_e[i] <= advance_e[i - 1])
@@ -186,6 +206,25 @@ module tb_logic;
         return advance_a[i - 1] + (advance_a[i] - advance_a[i - 1]) *
                (error_ps - advance_e[i - 1]) / (advance_e[i] - advance_e[i - 1]);
     return advance_a[last];
+  endfunction
+
+  // e where the pulse advances the ring by the given amount, on the rising part of the curve
+  function automatic real error_for_advance(input real wanted_ps);
+    for (int i = 1; i < advance_e.size(); i++)
+      if (wanted_ps <= advance_a[i])
+        return advance_e[i - 1] + (advance_e[i] - advance_e[i - 1]) *
+               (wanted_ps - advance_a[i - 1]) / (advance_a[i] - advance_a[i - 1]);
+    return advance_e[advance_e.size() - 1];
+  endfunction
+
+  // TDC boundary between codes 1 and 2; a higher trim code delays the start and moves it later
+  function automatic real boundary_ps();
+    return e_star_ps + boundary_shift_ps + (real'(d) - 16.0) * trim_step_ps;
+  endfunction
+
+  // e that the loop holds, below the boundary by the mean dither of 7/16 LSB
+  function automatic real held_error_ps();
+    return boundary_ps() - lsb_ps * 7.0 / 16.0;
   endfunction
 
   function automatic logic [7:0] thermometer(input integer ones);
@@ -238,21 +277,31 @@ module tb_logic;
     speed = speed * (1.0 + drift);
     theta_before = theta;
     tdc_valid = 1'b0;
+    jump_cycle = 1'b0;
 
-    // Inject, placing the first pulse at the chosen start phase
+    // Inject, placing the first pulse after a stop at the chosen start phase. A single missed
+    // pulse is the trim's skip, which leaves the ring's phase alone.
     if (inj_en === 1'b1) begin
-      if (start_pending) begin
+      if (off_cycles > 1) begin
         theta = $floor(theta + 0.5) - start_e_ps * ring_freq;
         theta_before = theta;
-        start_pending = 1'b0;
+      end else if (off_cycles == 1) begin
+        skips_seen++;
+        jump_cycle = 1'b1;
+        if (!off_in_lock)
+          fail_check("a single pulse was skipped outside LOCKED");
       end
+      off_cycles = 0;
       e_ps = ($floor(theta + 0.5) - theta) / ring_freq;
       if (trace)
         $display("TRACE %.3f us pulse e %.2f ps advance %.2f ps", ($realtime - event_time) / 1.0e6,
                  e_ps, advance_ps(e_ps));
       theta = theta + advance_ps(e_ps) * ring_freq;
     end else begin
-      start_pending = 1'b1;
+      if (off_cycles == 0)
+        off_in_lock = status[0] === 1'b1 && dut.state == LOCKED;
+      if (off_cycles < 2)
+        off_cycles++;
     end
 
     // Release or hold the divider on the pulse_copy edge
@@ -279,7 +328,7 @@ module tb_logic;
     // Read the TDC, one cycle late for the logic
     if (tdc_valid) begin
       dither_ps = lsb_ps * u / 8.0;
-      ones = SETPOINT_CODE + $rtoi($floor((e_tdc_ps + dither_ps - e_star_ps) / lsb_ps));
+      ones = SETPOINT_CODE + $rtoi($floor((e_tdc_ps + dither_ps - boundary_ps()) / lsb_ps));
       if (ones < 0)
         ones = 0;
       if (ones > 8)
@@ -313,16 +362,36 @@ module tb_logic;
 
   // Check the dither and the trim code, the band kept, and the FLL's residual at its exit
   always @(posedge ref_clk) begin
-    real distance;
-    real slip_ps;
-    bit  seen [0:7];
-    bit  whole;
+    real    distance;
+    real    slip_ps;
+    bit     seen [0:7];
+    bit     whole;
+    integer trim_move;
     #3;
+    if (rst_n !== 1'b1) begin
+      previous_d = d;
+      check_hold = 1'b0;
+    end
     if (rst_n === 1'b1 && cases_run > 0) begin
-      if (d !== 5'd16)
-        fail_check($sformatf("trim code %b, not the reset value 16", d));
+      trim_move = int'(d) - int'(previous_d);
+      if (trim_move != 0 && (previous_state != LOCKED || (trim_move != 1 && trim_move != -1)))
+        fail_check($sformatf("trim code %b after %0d, not one step in LOCKED", d, previous_d));
+      previous_d = d;
 
-      if (dut.state == 4'd5 || dut.state == 4'd6) begin
+      // The FTL must hold at the edge that takes the jumped reading
+      if (check_hold && (dut.integrator !== held_integrator || f !== held_fine))
+        fail_check("the FTL integrated the reading after a skipped pulse");
+      check_hold = 1'b0;
+      if (jump_cycle) begin
+        held_integrator = dut.integrator;
+        held_fine = f;
+        check_hold = 1'b1;
+      end
+
+      // The trim puts its own code on both readings about a skipped pulse
+      if (inj_en !== 1'b1 && previous_state == LOCKED || jump_cycle) begin
+        dither_edges = 0;
+      end else if (dut.state == 4'd5 || dut.state == 4'd6) begin
         for (int i = 7; i > 0; i--)
           u_history[i] = u_history[i - 1];
         u_history[0] = u;
@@ -382,12 +451,13 @@ module tb_logic;
       $display("TRACE %.3f us step %0d count %0d c %0d f %0d", ($realtime - event_time) / 1.0e6,
                dut.sequence_control.step, dut.window_count, c, f);
 
-  // Watch for a run of locked cycles with the error near the set-point
+  // Watch for a run of locked cycles with the error near the set-point, passing over the
+  // reading after a skipped pulse
   always @(posedge ref_clk) begin
     real centre;
     #4;
-    if (watching) begin
-      centre = e_star_ps - lsb_ps * 7.0 / 16.0;
+    if (watching && !(jump_cycle && status[0] === 1'b1)) begin
+      centre = held_error_ps();
       if (status[0] === 1'b1 && tdc_valid && e_tdc_ps >= centre - 1.5 * lsb_ps &&
           e_tdc_ps <= centre + 1.5 * lsb_ps) begin
         if (run_length == 0)
@@ -423,12 +493,115 @@ module tb_logic;
     apb_write(address, data);
   endtask
 
+  // Hold lock through the trim, then check where the set-point ended
+  task automatic watch_trim(input kind_t kind, input real target_error_ps);
+    integer     decisions;
+    integer     skips_start;
+    integer     cycle;
+    integer     last_move;
+    logic [4:0] start_code;
+    logic [4:0] code;
+    logic [15:0] status_word;
+    real        start_error_ps;
+    real        end_error_ps;
+    real        error_sum;
+    integer     readings;
+    integer     tail_start;
+
+    decisions = kind == TRIM_RETURN ? TRIM_DECISIONS : TRIM_RAIL_DECISIONS;
+    skips_start = skips_seen;
+    start_code = d;
+    code = d;
+    last_move = 0;
+    start_error_ps = held_error_ps() - target_error_ps;
+    error_sum = 0.0;
+    readings = 0;
+    tail_start = (decisions - 2) * TRIM_DECISION_CYCLES;
+    for (cycle = 1; cycle <= decisions * TRIM_DECISION_CYCLES; cycle++) begin
+      @(posedge ref_clk);
+      #5;
+
+      // Average e over the last two decisions, leaving out the reading after each skip
+      if (cycle > tail_start && tdc_valid && !jump_cycle) begin
+        error_sum += e_tdc_ps - target_error_ps;
+        readings++;
+      end
+      if (status[0] !== 1'b1 || dut.state != LOCKED) begin
+        fail_check($sformatf("lock lost %0d cycles into the trim (state %0d, d %0d)", cycle,
+                             dut.state, d));
+        return;
+      end
+      if (d !== code) begin
+        code = d;
+        last_move = cycle;
+        $display("INFO %s d %0d at %.2f us into the trim, held e %.2f ps from A = %.1f ps",
+                 case_name, d, cycle * tref_ps / 1.0e6, held_error_ps() - target_error_ps,
+                 A_STAR_PS);
+      end
+      if (kind == TRIM_RAIL && dut.sequence_control.trim_fail === 1'b1)
+        break;
+    end
+    $display("INFO %s trim from d %0d to %0d, last step %.2f us into the trim, %0d skips: held e %.2f ps from A = %.1f ps at the start, %.2f ps at the end",
+             case_name, start_code, d, last_move * tref_ps / 1.0e6, skips_seen - skips_start,
+             start_error_ps, A_STAR_PS, held_error_ps() - target_error_ps);
+
+    apb_read(STATUS, status_word);
+    if (kind == TRIM_RETURN) begin
+      if (readings == 0)
+        fail_check("no reading in the last two decisions of the trim");
+      end_error_ps = readings > 0 ? error_sum / readings : 1.0e9;
+      $display("INFO %s mean e over the last two decisions %.2f ps from A = %.1f ps", case_name,
+               end_error_ps, A_STAR_PS);
+      if (status_word[2] !== 1'b0)
+        fail_check("trim_fail set while the set-point was in reach");
+      if (end_error_ps > trim_step_ps || end_error_ps < -trim_step_ps)
+        fail_check($sformatf("held e %.2f ps from A = %.1f ps after the trim, over one step (%.2f ps)",
+                             end_error_ps, A_STAR_PS, trim_step_ps));
+
+      // A settled trim must stop skipping pulses
+      if (status_word[3] !== 1'b1) begin
+        fail_check($sformatf("trim not settled after %0d decisions (STATUS %h)", decisions,
+                             status_word));
+        return;
+      end
+      skips_start = skips_seen;
+      repeat (TRIM_DECISION_CYCLES) begin
+        @(posedge ref_clk);
+        #5;
+        if (skips_seen != skips_start) begin
+          fail_check($sformatf("%0d skips after the trim settled", skips_seen - skips_start));
+          return;
+        end
+      end
+      return;
+    end
+
+    // The rail case must flag, park d at 0 and stop skipping, with lock held
+    if (status_word[2] !== 1'b1 || d !== 5'd0) begin
+      fail_check($sformatf("trim out of range without trim_fail and d at 0 (STATUS %h, d %0d)",
+                           status_word, d));
+      return;
+    end
+    skips_start = skips_seen;
+    repeat (TRIM_DECISION_CYCLES) begin
+      @(posedge ref_clk);
+      #5;
+      if (status[0] !== 1'b1 || dut.state != LOCKED || d !== 5'd0 || skips_seen != skips_start) begin
+        fail_check($sformatf("after trim_fail: locked %b, state %0d, d %0d, %0d more skips",
+                             status[0], dut.state, d, skips_seen - skips_start));
+        return;
+      end
+    end
+  endtask
+
   // Run one case from reset
   task automatic run_case(input string name, input kind_t kind, input integer ratio,
                           input real fref_mhz, input real start_ps, input real dco_speed);
     real lock_us;
     real relock_us;
     real shown_us;
+    real nominal_lsb_ps;
+    real target_error_ps;
     logic [5:0] parked_c;
     logic [6:0] parked_f;
     string verdict;
@@ -445,6 +618,15 @@ module tb_logic;
     perturb_counts = kind == FLL_FAST ? 1.0 : -1.0;
     lock_us = -1.0;
     relock_us = -1.0;
+
+    // Move the TDC boundary so that the loop holds e late of the target by the case's amount
+    boundary_shift_ps = 0.0;
+    if (kind == TRIM_RETURN || kind == TRIM_RAIL) begin
+      nominal_lsb_ps = lsb_over_stage * 1.0e6 / (10.0 * ratio * fref_mhz);
+      target_error_ps = error_for_advance(A_STAR_PS);
+      boundary_shift_ps = target_error_ps + nominal_lsb_ps * 7.0 / 16.0 - e_star_ps +
+                          (kind == TRIM_RETURN ? TRIM_MOVE_PS : TRIM_RAIL_PS);
+    end
 
     // Reset with the new reference
     rst_n = 1'b0;
@@ -517,8 +699,13 @@ module tb_logic;
           wait_lock("relock after a move to the neighbouring band", relock_us);
         end
       end
+      if ((kind == TRIM_RETURN || kind == TRIM_RAIL) && lock_us >= 0.0)
+        watch_trim(kind, target_error_ps);
       if ((kind == JUMP_EARLY || kind == JUMP_LATE) && lock_us >= 0.0) begin
-        @(posedge ref_clk);
+        // Jump well clear of the trim's next skip, so that every saturated reading counts
+        for (int waited = 0; waited < 128 && !jump_cycle; waited++)
+          @(posedge ref_clk);
+        repeat (8) @(posedge ref_clk);
         #10 theta = theta + (kind == JUMP_EARLY ? -0.5 : 0.5);
         event_time = $realtime;
         wait_lock("recovery from a jump of half a DCO period", relock_us);
@@ -547,7 +734,7 @@ module tb_logic;
     // Start phases as a fraction of the period, and one just after p1 has fallen
     phases = '{-0.495, -0.375, -0.25, -0.125, 0.125, 0.25, 0.375, 0.0};
     ratios = '{13, 16, 19};
-    $display("CASES 38");
+    $display("CASES 40");
 
     foreach (ratios[r])
       for (int p = 0; p < 8; p++)
@@ -571,6 +758,8 @@ module tb_logic;
     run_case("phase_jump_late", JUMP_LATE, 16, NOMINAL_FREF_MHZ, 10.0, 1.0);
     run_case("reset_during_gain", RESET_MID, 16, NOMINAL_FREF_MHZ, 30.0, 1.0);
     run_case("drift_to_fine_rail", DRIFT, 16, NOMINAL_FREF_MHZ, 30.0, 1.0);
+    run_case("trim_setpoint_late", TRIM_RETURN, 16, NOMINAL_FREF_MHZ, 10.0, 1.0);
+    run_case("trim_out_of_range", TRIM_RAIL, 16, NOMINAL_FREF_MHZ, 10.0, 1.0);
 
     $display("RESULT %s failures %0d cal_fail_cases %0d cal_fail_flagged %0d", corner, failures,
              fail_cases, fail_flagged);

@@ -102,7 +102,7 @@ module tb_reset;
     $display("INFO state %0d after a start", dut.state);
 
     // Read every register
-    for (int address = 0; address < 8'h68; address += 4)
+    for (int address = 0; address < 8'h74; address += 4)
       apb_read(8'(address), read_value);
     $display("INFO registers read");
 

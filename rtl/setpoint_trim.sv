@@ -1,0 +1,168 @@
+// Set-point trim
+`timescale 1ps/1ps
+
+module setpoint_trim (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              run,
+  input  logic              load,
+  input  logic [4:0]        load_code,
+  input  logic              restart,
+  input  logic [2:0]        dither_phase,
+  input  logic signed [4:0] r2,
+  input  logic [6:0]        target,
+  input  logic [3:0]        interval,
+  input  logic [3:0]        rounds,
+  output logic              skip_pulse,
+  output logic              pulse_missed,
+  output logic              jump_reading,
+  output logic              recovering,
+  output logic              dither_hold,
+  output logic [2:0]        dither_code,
+  output logic [4:0]        code,
+  output logic              fail,
+  output logic              settled
+);
+
+  localparam int RECOVERY = 3;
+
+  logic               active;
+  logic [1:0]         recovery_left;
+  logic [3:0]         periods;
+  logic [2:0]         next_phase;
+  logic [2:0]         pass;
+  logic [9:0]         skips;
+  logic signed [4:0]  baseline;
+  logic signed [5:0]  jump;
+  logic signed [15:0] sum;
+  logic signed [15:0] sum_next;
+  logic [3:0]         interval_used;
+  logic [3:0]         rounds_used;
+  logic [9:0]         skips_needed;
+  logic signed [15:0] wanted;
+  logic               skip_due;
+  logic               moved;
+  logic               moved_down;
+
+  // Stop skipping once the code turns back, because every skip costs the output some jitter
+  assign active        = run && !fail && !settled;
+  assign interval_used = interval == 4'd0 ? 4'd1 : interval;
+  assign rounds_used   = rounds == 4'd0 ? 4'd1 : rounds;
+  assign skips_needed  = {rounds_used, 6'b0};
+
+  // Skip once every few dither periods, at the next dither step in turn
+  assign skip_due = active && periods >= interval_used && dither_phase == next_phase &&
+                    !skip_pulse && !pulse_missed && !jump_reading && !recovering;
+
+  // Compare the mean jump with the target: 64 R jumps in half LSB against R TARGET in 1/32 LSB
+  assign jump     = r2 - baseline;
+  assign sum_next = sum + 16'(jump);
+  assign wanted   = $signed({2'b0, 12'(rounds_used) * 12'(target), 2'b0});
+
+  // Both readings of a skip take the trim's own dither code
+  assign dither_hold = (skip_pulse || pulse_missed) && run;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      skip_pulse    <= 1'b0;
+      pulse_missed  <= 1'b0;
+      jump_reading  <= 1'b0;
+      recovering    <= 1'b0;
+      recovery_left <= '0;
+      dither_code   <= '0;
+      periods       <= '0;
+      next_phase    <= '0;
+      pass          <= '0;
+      skips         <= '0;
+      baseline      <= '0;
+      sum           <= '0;
+      code          <= 5'd16;
+      fail          <= 1'b0;
+      settled       <= 1'b0;
+      moved         <= 1'b0;
+      moved_down    <= 1'b0;
+    end else begin
+      // Follow one skip through the missed pulse and the readings on either side of it
+      skip_pulse   <= skip_due;
+      pulse_missed <= skip_pulse && active;
+      jump_reading <= pulse_missed && active;
+
+      // Leave the readings out while the pulses pull the ring back
+      if (jump_reading) begin
+        recovering    <= 1'b1;
+        recovery_left <= 2'(RECOVERY - 1);
+      end else if (recovery_left != '0) begin
+        recovery_left <= recovery_left - 2'd1;
+      end else begin
+        recovering <= 1'b0;
+      end
+
+      // Trim again from scratch after every new entry to LOCKED
+      if (!run) begin
+        settled <= 1'b0;
+        moved   <= 1'b0;
+      end
+
+      if (!active) begin
+        periods <= '0;
+        skips   <= '0;
+        sum     <= '0;
+        pass    <= '0;
+      end else begin
+        // Pair every dither step of the loop with every trim dither code over 64 skips
+        if (skip_due) begin
+          periods     <= '0;
+          next_phase  <= next_phase + 3'd1;
+          dither_code <= next_phase + pass;
+          if (next_phase == 3'd7)
+            pass <= pass + 3'd1;
+        end else if (dither_phase == 3'd7 && periods != 4'd15) begin
+          periods <= periods + 4'd1;
+        end
+
+        if (pulse_missed)
+          baseline <= r2;
+
+        // Add the jump, and step the code one towards the target after the last skip
+        if (jump_reading) begin
+          if (skips + 10'd1 == skips_needed) begin
+            skips   <= '0;
+            sum     <= '0;
+            periods <= '0;
+            moved <= sum_next != wanted;
+            moved_down <= sum_next > wanted;
+            if (sum_next == wanted || (moved && moved_down != (sum_next > wanted)))
+              settled <= 1'b1;
+            if (sum_next > wanted) begin
+              if (code == 5'd0)
+                fail <= 1'b1;
+              else
+                code <= code - 5'd1;
+            end else if (sum_next < wanted) begin
+              if (code == 5'd31)
+                fail <= 1'b1;
+              else
+                code <= code + 5'd1;
+            end
+          end else begin
+            skips <= skips + 10'd1;
+            sum   <= sum_next;
+          end
+        end
+      end
+
+      // Register writes
+      if (restart || load) begin
+        fail    <= 1'b0;
+        settled <= 1'b0;
+        moved   <= 1'b0;
+        periods <= '0;
+        skips   <= '0;
+        sum     <= '0;
+        pass    <= '0;
+      end
+      if (load)
+        code <= load_code;
+    end
+
+endmodule

@@ -4,7 +4,8 @@ The loop control is synthesisable SystemVerilog in `rtl/`. It runs on the 250 MH
 (`clk`) and brings the loop up on its own after reset. It finds the coarse band, measures the fine
 gain and sets the integral gain from it, tunes the ring to run a little slow, turns injection on
 and restarts the divider, and then tracks the TDC reading with the frequency-tracking loop (FTL).
-It counts the divider output in a second clock domain for the calibration, drives the TDC's
+Once locked, it trims the TDC's set-point in the background so that the pulse advances the ring by
+4.5 ps. It counts the divider output in a second clock domain for the calibration, drives the TDC's
 start-delay trim and dither codes, and holds an APB register block. A preset path, started by a
 register write, skips the calibration and starts injection from codes that you give.
 
@@ -16,6 +17,7 @@ register write, skips the calibration and starts injection from codes that you g
 | `divide` | `rtl/divide.sv` | sequential divider, 4 quotient bits a cycle |
 | `tdc_decode` | `rtl/tdc_decode.sv` | ones count and reading |
 | `ftl` | `rtl/ftl.sv` | integral and proportional filter on the fine code |
+| `setpoint_trim` | `rtl/setpoint_trim.sv` | set-point trim in LOCKED, inside the sequencer |
 | `count_sync` | `rtl/count_sync.sv` | gray counter on `clk_cnt` and its crossing |
 | `ctrl_regs` | `rtl/ctrl_regs.sv` | APB register block |
 | `reset_sync` | `rtl/reset_sync.sv` | reset synchroniser, one for each clock |
@@ -39,11 +41,11 @@ register write, skips the calibration and starts injection from codes that you g
 | `n` | out | 5 | divide ratio |
 | `cal16` | out | 1 | divide by 16 for counting, set in BAND, GAIN and FLL |
 | `ce` | out | 1 | divider clock enable, the count window in BAND, GAIN and FLL, high otherwise |
-| `inj_en` | out | 1 | injection enable, changes on a falling edge of `clk` |
+| `inj_en` | out | 1 | injection enable, changes on a falling edge of `clk`, low for one cycle at each skip of the set-point trim |
 | `div_rst` | out | 1 | divider reset, changes on a falling edge of `clk` |
 | `status` | out | 2 | `status[0]` locked, `status[1]` cal_fail |
-| `d` | out | 5 | TDC start-delay trim code from TRIM, changes on a falling edge of `clk` |
-| `u` | out | 3 | TDC dither code, changes on a falling edge of `clk` |
+| `d` | out | 5 | TDC start-delay trim code, loaded from TRIM and stepped by the set-point trim, changes on a falling edge of `clk` |
+| `u` | out | 3 | TDC dither code, or the trim's own code for the two readings about a skipped pulse, changes on a falling edge of `clk` |
 
 Every output comes from a register or a constant and is known from the moment `rst_n` is
 asserted. `d` and `u` move on the falling edge so that the DACs settle 2 ns ahead of the next
@@ -62,7 +64,7 @@ register write. The state code reads back in STATUS.
 | FLL | 3 | 128-cycle counts at the fine code, corrected by the measured gain until the count is within one of the target | count within 1, or a rail move |
 | INJ | 4 | `inj_en` set, fine code held so the ring runs 7 ps a cycle slow, divider held for PULLIN cycles, then released on an injected edge | PULLIN + 2 cycles |
 | TRACK | 5 | FTL on the TDC reading from the FLL's code, dither running | 4 dither periods in the lock window (LOCKED), 128 cycles (FLL, a failed attempt) |
-| LOCKED | 6 | as TRACK, `status[0]` set | 4 saturated readings in 16 (FLL), fine rail (next band) |
+| LOCKED | 6 | as TRACK, `status[0]` set, set-point trim in the background | 4 saturated readings in 16 (FLL), fine rail (next band) |
 | FAIL | 7 | injection off, divider held, codes parked, `status[1]` set | a write of NDIV or a command |
 
 In the bench the cold start takes 2.5 to 3.2 us (see Results). BAND takes about 0.7 us, GAIN
@@ -168,6 +170,64 @@ TRACK or LOCKED moves to the neighbouring band (a code at 127 means the ring is 
 the next slower band) and starts FLL there at `f` = 64. The same move is made when an FLL window
 finds the ring past a rail.
 
+### Set-point trim
+
+Threshold mismatch and the corners move the TDC's set-point boundary by a few picoseconds, and
+the loop holds e wherever that boundary lies. The reference spur depends on the advance A at the
+point the loop holds, so the sequencer measures A in LOCKED and steps the trim code `d` until A
+meets TRIM_TARGET. A higher `d` delays the TDC start, which moves the boundary later, so the loop
+holds e later and A grows.
+
+The measurement uses the ring's own response to a missing pulse. Once every TRIM_INTERVAL dither
+periods (4 by default, about 33 cycles) the sequencer holds `inj_en` low for one cycle, and one
+pulse is not made. The ring keeps the phase that the pulse would have taken, so the reading after
+the missed pulse lies A above the one before it. The trim adds up the difference of the two
+readings in half-LSB units. Both readings are taken with the trim's own dither code rather than
+the loop's. The skips visit the loop's eight dither steps in turn, and the trim's code moves on
+once every eight skips, so 64 skips pair every dither step with every trim code. Each dither
+step's jump is then resolved to 1/8 LSB, and the eight steps spread the remaining error.
+
+After 64 TRIM_ROUNDS skips the sum is compared with 4 TRIM_ROUNDS TRIM_TARGET, which is the same
+mean jump with the target in 1/32 LSB:
+
+    sum > 4 R TARGET    d <- d - 1        (A too large)
+    sum < 4 R TARGET    d <- d + 1
+    otherwise           d kept
+
+At the reset values a step of `d` takes about 2110 cycles (8.45 us), so an offset of 4 ps is taken
+out in about 75 us, after which `d` moves between the two codes on either side of the target.
+TRIM_TARGET is 39 at reset, which is 4.45 ps at the TDC page's LSB of 3.649 ps (tt, N = 16). The
+LSB stays close to the same picoseconds over N (see the gain normalisation), so one value serves
+every N.
+
+The skip must not look like a loss of lock. The FTL is held for the reading before the missed
+pulse, the jumped reading and the three after it, while the pulses pull the ring back, so the fine
+code does not move. The two readings about the missed pulse are left out of the saturation count.
+Lock detect is not involved, because it only runs in TRACK.
+
+If a step would take `d` below 0 or above 31, the trim leaves `d` at the rail, sets trim_fail
+(STATUS bit 2) and stops skipping. Lock is kept. A write to TRIM or TRIM_CONTROL clears the flag
+and starts the trim again. `d` keeps its trimmed value through a loss of lock, a calibration and
+an NDIV write, and a write to TRIM loads a new value.
+
+The trim runs only in LOCKED after a calibration, with TRIM_CONTROL bit 0 set. Its first skip
+comes TRIM_INTERVAL dither periods after lock, so it adds nothing to the cold start. It never runs
+on the preset path, so a run started in lock through the loop harness sees no skip and keeps `d`
+at its TRIM value. Write 0 to TRIM_CONTROL to hold it off after a calibration.
+
+Each skip leaves the output late by up to A for a few cycles while the pulses pull it back. By
+estimate, not by a run, this is about 0.9 ps rms of deterministic jitter at the reset interval,
+with sidebands at multiples of fref/33, while the trim runs. The trim therefore stops skipping once
+it has settled: when a decision finds A on the target, or when `d` turns back after a step the
+other way. It then sets trim_settled (STATUS bit 3) and holds `d`. A write to TRIM or
+TRIM_CONTROL, or a new entry to LOCKED, clears trim_settled and starts the trim again.
+
+Note that the jumped reading must stay inside the TDC. At SETPOINT 2 it reaches code 4 with the
+dither. At a SETPOINT of 5 or more the jump can saturate, and a saturated jump reads short, which
+steps `d` the wrong way. The logic bench takes the dither steps as exact eighths of an LSB. The
+TDC page found a dither span of 0.65 LSB at ss and 0.98 LSB at ff, and how that moves the measured
+A has not been run.
+
 ## cal_fail, retries and N writes
 
 A write to NDIV restarts the calibration from BAND with injection off, whatever the state,
@@ -220,7 +280,7 @@ Addresses are byte addresses on the 16-bit APB port. Unused bits read 0.
 | 0x14 | KI_MANTISSA | RW | [4:0] | 21 | integral gain mantissa, preset path |
 | 0x18 | KI_SHIFT | RW | [3:0] | 6 | integral gain shift, preset path |
 | 0x1C | KP | RW | [7:0] | 0 | proportional gain in 1/16 fine code a LSB |
-| 0x20 | STATUS | R | [0] locked, [1] cal_fail, [5:4] failed attempts, [11:8] state | 0 | |
+| 0x20 | STATUS | R | [0] locked, [1] cal_fail, [2] trim_fail, [3] trim_settled, [5:4] failed attempts, [11:8] state | 0 | |
 | 0x24 | CODES | R | [6:0] f, [13:8] c | | codes in use |
 | 0x28 | INTEGRATOR | R | [15:0] | | integrator, 7 integer and 9 fractional bits |
 | 0x2C | TDC | R | [7:0] captured word, [11:8] k | | last TDC reading |
@@ -228,7 +288,7 @@ Addresses are byte addresses on the 16-bit APB port. Unused bits read 0.
 | 0x34 | COUNT | R | [7:0] | | `clk_cnt` edges in the last reference cycle |
 | 0x38 | COUNT_TOTAL | R | [11:0] | | running `clk_cnt` count |
 | 0x3C | SETPOINT | RW | [2:0] | 2 | upper TDC code of the set-point boundary, a write of 0 is ignored |
-| 0x40 | TRIM | RW | [4:0] | 16 | TDC start-delay trim code `d` |
+| 0x40 | TRIM | RW | [4:0] | 16 | TDC start-delay trim code `d` in use, a write loads it and restarts the set-point trim |
 | 0x44 | DITHER | RW | [0] enable | 1 | dither on in TRACK and LOCKED |
 | 0x48 | GAIN_TARGET | RW | [15:0] | 1260 | K of the gain normalisation, 8 fraction bits |
 | 0x4C | FLL_SLOW | RW | [7:0] | 74 | FLL target, 2^16 a / (1 + a) |
@@ -237,6 +297,10 @@ Addresses are byte addresses on the 16-bit APB port. Unused bits read 0.
 | 0x58 | GAIN_COUNT | R | [15:0] | | D from GAIN |
 | 0x5C | CAL_CODES | R | [6:0] FLL code, [14:8] INJ code | | |
 | 0x60 | CAL_COUNT | R | [15:0] | | last window count |
+| 0x64 | TRIM_CONTROL | RW | [0] enable | 1 | set-point trim in LOCKED after a calibration, a write clears trim_fail and restarts the trim |
+| 0x68 | TRIM_TARGET | RW | [6:0] | 39 | target A in 1/32 LSB |
+| 0x6C | TRIM_INTERVAL | RW | [3:0] | 4 | dither periods from one skip to the next, 0 acts as 1 |
+| 0x70 | TRIM_ROUNDS | RW | [3:0] | 1 | rounds of 64 skips for each step of `d`, 0 acts as 1 |
 
 ## Preset path and the loop harness
 
@@ -291,17 +355,24 @@ loop around the model's equations, once for each corner's parameters in
 
     e[k] = e[k-1] - A(e[k-1]) + Tref (N fref - f[k]) / f[k]
     f    = 1 / (T0 + c Tc + code Tf)
-    r[k] = 2 + floor((e[k] + LSB u[k] / 8 - e*) / LSB),   LSB = alpha / f, read one cycle late
+    r[k] = 2 + floor((e[k] + LSB u[k] / 8 - B) / LSB),    LSB = alpha / f, read one cycle late
+    B    = e* + shift + (d - 16) step
 
 The period is linear in both codes through the DCO page's fmax and fmin, with Tf from its Kfine
 at 4 GHz. A(e) is linear between the injection page's recorded points, zero 10 ps below the first
 and held beyond the last. The tt set-point and LSB come from the TDC page, and ss and ff use the
-plan's values because the TDC has no set-point run there yet. Each file names its sources.
+plan's values because the TDC has no set-point run there yet. The trim step comes from the TDC
+page at each corner. The boundary B is shifted only in the trim cases. Each file names its
+sources.
+
+A pulse is missed only when `inj_en` is low at a rising edge. After one missed pulse the ring
+keeps its phase, and after two or more the next pulse is placed at the case's start phase, as at
+a cold start.
 
 The bench makes the divider from the modelled ring phase: every falling ring edge samples `ce`,
 every rising edge with `ce` sampled high steps `q`, and win follows `q` = 15. The TDC measures
 against the ring edge that the divider marks after its restart, so a ring that slips a cycle
-saturates the TDC as the circuit would. It runs 38 cases at each corner, two corners at a time:
+saturates the TDC as the circuit would. It runs 40 cases at each corner, two corners at a time:
 
 | case | checks |
 |---|---|
@@ -310,21 +381,28 @@ saturates the TDC as the circuit would. It runs 38 cases at each corner, two cor
 | `band_step_0` to `_4` | target moved across one band step in fifths |
 | `above_top_band`, `below_bottom_band` | N = 31 at 270 MHz and N = 8 at 125 MHz, which must end in FAIL |
 | `write_n_while_locked` | N = 17 written while locked at 16 |
-| `phase_jump_early`, `_late` | ring phase moved by half a period while locked |
+| `phase_jump_early`, `_late` | ring phase moved by half a period while locked, 8 cycles after a skip |
 | `reset_during_gain` | reset 20 cycles into GAIN |
 | `drift_to_fine_rail` | ring slowed 2.5e-5 a cycle while locked until the band moves |
+| `trim_setpoint_late` | N = 16, boundary placed so that the loop holds e 4 ps after the e where A(e) = 4.5 ps; 16 decisions of the trim |
+| `trim_out_of_range` | as above with 12 ps, which needs `d` below 0; up to 20 decisions |
 
 A locking case passes when LOCKED holds for 128 cycles with e within 1.5 LSB of the dithered
 set-point, starting within 4 us of reset, the N write, the jump or the band move. A cal_fail case
 passes when `status[1]` is set within 4 us and the codes, `inj_en` and the state then stay put
-for 64 cycles. In every case these must also hold: BAND keeps a band no more than 2 counts
-further from the target than either neighbour, the ring leaves FLL slow, `inj_en` changes only
-on a falling edge, eight dither codes in a row are all different, `u` is 0 outside TRACK and
-LOCKED, and `d` stays at 16.
+for 64 cycles. The trim cases must hold LOCKED in every cycle from lock to the end.
+`trim_setpoint_late` passes when the mean e over its last two decisions lies within one trim step of
+the e where A(e) = 4.5 ps, with trim_fail clear. `trim_out_of_range` passes when trim_fail is set
+with `d` at 0, and lock, `d` and the absence of skips then hold for 2176 cycles. The lock watch
+passes over the jumped reading after each skip. In every case these must also hold: BAND keeps a
+band no more than 2 counts further from the target than either neighbour, the ring leaves FLL
+slow, `inj_en` changes only on a falling edge, a single missed pulse comes only in LOCKED, the FTL
+does not move at the jumped reading, eight dither codes in a row away from a skip are all
+different, `u` is 0 outside TRACK and LOCKED, and `d` moves only in LOCKED, one code at a time.
 
 `benches/logic/tb_reset.sv` asserts reset with `t`, `q` and `clk_cnt` unknown, runs the
 calibration, the preset path, every register read and a second reset, and counts the output bits
-(49 of them, `prdata` included) that are ever X or Z.
+(49 of them, `prdata` included) that are ever X or Z. It reads every address up to TRIM_ROUNDS.
 
     .venv/bin/python benches/logic.py --run-dir build/runs/logic
 
@@ -335,7 +413,8 @@ stderr, and exits non-zero when a compile, a simulation or a line of its output 
 ### Results
 
 These figures come from the logic closed around the model's equations in Icarus, not from the
-schematic (run build/runs/logic_bench, 12 to 18 s of CPU depending on the load).
+schematic (run build/runs/lead_logic after the trim learned to settle, 26 s of CPU; the cold-start and case figures match those of run build/runs/trim7_logic before it). The cases without the trim gave the same lock
+times as before the trim was added (run build/runs/trim7_base).
 
 | corner | cold start N = 13, 16, 19 (us) | band steps (us) | N write (us) | phase jump (us) | reset in GAIN (us) | rail move (us) | failures |
 |---|---|---|---|---|---|---|---|
@@ -347,8 +426,17 @@ The cold start does not depend on the start phase, because the pull-in has alway
 before the divider restarts. The longest walk, from -0.495 of a period at N = 13, takes 22 pulses
 of the 60. The 3.2 us starts are those that need one FLL correction. Both cal_fail cases were
 flagged at every corner (cal_fail_flagged 1), and the reset test found no unknown output bit.
-The ring left FLL 3.4 to 7.4 ps slow a cycle in the model, and GAIN set KI to 25/2^8 at tt and
-24/2^8 at ss and ff at N = 16 (g of 0.036 to 0.037).
+The ring left FLL 3.4 to 7.4 ps slow a cycle in the model, and GAIN set KI to 24/2^8 at tt and
+ff and 23/2^8 at ss at N = 16 (g of 0.035 to 0.036 at the bench's LSB).
+
+| corner | trim step (ps) | `d` when settled | last step | mean e from A = 4.5 ps, last two decisions (ps) | skips | out of range: `d` at 0 after |
+|---|---|---|---|---|---|---|
+| tt | 0.447 | 16 to 8 | 84.0 us | +0.38 | 637 | 16 steps, 134.7 us |
+| ss | 0.538 | 16 to 9 | 75.5 us | +0.22 | 573 | 16 steps, 134.7 us |
+| ff | 0.415 | 16 to 6 | 100.9 us | -0.10 | 765 | 16 steps, 134.7 us |
+
+Every trim case held LOCKED throughout, and each out-of-range case set trim_fail at the next decision.
+At the bench's LSB (3.75 to 3.77 ps at N = 16) the target of 39/32 LSB stands for 4.57 to 4.59 ps.
 
 Not exercised by a case: a second rail move in a row, four FLL windows without an exit, and a
 mantissa out of range. The preset path's three failed attempts are covered by `tb_sequencer`.
@@ -357,8 +445,8 @@ mantissa out of range. The preset path's three failed attempts are covered by `t
 
 `tests/faults/logic_band_compare.patch` makes the band search keep the farther of the two bands
 that bracket the target. The fine span still reaches the target from there, so every case locks,
-but the band check fails in 22 cases. This was run with the bench on a patched copy of the tree
-outside the project, where the unpatched copy gave 0 failures.
+but the band check fails in 23 cases (run build/runs/trim7_fault_band). This was run with the bench
+on a patched copy of the tree outside the project, where the unpatched copy gave 0 failures.
 
 ## Testbenches
 
@@ -370,6 +458,7 @@ The unit testbenches are in `tests/rtl/` and are run with the bench's own checks
 | testbench | checks |
 |---|---|
 | `tb_decode_sign` | r2 and the lock window for every k and set-point, a bubble word, a slow reading lowers f and a fast one raises it |
+| `tb_trim` | the set-point trim alone on a synthetic TDC: a jump 1/32 LSB over and under the target steps `d` down and up, so do twice and half the target, 64 skips a step at least 4 dither periods apart, every pairing of dither codes, 5 held readings a skip, no skip while idle or after a failure, trim_fail at both rails and its clearing |
 | `tb_sequencer` | the preset path: a stop parks, f held in pull-in, release after PULLIN pulses, lock, loss of lock, three failed attempts to FAIL, restart, closed loop on a ring model |
 | `tb_count` | per-cycle count at one edge a cycle, at 600 MHz and with the clock stopped |
 | `tb_harness` | the harness with a ring model reaches LOCKED, its log and dither, and a cold start from BAND |

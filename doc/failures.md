@@ -604,3 +604,28 @@ onto x through N1, x rises to about 0.28 V, and N5 discharges the floating y unt
 (hand-made decks of the refine run with the inner nodes written out, both wire loads). The same
 charge sharing shows at the normal wire load, where y fell below vdd/2 within one cycle in the
 same decks.
+
+### Set-point trim resolved only an eighth of an LSB
+
+The first set-point trim took both readings of a skip with the loop's own dither. The fine code's
+limit cycle locks to the 8-cycle dither, so the baseline at each dither step repeated exactly
+and every pass of 8 skips gave the same sum. The trim ended 0.96 ps late at ff, and 1.30 ps late
+at tt once the FTL hold was widened, against a 0.45 ps step (logic bench). Both readings of a skip
+now take the trim's own dither code, and 64 skips pair every loop dither step with every trim
+code, which brought the measured mean jump within about 1/16 LSB of the true one.
+
+### Masking the trim's readings hid a loss of lock
+
+With the whole recovery after a skip left out of the saturation count, a half-period phase jump
+that landed on a skip counted only 3 of its 4 saturated readings, the loop stayed LOCKED and
+recovered in 0.03 us, so the case no longer tested a loss of lock. Only the two readings about
+the missed pulse are now left out, and the bench's phase jumps come 8 cycles after a skip.
+
+### The set-point trim kept skipping pulses after it had settled
+
+The first trim skipped a pulse every 33 cycles for as long as LOCKED lasted, and by estimate that
+leaves about 0.9 ps rms of deterministic jitter on the output with sidebands at fref/33. The trim
+now stops once a decision finds A on target or `d` turns back, sets trim_settled, and starts
+again only after a register write or a new entry to LOCKED. The logic bench's trim case fails
+when the trim has not settled after its 16 decisions or skips after settling; with the settling
+removed from a copy of rtl/setpoint_trim.sv, that case failed at every corner.
