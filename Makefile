@@ -9,7 +9,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: setup netlists rtl loop dco-bench bench logic model dco-sweep wireload test datasheet clean
+.PHONY: setup netlists rtl loop dco-bench bench logic model noise dco-sweep wireload test datasheet clean
 
 # Run one bench through signoff sim, which prints the figures and the rows and exits 1 when a row
 # is unmet or not measured yet. The target fails only when a run of the bench did not finish
@@ -58,6 +58,10 @@ logic: setup
 # the loop model at one corner, N = 13, 16 and 19
 model: setup
 	$(call sim_bench,model)
+
+# the jitter budget at 4.0 GHz, an estimate from ISF and .noise sensitivities
+noise: setup
+	$(call sim_bench,noise)
 
 # any bench at one corner, for example make bench BENCH=tdc CORNER=ss
 bench: setup
