@@ -67,7 +67,17 @@ SETPOINT_CODE = 2
 ADVANCE_PS = 4.5
 LOCK_LOW, LOCK_HIGH = SETPOINT_CODE - 1, SETPOINT_CODE
 FIRST_RISE = 1.0e-9
-TRIM_MID = 16
+
+# Runs started in lock take the trim code that the set-point trim settles to, as the tdc bench
+# finds it at N = 16 (runs build/runs/tdc7_tt, tdc7_ss and tdc7_ff, schematic): the untrimmed
+# boundary sits +0.6, +2.7 and -1.0 ps from e* there.
+TRIM_CODES = {"tt": 15, "ss": 11, "ff": 18}
+
+
+def trim_code(ctx):
+    if ctx.corner not in TRIM_CODES:
+        raise spice.SimulationError(f"no trim code for corner {ctx.corner}")
+    return TRIM_CODES[ctx.corner]
 
 # About 60 points a ring period. The step is capped by tmax almost everywhere, so a 4 ps cap runs
 # 3.3 times faster than 1 ps; it moved a free-running period by 0.05 % at ss. A run that stops on
@@ -282,7 +292,7 @@ def free_running_deck(ctx, stand_ins, coarse, fine, stop, step, divider=False):
     levels.update(zip(bit_nodes("nl", 5), bits(NDIV, 5)))
     levels.update({"cal16l": 0, "cel": 1, "injl": 0, "drstl": 0 if divider else 1})
     trim = [port for port in core_ports() if port[:-1] == "dl"]
-    levels.update(zip(trim, bits(TRIM_MID, len(trim))))
+    levels.update(zip(trim, bits(trim_code(ctx), len(trim))))
     levels.update({port: 0 for port in core_ports() if port[:-1] == "ul"})
     deck += "\n* codes held by sources\n"
     for name, level in levels.items():
@@ -386,7 +396,7 @@ def ki_setting(loop_gain, ps_per_code):
 
 def write_preset(ctx, coarse, fine, pullin, mantissa, shift):
     text = (f"coarse {coarse}\nfine {fine}\npullin {pullin}\nki_mantissa {mantissa}\n"
-            f"ki_shift {shift}\nsetpoint {SETPOINT_CODE}\n")
+            f"ki_shift {shift}\nsetpoint {SETPOINT_CODE}\ntrim {trim_code(ctx)}\n")
     (ctx.run_dir / "preset.txt").write_text(text)
 
 

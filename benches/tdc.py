@@ -30,16 +30,19 @@ SETPOINT_BRACKET_PS = 0.5
 REFINE_RUNS = 3
 # The check comes down from above in (first, step, count) ladders about the set-point, the
 # second only if the first never leaves code 2, so it sees up to 4 ps of hysteresis.
-DESCENTS = ((0.25, 0.25, 9), (-2.0, 0.5, 5))
+DESCENTS = ((0.25, 0.25, 5), (-1.0, 0.5, 7))
 FINE_STEP_PS = 0.1
 EDGE = 15e-12
 LEAD_IN = 0.3e-9
 CALIBRATION_LENGTH = 2.1e-9
 TUNE_LENGTH = 1.5e-9
 # The sweeps take 2 ps, which moved the set-point by about +0.12 ps against 0.5 ps at tt
-# (doc/tdc.md). The tune only picks a whole coarse code, so it may take 4 ps.
+# (TDC page, Testbench). The tune only picks a whole coarse code, so it may take 4 ps.
 MAX_STEP = "2p"
 TUNE_MAX_STEP = "4p"
+# Start the ff sweeps at 1.6 ps, because at 2 ps a refinement run stopped on a too-small time
+# step there and every sweep had to start again.
+CORNER_MAX_STEP = {"ff": "1.6p"}
 
 # start-delay DACs: the sweeps hold the trim at mid-code and the dither at 4, next to the mean of
 # its sequence
@@ -56,6 +59,12 @@ ARRIVAL_LEVEL = 1 / 3
 NDIVS = (13, 16, 19)
 FREF = 250e6
 
+# Rising ladders (half span, step) about a predicted set-point at the trim code. The second and
+# third run only when the first misses the boundary, and the other bands start from the second,
+# because their edges come from an idle run and not from a sweep.
+NARROW_LADDER = (0.4, 0.1)
+WIDE_LADDERS = ((2.5, 0.5), (0.3, 0.1))
+
 # stand-ins for the injector drain and the window, outbuf and divider clock inputs
 RING_LOADS = """
 Ninj_idle p1 vss vss vss nmos_slvt l=20n nfin=24
@@ -69,6 +78,10 @@ Cwin win_clk vss {1f*cap_scale}
 Cout out_in vss {1f*cap_scale}
 Cdiv div_clk vss {1f*cap_scale}
 """
+
+
+class StepCapChanged(spice.SimulationError):
+    """A sweep ran at a smaller step cap than the run its plan came from"""
 
 
 def pwl(points):
@@ -218,15 +231,15 @@ def tune(ctx, dut):
     return (best, fine), falls, period, bands
 
 
-def calibrate(ctx, dut, codes, falls, period):
+def calibrate(ctx, dut, codes, falls, period, stem="idle"):
     """p1 falls and period of the ring with its window running, and the delay to the pulse"""
     # Run the window from the tuned edges, because it loads p5 and slows the ring.
     count = math.ceil((CALIBRATION_LENGTH - LEAD_IN) / (PERIODS_PER_CYCLE * period)) + 1
     windows = window_edges(predict_edges(falls, period, count), period)
     probe = 1.0e-9
     ref_edges = [(probe, True), (probe + 0.5e-9, False)]
-    data = run(ctx, deck(ctx, dut, codes, ref_edges, windows, CALIBRATION_LENGTH, "idle.raw",
-                         ["v(p1)", "v(pulse)"]), "idle")
+    data = run(ctx, deck(ctx, dut, codes, ref_edges, windows, CALIBRATION_LENGTH, f"{stem}.raw",
+                         ["v(p1)", "v(pulse)"]), stem)
     falls = measure.crossings(data["time"], data["v(p1)"], ctx.vdd / 2, "fall")
     if falls.size < 6 or falls[-1] < CALIBRATION_LENGTH - 0.5e-9:
         raise spice.SimulationError("the ring did not start")
@@ -259,6 +272,9 @@ def sweep(ctx, dut, codes, plan, errors_ps, stem):
     """One reference cycle for each planned error, against the given natural edges"""
     vdd = ctx.vdd
     count = len(errors_ps)
+    if count > min(len(plan["natural"]), len(plan["windows"]) // 2):
+        raise spice.SimulationError(f"{stem} plans {count} cycles on a plan of "
+                                    f"{len(plan['natural'])}")
     natural = plan["natural"][:count]
     period = plan["period"]
     latency = plan["latency"]
@@ -275,6 +291,9 @@ def sweep(ctx, dut, codes, plan, errors_ps, stem):
     vectors = ["v(p1)", "v(p5)", "v(pulse)"] + [f"v(t{i})" for i in range(8)] + ["i(vtdc)"]
     data = run(ctx, deck(ctx, dut, codes, ref_edges, windows, stop_time, f"{stem}.raw",
                          vectors), stem)
+    if ctx.extra["max_step"] != plan["cap"]:
+        raise StepCapChanged(f"{stem} ran at a cap of {ctx.extra['max_step']} on a plan made "
+                             f"at {plan['cap']}")
     time = data["time"]
 
     # measure e against the pulse as the loop does
@@ -537,7 +556,7 @@ def characterize(ctx, dut, tuned):
     coarse = np.linspace(LOW_PS, HIGH_PS, COARSE_POINTS)
     natural = predict_edges(falls, period, coarse.size)
     plan = dict(natural=natural, period=period, latency=latency,
-                windows=window_edges(natural, period))
+                windows=window_edges(natural, period), cap=ctx.extra["max_step"])
     spice.log(f"coarse sweep of {coarse.size} cycles")
     errors, found, bubbles, energy, edges = sweep(ctx, dut, codes, plan, coarse, "coarse")
 
@@ -619,7 +638,106 @@ def characterize(ctx, dut, tuned):
     all_errors, all_found = map(np.concatenate, zip(*everything))
     return dict(codes=codes, period=period, lsb=lsb, setpoint=setpoint, edges=edges,
                 hysteresis=hysteresis, monotonic=monotonic(all_errors, all_found),
-                bubbles=bubbles, energy=energy)
+                bubbles=bubbles, energy=energy, plan=plan)
+
+
+def trim_code(setpoint, step, base=TRIM_MID, target=SETPOINT_PS):
+    """Trim code whose boundary lies nearest target, from the boundary at code base and the step"""
+    if not (np.isfinite(setpoint) and np.isfinite(step)) or step <= 0:
+        raise ValueError(f"no trim code from a set-point of {setpoint} and a step of {step}")
+
+    # a higher code delays the start, so the boundary moves up by one step a code
+    code = base + round((target - setpoint) / step)
+    return int(min(max(code, 0), TRIM_TOP))
+
+
+def boundary_at(ctx, dut, codes, plan, center, stem, ladders):
+    """Set-point boundary and the last plan, from rising ladders each about the last bracket
+
+    The boundary is None when a ladder misses it or the last bracket stays wider than 1.5 steps.
+    """
+    errors, found = [], []
+    boundary = None
+    for index, (half, step) in enumerate(ladders):
+        rungs = np.concatenate([[LOW_PS], ladder(center - half, center + half, step)])
+        name = stem if index == 0 else f"{stem}_{index + 1}"
+        run_errors, run_found, _, _, edges = sweep(ctx, dut, codes, plan, rungs, name)
+        if run_found[0] >= SETPOINT_CODE:
+            raise spice.SimulationError(f"{name} started from code {run_found[0]}")
+
+        # Later ladders repeat this run's window pattern, so its own edges place them. A longer
+        # ladder keeps the planned edges beyond them.
+        plan = dict(plan, natural=np.concatenate([edges, plan["natural"][edges.size:]]))
+
+        # bracket over every ladder so far, each rung approached from below
+        errors.append(run_errors[1:])
+        found.append(run_found[1:])
+        bracket = brackets(np.concatenate(errors), np.concatenate(found)).get(SETPOINT_CODE)
+        if bracket is None or bracket[0] >= bracket[1]:
+            return None, plan
+        center = 0.5 * (bracket[0] + bracket[1])
+        boundary = center if bracket[1] - bracket[0] <= 1.5 * step else None
+    return boundary, plan
+
+
+def trimmed_setpoint(ctx, dut, codes, plan, predicted, stem):
+    """Boundary at the trim code, from a narrow ladder, else from a wide one and a narrow one"""
+    found, _ = boundary_at(ctx, dut, codes, plan, predicted, stem, [NARROW_LADDER])
+    if found is None:
+        spice.log(f"{stem}: no boundary within {NARROW_LADDER[0]} ps of {predicted:.2f} ps, "
+                  "widening")
+        found, _ = boundary_at(ctx, dut, codes, plan, predicted, f"{stem}_wide", WIDE_LADDERS)
+    if found is None:
+        raise spice.SimulationError(f"{stem}: no set-point boundary within "
+                                    f"{WIDE_LADDERS[0][0]} ps of {predicted:.2f} ps")
+    return found
+
+
+def band_setpoint(ctx, dut, tuned, ndiv, trim, step):
+    """Trim code and trimmed boundary at another band, starting from the code of N = 16"""
+    (_, fine), _, _, bands = tuned
+    period, falls = free_run(ctx, dut, (bands[ndiv], fine), f"tune_n{ndiv}")
+    falls, period, latency = calibrate(ctx, dut, (bands[ndiv], fine, trim), falls, period,
+                                       f"idle_n{ndiv}")
+    count = 2 + max(math.ceil(2 * half / step) for half, step in (NARROW_LADDER,) + WIDE_LADDERS)
+    natural = predict_edges(falls, period, count)
+    plan = dict(natural=natural, period=period, latency=latency,
+                windows=window_edges(natural, period), cap=ctx.extra["max_step"])
+    spice.log(f"N {ndiv}: coarse code {bands[ndiv]}, ring period {period * 1e12:.2f} ps")
+
+    # read the boundary at the code of N = 16 in wide steps, then settle the trim again
+    found, plan = boundary_at(ctx, dut, (bands[ndiv], fine, trim), plan, SETPOINT_PS,
+                              f"n{ndiv}_d{trim}", WIDE_LADDERS[:1])
+    if found is None:
+        raise spice.SimulationError(f"N {ndiv}: no set-point boundary within "
+                                    f"{WIDE_LADDERS[0][0]} ps of {SETPOINT_PS} ps")
+    code = trim_code(found, step, base=trim)
+    predicted = found + (code - trim) * step
+    spice.log(f"N {ndiv}: boundary {found:.2f} ps at trim code {trim}, so code {code}, "
+              f"predicted {predicted:.2f} ps")
+    return code, trimmed_setpoint(ctx, dut, (bands[ndiv], fine, code), plan, predicted,
+                                  f"trimmed_n{ndiv}")
+
+
+def trimmed_sweeps(ctx, dut, tuned, step):
+    """Untrimmed figures at d = 16, then the trim code and the boundary at it, and other bands"""
+    result = characterize(ctx, dut, tuned)
+
+    # settle the trim as the sequencer does, then read the boundary at that code
+    trim = trim_code(result["setpoint"], step)
+    predicted = result["setpoint"] + (trim - TRIM_MID) * step
+    spice.log(f"trim code {trim}, boundary predicted at {predicted:.2f} ps")
+    coarse, fine = result["codes"]
+    setpoint = trimmed_setpoint(ctx, dut, (coarse, fine, trim), result["plan"], predicted,
+                                "trimmed")
+    spice.log(f"set-point boundary at trim code {trim}: {setpoint:.2f} ps")
+    bands = {}
+    if ctx.corner == "tt":
+        for ndiv in (13, 19):
+            bands[ndiv] = band_setpoint(ctx, dut, tuned, ndiv, trim, step)
+            spice.log(f"N {ndiv}: set-point boundary at trim code {bands[ndiv][0]}: "
+                      f"{bands[ndiv][1]:.2f} ps")
+    return result, trim, setpoint, bands
 
 
 def main():
@@ -627,8 +745,8 @@ def main():
 
     # rerun the sweeps at another step cap to check the chosen one
     parser = argparse.ArgumentParser()
-    parser.add_argument("--max-step", default=MAX_STEP)
-    parser.add_argument("--only", choices=("dac", "sweeps"))
+    parser.add_argument("--max-step", default=CORNER_MAX_STEP.get(ctx.corner, MAX_STEP))
+    parser.add_argument("--only", choices=("dac",))
     args = parser.parse_known_args(sys.argv[1:])[0]
     ctx.extra["max_step"] = args.max_step
     dut = ["dco.sp", "tdc.sp"]
@@ -636,21 +754,36 @@ def main():
     tuned = tune(ctx, dut)
 
     # start-delay DACs first, on their own short run
-    if args.only != "sweeps":
-        for name, value in dac_figures_printed(measure_dacs(ctx, dut, tuned[3])):
-            spice.figure(name, value)
+    dacs = measure_dacs(ctx, dut, tuned[3])
+    for name, value in dac_figures_printed(dacs):
+        spice.figure(name, value)
     if args.only == "dac":
         spice.finish(ctx)
         return
 
-    spice.log(f"sweeps capped at {ctx.extra['max_step']}")
-    result = characterize(ctx, dut, tuned)
+    # Start the sweeps again when one of them had to shrink the step cap, because its reference
+    # edges were placed on ring edges from a run at the larger cap (seen at ff).
+    for attempt in range(len(spice.RERUN_CAPS) + 1):
+        spice.log(f"sweeps capped at {ctx.extra['max_step']}")
+        try:
+            result, trim, setpoint, bands = trimmed_sweeps(ctx, dut, tuned, dacs["trim_step_ps"])
+            break
+        except StepCapChanged as error:
+            spice.log(f"{error}, so the sweeps start again")
+    else:
+        raise spice.SimulationError("the step cap kept shrinking under the sweeps")
     if result["bubbles"]:
         spice.log(f"{result['bubbles']} words with bubbles")
     stage = result["period"] / 10
+
     spice.figure("lsb_ps", result["lsb"])
-    spice.figure("setpoint_ps", result["setpoint"])
-    spice.figure("setpoint_error_ps", result["setpoint"] - SETPOINT_PS)
+    spice.figure("setpoint_untrimmed_ps", result["setpoint"])
+    spice.figure("trim_code", trim)
+    spice.figure("setpoint_ps", setpoint)
+    spice.figure("setpoint_error_ps", setpoint - SETPOINT_PS)
+    for ndiv, (code, boundary) in bands.items():
+        spice.figure(f"trim_code_n{ndiv}", code)
+        spice.figure(f"setpoint_error_ps_n{ndiv}", boundary - SETPOINT_PS)
     spice.figure("hysteresis_ps", result["hysteresis"])
     spice.figure("lsb_over_stage", result["lsb"] * 1e-12 / stage)
     spice.figure("monotonic", 1.0 if result["monotonic"] else 0.0)

@@ -52,17 +52,17 @@ C {devices/lab_pin.sym} -20 720 0 0 {name=l27 lab=y}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l28 lab=vdd}
 T {2 fins: output stage, twice the keeper} 90 710 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 0 840 0 0 {name=N8 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 810 0 0 {name=l29 lab=q}
-C {devices/lab_pin.sym} 20 870 0 0 {name=l30 lab=c}
+C {devices/lab_pin.sym} 20 810 0 0 {name=l29 lab=c}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l31 lab=y}
 C {devices/lab_pin.sym} 20 840 0 0 {name=l32 lab=vss}
-T {2 fins: output stage pull-down} 90 830 0 0 0.2 0.2 {}
+T {2 fins: output stage pull-down, below N9 so that c is emptied while y is precharged} 90 830 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 300 0 0 0 {name=N9 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l33 lab=c}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l33 lab=q}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l34 lab=c}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l35 lab=clk}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l36 lab=vss}
-T {2 fins: keeps q from following the precharge of y} 390 -10 0 0 0.2 0.2 {}
+T {2 fins: keeps q from following the precharge of y. It sits next to q because below it c took the old q and kicked y down at the clock edge, which gave 1.1 ps of hysteresis} 390 -10 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 300 120 0 0 {name=N10 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 320 90 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 320 150 0 0 {name=l38 lab=qb}
@@ -105,3 +105,15 @@ C {devices/lab_pin.sym} 600 150 0 0 {name=l62 lab=vss}
 C {asap7/cwire.sym} 600 240 0 0 {name=Cw6}
 C {devices/lab_pin.sym} 600 210 0 0 {name=l63 lab=c}
 C {devices/lab_pin.sym} 600 270 0 0 {name=l64 lab=vss}
+C {asap7/pfet.sym} 600 360 0 0 {name=N14 model=pmos_sram l=20n nfin=1}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 620 390 0 0 {name=l66 lab=y}
+C {devices/lab_pin.sym} 580 360 0 0 {name=l67 lab=x}
+C {devices/lab_pin.sym} 620 360 0 0 {name=l68 lab=vdd}
+T {1 fin sram: holds y up while x is low, so that y never rests halfway. The weakest device, because it moves the decision about 5 ps later} 690 350 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 600 480 0 0 {name=N15 model=pmos_sram l=20n nfin=1}
+C {devices/lab_pin.sym} 620 450 0 0 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 620 510 0 0 {name=l70 lab=x}
+C {devices/lab_pin.sym} 580 480 0 0 {name=l71 lab=y}
+C {devices/lab_pin.sym} 620 480 0 0 {name=l72 lab=vdd}
+T {1 fin sram: pulls x up once y falls, which with N14 latches a marginal decision within the clock phase} 690 470 0 0 0.2 0.2 {}

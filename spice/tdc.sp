@@ -14,10 +14,11 @@ Ndummy_p vdd start_t vdd vdd pmos_lvt l=20n nfin=2
 Xtaps vdd vss start_t c5 c4 c3 c2 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 tdc_taps
 
 * The stop edge passes copies of both DAC stages, so that their delay cancels against the
-* start path at every corner and band. The trim copy is held at d = 24, not 16, because with
-* 16 the copies, driven by p5 rather than pulse_copy, left the set-point 3.6 ps high at tt.
+* start path at every corner and band. The trim copy is held at d = 31, not 16. With 16 the
+* copies, driven by p5 rather than pulse_copy, left the set-point 3.6 ps high at tt, and the
+* flop's latching pull-ups move its decision about 5 ps later again.
 Xstop_dither vdd vss stop c5 c4 c3 vdd vss vss stop_u tdc_dither
-Xstop_trim vdd vss stop_u vdd vdd vss vss vss stop_t tdc_trim
+Xstop_trim vdd vss stop_u vdd vdd vdd vdd vdd stop_t tdc_trim
 
 * stop replica and flop clock
 Xstop vdd vss stop_t win c5 c4 c3 c2 c1 c0 clk tdc_stop

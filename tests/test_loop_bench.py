@@ -180,9 +180,21 @@ def test_lock_schedule_keeps_the_quiet_period_whole():
 def test_handover_counts_every_write(tmp_path):
     class Context:
         run_dir = tmp_path
+        corner = "ss"
 
+    print("seven preset lines and two more writes")
     loop.write_preset(Context, 18, 50, 0, 13, 7)
-    assert loop.handover_time(Context) == pytest.approx(0.2e-9 * (4 + 2 * 8))
+    assert "trim 11" in (tmp_path / "preset.txt").read_text()
+    assert loop.handover_time(Context) == pytest.approx(0.2e-9 * (4 + 2 * 9))
+
+
+def test_trim_code_of_an_unknown_corner_fails():
+    class Context:
+        corner = "slow_cold"
+
+    print("a corner without a trim code must fail")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.trim_code(Context)
 
 
 # signs of the corrections

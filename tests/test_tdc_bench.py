@@ -251,3 +251,35 @@ def test_descending_bracket_refuses_a_ladder_it_cannot_read():
         tdc.descending_bracket([-3.0, np.nan], [2, 1], 2)
     with pytest.raises(ValueError):
         tdc.descending_bracket([-3.0, -3.5], [2], 2)
+
+
+# trim code and the boundary at it
+
+def test_trim_code_moves_a_low_boundary_up_and_a_high_one_down():
+    print("choosing the trim code for boundaries on both sides of e*")
+    assert tdc.trim_code(-5.006, 0.415) == 20
+    assert tdc.trim_code(-2.0, 0.45) == 13
+    assert tdc.trim_code(-3.5, 0.45) == tdc.TRIM_MID
+
+
+def test_trim_code_scales_with_the_step():
+    assert tdc.trim_code(-5.3, 0.9) == 18
+    assert tdc.trim_code(-5.3, 0.45) == 20
+
+
+def test_trim_code_counts_from_the_code_it_was_read_at():
+    print("settling the trim again from a code other than mid-scale")
+    assert tdc.trim_code(-2.0, 0.45, base=15) == 12
+    assert tdc.trim_code(-4.7, 0.45, base=15) == 18
+
+
+def test_trim_code_saturates_at_the_ends_of_the_dac():
+    assert tdc.trim_code(-30.0, 0.45) == tdc.TRIM_TOP
+    assert tdc.trim_code(20.0, 0.45) == 0
+
+
+def test_trim_code_refuses_a_garbled_step_or_set_point():
+    print("feeding a trim code garbled figures")
+    for setpoint, step in ((np.nan, 0.45), (-3.0, np.inf), (-3.0, 0.0), (-3.0, -0.45)):
+        with pytest.raises(ValueError):
+            tdc.trim_code(setpoint, step)

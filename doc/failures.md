@@ -629,3 +629,29 @@ now stops once a decision finds A on target or `d` turns back, sets trim_settled
 again only after a register write or a new entry to LOCKED. The logic bench's trim case fails
 when the trim has not settled after its 16 decisions or skips after settling; with the settling
 removed from a copy of rtl/setpoint_trim.sv, that case failed at every corner.
+
+### TDC flops settled a marginal decision towards their old output
+
+The 1|2 boundary read from above lay 1.12 ps (tt), 2.15 ps (ss) and 0.63 ps (ff) below the
+boundary read from below. On a test deck of the taps, the stop replica and eight flops, every node
+matched between the two approaches until the clock edge, and the first difference appeared on y.
+The y device of the output pull-down sat next to q, so the node below it took the old q during
+precharge and kicked y down when the clock emptied it. A marginal y then drifted for the whole
+clock phase and rested halfway, where the keeper on q favoured the old output. The clock device
+now sits next to q, and two 1-fin sram pull-ups cross-couple x and y so that y falls or is held
+up within the clock phase. Hysteresis is now 0.11, 0.05 and -0.12 ps (tdc bench, runs
+build/runs/tdc7_tt, tdc7_ss and tdc7_ff). The fix moved the decision about 5 ps later, so the
+stop copy of the trim went from d = 24 to 31.
+
+### A sense-amplifier flop shrank the TDC's LSB
+
+A StrongARM flop that compared the tap with its own inverse decided where the taps cross mid-rail
+rather than low on their falling edge. The LSB shrank from 3.6 ps to about 2.5 ps. Its outputs
+also stuck halfway when the tap crossed during evaluation, which left 1.1 ps of hysteresis. The
+TSPC flop was kept, with the fix above.
+
+### The TDC sweeps at ff lost their plan when a step cap shrank
+
+A refinement run stopped on a too-small time step at 2 ps and ran again at 1.6 ps. That moved the
+ring edges under a plan made at 2 ps, and the fine sweep left its bracket open. Any sweep that
+shrinks the cap now restarts the sweeps from the idle run, and the ff sweeps start at 1.6 ps.

@@ -2,9 +2,9 @@
 
 The TDC measures, once per reference cycle, how far the ring's natural falling edge on p1 lies behind the injection pulse. Its start input is pulse_copy from pulse_gen, and its stop input is p5 of the ring, gated by the window. The result is an 8-bit thermometer word t7..t0 that holds for the whole reference cycle. A slow ring (larger e) gives more ones.
 
-Eight taps are made in parallel from one buffered copy of start. Tap i is an inverter loaded by i + 1 units, and one unit is a scaled copy of a ring node: gate capacitance for the node's fixed part and a copy of the coarse bank on c5..c2 for its switched part. The tap step therefore stays a fixed fraction of the ring stage delay over the bands and corners. The stop path is a NAND replica of the ring stage with its own coarse bank, followed by the clock inverter of eight TSPC flops. The loop holds e on the 1|2 boundary, e* = -3.5 ps.
+Eight taps are made in parallel from one buffered copy of start. Tap i is an inverter loaded by i + 1 units, and one unit is a scaled copy of a ring node: gate capacitance for the node's fixed part and a copy of the coarse bank on c5..c2 for its switched part. The tap step therefore stays a fixed fraction of the ring stage delay over the bands and corners. The stop path is a NAND replica of the ring stage with its own coarse bank, followed by the clock inverter of eight flops. The loop holds e on the 1|2 boundary, e* = -3.5 ps.
 
-Two start-delay DACs sit in the start path ahead of the taps. The dither DAC (u2..u0) comes first. Its eight steps span about 7/8 of an LSB, and its units are scaled copies of a tap unit so that the step follows the LSB over the bands. The trim DAC (d4..d0) comes second, with steps of about 0.45 ps at tt, which the sequencer uses to hold A(e*) at 4.5 ps in LOCKED. A higher code of either DAC delays the start, which lowers the reading. The stop path passes copies of both DAC stages at fixed codes, so their delay cancels against the start path at every corner.
+Two start-delay DACs sit in the start path ahead of the taps. The dither DAC (u2..u0) comes first. Its eight steps span about 7/8 of an LSB, and its units are scaled copies of a tap unit so that the step follows the LSB over the bands. The trim DAC (d4..d0) comes second, with steps of about 0.45 ps at tt, which the sequencer uses to hold A(e*) at 4.5 ps in LOCKED, so the set-point that matters is the one at the trimmed code. A higher code of either DAC delays the start, which lowers the reading. The stop path passes copies of both DAC stages at fixed codes, so their delay cancels against the start path at every corner.
 
 ## Ports
 
@@ -23,7 +23,7 @@ Code k is the number of ones in t7..t0. The word changes a few tens of picosecon
 
 ## Cells and sizes
 
-spice/tdc.sp places these cells. The start path is start, tdc_dither, tdc_trim, then tdc_taps. The stop path is stop, a tdc_dither held at u = 4, a tdc_trim held at d = 24, then tdc_stop.
+spice/tdc.sp places these cells. The start path is start, tdc_dither, tdc_trim, then tdc_taps. The stop path is stop, a tdc_dither held at u = 4, a tdc_trim held at d = 31, then tdc_stop.
 
 | cell | contents | devices |
 |---|---|---|
@@ -31,15 +31,17 @@ spice/tdc.sp places these cells. The start path is start, tdc_dither, tdc_trim, 
 | tdc_trim | 2 + 2 fin inverter whose output carries a PMOS gate load of 2, 4, 8, 16 and 32 fins for d0..d4, each with its source and drain on a local buffer of its bit | 27 |
 | tdc_taps | two input inverters, eight tap inverters with loads of 1 to 8 units | 68 |
 | tdc_stop | NAND replica with a load of 0.316 of a ring node's bank, and the clock inverter | 14 |
-| tdc_flop | positive-edge TSPC flop with a static output, eight of them | 104 |
+| tdc_flop | positive-edge TSPC flop with a static output and two latching pull-ups on x and y, eight of them | 120 |
 
-The whole TDC has 276 FinFETs, two of them a 2 + 2 fin dummy load on the trim output that matches the NAND input that the stop copy of the trim drives.
+The whole TDC has 292 FinFETs, two of them a 2 + 2 fin dummy load on the trim output that matches the NAND input that the stop copy of the trim drives.
 
 Several sizes need a reason:
 
 - The dither's u switches ground the far side of every load of their bit, so a bit that is off leaves its loads floating. The bank copies of one unit are 0.04 to 0.17 fF, close to the 0.15 fF of wire load on their switch node, so c3 and below would barely switch. Their sizes (0.375 of a tap unit, gate loads of 3, 5 and 9 fins) were set on the bench's DAC run, not derived.
 - The trim loads take their channel charge from their source and drain. Fed straight from the logic's kit buffer, that net moved on every edge and the step depended on the buffer's drive (0.40 ps a step at tt, against 0.45 ps behind the local buffers below). Each bit now has its own buffer with one fin for every 4 load fins.
-- The stop copy of the trim is held at d = 24 and not 16. With 16 the set-point sat at +0.10 ps at tt, 3.6 ps high, so the stop copies, which see p5's edge rather than pulse_copy's, run 3.6 ps faster than the start path's DACs there.
+- The stop copy of the trim is held at d = 31 and not 16. With 16 and the first flop the set-point sat at +0.10 ps at tt, 3.6 ps high, because the stop copies, which see p5's edge rather than pulse_copy's, run faster than the start path's DACs. The flop's latching pull-ups (below) then moved the decision about 5 ps later, and d = 31 takes back 3.2 ps of that, which leaves the untrimmed set-point 0.6 ps high at tt and the trim near mid-scale at every corner.
+- In the flop's output pull-down, the clock device N9 sits next to q and the y device N8 next to ground. In the other order the node between them took the old q during the precharge and, emptied at the clock edge, kicked y down through N8's gate. A marginal decision then followed the old output, with 1.1 ps of hysteresis at tt.
+- Two 1-fin sram pull-ups cross-couple x and y (N14 holds y up while x is low, N15 pulls x up once y falls). Without them a marginal y drifted down for the whole clock phase and rested halfway, where the keeper on q decided in favour of the old output. Both are the weakest device of the kit, because each fin of pull-up on y moves the decision later.
 
 ## Testbench
 
@@ -53,7 +55,9 @@ make netlists
 
 The bench first tunes the coarse code nearest 4.0 GHz and the bands for N = 13, 16 and 19. A DAC run then starts eight copies of pulse_gen and the TDC from one reference edge, with no ring and the stop held low, and times the rise of each flop's input stage (node x through vdd/3) after its own start edge. The trim step is the mean shift from d = 0 to d = 31 over 31, and the dither span is the shift from u = 0 to u = 7 over the LSB of the same copy. The copies at N = 13 and 19 run at tt only.
 
-The sweeps then hold d = 16 and u = 4. Each reference cycle is three ring periods long, and the reference edge is placed so that the pulse lands a chosen e before the ring's natural p1 edge, with e measured from the waveforms as the loop defines it. The coarse run steps e from -16 to +26 ps, refinement runs split the outer brackets to 1 ps and the set-point bracket to 0.5 ps, and a fine ladder rises through the set-point in 0.1 ps steps. Every cycle up to here is approached from below. A check run then starts at +26 ps and comes down through the set-point in 0.25 ps steps to 1.75 ps below it, and a second check run goes on to 4 ps below in 0.5 ps steps only if the first never read code 1. The sweeps run with a 2 ps step cap. A run that stops on a too-small time step is run again with half the cap, and every later sweep keeps that cap, because the sweeps place their reference edges on the ring edges of the coarse run, which move with the cap.
+The sweeps then hold d = 16 and u = 4. Each reference cycle is three ring periods long, and the reference edge is placed so that the pulse lands a chosen e before the ring's natural p1 edge, with e measured from the waveforms as the loop defines it. The coarse run steps e from -16 to +26 ps, refinement runs split the outer brackets to 1 ps and the set-point bracket to 0.5 ps, and a fine ladder rises through the set-point in 0.1 ps steps. Every cycle up to here is approached from below. A check run then starts at +26 ps and comes down through the set-point in 0.25 ps steps to 0.75 ps below it, and a second check run goes on to 4 ps below in 0.5 ps steps only if the first never read code 1. The 0.25 ps steps give the hysteresis to about ±0.13 ps, so it can read a little below zero. The sweeps run with a 2 ps step cap, and with 1.6 ps at ff, where 2 ps stopped a refinement run. A run that stops on a too-small time step is run again at 0.8 of the cap, and every later sweep keeps the smaller cap. The sweeps place their reference edges on the ring edges of an earlier run, which move with the cap, so a sweep that had to shrink the cap starts all the sweeps again from the idle run.
+
+The bench then settles the trim as the sequencer does. It picks the code d whose boundary lies nearest e* = -3.5 ps, from the untrimmed boundary and its own trim step (a higher d moves the boundary up by one step), and runs a ladder that rises from -16 ps and then through the predicted boundary in 0.1 ps steps, 0.4 ps to either side. If that ladder misses the boundary, a ladder of 0.5 ps steps over 2.5 ps to either side and a 0.1 ps ladder about its bracket follow. At tt the bench also tunes the ring to the bands of N = 13 and 19 and places the windows from an idle run at each. There it reads the boundary with a 0.5 ps ladder at the code chosen for N = 16, settles the trim again from that reading, and reads the boundary at the new code as for N = 16, because the sequencer trims at the N that the loop runs.
 
 | figure | meaning |
 |---|---|
@@ -61,40 +65,88 @@ The sweeps then hold d = 16 and u = 4. Each reference cycle is three ring period
 | dither_span_lsb | shift from u = 0 to 7 at N = 16, in LSB |
 | dither_span_lsb_n13, dither_span_lsb_n19 | the same at N = 13 and 19 (tt only) |
 | lsb_ps | slope of a straight line through the code boundaries |
-| setpoint_ps, setpoint_error_ps | e at the 1\|2 boundary approached from below, and its distance from -3.5 ps |
-| hysteresis_ps | setpoint_ps minus the same boundary approached from above |
+| setpoint_untrimmed_ps | e at the 1\|2 boundary approached from below, at d = 16 |
+| hysteresis_ps | setpoint_untrimmed_ps minus the same boundary approached from above |
+| trim_code | the code d that the bench chose |
+| setpoint_ps, setpoint_error_ps | e at the 1\|2 boundary at trim_code, and its distance from -3.5 ps |
+| trim_code_n13, setpoint_error_ps_n13 | trim code and set-point error at N = 13 (tt only) |
+| trim_code_n19, setpoint_error_ps_n19 | the same at N = 19 (tt only) |
 | lsb_over_stage | lsb_ps over the stage delay (ring period over 10) |
 | monotonic | 1 if the code never falls as e rises, over every rising cycle |
 | power_mw | TDC supply energy a cycle over the coarse run, times 250 MHz |
 
-The set-point is read untrimmed at d = 16. The trim that the loop would choose is not applied by the bench.
-
 ## Results
 
-Every figure below comes from the schematic netlists, with the DAC run capped at 1 ps and the sweeps at 2 ps. The runs are build/runs/tdc_helper_tt, tdc_helper_ss and tdc_helper_ff.
+Every figure below comes from the schematic netlists, with the DAC run capped at 1 ps and the sweeps at 2 ps (1.6 ps at ff). The runs are build/runs/tdc7_tt, tdc7_ss and tdc7_ff. CPU times were taken with a second bench corner and other jobs on the machine.
 
-The bench chose coarse code 17 at tt, 5 at ss and 39 at ff. At ff the idle run stopped on a too-small time step at 2 ps, so every sweep there ran at 1 ps.
+The bench chose coarse code 17 at tt, 5 at ss and 39 at ff, and coarse codes 28 and 10 for N = 13 and 19 at tt.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trim_step_ps | 0.447 | 0.538 | 0.415 |
-| trim_range_ps | 13.85 | 16.67 | 12.88 |
-| dither_span_lsb (N = 16) | 0.883 | 0.655 | 0.979 |
-| dither_span_lsb_n13 | 0.817 | not run | not run |
-| dither_span_lsb_n19 | 0.805 | not run | not run |
-| lsb_ps | 3.649 | 3.762 | 3.747 |
-| setpoint_ps | -3.684 | -2.216 | -5.006 |
-| setpoint_error_ps | -0.18 | +1.28 | -1.51 |
-| hysteresis_ps | 1.12 | 2.15 | 0.63 |
-| lsb_over_stage | 0.147 | 0.149 | 0.150 |
+| trim_step_ps | 0.447 | 0.537 | 0.415 |
+| trim_range_ps | 13.84 | 16.66 | 12.86 |
+| dither_span_lsb (N = 16) | 0.866 | 0.643 | 0.959 |
+| dither_span_lsb_n13 | 0.801 | not run | not run |
+| dither_span_lsb_n19 | 0.787 | not run | not run |
+| lsb_ps | 3.648 | 3.680 | 3.713 |
+| setpoint_untrimmed_ps | -2.91 | -0.84 | -4.50 |
+| hysteresis_ps | 0.11 | 0.05 | -0.12 |
+| trim_code | 15 | 11 | 18 |
+| setpoint_ps | -3.33 | -3.55 | -3.67 |
+| setpoint_error_ps | +0.17 | -0.05 | -0.17 |
+| trim_code_n13, setpoint_error_ps_n13 | 18, +0.10 | not run | not run |
+| trim_code_n19, setpoint_error_ps_n19 | 11, -0.27 | not run | not run |
+| lsb_over_stage | 0.147 | 0.145 | 0.148 |
 | monotonic | 1 | 1 | 1 |
-| power_mw | 0.0093 | 0.0074 | 0.0122 |
-| CPU (cpu_s) | 224 s | 252 s | 391 s |
+| power_mw | 0.0096 | 0.0076 | 0.0126 |
+| CPU (cpu_s) | 415 s | 239 s | 256 s |
 
-The set-point misses its ±1.5 ps row at ff by 0.01 ps untrimmed. The trim would take it back with d = 19 (three steps of 0.415 ps), but the bench does not apply it. At ff the bench also runs over the 300 s of CPU budgeted for a corner, because of the 1 ps cap.
+At N = 16 the trimmed set-point lies within 0.2 ps of e* at every corner, and at N = 13 and 19 within 0.3 ps at tt. At the code of N = 16 the boundary read -4.68 ps at N = 13 and -1.74 ps at N = 19, so a part that kept that code at another N would sit up to 1.8 ps off. The trim codes leave at least 11 codes, or 4.9 ps, on either side for mismatch. The hysteresis is under 0.15 ps at every corner, within the resolution of the check. At tt the bench runs over the 6 minutes of CPU planned for a corner, because each other band costs a tune, an idle run and two ladders.
 
 ## Open items
 
-- The flops settle a marginal decision towards their old output. The 1|2 boundary read from above lies 1.12 ps below the one read from below at tt and 2.15 ps at ss, against the plan's 0.5 ps. The fix belongs to the flop.
-- The dither does not hold 7/8 of an LSB over the corners. It tracks the bands at tt within about 5 %, but it spans 0.65 LSB at ss and 0.98 LSB at ff, because its units copy the tap unit only roughly (see the first reason above).
-- The set-point has not been run at N = 13 and 19 or with mismatch, and the crossings have not been run.
+- The dither does not hold 7/8 of an LSB over the corners. It tracks the bands at tt within about 10 %, but it spans 0.64 LSB at ss and 0.96 LSB at ff, because its units copy the tap unit only roughly (see the first reason above).
+- The set-point has not been run with mismatch, at ss and ff for N = 13 and 19, or over temperature, and the crossings have not been run.
+- At tt the bench takes about 7 minutes of CPU against the 6 planned, most of the excess in the ladders at N = 13 and 19.
+
+## Mismatch
+
+benches/mismatch.py gives every FinFET of the TDC, of pulse_gen and inj_nmos, and of the ring stage from p5 to p1 its own threshold offset. The offset is the BSIM-CMG instance parameter delvtrand, drawn from a normal distribution of 15 mV sigma and set by an ngspice `alter` before each run. The sigma is the same for every device whatever its fin count, which is pessimistic for wide devices such as the 30-fin loads of tdc_stop. The draws come from numpy's `default_rng` with the fixed seeds 1 to 20, one draw a device in the sorted order of the device names. The bench runs at tt only, with the ring codes of 4.0 GHz there (c = 17, f = 76). Run it as follows.
+
+```
+.venv/bin/python benches/mismatch.py --corner tt --run-dir build/runs/mm7_tt
+```
+
+The set-point is found on a deck of its own, which costs far less than the tdc bench's ring. A source drives p5 through three ring stages, so that p5 carries a ring edge and its loads, and the stage from p5 to p1 drives p1 as it does in the ring. Each 250 ps cycle holds one reference edge into pulse_gen and one TDC decision, and e is read from the p1 fall and the pulse as the loop defines it. Every decision follows a cycle that read code 1 or below, so the boundary is the one approached from below. A first ladder of four cycles about the nominal boundary, then ladders that split the bracket or step outward, narrow the boundary to about 0.5 ps. Each run starts from the state of a settled nominal run and begins with one cycle 8 ps below its first point, because the first cycle after a restart lands about 0.5 ps off its plan.
+
+This deck's p5 to p1 delay runs about 0.45 ps short of the ring's, so every boundary is moved by the difference between the two delays of its own seed. The ring's delay comes from the advance run in the injector's mismatch section.
+
+The trim step of each seed is the shift of the tap1 edge from d = 0 to d = 31, over 31, on two copies of the start path (dither, trim, dummy load and taps) that carry the seed's offsets. The bench takes the d that puts the boundary nearest e* = -3.5 ps at that step, as the trim in LOCKED would if it aimed at e*, and flags a seed whose d falls outside 0 to 31. The trim in the logic aims at A(e*) instead, which this bench does not model.
+
+| figure | meaning |
+|---|---|
+| setpoint_nominal_ps | 1\|2 boundary without offsets on this deck |
+| setpoint_3sigma_ps | three sample standard deviations of the boundary over the seeds, untrimmed (d = 16) |
+| setpoint_trimmed_worst_ps | largest distance of a trimmed boundary from e* |
+| setpoint_trimmed_3sigma_ps | mean distance of the trimmed boundaries from e* plus three standard deviations |
+| trim_out_of_range | seeds whose trim code would leave 0 to 31 |
+
+The row on the trimmed set-point should read setpoint_trimmed_worst_ps. Within the trim's range the residual is a rounding of at most half a step plus half the 0.5 ps bracket, which is bounded and not normal, so three standard deviations of 20 seeds say less than the worst seed does.
+
+### Results
+
+The figures below come from the schematic netlists at tt (run build/runs/mm7_full4, 371 s of CPU for the whole bench). The flop is the one with the two latching pull-ups, and the stop copy of the trim is held at d = 31.
+
+| figure | value |
+|---|---|
+| setpoint_nominal_ps | -3.29 |
+| setpoint_3sigma_ps | 10.9 |
+| setpoint_trimmed_worst_ps | 5.26 |
+| setpoint_trimmed_3sigma_ps | 3.81 |
+| trim_out_of_range | 1 (seed 12) |
+
+Nineteen seeds trim to within 0.20 ps of e*, with trim steps of 0.38 to 0.48 ps. Seed 12 puts the untrimmed boundary at -15.1 ps, 11.8 ps below the nominal one, and d = 31 leaves it 5.3 ps short of e*. Seed 3 needs d = 2, so the spread uses the whole trim range on both sides. Seed 12's offsets on the 14 devices of tdc_stop alone move its boundary by 4.8 ps (run build/runs/mm7_s12stop). The slow stop_b node of the replica, driven by a 4-fin NAND stack into 30-fin gate loads, makes the stop path sensitive to the drive of a few small devices.
+
+Two more runs split the spread. With offsets on the TDC's own devices alone, setpoint_3sigma_ps is 10.3 ps and seed 12 still trims out of range (build/runs/mm7_only_tdc). With offsets on the ring stage, pulse_gen and inj_nmos alone it is 4.1 ps, and every seed trims to within 0.22 ps (build/runs/mm7_only_ring). The bench's `--only` option takes the device name prefixes for such runs.
+
+The set-point row is therefore not met with 15 mV on every device. The mismatch on the ring stage from p5 to p1 also moves its own delay by -2.7 to +1.9 ps, because its 93-fin gate loads take the same 15 mV as its 1-fin switches.
