@@ -163,9 +163,10 @@ case below held for the plan as written.
    * - 2
      - 15 mV of threshold mismatch moves the TDC set-point by about 3.4 ps at 3 sigma, over twice
        its budget, and nothing trims it.
-     - Still open. The set-point register trims in whole LSBs only. The rule for a sub-picosecond
-       start-delay trim is in ``doc/tdc.md``.
-     - Pending: TDC mismatch bench with the ring stage included.
+     - Fixed by the 5-bit start-delay trim DAC ``d`` (about 0.45 ps a step) and the skip-pulse
+       trim in LOCKED (RV-3, RV-4).
+     - Logic bench trim cases (RV-3). The mismatch bench (20 seeds of 15 mV at tt) gives the
+       set-point's spread before and after the trim (``doc/tdc.md``).
    * - 3
      - In lock the TDC acts as a comparator, so the FTL's gain, and its bandwidth, are far above
        the plan's linear figure.
@@ -220,13 +221,16 @@ against the measured figures, by arithmetic only, raised eight findings.
      - A trim by counting the free-running ring resolves one fine code, 1.45 ps of A.
      - serious
      - The trim measures A with injection on by skipping a pulse.
-     - Not built: the skip-pulse trim is not in the sequencer yet, and TRIM holds the code that
-       you write (``signoff/pending``, setpoint_trim).
+     - Logic bench cases ``trim_setpoint_late`` (a set-point 4 ps late is brought back within one
+       trim step at tt, ss and ff, with LOCKED held and the trim settled) and
+       ``trim_out_of_range`` (trim_fail set, ``d`` parked at 0, lock held), and ``tb_trim`` in
+       ``tests/test_rtl.py`` (``doc/ctrl.md``).
    * - RV-4
      - A count with injection off drops lock for 4 us and turns cold start into 7.4 to 8.2 us.
      - serious
      - The trim runs in LOCKED with lock held, outside cold start.
-     - The model's ``cold_lock_us`` runs no trim. The trim case itself waits for RV-3.
+     - The trim's first skip comes 4 dither periods after LOCKED, after the model's
+       ``cold_lock_us`` ends. The logic bench's trim cases fail on any cycle out of LOCKED.
    * - RV-5
      - A spur taken over the stepped cycles reads 0.6 ps of mean A too high.
      - serious

@@ -655,3 +655,15 @@ TSPC flop was kept, with the fix above.
 A refinement run stopped on a too-small time step at 2 ps and ran again at 1.6 ps. That moved the
 ring edges under a plan made at 2 ps, and the fine sweep left its bracket open. Any sweep that
 shrinks the cap now restarts the sweeps from the idle run, and the ff sweeps start at 1.6 ps.
+
+### TDC set-point spread under mismatch exceeds the trim range
+
+With a 15 mV sigma threshold offset on every FinFET, the untrimmed 1|2 boundary spreads 10.9 ps at
+3 sigma over 20 seeds at tt. One seed lands 11.8 ps below nominal, which the 5-bit trim (-7.1 to
++6.7 ps about nominal) cannot reach (mismatch bench, run build/runs/mm7_final). The TDC's own
+devices carry most of it (10.3 ps at 3 sigma with offsets on them alone, run
+build/runs/mm7_only_tdc). tdc_stop alone moves the worst seed by 4.8 ps (run
+build/runs/mm7_s12stop), probably because its stop node is slow, a 4-fin NAND stack into 30-fin
+gate loads; that is not proven. No fix yet. Candidates are a faster stop node, wider devices in
+the start and stop paths, or a trim DAC with one more bit. The 15 mV sigma is not scaled with
+device size, which is pessimistic for the wide devices.

@@ -269,3 +269,29 @@ shown met within 0.3 ps.
 | A(e), tt (ps) | 2.00 | 3.33 | 3.72 | 3.92 | 4.87 | 5.76 | 6.59 | 10.06 | 18.95 | 31.72 |
 | A(e), ss 105 °C (ps) | 1.88 | 3.13 | 3.50 | 3.82 | 4.59 | 5.43 | 6.22 | 9.58 | 18.49 | 31.76 |
 | A(e), ff 0 °C (ps) | 2.16 | 3.49 | 3.94 | 4.12 | 5.06 | 5.96 | 6.78 | 10.26 | 19.12 | 31.51 |
+
+## Mismatch
+
+benches/mismatch.py also measures the advance with mismatch. Every FinFET of pulse_gen, inj_nmos and the ring stage from p5 to p1 (stage 5 of the dco) gets its own delvtrand of 15 mV sigma, drawn for the seeds 1 to 20 together with the TDC's offsets, as described in the TDC document's section on mismatch. The sigma is not scaled with the fin count, so the 24-fin inj_nmos takes the same offset spread as a 1-fin device.
+
+For each seed the ring (c = 17, f = 76, 4.03 GHz at tt) restarts from the state of a settled nominal run and takes two pulses, aimed at e* - 1.2 ps and e* + 1.2 ps and four periods apart. The aims follow the nominal ring's edges, moved by the seed's change of stage delay from the set-point deck and by the seed's own latency from ref to the pulse. A run whose pulses land outside e* ± 2.9 ps, less than 1.5 ps apart, or too far from e* to reach it with a 0.3 ps margin, is run again with the misses corrected (6 of the 20 seeds needed a second run). The p1 falls from 1.5 periods after each pulse up to a quarter period before the next one get one common period and an offset for each stretch, and A at a pulse is the offset before it minus the offset after it. A(e*) is read from the line through the two points.
+
+In lock the ring holds e at the seed's trimmed boundary rather than at e*, so the advance that sets the spur is also read there. A seed whose trim runs out of range gets its own pulses about that point (two more runs for seed 12). The spur is that of the sawtooth that the advance leaves at 4.0 GHz and N = 16, read from its edges by ringinject.measure.spur_dbc, which gives about 20 log10(f A).
+
+| figure | meaning |
+|---|---|
+| a_nominal_ps | A(e*) without offsets |
+| a_spread_ps | three sample standard deviations of A(e*) over the seeds |
+| a_worst_ps | largest A over the seeds at their trimmed set-points |
+| spur_worst_dbc | spur of the sawtooth of a_worst_ps |
+
+The figures below come from the schematic netlists at tt, in the run build/runs/mm7_final (383 s of CPU for the whole bench, the TDC part included).
+
+| figure | value |
+|---|---|
+| a_nominal_ps | 4.374 |
+| a_spread_ps | 0.49 |
+| a_worst_ps | 4.65 (seed 3) |
+| spur_worst_dbc | -34.55 |
+
+The nominal advance lies 0.13 ps under the 4.50 ps of the injection bench, whose ring is tuned to 4.000 GHz. The slope of A(e) through the two points runs from 0.41 to 0.48 over the seeds, inside the 0.40 to 0.50 that the loop is designed for. Seed 12, whose trim runs out of range, holds e at -8.8 ps, where A is 2.26 ps.

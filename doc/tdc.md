@@ -131,11 +131,11 @@ The trim step of each seed is the shift of the tap1 edge from d = 0 to d = 31, o
 | setpoint_trimmed_3sigma_ps | mean distance of the trimmed boundaries from e* plus three standard deviations |
 | trim_out_of_range | seeds whose trim code would leave 0 to 31 |
 
-The row on the trimmed set-point should read setpoint_trimmed_worst_ps. Within the trim's range the residual is a rounding of at most half a step plus half the 0.5 ps bracket, which is bounded and not normal, so three standard deviations of 20 seeds say less than the worst seed does.
+The row setpoint_mismatch reads setpoint_trimmed_3sigma_ps against ±1.5 ps, as the set-point budget is stated at 3 sigma, and spur_mismatch reads spur_worst_dbc against -30 dBc. Within the trim's range the residual is a rounding of at most half a step plus half the 0.5 ps bracket, which is bounded and not normal, so setpoint_trimmed_worst_ps is printed beside the 3-sigma figure.
 
 ### Results
 
-The figures below come from the schematic netlists at tt (run build/runs/mm7_full4, 371 s of CPU for the whole bench). The flop is the one with the two latching pull-ups, and the stop copy of the trim is held at d = 31.
+The figures below come from the schematic netlists at tt (run build/runs/mm7_final, 383 s of CPU for the whole bench). The flop is the one with the two latching pull-ups, and the stop copy of the trim is held at d = 31.
 
 | figure | value |
 |---|---|
@@ -145,7 +145,7 @@ The figures below come from the schematic netlists at tt (run build/runs/mm7_ful
 | setpoint_trimmed_3sigma_ps | 3.81 |
 | trim_out_of_range | 1 (seed 12) |
 
-Nineteen seeds trim to within 0.20 ps of e*, with trim steps of 0.38 to 0.48 ps. Seed 12 puts the untrimmed boundary at -15.1 ps, 11.8 ps below the nominal one, and d = 31 leaves it 5.3 ps short of e*. Seed 3 needs d = 2, so the spread uses the whole trim range on both sides. Seed 12's offsets on the 14 devices of tdc_stop alone move its boundary by 4.8 ps (run build/runs/mm7_s12stop). The slow stop_b node of the replica, driven by a 4-fin NAND stack into 30-fin gate loads, makes the stop path sensitive to the drive of a few small devices.
+Nineteen seeds trim to within 0.20 ps of e*, with trim steps of 0.38 to 0.48 ps. Seed 12 puts the untrimmed boundary at -15.1 ps, 11.8 ps below the nominal one, and d = 31 leaves it 5.3 ps short of e*. Seed 3 needs d = 2, so the spread uses the whole trim range on both sides. Seed 12's offsets on the 14 devices of tdc_stop alone move its boundary by 4.8 ps (run build/runs/mm7_s12stop). The replica's stop_b node is slow (a 4-fin NAND stack into 30-fin gate loads), which is the likely reason that a few small devices move the stop path this much.
 
 Two more runs split the spread. With offsets on the TDC's own devices alone, setpoint_3sigma_ps is 10.3 ps and seed 12 still trims out of range (build/runs/mm7_only_tdc). With offsets on the ring stage, pulse_gen and inj_nmos alone it is 4.1 ps, and every seed trims to within 0.22 ps (build/runs/mm7_only_ring). The bench's `--only` option takes the device name prefixes for such runs.
 
