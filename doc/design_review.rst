@@ -166,7 +166,8 @@ case below held for the plan as written.
      - Fixed by the 5-bit start-delay trim DAC ``d`` (about 0.45 ps a step) and the skip-pulse
        trim in LOCKED (RV-3, RV-4).
      - Logic bench trim cases (RV-3). The mismatch bench (20 seeds of 15 mV at tt) gives the
-       set-point's spread before and after the trim (``doc/tdc.md``).
+       set-point's spread before and after the trim: 10.9 ps and 3.81 ps at 3 sigma, with one seed
+       beyond the trim's range, so row ``setpoint_mismatch`` is still open (``doc/tdc.md``).
    * - 3
      - In lock the TDC acts as a comparator, so the FTL's gain, and its bandwidth, are far above
        the plan's linear figure.
