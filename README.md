@@ -101,7 +101,12 @@ bash .ci/run
 `make test` is the test command itself: pytest on `tests/`, then `signoff run` on every
 configuration in `signoff/`, failing on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-Other targets: `make setup`, `make netlists`, `make rtl`, `make logic`, `make model CORNER=tt`, `make bench BENCH=tdc CORNER=ss`, `make dco-bench CORNER=ss` and `make dco-sweep CORNER=ss TEMP=105`, which sweeps all 64 bands where CI sweeps the carry pairs (see doc/dco.md), and `make datasheet`, which writes doc/datasheet.md from the last sign-off run.
+Other targets: `make setup`, `make netlists`, `make rtl`, `make logic`, `make model CORNER=tt`,
+`make noise` (the jitter budget at tt, doc/noise.md), `make wireload` (the injection and TDC
+benches again with every wire load doubled, at tt, ss and ff, which writes doc/wireload.md),
+`make bench BENCH=tdc CORNER=ss`, `make dco-bench CORNER=ss` and `make dco-sweep CORNER=ss
+TEMP=105`, which sweeps all 64 bands where CI sweeps the carry pairs (see doc/dco.md), and `make
+datasheet`, which writes doc/datasheet.md from the last sign-off run.
 
 ## CPU time and the loop bench
 
