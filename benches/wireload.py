@@ -383,9 +383,10 @@ def page(runs, figure_lines, row_lines, scale, command):
         "## Limits of the study",
         "",
         "The study changes the wire load alone. It runs no mismatch seeds, no crossings and no "
-        "temperatures other than those of the corners, and the TDC set-point is read untrimmed "
-        "at d = 16, as in the TDC testbench. The DCO, divider, output buffer, model and loop "
-        "testbenches are not run with the larger wire load.",
+        "temperatures other than those of the corners. The TDC testbench reads the set-point "
+        "untrimmed at d = 16 and again at the trim code that it picks, and the row takes the "
+        "trimmed one. The DCO, divider, output buffer, model and loop testbenches are not run "
+        "with the larger wire load.",
         "",
     ]
     return "\n".join(text)

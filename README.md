@@ -78,6 +78,18 @@ its recorded runs). Its figures are these (schematic):
 With the DACs the 4 ps run at tt stopped on a too-small time step and its 2 ps rerun took 2628
 CPU seconds, so the full run is a make target and CI runs the two shorter runs.
 
+## Wire loads doubled
+
+No analog block is drawn, so `make wireload` stands in for the layout: it runs the injection and
+TDC benches again with every estimated wire load doubled (cwire 0.3 fF) at tt, ss and ff and
+writes doc/wireload.md, with every figure and the margin of every row before and after (schematic;
+injection runs from commit cc452aa, whose injector is unchanged since, and TDC runs from commit
+ec9f2bc). No row is lost. The smallest margins left are the pulse width at ss (53.6 ps against
+55 ps, 7.0 ps of margin before) and b at the set-point at N = 19, tt (0.424 against 0.40). The
+trimmed TDC set-point stays within 0.13 ps of e*, and its trim code moves by up to 6 steps at ss.
+With the earlier TDC flop the doubled wire load made flops 0 and 1 read 1 at every e at tt and ff
+(doc/failures.md).
+
 ## Getting started
 
 You need the tools that the machine provides (ngspice 45 with OSDI and XSPICE `d_cosim`, xschem,
