@@ -9,7 +9,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: setup netlists rtl loop dco-bench bench logic model noise dco-sweep wireload test datasheet clean
+.PHONY: setup netlists rtl loop dco-bench bench logic model noise dco-sweep wireload crossings test datasheet clean
 
 # Run one bench through signoff sim, which prints the figures and the rows and exits 1 when a row
 # is unmet or not measured yet. The target fails only when a run of the bench did not finish
@@ -74,6 +74,10 @@ dco-sweep: setup
 # the injection and TDC benches again with every wire load doubled, at tt, ss and ff
 wireload: setup
 	$(PYTHON) benches/wireload.py --out doc/wireload.md
+
+# each block's shortest bench at the corner crossings that tt, ss and ff leave out
+crossings: setup
+	$(PYTHON) benches/crossings.py --out doc/crossings.md
 
 test: setup
 	$(PYTHON) -m pytest -q tests

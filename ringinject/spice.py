@@ -108,8 +108,12 @@ def kit_subckts(names):
 
 
 def standalone_context(corner, temp=None, cells=(), kit_cells=(), run_dir=None, name="bench",
-                       cwire=None):
-    """A context like signoff's, for runs while designing; cwire overrides the corner's wire load"""
+                       cwire=None, vdd=None, res_scale=None, cap_scale=None):
+    """A context like signoff's, for runs while designing
+
+    cwire, vdd, res_scale and cap_scale override the corner's own values, for the wire-load
+    study and the crossings.
+    """
     table = corners()
     if corner not in table:
         raise SimulationError(f"unknown corner {corner}")
@@ -120,12 +124,21 @@ def standalone_context(corner, temp=None, cells=(), kit_cells=(), run_dir=None, 
         if not (np.isfinite(cwire) and cwire >= 0):
             raise SimulationError(f"cwire {cwire} is not a capacitance")
         params["cwire"] = cwire
+    for key, scale in (("res_scale", res_scale), ("cap_scale", cap_scale)):
+        if scale is not None:
+            if not (np.isfinite(scale) and scale > 0):
+                raise SimulationError(f"{key} {scale} is not a positive scale")
+            params[key] = scale
+    if vdd is None:
+        vdd = spec["vdd"]
+    elif not (np.isfinite(vdd) and vdd > 0):
+        raise SimulationError(f"vdd {vdd} is not a supply voltage")
     run_dir = Path(run_dir or ROOT / "build" / "runs" / f"{name}_{corner}_{temp:g}").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     model = pdk_root() / "asap7/models/ngspice" / MODEL_FILES[spec["process"]]
     header = run_dir / "header.spice"
     lines = [f"* {corner} temp={temp:g}", f".include {model}", ".option seed=1",
-             f".temp {temp:g}", f".param vdd={spec['vdd']}"]
+             f".temp {temp:g}", f".param vdd={vdd}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     header.write_text("\n".join(lines) + "\n")
     netlist = run_dir / "cells.spice"
@@ -138,7 +151,7 @@ def standalone_context(corner, temp=None, cells=(), kit_cells=(), run_dir=None, 
     if kit_cells:
         parts.append(kit_subckts(kit_cells))
     netlist.write_text("\n".join(parts) + "\n")
-    return Context(corner=corner, process=spec["process"], vdd=spec["vdd"], temp=temp,
+    return Context(corner=corner, process=spec["process"], vdd=vdd, temp=temp,
                    params=params, run_dir=run_dir, header=header,
                    netlist=netlist)
 
@@ -154,9 +167,12 @@ def context(argv, cells=(), kit_cells=(), name="bench"):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--run-dir")
     parser.add_argument("--cwire", type=float, help="wire load on each local net, in farads")
+    parser.add_argument("--vdd", type=float, help="supply in volts, instead of the corner's")
+    parser.add_argument("--res-scale", type=float, help="resistor scale, instead of the corner's")
+    parser.add_argument("--cap-scale", type=float, help="capacitor scale, instead of the corner's")
     args, _ = parser.parse_known_args(argv)
     return standalone_context(args.corner, args.temp, cells, kit_cells, args.run_dir, name,
-                              args.cwire)
+                              args.cwire, args.vdd, args.res_scale, args.cap_scale)
 
 
 SPICEINIT = """set num_threads=1

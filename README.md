@@ -116,6 +116,8 @@ configuration in `signoff/`, failing on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 Other targets: `make setup`, `make netlists`, `make rtl`, `make logic`, `make model CORNER=tt`,
 `make noise` (the jitter budget at tt, doc/noise.md), `make wireload` (the injection and TDC
 benches again with every wire load doubled, at tt, ss and ff, which writes doc/wireload.md),
+`make crossings` (each block's shortest bench at the four corner crossings, which writes
+doc/crossings.md),
 `make bench BENCH=tdc CORNER=ss`, `make dco-bench CORNER=ss` and `make dco-sweep CORNER=ss
 TEMP=105`, which sweeps all 64 bands where CI sweeps the carry pairs (see doc/dco.md), and `make
 datasheet`, which writes doc/datasheet.md from the last sign-off run.

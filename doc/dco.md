@@ -299,3 +299,22 @@ also drops to 4.56 GHz because every open switch node adds its wire load to the 
 (build/runs/dco_wire_ss_0 and dco_wire_ss_105, made by build/runs/dco_explore/wireload.py). A
 layout must resize the coarse capacitors from the extracted switch-node load, or build the bank
 from unit cells.
+
+## Crossings
+
+The testbench was also run once at the four corner crossings of the Corner crossings page, with
+the transistor corner, supply, temperature and passive scales given by its --corner, --vdd, --temp,
+--res-scale and --cap-scale options. All figures come from the schematic.
+
+| crossing | corner, vdd, temp, passives | fmin (GHz) | fmax (GHz) | least overlap (%) | kfine_norm | codes for 4.0 GHz (c, f) | CPU (s) | run folder |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 0.665 V, 0 C, 1.2 | 1.363 | 5.410 | 22.6 | 0.974 | 7, 100 | 67 | build/runs/cross_dco_ss_cold |
+| ff_hot_low | ff, 0.665 V, 105 C, 0.8 | 2.507 | 6.465 | 69.9 | 1.036 | 25, 47 | 71 | build/runs/cross_dco_ff_hot_low |
+| ss_fast_rc | ss, 0.665 V, 105 C, 0.8 | 1.693 | 5.069 | 49.6 | 1.054 | 8, 63 | 130 | build/runs/cross_dco_ss_fast_rc |
+| ff_slow_rc | ff, 0.735 V, 0 C, 1.2 | 2.344 | 7.592 | 59.4 | 0.969 | 25, 91 | 144 | build/runs/cross_dco_ff_slow_rc |
+
+Every DCO row holds at every crossing. The range rows still bind at the locked corners, and the
+nearest crossing is ss_fast_rc, whose fmax lies 0.27 GHz above 4.8 GHz (0.13 GHz at ss 105 C).
+ss_cold is the ss run at 0 C that sign-off already makes for these rows. At ss_fast_rc and
+ff_slow_rc the testbench also measured the lock range, because they run at their corner's own
+temperature. The ratio to theory is 0.980 (38.9 MHz) and 0.946 (49.2 MHz).

@@ -246,3 +246,19 @@ adds the 1 ps runs of the cal16 and fmax decks. Both times were measured with
 `/usr/bin/time` around the bench command on this machine, with other jobs running (load average
 2 to 5). In the present bench the fmax run takes about 150 s, the cal16 run 60 s, each window run
 15 to 22 s and each fit run 5 s.
+
+## Crossings
+
+The testbench was also run once at the four corner crossings of the Corner crossings page. All
+figures come from the schematic, with the 4 ps step.
+
+| crossing | corner, vdd, temp, passives | ndiv_errors | window_errors | cal16_ok | fmax_ok | fmax clock (GHz) | window_margin_ps | win_delay_ps | power_mw | CPU (s) | run folder |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 0.665 V, 0 C, 1.2 | 0 | 0 | 1 | 1 | 6.6 | 26.9 | 30.9 | 0.017 | 183 | build/runs/cross_divider_ss_cold |
+| ff_hot_low | ff, 0.665 V, 105 C, 0.8 | 0 | 0 | 1 | 1 | 9.2 | 34.7 | 22.5 | 0.020 | 157 | build/runs/cross_divider_ff_hot_low |
+| ss_fast_rc | ss, 0.665 V, 105 C, 0.8 | 0 | 0 | 1 | 1 | 6.6 | 27.7 | 28.4 | 0.016 | 182 | build/runs/cross_divider_ss_fast_rc |
+| ff_slow_rc | ff, 0.735 V, 0 C, 1.2 | 0 | 0 | 1 | 1 | 9.2 | 36.7 | 21.7 | 0.026 | 172 | build/runs/cross_divider_ff_slow_rc |
+
+Every divider row holds at every crossing. The fmax run keeps the clock of its transistor corner,
+which lies above the DCO testbench's fmax plus 10 % at every crossing (5.95, 7.11, 5.58 and
+8.35 GHz, from the DCO runs of the same crossings), so divider_speed covers the fastest ring there.

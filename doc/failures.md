@@ -667,3 +667,14 @@ build/runs/mm7_s12stop), probably because its stop node is slow, a 4-fin NAND st
 gate loads; that is not proven. No fix yet. Candidates are a faster stop node, wider devices in
 the start and stop paths, or a trim DAC with one more bit. The 15 mV sigma is not scaled with
 device size, which is pessimistic for the wide devices.
+
+### Injection pulse too short with ss transistors and small passives
+
+At ss transistors, 0.665 V, 105 C with resistors and capacitors at -20 %, the pulse is 34.42 ps
+against the 35 ps floor (crossings, run build/runs/cross_injection_ss_fast_rc of a clone,
+schematic). R1 is an ideal resistor that follows res_scale, while the 64-fin gate load that
+offsets it follows the transistors, so the compensation only holds where the two move together,
+as at the locked corners. At ss, 0.735 V, 0 C with passives -20 % the width is 33.05 ps, and at
+ff, 0.665 V, 105 C with passives +20 % it is 53.37 ps (runs cross_probe_injection_short and
+_long). That 20.3 ps spread is wider than the 35 to 55 ps window, so re-centring R1 cannot fix
+it alone. The pulse width must depend less on the ideal resistor; the case is listed as pending.

@@ -295,3 +295,27 @@ The figures below come from the schematic netlists at tt, in the run build/runs/
 | spur_worst_dbc | -34.55 |
 
 The nominal advance lies 0.13 ps under the 4.50 ps of the injection bench, whose ring is tuned to 4.000 GHz. The slope of A(e) through the two points runs from 0.41 to 0.48 over the seeds, inside the 0.40 to 0.50 that the loop is designed for. Seed 12, whose trim runs out of range, holds e at -8.8 ps, where A is 2.26 ps.
+
+## Crossings
+
+The testbench was also run once at the four corner crossings of the Corner crossings page. All
+figures come from the schematic.
+
+| crossing | corner, vdd, temp, passives | pulse_ps | dtau1_ps | injection_strength | b_setpoint | CPU (s) | run folder |
+|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 0.665 V, 0 C, 1.2 | 46.05 | 44.9 | 0.594 | 0.462 | 44 | build/runs/cross_injection_ss_cold |
+| ff_hot_low | ff, 0.665 V, 105 C, 0.8 | 38.12 | 40.7 | 0.589 | 0.460 | 50 | build/runs/cross_injection_ff_hot_low |
+| ss_fast_rc | ss, 0.665 V, 105 C, 0.8 | 34.42 | 39.7 | 0.577 | 0.440 | 49 | build/runs/cross_injection_ss_fast_rc |
+| ff_slow_rc | ff, 0.735 V, 0 C, 1.2 | 52.51 | 52.3 | 0.601 | 0.481 | 47 | build/runs/cross_injection_ff_slow_rc |
+
+The pulse width misses its 35 ps floor at ss_fast_rc by 0.58 ps. R1 is an ideal resistor that
+follows res_scale, while the 64-fin gate load that offsets it follows the transistors, so the
+compensation holds only where the two move together, as they do at the locked corners. b_setpoint
+holds everywhere, with its least margin (0.019) at ff_slow_rc. injection_strength misses as it
+does at the locked corners.
+
+Two further runs bound the width over the whole range of supply and temperature with the passives
+against the transistors. At ss, 0.735 V, 0 C and passives 0.8 the width is 33.05 ps, and at ff,
+0.665 V, 105 C and passives 1.2 it is 53.37 ps (schematic, build/runs/cross_probe_injection_short
+and cross_probe_injection_long, 48 and 47 s of CPU). The spread of 20.3 ps is wider than the
+20 ps window, so a new value of R1 alone cannot meet the row at every combination.

@@ -23,9 +23,14 @@ The bench runs these steps at its corner, at N = 16:
 4. The loop deck is run up to 1.2 ns before the first pulse. The ring's natural edges are carried
    on to the pulse, and the reference is delayed so that the first pulse meets the ring at the
    fitted set-point e*.
-5. The transistor run in lock follows (see the schedule below).
-6. The model runs the same phase step and the same frequency step from its own lock codes, with
-   the same KI and the same start.
+5. The transistor run in lock follows (see the schedule below). The logic's presets hold the TDC's
+   trim code at the one that the set-point trim settles to at the corner, as the tdc bench finds
+   it (15, 11 and 18 at tt, ss and ff), because the trim runs only after a calibration and the
+   untrimmed boundary sits 0.6 to 2.7 ps from e*.
+6. The model runs both steps in one run from the transistor run's coarse, fine and KI codes,
+   meeting the first pulse at the same e. Its ring is detuned so that it runs exactly as slow a
+   reference cycle as the free run of step 3 measured the transistor ring to run at those codes.
+   The model's TDC boundary lies on e*, where the trim puts it.
 
 Steps 3 to 5 run at one step cap, 3.2 ps, because four of five runs at 4 ps stopped late on a
 too-small time step once the TDC held its DACs. If any of them stops, all three run again at

@@ -73,3 +73,19 @@ The same codes at the other end of each corner's temperature range move the ring
 ## Updating the codes
 
 The DCO codes in `CODES` were found on this testbench by a binary search of the coarse code at fine code 64 and then of the fine code. When the DCO changes, the testbench logs a note if the ring runs more than 2 % away from 4.0 GHz. Edge and duty cycle hardly depend on the frequency, but power_mw scales with it, so update `CODES` before you quote power.
+
+## Crossings
+
+The testbench was also run once at the four corner crossings of the Corner crossings page. It
+keeps the corner's codes for 4.0 GHz, so the ring runs between 3.2 and 4.4 GHz there. All figures
+come from the schematic.
+
+| crossing | corner, vdd, temp, passives | freq_ghz | edge_ps | duty_pct | power_mw | CPU (s) | run folder |
+|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 0.665 V, 0 C, 1.2 | 4.397 | 14.52 | 49.87 | 0.105 | 28 | build/runs/cross_outbuf_ss_cold |
+| ff_hot_low | ff, 0.665 V, 105 C, 0.8 | 3.286 | 8.27 | 50.29 | 0.071 | 30 | build/runs/cross_outbuf_ff_hot_low |
+| ss_fast_rc | ss, 0.665 V, 105 C, 0.8 | 4.366 | 11.39 | 49.92 | 0.083 | 28 | build/runs/cross_outbuf_ss_fast_rc |
+| ff_slow_rc | ff, 0.735 V, 0 C, 1.2 | 3.205 | 10.77 | 50.31 | 0.104 | 30 | build/runs/cross_outbuf_ff_slow_rc |
+
+The edge and the duty cycle hold at every crossing, with at least 10.5 ps and 2.69 % of margin.
+The slowest edge is still the one at ss 105 C.

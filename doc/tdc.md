@@ -106,7 +106,7 @@ At N = 16 the trimmed set-point lies within 0.2 ps of e* at every corner, and at
 ## Open items
 
 - The dither does not hold 7/8 of an LSB over the corners. It tracks the bands at tt within about 10 %, but it spans 0.64 LSB at ss and 0.96 LSB at ff, because its units copy the tap unit only roughly (see the first reason above).
-- The set-point has not been run with mismatch, at ss and ff for N = 13 and 19, or over temperature, and the crossings have not been run.
+- The set-point has not been run at ss and ff for N = 13 and 19. Under mismatch one seed in 20 needs more trim than the DAC holds (Mismatch below), and at ss and 0 C the trim settles at code 6, which leaves 2.9 ps of trim below it (Crossings below).
 - At tt the bench takes about 7 minutes of CPU against the 6 planned, most of the excess in the ladders at N = 13 and 19.
 
 ## Mismatch
@@ -150,3 +150,22 @@ Nineteen seeds trim to within 0.20 ps of e*, with trim steps of 0.38 to 0.48 ps.
 Two more runs split the spread. With offsets on the TDC's own devices alone, setpoint_3sigma_ps is 10.3 ps and seed 12 still trims out of range (build/runs/mm7_only_tdc). With offsets on the ring stage, pulse_gen and inj_nmos alone it is 4.1 ps, and every seed trims to within 0.22 ps (build/runs/mm7_only_ring). The bench's `--only` option takes the device name prefixes for such runs.
 
 The set-point row is therefore not met with 15 mV on every device. The mismatch on the ring stage from p5 to p1 also moves its own delay by -2.7 to +1.9 ps, because its 93-fin gate loads take the same 15 mV as its 1-fin switches.
+
+## Crossings
+
+The testbench was also run once at the four corner crossings of the Corner crossings page. All
+figures come from the schematic, with the sweeps capped at 2 ps at the ss crossings and 1.6 ps at
+the ff ones.
+
+| crossing | corner, vdd, temp, passives | lsb_ps | setpoint_untrimmed_ps | trim_code | trim_step_ps | setpoint_error_ps | hysteresis_ps | dither_span_lsb | CPU (s) | run folder |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 0.665 V, 0 C, 1.2 | 3.336 | +1.47 | 6 | 0.477 | +0.16 | 0.05 | 0.668 | 233 | build/runs/cross_tdc_ss_cold |
+| ff_hot_low | ff, 0.665 V, 105 C, 0.8 | 3.626 | -5.06 | 19 | 0.483 | -0.09 | 0.11 | 0.873 | 255 | build/runs/cross_tdc_ff_hot_low |
+| ss_fast_rc | ss, 0.665 V, 105 C, 0.8 | 3.742 | -1.05 | 11 | 0.533 | -0.25 | 0.08 | 0.742 | 232 | build/runs/cross_tdc_ss_fast_rc |
+| ff_slow_rc | ff, 0.735 V, 0 C, 1.2 | 3.631 | -4.85 | 19 | 0.417 | -0.06 | 0.12 | 0.863 | 251 | build/runs/cross_tdc_ff_slow_rc |
+
+The trimmed set-point holds within 0.26 ps of e* at every crossing, and the array stays monotonic.
+Note that ss_cold moves the untrimmed boundary to +1.47 ps, so the trim settles at code 6 and
+leaves only 6 codes (2.9 ps) below it for mismatch, against at least 11 at the locked corners.
+At tt the mismatch seeds already use codes 2 to 31, so a part at the low end of that spread would
+run out of trim when cold at ss. No mismatch seeds were run at the crossings.
