@@ -28,9 +28,9 @@ the logic is SystemVerilog, and the benches and measurements are Python.
 
 ## Results
 
-Figures come from the schematic (no layout exists) or from the loop model, as the source column
-says, and from the sign-off run of `bash .ci/run` on a clean clone of commit 8e9e482 unless the
-run column names another. The benches other than the loop gave the same figures at commit deff84f. Rows that are not met or not built yet are listed in
+Figures come from the schematic (no layout exists), the loop model or the RTL, as the source
+column says, and from the sign-off run of `bash .ci/run` on a clean clone of commit 85575de unless
+the run column names another. Rows that are not met or not built yet are listed in
 `signoff/pending`, which CI prints. `make datasheet` gathers every row of a sign-off run into
 doc/datasheet.md.
 
@@ -38,29 +38,35 @@ doc/datasheet.md.
 |---|---|---|---|---|
 | DCO range, worst corners | fmin 3.053 GHz (ff 0 °C), fmax 4.914 GHz (ss 105 °C) | 3.2 and 4.8 GHz | schematic | dco bench, every corner at 0 and 105 °C |
 | least coarse-band overlap | 22.6 % (ss 0 °C) | at least 10 % | schematic | dco bench |
-| fine gain after the gain trim, worst of N = 13 to 19 | 0.952 to 1.059 of nominal | 0.8 to 1.2 | schematic | dco bench, every corner and temperature |
+| fine gain after the gain trim, worst of N = 13 to 19 | 0.966 to 1.051 of nominal | 0.8 to 1.2 | schematic | dco bench, every corner and temperature |
 | injection lock range at N = 16, against the theory | 40.3 / 41.9 MHz (tt), 68.8 / 58.3 MHz (ss), 37.0 / 38.0 MHz (ff) | | schematic | dco bench |
 | b at the set-point | 0.441 to 0.474 (N = 16), 0.497 (N = 13, tt), 0.434 (N = 19, tt) | 0.40 to 0.50 | schematic | injection bench |
 | injection strength b across 3.5 ± 2.9 ps | 0.574 to 0.597 (out of reach, pending) | at least 0.95 | schematic | injection bench |
-| TDC set-point against -3.5 ps, untrimmed | -0.18 (tt), +1.28 (ss), -1.52 ps (ff, pending) | ±1.5 ps | schematic | tdc bench |
-| TDC trim step and range | 0.42 to 0.54 ps, 12.9 to 16.7 ps | | schematic | tdc bench |
-| dither span, N = 16 | 0.88 LSB (tt), 0.65 (ss), 0.98 (ff) | 7/8 LSB planned | schematic | tdc bench |
-| FTL bandwidth | 3.01 to 5.49 MHz, 6.54 MHz at ss N = 13 (pending) | 3 to 6 MHz | model | model bench, every corner at N = 13, 16, 19 |
-| jitter-transfer peaking | 0.40 to 0.94 dB | at most 1.5 dB | model | model bench |
-| cold start, worst of 8 ring phases | 2.50 to 3.23 us | at most 4 us | model | model bench |
-| logic bench | 0 failures, cal_fail flagged, 0 unknowns after reset | | RTL | logic bench |
+| TDC set-point against -3.5 ps, at the trim code | +0.17 (tt, d = 15), -0.05 (ss, d = 11), -0.17 ps (ff, d = 18); -0.27 and +0.10 ps at N = 19 and 13 (tt) | ±1.5 ps | schematic | tdc bench |
+| TDC set-point untrimmed (d = 16), flop hysteresis | +0.59, +2.66, -1.00 ps; 0.11, 0.05, -0.12 ps | hysteresis under 0.5 ps | schematic | tdc bench |
+| TDC trim step and range | 0.41 to 0.54 ps, 12.9 to 16.7 ps | | schematic | tdc bench |
+| dither span, N = 16 | 0.87 LSB (tt), 0.64 (ss), 0.96 (ff) | 7/8 LSB planned | schematic | tdc bench |
+| trimmed set-point under 15 mV mismatch, mean + 3 sigma | 3.81 ps, one seed of 20 beyond the trim (pending) | ±1.5 ps | schematic | mismatch bench, tt |
+| spur of the worst seed's A | -34.6 dBc (A = 4.65 ps) | at most -30 dBc | schematic | mismatch bench, tt |
+| FTL bandwidth | 3.72 to 5.61 MHz | 3 to 6 MHz | model | model bench, every corner at N = 13, 16, 19 |
+| jitter-transfer peaking | 0.54 to 0.85 dB | at most 1.5 dB | model | model bench |
+| cold start, worst of 8 ring phases | 2.50 to 3.20 us | at most 4 us | model | model bench |
+| integrated jitter, 10 kHz to 100 MHz | 0.66 ps (estimate from ISF and .noise sensitivities; 0.84 ps rms deterministic wander quoted beside it) | at most 4.5 ps | schematic and loop equations | noise bench, tt |
+| logic bench | 0 failures, cal_fail flagged, 0 unknowns after reset, set-point trim cases pass | | RTL | logic bench |
 | loop locks (model settles, transistors hold lock) | 1 at tt, ss and ff | 1 | model and schematic | loop bench |
-| mean TDC code over the quiet dither period (lock window 1 to 2) | 1.375 (tt), 2.0 (ss), 1.75 (ff) | | schematic | loop bench |
+| mean TDC code over the quiet dither period (lock window 1 to 2) | 1.125 (tt), 2.0 (ss), 1.0 (ff) | | schematic | loop bench |
 | reference spur, undisturbed dither period | -35.0 (tt), -33.2 (ss), -35.5 dBc (ff) | at most -30 dBc | schematic | loop bench |
 | power locked at 4.0 GHz | 0.34 mW (tt) | at most 12 mW | schematic | loop bench |
-| model against transistors, phase step / frequency step | 2.9 / 44 % (tt), 43 / 65 % (ss), 2.1 / 56 % (ff) (pending) | at most 20 % | model and schematic | loop bench |
+| model against transistors, phase step / frequency step | 1.9 / 51 % (tt), 44 / 63 % (ss), 1.5 / 57 % (ff) (pending) | at most 20 % | model and schematic | loop bench |
 | output edge, far end of the stub | 6.9 to 16.5 ps | at most 25 ps | schematic | outbuf bench |
 | output duty-cycle error, far end | 0.01 to 0.11 % | at most 3 % | schematic | outbuf bench |
 
-At ss the mean code of 2.0 sits on the edge of the lock window, because e settles about 1.5 ps
-above the fitted e* there, where the untrimmed TDC set-point is 1.28 ps high. At commit deff84f
-the quiet period began one pulse earlier, caught the start transient and read 2.125, so lock
-was not counted at ss (doc/failures.md).
+At ss the transistor loop holds e at -1.4 to -1.1 ps, about 1.7 ps above the e* of the injection
+fit, although the TDC is trimmed to -3.55 ps there, so the mean code reads 2.0 on the edge of the
+lock window and the phase step agrees with the model far less well than at tt and ff. The ring at
+ss runs slower in lock, or the pulse advances it less, than the free run and the injection bench
+predict; the cause is not found yet. At ff the fine code's rounding leaves the ring 0.5 ps a cycle
+less slow than planned, so e sits 0.9 ps below e* and the code reads 1.0 until the FTL moves.
 
 The full settling run on transistors, `make loop CORNER=...`, starts the logic 3 fine codes slow
 of the set-point with a phase error and tracks for 36 reference cycles (g = 0.09, the gain of
@@ -134,15 +140,12 @@ corner, and 27 reference cycles on transistors started in lock, with a phase ste
 frequency step (doc/loop.md).
 
 `make test` prints the CPU seconds of every bench run and their sum. In the sign-off run of
-commit 8e9e482 the sum was 127 minutes and the run took about 26 minutes on 8 cores. The loop
-bench took 48 minutes of it (931, 927 and 1045 s at tt, ss and ff, all at 3.2 ps), the model
-bench 29 over its nine runs, the DCO bench 15, the TDC bench 14, the divider bench 11 and the
-planted faults 4. A run of commit 2968afa with another sign-off running beside it took 141
-CPU minutes and about 34 minutes, and ended SIGNOFF OPEN with both faults caught. At commit
-deff84f the loop bench still started at 4 ps, its runs in lock at tt
-and ff stopped on a too-small time step late in the run, and the sum was 156 minutes. The loop
-deck's stops are not predictable (see below), so the sum can still reach that figure on a run
-where one of them stops.
+commit 85575de the sum was 138 minutes and the run took about 32 minutes on 8 cores, with other
+simulations running beside it. The loop bench took 52 minutes of it (1034, 974 and 1142 s at tt,
+ss and ff, all at 3.2 ps), the model bench 25 over its nine runs, the TDC bench 17, the DCO bench
+12, the divider bench 10, the mismatch bench 6.5, the noise bench 1.6 and the three planted
+faults 8. The loop deck's stops on a too-small time step are not predictable (see below), and a
+run where one of them stops can pass 150 minutes.
 
 A deck that stops on a too-small time step is run again from the start at 0.8, 0.64, 0.5 and
 0.25 of its cap in turn. Whether a deck stops depends on its step history more than on its cap

@@ -101,29 +101,31 @@ ss.
 
 ## Results
 
-From the sign-off run of a clean clone of commit 8e9e482, at N = 16, with every run in lock at
-3.2 ps.
+From the sign-off run of a clean clone of commit 85575de, at N = 16, with every run in lock at
+3.2 ps and the TDC at its trimmed code.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | locked | 1 | 1 | 1 | model and schematic |
 | model settling, from e = 25 ps | 80 ns | 92 ns | 92 ns | model |
-| mean TDC code, quiet period | 1.375 | 2.0 | 1.75 | schematic |
-| e over the quiet period | -4.21 to -4.06 ps | -1.45 to -1.03 ps | -4.80 to -4.79 ps | schematic |
+| mean TDC code, quiet period | 1.125 | 2.0 | 1.0 | schematic |
+| e over the quiet period | -4.20 to -4.04 ps | -1.42 to -1.08 ps | -4.80 to -4.76 ps | schematic |
 | fine code offset from the model's lock | 5 | 10 | 5 | schematic |
 | spur_dbc | -35.0 | -33.2 | -35.5 | schematic |
-| power_mw | 0.344 | 0.264 | 0.463 | schematic |
-| phase_error_pct | 2.9 | 43 | 2.1 | model against schematic |
-| frequency_error_pct | 44 | 65 | 56 | model against schematic |
-| CPU of the bench | 931 s | 927 s | 1045 s | |
+| power_mw | 0.345 | 0.264 | 0.464 | schematic |
+| phase_error_pct | 1.9 | 44 | 1.5 | model against schematic |
+| frequency_error_pct | 51 | 63 | 57 | model against schematic |
+| CPU of the bench | 1034 s | 974 s | 1142 s | |
 
-The phase-step response agrees with the model within 3 % at tt and ff. At ss e holds about 1.5
-ps above the fitted e*, where the untrimmed TDC set-point sits 1.28 ps high, the mean code of 2.0
-lies on the edge of the lock window, and the phase step agrees far less well. The frequency step
-misses at every corner by one to two fine codes of slip. At tt the transistor FTL moved its
-first code about two cycles sooner after the step than the model's did. When a code moves
-depends on the fraction that the integrator holds when the step comes, and one code is a third
-of the step, so model_agreement stays pending.
+The phase-step response agrees with the model within 2 % at tt and ff. At ss e holds about 1.7 ps
+above the fitted e* although the TDC is trimmed there, so the ring in lock runs slower, or the
+pulse advances it less, than the free run and the injection fit say, and the phase step agrees far
+less well. The frequency step misses at every corner by one fine code moving in another cycle: at
+tt the transistor FTL moved its first code at the fifth cycle after the step and the model at the
+third. One code is 1.41 ps a cycle against a step of 4.2 ps a cycle, so a code that moves one
+cycle apart costs a third of the step, and which cycle it moves in turns on the integrator's
+fraction and on sub-picosecond differences in the TDC boundary and in A(e) (doc/failures.md).
+model_agreement stays pending.
 
 ## Full settling run
 
