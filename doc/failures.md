@@ -678,3 +678,21 @@ as at the locked corners. At ss, 0.735 V, 0 C with passives -20 % the width is 3
 ff, 0.665 V, 105 C with passives +20 % it is 53.37 ps (runs cross_probe_injection_short and
 _long). That 20.3 ps spread is wider than the 35 to 55 ps window, so re-centring R1 cannot fix
 it alone. The pulse width must depend less on the ideal resistor; the case is listed as pending.
+
+### A faster stop replica did not settle the set-point spread
+
+The second attempt at the set-point under mismatch removed the 30 + 30 fin gate load from the
+stop replica's output stop_b, which cut its delay from 29.7 to 17.2 ps, with two 1-fin inverters
+restoring the stop delay and a bank copy of 0.253 of a ring node restoring the band slope (with
+0.316 the tdc bench lost the N = 13 boundary at tt). Offsets on one cell at a time for the worst
+seed put the spread in about five slow stages, not one node: the stop copies of the dither and
+trim moved it 3.3 ps, tdc_stop 4.8 ps, the start DACs 1.3 ps, the flops and the taps 0.3 ps
+each. The mismatch bench then passed on seeds 1 to 20 (trimmed 0.41 ps at mean plus 3 sigma,
+run mm2_tt_2 of a clone), but on seeds 21 to 40 the old and new replicas spread 9.19 and 9.15 ps
+untrimmed (runs mm2_old_b and mm2_tt_2b), so the change removed little of the spread. The
+apparent gain came from redrawn offsets, because the bench draws one offset a device in name
+order and two added devices changed every later draw. The change was not taken. It did bring the
+untrimmed boundary's spread over the corners from 3.7 to 1.2 ps, at 2 % of LSB and a larger
+N = 13 error (+0.39 ps), which a later attempt can weigh. A real fix needs an architecture
+choice: fewer slow stages between p5 and the flops' clock, a sixth trim bit, or the trim moved
+into the stop path.
