@@ -133,14 +133,14 @@ kfine_norm_max, and writes the calibration of every N to calibration.csv in its 
 
 | corner | temp (C) | kfine_norm | least | greatest | D at N = 13 and 19 | run |
 |---|---|---|---|---|---|---|
-| tt | 0 | 1.025 | 0.981 | 1.025 | 34, 71 | dco bench, sign-off run of a clean clone (commit deff84f) |
-| tt | 105 | 0.952 | 0.952 | 1.040 | 36, 78 | dco bench, sign-off run of a clean clone (commit deff84f) |
-| ss | 0 | 1.059 | 0.970 | 1.059 | 35, 72 | dco bench, sign-off run of a clean clone (commit deff84f) |
-| ss | 105 | 1.044 | 0.976 | 1.044 | 38, 79 | dco bench, sign-off run of a clean clone (commit deff84f) |
-| ff | 0 | 1.048 | 0.988 | 1.048 | 35, 74 | dco bench, sign-off run of a clean clone (commit deff84f) |
-| ff | 105 | 1.024 | 1.007 | 1.024 | 36, 77 | dco bench, sign-off run of a clean clone (commit deff84f) |
+| tt | 0 | 1.038 | 0.973 | 1.038 | 34, 71 | dco bench, sign-off run of a clean clone (commit 85575de) |
+| tt | 105 | 1.040 | 0.970 | 1.040 | 36, 78 | dco bench, sign-off run of a clean clone (commit 85575de) |
+| ss | 0 | 0.974 | 0.974 | 1.019 | 35, 72 | dco bench, sign-off run of a clean clone (commit 85575de) |
+| ss | 105 | 1.051 | 0.991 | 1.051 | 38, 79 | dco bench, sign-off run of a clean clone (commit 85575de) |
+| ff | 0 | 1.039 | 0.974 | 1.039 | 35, 74 | dco bench, sign-off run of a clean clone (commit 85575de) |
+| ff | 105 | 0.966 | 0.966 | 1.027 | 36, 77 | dco bench, sign-off run of a clean clone (commit 85575de) |
 
-GAIN_TARGET was 1155 in these runs, before KI carried N. A new GAIN_TARGET or N in KI moves kfine_norm only by the mantissa's rounding, because the nominal moves with it. All figures come from the schematic.
+GAIN_TARGET was 1260 in these runs, with KI carrying N. All figures come from the schematic.
 
 ## Injection lock range
 
