@@ -141,7 +141,8 @@ frequency step (doc/loop.md).
 
 `make test` prints the CPU seconds of every bench run and their sum. In the sign-off run of
 commit 85575de the sum was 138 minutes and the run took about 32 minutes on 8 cores, with other
-simulations running beside it. The loop bench took 52 minutes of it (1034, 974 and 1142 s at tt,
+simulations running beside it. A run of commit 07595d8, which changed only documents, gave the
+same figures in 134 CPU minutes and 25 minutes with nothing else running. The loop bench took 52 minutes of it (1034, 974 and 1142 s at tt,
 ss and ff, all at 3.2 ps), the model bench 25 over its nine runs, the TDC bench 17, the DCO bench
 12, the divider bench 10, the mismatch bench 6.5, the noise bench 1.6 and the three planted
 faults 8. The loop deck's stops on a too-small time step are not predictable (see below), and a
