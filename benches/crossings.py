@@ -8,7 +8,6 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -104,22 +103,7 @@ def plan_crossings(table):
 
 def load_rows(config=CONFIG, benches=BENCHES):
     """Rows of the configuration and its included limits whose figure one of the benches prints"""
-    seen = set()
-    rows = []
-    path = Path(config)
-    while path is not None:
-        if path in seen:
-            raise CrossingError(f"{path} includes itself")
-        seen.add(path)
-        try:
-            with open(path, "rb") as handle:
-                table = tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise CrossingError(f"{path} is not TOML ({error})") from None
-        rows += table.get("spec", [])
-        include = table.get("include")
-        path = ROOT / include if include else None
-
+    rows = wireload.spec_rows(config, CrossingError)
     wanted = []
     for row in rows:
         bench, _, figure = row.get("figure", "").partition(".")

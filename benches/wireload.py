@@ -74,24 +74,29 @@ def parse_figures(text, source="bench output"):
     return figures
 
 
-def load_rows(config=CONFIG, benches=BENCHES):
-    """Rows of the configuration and its included limits whose figure one of the benches prints"""
+def spec_rows(config, failure=WireloadError):
+    """Every [[spec]] row of a configuration and of the files that it includes"""
     seen = set()
     rows = []
     path = Path(config)
     while path is not None:
         if path in seen:
-            raise WireloadError(f"{path} includes itself")
+            raise failure(f"{path} includes itself")
         seen.add(path)
         try:
             with open(path, "rb") as handle:
                 table = tomllib.load(handle)
         except tomllib.TOMLDecodeError as error:
-            raise WireloadError(f"{path} is not TOML ({error})") from None
+            raise failure(f"{path} is not TOML ({error})") from None
         rows += table.get("spec", [])
         include = table.get("include")
         path = ROOT / include if include else None
+    return rows
 
+
+def load_rows(config=CONFIG, benches=BENCHES):
+    """Rows of the configuration and its included limits whose figure one of the benches prints"""
+    rows = spec_rows(config)
     wanted = []
     for row in rows:
         bench, _, figure = row.get("figure", "").partition(".")
