@@ -2,13 +2,8 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -135,14 +130,7 @@ def applies(row, crossing):
 
 def margin(row, value):
     """Distance of a figure inside its limits, negative when a limit is missed"""
-    sides = []
-    if row["min"] is not None:
-        sides.append(value - row["min"])
-    if row["max"] is not None:
-        sides.append(row["max"] - value)
-    if not sides:
-        raise CrossingError(f"row {row['name']} has no limit")
-    return min(sides)
+    return wireload.margin(row, value, CrossingError)
 
 
 def judge_rows(rows, results, crossings):
@@ -225,27 +213,14 @@ def read_run(run):
     for key, value in run.crossing.values.items():
         if not math.isclose(ran[key], value, rel_tol=1e-9):
             raise CrossingError(f"{run.label} ran at {key} {ran[key]:g}, not {value:g}")
-    stamp = run.folder / "commit.txt"
-    if not stamp.exists():
-        raise CrossingError(f"{stamp} is missing")
-    run.commit = stamp.read_text().strip()
-    path = run.folder / "figures.txt"
-    if not path.exists():
-        raise CrossingError(f"{path} is missing")
-    text = path.read_text()
-    if (run.folder / "finished").exists():
-        run.failure = None
-        figures = wireload.parse_figures(text, str(path))
-    else:
-        run.failure = wireload.failure_text(run.folder)
-        figures = wireload.parse_figures(text, str(path)) if text.strip() else {}
+    run.commit, run.failure, figures = wireload.collected(run.folder, CrossingError)
     run.cpu = f"{figures['cpu_s']:.0f}" if "cpu_s" in figures else ""
     return figures
 
 
 def command(run):
     crossing = run.crossing
-    return [sys.executable, str(ROOT / "benches" / f"{run.bench}.py"),
+    return [str(ROOT / "benches" / f"{run.bench}.py"),
             "--corner", crossing.corner, "--run-dir", str(run.folder),
             "--temp", f"{crossing.temp:g}", "--vdd", f"{crossing.vdd:g}",
             "--res-scale", f"{crossing.res_scale:g}", "--cap-scale", f"{crossing.cap_scale:g}"]
@@ -253,32 +228,12 @@ def command(run):
 
 def simulate(run):
     """One bench at one crossing, in its own folder"""
-    shutil.rmtree(run.folder, ignore_errors=True)
-    run.folder.mkdir(parents=True)
-    (run.folder / "commit.txt").write_text(wireload.commit_text() + "\n")
-
-    # Drop signoff's variables, because a bench that sees them ignores the options.
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    log(f"start {run.label} in {run.folder.relative_to(ROOT)}")
-    start = time.monotonic()
-    with open(run.folder / "figures.txt", "w") as out, open(run.folder / "bench.log", "w") as err:
-        result = subprocess.run(command(run), cwd=ROOT, env=env, stdout=out, stderr=err)
-    minutes = (time.monotonic() - start) / 60
-    if result.returncode != 0:
-        log(f"{run.label} exited {result.returncode} after {minutes:.1f} min")
-    else:
-        log(f"done {run.label} after {minutes:.1f} min")
-
-
-def run_all(runs, jobs):
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(simulate, runs))
+    wireload.launch(run.folder, run.label, command(run))
 
 
 # page
 
-def number(value):
-    return "not measured" if value is None else f"{value:.4g}"
+number = wireload.number
 
 
 def figure_lines(results, benches, crossings):
@@ -410,7 +365,7 @@ def main(argv=None):
 
     # run the benches
     if not args.tables_only:
-        run_all(runs, args.jobs)
+        wireload.run_all(runs, args.jobs, simulate)
 
     # judge the rows
     results = {(run.bench, run.crossing.name): read_run(run) for run in runs}

@@ -117,12 +117,7 @@ def carry_bands(bands=BANDS):
 
 
 def kit_include(ctx):
-    """Kit buffers, unless the netlist already holds them"""
-    if BUFFER.lower() in ctx.netlist.read_text(errors="replace").lower():
-        return ""
-    path = ctx.run_dir / "kit_cells.spice"
-    path.write_text(spice.kit_subckts(KIT_CELLS))
-    return f".include {path}\n"
+    return spice.kit_include(ctx, KIT_CELLS)
 
 
 def build_deck(ctx, runs, kit):

@@ -87,6 +87,18 @@ WIRES = "".join(f"Cw_{net} {net} vss {{cwire*cap_scale}}\n"
                 for net in ("ref", "inj_en", "pulse", "pulse_copy"))
 
 
+def code_lines(coarse, fine, vdd):
+    """Enable and codes of the DCO through kit buffers"""
+    levels = {"en": 1}
+    levels.update({f"c{bit}": (coarse >> bit) & 1 for bit in range(6)})
+    levels.update({f"f{bit}": (fine >> bit) & 1 for bit in range(7)})
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"V{name} {name}_source 0 {vdd * level:.4f}")
+        lines.append(f"Xbuffer_{name} vss vdd_source {name}_source {name} HB1xp67_ASAP7_75t_R")
+    return lines
+
+
 class Bench:
     """Decks and measurements at one corner"""
 
@@ -94,7 +106,7 @@ class Bench:
         self.ctx = ctx
         self.vdd = ctx.vdd
         self.half = ctx.vdd / 2
-        self.kit = self.kit_include()
+        self.kit = spice.kit_include(ctx, KIT_CELLS)
         self.coarse, self.fine = START_CODES
         self.target = 1 / (RATIO * REFERENCE)
         self.tag = ""
@@ -106,14 +118,6 @@ class Bench:
         self.ran_cap = None
         self.state = None
 
-    def kit_include(self):
-        text = self.ctx.netlist.read_text(errors="replace").lower()
-        if all(name.lower() in text for name in KIT_CELLS):
-            return ""
-        path = self.ctx.run_dir / "kit_cells.spice"
-        path.write_text(spice.kit_subckts(KIT_CELLS))
-        return f".include {path}\n"
-
     def head(self, title):
         lines = [spice.deck_head(self.ctx, title, includes=["dco.sp"]) + self.kit]
         lines += ["Vss vss 0 0", "Vdd vdd 0 {vdd}", "Vpulse vdd_pulse 0 {vdd}",
@@ -122,13 +126,7 @@ class Bench:
 
     def ring(self):
         """DCO with its codes through kit buffers, loaded like the loop"""
-        levels = {"en": 1}
-        levels.update({f"c{bit}": (self.coarse >> bit) & 1 for bit in range(6)})
-        levels.update({f"f{bit}": (self.fine >> bit) & 1 for bit in range(7)})
-        lines = []
-        for name, level in levels.items():
-            lines.append(f"V{name} {name}_source 0 {self.vdd * level:.4f}")
-            lines.append(f"Xbuffer_{name} vss vdd_source {name}_source {name} HB1xp67_ASAP7_75t_R")
+        lines = code_lines(self.coarse, self.fine, self.vdd)
         lines.append("Xdco vdd vss en c5 c4 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 p1 p2 p3 p4 p5 dco")
         lines.append(RING_LOADS)
         if self.state is None:

@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import tdc  # noqa: E402
+from benches.tdc import pwl  # noqa: E402
 from ringinject import measure, spice  # noqa: E402
 
 CELLS = ["tdc_taps", "tdc_trim", "tdc_dither", "tdc_stop", "tdc_flop", "dco_header", "dco_stage",
@@ -332,10 +334,6 @@ def advance_at(errors, advances, target):
 
 # decks
 
-def pwl(points):
-    return "PWL(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
-
-
 def edge_points(edges, vdd, start_level=0.0):
     """PWL corners of (time, high) edges, each EDGE long"""
     points = [(0.0, start_level)]
@@ -350,17 +348,8 @@ def edge_points(edges, vdd, start_level=0.0):
 
 
 def buffer(source, out, fins):
-    """Two inverters on the source supply, the second one of the given fins"""
-    middle = f"{out}_mid"
-    first = max(1, fins // 4)
-    return "\n".join([
-        f"Nn{middle} {middle} {source} vss vss nmos_lvt l=20n nfin={first}",
-        f"Np{middle} {middle} {source} vdd_src vdd_src pmos_lvt l=20n nfin={first}",
-        f"Nn{out} {out} {middle} vss vss nmos_lvt l=20n nfin={fins}",
-        f"Np{out} {out} {middle} vdd_src vdd_src pmos_lvt l=20n nfin={fins}",
-        f"Cw{middle} {middle} vss {{cwire*cap_scale}}",
-        f"Cw{out} {out} vss {{cwire*cap_scale}}",
-    ])
+    """The tdc bench's two-inverter buffer, with the wire load of its output"""
+    return tdc.buffer(source, out, fins) + f"\nCw{out} {out} vss {{cwire*cap_scale}}"
 
 
 def levels(vdd):
@@ -403,7 +392,7 @@ class Bench:
         self.ctx = ctx
         self.vdd = ctx.vdd
         self.jobs = jobs
-        self.kit = self.kit_include()
+        self.kit = spice.kit_include(ctx, KIT_CELLS)
         text = ctx.netlist.read_text(errors="replace")
         for name in ("tdc.sp", "dco.sp"):
             text += "\n" + (spice.ROOT / "spice" / name).read_text()
@@ -416,14 +405,6 @@ class Bench:
         self.period = None
         self.nominal_delays = None
         self.only = None
-
-    def kit_include(self):
-        text = self.ctx.netlist.read_text(errors="replace").lower()
-        if all(name.lower() in text for name in KIT_CELLS):
-            return ""
-        path = self.ctx.run_dir / "kit_cells.spice"
-        path.write_text(spice.kit_subckts(KIT_CELLS))
-        return f".include {path}\n"
 
     def run(self, deck, folder, stem):
         """ngspice in a folder of its own, so two runs can go side by side"""

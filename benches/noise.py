@@ -252,14 +252,7 @@ def dither_variance(lsb, steps=DITHER_STEPS, span=DITHER_SPAN):
 
 def code_lines(bench):
     """Codes and enable through kit buffers, as the ring of the injection bench"""
-    levels = {"en": 1}
-    levels.update({f"c{bit}": (bench.coarse >> bit) & 1 for bit in range(6)})
-    levels.update({f"f{bit}": (bench.fine >> bit) & 1 for bit in range(7)})
-    lines = []
-    for name, level in levels.items():
-        lines.append(f"V{name} {name}_source 0 {bench.vdd * level:.4f}")
-        lines.append(f"Xbuffer_{name} vss vdd_source {name}_source {name} HB1xp67_ASAP7_75t_R")
-    return lines
+    return injection.code_lines(bench.coarse, bench.fine, bench.vdd)
 
 
 def ring_lines(prefix, instance):

@@ -38,14 +38,7 @@ def far_end(time, wave, vdd):
 
 
 def kit_include(ctx):
-    """Kit cells are added here only when the cell netlist lacks them"""
-    text = ctx.netlist.read_text()
-    missing = [name for name in KIT_CELLS if f".subckt {name.lower()} " not in text.lower()]
-    if not missing:
-        return ""
-    path = ctx.run_dir / "kit_cells.spice"
-    path.write_text(spice.kit_subckts(missing))
-    return f".include {path}\n"
+    return spice.kit_include(ctx, KIT_CELLS)
 
 
 def code_sources(coarse, fine):

@@ -116,7 +116,7 @@ def load_rows(config=CONFIG, benches=BENCHES):
     return wanted
 
 
-def margin(row, value):
+def margin(row, value, failure=WireloadError):
     """Distance of a figure inside its limits, negative when a limit is missed"""
     sides = []
     if row["min"] is not None:
@@ -124,7 +124,7 @@ def margin(row, value):
     if row["max"] is not None:
         sides.append(row["max"] - value)
     if not sides:
-        raise WireloadError(f"row {row['name']} has no limit")
+        raise failure(f"row {row['name']} has no limit")
     return min(sides)
 
 
@@ -235,46 +235,56 @@ def read_run(run):
     ran = header_cwire(run.folder)
     if not math.isclose(ran, run.cwire, rel_tol=1e-9):
         raise WireloadError(f"{run.label} ran at cwire {ran:g}")
-    stamp = run.folder / "commit.txt"
+    run.commit, run.failure, figures = collected(run.folder)
+    return figures
+
+
+def collected(folder, failure=WireloadError):
+    """(commit stamp, reason the run stopped or None, figures) of a bench run in its folder"""
+    stamp = folder / "commit.txt"
     if not stamp.exists():
-        raise WireloadError(f"{stamp} is missing")
-    run.commit = stamp.read_text().strip()
-    path = run.folder / "figures.txt"
+        raise failure(f"{stamp} is missing")
+    path = folder / "figures.txt"
     if not path.exists():
-        raise WireloadError(f"{path} is missing")
+        raise failure(f"{path} is missing")
     text = path.read_text()
-    if (run.folder / "finished").exists():
-        run.failure = None
-        return parse_figures(text, str(path))
-    run.failure = failure_text(run.folder)
-    return parse_figures(text, str(path)) if text.strip() else {}
+    if (folder / "finished").exists():
+        return stamp.read_text().strip(), None, parse_figures(text, str(path))
+    figures = parse_figures(text, str(path)) if text.strip() else {}
+    return stamp.read_text().strip(), failure_text(folder), figures
+
+
+def launch(folder, label, arguments):
+    """Run a bench script with its arguments in a fresh folder, stdout kept as figures.txt"""
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "commit.txt").write_text(commit_text() + "\n")
+
+    # Drop signoff's variables, because a bench that sees them ignores its own options.
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    log(f"start {label} in {folder.relative_to(ROOT)}")
+    start = time.monotonic()
+    with open(folder / "figures.txt", "w") as out, open(folder / "bench.log", "w") as err:
+        result = subprocess.run([sys.executable, *arguments], cwd=ROOT, env=env, stdout=out,
+                                stderr=err)
+    minutes = (time.monotonic() - start) / 60
+    if result.returncode != 0:
+        log(f"{label} exited {result.returncode} after {minutes:.1f} min")
+    else:
+        log(f"done {label} after {minutes:.1f} min")
 
 
 def simulate(run):
     """One bench at one corner and cwire, in its own folder"""
-    shutil.rmtree(run.folder, ignore_errors=True)
-    run.folder.mkdir(parents=True)
-    (run.folder / "commit.txt").write_text(commit_text() + "\n")
-
-    # Drop signoff's variables, because a bench that sees them ignores --cwire.
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    command = [sys.executable, str(ROOT / "benches" / f"{run.bench}.py"), "--corner", run.corner,
-               "--run-dir", str(run.folder), "--cwire", f"{run.cwire:g}"]
-    log(f"start {run.label} in {run.folder.relative_to(ROOT)}")
-    start = time.monotonic()
-    with open(run.folder / "figures.txt", "w") as out, open(run.folder / "bench.log", "w") as err:
-        result = subprocess.run(command, cwd=ROOT, env=env, stdout=out, stderr=err)
-    minutes = (time.monotonic() - start) / 60
-    if result.returncode != 0:
-        log(f"{run.label} exited {result.returncode} after {minutes:.1f} min")
-    else:
-        log(f"done {run.label} after {minutes:.1f} min")
+    launch(run.folder, run.label,
+           [str(ROOT / "benches" / f"{run.bench}.py"), "--corner", run.corner,
+            "--run-dir", str(run.folder), "--cwire", f"{run.cwire:g}"])
 
 
-def run_all(runs, jobs):
+def run_all(runs, jobs, action=simulate):
     """Every run, at most jobs at a time, in the order given"""
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(simulate, runs))
+        list(pool.map(action, runs))
 
 
 # page

@@ -607,7 +607,7 @@ def deck_text(ctx, fits, scenario, osdi, vvp, cycles):
         "cut": fits["cut_ps"], "cut_width": CUT_WIDTH_PS, "pulse_area": PULSE_AREA_PS,
         "sample_area": SAMPLE_AREA_PS,
         "taps": " ".join(f"tap{index}={value:.4f}" for index, value in enumerate(fits["taps_ps"])),
-        "boundary": fits["setpoint_ps"] + fits.get("tdc_offset_ps", 0.0) - 3.5 * fits["dither_step_ps"],
+        "boundary": fits["setpoint_ps"] - 3.5 * fits["dither_step_ps"],
         "dither_step": fits["dither_step_ps"], "trim_step": fits["trim_step_ps"],
         "lead": LEAD_PS, "code_edge": CODE_EDGE, "step": STEP, "stop": f"{stop:.1f}p",
         **wave_parts, **source_timing(fits),

@@ -107,6 +107,17 @@ def kit_subckts(names):
     return "\n".join(out) + "\n"
 
 
+def kit_include(ctx, names):
+    """An .include of the kit cells that the context's netlist lacks, or nothing"""
+    text = Path(ctx.netlist).read_text(errors="replace").lower()
+    missing = [name for name in names if f".subckt {name.lower()} " not in text]
+    if not missing:
+        return ""
+    path = ctx.run_dir / "kit_cells.spice"
+    path.write_text(kit_subckts(missing))
+    return f".include {path}\n"
+
+
 def standalone_context(corner, temp=None, cells=(), kit_cells=(), run_dir=None, name="bench",
                        cwire=None, vdd=None, res_scale=None, cap_scale=None):
     """A context like signoff's, for runs while designing

@@ -48,7 +48,7 @@ def test_a_table_without_a_corner_fails():
 def test_the_command_carries_every_override(tmp_path):
     print("building the bench command at ff hot and low")
     words = crossings.command(crossings.Run("outbuf", HOT, tmp_path))
-    options = dict(zip(words[2::2], words[3::2]))
+    options = dict(zip(words[1::2], words[2::2]))
     assert options == {"--corner": "ff", "--run-dir": str(tmp_path), "--temp": "105",
                        "--vdd": "0.665", "--res-scale": "0.8", "--cap-scale": "0.8"}
 
