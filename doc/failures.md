@@ -696,3 +696,23 @@ untrimmed boundary's spread over the corners from 3.7 to 1.2 ps, at 2 % of LSB a
 N = 13 error (+0.39 ps), which a later attempt can weigh. A real fix needs an architecture
 choice: fewer slow stages between p5 and the flops' clock, a sixth trim bit, or the trim moved
 into the stop path.
+
+### Noise deck's operating points fell into gmin stepping
+
+The first `.noise` deck of the noise bench drove the codes through kit HB1 buffers and the
+injector gate from pulse_gen. Every operating point reported singular matrices and fell back to
+dynamic gmin stepping, 2387 iterations and 2.4 s a point, about 4 minutes for 90 runs, and adding
+rshunt=1e12 made the operating point fail outright. The `.noise` deck now holds the codes and the
+injector gate with sources, which reach the ring only through gate capacitance, and the 90 runs
+take about 5 s. The transient that measures the ISF keeps the buffers and pulse_gen.
+
+### Ring noise counted only at the pulses
+
+Passing the free ring's noise through 1 - JTF gives the output only right after each pulse. A
+white-noise ring run edge by edge through the same loop equations gave 0.58 ps against 0.385 ps,
+because every edge between pulses carries the ring's drift since the last one. Treating the whole
+correction as a step held to the next pulse then overstated flicker below 1 MHz by up to 40 times
+in rms, because the FTL corrects in a ramp over the cycle. The budget now takes the injection's
+correction as a step held for one cycle and the FTL's as a ramp, with the noise folded down from
+near multiples of the reference, and agrees with the edge-by-edge runs within 8 % in every decade
+(tests/test_noise_bench.py repeats those runs).
