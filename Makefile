@@ -95,7 +95,7 @@ test: setup
 	done
 
 # doc/datasheet.md from the last sign-off run that make test left in build/signoff
-datasheet: .venv/ok
+datasheet: .venv/ok netlists
 	$(PYTHON) -m ringinject.datasheet --run build/signoff/ringinject --out doc/datasheet.md
 
 clean:

@@ -7,11 +7,13 @@ import sys
 import tomllib
 from pathlib import Path
 
+from ringinject import area
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # where a bench's figures come from
 SOURCES = {"model": "model", "noise": "model estimate", "logic": "RTL (Icarus)",
-           "flow": "flow"}
+           "flow": "layout"}
 MIXED = {"loop.model_error_pct": "model against schematic", "loop.locked": "model and schematic",
          "loop.settle_ns": "model"}
 
@@ -159,7 +161,64 @@ def extra_tables(spec_dir):
     return lines
 
 
-def build(run_dir, config, pending_path, described=None):
+def flow_figures(spec_dir):
+    """Figures of the flow bench's run, or None when the run holds none"""
+    runs = sorted(Path(spec_dir, "flow").glob("*/command.log"))
+    if not runs:
+        return None
+    return printed_figures(runs[0])
+
+
+def area_section(spec_dir, analog):
+    """The logic's area from the flow and the analog core's estimate from its devices"""
+    lines = ["## Area", ""]
+    flow = flow_figures(spec_dir)
+    if flow is None or "area_um2" not in flow:
+        lines += ["The logic's area is not in this sign-off run, because it holds no run of bench "
+                  "flow that printed area_um2.", ""]
+    else:
+        cells = f" in {flow['cells']:.0f} cells" if "cells" in flow else ""
+        lines += [f"The logic (`ctrl`) takes {flow['area_um2']:.1f} um2 of standard cells{cells} "
+                  "after the stock OpenROAD flow (layout, bench flow of this run).", ""]
+    if analog is None:
+        lines += ["The analog core's estimate was not made.", ""]
+        return lines
+    rows, total = analog
+    lines += ["The analog core is not drawn, so its area is an estimate before layout, from its "
+              "devices at the kit's pitches (`ringinject/area.py`): each FinFET takes its fins plus "
+              "two over two gate pitches, capacitors are metal fingers at 2 fF/um2, resistors are "
+              "gate-poly strips at 500 ohm a square, and the devices fill half of the block. The "
+              "kit cells on the core's ports stand for the logic's drivers and are left out.", ""]
+    lines += rows
+    lines += ["", f"The analog core comes to about {total.total_um2():.0f} um2 (estimate, schematic).",
+              ""]
+    return lines
+
+
+def recorded_section(path):
+    """Runs outside CI, from their committed record"""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    records = tomllib.loads(path.read_text()).get("run", [])
+    if not records:
+        raise DatasheetError(f"{path} holds no [[run]]")
+    lines = ["## Runs outside CI", "",
+             "These make targets are too long for CI or sweep what CI leaves out. Their figures are "
+             f"typed from the runs named here into {path.name}.", "",
+             "| command | figure | value | source | run |", "|---|---|---|---|---|"]
+    for record in records:
+        missing = {"command", "source", "run", "figures"} - set(record)
+        if missing:
+            raise DatasheetError(f"{path}: a [[run]] lacks {sorted(missing)}")
+        for name, value in record["figures"].items():
+            lines.append(f"| `{record['command']}` | {name} | {value} | {record['source']} | "
+                         f"{record['run']} |")
+    lines.append("")
+    return lines
+
+
+def build(run_dir, config, pending_path, described=None, analog=None, recorded=None):
     run_dir = Path(run_dir)
     spec_dir = run_dir / "spec"
     rows = load_rows(config)
@@ -186,6 +245,9 @@ def build(run_dir, config, pending_path, described=None):
               "## Other figures", "",
               "These are printed by the benches in the same run and judged by no row.", ""]
     lines += extra_tables(spec_dir)
+    lines += area_section(spec_dir, analog)
+    if recorded is not None:
+        lines += recorded_section(recorded)
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -196,11 +258,14 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--describe", help="how the run was made, for the page's first lines")
+    parser.add_argument("--recorded", default="doc/recorded_runs.toml")
     args = parser.parse_args(argv)
     print(f"datasheet: reading {args.run}")
     try:
-        text = build(args.run, args.config, args.pending, args.describe)
-    except (DatasheetError, OSError, KeyError) as error:
+        print("datasheet: estimating the analog core's area from its netlists")
+        analog = area.table(area.estimate())
+        text = build(args.run, args.config, args.pending, args.describe, analog, args.recorded)
+    except (DatasheetError, area.AreaError, OSError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)

@@ -2,7 +2,7 @@
 
 import pytest
 
-from ringinject import datasheet
+from ringinject import area, datasheet
 
 CONFIG = """\
 [[spec]]
@@ -71,3 +71,43 @@ def test_row_in_no_configuration_fails(tmp_path):
     run, config = write_run(tmp_path, TABLE.replace("Far-end edge", "Near-end edge"))
     with pytest.raises(datasheet.DatasheetError, match="no configuration"):
         datasheet.build(run, config, tmp_path / "none")
+
+
+def analog_estimate():
+    totals = area.Totals(fins=10, devices=2, farads=2e-15)
+    return area.table({"dco": totals})
+
+
+def test_area_from_flow_and_devices(tmp_path):
+    run, config = write_run(tmp_path)
+    flow = run / "spec" / "flow" / "tt"
+    flow.mkdir(parents=True)
+    (flow / "command.log").write_text("[flow] routing\ncells = 812\narea_um2 = 95.25\n")
+    text = datasheet.build(run, config, tmp_path / "none", analog=analog_estimate())
+    assert "takes 95.2 um2 of standard cells in 812 cells" in text
+    assert "| dco | 2 | 10 | 2.0 |" in text
+
+
+def test_area_without_flow_says_so(tmp_path):
+    run, config = write_run(tmp_path)
+    text = datasheet.build(run, config, tmp_path / "none", analog=analog_estimate())
+    assert "holds no run of bench flow" in text
+
+
+def test_recorded_runs(tmp_path):
+    run, config = write_run(tmp_path)
+    records = tmp_path / "runs.toml"
+    records.write_text('[[run]]\ncommand = "make noise"\nsource = "estimate"\nrun = "build/runs/x"\n'
+                       'figures = { jitter_ps = "0.66 ps" }\n')
+    text = datasheet.build(run, config, tmp_path / "none", recorded=records)
+    assert "| `make noise` | jitter_ps | 0.66 ps | estimate | build/runs/x |" in text
+
+
+def test_recorded_run_without_its_run_fails(tmp_path):
+    run, config = write_run(tmp_path)
+    records = tmp_path / "runs.toml"
+    records.write_text('[[run]]\ncommand = "make noise"\nsource = "estimate"\nfigures = { a = "1" }\n')
+    with pytest.raises(datasheet.DatasheetError, match="lacks"):
+        datasheet.build(run, config, tmp_path / "none", recorded=records)
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.build(run, config, tmp_path / "none", recorded=tmp_path / "absent.toml")
