@@ -463,6 +463,19 @@ resistance, so the earlier reading of these warnings as floating internal nodes 
 No circuit fix is found. The runner's rerun at half the cap stays the workaround, and the item
 stays on the pending list.
 
+### The too-small time step comes from the kit model's gate tunnelling current
+
+A later search found the cause in the device model, not in the circuit. An injection fit deck of
+the loop bench at ff (2 ps cap) stops 42 ps after each reference edge, every time at the same
+instant, with a step of 2.5e-24 s and trouble at an internal node of the kit buffer on the DCO
+enable, whose input stage sits at zero drain-to-source voltage. The stop stays with gmin up to
+1e-9 S, abstol up to 1e-8 A, vntol, reltol, chgtol, trtol, rshunt, pivtol and Gear
+integration. It goes away with a copy of the ff model card that sets igcmod = 0, which turns off
+the gate-to-channel tunnelling current, and the same copy also clears three stopping runs of the
+three-inverter slvt chain (caps 3.3, 3.7 and 4.6 ps). Setting gidlmod or bulkmod to 0 changes
+nothing (runs build/runs/lead_ts). The kit's model is used as delivered, so nothing in the
+project can remove the stops. The runner's reruns at 0.8 of the cap stay the workaround.
+
 ### Halving the cap doubled the cost of a stopped run
 
 The runner reran a deck that stopped on a too-small time step at half its cap, so a loop deck
