@@ -2,6 +2,7 @@
 """Noise budget bench"""
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import injection  # noqa: E402
-from ringinject import measure, model, spice  # noqa: E402
+from ringinject import measure, model, plots, spice  # noqa: E402
 
 CELLS = injection.CELLS
 KIT_CELLS = injection.KIT_CELLS
@@ -438,28 +439,16 @@ def fine_step(bench):
     return NDIV * (moved - period) / (other - tuned), period
 
 
-def plot(frequency, parts, free, label):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
-    axes.semilogx(frequency, phase_noise_dbc(free), "--", color="0.6", label="free ring")
-    for index, (name, psd) in enumerate(parts.items()):
-        axes.semilogx(frequency, phase_noise_dbc(psd), ":" if index == 3 else "-", label=name)
-    axes.semilogx(frequency, phase_noise_dbc(sum(parts.values())), "k", lw=2, label="total")
-    axes.set_ylim(-170, -70)
-    axes.set_xlabel("offset frequency (Hz)")
-    axes.set_ylabel("L(f) at 4.0 GHz (dBc/Hz)")
-    axes.set_title(f"noise by source, estimate from the schematic, {label}", fontsize=9)
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    PLOT.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(PLOT)
-    plt.close(figure)
-    spice.log(f"phase noise by source written to {PLOT}")
+def write_plot_data(run_dir, frequency, parts, free, label):
+    """Phase noise by source in dBc/Hz, for the datasheet's plot"""
+    data = {"label": label, "frequency_hz": [float(value) for value in frequency],
+            "free_dbc": [float(value) for value in phase_noise_dbc(free)],
+            "parts_dbc": {name: [float(value) for value in phase_noise_dbc(psd)]
+                          for name, psd in parts.items()},
+            "total_dbc": [float(value) for value in phase_noise_dbc(sum(parts.values()))]}
+    path = Path(run_dir) / "phase_noise.json"
+    path.write_text(json.dumps(data))
+    return data
 
 
 def main():
@@ -537,8 +526,10 @@ def main():
         "TDC dither": sampled_psd(dither_variance(lsb)) * transfer["reading"],
         "fine steps": sampled_psd(slip ** 2 / 12) * transfer["slip"],
     }
+    data = write_plot_data(ctx.run_dir, frequency, parts, free, ctx.label)
     if options.plot:
-        plot(frequency, parts, free, ctx.label)
+        plots.phase_noise(data, PLOT)
+        spice.log(f"phase noise by source written to {PLOT}")
     rms = {name: integrated_rms(frequency, psd) for name, psd in parts.items()}
     jitter = integrated_rms(frequency, sum(parts.values()))
     one_mhz = phase_noise_dbc(timing_psd(1e6, white_total, flicker_total))

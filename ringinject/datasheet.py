@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from ringinject import area
+from ringinject import area, plots
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -64,7 +64,7 @@ the logic's own driver or input.
 | cl5..cl0, fl6..fl0 | in | coarse and fine codes |
 | nl4..nl0, cal16l, cel | in | divide ratio, divide-by-16 and count enable |
 | injl, drstl | in | injection enable and divider reset |
-| dl4..dl0, ul2..ul0 | in | TDC start-delay trim and dither codes |
+| dl5..dl0, ul2..ul0 | in | TDC start-delay trim and dither codes |
 | tl7..tl0 | out | TDC thermometer word |
 | ql3..ql0, cntl | out | divider state and count clock (the window) |
 | clk_out | out | output clock into the clock-tree stub |
@@ -218,7 +218,28 @@ def recorded_section(path):
     return lines
 
 
-def build(run_dir, config, pending_path, described=None, analog=None, recorded=None):
+# plots drawn from the data that benches leave in their run folders
+PLOTS = [("phase noise by source", "noise/tt/phase_noise.json", plots.PHASE_NOISE_KEYS,
+          plots.phase_noise, "noise_by_source.png")]
+
+
+def plot_section(spec_dir, img_dir):
+    """Draw every plot whose data the run holds, and say which were not drawn"""
+    if img_dir is None:
+        return []
+    lines = ["## Plots", ""]
+    for title, data_path, keys, draw, name in PLOTS:
+        source = Path(spec_dir, data_path)
+        if not source.is_file():
+            lines += [f"The {title} is not drawn, because this run holds no {data_path}.", ""]
+            continue
+        out = Path(img_dir) / name
+        draw(plots.read(source, keys), out)
+        lines += [f"![{title}](img/{name})", "", f"The {title}, drawn from {data_path}.", ""]
+    return lines
+
+
+def build(run_dir, config, pending_path, described=None, analog=None, recorded=None, img_dir=None):
     run_dir = Path(run_dir)
     spec_dir = run_dir / "spec"
     rows = load_rows(config)
@@ -246,6 +267,7 @@ def build(run_dir, config, pending_path, described=None, analog=None, recorded=N
               "These are printed by the benches in the same run and judged by no row.", ""]
     lines += extra_tables(spec_dir)
     lines += area_section(spec_dir, analog)
+    lines += plot_section(spec_dir, img_dir)
     if recorded is not None:
         lines += recorded_section(recorded)
     return "\n".join(lines).rstrip() + "\n"
@@ -259,13 +281,15 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--describe", help="how the run was made, for the page's first lines")
     parser.add_argument("--recorded", default="doc/recorded_runs.toml")
+    parser.add_argument("--img", default="doc/img", help="folder for the plots")
     args = parser.parse_args(argv)
     print(f"datasheet: reading {args.run}")
     try:
         print("datasheet: estimating the analog core's area from its netlists")
         analog = area.table(area.estimate())
-        text = build(args.run, args.config, args.pending, args.describe, analog, args.recorded)
-    except (DatasheetError, area.AreaError, OSError, KeyError) as error:
+        text = build(args.run, args.config, args.pending, args.describe, analog, args.recorded,
+                     args.img)
+    except (DatasheetError, area.AreaError, plots.PlotError, OSError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)

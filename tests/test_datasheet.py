@@ -1,8 +1,10 @@
 """Datasheet generator"""
 
+import json
+
 import pytest
 
-from ringinject import area, datasheet
+from ringinject import area, datasheet, plots
 
 CONFIG = """\
 [[spec]]
@@ -111,3 +113,36 @@ def test_recorded_run_without_its_run_fails(tmp_path):
         datasheet.build(run, config, tmp_path / "none", recorded=records)
     with pytest.raises(datasheet.DatasheetError, match="missing"):
         datasheet.build(run, config, tmp_path / "none", recorded=tmp_path / "absent.toml")
+
+
+def noise_data():
+    return {"label": "tt", "frequency_hz": [1e4, 1e6, 1e8], "free_dbc": [-60, -85, -125],
+            "parts_dbc": {"ring white": [-130, -120, -140]}, "total_dbc": [-129, -119, -139]}
+
+
+def test_plots_drawn_from_run_data(tmp_path):
+    run, config = write_run(tmp_path)
+    noise = run / "spec" / "noise" / "tt"
+    noise.mkdir(parents=True)
+    (noise / "phase_noise.json").write_text(json.dumps(noise_data()))
+    text = datasheet.build(run, config, tmp_path / "none", img_dir=tmp_path / "img")
+    assert (tmp_path / "img" / "noise_by_source.png").stat().st_size > 1000
+    assert "![phase noise by source](img/noise_by_source.png)" in text
+
+
+def test_plot_without_data_says_so(tmp_path):
+    run, config = write_run(tmp_path)
+    text = datasheet.build(run, config, tmp_path / "none", img_dir=tmp_path / "img")
+    assert "is not drawn, because this run holds no noise/tt/phase_noise.json" in text
+
+
+def test_plot_data_garbled_or_short_fails(tmp_path):
+    path = tmp_path / "phase_noise.json"
+    path.write_text("{not json")
+    with pytest.raises(plots.PlotError):
+        plots.read(path, plots.PHASE_NOISE_KEYS)
+    data = noise_data()
+    del data["total_dbc"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(plots.PlotError, match="total_dbc"):
+        plots.read(path, plots.PHASE_NOISE_KEYS)
