@@ -484,6 +484,17 @@ run build/runs/loop_tt of a clone). Whether a deck stops depends on its step his
 its cap (6 of 21 caps between 1.5 and 2.5 ps stopped the TDC idle deck at ff), so the runner now
 tries 0.8, 0.64, 0.5 and 0.25 of the deck's cap in turn.
 
+### Restoring trtol in the loop deck saved no CPU
+
+ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, so the loop deck with its
+`d_cosim` logic runs under a tighter truncation-error control than the block benches that the
+model is fitted to. With `set xtrtol=7` the loop bench at tt (clones of commit de5105e, runs
+/tmp/xt_7 and /tmp/xt_base) took 800 against 816 CPU s, and its figures moved by at most 0.3
+percentage points of phase-step error, 0.05 dB of spur and 0.04 ps of e. The 3.2 ps step cap, not
+the truncation error, sets the deck's step, so the option was not taken. At ss it left e at
+-1.36 to -1.04 ps and the phase-step error at 44 %, so the tighter control in the loop deck is
+not what holds e above the fitted e* there.
+
 ## Planted fault failures
 
 ### Injector fault patched a schematic that nothing rebuilt
