@@ -9,7 +9,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: setup netlists rtl loop dco-bench bench logic model noise dco-sweep wireload crossings test datasheet clean
+.PHONY: setup netlists rtl loop loop-multi dco-bench bench logic flow model noise dco-sweep wireload crossings test datasheet clean
 
 # Run one bench through signoff sim, which prints the figures and the rows and exits 1 when a row
 # is unmet or not measured yet. The target fails only when a run of the bench did not finish
@@ -48,12 +48,22 @@ build/rtl/loop_harness.vvp: $(RTL) benches/loop_harness.sv
 loop: setup
 	$(call sim_bench,loop,--at full=1)
 
+# CI's run in lock on transistors at tt with multiphase injection, outside CI
+loop-multi: setup
+	@mkdir -p build/runs
+	$(PYTHON) benches/loop.py --multi --corner tt --run-dir build/runs/loop_multi_tt | tee build/runs/loop_multi_tt.out
+	@grep -E '^(locked|spur_dbc|power_mw) = ' build/runs/loop_multi_tt.out
+
 dco-bench: setup
 	$(call sim_bench,dco)
 
 # the logic bench closed around the loop equations (no corners)
 logic: setup
 	$(call sim_bench,logic)
+
+# the logic through the stock OpenROAD flow, timed at the kit's slow and fast corners (no corners)
+flow: .venv/ok
+	$(call sim_bench,flow)
 
 # the loop model at one corner, N = 13, 16 and 19
 model: setup

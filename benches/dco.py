@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import injection  # noqa: E402
 from ringinject import measure, spice  # noqa: E402
 
-CELLS = ["dco_header", "dco_stage", "dco_fine", "pulse_gen", "inj_nmos", "retime_ff"]
+CELLS = ["dco_header", "dco_stage", "dco_fine", "pulse_gen", "inj_nmos", "multi_start", "multi_pulse",
+         "multi_nmos", "retime_ff"]
 KIT_CELLS = ["HB1xp67_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 BUFFER = "HB1xp67_ASAP7_75t_R"
 BANDS = 64
@@ -39,7 +40,7 @@ SHIFTS = 16
 A_STAR = 4.5e-12
 
 # GAIN_TARGET carries 8 fraction bits and FLL_SLOW is the aim in units of 2^-16
-GAIN_TARGET = 1260
+GAIN_TARGET = 1050
 FLL_SLOW = round(A_STAR * FREF * 2**16)
 
 # Lock range at N = 16, run at one temperature a corner: the one of the rows' temperatures
@@ -51,6 +52,11 @@ LOCK_STEP = "4p"
 # Sweeps of the lag a reference cycle, as shares of Dtau1 at the first and last cycle, and cycles
 SLOW_SWEEP = (0.95, 1.6, 6)
 FAST_SWEEP = (0.07, -0.07, 4)
+
+# Multiphase injection takes the fast edge of the single-node sweep, searches its largest advance
+# from 5 ps beyond the single-node one with one refinement, and sweeps the slow side faster.
+MULTI_AIMS_PS = (5.0, -5.0, -15.0)
+MULTI_SLOW_SWEEP = (0.6, 1.2, 6)
 
 # The fast sweep's first pulse lands where one pulse gives back more than the first lag (about
 # 9 ps at 5 ps at every corner), and the error walks down from there.
@@ -64,10 +70,17 @@ SCHEDULE_PERIODS = 9
 # the injection bench, so its latency holds. It has no breakpoints.
 SHARPNESS = 100
 
-# ring-node stand-ins for inj_nmos, the window clock, outbuf, divider and TDC replica
+# Multiphase injection: one injector on every node, so the reference predicts five times the range
+INJECTORS = 5
+
+# ring-node stand-ins for the injectors, the window clock, outbuf, divider and TDC replica
 STANDINS = """
 Vload vddl 0 {vdd}
 Ninj p1 0 0 0 nmos_lvt l=20n nfin=24
+Ninj_p2 p2 0 0 0 nmos_slvt l=20n nfin=12
+Ninj_p3 p3 0 0 0 nmos_slvt l=20n nfin=12
+Ninj_p4 p4 0 0 0 nmos_slvt l=20n nfin=12
+Ninj_p5 p5 0 0 0 nmos_slvt l=20n nfin=12
 Nwin_n win_clk p2 0 0 nmos_lvt l=20n nfin=2
 Nwin_p win_clk p2 vddl vddl pmos_lvt l=20n nfin=2
 Nout_n out_in p3 0 0 nmos_lvt l=20n nfin=4
@@ -591,6 +604,30 @@ def lock_range(ctx, coarse, fine):
     spice.figure("lock_range_mhz", measured / 1e6)
     spice.figure("lock_range_theory_mhz", theory / 1e6)
     spice.figure("lock_range_ratio", measured / theory)
+
+    # The fast edge lies at the first lag below zero in both modes, because every injector pulls
+    # down, so multiphase injection runs the largest advance and the slow sweep alone.
+    bench.mode, bench.tag = 1, "multi_"
+    aims = [best[0] * 1e12 + offset for offset in MULTI_AIMS_PS]
+    best, valid = injection.largest_advance(bench, [], aims=aims, refine=1)
+    dtau = best[1]
+    spice.log(f"multiphase: largest advance {dtau * 1e12:.2f} ps at e {best[0] * 1e12:.1f} ps")
+    start, end, cycles = MULTI_SLOW_SWEEP
+    aim = aim_for_lag(valid, start * dtau)
+    spice.log(f"multiphase slow sweep: lag {start * dtau * 1e12:.1f} to {end * dtau * 1e12:.1f} ps "
+              f"over {cycles} cycles, first pulse at e {aim * 1e12:.1f} ps")
+    lag, advance, held = sweep_run(bench, "sweep_slow", natural, period, (start * dtau, end * dtau), cycles,
+                                   aim, step)
+    slow = sweep_edge(lag, advance, held, "slow")
+    spice.log(f"multiphase: held from a lag of {edges['fast'] * 1e12:.2f} ps to {slow * 1e12:.2f} ps a cycle")
+    bench.mode, bench.tag = 0, ""
+
+    multi = free_running_span(edges["fast"], slow, LOCK_NDIV)
+    spice.figure("dtau_multi_ps", dtau * 1e12)
+    spice.figure("lock_range_multi_mhz", multi / 1e6)
+    spice.figure("lock_range_multi_theory_mhz", INJECTORS * theory / 1e6)
+    spice.figure("lock_range_multi_ratio", multi / (INJECTORS * theory))
+    spice.figure("lock_range_multi_gain", multi / measured)
 
 
 def main():

@@ -8,7 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ringinject import measure, spice  # noqa: E402
 
-CELLS = ["pulse_gen", "inj_nmos", "dco_header", "dco_stage", "dco_fine", "retime_ff"]
+CELLS = ["pulse_gen", "inj_nmos", "multi_start", "multi_pulse", "multi_nmos", "dco_header", "dco_stage",
+         "dco_fine", "retime_ff"]
 KIT_CELLS = ["BUFx4_ASAP7_75t_R", "HB1xp67_ASAP7_75t_R"]
 REFERENCE = 250e6
 RATIO = 16
@@ -84,7 +85,16 @@ Ctap tap_out vss {1f*cap_scale}
 """
 
 WIRES = "".join(f"Cw_{net} {net} vss {{cwire*cap_scale}}\n"
-                for net in ("ref", "inj_en", "pulse", "pulse_copy"))
+                for net in ("ref", "inj_en", "mode", "pulse", "pulse_copy"))
+
+# In the default mode the replica line is quiet, so only the parts that load ref and the ring are
+# run: the line's first stage and the later injectors' drains. This halves the deck.
+QUIET = ["Xstart vdd_pulse vss vdd_pulse ref inj_en mode c5 c4 c3 c2 c1 c0 line1 multi_start",
+         "Cw_line1 line1 vss {cwire*cap_scale}"]
+LINE_SETTLE = 4.2e-9
+
+# Multiphase injection: the later pulses by ring node, in the order of the ring's falls
+TAPS = {"p3": "xmulti.pulse3", "p5": "xmulti.pulse5", "p2": "xmulti.pulse2", "p4": "xmulti.pulse4"}
 
 
 def code_lines(coarse, fine, vdd):
@@ -117,9 +127,15 @@ class Bench:
         self.schedules = {}
         self.ran_cap = None
         self.state = None
+        self.line_state = None
+        self.node_falls = None
+
+        # Injection mode: 0 pulses p1 alone, 1 pulses every ring node. A caller such as the loop
+        # bench can start every bench in multiphase mode through the context.
+        self.mode = int(ctx.extra.get("injection_mode", 0))
 
     def head(self, title):
-        lines = [spice.deck_head(self.ctx, title, includes=["dco.sp"]) + self.kit]
+        lines = [spice.deck_head(self.ctx, title, includes=["dco.sp", "inject.sp"]) + self.kit]
         lines += ["Vss vss 0 0", "Vdd vdd 0 {vdd}", "Vpulse vdd_pulse 0 {vdd}",
                   "Vload vdd_load 0 {vdd}", "Vsource vdd_source 0 {vdd}"]
         return lines
@@ -135,15 +151,52 @@ class Bench:
             lines += [f".ic {name}={value:.6g}" for name, value in self.state.items()]
         return lines
 
-    def injection(self, ref_source, enable_source, node="p1"):
-        """pulse_gen and inj_nmos fed through kit buffers"""
-        return [f"Vref ref_source 0 {ref_source}",
-                "Xbuffer_ref vss vdd_source ref_source ref BUFx4_ASAP7_75t_R",
-                f"Venable inj_en_source 0 {enable_source}",
-                "Xbuffer_inj_en vss vdd_source inj_en_source inj_en HB1xp67_ASAP7_75t_R",
-                "Xpulse vdd_pulse vss ref inj_en pulse pulse_copy pulse_gen",
-                f"Xinject vdd vss pulse {node} inj_nmos",
-                COPY_LOADS, WIRES]
+    def injection(self, ref_source, enable_source, node=None):
+        """The injectors in the bench's mode, fed through kit buffers, on the ring or on one node"""
+        lines = [f"Vref ref_source 0 {ref_source}",
+                 "Xbuffer_ref vss vdd_source ref_source ref BUFx4_ASAP7_75t_R",
+                 f"Venable inj_en_source 0 {enable_source}",
+                 "Xbuffer_inj_en vss vdd_source inj_en_source inj_en HB1xp67_ASAP7_75t_R",
+                 f"Vmode mode_source 0 {self.vdd * self.mode:.4f}",
+                 "Xbuffer_mode vss vdd_source mode_source mode HB1xp67_ASAP7_75t_R"]
+
+        # the line's codes, where no ring brings them and the line runs
+        nodes = ["p1", "p2", "p3", "p4", "p5"] if node is None else [node] * 5
+        if node is not None and self.mode == 1:
+            lines += [line for line in code_lines(self.coarse, self.fine, self.vdd)
+                      if line.split()[0] not in ("Ven", "Xbuffer_en")]
+        lines += ["Xpulse vdd_pulse vss ref inj_en pulse pulse_copy pulse_gen",
+                  f"Xinject vdd vss pulse {nodes[0]} inj_nmos"]
+        if self.mode == 1:
+            lines.append(f"Xmulti vdd_pulse vss ref inj_en mode c5 c4 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 "
+                         f"{' '.join(nodes[1:])} inject_multi")
+            if node is None:
+                lines += [f".ic {name}={value:.6g}" for name, value in self.settle_line().items()]
+        else:
+            # an idle deck ties the quiet stage's codes low, which spares the code buffers
+            start = QUIET if node is None else [line.replace(" c5 c4 c3 c2 c1 c0 ", " vss" * 6 + " ")
+                                                for line in QUIET]
+            lines += start + [f"Xinject_{ring} vdd vss vss {name} multi_nmos"
+                              for ring, name in zip(("p2", "p3", "p4", "p5"), nodes[1:])]
+        return lines + [COPY_LOADS, WIRES]
+
+    def settle_line(self):
+        """Node voltages of the replica line 4 ns after a burst, as it idles between bursts in lock
+
+        After a restart from uic, with the line's inner nodes at 0 V, the first burst runs up to
+        10 ps a stage pair slow, so every multiphase run on the ring starts the line from this state.
+        """
+        if self.line_state is None:
+            lines = self.head("* injection bench, replica line settling")
+            lines += self.injection(self.ref_pulse(0.2e-9), f"{self.vdd}", node="idle")
+            lines.append("Vidle idle 0 {vdd}")
+            data = self.simulate(lines, "line_settle", LINE_SETTLE, [], start=LINE_SETTLE - 0.1e-9,
+                                 step=FREE_STEP)
+            self.line_state = {name: value for name, value in self.final_state(data).items()
+                               if name.startswith("v(xmulti.")}
+            spice.log(f"replica line settled at c {self.coarse} f {self.fine}, "
+                      f"{len(self.line_state)} node voltages")
+        return self.line_state
 
     def ref_pulse(self, rise):
         return f"PULSE(0 {self.vdd} {rise - EDGE / 2:.6e} {EDGE:g} {EDGE:g} 2n 4n)"
@@ -173,6 +226,7 @@ class Bench:
     def free_run(self, stem, keep_state=False):
         """Period of a ring started cold, optionally keeping its final node voltages"""
         self.state = None
+        self.line_state = None
         lines = self.head(f"* injection bench, free ring c {self.coarse} f {self.fine}")
         lines += self.ring()
         lines += self.injection("0", "0")
@@ -226,6 +280,7 @@ class Bench:
         self.target = target
         self.tag = f"n{ratio}_"
         self.state = None
+        self.line_state = None
 
     def settle(self):
         """Free run from the fine tuning run's end whose final node voltages start every later run
@@ -249,7 +304,11 @@ class Bench:
     # enable sequence without the ring
 
     def enable_run(self):
-        """Enable raised while ref is high and dropped inside the pulse: one whole pulse only"""
+        """Enable raised while ref is high and dropped inside the pulse: one whole pulse only
+
+        In multiphase mode every later pulse must come once too, in the same reference cycle.
+        """
+        multi = self.mode == 1
         lines = self.head("* injection bench, enable sequence")
         first = 0.2e-9
         rise_enable = first + 0.8e-9
@@ -259,8 +318,9 @@ class Bench:
         lines += self.injection(self.ref_pulse(first), enable, node="idle")
         lines.append("Vidle idle 0 {vdd}")
         stop = first + 8.2e-9
-        data = self.simulate(lines, "enable", stop,
-                             ["v(ref)", "v(pulse)", "v(pulse_copy)", "i(vpulse)"])
+        taps = [f"v({name})" for name in TAPS.values()] if multi else []
+        data = self.simulate(lines, "enable_multi" if multi else "enable", stop,
+                             ["v(ref)", "v(pulse)", "v(pulse_copy)", "i(vpulse)"] + taps)
         rises = self.crossings(data, "pulse", "rise")
         falls = self.crossings(data, "pulse", "fall")
         copies = self.crossings(data, "pulse_copy", "rise")
@@ -273,9 +333,20 @@ class Bench:
             raise spice.SimulationError(f"expected pulse_copy on all 3 ref edges, saw {copies.size}")
         if not np.all(copy_falls[:2] > ref_falls[:2]):
             raise spice.SimulationError("pulse_copy fell before ref")
-        self.latency = rises[0] - (first + 4e-9)
-        spice.log(f"one pulse, {(falls[0] - rises[0]) * 1e12:.1f} ps wide on an idle node, "
-                  f"{(rises[0] - ref_rises[1]) * 1e12:.1f} ps after ref")
+
+        # every later pulse once, within a period of the first
+        for node, name in TAPS.items() if multi else ():
+            later = self.crossings(data, name, "rise")
+            if later.size != 1 or not rises[0] < later[0] < rises[0] + 1.2 / (RATIO * REFERENCE):
+                raise spice.SimulationError(f"expected one pulse on {node} after the first, saw {later.size}")
+        if multi:
+            spice.log("one pulse on every ring node in the armed cycle")
+
+        # keep a latency that the set-point runs have already corrected
+        if not multi or self.latency is None:
+            self.latency = rises[0] - (first + 4e-9)
+            spice.log(f"one pulse, {(falls[0] - rises[0]) * 1e12:.1f} ps wide on an idle node, "
+                      f"{(rises[0] - ref_rises[1]) * 1e12:.1f} ps after ref")
         self.setup_runs(falls[0] - rises[0])
 
         # take one whole reference period holding the pulse
@@ -283,9 +354,10 @@ class Bench:
         return measure.mean_power(data["time"], data["i(vpulse)"], self.vdd, *window)
 
     def setup_runs(self, width):
-        """inj_en changed SETUP before the ref edge must give a whole pulse or none"""
+        """inj_en changed SETUP before the ref edge must give a whole pulse or none, on every node"""
         edge = 0.3e-9
         change = edge - SETUP
+        names = ["pulse"] + (list(TAPS.values()) if self.mode == 1 else [])
         for rising in (True, False):
             before, after = (0, self.vdd) if rising else (self.vdd, 0)
             enable = (f"PWL(0 {before} {change - EDGE / 2:.6e} {before} "
@@ -293,15 +365,18 @@ class Bench:
             lines = self.head("* injection bench, enable setup")
             lines += self.injection(self.ref_pulse(edge), enable, node="idle")
             lines.append("Vidle idle 0 {vdd}")
-            stem = "setup_rise" if rising else "setup_fall"
-            data = self.simulate(lines, stem, edge + 0.15e-9, ["v(pulse)"])
-            rises = self.crossings(data, "pulse", "rise")
-            falls = self.crossings(data, "pulse", "fall")
-            peak = data["v(pulse)"][data["time"] > START_SKIP].max()
-            if rising and (rises.size != 1 or falls.size != 1 or falls[0] - rises[0] < 0.95 * width):
-                raise spice.SimulationError(f"inj_en raised {SETUP * 1e12:.0f} ps before ref gave no whole pulse")
-            if not rising and peak > 0.1 * self.vdd:
-                raise spice.SimulationError(f"inj_en dropped {SETUP * 1e12:.0f} ps before ref left a runt")
+            stem = ("setup_rise" if rising else "setup_fall") + ("_multi" if self.mode == 1 else "")
+            data = self.simulate(lines, stem, edge + 0.4e-9, [f"v({name})" for name in names])
+            for name in names:
+                rises = self.crossings(data, name, "rise")
+                falls = self.crossings(data, name, "fall")
+                peak = data[f"v({name})"][data["time"] > START_SKIP].max()
+                if rising and (rises.size != 1 or falls.size != 1 or falls[0] - rises[0] < 0.95 * width):
+                    raise spice.SimulationError(f"inj_en raised {SETUP * 1e12:.0f} ps before ref gave no "
+                                                f"whole pulse on {name}")
+                if not rising and peak > 0.1 * self.vdd:
+                    raise spice.SimulationError(f"inj_en dropped {SETUP * 1e12:.0f} ps before ref left a runt "
+                                                f"on {name}")
         spice.log(f"inj_en changed {SETUP * 1e12:.0f} ps before ref gives a whole pulse or none")
 
     # one injection into the running ring
@@ -317,7 +392,8 @@ class Bench:
         lines += self.ring()
         lines += self.injection(self.ref_pulse(rise), f"{self.vdd}")
         stop = natural + TAIL_PERIODS * self.period
-        data = self.simulate(lines, stem, stop, ["v(p1)", "v(p5)", "v(pulse)", "v(pulse_copy)"])
+        taps = [f"v({name})" for name in TAPS.values()] if self.mode == 1 else []
+        data = self.simulate(lines, stem, stop, ["v(p1)", "v(p5)", "v(pulse)", "v(pulse_copy)"] + taps)
         schedule, period = self.schedule_at(self.ran_cap)
 
         pulse_rise = self.crossings(data, "pulse", "rise")
@@ -349,6 +425,21 @@ class Bench:
         edges = {"width": pulse_fall[0] - t0, "copy": copy_rise[copy_rise > t0 - 50e-12][0] - t0}
         spice.log(f"{self.tag}{stem}: e {error * 1e12:6.2f} ps, advance {advances.mean() * 1e12:6.2f} ps "
                   f"(cycles {' '.join(f'{a * 1e12:.2f}' for a in advances)})")
+
+        # time the later pulses against their own nodes' natural falls
+        if self.mode == 1:
+            rises, widths = {}, {}
+            for node, name in TAPS.items():
+                up = self.crossings(data, name, "rise")
+                down = self.crossings(data, name, "fall")
+                if up.size != 1 or down.size != 1:
+                    raise spice.SimulationError(f"expected one pulse on {node} in {stem}, saw {up.size}")
+                rises[node], widths[node] = up[0], down[0] - up[0]
+            edges["offsets"] = tap_offsets(t0, error, rises, self.node_falls)
+            edges["widths"] = widths
+            spice.log(f"{self.tag}{stem}: later pulses "
+                      + ", ".join(f"{node} {edges['offsets'][node] * 1e12:+.2f} ps early, "
+                                  f"{widths[node] * 1e12:.1f} ps wide" for node in TAPS))
         return error, float(advances.mean()), edges
 
     def schedule_run(self, step=MAX_STEP):
@@ -358,7 +449,7 @@ class Bench:
         lines += self.injection("0", f"{self.vdd}")
         stop = START_SKIP + (LEAD_PERIODS + 1 + TAIL_PERIODS + 1) * self.target * 1.02
         stem = "schedule" if step == MAX_STEP else f"schedule_{step}"
-        data = self.simulate(lines, stem, stop, ["v(p1)"], step=step)
+        data = self.simulate(lines, stem, stop, [f"v(p{node})" for node in range(1, 6)], step=step)
         falls = self.crossings(data, "p1", "fall")
         if falls.size < 3:
             raise spice.SimulationError(f"the schedule holds only {falls.size} p1 falls")
@@ -367,6 +458,7 @@ class Bench:
         if step == MAX_STEP:
             self.schedules = {self.ran_cap: (falls, period)}
             self.schedule, self.period = falls, period
+            self.node_falls = {f"p{node}": self.crossings(data, f"p{node}", "fall") for node in range(1, 6)}
         spice.log(f"{self.tag}schedule at {1e-9 / period:.4f} GHz, {self.ran_cap / 1e3:g} ps step cap")
 
     def schedule_at(self, cap):
@@ -414,6 +506,39 @@ def window_slope(errors, advances, centre, half_width, min_points=MIN_POINTS):
     return float(slope), float(level), count
 
 
+def tap_offsets(first, error, rises, natural):
+    """How early each later pulse comes against its own node's natural fall, beyond the first pulse
+
+    first is the rise of the first pulse and error its timing error on p1. rises maps each later
+    node to its pulse rise and natural maps every node, p1 included, to the falls of the free ring.
+    A positive offset means the pulse comes earlier in its node's fall than the first one in p1's.
+    """
+    if not (np.isfinite(first) and np.isfinite(error)):
+        raise ValueError("the first pulse has no time or no timing error")
+    if natural is None or "p1" not in natural:
+        raise ValueError("no natural falls of p1")
+    p1_falls = np.asarray(natural["p1"], dtype=float)
+    if p1_falls.size == 0:
+        raise ValueError("no natural falls of p1")
+    own = p1_falls[np.argmin(np.abs(p1_falls - (first + error)))]
+    offsets = {}
+    for node, rise in rises.items():
+        falls = np.asarray(natural.get(node, []), dtype=float)
+        after = falls[falls > own]
+        if after.size == 0 or not np.isfinite(rise):
+            raise ValueError(f"no natural fall of {node} after the one of p1")
+        offsets[node] = float((after[0] - rise) - (own - first))
+    return offsets
+
+
+def worst_offset(offsets):
+    """The offset furthest from zero, with its sign"""
+    values = np.asarray(list(offsets.values()), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("the offsets must be a non-empty set of numbers")
+    return float(values[np.argmax(np.abs(values))])
+
+
 def scan(bench, points, done=None):
     """(e, advance, pulse edges) for each aimed error, reusing the runs in done"""
     results = []
@@ -430,22 +555,22 @@ def scan(bench, points, done=None):
     return results
 
 
-def largest_advance(bench, found):
-    """Best of found and of a scan down to the first aim that pairs with a positive advance,
-    refined twice about the best"""
+def largest_advance(bench, found, aims=SCAN_PS, refine=REFINE_STEPS):
+    """Best of found and of a scan down the aims to the first that pairs with a positive advance,
+    refined about the best by halving the aims' step refine times"""
     done = {}
     found = list(found)
 
     # A pulse that lands while p1 is still rising disturbs more than the next falling edge and
     # reads as a large negative advance (-80 ps at e = 100 ps, ss), so the scan goes on below it.
-    for aim in SCAN_PS:
+    for aim in aims:
         found += scan(bench, [aim], done)
         if np.isfinite(found[-1][1]) and found[-1][1] > 0:
             break
 
     # halve the step about the best point
-    step = abs(SCAN_PS[1] - SCAN_PS[0])
-    for _ in range(REFINE_STEPS):
+    step = abs(aims[1] - aims[0])
+    for _ in range(refine):
         step /= 2
         best = max((item for item in found if np.isfinite(item[1])), key=lambda item: item[1])
         found += [item for item in scan(bench, [best[0] * 1e12 - step, best[0] * 1e12 + step], done)
@@ -482,6 +607,17 @@ def setpoint_strength(bench):
     return slope, level, usable
 
 
+def secant_strength(bench):
+    """Secant of A(e) across STRENGTH_PS +- SPREAD_PS, with its two runs"""
+    sides = scan(bench, [STRENGTH_PS - SPREAD_PS, STRENGTH_PS + SPREAD_PS])
+    if any(item[2] is None for item in sides):
+        raise spice.SimulationError(f"no usable injection beside e = {STRENGTH_PS:g} ps")
+    (low_e, low_a, _), (high_e, high_a, _) = sides
+    strength = (high_a - low_a) / (high_e - low_e)
+    spice.log(f"{bench.tag}secant of A(e) from {low_e * 1e12:.2f} to {high_e * 1e12:.2f} ps is {strength:.4f}")
+    return strength, sides
+
+
 def main():
     ctx = spice.context(sys.argv[1:], cells=CELLS, kit_cells=KIT_CELLS, name="injection")
 
@@ -501,12 +637,7 @@ def main():
     centre = min(window, key=lambda run: abs(run[0] - SETPOINT_PS * 1e-12))
 
     # take the secant across 3.5 ps for injection_strength
-    sides = scan(bench, [STRENGTH_PS - SPREAD_PS, STRENGTH_PS + SPREAD_PS])
-    if any(item[2] is None for item in sides):
-        raise spice.SimulationError(f"no usable injection beside e = {STRENGTH_PS:g} ps")
-    (low_e, low_a, _), (high_e, high_a, _) = sides
-    strength = (high_a - low_a) / (high_e - low_e)
-    spice.log(f"secant of A(e) from {low_e * 1e12:.2f} to {high_e * 1e12:.2f} ps is {strength:.4f}")
+    strength, sides = secant_strength(bench)
 
     # search for the largest advance, which lies at the top of the pairable range
     best, valid = largest_advance(bench, window + sides)
@@ -521,6 +652,21 @@ def main():
     spice.figure("a_setpoint_ps", advance * 1e12)
     spice.figure("pulse_copy_offset_ps", centre[2]["copy"] * 1e12)
     spice.figure("pulse_gen_power_mw", power * 1e3)
+
+    # repeat the set-point fit and the secant with a pulse on every ring node
+    bench.mode, bench.tag = 1, "multi_"
+    multi_power = bench.enable_run()
+    setpoint, advance, window = setpoint_strength(bench)
+    centre = min(window, key=lambda run: abs(run[0] - SETPOINT_PS * 1e-12))
+    strength, _ = secant_strength(bench)
+    spice.figure("b_setpoint_multi", setpoint)
+    spice.figure("a_setpoint_multi_ps", advance * 1e12)
+    spice.figure("injection_strength_multi", strength)
+    spice.figure("multi_offset_ps", worst_offset(centre[2]["offsets"]) * 1e12)
+    spice.figure("pulse_multi_min_ps", min(centre[2]["widths"].values()) * 1e12)
+    spice.figure("pulse_multi_max_ps", max(centre[2]["widths"].values()) * 1e12)
+    spice.figure("multi_power_mw", (multi_power - power) * 1e3)
+    bench.mode, bench.tag = 0, ""
 
     # sweep the divide ratio at tt only, on the set-point runs alone
     if ctx.corner == "tt":

@@ -16,7 +16,7 @@ HERE = ROOT / "benches" / "logic"
 CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "ss", "ff")
 EXPECTED_CASES = 40
-OUTPUT_BITS = 49
+OUTPUT_BITS = 50
 TIMEOUT_S = 300
 
 CASE_LINE = re.compile(r"CASE (\w+) (\w+) (-?\d+\.\d+) (PASS|FAIL)")

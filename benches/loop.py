@@ -27,13 +27,16 @@ BLOCK_PREFIXES = {
     "tdc": ("tdc_",),
     "divider": ("div_", "tspc", "retime_ff"),
     "outbuf": ("outbuf",),
+    "multi": ("multi_",),
 }
 BLOCK_SPICE = {
     "dco": ("dco.sp",),
+    "multi": ("inject.sp",),
     "tdc": ("tdc.sp",),
     "divider": ("divider.sp", "retime.sp"),
 }
 BLOCK_INSTANCES = {
+    "multi": ("Xmulti",),
     "pulse_gen": ("Xpulse",),
     "inj_nmos": ("Xinj",),
     "tdc": ("Xtdc",),
@@ -43,7 +46,7 @@ KIT_CELLS = ("HB1xp67_ASAP7_75t_R", "BUFx4_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R")
 
 # logic outputs and the core ports that they drive, bit by bit from the top
 LOGIC_NODES = {"c": "cl", "f": "fl", "n": "nl", "cal16": "cal16l", "ce": "cel", "inj_en": "injl",
-               "div_rst": "drstl", "locked": "locked", "d": "dl", "u": "ul"}
+               "div_rst": "drstl", "locked": "locked", "d": "dl", "u": "ul", "inj_mode": "injml"}
 
 FREF = 250e6
 TREF = 1 / FREF
@@ -69,15 +72,26 @@ LOCK_LOW, LOCK_HIGH = SETPOINT_CODE - 1, SETPOINT_CODE
 FIRST_RISE = 1.0e-9
 
 # Runs started in lock take the trim code that the set-point trim settles to, as the tdc bench
-# finds it at N = 16 (runs build/runs/tdc7_tt, tdc7_ss and tdc7_ff, schematic): the untrimmed
-# boundary sits +0.6, +2.7 and -1.0 ps from e* there.
-TRIM_CODES = {"tt": 15, "ss": 11, "ff": 18}
+# finds it at N = 16 (runs build/runs/trim6_tdc_tt, trim6_tdc_ss and trim6_tdc_ff, schematic): the
+# untrimmed boundary sits +0.5, +3.3 and -1.1 ps from e* there.
+TRIM_CODES = {"tt": 31, "ss": 26, "ff": 35}
+
+
+# With multiphase injection the pulses advance the ring by 4.5 ps at e = -12.4 ps instead of
+# -3.4 ps (runs build/runs/multi_low_tt and multi_inj_tt, schematic), 21 trim steps of 0.436 ps
+# lower. Only tt is run.
+TRIM_CODES_MULTI = {"tt": 10}
+
+
+def multiphase(ctx):
+    return bool(getattr(ctx, "extra", {}).get("injection_mode"))
 
 
 def trim_code(ctx):
-    if ctx.corner not in TRIM_CODES:
+    codes = TRIM_CODES_MULTI if multiphase(ctx) else TRIM_CODES
+    if ctx.corner not in codes:
         raise spice.SimulationError(f"no trim code for corner {ctx.corner}")
-    return TRIM_CODES[ctx.corner]
+    return codes[ctx.corner]
 
 # About 60 points a ring period. The step is capped by tmax almost everywhere, so a 4 ps cap runs
 # 3.3 times faster than 1 ps; it moved a free-running period by 0.05 % at ss. A run that stops on
@@ -220,7 +234,7 @@ def logic_outputs(vvp):
         nodes += bit_nodes(LOGIC_NODES[name], width)
     driven = set(nodes) - {"locked"}
     inputs = {port for port in core_ports() if port[:-1] in ("cl", "fl", "nl", "dl", "ul")
-              or port in ("cal16l", "cel", "injl", "drstl")}
+              or port in ("cal16l", "cel", "injl", "injml", "drstl")}
     if driven != inputs:
         raise spice.SimulationError(
             f"harness and core disagree: driven {sorted(driven - inputs)}, "
@@ -397,6 +411,8 @@ def ki_setting(loop_gain, ps_per_code):
 def write_preset(ctx, coarse, fine, pullin, mantissa, shift):
     text = (f"coarse {coarse}\nfine {fine}\npullin {pullin}\nki_mantissa {mantissa}\n"
             f"ki_shift {shift}\nsetpoint {SETPOINT_CODE}\ntrim {trim_code(ctx)}\n")
+    if multiphase(ctx):
+        text += "mode 1\n"
     (ctx.run_dir / "preset.txt").write_text(text)
 
 
@@ -1018,6 +1034,8 @@ def main(argv):
     parser.add_argument("--plot", help="while designing: write a PNG of the transistor run")
     parser.add_argument("--analyse-only", action="store_true",
                         help="while designing: measure the last run in the run folder again")
+    parser.add_argument("--multi", action="store_true",
+                        help="multiphase injection, in the two runs only")
     args, rest = parser.parse_known_args(argv)
     full = args.full or float(os.environ.get("SIGNOFF_FULL") or 0) != 0
     stand_ins = tuple(name for name in args.stand_in.split(",") if name)
@@ -1027,7 +1045,13 @@ def main(argv):
     if stand_ins and not full:
         parser.error("stand-ins run with --full only")
 
+    if args.multi and full:
+        parser.error("multiphase injection runs in the two runs only")
+
     ctx = spice.context(rest, cells=cells_for(stand_ins), kit_cells=KIT_CELLS, name="loop")
+    if args.multi:
+        ctx.extra["injection_mode"] = 1
+        spice.log("multiphase injection in the fits and in the run in lock")
     if full:
         spice.log(f"full loop bench at {ctx.label}, stand-ins: {', '.join(stand_ins) or 'none'}")
         return full_run(ctx, args, stand_ins)

@@ -14,8 +14,9 @@ module loop_harness (
   output wire       inj_en,
   output wire       div_rst,
   output wire       locked,
-  output wire [4:0] d,
-  output wire [2:0] u
+  output wire [5:0] d,
+  output wire [2:0] u,
+  output wire       inj_mode
 );
 
   localparam logic [7:0] CONTROL = 8'h00;
@@ -66,7 +67,8 @@ module loop_harness (
     .div_rst (div_rst),
     .status  (status),
     .d       (d),
-    .u       (u)
+    .u       (u),
+    .inj_mode (inj_mode)
   );
 
   assign locked = status[0];
@@ -137,9 +139,12 @@ module loop_harness (
       limit   = 7;
     end else if (key == "trim") begin
       address = 8'h40;
-      limit   = 31;
+      limit   = 63;
     end else if (key == "dither") begin
       address = 8'h44;
+      limit   = 1;
+    end else if (key == "mode") begin
+      address = 8'h74;
       limit   = 1;
     end else begin
       fail_preset(line_number, {"unknown key '", key, "'"});

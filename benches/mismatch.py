@@ -26,8 +26,9 @@ JOBS = 2
 
 SETPOINT_PS = -3.5
 SETPOINT_CODE = 2
-TRIM_MID = 16
-TRIM_TOP = 31
+TRIM_BITS = 6
+TRIM_MID = 32
+TRIM_TOP = 63
 DITHER = 4
 REFERENCE = 250e6
 RATIO = 16
@@ -434,7 +435,7 @@ class Bench:
             ref += [(rise, True), (rise + REF_HIGH, False)]
             rises.append(rise)
         trim_lines = []
-        for bit in range(5):
+        for bit in range(TRIM_BITS):
             edges = [(k * CYCLE + 10e-12, (trim >> bit) & 1 == 1) for k, trim in enumerate(trims)]
             start = vdd if (trims[0] >> bit) & 1 else 0.0
             trim_lines += [f"Vd{bit} d{bit}_set 0 {pwl(edge_points(edges, vdd, start))}",
@@ -443,7 +444,7 @@ class Bench:
         coarse = code_nets(COARSE, 6)
         fine = code_nets(FINE, 7)
         dither = code_nets(DITHER, 3)
-        trim = " ".join(f"d{bit}" for bit in range(4, -1, -1))
+        trim = " ".join(f"d{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
         taps = " ".join(f"t{i}" for i in range(7, -1, -1))
         lines = [
             spice.deck_head(self.ctx, title, ["tdc.sp"]) + self.kit,
@@ -562,7 +563,7 @@ class Bench:
 
 
     def boundary(self, folder, alters, centre):
-        """1|2 boundary at d = 16 from rising ladders"""
+        """1|2 boundary at mid-code from rising ladders"""
         ladders_errors, ladders_codes = [], []
         delays = []
         offset = 0.0
@@ -593,7 +594,8 @@ class Bench:
                     latency=float(latency))
 
     def trim_step(self, folder, offsets):
-        """Shift of the tap1 edge from d = 0 to 31 over 31, on two copies of the start path
+        """Shift of the tap1 edge from d = 0 to the top code, over the top code, on two copies of
+        the start path
 
         Both copies of the dither, trim, dummy load and taps take the seed's offsets of the TDC's
         own devices.
@@ -610,7 +612,7 @@ class Bench:
             lines += [
                 f"Xdither_{name} vdd_tdc vss start {' '.join(coarse[:3])} {dither} "
                 f"start_u_{name} tdc_dither",
-                f"Xtrim_{name} vdd_tdc vss start_u_{name} {code_nets(code, 5)} start_t_{name} "
+                f"Xtrim_{name} vdd_tdc vss start_u_{name} {code_nets(code, TRIM_BITS)} start_t_{name} "
                 "tdc_trim",
                 f"Ndummy_n_{name} vss start_t_{name} vss vss nmos_lvt l=20n nfin=2",
                 f"Ndummy_p_{name} vdd_tdc start_t_{name} vdd_tdc vdd_tdc pmos_lvt l=20n nfin=2",

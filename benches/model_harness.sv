@@ -7,7 +7,7 @@ module model_harness (
   input  wire [7:0] t,
   output wire [5:0] c,
   output wire [6:0] f,
-  output wire [4:0] d,
+  output wire [5:0] d,
   output wire [2:0] u,
   output wire       inj_en,
   output logic      win,

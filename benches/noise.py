@@ -43,12 +43,13 @@ NOISE_SWEEP = "dec 2 1e4 1e10"
 FLICKER_HZ = 1e4
 FLICKER_CHECK_HZ = 1e6
 
-# Loop numbers that this bench does not measure. LOOP_GAIN and LSB_PS are the model bench's
-# loop_gain and tdc_lsb_in_loop_ps at tt, N = 16, and GAIN_SPREAD the range of its loop_gain over
-# the corners and N (sign-off run at commit deff84f).
-LOOP_GAIN = 0.0323
+# Loop numbers that this bench does not measure. LOOP_GAIN is the model bench's loop_gain at tt,
+# N = 16, with GAIN_TARGET 1050 and the reading registered before the FTL (run
+# build/runs/lead_model_tt_16), and GAIN_SPREAD its range over that run and ff, N = 16 and ss,
+# N = 13. LSB_PS is the LSB that the FTL sees at tt, N = 16 (sign-off run at commit deff84f).
+LOOP_GAIN = 0.0408
 LSB_PS = 3.75
-GAIN_SPREAD = (0.0316, 0.0453)
+GAIN_SPREAD = (0.0294, 0.0408)
 DITHER_STEPS = 8
 DITHER_SPAN = 7 / 8
 
@@ -233,7 +234,7 @@ def ring_output_psd(frequency, white, flicker, b, g, images=400):
     frequency = np.asarray(frequency, dtype=float)
     ftl, _ = model.loop_equations(b, g, frequency)
     delay = np.exp(-2j * np.pi * frequency * TREF)
-    denominator = (1 - delay) * (1 - (1 - b) * delay) + g * delay ** 2
+    denominator = (1 - delay) * (1 - (1 - b) * delay) + g * delay ** (model.FTL_LATENCY + 1)
     hold = np.sinc(frequency * TREF)
     step = b * (1 - delay) / denominator * hold * np.exp(-1j * np.pi * frequency * TREF)
     correction = -ftl * hold ** 2 - step
@@ -295,6 +296,9 @@ def isf_run(bench, period):
     lines += ring_lines("p", "Xdco") + ring_lines("q", "Xdco_reference")
     lines += bench.injection("0", "0")
     lines.append("Xinject_reference vdd vss pulse q1 inj_nmos")
+
+    # the idle drains of the multiphase injectors, as the injection bench puts them on p2 to p5
+    lines += [f"Xinject_reference_q{node} vdd vss vss q{node} multi_nmos" for node in range(2, 6)]
     lines += start_lines("p", "xdco") + start_lines("q", "xdco_reference")
 
     # kick p1 with charge from ground

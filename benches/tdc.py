@@ -46,9 +46,10 @@ CORNER_MAX_STEP = {"ff": "1.6p"}
 
 # start-delay DACs: the sweeps hold the trim at mid-code and the dither at 4, next to the mean of
 # its sequence
-TRIM_MID = 16
+TRIM_BITS = 6
+TRIM_MID = 32
 DITHER_SWEEP = 4
-TRIM_TOP = 31
+TRIM_TOP = 63
 DITHER_TOP = 7
 DAC_LENGTH = 0.6e-9
 DAC_EDGE = 0.35e-9
@@ -64,6 +65,9 @@ FREF = 250e6
 # because their edges come from an idle run and not from a sweep.
 NARROW_LADDER = (0.4, 0.1)
 WIDE_LADDERS = ((2.5, 0.5), (0.3, 0.1))
+# The other bands read their boundary at the code of N = 16 over +-4 ps, because the band moves it
+# by up to about 2.5 ps at tt (N = 13) and the first rungs there land up to 1.2 ps off the plan.
+BAND_LADDER = (4.0, 0.5)
 
 # stand-ins for the injector drain and the window, outbuf and divider clock inputs
 RING_LOADS = """
@@ -121,7 +125,7 @@ def code_sources(vdd, coarse, fine, trim=TRIM_MID, dither=DITHER_SWEEP):
     levels = {"en": 1, "inj_en": 1}
     levels.update({f"c{bit}": (coarse >> bit) & 1 for bit in range(6)})
     levels.update({f"f{bit}": (fine >> bit) & 1 for bit in range(7)})
-    levels.update({f"d{bit}": (trim >> bit) & 1 for bit in range(5)})
+    levels.update({f"d{bit}": (trim >> bit) & 1 for bit in range(TRIM_BITS)})
     levels.update({f"u{bit}": (dither >> bit) & 1 for bit in range(3)})
     lines = []
     for name, level in levels.items():
@@ -137,7 +141,7 @@ def deck(ctx, dut, codes, ref_edges, win_edges, stop_time, raw, vectors, max_ste
     taps = " ".join(f"t{i}" for i in range(7, -1, -1))
     coarse = " ".join(f"c{bit}" for bit in range(5, -1, -1))
     fine = " ".join(f"f{bit}" for bit in range(6, -1, -1))
-    trim = " ".join(f"d{bit}" for bit in range(4, -1, -1))
+    trim = " ".join(f"d{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
     dither = " ".join(f"u{bit}" for bit in range(2, -1, -1))
     lines = [
         spice.deck_head(ctx, "* tdc bench", dut),
@@ -415,7 +419,7 @@ def dac_deck(ctx, dut, cases, bands):
     # each copy with its own pulse_gen, injector gate and release flop as loads
     vectors = []
     for index, (ndiv, trim, dither) in enumerate(cases):
-        bits = {f"d{bit}": (trim >> bit) & 1 for bit in range(5)}
+        bits = {f"d{bit}": (trim >> bit) & 1 for bit in range(TRIM_BITS)}
         bits.update({f"u{bit}": (dither >> bit) & 1 for bit in range(3)})
         for name, level in bits.items():
             net = f"{name}_{index}"
@@ -423,7 +427,7 @@ def dac_deck(ctx, dut, cases, bands):
                       f"Xbuffer_{net} vss vdd_src {net}_set {net} HB1xp67_ASAP7_75t_R",
                       f"Cw_{net} {net} vss {{cwire*cap_scale}}"]
         coarse = " ".join(f"c{bit}_n{ndiv}" for bit in range(5, -1, -1))
-        trim_nets = " ".join(f"d{bit}_{index}" for bit in range(4, -1, -1))
+        trim_nets = " ".join(f"d{bit}_{index}" for bit in range(TRIM_BITS - 1, -1, -1))
         dither_nets = " ".join(f"u{bit}_{index}" for bit in range(2, -1, -1))
         taps = " ".join(f"t{i}_{index}" for i in range(7, -1, -1))
         lines += [
@@ -699,7 +703,8 @@ def band_setpoint(ctx, dut, tuned, ndiv, trim, step):
     period, falls = free_run(ctx, dut, (bands[ndiv], fine), f"tune_n{ndiv}")
     falls, period, latency = calibrate(ctx, dut, (bands[ndiv], fine, trim), falls, period,
                                        f"idle_n{ndiv}")
-    count = 2 + max(math.ceil(2 * half / step) for half, step in (NARROW_LADDER,) + WIDE_LADDERS)
+    ladders = (NARROW_LADDER, BAND_LADDER) + WIDE_LADDERS
+    count = 2 + max(math.ceil(2 * half / step) for half, step in ladders)
     natural = predict_edges(falls, period, count)
     plan = dict(natural=natural, period=period, latency=latency,
                 windows=window_edges(natural, period), cap=ctx.extra["max_step"])
@@ -707,10 +712,10 @@ def band_setpoint(ctx, dut, tuned, ndiv, trim, step):
 
     # read the boundary at the code of N = 16 in wide steps, then settle the trim again
     found, plan = boundary_at(ctx, dut, (bands[ndiv], fine, trim), plan, SETPOINT_PS,
-                              f"n{ndiv}_d{trim}", WIDE_LADDERS[:1])
+                              f"n{ndiv}_d{trim}", [BAND_LADDER])
     if found is None:
         raise spice.SimulationError(f"N {ndiv}: no set-point boundary within "
-                                    f"{WIDE_LADDERS[0][0]} ps of {SETPOINT_PS} ps")
+                                    f"{BAND_LADDER[0]} ps of {SETPOINT_PS} ps")
     code = trim_code(found, step, base=trim)
     predicted = found + (code - trim) * step
     spice.log(f"N {ndiv}: boundary {found:.2f} ps at trim code {trim}, so code {code}, "
@@ -720,7 +725,7 @@ def band_setpoint(ctx, dut, tuned, ndiv, trim, step):
 
 
 def trimmed_sweeps(ctx, dut, tuned, step):
-    """Untrimmed figures at d = 16, then the trim code and the boundary at it, and other bands"""
+    """Untrimmed figures at mid-code, then the trim code and the boundary at it, and other bands"""
     result = characterize(ctx, dut, tuned)
 
     # settle the trim as the sequencer does, then read the boundary at that code

@@ -7,6 +7,7 @@ E {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=in}
+C {devices/ipin.sym} -500 -320 0 0 {name=p10 lab=d5}
 C {devices/ipin.sym} -400 -320 0 0 {name=p4 lab=d4}
 C {devices/ipin.sym} -400 -300 0 0 {name=p5 lab=d3}
 C {devices/ipin.sym} -400 -280 0 0 {name=p6 lab=d2}
@@ -191,3 +192,36 @@ C {devices/lab_pin.sym} 1200 390 0 0 {name=l126 lab=vss}
 C {asap7/cwire.sym} 1200 480 0 0 {name=Cw10}
 C {devices/lab_pin.sym} 1200 450 0 0 {name=l127 lab=dl4}
 C {devices/lab_pin.sym} 1200 510 0 0 {name=l128 lab=vss}
+C {asap7/pfet.sym} 1500 0 0 0 {name=N28 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l130 lab=d5}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l131 lab=db5}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l132 lab=vdd}
+C {asap7/nfet.sym} 1500 120 0 0 {name=N29 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1520 90 0 0 {name=l133 lab=db5}
+C {devices/lab_pin.sym} 1480 120 0 0 {name=l134 lab=d5}
+C {devices/lab_pin.sym} 1520 150 0 0 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 1520 120 0 0 {name=l136 lab=vss}
+C {asap7/pfet.sym} 1500 240 0 0 {name=N30 model=pmos_lvt l=20n nfin=16}
+C {devices/lab_pin.sym} 1520 210 0 0 {name=l137 lab=vdd}
+C {devices/lab_pin.sym} 1480 240 0 0 {name=l138 lab=db5}
+C {devices/lab_pin.sym} 1520 270 0 0 {name=l139 lab=dl5}
+C {devices/lab_pin.sym} 1520 240 0 0 {name=l140 lab=vdd}
+T {16 fins: one for every 4 load fins holds dl5 against the kick of the load} 1590 230 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1500 360 0 0 {name=N31 model=nmos_lvt l=20n nfin=16}
+C {devices/lab_pin.sym} 1520 330 0 0 {name=l141 lab=dl5}
+C {devices/lab_pin.sym} 1480 360 0 0 {name=l142 lab=db5}
+C {devices/lab_pin.sym} 1520 390 0 0 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 1520 360 0 0 {name=l144 lab=vss}
+C {asap7/pfet.sym} 1500 480 0 0 {name=N32 model=pmos_lvt l=20n nfin=64}
+C {devices/lab_pin.sym} 1520 450 0 0 {name=l145 lab=dl5}
+C {devices/lab_pin.sym} 1480 480 0 0 {name=l146 lab=out}
+C {devices/lab_pin.sym} 1520 510 0 0 {name=l147 lab=dl5}
+C {devices/lab_pin.sym} 1520 480 0 0 {name=l148 lab=vdd}
+T {bit 5: 32 units in one device, which doubles the range to cover the set-point spread of 15 mV mismatch} 1590 470 0 0 0.2 0.2 {}
+C {asap7/cwire.sym} 1500 600 0 0 {name=Cw11}
+C {devices/lab_pin.sym} 1500 570 0 0 {name=l149 lab=db5}
+C {devices/lab_pin.sym} 1500 630 0 0 {name=l150 lab=vss}
+C {asap7/cwire.sym} 1500 720 0 0 {name=Cw12}
+C {devices/lab_pin.sym} 1500 690 0 0 {name=l151 lab=dl5}
+C {devices/lab_pin.sym} 1500 750 0 0 {name=l152 lab=vss}

@@ -163,11 +163,11 @@ case below held for the plan as written.
    * - 2
      - 15 mV of threshold mismatch moves the TDC set-point by about 3.4 ps at 3 sigma, over twice
        its budget, and nothing trims it.
-     - Fixed by the 5-bit start-delay trim DAC ``d`` (about 0.45 ps a step) and the skip-pulse
-       trim in LOCKED (RV-3, RV-4).
+     - Fixed by the 6-bit start-delay trim DAC ``d`` (about 0.44 ps a step, ±14 ps) and the
+       skip-pulse trim in LOCKED (RV-3, RV-4). The five-bit DAC of the plan reached only ±7 ps.
      - Logic bench trim cases (RV-3). The mismatch bench (20 seeds of 15 mV at tt) gives the
-       set-point's spread before and after the trim: 10.9 ps and 3.81 ps at 3 sigma, with one seed
-       beyond the trim's range, so row ``setpoint_mismatch`` is still open (``doc/tdc.md``).
+       set-point's spread before and after the trim: 13.6 ps and 0.40 ps at 3 sigma, with every
+       seed in range, and 10.1 and 0.33 ps on seeds 21 to 40 (``doc/tdc.md``).
    * - 3
      - In lock the TDC acts as a comparator, so the FTL's gain, and its bandwidth, are far above
        the plan's linear figure.
@@ -254,3 +254,63 @@ against the measured figures, by arithmetic only, raised eight findings.
      - moderate
      - Lock is judged on the mean reading of each 8-cycle dither period.
      - Logic bench cold starts and the model's ``cold_lock_us``.
+
+Review of the multiphase injection mode
+---------------------------------------
+
+The multiphase mode changes the architecture, so it was reviewed by reading and arithmetic against
+the specification, the plan and the mode's own netlists and leaf cells, before its loop run. The
+review worked each case with the plan's A(e) for one injector and each later pulse seeing the
+error that the pulses before it left.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MP-1
+     - The reviewed netlist had the mode's block unconnected in the core, with no register, port
+       or buffer on its mode input, so no loop, spur or power figure saw its loads.
+     - serious
+     - ``inject_multi`` is placed in ``ringinject`` beside ``pulse_gen``, with INJ_MODE (0x74) in
+       the logic and ``injml`` through a kit buffer like the other codes.
+     - ``tb_inj_mode`` in ``tests/test_rtl.py``. Every transistor bench of CI now carries the four
+       idle drains and the replica line, and the DCO range rows hold with them (fmax 4.874 GHz at
+       ss 105 °C, fmin 3.044 GHz at ff 0 °C, dco bench).
+   * - MP-2
+     - Each later pulse lands on a ring already pulled ahead by the pulses before it, so the
+       total advance at e = +53 ps is about 1.7 times one pulse's, far from the five times of the
+       reference's section on progressive multiphase injection.
+     - serious
+     - The five-times figure is not claimed. The dco bench prints the measured range and its
+       ratio to five times the single-node theory.
+     - dco bench ``lock_range_multi_mhz``: 2.25 times the single-node range at tt and 2.33 at ff,
+       1.08 at ss, 0.25 to 0.44 of five times the theory (``doc/dco.md``).
+   * - MP-3
+     - At e* = -3.5 ps the five pulses advance the ring by 8.6 to 10.9 ps, so a loop that holds
+       that A pays a spur of -29 to -27 dBc.
+     - serious
+     - The set-point trim targets A, not e, so in this mode it moves the TDC boundary about 9 ps
+       lower, where A is 4.45 ps again. The six-bit trim has the range for it (d = 10 at tt
+       against 31 in the default mode).
+     - Injection bench (A(e*) 9.2 to 11.0 ps, b about 0.52 where A is 4.45 ps) and
+       ``make loop-multi`` at tt, run at d = 10: spur -33.9 dBc.
+   * - MP-4
+     - The combined b of 0.74 or more halves g/b, so the FTL's bandwidth falls below 3 MHz with the
+       KI of the default mode.
+     - moderate
+     - Not fixed. The mode has no KI of its own yet. Where the trim holds A at 4.45 ps, b is
+       about 0.52 and the shortfall is much smaller.
+     - ``make loop-multi``: the frequency step was not pulled back within its 10 cycles, so the
+       run printed locked 0 (``doc/failures.md``).
+   * - MP-5
+     - Turning the mode on in LOCKED moves e about 6 ps, so the dithered readings saturate and
+       the sequencer returns to FLL.
+     - moderate
+     - Not fixed. The mode is written while the loop is parked or before a calibration, as
+       ``doc/ctrl.md`` says; a write in LOCKED is not handled.
+     - No case in the logic bench yet.

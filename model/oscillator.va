@@ -73,11 +73,11 @@ endmodule
 
 // TDC: e held at each pulse, then compared with the eight tap boundaries. Tap i reads one when
 // the held e lies above boundary plus tap i's delay.
-module tdc_model(phi, freq, sample, win, u2, u1, u0, d4, d3, d2, d1, d0,
+module tdc_model(phi, freq, sample, win, u2, u1, u0, d5, d4, d3, d2, d1, d0,
                  t7, t6, t5, t4, t3, t2, t1, t0, e_pulse);
-  input phi, freq, sample, win, u2, u1, u0, d4, d3, d2, d1, d0;
+  input phi, freq, sample, win, u2, u1, u0, d5, d4, d3, d2, d1, d0;
   output t7, t6, t5, t4, t3, t2, t1, t0, e_pulse;
-  electrical phi, freq, sample, win, u2, u1, u0, d4, d3, d2, d1, d0;
+  electrical phi, freq, sample, win, u2, u1, u0, d5, d4, d3, d2, d1, d0;
   electrical t7, t6, t5, t4, t3, t2, t1, t0, e_pulse;
   electrical held;
 
@@ -107,7 +107,8 @@ module tdc_model(phi, freq, sample, win, u2, u1, u0, d4, d3, d2, d1, d0,
     // The guard keeps the first Newton iteration, which starts from 0 V, finite
     error = -wrapped * 1e3 / max(V(freq), 0.1) - lead;
     dither = (4 * V(u2) + 2 * V(u1) + V(u0)) / vdd * dither_step;
-    trim = ((16 * V(d4) + 8 * V(d3) + 4 * V(d2) + 2 * V(d1) + V(d0)) / vdd - 16) * trim_step;
+    trim = ((32 * V(d5) + 16 * V(d4) + 8 * V(d3) + 4 * V(d2) + 2 * V(d1) + V(d0)) / vdd - 32)
+           * trim_step;
 
     // Hold e at every start edge, and the start-delayed reading only where the window lets the
     // stop edge through, as the flops keep their word otherwise.

@@ -29,7 +29,10 @@ CODES = 128
 # set-point after trim: the trim steps d until the pulse advances the ring by this much
 ADVANCE_TARGET_PS = 4.5
 SETPOINT_CODE = 2
-TRIM_MID = 16
+TRIM_BITS = 6
+TRIM_MID = 32
+TRIM_TOP = 63
+DAC_CODES = ((TRIM_MID, 0), (TRIM_MID, 7), (0, 0), (TRIM_TOP, 0))
 
 # model pulse: a trapezoid of 1 ps edges and 2 ps top, centred on the pulse time t0
 PULSE_EDGE_PS = 1.0
@@ -285,7 +288,7 @@ def fit_injection(ctx, fits, ndiv):
             "setpoint_ps": setpoint, "strength": strength}
 
 
-def tdc_deck(ctx, coarse, dac_codes=((16, 0), (16, 7), (0, 0), (31, 0))):
+def tdc_deck(ctx, coarse, dac_codes=DAC_CODES):
     """tdc_taps driven by a start edge, a kit buffer driving a code net, and the start-delay
     DACs in front of copies of the taps at the codes that give their steps"""
     vdd = ctx.vdd
@@ -315,7 +318,8 @@ def tdc_deck(ctx, coarse, dac_codes=((16, 0), (16, 7), (0, 0), (31, 0))):
               "Xref vss vdd_src ref_src ref HB1xp67_ASAP7_75t_R",
               "Cw_ref ref vss {cwire*cap_scale}"]
     for index, (trim, dither) in enumerate(dac_codes):
-        trim_nets = " ".join("vdd" if (trim >> bit) & 1 else "vss" for bit in range(4, -1, -1))
+        trim_nets = " ".join("vdd" if (trim >> bit) & 1 else "vss"
+                             for bit in range(TRIM_BITS - 1, -1, -1))
         dither_nets = " ".join("vdd" if (dither >> bit) & 1 else "vss" for bit in range(2, -1, -1))
         taps = " ".join(f"dac{index}_tap{i}" for i in range(7, -1, -1))
         lines += [
@@ -345,7 +349,7 @@ def tdc_deck(ctx, coarse, dac_codes=((16, 0), (16, 7), (0, 0), (31, 0))):
 def fit_tdc(ctx, fits, ndiv):
     """LSB from the tap delays at the band for N, the kit buffer delay of a code, and the steps
     of the start-delay DACs at that band"""
-    dac_codes = ((16, 0), (16, 7), (0, 0), (31, 0))
+    dac_codes = DAC_CODES
     sub = sub_context(ctx, "fit_tdc")
     coarse, _ = codes_for(fits, ndiv)
     netlist = Path(sub.netlist).read_text(errors="replace").lower()
@@ -391,7 +395,7 @@ def fit_tdc(ctx, fits, ndiv):
              for index, codes in enumerate(dac_codes)}
     dacs = bench.dac_figures(falls)
     span = dacs["dither_span_lsb"]
-    dither = span * bench.arrival_lsb(falls[16, 16, 0]) / bench.DITHER_TOP
+    dither = span * bench.arrival_lsb(falls[16, TRIM_MID, 0]) / bench.DITHER_TOP
     spice.log(f"start-delay DACs at c {coarse}: trim {dacs['trim_step_ps']:.3f} ps a step, "
               f"dither {dither:.3f} ps a step ({span:.3f} LSB over its 7 steps)")
     return {"lsb_ps": lsb, "lsb_spread_pct": float((steps.max() - steps.min()) / lsb * 100),
@@ -900,31 +904,36 @@ def tdc_gain_per_ps(table, start, least_points=64):
     return slope
 
 
-def loop_equations(b, g, tones_hz):
+# Reference cycles from a pulse to the rising edge whose fine code carries its reading. The FTL
+# registers the reading once before its arithmetic, so the code moves two cycles after the pulse.
+FTL_LATENCY = 2
+
+
+def loop_equations(b, g, tones_hz, latency=FTL_LATENCY):
     """FTL transfer H and jitter transfer of the z-domain loop equations at each tone
 
-    With one cycle of TDC latency and the integral path only:
+    With L cycles of latency from the pulse to the fine code and the integral path only:
         e[k] = (1 - b) e[k-1] + s[k] - (r[k] - r[k-1])
-        s[k+1] = s[k] - g e[k-1]
+        s[k+1] = s[k] - g e[k-L]
     H is -S over the slip that the reference asks for, and the jitter transfer is the ring's
-    edge after the pulse, r + (1 - b) e, over r.
+    edge after the pulse, r + (1 - b) e, over r. The plan's figures use L = 1.
     """
     z = np.exp(2j * np.pi * np.asarray(tones_hz, dtype=float) * TREF_PS * 1e-12)
     inverse = 1 / z
-    integral = g * inverse ** 2 / (1 - inverse)
+    integral = g * inverse ** (latency + 1) / (1 - inverse)
     ftl = integral / (1 - (1 - b) * inverse + integral)
-    denominator = (1 - inverse) * (1 - (1 - b) * inverse) + g * inverse ** 2
+    denominator = (1 - inverse) * (1 - (1 - b) * inverse) + g * inverse ** (latency + 1)
     jitter = 1 - (1 - b) * (1 - inverse) ** 2 / denominator
     return ftl, jitter
 
 
-def loop_bandwidth_hz(b, g):
+def loop_bandwidth_hz(b, g, latency=FTL_LATENCY):
     """-3 dB frequency of the loop equations' FTL transfer"""
     if not (0 < b <= 1 and g > 0):
         raise ValueError(f"b {b} and g {g} are no loop")
 
     def level(frequency):
-        return abs(loop_equations(b, g, [frequency])[0][0]) - 1 / np.sqrt(2)
+        return abs(loop_equations(b, g, [frequency], latency)[0][0]) - 1 / np.sqrt(2)
 
     low, high = 1e3, FREF / 2 * 0.999
     if level(low) < 0 or level(high) > 0:

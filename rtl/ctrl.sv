@@ -24,13 +24,17 @@ module ctrl (
   output logic        inj_en,
   output logic        div_rst,
   output logic [1:0]  status,
-  output logic [4:0]  d,
-  output logic [2:0]  u
+  output logic [5:0]  d,
+  output logic [2:0]  u,
+  output logic        inj_mode
 );
 
   logic              rst_sync_n;
   logic              cnt_rst_n;
   logic [7:0]        tdc_word;
+  logic [7:0]        tdc_held;
+  logic [3:0]        k_held;
+  logic signed [4:0] r2_held;
   logic [3:0]        k;
   logic signed [4:0] r2;
   logic              in_window;
@@ -46,7 +50,7 @@ module ctrl (
   logic [3:0]        ki_shift;
   logic [7:0]        kp;
   logic [2:0]        setpoint;
-  logic [4:0]        trim;
+  logic [5:0]        trim;
   logic              trim_written;
   logic              trim_enable;
   logic              trim_control_written;
@@ -55,13 +59,14 @@ module ctrl (
   logic [3:0]        trim_rounds;
   logic              trim_dither_hold;
   logic [2:0]        trim_dither;
-  logic [4:0]        trim_code;
+  logic [5:0]        trim_code;
   logic              trim_fail;
   logic              trim_settled;
   logic              dither_enable;
   logic [15:0]       gain_target;
   logic [7:0]        fll_slow;
   logic [7:0]        inj_slow;
+  logic              multiphase;
   logic [3:0]        state;
   logic [1:0]        attempts;
   logic [5:0]        band;
@@ -123,6 +128,19 @@ module ctrl (
     .in_window (in_window)
   );
 
+  // Hold the reading for the register file on a rising edge, because a bus read straight from the
+  // falling-edge capture leaves too little of the half period for the output path
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      tdc_held <= '0;
+      k_held   <= '0;
+      r2_held  <= '0;
+    end else begin
+      tdc_held <= tdc_word;
+      k_held   <= k;
+      r2_held  <= r2;
+    end
+
   ctrl_regs regs (
     .clk         (clk),
     .rst_n       (rst_sync_n),
@@ -156,6 +174,7 @@ module ctrl (
     .gain_target (gain_target),
     .fll_slow    (fll_slow),
     .inj_slow    (inj_slow),
+    .multiphase  (multiphase),
     .state       (state),
     .attempts    (attempts),
     .locked      (locked),
@@ -166,9 +185,9 @@ module ctrl (
     .c           (c),
     .f           (f),
     .integrator  (integrator),
-    .tdc_word    (tdc_word),
-    .k           (k),
-    .r2          (r2),
+    .tdc_word    (tdc_held),
+    .k           (k_held),
+    .r2          (r2_held),
     .count       (count),
     .count_total (count_total),
     .gain_mantissa (gain_mantissa),
@@ -289,10 +308,12 @@ module ctrl (
     if (!rst_sync_n) begin
       inj_en  <= 1'b0;
       div_rst <= 1'b1;
-      d       <= 5'd16;
+      d       <= 6'd32;
       u       <= '0;
+      inj_mode <= 1'b0;
     end else begin
       inj_en  <= inj_request;
+      inj_mode <= multiphase;
       div_rst <= div_hold;
       d       <= trim_code;
       u       <= trim_dither_hold ? trim_dither :

@@ -25,7 +25,7 @@ module ctrl_regs (
   output logic [3:0]        ki_shift,
   output logic [7:0]        kp,
   output logic [2:0]        setpoint,
-  output logic [4:0]        trim,
+  output logic [5:0]        trim,
   output logic              trim_written,
   output logic              trim_enable,
   output logic              trim_control_written,
@@ -36,6 +36,7 @@ module ctrl_regs (
   output logic [15:0]       gain_target,
   output logic [7:0]        fll_slow,
   output logic [7:0]        inj_slow,
+  output logic              multiphase,
 
   input  logic [3:0]        state,
   input  logic [1:0]        attempts,
@@ -43,7 +44,7 @@ module ctrl_regs (
   input  logic              cal_fail,
   input  logic              trim_fail,
   input  logic              trim_settled,
-  input  logic [4:0]        trim_code,
+  input  logic [5:0]        trim_code,
   input  logic [5:0]        c,
   input  logic [6:0]        f,
   input  logic [22:0]       integrator,
@@ -89,6 +90,7 @@ module ctrl_regs (
   localparam logic [7:0] TRIM_TARGET   = 8'h68;
   localparam logic [7:0] TRIM_INTERVAL = 8'h6C;
   localparam logic [7:0] TRIM_ROUNDS   = 8'h70;
+  localparam logic [7:0] INJ_MODE      = 8'h74;
 
   logic        write;
   logic [15:0] integrator_high;
@@ -113,9 +115,9 @@ module ctrl_regs (
       ki_shift      <= 4'd6;
       kp            <= 8'd0;
       setpoint      <= 3'd2;
-      trim          <= 5'd16;
+      trim          <= 6'd32;
       dither_enable <= 1'b1;
-      gain_target   <= 16'd1260;
+      gain_target   <= 16'd1050;
       fll_slow      <= 8'd74;
       inj_slow      <= 8'd115;
       trim_written  <= 1'b0;
@@ -124,6 +126,7 @@ module ctrl_regs (
       trim_target   <= 7'd39;
       trim_interval <= 4'd4;
       trim_rounds   <= 4'd1;
+      multiphase    <= 1'b0;
     end else begin
       start        <= write && paddr == CONTROL && pwdata[0];
       stop         <= write && paddr == CONTROL && pwdata[1];
@@ -141,7 +144,7 @@ module ctrl_regs (
           KI_SHIFT:    ki_shift      <= pwdata[3:0];
           KP:          kp            <= pwdata[7:0];
           SETPOINT:    if (pwdata[2:0] != 3'd0) setpoint <= pwdata[2:0];
-          TRIM:        trim          <= pwdata[4:0];
+          TRIM:        trim          <= pwdata[5:0];
           DITHER:      dither_enable <= pwdata[0];
           GAIN_TARGET: gain_target   <= pwdata;
           FLL_SLOW:    fll_slow      <= pwdata[7:0];
@@ -150,6 +153,7 @@ module ctrl_regs (
           TRIM_TARGET:   trim_target   <= pwdata[6:0];
           TRIM_INTERVAL: trim_interval <= pwdata[3:0];
           TRIM_ROUNDS:   trim_rounds   <= pwdata[3:0];
+          INJ_MODE:      multiphase    <= pwdata[0];
           default: ;
         endcase
     end
@@ -186,6 +190,7 @@ module ctrl_regs (
       TRIM_TARGET:   prdata = 16'(trim_target);
       TRIM_INTERVAL: prdata = 16'(trim_interval);
       TRIM_ROUNDS:   prdata = 16'(trim_rounds);
+      INJ_MODE:      prdata = 16'(multiphase);
       default:     prdata = '0;
     endcase
   end

@@ -21,6 +21,8 @@ module ftl #(
   localparam int SUM   = WIDTH + 5;
   localparam logic [WIDTH-1:0] FULL_SCALE = '1;
 
+  logic signed [4:0]     reading;
+  logic                  step;
   logic signed [10:0]    ki_product;
   logic signed [12:0]    kp_product;
   logic signed [SUM-1:0] integral_step;
@@ -31,8 +33,8 @@ module ftl #(
   logic [6:0]            f_next;
 
   // Scale the reading into accumulator units
-  assign ki_product    = $signed({1'b0, ki_mantissa}) * r2;
-  assign kp_product    = $signed({1'b0, kp}) * r2;
+  assign ki_product    = $signed({1'b0, ki_mantissa}) * reading;
+  assign kp_product    = $signed({1'b0, kp}) * reading;
   assign integral_step = SUM'(ki_product) <<< (FRAC - 1 - ki_shift);
   assign proportional  = SUM'(kp_product) <<< (FRAC - 5);
 
@@ -51,6 +53,17 @@ module ftl #(
                   (code_sum >>> FRAC) > 127 ? 7'd127 :
                   code_sum[FRAC+6:FRAC];
 
+  // Register the reading first. It is captured on the falling edge, and the filter would not
+  // close in the half period that follows at the slow corner.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      reading <= '0;
+      step    <= 1'b0;
+    end else begin
+      reading <= r2;
+      step    <= enable && !load;
+    end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       integrator <= WIDTH'(64) << FRAC;
@@ -58,7 +71,7 @@ module ftl #(
     end else if (load) begin
       integrator <= WIDTH'(preset) << FRAC;
       f          <= preset;
-    end else if (enable) begin
+    end else if (step) begin
       integrator <= integrator_next;
       f          <= f_next;
     end

@@ -18,7 +18,7 @@ module sequencer (
   input  logic [7:0]        inj_slow,
   input  logic              trim_enable,
   input  logic              trim_load,
-  input  logic [4:0]        trim_preset,
+  input  logic [5:0]        trim_preset,
   input  logic              trim_restart,
   input  logic [6:0]        trim_target,
   input  logic [3:0]        trim_interval,
@@ -52,7 +52,7 @@ module sequencer (
   output logic [15:0]       gain_count,
   output logic [6:0]        fll_code,
   output logic [6:0]        inj_code,
-  output logic [4:0]        trim_code,
+  output logic [5:0]        trim_code,
   output logic              trim_fail,
   output logic              trim_settled,
   output logic              trim_dither_hold,
@@ -160,7 +160,8 @@ module sequencer (
   logic               jump_reading;
   logic               recovering;
 
-  divide #(.NUM(28), .DEN(18)) divider (
+  // Two quotient bits a cycle, because four chained subtracts missed setup at the slow corner
+  divide #(.NUM(28), .DEN(18), .STEP_BITS(2)) divider (
     .clk         (clk),
     .rst_n       (rst_n),
     .go          (divide_go),
@@ -243,19 +244,23 @@ module sequencer (
                                      $signed({1'b0, divide_quotient});
 
   // Pick the smallest shift whose rounded mantissa lies in 16 to 31
+  // The mantissa reaches 16 once the quotient reaches 31 << (15 - shift), and it is then at most
+  // 31 at every shift but 0, so constant compares find the shift and one adder rounds.
   always_comb begin
-    logic [27:0] mantissa;
-    pick_found    = 1'b0;
-    pick_mantissa = '0;
-    pick_shift    = '0;
-    for (int shift = 15; shift >= 0; shift--) begin
-      mantissa = (divide_quotient + (28'd1 << (15 - shift))) >> (16 - shift);
-      if (mantissa >= 16 && mantissa <= 31) begin
-        pick_found    = 1'b1;
-        pick_mantissa = 5'(mantissa);
-        pick_shift    = 4'(shift);
+    pick_found = 1'b0;
+    pick_shift = '0;
+    for (int shift = 15; shift >= 0; shift--)
+      if (divide_quotient >= (28'd31 << (15 - shift))) begin
+        pick_found = 1'b1;
+        pick_shift = 4'(shift);
       end
-    end
+    if (pick_shift == 4'd0 && divide_quotient >= (28'd1 << 21) - (28'd1 << 15))
+      pick_found = 1'b0;
+    pick_mantissa = pick_found ?
+                    5'((divide_quotient + (28'd1 << (15 - pick_shift))) >> (16 - pick_shift)) :
+                    5'd0;
+    if (!pick_found)
+      pick_shift = '0;
   end
 
   // Judge lock on the mean reading of each dither period

@@ -6,7 +6,7 @@ module setpoint_trim (
   input  logic              rst_n,
   input  logic              run,
   input  logic              load,
-  input  logic [4:0]        load_code,
+  input  logic [5:0]        load_code,
   input  logic              restart,
   input  logic [2:0]        dither_phase,
   input  logic signed [4:0] r2,
@@ -19,7 +19,7 @@ module setpoint_trim (
   output logic              recovering,
   output logic              dither_hold,
   output logic [2:0]        dither_code,
-  output logic [4:0]        code,
+  output logic [5:0]        code,
   output logic              fail,
   output logic              settled
 );
@@ -32,6 +32,9 @@ module setpoint_trim (
   logic [2:0]         next_phase;
   logic [2:0]         pass;
   logic [9:0]         skips;
+  logic signed [4:0]  reading;
+  logic               baseline_due;
+  logic               jump_due;
   logic signed [4:0]  baseline;
   logic signed [5:0]  jump;
   logic signed [15:0] sum;
@@ -55,7 +58,7 @@ module setpoint_trim (
                     !skip_pulse && !pulse_missed && !jump_reading && !recovering;
 
   // Compare the mean jump with the target: 64 R jumps in half LSB against R TARGET in 1/32 LSB
-  assign jump     = r2 - baseline;
+  assign jump     = reading - baseline;
   assign sum_next = sum + 16'(jump);
   assign wanted   = $signed({2'b0, 12'(rounds_used) * 12'(target), 2'b0});
 
@@ -67,6 +70,9 @@ module setpoint_trim (
       skip_pulse    <= 1'b0;
       pulse_missed  <= 1'b0;
       jump_reading  <= 1'b0;
+      reading       <= '0;
+      baseline_due  <= 1'b0;
+      jump_due      <= 1'b0;
       recovering    <= 1'b0;
       recovery_left <= '0;
       dither_code   <= '0;
@@ -76,7 +82,7 @@ module setpoint_trim (
       skips         <= '0;
       baseline      <= '0;
       sum           <= '0;
-      code          <= 5'd16;
+      code          <= 6'd32;
       fail          <= 1'b0;
       settled       <= 1'b0;
       moved         <= 1'b0;
@@ -86,6 +92,12 @@ module setpoint_trim (
       skip_pulse   <= skip_due;
       pulse_missed <= skip_pulse && active;
       jump_reading <= pulse_missed && active;
+
+      // Take the readings a cycle late. They change on the falling edge, and the sum and its
+      // comparison would not close in the half period after it at the slow corner.
+      reading      <= r2;
+      baseline_due <= pulse_missed && active;
+      jump_due     <= jump_reading && active;
 
       // Leave the readings out while the pulses pull the ring back
       if (jump_reading) begin
@@ -120,11 +132,11 @@ module setpoint_trim (
           periods <= periods + 4'd1;
         end
 
-        if (pulse_missed)
-          baseline <= r2;
+        if (baseline_due)
+          baseline <= reading;
 
         // Add the jump, and step the code one towards the target after the last skip
-        if (jump_reading) begin
+        if (jump_due) begin
           if (skips + 10'd1 == skips_needed) begin
             skips   <= '0;
             sum     <= '0;
@@ -134,15 +146,15 @@ module setpoint_trim (
             if (sum_next == wanted || (moved && moved_down != (sum_next > wanted)))
               settled <= 1'b1;
             if (sum_next > wanted) begin
-              if (code == 5'd0)
+              if (code == 6'd0)
                 fail <= 1'b1;
               else
-                code <= code - 5'd1;
+                code <= code - 6'd1;
             end else if (sum_next < wanted) begin
-              if (code == 5'd31)
+              if (code == 6'd63)
                 fail <= 1'b1;
               else
-                code <= code + 5'd1;
+                code <= code + 6'd1;
             end
           end else begin
             skips <= skips + 10'd1;

@@ -4,7 +4,7 @@
 * output drivers and input cells, so each block sees its real driver and load.
 .subckt ringinject vdd vss ref
 + cl5 cl4 cl3 cl2 cl1 cl0 fl6 fl5 fl4 fl3 fl2 fl1 fl0 nl4 nl3 nl2 nl1 nl0
-+ cal16l cel injl drstl dl4 dl3 dl2 dl1 dl0 ul2 ul1 ul0
++ cal16l cel injl injml drstl dl5 dl4 dl3 dl2 dl1 dl0 ul2 ul1 ul0
 + tl7 tl6 tl5 tl4 tl3 tl2 tl1 tl0 ql3 ql2 ql1 ql0 cntl clk_out
 
 * codes and controls from ctrl
@@ -29,7 +29,9 @@ Xbuf_n0 vss vdd nl0 n0 HB1xp67_ASAP7_75t_R
 Xbuf_cal16 vss vdd cal16l cal16 HB1xp67_ASAP7_75t_R
 Xbuf_ce vss vdd cel ce HB1xp67_ASAP7_75t_R
 Xbuf_inj vss vdd injl inj_en HB1xp67_ASAP7_75t_R
+Xbuf_mode vss vdd injml inj_mode HB1xp67_ASAP7_75t_R
 Xbuf_drst vss vdd drstl div_rst HB1xp67_ASAP7_75t_R
+Xbuf_d5 vss vdd dl5 d5 HB1xp67_ASAP7_75t_R
 Xbuf_d4 vss vdd dl4 d4 HB1xp67_ASAP7_75t_R
 Xbuf_d3 vss vdd dl3 d3 HB1xp67_ASAP7_75t_R
 Xbuf_d2 vss vdd dl2 d2 HB1xp67_ASAP7_75t_R
@@ -61,9 +63,11 @@ Xdco vdd vss en c5 c4 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 p1 p2 p3 p4 p5 dco
 * injection
 Xpulse vdd vss ref inj_en pulse pulse_copy pulse_gen
 Xinj vdd vss pulse p1 inj_nmos
+Xmulti vdd vss ref inj_en inj_mode c5 c4 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 p2 p3 p4 p5 inject_multi
 
 * timing error
-Xtdc vdd vss pulse_copy p5 win c5 c4 c3 c2 c1 c0 d4 d3 d2 d1 d0 u2 u1 u0 t7 t6 t5 t4 t3 t2 t1 t0 tdc
+Xtdc vdd vss pulse_copy p5 win c5 c4 c3 c2 c1 c0 d5 d4 d3 d2 d1 d0 u2 u1 u0 t7 t6 t5 t4 t3 t2 t1 t0
++ tdc
 
 * divider, its reset release and the window
 Xdivider vdd vss p4 ce n4 n3 n2 n1 n0 rst cal16 dout q3 q2 q1 q0 divider
@@ -88,7 +92,9 @@ Cw_n0 n0 vss {cwire*cap_scale}
 Cw_cal16 cal16 vss {cwire*cap_scale}
 Cw_ce ce vss {cwire*cap_scale}
 Cw_inj_en inj_en vss {cwire*cap_scale}
+Cw_inj_mode inj_mode vss {cwire*cap_scale}
 Cw_div_rst div_rst vss {cwire*cap_scale}
+Cw_d5 d5 vss {cwire*cap_scale}
 Cw_d4 d4 vss {cwire*cap_scale}
 Cw_d3 d3 vss {cwire*cap_scale}
 Cw_d2 d2 vss {cwire*cap_scale}

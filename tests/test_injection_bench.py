@@ -66,6 +66,15 @@ def test_search_keeps_a_larger_point_given_to_it():
     assert best is given
 
 
+def test_search_from_given_aims_with_one_refinement():
+    print("searching from aims of 75, 65 and 55 ps with one refinement")
+    ring = Ring(offset_ps=0.0, limit_ps=72.0)
+    best, _ = injection.largest_advance(ring, [], aims=[75.0, 65.0, 55.0], refine=1)
+    assert ring.aims == pytest.approx([75.0, 65.0, 60.0, 70.0])
+    assert best[0] == pytest.approx(70e-12)
+    assert best[1] == pytest.approx(48e-12)
+
+
 def test_search_fails_when_nothing_pairs():
     print("checking that a ring that never pairs fails the search")
     with pytest.raises(ValueError):
@@ -218,3 +227,65 @@ def test_schedule_fails_when_it_cannot_run_at_the_cap():
     bench = ScheduleBench(stored_cap=500)
     with pytest.raises(injection.spice.SimulationError):
         bench.schedule_at(1000)
+
+
+# timing of the later pulses in multiphase mode
+
+PERIOD = 250e-12
+ORDER = {"p1": 0, "p3": 1, "p5": 2, "p2": 3, "p4": 4}
+
+
+def natural_falls():
+    """Free ring of 250 ps: p1 falls at 100 ps, then p3, p5, p2 and p4 50 ps apart"""
+    return {node: 100e-12 + step * PERIOD / 5 + PERIOD * np.arange(4) for node, step in ORDER.items()}
+
+
+def test_tap_offsets_of_known_pulses():
+    print("timing four later pulses against a ring with its falls 50 ps apart")
+
+    # first pulse 3 ps after p1's fall at 350 ps, e = -3 ps
+    first, error = 353e-12, -3e-12
+    early = {"p3": 2e-12, "p5": 0.5e-12, "p2": -1e-12, "p4": -4e-12}
+    rises = {node: first + ORDER[node] * PERIOD / 5 - early[node] for node in early}
+    offsets = injection.tap_offsets(first, error, rises, natural_falls())
+    for node in early:
+        assert offsets[node] == pytest.approx(early[node], abs=1e-16)
+    assert injection.worst_offset(offsets) == pytest.approx(-4e-12)
+
+
+def test_tap_offsets_pair_the_first_pulse_far_ahead_of_its_fall():
+    print("timing pulses that come 60 ps ahead of their falls")
+    first, error = 290e-12, 60e-12
+    rises = {node: first + ORDER[node] * PERIOD / 5 for node in ("p3", "p4")}
+    offsets = injection.tap_offsets(first, error, rises, natural_falls())
+    assert offsets["p3"] == pytest.approx(0.0, abs=1e-16)
+    assert offsets["p4"] == pytest.approx(0.0, abs=1e-16)
+
+
+@pytest.mark.parametrize("offsets, worst", [({"p3": 1e-12, "p4": -3e-12}, -3e-12),
+                                            ({"p3": -3e-12, "p4": 1e-12}, -3e-12),
+                                            ({"p3": 3e-12, "p4": -1e-12}, 3e-12),
+                                            ({"p3": -1e-12, "p4": 3e-12}, 3e-12)])
+def test_worst_offset_in_both_orders(offsets, worst):
+    print(f"picking the offset furthest from zero of {offsets}")
+    assert injection.worst_offset(offsets) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("first, error, rises, natural", [
+    (np.nan, 0.0, {"p3": 1e-10}, natural_falls()),
+    (353e-12, -3e-12, {"p3": 1e-10}, None),
+    (353e-12, -3e-12, {"p3": 1e-10}, {"p3": natural_falls()["p3"]}),
+    (353e-12, -3e-12, {"p3": np.nan}, natural_falls()),
+    (353e-12, -3e-12, {"p6": 4e-10}, natural_falls()),
+])
+def test_tap_offsets_fail_on_missing_input(first, error, rises, natural):
+    print("checking that a missing first pulse, node or fall fails")
+    with pytest.raises(ValueError):
+        injection.tap_offsets(first, error, rises, natural)
+
+
+@pytest.mark.parametrize("offsets", [{}, {"p3": np.nan}])
+def test_worst_offset_fails_on_garbage(offsets):
+    print(f"checking that {offsets} has no worst offset")
+    with pytest.raises(ValueError):
+        injection.worst_offset(offsets)

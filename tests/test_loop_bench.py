@@ -71,12 +71,12 @@ S_0x1 .scope module, "loop_harness" "loop_harness" 2 4;
 {extra}S_0x2 .scope module, "ctrl" "dut" 3 40;
     .port_info 0 /INPUT 1 "clk";
 """
-DITHER_PORTS = ('    .port_info 12 /OUTPUT 5 "d";\n'
+DITHER_PORTS = ('    .port_info 12 /OUTPUT 6 "d";\n'
                 '    .port_info 13 /OUTPUT 3 "u";\n')
 
 
 def core_file(tmp_path, dither):
-    ports = "+ cal16l cel injl drstl" + (" dl4 dl3 dl2 dl1 dl0 ul2 ul1 ul0" if dither else "")
+    ports = "+ cal16l cel injl drstl" + (" dl5 dl4 dl3 dl2 dl1 dl0 ul2 ul1 ul0" if dither else "")
     text = (".subckt ringinject vdd vss ref\n"
             "+ cl5 cl4 cl3 cl2 cl1 cl0 fl6 fl5 fl4 fl3 fl2 fl1 fl0 nl4 nl3 nl2 nl1 nl0\n"
             f"{ports}\n+ tl7 tl6 tl5 tl4 tl3 tl2 tl1 tl0 ql3 ql2 ql1 ql0 cntl clk_out\n"
@@ -94,7 +94,7 @@ def test_logic_outputs_follow_the_harness(tmp_path, monkeypatch, dither):
     nodes = loop.logic_outputs(vvp)
     assert nodes[:6] == ["cl5", "cl4", "cl3", "cl2", "cl1", "cl0"]
     assert nodes[18:23] == ["cal16l", "cel", "injl", "drstl", "locked"]
-    codes = ["dl4", "dl3", "dl2", "dl1", "dl0", "ul2", "ul1", "ul0"]
+    codes = ["dl5", "dl4", "dl3", "dl2", "dl1", "dl0", "ul2", "ul1", "ul0"]
     assert nodes[23:] == (codes if dither else [])
     assert loop.core_ports()[-1] == "clk_out"
 
@@ -184,8 +184,37 @@ def test_handover_counts_every_write(tmp_path):
 
     print("seven preset lines and two more writes")
     loop.write_preset(Context, 18, 50, 0, 13, 7)
-    assert "trim 11" in (tmp_path / "preset.txt").read_text()
+    assert "trim 26" in (tmp_path / "preset.txt").read_text()
     assert loop.handover_time(Context) == pytest.approx(0.2e-9 * (4 + 2 * 9))
+
+
+def test_multiphase_preset_sets_the_mode_and_its_trim(tmp_path):
+    class Context:
+        run_dir = tmp_path
+        corner = "tt"
+        extra = {"injection_mode": 1}
+
+    print("a multiphase preset: eight lines, the mode and the lower trim code")
+    loop.write_preset(Context, 17, 89, 0, 22, 8)
+    lines = (tmp_path / "preset.txt").read_text().splitlines()
+    assert lines[-2:] == [f"trim {loop.TRIM_CODES_MULTI['tt']}", "mode 1"]
+    assert loop.TRIM_CODES_MULTI["tt"] < loop.TRIM_CODES["tt"]
+    assert loop.handover_time(Context) == pytest.approx(0.2e-9 * (4 + 2 * 10))
+
+    # the default mode writes no mode line
+    Context.extra = {}
+    loop.write_preset(Context, 17, 89, 0, 22, 8)
+    assert "mode" not in (tmp_path / "preset.txt").read_text()
+
+
+def test_multiphase_trim_code_exists_at_tt_only():
+    class Context:
+        corner = "ss"
+        extra = {"injection_mode": 1}
+
+    print("multiphase runs at tt only, so ss has no trim code")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.trim_code(Context)
 
 
 def test_trim_code_of_an_unknown_corner_fails():

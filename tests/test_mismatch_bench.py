@@ -101,17 +101,18 @@ def test_trim_moves_the_boundary_towards_e_star():
     print("trimming boundaries below and above e*")
     # a low boundary needs a later start, so a higher code
     code, in_range = mismatch.trim_code(-6.88, 0.414)
-    assert (code, in_range) == (24, True)
+    assert (code, in_range) == (40, True)
     assert mismatch.trimmed_error(-6.88, 0.414, code) == pytest.approx(-0.068)
     code, in_range = mismatch.trim_code(-1.0, 0.5)
-    assert (code, in_range) == (11, True)
+    assert (code, in_range) == (27, True)
     assert mismatch.trimmed_error(-1.0, 0.5, code) == pytest.approx(0.0)
 
 
 def test_trim_out_of_range_is_flagged_on_both_sides():
     print("trimming boundaries beyond the DAC's reach")
-    assert mismatch.trim_code(-12.0, 0.45) == (31, False)
-    assert mismatch.trim_code(5.0, 0.45) == (0, False)
+    assert mismatch.trim_code(-15.1, 0.45) == (58, True)
+    assert mismatch.trim_code(-22.0, 0.45) == (63, False)
+    assert mismatch.trim_code(12.0, 0.45) == (0, False)
     for boundary, step in ((float("nan"), 0.45), (-3.0, 0.0), (-3.0, -0.4)):
         with pytest.raises(ValueError):
             mismatch.trim_code(boundary, step)

@@ -29,14 +29,23 @@ def test_tone_amplitude_rejects_garbled_series():
 
 def test_loop_equations_match_the_plan():
     print("the z-domain check of the plan: 3.1 MHz at b 0.50, g 0.032 and 5.7 MHz at b 0.40, g 0.040")
-    assert model.loop_bandwidth_hz(0.50, 0.032) / 1e6 == pytest.approx(3.07, abs=0.05)
-    assert model.loop_bandwidth_hz(0.40, 0.040) / 1e6 == pytest.approx(5.74, abs=0.05)
+    assert model.loop_bandwidth_hz(0.50, 0.032, latency=1) / 1e6 == pytest.approx(3.07, abs=0.05)
+    assert model.loop_bandwidth_hz(0.40, 0.040, latency=1) / 1e6 == pytest.approx(5.74, abs=0.05)
     frequencies = np.linspace(1e6, 20e6, 400)
-    _, jitter = model.loop_equations(0.40, 0.040, frequencies)
+    _, jitter = model.loop_equations(0.40, 0.040, frequencies, latency=1)
     assert model.peaking_db(np.abs(jitter)) == pytest.approx(0.89, abs=0.05)
 
 
-def simulated_loop(b, g, cycles=1400, start=100):
+def test_a_cycle_more_latency_widens_and_peaks_the_loop():
+    print("the RTL's two cycles of latency against the plan's one, at b 0.45, g 0.036")
+    assert model.FTL_LATENCY == 2
+    one = model.loop_bandwidth_hz(0.45, 0.036, latency=1)
+    two = model.loop_bandwidth_hz(0.45, 0.036)
+    assert one / 1e6 == pytest.approx(4.13, abs=0.05)
+    assert two / 1e6 == pytest.approx(4.73, abs=0.05)
+
+
+def simulated_loop(b, g, cycles=1400, start=100, latency=model.FTL_LATENCY):
     """The loop equations run cycle by cycle under reference tones, as the ring-side stimulus"""
     tones = [(m * model.FREF / 1024, 1.0 / (2 * np.sin(np.pi * m / 1024)), 0.0)
              for m in (6, 10, 14, 18, 24, 32)]
@@ -47,10 +56,10 @@ def simulated_loop(b, g, cycles=1400, start=100):
             2 * np.pi * frequency * (index - start) / model.FREF), 0.0)
     error = np.zeros(cycles)
     slip = np.zeros(cycles)
-    for k in range(2, cycles):
+    for k in range(latency + 1, cycles):
         error[k] = (1 - b) * error[k - 1] + slip[k] - (reference[k] - reference[k - 1])
         if k + 1 < cycles:
-            slip[k + 1] = slip[k] - g * error[k - 1]
+            slip[k + 1] = slip[k] - g * error[k - latency]
     ps_per_code = 1.4
     table = {"ndiv": 16, "cycle": index, "coarse": np.zeros(cycles), "fine": slip / ps_per_code,
              "reference_ps": reference, "phase": 16 * index - (1 - b) * error / 250.0}

@@ -180,9 +180,10 @@ def simulated_output(b, g, cycles, slip=None, reading=None):
     reading = np.zeros(cycles) if reading is None else reading
     error = np.zeros(cycles)
     correction = 0.0
+    lag = model.FTL_LATENCY + 1
     for k in range(1, cycles):
-        if k >= 2:
-            correction -= g * (error[k - 2] + reading[k - 2])
+        if k >= lag:
+            correction -= g * (error[k - lag] + reading[k - lag])
         error[k] = (1 - b) * error[k - 1] + correction + slip[k]
     return (1 - b) * error
 
@@ -211,8 +212,8 @@ def locked_edges(rate_steps, b, g):
     timing, slip = 0.0, 0.0
     for k in range(cycles):
         errors[k] = timing
-        if k >= 2:
-            slip -= g * errors[k - 2]
+        if k >= model.FTL_LATENCY + 1:
+            slip -= g * errors[k - model.FTL_LATENCY - 1]
         edges[k] = (1 - b) * timing + np.cumsum(rate_steps[k]) + slip * np.arange(1, ndiv + 1) / ndiv
         timing = edges[k, -1]
     return edges

@@ -30,8 +30,9 @@ HARNESS_PORTS = [
     ("OUTPUT", 1, "inj_en"),
     ("OUTPUT", 1, "div_rst"),
     ("OUTPUT", 1, "locked"),
-    ("OUTPUT", 5, "d"),
+    ("OUTPUT", 6, "d"),
     ("OUTPUT", 3, "u"),
+    ("OUTPUT", 1, "inj_mode"),
 ]
 
 GOOD_PRESET = """\
@@ -45,6 +46,8 @@ ki_mantissa 21
 ki_shift 6
 kp 0
 setpoint 4
+trim 45
+mode 1
 """
 
 
@@ -98,6 +101,10 @@ def test_setpoint_trim(tmp_path):
     check_bench("tb_trim", tmp_path)
 
 
+def test_injection_mode_register(tmp_path):
+    check_bench("tb_inj_mode", tmp_path)
+
+
 def reset_test(tmp_path, design):
     image = compile_bench("tb_reset", design + [LOGIC / "tb_reset.sv"], tmp_path / "tb_reset.vvp")
     code, output = run_bench(image, tmp_path)
@@ -137,8 +144,10 @@ def test_harness_ports(tmp_path):
     ("kp abc\n", "line 1"),
     ("pullin -3\n", "outside"),
     ("coarse 64\n", "outside"),
+    ("trim 64\n", "outside"),
     ("divider 16\n", "unknown key"),
     ("fine 12 13\n", "line 1"),
+    ("mode 2\n", "outside"),
 ])
 def test_harness_rejects_bad_preset(tmp_path, preset, message):
     image = compile_bench("loop_harness", RTL + [HARNESS], tmp_path / "loop_harness.vvp")
@@ -156,7 +165,7 @@ def test_harness_log(tmp_path):
                           tmp_path / "tb_harness.vvp")
     code, output = run_bench(image, tmp_path, f"+cycles={cycles}")
     assert code == 0 and "PASS tb_harness" in output, output
-    for key in ("coarse 20", "fine 70", "ndiv 17", "pullin 5", "kp 0", "setpoint 4"):
+    for key in ("coarse 20", "fine 70", "ndiv 17", "pullin 5", "kp 0", "setpoint 4", "trim 45", "mode 1"):
         assert f"loop_harness: preset {key}" in output
 
     lines = (tmp_path / "ctrl_log.txt").read_text().splitlines()
@@ -184,12 +193,12 @@ def test_harness_log(tmp_path):
     assert all(row[7] == "1" and row[8] == "1" for row in locked_rows)
     assert all(49 <= int(row[5]) <= 52 for row in locked_rows)
 
-    # dither steps through all eight codes in every period, the trim code stays at reset
+    # dither steps through all eight codes in every period, the trim code stays at its preset
     dither = [int(row[9]) for row in rows if row[1] == "LOCKED"]
     assert len(dither) >= 16
     assert all(sorted(dither[i:i + 8]) == list(range(8)) for i in range(len(dither) - 8))
     assert all(int(row[9]) == 0 for row in rows if row[1] in ("RESET", "INJ"))
-    assert all(int(row[10]) == 16 for row in rows)
+    assert all(int(row[10]) == 45 for row in rows if row[1] != "RESET")
 
 
 def test_harness_cold_start(tmp_path):
@@ -256,7 +265,7 @@ def test_case_parse_rejects(text, message):
 def test_reset_parse():
     assert logic_bench.parse_reset("INFO a\nRESET_UNKNOWNS 3\n") == 3
     for text in ("", "RESET_UNKNOWNS 3\nRESET_UNKNOWNS 3\n", "RESET_UNKNOWNS three\n",
-                 "RESET_UNKNOWNS 50\n"):
+                 f"RESET_UNKNOWNS {logic_bench.OUTPUT_BITS + 1}\n"):
         with pytest.raises(logic_bench.BenchError):
             logic_bench.parse_reset(text)
 

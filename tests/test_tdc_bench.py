@@ -161,7 +161,7 @@ def test_dac_figures_read_the_steps_of_an_ideal_tdc():
     print("reducing the DAC run of an ideal TDC")
     figures = tdc.dac_figures(dac_results())
     assert figures["trim_step_ps"] == pytest.approx(0.5)
-    assert figures["trim_range_ps"] == pytest.approx(15.5)
+    assert figures["trim_range_ps"] == pytest.approx(31.5)
     for name in ("dither_span_lsb", "dither_span_lsb_n13", "dither_span_lsb_n19"):
         assert figures[name] == pytest.approx(7 / 8)
 
@@ -257,14 +257,14 @@ def test_descending_bracket_refuses_a_ladder_it_cannot_read():
 
 def test_trim_code_moves_a_low_boundary_up_and_a_high_one_down():
     print("choosing the trim code for boundaries on both sides of e*")
-    assert tdc.trim_code(-5.006, 0.415) == 20
-    assert tdc.trim_code(-2.0, 0.45) == 13
+    assert tdc.trim_code(-5.006, 0.415) == 36
+    assert tdc.trim_code(-2.0, 0.45) == 29
     assert tdc.trim_code(-3.5, 0.45) == tdc.TRIM_MID
 
 
 def test_trim_code_scales_with_the_step():
-    assert tdc.trim_code(-5.3, 0.9) == 18
-    assert tdc.trim_code(-5.3, 0.45) == 20
+    assert tdc.trim_code(-5.3, 0.9) == 34
+    assert tdc.trim_code(-5.3, 0.45) == 36
 
 
 def test_trim_code_counts_from_the_code_it_was_read_at():
@@ -274,7 +274,8 @@ def test_trim_code_counts_from_the_code_it_was_read_at():
 
 
 def test_trim_code_saturates_at_the_ends_of_the_dac():
-    assert tdc.trim_code(-30.0, 0.45) == tdc.TRIM_TOP
+    assert tdc.trim_code(-12.0, 0.45) == 51
+    assert tdc.trim_code(-30.0, 0.45) == tdc.TRIM_TOP == 63
     assert tdc.trim_code(20.0, 0.45) == 0
 
 

@@ -15,7 +15,11 @@ module tb_logic;
   localparam logic [3:0] BAND = 4'd1, GAIN = 4'd2, FLL = 4'd3, INJ = 4'd4, LOCKED = 4'd6,
                          FAIL = 4'd7;
   localparam real   TRIM_MOVE_PS = 4.0;
+  // The rail case loads d = 16 through TRIM, so that 12 ps lies beyond reach at every corner's
+  // step and code 0 comes within 20 decisions. From mid-scale the loop would hold e over 17 ps
+  // late, and the cold start then missed the 4 us lock limit.
   localparam real   TRIM_RAIL_PS = 12.0;
+  localparam int    TRIM_RAIL_START = 16;
   localparam int    TRIM_DECISION_CYCLES = 64 * 34;
   localparam int    TRIM_DECISIONS = 16;
   localparam int    TRIM_RAIL_DECISIONS = 20;
@@ -58,7 +62,8 @@ module tb_logic;
   logic [22:0] held_integrator;
   logic [6:0]  held_fine;
   bit          check_hold = 1'b0;
-  logic [4:0]  previous_d = 5'd16;
+  logic [5:0]  previous_d = 6'd32;
+  integer      loaded_d = -1;
   bit          divider_held = 1'b1;
   bit          tdc_valid = 1'b0;
   real         stop_index = 0.0;
@@ -109,7 +114,7 @@ module tb_logic;
   wire         inj_en;
   wire         div_rst;
   wire  [1:0]  status;
-  wire  [4:0]  d;
+  wire  [5:0]  d;
   wire  [2:0]  u;
 
   assign clk = ref_clk;
@@ -219,7 +224,7 @@ module tb_logic;
 
   // TDC boundary between codes 1 and 2; a higher trim code delays the start and moves it later
   function automatic real boundary_ps();
-    return e_star_ps + boundary_shift_ps + (real'(d) - 16.0) * trim_step_ps;
+    return e_star_ps + boundary_shift_ps + (real'(d) - 32.0) * trim_step_ps;
   endfunction
 
   // e that the loop holds, below the boundary by the mean dither of 7/16 LSB
@@ -373,16 +378,20 @@ module tb_logic;
       check_hold = 1'b0;
     end
     if (rst_n === 1'b1 && cases_run > 0) begin
+      // A TRIM write by the bench may load any code, once
       trim_move = int'(d) - int'(previous_d);
-      if (trim_move != 0 && (previous_state != LOCKED || (trim_move != 1 && trim_move != -1)))
+      if (trim_move != 0 && int'(d) == loaded_d)
+        loaded_d = -1;
+      else if (trim_move != 0 && (previous_state != LOCKED || (trim_move != 1 && trim_move != -1)))
         fail_check($sformatf("trim code %b after %0d, not one step in LOCKED", d, previous_d));
       previous_d = d;
 
-      // The FTL must hold at the edge that takes the jumped reading
+      // The FTL must hold at the edge that takes the jumped reading. A load at that edge (a band
+      // move at the fine rail) is not an integration, so it is left out.
       if (check_hold && (dut.integrator !== held_integrator || f !== held_fine))
         fail_check("the FTL integrated the reading after a skipped pulse");
       check_hold = 1'b0;
-      if (jump_cycle) begin
+      if (jump_cycle && dut.ftl_load !== 1'b1) begin
         held_integrator = dut.integrator;
         held_fine = f;
         check_hold = 1'b1;
@@ -499,8 +508,8 @@ module tb_logic;
     integer     skips_start;
     integer     cycle;
     integer     last_move;
-    logic [4:0] start_code;
-    logic [4:0] code;
+    logic [5:0] start_code;
+    logic [5:0] code;
     logic [15:0] status_word;
     real        start_error_ps;
     real        end_error_ps;
@@ -577,7 +586,7 @@ module tb_logic;
     end
 
     // The rail case must flag, park d at 0 and stop skipping, with lock held
-    if (status_word[2] !== 1'b1 || d !== 5'd0) begin
+    if (status_word[2] !== 1'b1 || d !== 6'd0) begin
       fail_check($sformatf("trim out of range without trim_fail and d at 0 (STATUS %h, d %0d)",
                            status_word, d));
       return;
@@ -586,7 +595,7 @@ module tb_logic;
     repeat (TRIM_DECISION_CYCLES) begin
       @(posedge ref_clk);
       #5;
-      if (status[0] !== 1'b1 || dut.state != LOCKED || d !== 5'd0 || skips_seen != skips_start) begin
+      if (status[0] !== 1'b1 || dut.state != LOCKED || d !== 6'd0 || skips_seen != skips_start) begin
         fail_check($sformatf("after trim_fail: locked %b, state %0d, d %0d, %0d more skips",
                              status[0], dut.state, d, skips_seen - skips_start));
         return;
@@ -626,6 +635,8 @@ module tb_logic;
       target_error_ps = error_for_advance(A_STAR_PS);
       boundary_shift_ps = target_error_ps + nominal_lsb_ps * 7.0 / 16.0 - e_star_ps +
                           (kind == TRIM_RETURN ? TRIM_MOVE_PS : TRIM_RAIL_PS);
+      if (kind == TRIM_RAIL)
+        boundary_shift_ps -= (TRIM_RAIL_START - 32.0) * trim_step_ps;
     end
 
     // Reset with the new reference
@@ -637,6 +648,10 @@ module tb_logic;
     event_time = $realtime;
     if (ratio != 16)
       apb_write_ref(8'h0C, 16'(ratio));
+    if (kind == TRIM_RAIL) begin
+      loaded_d = TRIM_RAIL_START;
+      apb_write_ref(TRIM, 16'(TRIM_RAIL_START));
+    end
 
     if (kind == RESET_MID) begin
       wait (dut.state == GAIN);

@@ -4,7 +4,7 @@
 module tb_reset;
 
   localparam time HALF = 2000;
-  localparam int  BITS = 49;
+  localparam int  BITS = 50;
 
   logic        clk = 1'b0;
   logic        clk_cnt;
@@ -26,7 +26,7 @@ module tb_reset;
   wire         inj_en;
   wire         div_rst;
   wire  [1:0]  status;
-  wire  [4:0]  d;
+  wire  [5:0]  d;
   wire  [2:0]  u;
 
   bit          checking = 1'b0;

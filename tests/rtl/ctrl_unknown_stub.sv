@@ -22,7 +22,7 @@ module ctrl (
   output logic        inj_en,
   output logic        div_rst,
   output logic [1:0]  status,
-  output logic [4:0]  d,
+  output logic [5:0]  d,
   output logic [2:0]  u
 );
 
@@ -39,7 +39,7 @@ module ctrl (
   assign inj_en  = 1'b0;
   assign div_rst = 1'b1;
   assign status  = 2'b00;
-  assign d       = 5'd16;
+  assign d       = 6'd32;
   assign u       = 3'bzzz;
 
 endmodule

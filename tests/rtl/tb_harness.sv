@@ -17,7 +17,7 @@ module tb_harness;
   wire        inj_en;
   wire        div_rst;
   wire        locked;
-  wire  [4:0] d;
+  wire  [5:0] d;
   wire  [2:0] u;
 
   integer     cycles = 200;
@@ -26,7 +26,7 @@ module tb_harness;
   real        f_star = 50.3;
 
   // Icarus misreads $isunknown on a concatenation of nets, so the outputs are gathered on one net first.
-  wire [31:0] outputs = {c, f, n, cal16, ce, inj_en, div_rst, locked, d, u};
+  wire [32:0] outputs = {c, f, n, cal16, ce, inj_en, div_rst, locked, d, u};
 
   always #HALF clock = !clock;
 

@@ -28,7 +28,7 @@ module tb_sequencer;
   wire         inj_en;
   wire         div_rst;
   wire  [1:0]  status;
-  wire  [4:0]  d;
+  wire  [5:0]  d;
   wire  [2:0]  u;
 
   integer      failures = 0;

@@ -9,7 +9,7 @@ module tb_trim;
   logic              rst_n = 1'b0;
   logic              run = 1'b0;
   logic              load = 1'b0;
-  logic [4:0]        load_code = 5'd16;
+  logic [5:0]        load_code = 6'd32;
   logic              restart = 1'b0;
   logic [2:0]        dither_phase = '0;
   wire  signed [4:0] r2;
@@ -21,7 +21,7 @@ module tb_trim;
   wire               recovering;
   wire               dither_hold;
   wire  [2:0]        dither_code;
-  wire  [4:0]        code;
+  wire  [5:0]        code;
   wire               fail;
 
   real               advance_lsb = 0.0;
@@ -90,7 +90,7 @@ module tb_trim;
   endtask
 
   // Run one decision of 64 skips from a fresh start at the given code and advance
-  task automatic decide(input logic [4:0] start_code, input real advance, output logic [4:0] result);
+  task automatic decide(input logic [5:0] start_code, input real advance, output logic [5:0] result);
     @(negedge clk);
     load_code = start_code;
     load = 1'b1;
@@ -106,12 +106,12 @@ module tb_trim;
   endtask
 
   initial begin
-    logic [4:0] result;
+    logic [5:0] result;
     bit         all_pairs;
 
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
-    check(code == 5'd16 && !fail, "reset leaves code 16 and no fail");
+    check(code == 6'd32 && !fail, "reset leaves code 32 and no fail");
 
     // Stay idle while not running
     repeat (200) @(negedge clk);
@@ -122,9 +122,9 @@ module tb_trim;
       pairs[i][j] = 1'b0;
     skips = 0;
     held = 0;
-    decide(5'd16, (TARGET + 1) / 32.0, result);
-    $display("INFO A = %0d/32 LSB: code 16 to %0d after %0d skips", TARGET + 1, result, skips);
-    check(result == 5'd15, "a jump 1/32 LSB over the target steps the code down");
+    decide(6'd32, (TARGET + 1) / 32.0, result);
+    $display("INFO A = %0d/32 LSB: code 32 to %0d after %0d skips", TARGET + 1, result, skips);
+    check(result == 6'd31, "a jump 1/32 LSB over the target steps the code down");
     check(skips == 64, $sformatf("one decision takes 64 skips, not %0d", skips));
     check(held == 5 * 64, $sformatf("%0d readings held, not 5 a skip", held));
     check(shortest_gap >= 4 * 8, $sformatf("skips %0d cycles apart, under 4 dither periods",
@@ -135,35 +135,40 @@ module tb_trim;
     check(all_pairs, "64 skips pair every loop dither step with every trim dither code");
 
     skips = 0;
-    decide(5'd16, (TARGET - 1) / 32.0, result);
-    $display("INFO A = %0d/32 LSB: code 16 to %0d", TARGET - 1, result);
-    check(result == 5'd17, "a jump 1/32 LSB under the target steps the code up");
+    decide(6'd32, (TARGET - 1) / 32.0, result);
+    $display("INFO A = %0d/32 LSB: code 32 to %0d", TARGET - 1, result);
+    check(result == 6'd33, "a jump 1/32 LSB under the target steps the code up");
 
     // A doubled jump and a halved one still step the right way
     skips = 0;
-    decide(5'd10, 2.0 * TARGET / 32.0, result);
-    check(result == 5'd9, "a jump of twice the target steps the code down");
+    decide(6'd10, 2.0 * TARGET / 32.0, result);
+    check(result == 6'd9, "a jump of twice the target steps the code down");
     skips = 0;
-    decide(5'd10, 0.5 * TARGET / 32.0, result);
-    check(result == 5'd11, "a jump of half the target steps the code up");
+    decide(6'd10, 0.5 * TARGET / 32.0, result);
+    check(result == 6'd11, "a jump of half the target steps the code up");
+
+    // The top bit carries the code past 31 without a flag
+    skips = 0;
+    decide(6'd31, 0.5 * TARGET / 32.0, result);
+    check(result == 6'd32 && !fail, "a trim from code 31 steps up to 32 without fail");
 
     // Out of range at either rail: flag, park and stop skipping
     skips = 0;
-    decide(5'd0, 2.0, result);
-    check(fail && code == 5'd0, "a trim below code 0 sets fail and parks at 0");
+    decide(6'd0, 2.0, result);
+    check(fail && code == 6'd0, "a trim below code 0 sets fail and parks at 0");
     run = 1'b1;
     skips = 0;
     repeat (300) @(negedge clk);
-    check(skips == 0 && code == 5'd0, "no skip once the trim has failed");
+    check(skips == 0 && code == 6'd0, "no skip once the trim has failed");
     run = 1'b0;
     restart = 1'b1;
     @(negedge clk);
     restart = 1'b0;
-    check(!fail && code == 5'd0, "a restart clears fail and keeps the code");
+    check(!fail && code == 6'd0, "a restart clears fail and keeps the code");
 
     skips = 0;
-    decide(5'd31, 0.5, result);
-    check(fail && code == 5'd31, "a trim above code 31 sets fail and parks at 31");
+    decide(6'd63, 0.5, result);
+    check(fail && code == 6'd63, "a trim above code 63 sets fail and parks at 63");
 
     if (failures != 0)
       $fatal(1, "FAIL tb_trim: %0d checks failed", failures);

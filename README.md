@@ -14,6 +14,8 @@ the logic is SystemVerilog, and the benches and measurements are Python.
  ref 250 MHz --+--> pulse_gen --pulse--> inj_nmos --drain--> p1 of dco
                |        |  inj_en (latched while ref is low)
                |        +--pulse_copy--> tdc start, divider reset release
+               +--> inject_multi (INJ_MODE): replica line of ring stages, four pulses
+               |        on p3, p5, p2, p4 as each falls (idle in the default mode)
                |
                |    c[5:0] f[6:0]   dco: 5 stages, coarse C bank, fine gate-load bank
                |   --------------->  p1..p5 --p3--> outbuf --> clock-tree stub --> clk_out
@@ -36,23 +38,25 @@ doc/datasheet.md.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| DCO range, worst corners | fmin 3.053 GHz (ff 0 °C), fmax 4.914 GHz (ss 105 °C) | 3.2 and 4.8 GHz | schematic | dco bench, every corner at 0 and 105 °C |
+| DCO range, worst corners, with the multiphase block's idle loads | fmin 3.044 GHz (ff 0 °C), fmax 4.874 GHz (ss 105 °C) | 3.2 and 4.8 GHz | schematic | dco bench, build/runs/multi_dco_ff_0 and multi_dco_ss_105 |
 | least coarse-band overlap | 22.6 % (ss 0 °C) | at least 10 % | schematic | dco bench |
 | fine gain after the gain trim, worst of N = 13 to 19 | 0.966 to 1.051 of nominal | 0.8 to 1.2 | schematic | dco bench, every corner and temperature |
-| injection lock range at N = 16, against the theory | 40.3 / 41.9 MHz (tt), 68.8 / 58.3 MHz (ss), 37.0 / 38.0 MHz (ff) | | schematic | dco bench |
-| b at the set-point | 0.441 to 0.474 (N = 16), 0.497 (N = 13, tt), 0.434 (N = 19, tt) | 0.40 to 0.50 | schematic | injection bench |
-| injection strength b across 3.5 ± 2.9 ps | 0.574 to 0.597 (out of reach, pending) | at least 0.95 | schematic | injection bench |
-| TDC set-point against -3.5 ps, at the trim code | +0.17 (tt, d = 15), -0.05 (ss, d = 11), -0.17 ps (ff, d = 18); -0.27 and +0.10 ps at N = 19 and 13 (tt) | ±1.5 ps | schematic | tdc bench |
-| TDC set-point untrimmed (d = 16), flop hysteresis | +0.59, +2.66, -1.00 ps; 0.11, 0.05, -0.12 ps | hysteresis under 0.5 ps | schematic | tdc bench |
-| TDC trim step and range | 0.41 to 0.54 ps, 12.9 to 16.7 ps | | schematic | tdc bench |
+| injection lock range at N = 16, against the theory | 40.1 / 41.0 MHz (tt), 67.7 / 57.9 MHz (ss), 36.7 / 38.9 MHz (ff) | | schematic | dco bench, build/runs/multi_dco_* |
+| multiphase lock range at N = 16, against five times the theory | 90.1 / 204.9 MHz (tt), 73.0 / 289.4 MHz (ss), 85.4 / 194.6 MHz (ff), 1.1 to 2.3 times the single-node range | | schematic | dco bench, build/runs/multi_dco_* |
+| b at the set-point | 0.435 to 0.474 (N = 16), 0.497 (N = 13, tt), 0.431 (N = 19, tt) | 0.40 to 0.50 | schematic | injection bench, build/runs/multi_inj_* |
+| multiphase injection: b and A at e*, power added | b 0.741 to 0.789, A 9.2 to 11.0 ps, 0.015 mW (tt) | | schematic | injection bench, build/runs/multi_inj_* |
+| injection strength b across 3.5 ± 2.9 ps | 0.575 to 0.598, and 0.840 to 0.869 with multiphase injection (out of reach, pending) | at least 0.95 | schematic | injection bench, build/runs/multi_inj_* |
+| TDC set-point against -3.5 ps, at the trim code | -0.01 (tt, d = 31), +0.15 (ss, d = 26), +0.18 ps (ff, d = 35); -0.24 and +0.36 ps at N = 19 and 13 (tt) | ±1.5 ps | schematic | tdc bench, build/runs/trim6_tdc_tt, _ss and _ff |
+| TDC set-point untrimmed (d = 32), flop hysteresis | +0.46, +3.33, -1.08 ps; 0.10, 0.08, 0.12 ps | hysteresis under 0.5 ps | schematic | tdc bench, same runs |
+| TDC trim step and range (six bits) | 0.41 to 0.52 ps, 25.6 to 33.0 ps | | schematic | tdc bench, same runs |
 | dither span, N = 16 | 0.87 LSB (tt), 0.64 (ss), 0.96 (ff) | 7/8 LSB planned | schematic | tdc bench |
-| trimmed set-point under 15 mV mismatch, mean + 3 sigma | 3.81 ps, one seed of 20 beyond the trim (pending) | ±1.5 ps | schematic | mismatch bench, tt |
-| spur of the worst seed's A | -34.6 dBc (A = 4.65 ps) | at most -30 dBc | schematic | mismatch bench, tt |
+| trimmed set-point under 15 mV mismatch, mean + 3 sigma | 0.40 ps on seeds 1 to 20, 0.33 ps on seeds 21 to 40, every seed in range (worst seed at d = 62 of 63) | ±1.5 ps | schematic | mismatch bench, tt, build/runs/trim6_mm_tt and trim6_mm_tt_b |
+| spur of the worst seed's A | -34.4 dBc (A = 4.72 ps) | at most -30 dBc | schematic | mismatch bench, tt, same run |
 | FTL bandwidth | 3.72 to 5.61 MHz | 3 to 6 MHz | model | model bench, every corner at N = 13, 16, 19 |
 | jitter-transfer peaking | 0.54 to 0.85 dB | at most 1.5 dB | model | model bench |
 | cold start, worst of 8 ring phases | 2.50 to 3.20 us | at most 4 us | model | model bench |
 | integrated jitter, 10 kHz to 100 MHz | 0.66 ps (estimate from ISF and .noise sensitivities; 0.84 ps rms deterministic wander quoted beside it) | at most 4.5 ps | schematic and loop equations | noise bench, tt |
-| logic bench | 0 failures, cal_fail flagged, 0 unknowns after reset, set-point trim cases pass | | RTL | logic bench |
+| logic bench | 1 failure of 40 cases (trim_setpoint_late at ss, 1.03 ps against a 0.52 ps step, pending), cal_fail flagged, 0 unknowns after reset | | RTL | logic bench, build/signoff/ringinject.sim.logic |
 | loop locks (model settles, transistors hold lock) | 1 at tt, ss and ff | 1 | model and schematic | loop bench |
 | mean TDC code over the quiet dither period (lock window 1 to 2) | 1.125 (tt), 2.0 (ss), 1.0 (ff) | | schematic | loop bench |
 | reference spur, undisturbed dither period | -35.0 (tt), -33.2 (ss), -35.5 dBc (ff) | at most -30 dBc | schematic | loop bench |
@@ -125,8 +129,11 @@ benches again with every wire load doubled, at tt, ss and ff, which writes doc/w
 `make crossings` (each block's shortest bench at the four corner crossings, which writes
 doc/crossings.md),
 `make bench BENCH=tdc CORNER=ss`, `make dco-bench CORNER=ss` and `make dco-sweep CORNER=ss
-TEMP=105`, which sweeps all 64 bands where CI sweeps the carry pairs (see doc/dco.md), and `make
-datasheet`, which writes doc/datasheet.md from the last sign-off run.
+TEMP=105`, which sweeps all 64 bands where CI sweeps the carry pairs (see doc/dco.md), `make flow`
+(the logic through the kit's stock OpenROAD flow to a detailed route, timed at the slow and fast
+corners, doc/flow.md), `make loop-multi` (CI's run in lock on transistors at tt with multiphase
+injection, outside CI, about 18 CPU minutes) and `make datasheet`, which writes doc/datasheet.md
+from the last sign-off run, with the area and the plots.
 
 ## CPU time and the loop bench
 
@@ -160,6 +167,7 @@ A deck that stops on a too-small time step is run again from the start at 0.8, 0
 | `cells/` | xschem leaf cells and the project's ASAP7 FinFET, capacitor, resistor and wire-load symbols |
 | `spice/` | hand-written SPICE above the leaf cells, up to the core `ringinject` |
 | `rtl/` | the logic, `ctrl` and its submodules |
+| `flow/` | the OpenROAD flow configuration, constraints and timing script of `ctrl` |
 | `benches/` | bench scripts and the logic harness for the loop deck |
 | `ringinject/` | the ngspice runner and the measurement code |
 | `signoff/` | the locked limits, the configuration and the pending list |

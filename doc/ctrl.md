@@ -44,8 +44,9 @@ register write, skips the calibration and starts injection from codes that you g
 | `inj_en` | out | 1 | injection enable, changes on a falling edge of `clk`, low for one cycle at each skip of the set-point trim |
 | `div_rst` | out | 1 | divider reset, changes on a falling edge of `clk` |
 | `status` | out | 2 | `status[0]` locked, `status[1]` cal_fail |
-| `d` | out | 5 | TDC start-delay trim code, loaded from TRIM and stepped by the set-point trim, changes on a falling edge of `clk` |
+| `d` | out | 6 | TDC start-delay trim code, loaded from TRIM and stepped by the set-point trim, changes on a falling edge of `clk` |
 | `u` | out | 3 | TDC dither code, or the trim's own code for the two readings about a skipped pulse, changes on a falling edge of `clk` |
+| `inj_mode` | out | 1 | injection mode from INJ_MODE, high for multiphase injection, changes on a falling edge of `clk` |
 
 Every output comes from a register or a constant and is known from the moment `rst_n` is
 asserted. `d` and `u` move on the falling edge so that the DACs settle 2 ns ahead of the next
@@ -112,7 +113,10 @@ f = N fref the FTL's loop gain is
     g = KI Kfine Tref / (f LSB) = KI D / (9216 N fref LSB)
 
 so the logic sets KI = K N / (16 D), which holds g = K / (9216 * 16 fref LSB) at every N. K is
-4.92, held in GAIN_TARGET as K * 256 = 1260. The LSB that the loop sees still moves with the band
+4.10, held in GAIN_TARGET as K * 256 = 1050. It was 4.92 (1260) while the FTL acted one cycle
+after the reading. Registering the reading before the filter (for the flow's setup at the slow
+corner) added a cycle, which widens the loop by about 16 % at the same g, so K was lowered to put
+the model's bandwidths back in the middle of the row. The LSB that the loop sees still moves with the band
 and the corner (2.9 to 4.9 ps, mostly through the dither's span), so K was set on the model's
 identified gains at K = 4.51 (1155): they put the bandwidth at 2.87 to 5.05 MHz over tt, ss and ff
 and N = 13, 16 and 19 (model, `make model` at each corner on the tree of commit cc452aa), and the
@@ -176,7 +180,8 @@ Threshold mismatch and the corners move the TDC's set-point boundary by a few pi
 the loop holds e wherever that boundary lies. The reference spur depends on the advance A at the
 point the loop holds, so the sequencer measures A in LOCKED and steps the trim code `d` until A
 meets TRIM_TARGET. A higher `d` delays the TDC start, which moves the boundary later, so the loop
-holds e later and A grows.
+holds e later and A grows. The code starts at mid-scale (32), and its 63 steps of about 0.44 ps
+reach about 14 ps to either side.
 
 The measurement uses the ring's own response to a missing pulse. Once every TRIM_INTERVAL dither
 periods (4 by default, about 33 cycles) the sequencer holds `inj_en` low for one cycle, and one
@@ -205,7 +210,7 @@ pulse, the jumped reading and the three after it, while the pulses pull the ring
 code does not move. The two readings about the missed pulse are left out of the saturation count.
 Lock detect is not involved, because it only runs in TRACK.
 
-If a step would take `d` below 0 or above 31, the trim leaves `d` at the rail, sets trim_fail
+If a step would take `d` below 0 or above 63, the trim leaves `d` at the rail, sets trim_fail
 (STATUS bit 2) and stops skipping. Lock is kept. A write to TRIM or TRIM_CONTROL clears the flag
 and starts the trim again. `d` keeps its trimmed value through a loss of lock, a calibration and
 an NDIV write, and a write to TRIM loads a new value.
@@ -221,6 +226,15 @@ with sidebands at multiples of fref/33, while the trim runs. The trim therefore 
 it has settled: when a decision finds A on the target, or when `d` turns back after a step the
 other way. It then sets trim_settled (STATUS bit 3) and holds `d`. A write to TRIM or
 TRIM_CONTROL, or a new entry to LOCKED, clears trim_settled and starts the trim again.
+
+With multiphase injection (INJ_MODE) a skipped cycle misses all five pulses, because the line of
+the later pulses is armed by the same `inj_en`, so the jump still measures the whole advance A.
+The five pulses give 4.5 ps about 9 ps lower in e than the pulse on p1 alone, so at tt the trim
+settles near `d` = 10 instead of 31 (the injection page, Multiphase injection). A write to
+INJ_MODE does not restart the trim, so write TRIM or TRIM_CONTROL after it. Write INJ_MODE while
+the loop is parked or before a calibration. A write in LOCKED moves e by about 6 ps at once, the
+dithered readings then saturate, and the sequencer can fall back to FLL, because nothing in the
+logic handles the switch yet.
 
 Note that the jumped reading must stay inside the TDC. At SETPOINT 2 it reaches code 4 with the
 dither. At a SETPOINT of 5 or more the jump can saturate, and a saturated jump reads short, which
@@ -247,8 +261,10 @@ preset path, and a stop returns to RESET. A successful lock clears the attempt c
 
 ## TDC decode and FTL
 
-The TDC word is captured on the falling edge of `clk`, about 2 ns after the stop edge, and is
-used at the next rising edge. The decode counts ones, so a bubble moves the reading by no more
+The TDC word is captured on the falling edge of `clk`, about 2 ns after the stop edge. The FTL
+and the set-point trim register the decoded reading at the next rising edge and act on it one
+rising edge later, because the filter's arithmetic does not fit in the half period after the
+falling edge at the slow corner (doc/flow.md). The decode counts ones, so a bubble moves the reading by no more
 than its own size.
 
     k  = number of ones in t                     (0 to 8)
@@ -263,8 +279,8 @@ each rising edge in TRACK or LOCKED the filter computes
     f <- clamp(round(I - KP r), 0, 127)
 
 with KI = m 2^-s from GAIN (or KI_MANTISSA and KI_SHIFT on the preset path) and KP = KP / 16,
-both in fine codes a LSB. The new integrator value is used in the same edge, so the loop has only
-the one cycle of TDC latency. The integrator has 7 integer and 16 fractional bits and saturates.
+both in fine codes a LSB. The new integrator value is used in the same edge, so the fine code
+moves two reference cycles after the pulse that the reading measured. The integrator has 7 integer and 16 fractional bits and saturates.
 
 ## Registers
 
@@ -288,9 +304,9 @@ Addresses are byte addresses on the 16-bit APB port. Unused bits read 0.
 | 0x34 | COUNT | R | [7:0] | | `clk_cnt` edges in the last reference cycle |
 | 0x38 | COUNT_TOTAL | R | [11:0] | | running `clk_cnt` count |
 | 0x3C | SETPOINT | RW | [2:0] | 2 | upper TDC code of the set-point boundary, a write of 0 is ignored |
-| 0x40 | TRIM | RW | [4:0] | 16 | TDC start-delay trim code `d` in use, a write loads it and restarts the set-point trim |
+| 0x40 | TRIM | RW | [5:0] | 32 | TDC start-delay trim code `d` in use, a write loads it and restarts the set-point trim |
 | 0x44 | DITHER | RW | [0] enable | 1 | dither on in TRACK and LOCKED |
-| 0x48 | GAIN_TARGET | RW | [15:0] | 1260 | K of the gain normalisation, 8 fraction bits |
+| 0x48 | GAIN_TARGET | RW | [15:0] | 1050 | K of the gain normalisation, 8 fraction bits |
 | 0x4C | FLL_SLOW | RW | [7:0] | 74 | FLL target, 2^16 a / (1 + a) |
 | 0x50 | INJ_SLOW | RW | [7:0] | 115 | pull-in slip, 2^16 b / (1 + b) |
 | 0x54 | KI_CAL | R | [4:0] m, [11:8] s | 21, 6 | integral gain from GAIN |
@@ -301,6 +317,7 @@ Addresses are byte addresses on the 16-bit APB port. Unused bits read 0.
 | 0x68 | TRIM_TARGET | RW | [6:0] | 39 | target A in 1/32 LSB |
 | 0x6C | TRIM_INTERVAL | RW | [3:0] | 4 | dither periods from one skip to the next, 0 acts as 1 |
 | 0x70 | TRIM_ROUNDS | RW | [3:0] | 1 | rounds of 64 skips for each step of `d`, 0 acts as 1 |
+| 0x74 | INJ_MODE | RW | [0] multiphase | 0 | 0 pulses p1 alone, 1 pulses every ring node (the injection page, Multiphase injection) |
 
 ## Preset path and the loop harness
 
@@ -313,14 +330,14 @@ follow the preset registers and an NDIV write does not start a calibration. A ca
 
 `benches/loop_harness.sv` wraps `ctrl` for the XSPICE `d_cosim` model in the loop and model
 decks. Its ports are, in this order, `ref`, `clk_cnt`, `t[7:0]`, `q[3:0]`, then `c[5:0]`,
-`f[6:0]`, `n[4:0]`, `cal16`, `ce`, `inj_en`, `div_rst`, `locked`, `d[4:0]`, `u[2:0]`. Vectors map
+`f[6:0]`, `n[4:0]`, `cal16`, `ce`, `inj_en`, `div_rst`, `locked`, `d[5:0]`, `u[2:0]`, `inj_mode`. Vectors map
 MSB first. Because `ref` is a SystemVerilog keyword, the port is the escaped name `\ref `, which
 VPI reports as `ref`. Every bridge into the logic must use one threshold (`in_low` = `in_high`),
 because an X between two thresholds reaches Icarus as an extra rising edge.
 
 The harness reads `preset.txt` from the working folder. Each line is `key value` with a decimal
 value, and blank lines and lines starting with `#` are skipped. The keys are `coarse`, `fine`,
-`ndiv`, `pullin`, `ki_mantissa`, `ki_shift`, `kp`, `setpoint`, `trim` and `dither`. A missing
+`ndiv`, `pullin`, `ki_mantissa`, `ki_shift`, `kp`, `setpoint`, `trim`, `dither` and `mode` (INJ_MODE). A missing
 file, an unknown key, a value out of range or any other text makes the harness print an error and
 stop with `$fatal`.
 

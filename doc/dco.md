@@ -60,9 +60,12 @@ bench).
 | ff | 0 | 3.056 | 7.829 | 73.2 | 1.43 | 3.56 | 0.309 | 39, 73 |
 | ff | 105 | 2.813 | 7.123 | 72.8 | 1.51 | 3.48 | 0.289 | 32, 78 |
 
-The range rows bind at ff 0 C (fmin 3.056 GHz against 3.2 GHz) and ss 105 C (fmax 4.933 GHz
-against 4.8 GHz). Overlap binds at ss, where the coarse capacitors grow by cap_scale while the gate
-loads shrink. Overlap is the part of the lower band's fine span that the band above it also
+The range rows bind at ff 0 C (fmin 3.056 GHz against 3.2 GHz) and ss 105 C (fmax 4.933 GHz against
+4.8 GHz). The table predates the four 12-fin drains that the multiphase injectors put on p2 to p5.
+With them the bench gives fmax 4.874 GHz at ss 105 C and fmin 3.044 GHz at ff 0 C
+(build/runs/multi_dco_ss_105 and multi_dco_ff_0, schematic), against 4.921 and 3.053 GHz from the
+same probes without them. Overlap binds at ss, where the coarse capacitors grow by cap_scale while
+the gate loads shrink. Overlap is the part of the lower band's fine span that the band above it also
 reaches, as a share of that span, and the table gives the least value over all 63 pairs.
 
 The fine steps were checked at every carry (codes 0 to 4, 7/8, 15/16, 31 to 33, 63 to 65, 95/96
@@ -175,12 +178,13 @@ the two edges at 250 MHz, N / (Tref + l_fast) - N / (Tref + l_slow).
 
 | corner | temp (C) | dtau1_ps | slow edge (ps) | fast edge (ps) | lock_range_mhz | theory (MHz) | ratio | run folder |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 41.84 | 41.02 | 0.28 | 40.33 | 41.87 | 0.963 | build/runs/dco_bench_tt_0 |
-| ss | 105 | 58.37 | 69.70 | 0.47 | 68.04 | 58.34 | 1.166 | build/runs/dco_bench_ss_105 |
-| ff | 0 | 38.03 | 38.06 | 0.08 | 37.62 | 38.06 | 0.988 | build/runs/dco_bench_ff_0 |
+| tt | 0 | 40.97 | 40.72 | 0.20 | 40.11 | 40.99 | 0.979 | build/runs/multi_dco_tt_0 |
+| ss | 105 | 57.91 | 69.40 | 0.53 | 67.68 | 57.89 | 1.169 | build/runs/multi_dco_ss_105 |
+| ff | 0 | 38.88 | 37.97 | 0.90 | 36.72 | 38.93 | 0.943 | build/runs/multi_dco_ff_0 |
 
-The figures come from the schematic. The ss run used the previous slow sweep (0.95 to 1.3 Dtau1
-over 5 cycles), which also ended out of lock.
+The figures come from the schematic, with the ring carrying the idle drains of the multiphase
+injectors. Before those were added the spans were 40.33, 68.04 and 37.62 MHz
+(build/runs/dco_bench_tt_0, dco_bench_ss_105 and dco_bench_ff_0).
 
 Both figures describe a one-sided range. In every fast sweep the ring is held while the lag is
 positive and lost at the first negative lag (-1.6 to -2.1 ps), because a pull-down gives back an
@@ -195,9 +199,37 @@ and -56 ps at 80 ps (runs in build/runs/dco_lock_ss105). The injection bench's s
 theory. Above a slope of 2 the error does not settle on one value and alternates from cycle to
 cycle, so the top of that range is held without a steady phase.
 
-The lock range adds about 170 to 250 s of CPU, so it runs at one temperature a corner, the one of
-0 and 105 C nearest the corner's own (tt and ff at 0 C, ss at 105 C). The other runs print no
-lock range figures.
+### Multiphase injection
+
+With every ring node pulsed (the injection page, Multiphase injection), the reference predicts
+five times the single-node range, because each of the five stages can then shorten its own delay.
+The bench measures the same span in that mode. It searches the largest advance of one burst,
+dtau_multi_ps, from 5 ps above the e of the single-node Dtau1 down in 10 ps steps with one
+refinement, and runs a slow sweep from 0.6 to 1.2 dtau_multi_ps over 6 cycles. The fast edge is
+taken from the single-node sweep, because every injector pulls down in both modes, so neither
+mode holds a negative lag. lock_range_multi_theory_mhz is five times lock_range_theory_mhz.
+
+| corner | temp (C) | dtau_multi_ps | slow edge (ps) | lock_range_multi_mhz | theory (MHz) | ratio | against one node | run folder |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 123.4 | 92.37 | 90.09 | 204.9 | 0.440 | 2.25 | build/runs/multi_dco_tt_0 |
+| ss | 105 | 115.2 | 74.91 | 73.01 | 289.4 | 0.252 | 1.08 | build/runs/multi_dco_ss_105 |
+| ff | 0 | 81.0 | 88.22 | 85.42 | 194.6 | 0.439 | 2.33 | build/runs/multi_dco_ff_0 |
+
+All come from the schematic. The range grows about 2.3 times at tt and ff, not five times. The
+reference's model has each injection shorten its stage's delay by the same small amount. Here
+the first pulse already moves its edge by up to 40 ps, so the later pulses, which are timed for
+the free ring, meet nodes that have fallen early and add less. The largest advance of one burst
+rises steeply just below the point where the burst drops to a delay (80.4 ps at e = 69.5 ps and
+123.4 ps at 74.5 ps at tt), so dtau_multi_ps depends on where the search lands, and the held
+slow edge lies below it. The sweep steps the lag by about 15 ps a cycle, so the slow edge is read
+only to about 10 %. A second run at tt, whose sweep stopped on a too-small time step and ran again
+at a 3.2 ps cap, held up to 82.1 ps and gave 80.2 MHz (build/runs/multi_dco_tt_0_cpu). At ss 105 C the single-node range already reaches into that steep part,
+so the multiphase range adds only 8 %.
+
+The lock range adds about 170 to 250 s of CPU, and multiphase injection about 60 s more (95 s at
+ff, where the runs stop on too-small steps and run again). It therefore runs at one temperature a
+corner, the one of 0 and 105 C nearest the corner's own (tt and ff at 0 C, ss at 105 C). The
+other runs print no lock range figures.
 
 ## Running the bench
 
@@ -227,6 +259,9 @@ hold every band. The module constant CELLS lists the leaf cells that the bench n
 | fine_span_steps | fine span (codes 16 to 112, scaled to 127 codes) over the coarse step at fine 64 |
 | dtau1_ps | largest advance of one pulse, from the injection bench's search |
 | lock_range_mhz, lock_range_theory_mhz, lock_range_ratio | measured span of free-running frequency at N = 16, the reference's formula, and their ratio |
+| dtau_multi_ps | largest advance of one burst of multiphase injection |
+| lock_range_multi_mhz, lock_range_multi_theory_mhz, lock_range_multi_ratio | the span with multiphase injection, five times the single-node formula, and their ratio |
+| lock_range_multi_gain | lock_range_multi_mhz over lock_range_mhz |
 
 The run folder also receives tuning.csv with the frequencies of every band that was run and the
 overlap of every pair of which both bands were run, and calibration.csv.
@@ -280,9 +315,17 @@ and other jobs sharing the 8-core machine.
 | ff | 0 | yes | 370 |
 | ff | 105 | no | 118 |
 
+With multiphase injection the runs at the lock-range temperatures took 216, 201 and 331 s at tt,
+ss and ff (cpu_s of build/runs/multi_dco_tt_0, multi_dco_ss_105 and multi_dco_ff_0, with a loop
+run beside them). The multiphase part took about 60 s of it at tt and ss and 95 s at ff. The same
+run at tt took 141 s before (build/runs/multi_dco_before_tt) and 299 s in a second run after
+(build/runs/multi_dco_tt_0_cpu), where two multiphase runs stopped on too-small time steps and
+ran again, which took the multiphase part to 142 s.
+
 The bench loads the ring nodes with stand-ins for the blocks on them: a 24-fin NMOS drain with its
-gate low on p1, a 2 + 2 fin inverter on p2 and 4 + 4 fin inverters on p3 to p5, each on its own
-supply. The kit buffers run on a supply of their own too.
+gate low on p1, 12-fin slvt drains with their gates low on p2 to p5 for the multiphase injectors, a
+2 + 2 fin inverter on p2 and 4 + 4 fin inverters on p3 to p5, each on its own supply. The kit
+buffers run on a supply of their own too.
 
 Every transient starts from an initial condition (uic) with one ring node out of step. An
 operating point of a deck with the kit buffers falls back on gmin stepping, and the gate loads of

@@ -130,6 +130,17 @@ every node of the core, about 5000 vectors, at every time point unless told othe
 decks now save only the vectors that the bench measures, and a 3 ns run of the core peaks at
 49 MB.
 
+### Multiphase run in lock missed the frequency-step rule
+
+The run in lock at tt with multiphase injection (`make loop-multi`, build/runs/loop_multi_tt) held
+e at -11.6 ps with a mean reading of 1.875, no count errors, a spur of -33.9 dBc and the phase
+step corrected, but locked = 0. After the frequency step of 4.2 ps a cycle e rose by only 4.5 ps
+and stayed there, with readings of 3, while the FTL moved the fine code by 2 codes in the 10
+cycles of the run. The five pulses take up more of the step than the pulse on p1, so the TDC
+sees less error and the FTL, whose KI is set for the single pulse, corrects more slowly. Not
+fixed. KI should be raised for the multiphase mode, by about the ratio of the two modes' slopes
+of A(e) at the held point, and the run tried again.
+
 ## Logic failures
 
 ### The port named ref
@@ -253,6 +264,52 @@ Measured against a period taken just before the pulse, the advance drifted by 0.
 ### Injection strength below 0.95
 
 With 24 fins the injection strength is 0.59, and 96 fins (with the driver scaled) only reach 0.74. Near the set-point the pulse arrives while p1 is already falling, so the stage's own pull-down shares the transition and part of the timing error survives, roughly in the ratio of the stage current to the sum of both. This is not fixed in this block and is reported to the lead.
+
+### Replica line timed by gates that do not follow the ring
+
+The first multiphase line started from a NAND of ref and the mode, ran through dco_stage copies
+from there, and fed each later pulse_gen through two inverters, with the NAND and the inverters
+standing in for one ring stage. At tt the later pulses came 1.7 to 2.6 ps early, but 6.7 to 8.1 ps
+late at ss and 7.1 to 7.8 ps early at ff (runs build/runs/multi_explore/tap_a_*), because those
+gates follow the corner while the ring's stage at 4 GHz does not. The line now starts with a NAND
+stage that carries a ring node's load (multi_start), and its even nodes, which rise as the ring's
+nodes fall, drive the pulse generators directly.
+
+### pulse_gen on the line nodes slowed the line
+
+With pulse_gen as the generator of the later pulses, each tap carried its 19 fins of input gate
+and R1, and the line ran about 2.5 ps a stage pair slower than the ring, so the offsets fell from
++9.4 to +1.7 ps between p3 and p4. The pulses were also 47 to 48 ps wide at tt against 42 ps,
+because a line node swings only to the line's virtual supply (build/runs/multi_explore/tap_b_tt_16).
+multi_pulse keeps pulse_gen's width circuit without the latch and the pulse_copy path, which
+leaves 5 fins and R1 on the node, and R1 is cut to 10.5 kOhm. The offsets now run from +2.8 to
+-3.1 ps at tt and the widths are 41.9 to 42.6 ps.
+
+### Line armed too slowly for the inj_en set-up
+
+In the first injection bench run in multiphase mode, inj_en dropped 25 ps before ref left a runt
+on p3. A 1-fin latch inverter drove the 64-fin foot of the line's NAND stage, so the foot was
+still on when ref rose. The latch inverter is now 4 fins and the foot 32 fins, with the ref
+device raised from 12 to 14 fins to keep the stage's speed, and every set-up run gives each pulse
+whole or none.
+
+### First burst of the line slow after a restart
+
+At ff the injection bench read the later pulses 2.9 ps early on p3 but 12.5 ps late on p4. Every
+run restarted from uic with the line's inner nodes at 0 V, like the nodes behind the off switches
+of the coarse banks, which settle over nanoseconds. In a run of bursts 4 ns apart the first burst
+spaced the pulses 55 to 61 ps apart and every later one 48 to 53 ps (build/runs/multi_diag/bursts_tt
+and bursts_ff). The testbench now settles the line with one burst and 4 ns of rest and starts every
+multiphase run from that state, which gives +2.9 to -2.0 ps at ff.
+
+### Injection strength with multiphase injection
+
+With a pulse on every node, b at e* is 0.74 to 0.79 and the secant across 3.5 ± 2.9 ps 0.84 to
+0.87 (build/runs/multi_inj_tt, multi_inj_ss and multi_inj_ff), still below the 0.95 of
+injection_strength. Each later pulse meets an error that the earlier pulses have cut already and
+removes only part of it, as the pulse on p1 does. A(e*) rises to 9.2 to 11.0 ps, and where the
+set-point trim brings A back to 4.45 ps (e = -12.5 ps at tt) b is about 0.52. The row stays
+unmet.
 
 ## TDC failures
 
@@ -548,6 +605,18 @@ equations at that gain. The same runs also showed g 7 to 25 % above the 0.036 ta
 GAIN_TARGET 1274, because that value was set from an LSB of 0.1507 stage delays while the
 reading's slope gives 3.65 to 3.89 ps, so GAIN_TARGET is now 1155.
 
+### The extra cycle of FTL latency widened the loop
+
+Registering the reading before the FTL (for the flow's setup) moves the fine code two reference
+cycles after the pulse instead of one. The loop equations with that latency put 16 % more
+bandwidth at the same g, so the model's identified gains of the sign-off run of 85575de would
+have reached 6.68 MHz at ss, N = 13. GAIN_TARGET was lowered from 1260 to 1096 and then to 1050.
+At 1096 the model bench gave 3.73, 4.78 and 5.79 MHz at ff N = 16, ss N = 13 and tt N = 16, at
+1000 it gave 3.49, 3.86 and 3.54 MHz, and at 1050 (with the divider at two quotient bits a cycle)
+3.73, 4.11 and 5.37 MHz (model, runs build/runs/lead_model_*). The tt point moves most because the
+TDC gain that the bench identifies in the loop reads 2.70 ps in some runs and 3.42 ps in others,
+so the row's margin depends on that fit as much as on KI.
+
 ## Loop bench failures
 
 ### First pulse 8 ps early after a rerun at a smaller cap
@@ -654,6 +723,29 @@ again only after a register write or a new entry to LOCKED. The logic bench's tr
 when the trim has not settled after its 16 decisions or skips after settling; with the settling
 removed from a copy of rtl/setpoint_trim.sv, that case failed at every corner.
 
+### The trim settled one step off at ff with the six-bit step
+
+With the six-bit trim's step at ff (0.407 ps, run build/runs/trim6_tdc_ff), the logic bench's
+trim_setpoint_late case held e 0.43 ps from the target after the trim, over its one-step bound
+(run build/runs/trim6_logic). The trim stepped down to d = 22, where the bench's model puts e
+0.07 ps below the target, read A low there, stepped up to 23 (+0.34 ps) and settled on turning
+back. The trim resolves the mean jump to about 1/16 LSB, which is about 0.5 ps of e at ff, so a
+bound of one step (0.41 ps) leaves no room for it, and the five-bit step (0.415 ps, ending at
+-0.10 ps) passed by where the sub-LSB phases fell. A rule that settles on the code nearer the
+target by the two sums about the turn also ended at 23, and two rounds a decision did not settle
+within the case's 16 decisions (scratch copies of rtl/). Two rounds with the case's time scaled
+to match settled at 23 again, 0.43 ps from the target, so the shortfall is a bias of the mean jump
+and not its noise. Taking the bench's reference at the register's own target (39/32 of the
+bench's 3.75 ps LSB, 4.57 ps rather than 4.5 ps) together with the nearer-code rule moved the
+start of the case and settled at 24, 0.90 ps from that target. Both were reverted. With the
+reading registered once more before the FTL and the trim (for the flow's timing, see the flow's
+notes), the same case passed at ff (0.34 ps) and tt (0.38 ps) and missed at ss (1.03 ps against
+0.52 ps). The end point moves by up to a picosecond with any change of timing, so the bias most
+likely comes from the FTL's limit cycle: a skipped pulse samples the ring's slip at one phase of a
+cycle between two fine codes 1.41 ps a reference cycle apart, and the skips, one every 4 dither
+periods, need not fall evenly over that cycle. This is not shown by a run yet. The case stays a
+miss, with logic_bench on the pending list.
+
 ### TDC flops settled a marginal decision towards their old output
 
 The 1|2 boundary read from above lay 1.12 ps (tt), 2.15 ps (ss) and 0.63 ps (ff) below the
@@ -721,6 +813,28 @@ N = 13 error (+0.39 ps), which a later attempt can weigh. A real fix needs an ar
 choice: fewer slow stages between p5 and the flops' clock, a sixth trim bit, or the trim moved
 into the stop path.
 
+### A sixth trim bit covers the set-point spread, with mismatch of its own
+
+The third attempt gave the trim DAC a sixth bit, a 64-fin PMOS load behind a 16-fin local buffer
+like the other bits. Its 63 steps of 0.41 to 0.52 ps span 25.6 to 33.0 ps over tt, ss and ff (tdc
+bench, runs build/runs/trim6_tdc_tt, trim6_tdc_ss and trim6_tdc_ff). The new load, which both
+copies carry even when it is off, added 9 ps to the start path at d = 0, and with the stop copy at
+d = 47 the untrimmed set-point fell 2.9 ps and the trim code at tt rose to 37. TDC copies side by
+side on one ring put the sixth bit's own share at 2.7 ps (build/runs/trim6_probe), so the stop
+copy is held at d = 41, and the trim codes are 31, 26 and 35. The boundary also follows the band
+more than before (-5.58 and -1.26 ps at N = 13 and 19 at the code of N = 16, against -4.68 and
+-1.74 ps), and the first tt run stopped because the band's ladder of ±2.5 ps missed N = 13, so
+that ladder now spans ±4 ps.
+
+The mismatch bench then met the row on both sets of seeds: 13.6 ps untrimmed and 0.40 ps trimmed
+at mean plus 3 sigma on seeds 1 to 20 (run build/runs/trim6_mm_tt), and 10.1 and 0.33 ps on seeds
+21 to 40 (build/runs/trim6_mm_tt_b), with no seed out of range. The new devices redraw the offsets
+after them in name order, so seeds 1 to 20 were run again with every older device on its
+five-bit offset (build/runs/trim6_legacy). That gave 13.3 and 0.83 ps, and seed 12 read -17.1 ps,
+needed more than d = 63 and ended 1.04 ps from e*. The gain is therefore real, but the sixth bit
+adds spread of its own (up to 3 ps at one seed), because its 64-fin load takes the same 15 mV as a
+1-fin device, and the worst seed keeps about one code of margin. The change was taken.
+
 ### Noise deck's operating points fell into gmin stepping
 
 The first `.noise` deck of the noise bench drove the codes through kit HB1 buffers and the
@@ -740,3 +854,26 @@ in rms, because the FTL corrects in a ramp over the cycle. The budget now takes 
 correction as a step held for one cycle and the FTL's as a ramp, with the noise folded down from
 near multiples of the reference, and agrees with the edge-by-edge runs within 8 % in every decade
 (tests/test_noise_bench.py repeats those runs).
+
+## Flow failures
+
+### Half-cycle paths from the TDC word miss setup at the slow corner
+
+The routed logic misses setup by 1.39 ns at the kit's slow corner (run
+build/signoff/ringinject.sim.flow/spec/flow/tt, layout). `tdc_word` is captured on the falling
+edge of `clk`, and the decode, the FTL's product, shift, add, saturation and clamp all have to
+reach `f` by the next rising edge, 2 ns later, where they take about 3.3 ns. The integrator, the
+set-point trim's code and flags, and `prdata` when it returns the reading fail from the same
+start point by up to 0.89 ns, and the divider's full-cycle path from the divisor to the remainder
+by 0.07 ns. The fast corner meets setup with 0.37 ns to spare. The fix is in the RTL and is not
+made yet: the reading must be registered on a rising edge before the arithmetic, or the
+arithmetic split across the cycle, and the loop model must then carry the extra cycle.
+
+### Detailed routing takes most of the flow's CPU time
+
+The stock detailed router takes 24 of the flow's 41 CPU minutes on the 10,000 cells of `ctrl`
+(run build/signoff/ringinject.sim.flow/spec/flow/tt), and its first iteration alone takes 6.5 to
+7.5 minutes. A core at 30 % utilization instead of 50 % cut the violations of the first
+iteration from 2295 to 1821 but not its time (runs build/runs/flow_first and
+build/runs/flow_exp, the latter with the reference relaxed to 6 ns). The flow therefore costs far
+more than the 5 CPU minutes planned for it, and no fix is made.

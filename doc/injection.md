@@ -82,7 +82,8 @@ Run the testbench at a corner and temperature as follows.
 
 The testbench drives ref from a PULSE source with 15 ps edges through a BUFx4_ASAP7_75t_R and
 inj_en through an HB1xp67_ASAP7_75t_R. p1 of the DCO carries inj_nmos, and p2 to p5 carry
-stand-ins for the window clock, outbuf, divider and TDC replica inputs. pulse_copy is loaded
+stand-ins for the window clock, outbuf, divider and TDC replica inputs and the multiphase
+injectors (see Multiphase injection for the default mode's stand-in). pulse_copy is loaded
 by a retime_ff clock input and a stand-in for the first TDC tap. The DCO codes also pass
 through HB1xp67 buffers. The testbench works through these steps:
 
@@ -161,13 +162,16 @@ gives the highest b that this injector reaches, and the loop never runs at that 
 
 | corner | N | b_setpoint | points in the fit | a_setpoint_ps | injection_strength | run |
 |---|---|---|---|---|---|---|
-| tt | 16 | 0.465 | 4 | 4.50 | 0.596 | build/runs/injection_final_tt |
-| tt | 13 | 0.497 | 4 | 6.17 | | build/runs/injection_final_tt |
-| tt | 19 | 0.434 | 4 | 3.47 | | build/runs/injection_final_tt |
-| ss | 16 | 0.441 | 5 | 4.24 | 0.574 | build/runs/injection_final_ss |
-| ff | 16 | 0.473 | 4 | 4.68 | 0.597 | build/runs/injection_final2_ff |
+| tt | 16 | 0.464 | 4 | 4.46 | 0.593 | build/runs/multi_inj_tt |
+| tt | 13 | 0.497 | 5 | 6.11 | | build/runs/multi_inj_tt |
+| tt | 19 | 0.431 | 4 | 3.32 | | build/runs/multi_inj_tt |
+| ss | 16 | 0.435 | 4 | 4.02 | 0.575 | build/runs/multi_inj_ss |
+| ff | 16 | 0.474 | 4 | 4.67 | 0.598 | build/runs/multi_inj_ff |
 
-All of these come from the schematic. Note that b at N = 13 is at the top of the range, and it
+All of these come from the schematic, with the later injectors of the multiphase mode on p2 to
+p5 and the mode off. Before those drains were added, b at N = 16 was 0.465, 0.441 and 0.473 and
+A(e*) 4.50, 4.24 and 4.68 ps at tt, ss and ff (build/runs/injection_final_tt, injection_final_ss
+and injection_final2_ff). Note that b at N = 13 is at the top of the range, and it
 is measured at tt only, so the model should take b for each ratio from this table rather than
 one value for all.
 
@@ -178,14 +182,16 @@ temperatures (tt 25 °C, ss 105 °C, ff 0 °C).
 
 | corner | pulse_ps | pulse_copy_offset_ps | dtau1_ps | power (mW) | CPU (s) | run |
 |---|---|---|---|---|---|---|
-| tt | 41.75 | -0.06 | 42.3 | 0.0010 | 180 | build/runs/injection_final_tt |
-| ss | 47.98 | 0.35 | 61.3 | 0.0011 | 103 | build/runs/injection_final_ss |
-| ff | 37.43 | -0.10 | 38.0 | 0.0013 | 206 | build/runs/injection_final2_ff |
+| tt | 41.70 | 0.04 | 41.9 | 0.0011 | 151 | build/runs/multi_inj_tt |
+| ss | 47.88 | 0.52 | 59.4 | 0.0013 | 121 | build/runs/multi_inj_ss |
+| ff | 37.28 | -0.03 | 38.1 | 0.0014 | 153 | build/runs/multi_inj_ff |
 
-The CPU time was taken with a load average of 4 to 5 from other jobs. At tt it includes the
-runs at N = 13 and 19 (about 75 s). At ff almost every injection run stops on a too-small time
-step in the kit buffer of the DCO enable shortly after the pulse and runs again at a 1 ps cap,
-which doubles its cost.
+The CPU time was taken with a load average of about 3 from other jobs and includes the multiphase
+runs (about 40 s). At tt it also includes the runs at N = 13 and 19 (about 75 s). The ref input of
+the multiphase line adds about 20 fins of gate load to ref, which moved pulse_copy_offset_ps at ss
+from 0.35 to 0.52 ps. At ff almost every injection run stops on a too-small time step in the kit
+buffer of the DCO enable shortly after the pulse and runs again at a 1 ps cap, which doubles its
+cost.
 
 An earlier version of the testbench, with a 0.5 ps step cap and e* at 3.5 ps, also ran at the
 other temperatures. Its figures have not been rerun.
@@ -256,8 +262,8 @@ e = 6.4 ps, so no single pull-down injector on one ring node can reach 0.95 ther
 injector also raises A(e*), which sets the reference spur (7.3 ps for the ideal pull-down against
 4.5 ps for inj_nmos). To keep A(e*) at 4.5 ps, the set-point would have to move to about
 e = -7.8 ps, where the slope of the ideal pull-down is only about 0.57. The row therefore stays
-unmet with its best figure, 0.748 (96 fins). b is measured again for the progressive multiphase
-injection of a later issue.
+unmet with its best figure, 0.748 (96 fins). Multiphase injection (next section) pulses every
+ring node instead.
 
 The values of A(e) below are from the schematic. The columns at e = -10, -5, 20 and 45 ps come
 from the earlier version of the testbench, which also ran those points. The other columns come
@@ -269,6 +275,159 @@ shown met within 0.3 ps.
 | A(e), tt (ps) | 2.00 | 3.33 | 3.72 | 3.92 | 4.87 | 5.76 | 6.59 | 10.06 | 18.95 | 31.72 |
 | A(e), ss 105 °C (ps) | 1.88 | 3.13 | 3.50 | 3.82 | 4.59 | 5.43 | 6.22 | 9.58 | 18.49 | 31.76 |
 | A(e), ff 0 °C (ps) | 2.16 | 3.49 | 3.94 | 4.12 | 5.06 | 5.96 | 6.78 | 10.26 | 19.12 | 31.51 |
+
+## Multiphase injection
+
+With bit 0 of INJ_MODE set, every ring node is pulled down at its own falling crossing in each
+reference cycle, as in the injection-locking reference's section 1.8, Progressive Multiphase
+Injection. pulse_gen and inj_nmos still make the first pulse on p1, and pulse_copy is the same in
+both modes, so the TDC times e against the same edge. The ring's falls follow
+each other two stage delays apart in the order p1, p3, p5, p2, p4, 50 ps apart at 4 GHz, so the
+later pulses are timed by a replica line of the ring's own stages that runs on the ring's codes.
+The subcircuit inject_multi in spice/inject.sp holds the line and the four later injectors, and
+the core places it beside pulse_gen with the mode from ctrl through an HB1xp67 buffer.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | |
+| ref | in | reference clock, the same net as pulse_gen's |
+| inj_en | in | injection enable, the same net as pulse_gen's |
+| mode | in | high for multiphase injection, from INJ_MODE |
+| c5 .. c0, f6 .. f0 | in | the DCO's codes, which load the line like the ring |
+| p2 .. p5 | inout | ring nodes, each carries one multi_nmos drain |
+
+### Design
+
+The line starts in multi_start. Its latch takes inj_en AND mode while ref is low, like the enable
+latch of pulse_gen, so the line is armed or disarmed only between bursts and never cuts a pulse.
+A NAND stage then pulls line1 down when ref rises. line1 carries a copy of a ring node's load
+(the fixed gate loads and the coarse bank of dco_stage), so the stage follows the ring's stage
+delay over bands and corners. Eight dco_stage copies on a dco_header of their own continue the
+line to line9, and two dco_fine copies put the fine loads of p2 to p5 on the line nodes that
+stand for them. line1 to line9 stand for p2, p3, p4, p5, p1, p2, p3, p4 and p5. The line is the
+ring's complement, so line2, line4, line6 and line8 rise as p3, p5, p2 and p4 fall. Each of them
+drives a multi_pulse directly, because a buffer would add a delay that does not follow the band.
+line9 only loads line8 as p5 loads p4.
+
+multi_pulse is pulse_gen's width circuit (R1 into a 64-fin gate load, a stop inverter and a
+NAND) without the enable latch and the pulse_copy path, and its input loads a line node with
+5 fins and R1. A line node swings only to the line's virtual supply, so R1 is cut to 10.5 kOhm
+to keep the width of pulse_gen. multi_nmos is half of inj_nmos, because four of them load the
+ring: four 24-fin drains took fmax at ss and 105 C from 4.921 to 4.843 GHz, and four 12-fin
+drains to 4.882 GHz (probe runs build/runs/multi_explore/fd_ss_105_*).
+
+In the default mode line1 is held high and no node of the line moves. The ring then carries the
+four idle 12-fin drains, and ref carries about 20 fins of gate load more. The testbenches run the
+default mode with the line's first stage and the four drains only, which halves their decks. At
+tt this stand-in and the whole subcircuit give e within 0.1 ps of each other and A(e) within
+0.06 ps (build/runs/multi_standin_tt).
+
+| cell | device | size | reason |
+|---|---|---|---|
+| multi_start | Nstage_ref_n | 14 fins | sets the fall of line1, sized so that the later pulses straddle their nodes' falls at tt |
+| multi_start | Nstage_armed_n | 32 fins | static foot, large so that ref's device sets the speed |
+| multi_start | Nstage_ref_p, Nstage_armed_p | 2 and 1 fins | the rise of line1 is not timed, and ref stays lightly loaded |
+| multi_start | Nlatch_p, Nlatch_n | 4 fins | move the 32-fin foot within the 25 ps set-up of inj_en |
+| multi_start | load bank | as dco_stage | line1 is loaded like a ring node |
+| multi_start | latch, clock, arming NAND | 1 fin | minimum |
+| multi_pulse | R1 | 10.5 kOhm | keeps the width of pulse_gen on the line's lower swing |
+| multi_pulse | Ngate_in_n, Ngate_stop_n, Ngate_stop_p | 4 fins | as the NAND3 of pulse_gen |
+| multi_pulse | Ndrive_p, Ndrive_n | 3 and 2 fins | half of pulse_gen's driver, for the 12-fin gate |
+| multi_nmos | Ninject | 12 fins | see above |
+
+inject_multi holds 203 transistors, the 54 capacitors of its coarse banks and four resistors.
+
+### Timing of the later pulses
+
+The testbench times each later pulse against its own node's fall in the schedule run and gives
+how much earlier it comes than the first pulse comes on p1 (multi_offset_ps is the offset
+furthest from zero). All figures come from the schematic.
+
+| corner | p3 (ps) | p5 (ps) | p2 (ps) | p4 (ps) | width (ps) | run |
+|---|---|---|---|---|---|---|
+| tt | +2.8 | +0.7 | -0.4 | -3.1 | 41.9 to 42.6 | build/runs/multi_inj_tt |
+| ss | +2.4 | +0.3 | -1.9 | -4.5 | 47.4 to 48.5 | build/runs/multi_inj_ss |
+| ff | +2.9 | +1.1 | +0.3 | -2.0 | 38.8 to 39.4 | build/runs/multi_inj_ff |
+
+The spacing follows the ring over the divide ratios within about 1.3 ps: at tt the offsets run
+from +2.0 to -2.8 ps at N = 19 and from +4.1 to -2.5 ps at N = 13 (build/runs/multi_ratio_tt_19
+and multi_ratio_tt_13). The line is slower than the ring by 1.6 to 2.3 ps a stage pair, so the
+offsets fall by 5 to 7 ps from p3 to p4. Its header carries no current between bursts, so its
+nodes start each burst from the full supply, while the ring's swing to a virtual supply about
+70 mV lower. This is the likely cause, and it has not been separated from the other differences
+of load.
+
+Note that the line's own nodes behind the off switches of its coarse banks settle as slowly as
+the ring's. After a restart from uic the first burst runs up to 10 ps a stage pair slow, so the
+testbench settles the line with one burst and 4 ns of rest (as between bursts in lock) and starts
+every multiphase run from that state.
+
+### Testbench and results
+
+After the figures of the default mode, the injection testbench sets the mode and repeats the
+enable sequence, which must now also give one pulse on each of p3, p5, p2 and p4 in the armed
+cycle, and the two set-up runs, which must give every pulse whole or none. It then runs the four
+aims about e* and the two aims at 0.6 and 6.4 ps, with the first pulse aimed as before.
+
+| figure | definition |
+|---|---|
+| b_setpoint_multi, a_setpoint_multi_ps | b_setpoint and a_setpoint_ps with every node pulsed |
+| injection_strength_multi | injection_strength with every node pulsed |
+| multi_offset_ps | the later pulse's offset furthest from zero, in the run nearest e* |
+| pulse_multi_min_ps, pulse_multi_max_ps | narrowest and widest later pulse, same run |
+| multi_power_mw | mean power of the enable sequence in multiphase mode less that in the default mode |
+
+| corner | b_setpoint_multi | a_setpoint_multi_ps | injection_strength_multi | multi_power_mw | run |
+|---|---|---|---|---|---|
+| tt | 0.775 | 10.37 | 0.860 | 0.0146 | build/runs/multi_inj_tt |
+| ss | 0.741 | 9.17 | 0.840 | 0.0108 | build/runs/multi_inj_ss |
+| ff | 0.789 | 11.02 | 0.869 | 0.0213 | build/runs/multi_inj_ff |
+
+These come from the schematic. The mode adds about 40 s of CPU to the testbench at tt. The added
+power is that of the line and the four pulse generators, about 7 % of the DCO's 0.21 mW at tt.
+
+At e* the five pulses raise b from between 0.44 and 0.47 to between 0.74 and 0.79, and the secant
+across 3.5 ± 2.9 ps from about 0.59 to between 0.84 and 0.87, still below the 0.95 of
+injection_strength. Each later pulse
+meets an error that the earlier pulses have already cut and, like the pulse on p1, removes only
+part of it. A(e*) also grows to 9.2 to 11.0 ps. In lock the ring must lose exactly that much a
+reference cycle, and that sawtooth sets the reference spur (about -28 dBc at 10.4 ps, against
+the -30 dBc row). The set-point trim therefore holds e lower in this mode, where A meets
+TRIM_TARGET. At tt the five pulses give 4.43 ps at e = -12.5 ps, where the slope of A(e) is
+about 0.52, against 0.46 for the pulse on p1 at the same A (build/runs/multi_low_tt).
+
+| e (ps) | -18.5 | -15.5 | -12.5 | -9.5 | -4.0 |
+|---|---|---|---|---|---|
+| A(e), tt, multiphase (ps) | 1.91 | 3.02 | 4.43 | 6.14 | 9.99 |
+
+The lock range in both modes is measured by the DCO testbench (the DCO page, Injection lock
+range).
+
+### In the loop
+
+`make loop-multi` runs the loop bench's run in lock on transistors at tt, as CI runs it, with
+INJ_MODE set through the harness's `mode` key, and prints locked, spur_dbc and power_mw. The loop
+model's fits then come from injection runs in multiphase mode as well. The TDC trim is preset to
+d = 10 instead of 31, where the five pulses give the 4.45 ps of TRIM_TARGET, because the loop
+must hold e about 9 ps lower for the same spur. After a calibration the set-point trim finds that
+code itself, in about 21 steps. The FLL aim is unchanged, since A at the trimmed set-point is the
+same 4.5 ps.
+
+| figure | value |
+|---|---|
+| e held, mean reading over the quiet dither period | -11.6 ps, 1.875 |
+| reference spur | -33.9 dBc |
+| power, locked at 4.0 GHz | 0.376 mW |
+| phase step of 6 ps | corrected, e back to -1.8 ps of the step in 5 cycles |
+| frequency step of 4.2 ps a cycle | e rose 4.75 ps and had not turned back after 10 cycles, fine code 89 to 87 |
+| locked | 0 |
+| CPU | 1050 s, of which 868 s on transistors |
+
+These come from the schematic (build/runs/loop_multi_tt). The ring held phase through both steps,
+but the bench's lock rule also needs e to turn back after the frequency step. With five pulses the
+ring takes up more of the step, so the TDC sees less error and the FTL, whose KI is set for the
+pulse on p1, corrects more slowly. KI should be raised in this mode (Design failures,
+Multiphase run in lock missed the frequency-step rule).
 
 ## Mismatch
 

@@ -4,7 +4,7 @@ The TDC measures, once per reference cycle, how far the ring's natural falling e
 
 Eight taps are made in parallel from one buffered copy of start. Tap i is an inverter loaded by i + 1 units, and one unit is a scaled copy of a ring node: gate capacitance for the node's fixed part and a copy of the coarse bank on c5..c2 for its switched part. The tap step therefore stays a fixed fraction of the ring stage delay over the bands and corners. The stop path is a NAND replica of the ring stage with its own coarse bank, followed by the clock inverter of eight flops. The loop holds e on the 1|2 boundary, e* = -3.5 ps.
 
-Two start-delay DACs sit in the start path ahead of the taps. The dither DAC (u2..u0) comes first. Its eight steps span about 7/8 of an LSB, and its units are scaled copies of a tap unit so that the step follows the LSB over the bands. The trim DAC (d4..d0) comes second, with steps of about 0.45 ps at tt, which the sequencer uses to hold A(e*) at 4.5 ps in LOCKED, so the set-point that matters is the one at the trimmed code. A higher code of either DAC delays the start, which lowers the reading. The stop path passes copies of both DAC stages at fixed codes, so their delay cancels against the start path at every corner.
+Two start-delay DACs sit in the start path ahead of the taps. The dither DAC (u2..u0) comes first. Its eight steps span about 7/8 of an LSB, and its units are scaled copies of a tap unit so that the step follows the LSB over the bands. The trim DAC (d5..d0) comes second, with 63 steps of about 0.44 ps at tt (±14 ps about mid-scale), which the sequencer uses to hold A(e*) at 4.5 ps in LOCKED, so the set-point that matters is the one at the trimmed code. A higher code of either DAC delays the start, which lowers the reading. The stop path passes copies of both DAC stages at fixed codes, so their delay cancels against the start path at every corner.
 
 ## Ports
 
@@ -15,7 +15,7 @@ Two start-delay DACs sit in the start path ahead of the taps. The dither DAC (u2
 | stop | in | p5 of the ring (4 + 4 fins of load) |
 | win | in | window from the window flop, high from t0 - 0.4 T to t0 + 0.6 T |
 | c5..c0 | in | coarse code of the DCO |
-| d4..d0 | in | trim code, 16 at mid-scale |
+| d5..d0 | in | trim code, 32 at mid-scale |
 | u2..u0 | in | dither code, stepped by the logic over a period of 8 cycles |
 | t7..t0 | out | thermometer word, t0 is the first tap |
 
@@ -23,23 +23,23 @@ Code k is the number of ones in t7..t0. The word changes a few tens of picosecon
 
 ## Cells and sizes
 
-spice/tdc.sp places these cells. The start path is start, tdc_dither, tdc_trim, then tdc_taps. The stop path is stop, a tdc_dither held at u = 4, a tdc_trim held at d = 31, then tdc_stop.
+spice/tdc.sp places these cells. The start path is start, tdc_dither, tdc_trim, then tdc_taps. The stop path is stop, a tdc_dither held at u = 4, a tdc_trim held at d = 41, then tdc_stop.
 
 | cell | contents | devices |
 |---|---|---|
 | tdc_dither | 4 + 4 fin inverter. Bit j carries 2^j units on a node m_j that a u_j switch (2, 4, 8 fins) grounds: an NMOS gate load (3, 5, 9 fins) and copies of c5, c4 and c3 of 0.375 of a tap unit each behind their own switches, with the mean of c2..c0 as a fixed capacitor | 17 FinFETs, 12 capacitors |
-| tdc_trim | 2 + 2 fin inverter whose output carries a PMOS gate load of 2, 4, 8, 16 and 32 fins for d0..d4, each with its source and drain on a local buffer of its bit | 27 |
+| tdc_trim | 2 + 2 fin inverter whose output carries a PMOS gate load of 2, 4, 8, 16, 32 and 64 fins for d0..d5, each with its source and drain on a local buffer of its bit | 32 |
 | tdc_taps | two input inverters, eight tap inverters with loads of 1 to 8 units | 68 |
 | tdc_stop | NAND replica with a load of 0.316 of a ring node's bank, and the clock inverter | 14 |
 | tdc_flop | positive-edge TSPC flop with a static output and two latching pull-ups on x and y, eight of them | 120 |
 
-The whole TDC has 292 FinFETs, two of them a 2 + 2 fin dummy load on the trim output that matches the NAND input that the stop copy of the trim drives.
+The whole TDC has 302 FinFETs, two of them a 2 + 2 fin dummy load on the trim output that matches the NAND input that the stop copy of the trim drives.
 
 Several sizes need a reason:
 
 - The dither's u switches ground the far side of every load of their bit, so a bit that is off leaves its loads floating. The bank copies of one unit are 0.04 to 0.17 fF, close to the 0.15 fF of wire load on their switch node, so c3 and below would barely switch. Their sizes (0.375 of a tap unit, gate loads of 3, 5 and 9 fins) were set on the bench's DAC run, not derived.
 - The trim loads take their channel charge from their source and drain. Fed straight from the logic's kit buffer, that net moved on every edge and the step depended on the buffer's drive (0.40 ps a step at tt, against 0.45 ps behind the local buffers below). Each bit now has its own buffer with one fin for every 4 load fins.
-- The stop copy of the trim is held at d = 31 and not 16. With 16 and the first flop the set-point sat at +0.10 ps at tt, 3.6 ps high, because the stop copies, which see p5's edge rather than pulse_copy's, run faster than the start path's DACs. The flop's latching pull-ups (below) then moved the decision about 5 ps later, and d = 31 takes back 3.2 ps of that, which leaves the untrimmed set-point 0.6 ps high at tt and the trim near mid-scale at every corner.
+- The stop copy of the trim is held at d = 41 and not at mid-scale. At equal codes and with the first flop the set-point sat at +0.10 ps at tt, 3.6 ps high, because the stop copies, which see p5's edge rather than pulse_copy's, run faster than the start path's DACs. The flop's latching pull-ups (below) then moved the decision about 5 ps later. The sixth trim bit's 64-fin load, which both copies carry even when it is off, delays the stop copy about 2.7 ps more than the start path (run build/runs/trim6_probe, TDC copies side by side on one ring), so the copy sits 9 codes above mid-scale rather than 15. That leaves the untrimmed set-point 0.5 ps high at tt and the trim codes at 26 to 35 over the corners.
 - In the flop's output pull-down, the clock device N9 sits next to q and the y device N8 next to ground. In the other order the node between them took the old q during the precharge and, emptied at the clock edge, kicked y down through N8's gate. A marginal decision then followed the old output, with 1.1 ps of hysteresis at tt.
 - Two 1-fin sram pull-ups cross-couple x and y (N14 holds y up while x is low, N15 pulls x up once y falls). Without them a marginal y drifted down for the whole clock phase and rested halfway, where the keeper on q decided in favour of the old output. Both are the weakest device of the kit, because each fin of pull-up on y moves the decision later.
 
@@ -53,19 +53,19 @@ make netlists
 .venv/bin/python benches/tdc.py --corner tt --run-dir build/runs/tdc_tt
 ```
 
-The bench first tunes the coarse code nearest 4.0 GHz and the bands for N = 13, 16 and 19. A DAC run then starts eight copies of pulse_gen and the TDC from one reference edge, with no ring and the stop held low, and times the rise of each flop's input stage (node x through vdd/3) after its own start edge. The trim step is the mean shift from d = 0 to d = 31 over 31, and the dither span is the shift from u = 0 to u = 7 over the LSB of the same copy. The copies at N = 13 and 19 run at tt only.
+The bench first tunes the coarse code nearest 4.0 GHz and the bands for N = 13, 16 and 19. A DAC run then starts eight copies of pulse_gen and the TDC from one reference edge, with no ring and the stop held low, and times the rise of each flop's input stage (node x through vdd/3) after its own start edge. The trim step is the mean shift from d = 0 to d = 63 over 63, and the dither span is the shift from u = 0 to u = 7 over the LSB of the same copy. The copies at N = 13 and 19 run at tt only.
 
-The sweeps then hold d = 16 and u = 4. Each reference cycle is three ring periods long, and the reference edge is placed so that the pulse lands a chosen e before the ring's natural p1 edge, with e measured from the waveforms as the loop defines it. The coarse run steps e from -16 to +26 ps, refinement runs split the outer brackets to 1 ps and the set-point bracket to 0.5 ps, and a fine ladder rises through the set-point in 0.1 ps steps. Every cycle up to here is approached from below. A check run then starts at +26 ps and comes down through the set-point in 0.25 ps steps to 0.75 ps below it, and a second check run goes on to 4 ps below in 0.5 ps steps only if the first never read code 1. The 0.25 ps steps give the hysteresis to about ±0.13 ps, so it can read a little below zero. The sweeps run with a 2 ps step cap, and with 1.6 ps at ff, where 2 ps stopped a refinement run. A run that stops on a too-small time step is run again at 0.8 of the cap, and every later sweep keeps the smaller cap. The sweeps place their reference edges on the ring edges of an earlier run, which move with the cap, so a sweep that had to shrink the cap starts all the sweeps again from the idle run.
+The sweeps then hold d = 32 and u = 4. Each reference cycle is three ring periods long, and the reference edge is placed so that the pulse lands a chosen e before the ring's natural p1 edge, with e measured from the waveforms as the loop defines it. The coarse run steps e from -16 to +26 ps, refinement runs split the outer brackets to 1 ps and the set-point bracket to 0.5 ps, and a fine ladder rises through the set-point in 0.1 ps steps. Every cycle up to here is approached from below. A check run then starts at +26 ps and comes down through the set-point in 0.25 ps steps to 0.75 ps below it, and a second check run goes on to 4 ps below in 0.5 ps steps only if the first never read code 1. The 0.25 ps steps give the hysteresis to about ±0.13 ps, so it can read a little below zero. The sweeps run with a 2 ps step cap, and with 1.6 ps at ff, where 2 ps stopped a refinement run. A run that stops on a too-small time step is run again at 0.8 of the cap, and every later sweep keeps the smaller cap. The sweeps place their reference edges on the ring edges of an earlier run, which move with the cap, so a sweep that had to shrink the cap starts all the sweeps again from the idle run.
 
-The bench then settles the trim as the sequencer does. It picks the code d whose boundary lies nearest e* = -3.5 ps, from the untrimmed boundary and its own trim step (a higher d moves the boundary up by one step), and runs a ladder that rises from -16 ps and then through the predicted boundary in 0.1 ps steps, 0.4 ps to either side. If that ladder misses the boundary, a ladder of 0.5 ps steps over 2.5 ps to either side and a 0.1 ps ladder about its bracket follow. At tt the bench also tunes the ring to the bands of N = 13 and 19 and places the windows from an idle run at each. There it reads the boundary with a 0.5 ps ladder at the code chosen for N = 16, settles the trim again from that reading, and reads the boundary at the new code as for N = 16, because the sequencer trims at the N that the loop runs.
+The bench then settles the trim as the sequencer does. It picks the code d whose boundary lies nearest e* = -3.5 ps, from the untrimmed boundary and its own trim step (a higher d moves the boundary up by one step), and runs a ladder that rises from -16 ps and then through the predicted boundary in 0.1 ps steps, 0.4 ps to either side. If that ladder misses the boundary, a ladder of 0.5 ps steps over 2.5 ps to either side and a 0.1 ps ladder about its bracket follow. At tt the bench also tunes the ring to the bands of N = 13 and 19 and places the windows from an idle run at each. There it reads the boundary with a 0.5 ps ladder over 4 ps to either side of e* at the code chosen for N = 16, settles the trim again from that reading, and reads the boundary at the new code as for N = 16, because the sequencer trims at the N that the loop runs.
 
 | figure | meaning |
 |---|---|
-| trim_step_ps, trim_range_ps | trim step and the shift from d = 0 to 31 |
+| trim_step_ps, trim_range_ps | trim step and the shift from d = 0 to 63 |
 | dither_span_lsb | shift from u = 0 to 7 at N = 16, in LSB |
 | dither_span_lsb_n13, dither_span_lsb_n19 | the same at N = 13 and 19 (tt only) |
 | lsb_ps | slope of a straight line through the code boundaries |
-| setpoint_untrimmed_ps | e at the 1\|2 boundary approached from below, at d = 16 |
+| setpoint_untrimmed_ps | e at the 1\|2 boundary approached from below, at d = 32 |
 | hysteresis_ps | setpoint_untrimmed_ps minus the same boundary approached from above |
 | trim_code | the code d that the bench chose |
 | setpoint_ps, setpoint_error_ps | e at the 1\|2 boundary at trim_code, and its distance from -3.5 ps |
@@ -77,37 +77,38 @@ The bench then settles the trim as the sequencer does. It picks the code d whose
 
 ## Results
 
-Every figure below comes from the schematic netlists, with the DAC run capped at 1 ps and the sweeps at 2 ps (1.6 ps at ff). The runs are build/runs/tdc7_tt, tdc7_ss and tdc7_ff. CPU times were taken with a second bench corner and other jobs on the machine.
+Every figure below comes from the schematic netlists, with the DAC run capped at 1 ps and the sweeps at 2 ps (1.6 ps at ff). The runs are build/runs/trim6_tdc_tt, trim6_tdc_ss and trim6_tdc_ff (signoff sim, one corner each). CPU times were taken with other jobs on the machine.
 
 The bench chose coarse code 17 at tt, 5 at ss and 39 at ff, and coarse codes 28 and 10 for N = 13 and 19 at tt.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trim_step_ps | 0.447 | 0.537 | 0.415 |
-| trim_range_ps | 13.84 | 16.66 | 12.86 |
-| dither_span_lsb (N = 16) | 0.866 | 0.643 | 0.959 |
-| dither_span_lsb_n13 | 0.801 | not run | not run |
-| dither_span_lsb_n19 | 0.787 | not run | not run |
-| lsb_ps | 3.648 | 3.680 | 3.713 |
-| setpoint_untrimmed_ps | -2.91 | -0.84 | -4.50 |
-| hysteresis_ps | 0.11 | 0.05 | -0.12 |
-| trim_code | 15 | 11 | 18 |
-| setpoint_ps | -3.33 | -3.55 | -3.67 |
-| setpoint_error_ps | +0.17 | -0.05 | -0.17 |
-| trim_code_n13, setpoint_error_ps_n13 | 18, +0.10 | not run | not run |
-| trim_code_n19, setpoint_error_ps_n19 | 11, -0.27 | not run | not run |
-| lsb_over_stage | 0.147 | 0.145 | 0.148 |
+| trim_step_ps | 0.436 | 0.524 | 0.407 |
+| trim_range_ps | 27.49 | 32.99 | 25.63 |
+| dither_span_lsb (N = 16) | 0.870 | 0.643 | 0.963 |
+| dither_span_lsb_n13 | 0.809 | not run | not run |
+| dither_span_lsb_n19 | 0.784 | not run | not run |
+| lsb_ps | 3.681 | 3.627 | 3.712 |
+| setpoint_untrimmed_ps | -3.04 | -0.17 | -4.58 |
+| hysteresis_ps | 0.10 | 0.08 | 0.12 |
+| trim_code | 31 | 26 | 35 |
+| setpoint_ps | -3.51 | -3.35 | -3.32 |
+| setpoint_error_ps | -0.01 | +0.15 | +0.18 |
+| trim_code_n13, setpoint_error_ps_n13 | 36, +0.36 | not run | not run |
+| trim_code_n19, setpoint_error_ps_n19 | 26, -0.24 | not run | not run |
+| lsb_over_stage | 0.148 | 0.143 | 0.148 |
 | monotonic | 1 | 1 | 1 |
-| power_mw | 0.0096 | 0.0076 | 0.0126 |
-| CPU (cpu_s) | 415 s | 239 s | 256 s |
+| power_mw | 0.0105 | 0.0084 | 0.0138 |
+| CPU (cpu_s) | 494 s | 227 s | 257 s |
 
-At N = 16 the trimmed set-point lies within 0.2 ps of e* at every corner, and at N = 13 and 19 within 0.3 ps at tt. At the code of N = 16 the boundary read -4.68 ps at N = 13 and -1.74 ps at N = 19, so a part that kept that code at another N would sit up to 1.8 ps off. The trim codes leave at least 11 codes, or 4.9 ps, on either side for mismatch. The hysteresis is under 0.15 ps at every corner, within the resolution of the check. At tt the bench runs over the 6 minutes of CPU planned for a corner, because each other band costs a tune, an idle run and two ladders.
+At N = 16 the trimmed set-point lies within 0.2 ps of e* at every corner, and at N = 13 and 19 within 0.4 ps at tt. At the code of N = 16 the boundary read -5.58 ps at N = 13 and -1.26 ps at N = 19, so a part that kept that code at another N would sit up to 2.3 ps off. The sixth bit's fixed load made the boundary follow the band more than before (-4.68 and -1.74 ps with the five-bit trim), and the wider band ladder above covers it. The trim codes leave at least 26 codes, or 11.4 ps, on either side for mismatch. The hysteresis is under 0.15 ps at every corner, within the resolution of the check. No deck stopped on a too-small time step. At tt the bench runs over the 6 minutes of CPU planned for a corner, because each other band costs a tune, an idle run and two ladders.
 
 ## Open items
 
 - The dither does not hold 7/8 of an LSB over the corners. It tracks the bands at tt within about 10 %, but it spans 0.64 LSB at ss and 0.96 LSB at ff, because its units copy the tap unit only roughly (see the first reason above).
-- The set-point has not been run at ss and ff for N = 13 and 19. Under mismatch one seed in 20 needs more trim than the DAC holds (Mismatch below), and at ss and 0 C the trim settles at code 6, which leaves 2.9 ps of trim below it (Crossings below).
-- At tt the bench takes about 7 minutes of CPU against the 6 planned, most of the excess in the ladders at N = 13 and 19.
+- The set-point has not been run at ss and ff for N = 13 and 19, and the crossings below were run with the five-bit trim.
+- Under 15 mV mismatch the worst seed of 20 takes d = 62 of 63, and with the offsets it drew before the sixth bit it needs more than 63 (Mismatch below).
+- At tt the bench takes about 8 minutes of CPU against the 6 planned, most of the excess in the ladders at N = 13 and 19.
 
 ## Mismatch
 
@@ -117,39 +118,42 @@ benches/mismatch.py gives every FinFET of the TDC, of pulse_gen and inj_nmos, an
 .venv/bin/python benches/mismatch.py --corner tt --run-dir build/runs/mm7_tt
 ```
 
+To run other seeds, add `--seed-list` followed by them (for example `--seed-list $(seq 21 40)`). Note that a device added to any of these cells changes the offset that every device after it in name order draws, so a change that adds devices must also be judged on a second set of seeds.
+
 The set-point is found on a deck of its own, which costs far less than the tdc bench's ring. A source drives p5 through three ring stages, so that p5 carries a ring edge and its loads, and the stage from p5 to p1 drives p1 as it does in the ring. Each 250 ps cycle holds one reference edge into pulse_gen and one TDC decision, and e is read from the p1 fall and the pulse as the loop defines it. Every decision follows a cycle that read code 1 or below, so the boundary is the one approached from below. A first ladder of four cycles about the nominal boundary, then ladders that split the bracket or step outward, narrow the boundary to about 0.5 ps. Each run starts from the state of a settled nominal run and begins with one cycle 8 ps below its first point, because the first cycle after a restart lands about 0.5 ps off its plan.
 
 This deck's p5 to p1 delay runs about 0.45 ps short of the ring's, so every boundary is moved by the difference between the two delays of its own seed. The ring's delay comes from the advance run in the injector's mismatch section.
 
-The trim step of each seed is the shift of the tap1 edge from d = 0 to d = 31, over 31, on two copies of the start path (dither, trim, dummy load and taps) that carry the seed's offsets. The bench takes the d that puts the boundary nearest e* = -3.5 ps at that step, as the trim in LOCKED would if it aimed at e*, and flags a seed whose d falls outside 0 to 31. The trim in the logic aims at A(e*) instead, which this bench does not model.
+The trim step of each seed is the shift of the tap1 edge from d = 0 to d = 63, over 63, on two copies of the start path (dither, trim, dummy load and taps) that carry the seed's offsets. The bench takes the d that puts the boundary nearest e* = -3.5 ps at that step, as the trim in LOCKED would if it aimed at e*, and flags a seed whose d falls outside 0 to 63. The trim in the logic aims at A(e*) instead, which this bench does not model.
 
 | figure | meaning |
 |---|---|
 | setpoint_nominal_ps | 1\|2 boundary without offsets on this deck |
-| setpoint_3sigma_ps | three sample standard deviations of the boundary over the seeds, untrimmed (d = 16) |
+| setpoint_3sigma_ps | three sample standard deviations of the boundary over the seeds, untrimmed (d = 32) |
 | setpoint_trimmed_worst_ps | largest distance of a trimmed boundary from e* |
 | setpoint_trimmed_3sigma_ps | mean distance of the trimmed boundaries from e* plus three standard deviations |
-| trim_out_of_range | seeds whose trim code would leave 0 to 31 |
+| trim_out_of_range | seeds whose trim code would leave 0 to 63 |
 
 The row setpoint_mismatch reads setpoint_trimmed_3sigma_ps against ±1.5 ps, as the set-point budget is stated at 3 sigma, and spur_mismatch reads spur_worst_dbc against -30 dBc. Within the trim's range the residual is a rounding of at most half a step plus half the 0.5 ps bracket, which is bounded and not normal, so setpoint_trimmed_worst_ps is printed beside the 3-sigma figure.
 
 ### Results
 
-The figures below come from the schematic netlists at tt (run build/runs/mm7_final, 383 s of CPU for the whole bench). The flop is the one with the two latching pull-ups, and the stop copy of the trim is held at d = 31.
+The figures below come from the schematic netlists at tt, with the six-bit trim and its stop copy held at d = 41. Seeds 1 to 20 are CI's set (run build/runs/trim6_mm_tt, through signoff sim, 482 s of CPU), and seeds 21 to 40 were run from the script with `--seed-list` (build/runs/trim6_mm_tt_b, 387 s). The five-bit column is the trim before the sixth bit (seeds 1 to 20 in build/runs/mm7_final, seeds 21 to 40 in a clone's run mm2_old_b).
 
-| figure | value |
-|---|---|
-| setpoint_nominal_ps | -3.29 |
-| setpoint_3sigma_ps | 10.9 |
-| setpoint_trimmed_worst_ps | 5.26 |
-| setpoint_trimmed_3sigma_ps | 3.81 |
-| trim_out_of_range | 1 (seed 12) |
+| figure | seeds 1 to 20 | seeds 21 to 40 | five-bit trim, 1 to 20 and 21 to 40 |
+|---|---|---|---|
+| setpoint_nominal_ps | -3.30 | -3.30 | -3.29 |
+| setpoint_3sigma_ps | 13.6 | 10.1 | 10.9, 9.19 |
+| setpoint_trimmed_worst_ps | 0.20 | 0.19 | 5.26, 0.22 |
+| setpoint_trimmed_3sigma_ps | 0.40 | 0.33 | 3.81, 0.40 |
+| trim_out_of_range | 0 | 0 | 1 (seed 12), 0 |
+| spur_worst_dbc | -34.4 | -34.6 | -34.6, -34.5 |
 
-Nineteen seeds trim to within 0.20 ps of e*, with trim steps of 0.38 to 0.48 ps. Seed 12 puts the untrimmed boundary at -15.1 ps, 11.8 ps below the nominal one, and d = 31 leaves it 5.3 ps short of e*. Seed 3 needs d = 2, so the spread uses the whole trim range on both sides. Seed 12's offsets on the 14 devices of tdc_stop alone move its boundary by 4.8 ps (run build/runs/mm7_s12stop). The replica's stop_b node is slow (a 4-fin NAND stack into 30-fin gate loads), which is the likely reason that a few small devices move the stop path this much.
+Every seed trims to within 0.20 ps of e*, with trim steps of 0.39 to 0.46 ps and codes from 14 to 62. Seed 12 still puts the untrimmed boundary lowest, at -16.0 ps, and takes d = 62, one code from the top, so the worst seed has little margin. Seed 23 (d = 51) and seed 3 (d = 14) would also have needed more than the five-bit trim's reach.
 
-Two more runs split the spread. With offsets on the TDC's own devices alone, setpoint_3sigma_ps is 10.3 ps and seed 12 still trims out of range (build/runs/mm7_only_tdc). With offsets on the ring stage, pulse_gen and inj_nmos alone it is 4.1 ps, and every seed trims to within 0.22 ps (build/runs/mm7_only_ring). The bench's `--only` option takes the device name prefixes for such runs.
+The new devices redraw the offset of every device after them in name order, so seeds 1 to 20 were also run with every older device on the offset it drew before the sixth bit and the ten new devices drawn from a stream of their own (build/runs/trim6_legacy, a script that wraps the bench). Seed 12 then reads -17.1 ps, needs more than d = 63 and ends 1.04 ps from e*. Over the 20 seeds the spread is 13.3 ps untrimmed and 0.83 ps trimmed at mean plus 3 sigma. The sixth bit therefore adds spread of its own, up to 3 ps at single seeds (seed 11), because its 64-fin load and 16-fin buffer take the same 15 mV as a 1-fin device.
 
-The set-point row is therefore not met with 15 mV on every device. The mismatch on the ring stage from p5 to p1 also moves its own delay by -2.7 to +1.9 ps, because its 93-fin gate loads take the same 15 mV as its 1-fin switches.
+Seed 12's offsets on the 14 devices of tdc_stop alone move its boundary by 4.8 ps (run build/runs/mm7_s12stop, five-bit trim). With offsets on the TDC's own devices alone, setpoint_3sigma_ps was 10.3 ps, and with offsets on the ring stage, pulse_gen and inj_nmos alone 4.1 ps (build/runs/mm7_only_tdc and mm7_only_ring, five-bit trim). The bench's `--only` option takes the device name prefixes for such runs. The mismatch on the ring stage from p5 to p1 also moves its own delay by -2.7 to +1.9 ps, because its 93-fin gate loads take the same 15 mV as its 1-fin switches.
 
 ## Crossings
 
@@ -165,7 +169,7 @@ the ff ones.
 | ff_slow_rc | ff, 0.735 V, 0 C, 1.2 | 3.631 | -4.85 | 19 | 0.417 | -0.06 | 0.12 | 0.863 | 251 | build/runs/cross_tdc_ff_slow_rc |
 
 The trimmed set-point holds within 0.26 ps of e* at every crossing, and the array stays monotonic.
-Note that ss_cold moves the untrimmed boundary to +1.47 ps, so the trim settles at code 6 and
-leaves only 6 codes (2.9 ps) below it for mismatch, against at least 11 at the locked corners.
-At tt the mismatch seeds already use codes 2 to 31, so a part at the low end of that spread would
-run out of trim when cold at ss. No mismatch seeds were run at the crossings.
+These runs used the five-bit trim, whose codes the table gives. Note that ss_cold moves the
+untrimmed boundary to +1.47 ps, 2.3 ps above ss, which left only 6 codes (2.9 ps) below the trim
+code for mismatch. With the sixth bit the ss code is 26 (13.6 ps below it), and the crossings
+have not been run again. No mismatch seeds were run at the crossings.
