@@ -30,8 +30,8 @@ the logic is SystemVerilog, and the benches and measurements are Python.
 
 ## Results
 
-Figures come from the schematic (no layout exists), the loop model or the RTL, as the source
-column says, and from the sign-off run of `bash .ci/run` on a clean clone of commit 85575de unless
+Figures come from the schematic (no analog block is drawn), the logic's routed layout, the loop
+model or the RTL, as the source column says, and from the sign-off run of `bash .ci/run` on a clean clone of commit 85575de unless
 the run column names another. Rows that are not met or not built yet are listed in
 `signoff/pending`, which CI prints. `make datasheet` gathers every row of a sign-off run into
 doc/datasheet.md.
@@ -62,6 +62,9 @@ doc/datasheet.md.
 | reference spur, undisturbed dither period | -35.0 (tt), -33.2 (ss), -35.5 dBc (ff) | at most -30 dBc | schematic | loop bench |
 | power locked at 4.0 GHz | 0.34 mW (tt) | at most 12 mW | schematic | loop bench |
 | model against transistors, phase step / frequency step | 1.9 / 51 % (tt), 44 / 63 % (ss), 1.5 / 57 % (ff) (pending) | at most 20 % | model and schematic | loop bench |
+| logic through the stock OpenROAD flow, worst of slow and fast, 5 % derate | period 4.0 ns, setup slack +0.103 ns (slow), hold slack +0.023 ns (fast), 0 routing violations | 4.0 ns, at least 0, at least 0, 0 | layout | flow bench, signoff sim of commit a9b7e97 (doc/flow.md) |
+| logic size and power | 8810 cells, 1028 um², 1.0 mW (fast corner, 0.1 toggles a reference cycle) | | layout | same |
+| analog core area, estimate before layout | 541 um², of which the multiphase block 308 um² and the DCO 169 um² | | schematic | `python -m ringinject.area` on commit a9b7e97 (the datasheet's Area section) |
 | output edge, far end of the stub | 6.9 to 16.5 ps | at most 25 ps | schematic | outbuf bench |
 | output duty-cycle error, far end | 0.01 to 0.11 % | at most 3 % | schematic | outbuf bench |
 

@@ -865,9 +865,12 @@ edge of `clk`, and the decode, the FTL's product, shift, add, saturation and cla
 reach `f` by the next rising edge, 2 ns later, where they take about 3.3 ns. The integrator, the
 set-point trim's code and flags, and `prdata` when it returns the reading fail from the same
 start point by up to 0.89 ns, and the divider's full-cycle path from the divisor to the remainder
-by 0.07 ns. The fast corner meets setup with 0.37 ns to spare. The fix is in the RTL and is not
-made yet: the reading must be registered on a rising edge before the arithmetic, or the
-arithmetic split across the cycle, and the loop model must then carry the extra cycle.
+by 0.07 ns. The fast corner meets setup with 0.37 ns to spare. The reading is now registered on
+a rising edge before the FTL and the set-point trim, and again for the register file, and the
+loop equations of the model carry the extra cycle. That left -18 ps at the slow corner on a bus
+read and on one step of the sequential divider, whose four chained subtracts a cycle became two.
+The next run met setup by 0.103 ns at the slow corner (run
+build/signoff/ringinject.sim.flow/spec/flow/tt of commit a9b7e97, layout).
 
 ### Detailed routing takes most of the flow's CPU time
 

@@ -82,44 +82,39 @@ input toggling 0.1 times a reference cycle and both clocks running at their full
 
 ## Results
 
-Run `signoff sim signoff/ringinject.toml flow` on the working tree with the 6-bit trim code, in
+Run `signoff sim signoff/ringinject.toml flow` on the tree of commit a9b7e97, in
 build/signoff/ringinject.sim.flow/spec/flow/tt (layout, detailed route, OpenRCX parasitics).
 
 | figure | slow | fast | bench figure | limit |
 |---|---|---|---|---|
 | reference period | 4.0 ns | 4.0 ns | 4.0 ns | at most 4.0 ns |
-| worst setup slack | -1.395 ns | +0.369 ns | -1.395 ns | at least 0 |
-| worst hold slack | +0.050 ns | +0.022 ns | +0.022 ns | at least 0 |
+| worst setup slack | +0.103 ns | +0.920 ns | +0.103 ns | at least 0 |
+| worst hold slack | +0.054 ns | +0.023 ns | +0.023 ns | at least 0 |
 | routing violations | | | 0 | 0 |
-| cells, without filler, decap and taps | | | 10108 | |
-| standard-cell area | | | 1150.2 um² | |
-| power | 0.647 mW | 1.07 mW | 1.07 mW (fast) | |
+| cells, without filler, decap and taps | | | 8810 | |
+| standard-cell area | | | 1028.3 um² | |
+| power | 0.604 mW | 1.000 mW | 1.0 mW (fast) | |
 
-Setup is not met at the slow corner. The worst paths start at `tdc_word`, which is captured on
-the falling edge of `clk`, and end on the next rising edge, so they have half the reference
-period (2 ns). The FTL's arithmetic from the reading to `f` takes about 3.3 ns at the slow
-corner, and the paths from the reading to the FTL's integrator (-0.89 ns), the set-point trim's
-code and flags (-0.40 ns) and `prdata` (-0.13 ns) miss as well. A full-cycle path of the
-sequential divider, from the divisor to the remainder, misses by 0.07 ns. The fixes belong to
-the RTL (Design failures, Flow failures). The count domain meets its period with 1.25 ns to
-spare, the gray bus meets its bound with 1.88 ns to spare and the reset into the count domain
-with 0.83 ns.
+The first run of the flow missed setup by 1.395 ns at the slow corner, on paths from `tdc_word`,
+which is captured on the falling edge of `clk`, to the next rising edge: the FTL's arithmetic
+took about 3.3 ns of the 2 ns half period, and the FTL's integrator, the set-point trim, a bus
+read of the reading and one step of the sequential divider missed too. The RTL now registers the
+reading on a rising edge before the FTL and the trim, and again for the register file, and the
+divider takes two quotient bits a cycle instead of four (Design failures, Flow failures). The
+FTL's fine code therefore moves two reference cycles after the pulse that it measured.
 
-The run took 2436 CPU seconds and 21.8 minutes on 2 cores. Detailed routing took 1450 s of it,
-global routing with its repair 540 s, the clock tree and its repair 257 s, placement 87 s, the
-floorplan 35 s and synthesis 27 s. Most of the repair time goes to the paths that can't be
-closed, so it will shrink once they are fixed, while detailed routing will not.
+The run took 2029 CPU seconds, about 20 minutes on 2 cores. Detailed routing takes most of it,
+and its first iteration alone takes 6.5 to 7.5 CPU minutes whatever the utilization.
 
 ## Planted fault
 
-`tests/faults/flow_count_period.patch` writes the count clock's period in the SDC as 2.04, in ns,
-where the asap7 SDC is in ps. The count domain, the gray bus and the reset into the count domain
-are then held to 2.04 ps, and the row logic_setup must fail. On a copy of the tree with the patch
-applied (a clone in /tmp/flowfault, run build/signoff/ringinject.sim.flow/spec/flow/tt, layout),
-the fast corner's setup slack fell from +0.369 to -1.078 ns and the slow corner's from -1.395 to
--1.445 ns. The run took 2236 CPU seconds. Because the row already fails without the patch, the
-sign-off's fault check can't count the fault as caught until the setup paths above are closed.
+`tests/faults/flow_gray_bound.patch` types the bound on the gray count from `clk_cnt` into `clk`
+as 2.04, the count period in ns, where the asap7 SDC is in ps. Every bit of the gray bus is then
+held to 2.04 ps, which no path can meet, and the row logic_setup must fail. The fault runs the
+whole flow again, so it costs another run's CPU time.
 
-The reference period written in ns is the same slip. It was not chosen, because every path of
-the reference domain would then fail, and the flow's repair time grows with the number of
-failing endpoints.
+Before it starts the flow, the bench also reads the clock periods from `flow/constraint.sdc` and
+stops when one lies outside 100 ps to 100 ns, because a clock period in ns would otherwise cost a
+whole flow to find. A run of the flow with the count clock's own period written in ns (before
+the RTL's setup fix, on a copy in /tmp/flowfault) had moved the fast corner's setup slack from
++0.369 to -1.078 ns.

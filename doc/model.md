@@ -57,10 +57,13 @@ a clone). The ring's own noise, which the model leaves out, also dithers the loo
 The row is therefore judged on the loop equations at the identified gain, and the tone figures
 are kept beside it so that the difference stays in view.
 
-The loop equations used for the check are those of the plan's Loop equations section, with one
-cycle of TDC latency. tests/test_model.py checks that the measurement gives back H, the jitter
-transfer and g from the equations run cycle by cycle, and that they give 3.1 MHz at b 0.50,
-g 0.032 and 5.7 MHz at b 0.40, g 0.040.
+The loop equations used for the check are those of the plan's Loop equations section, with two
+cycles from a pulse to the fine code that carries its reading, because the logic registers the
+reading once more before the FTL (doc/ctrl.md). The plan's equations have one. The extra cycle
+widens the loop by about 16 % at the same g, which GAIN_TARGET takes back (1050 against 1260
+before). tests/test_model.py checks that the measurement gives back H, the jitter transfer and g
+from the equations run cycle by cycle, that they give 3.1 MHz at b 0.50, g 0.032 and 5.7 MHz at
+b 0.40, g 0.040 with the plan's one cycle, and 4.7 MHz at b 0.45, g 0.036 with two.
 
 ## Results
 

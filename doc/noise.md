@@ -53,7 +53,8 @@ them.
 
 ### Through the loop
 
-The loop equations of the model (`ringinject.model.loop_equations`, one cycle of TDC latency)
+The loop equations of the model (`ringinject.model.loop_equations`, two cycles from a pulse to
+the fine code)
 give the transfer of each source to the output:
 
 | source | level | transfer |
