@@ -136,6 +136,16 @@ plan's text was not edited.
        for one injected node (``doc/attempts``).
      - Injection bench ``injection_strength`` (out of reach, printed unmet), ``b_setpoint`` at
        every corner, and the model rows at every corner and N.
+   * - DR-14
+     - The routed logic missed setup by 1.4 ns at the kit's slow corner. The TDC word is captured
+       on the falling edge, and the FTL's arithmetic had only the 2 ns to the next rising edge.
+     - serious
+     - The reading is registered on a rising edge before the FTL and the set-point trim, so the
+       fine code moves two reference cycles after its pulse instead of one. The model's loop
+       equations carry the extra cycle, and GAIN_TARGET went from 1260 to 1050 to take back the
+       16 % of bandwidth that it adds.
+     - Flow bench ``setup_slack_ns`` (+0.103 ns at the slow corner), the model bench's
+       ``ftl_bw_mhz`` and ``jtf_peaking_db`` at every corner and N, and ``tests/test_model.py``.
 
 Second review of the plan
 -------------------------

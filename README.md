@@ -31,8 +31,9 @@ the logic is SystemVerilog, and the benches and measurements are Python.
 ## Results
 
 Figures come from the schematic (no analog block is drawn), the logic's routed layout, the loop
-model or the RTL, as the source column says, and from the sign-off run of `bash .ci/run` on a clean clone of commit 85575de unless
-the run column names another. Rows that are not met or not built yet are listed in
+model or the RTL, as the source column says, and from the sign-off run of `bash .ci/run` on a clean clone of commit a143c06 unless
+the run column names another (the DCO, injection, TDC, noise and outbuf rows still give the
+figures of their named runs or of the run of commit 85575de). Rows that are not met or not built yet are listed in
 `signoff/pending`, which CI prints. `make datasheet` gathers every row of a sign-off run into
 doc/datasheet.md.
 
@@ -40,7 +41,7 @@ doc/datasheet.md.
 |---|---|---|---|---|
 | DCO range, worst corners, with the multiphase block's idle loads | fmin 3.044 GHz (ff 0 °C), fmax 4.874 GHz (ss 105 °C) | 3.2 and 4.8 GHz | schematic | dco bench, build/runs/multi_dco_ff_0 and multi_dco_ss_105 |
 | least coarse-band overlap | 22.6 % (ss 0 °C) | at least 10 % | schematic | dco bench |
-| fine gain after the gain trim, worst of N = 13 to 19 | 0.966 to 1.051 of nominal | 0.8 to 1.2 | schematic | dco bench, every corner and temperature |
+| fine gain after the gain trim, worst of N = 13 to 19 | 0.945 to 1.047 of nominal | 0.8 to 1.2 | schematic | dco bench, every corner and temperature |
 | injection lock range at N = 16, against the theory | 40.1 / 41.0 MHz (tt), 67.7 / 57.9 MHz (ss), 36.7 / 38.9 MHz (ff) | | schematic | dco bench, build/runs/multi_dco_* |
 | multiphase lock range at N = 16, against five times the theory | 90.1 / 204.9 MHz (tt), 73.0 / 289.4 MHz (ss), 85.4 / 194.6 MHz (ff), 1.1 to 2.3 times the single-node range | | schematic | dco bench, build/runs/multi_dco_* |
 | b at the set-point | 0.435 to 0.474 (N = 16), 0.497 (N = 13, tt), 0.431 (N = 19, tt) | 0.40 to 0.50 | schematic | injection bench, build/runs/multi_inj_* |
@@ -52,16 +53,16 @@ doc/datasheet.md.
 | dither span, N = 16 | 0.87 LSB (tt), 0.64 (ss), 0.96 (ff) | 7/8 LSB planned | schematic | tdc bench |
 | trimmed set-point under 15 mV mismatch, mean + 3 sigma | 0.40 ps on seeds 1 to 20, 0.33 ps on seeds 21 to 40, every seed in range (worst seed at d = 62 of 63) | ±1.5 ps | schematic | mismatch bench, tt, build/runs/trim6_mm_tt and trim6_mm_tt_b |
 | spur of the worst seed's A | -34.4 dBc (A = 4.72 ps) | at most -30 dBc | schematic | mismatch bench, tt, same run |
-| FTL bandwidth | 3.72 to 5.61 MHz | 3 to 6 MHz | model | model bench, every corner at N = 13, 16, 19 |
-| jitter-transfer peaking | 0.54 to 0.85 dB | at most 1.5 dB | model | model bench |
-| cold start, worst of 8 ring phases | 2.50 to 3.20 us | at most 4 us | model | model bench |
-| integrated jitter, 10 kHz to 100 MHz | 0.66 ps (estimate from ISF and .noise sensitivities; 0.84 ps rms deterministic wander quoted beside it) | at most 4.5 ps | schematic and loop equations | noise bench, tt |
+| FTL bandwidth | 3.60 to 5.37 MHz | 3 to 6 MHz | model | model bench, every corner at N = 13, 16, 19 |
+| jitter-transfer peaking | 0.49 to 0.71 dB | at most 1.5 dB | model | model bench |
+| cold start, worst of 8 ring phases | 2.61 to 3.28 us | at most 4 us | model | model bench |
+| integrated jitter, 10 kHz to 100 MHz | 0.68 ps (estimate from ISF and .noise sensitivities; 0.84 ps rms deterministic wander quoted beside it) | at most 4.5 ps | schematic and loop equations | noise bench, tt |
 | logic bench | 1 failure of 40 cases (trim_setpoint_late at ss, 1.03 ps against a 0.52 ps step, pending), cal_fail flagged, 0 unknowns after reset | | RTL | logic bench, build/signoff/ringinject.sim.logic |
-| loop locks (model settles, transistors hold lock) | 1 at tt, ss and ff | 1 | model and schematic | loop bench |
-| mean TDC code over the quiet dither period (lock window 1 to 2) | 1.125 (tt), 2.0 (ss), 1.0 (ff) | | schematic | loop bench |
-| reference spur, undisturbed dither period | -35.0 (tt), -33.2 (ss), -35.5 dBc (ff) | at most -30 dBc | schematic | loop bench |
-| power locked at 4.0 GHz | 0.34 mW (tt) | at most 12 mW | schematic | loop bench |
-| model against transistors, phase step / frequency step | 1.9 / 51 % (tt), 44 / 63 % (ss), 1.5 / 57 % (ff) (pending) | at most 20 % | model and schematic | loop bench |
+| loop locks (model settles, transistors hold lock) | 0 at tt and ss, 1 at ff (pending: the model settles everywhere, the transistor runs miss at tt on the frequency step's window and at ss on the lock window) | 1 | model and schematic | loop bench |
+| mean TDC code over the quiet dither period (lock window 1 to 2) | 1.875 (tt), 2.125 (ss), 1.125 (ff) | | schematic | loop bench |
+| reference spur, undisturbed dither period | -33.8 (tt), -32.2 (ss), -34.2 dBc (ff) | at most -30 dBc | schematic | loop bench |
+| power locked at 4.0 GHz | 0.35 mW (tt) | at most 12 mW | schematic | loop bench |
+| model against transistors, phase step / frequency step | 23.6 / 50.4 % (tt), 40.5 / 56.2 % (ss), 1.2 / 54.9 % (ff) (pending) | at most 20 % | model and schematic | loop bench |
 | logic through the stock OpenROAD flow, worst of slow and fast, 5 % derate | period 4.0 ns, setup slack +0.103 ns (slow), hold slack +0.023 ns (fast), 0 routing violations | 4.0 ns, at least 0, at least 0, 0 | layout | flow bench, signoff sim of commit a9b7e97 (doc/flow.md) |
 | logic size and power | 8810 cells, 1028 um², 1.0 mW (fast corner, 0.1 toggles a reference cycle) | | layout | same |
 | analog core area, estimate before layout | 541 um², of which the multiphase block 308 um² and the DCO 169 um² | | schematic | `python -m ringinject.area` on commit a9b7e97 (the datasheet's Area section) |
@@ -149,14 +150,16 @@ shorter runs that the specification allows: the loop model's settling run, fitte
 corner, and 27 reference cycles on transistors started in lock, with a phase step and a
 frequency step (doc/loop.md).
 
-`make test` prints the CPU seconds of every bench run and their sum. In the sign-off run of
-commit 85575de the sum was 138 minutes and the run took about 32 minutes on 8 cores, with other
-simulations running beside it. A run of commit 07595d8, which changed only documents, gave the
-same figures in 134 CPU minutes and 25 minutes with nothing else running. The loop bench took 52 minutes of it (1034, 974 and 1142 s at tt,
-ss and ff, all at 3.2 ps), the model bench 25 over its nine runs, the TDC bench 17, the DCO bench
-12, the divider bench 10, the mismatch bench 6.5, the noise bench 1.6 and the three planted
-faults 8. The loop deck's stops on a too-small time step are not predictable (see below), and a
-run where one of them stops can pass 150 minutes.
+`make test` prints the CPU seconds of every bench run and their sum. The sign-off run of commit
+a143c06 took 259.5 CPU minutes and 52 minutes on 8 cores, with a release run of the same tree
+beside it for most of that time, so its figures read high. That is over the 150-minute budget
+and the 30-minute aim. The flow bench takes 30 minutes of it and its planted fault 29 more,
+because each runs the whole stock flow, most of it detailed routing (doc/flow.md). The loop bench
+took 68 minutes (1313, 1302 and 1470 s at tt, ss and ff, all at 3.2 ps), the model bench 37 over
+its nine runs, the DCO bench 27, the TDC bench 24, the divider bench 12, the injection bench 9,
+the mismatch bench 8.7, the noise bench 2.4 and the three injection and logic faults 17. The
+run of commit 85575de, before the flow and the multiphase block, took 138 CPU minutes and about
+32 minutes.
 
 A deck that stops on a too-small time step is run again from the start at 0.8, 0.64, 0.5 and
 0.25 of its cap in turn. Whether a deck stops depends on its step history more than on its cap

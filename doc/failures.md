@@ -855,6 +855,17 @@ correction as a step held for one cycle and the FTL's as a ramp, with the noise 
 near multiples of the reference, and agrees with the edge-by-edge runs within 8 % in every decade
 (tests/test_noise_bench.py repeats those runs).
 
+### The run in lock lost its lock verdict at tt and ss
+
+In the sign-off run of commit a143c06 the transistor run in lock printed transistors_locked 0 at
+tt and ss, where the run of 85575de had 1 at every corner. At tt the frequency step of 4.2 ps a
+cycle raised e by 5.4 ps and had not turned it back by the end of the 10 cycles: the fine code
+moved from 89 to 87 only, because the FTL now acts two cycles after its pulse and GAIN_TARGET is
+1050 (both for the flow's setup), so the correction comes later than the window. At ss the quiet
+dither period read a mean code of 2.125, just above the lock window, with e at +0.25 to
++0.57 ps at the six-bit trim code 26. The model's settling run locks at every corner, and ff
+holds lock. Not mended yet.
+
 ## Flow failures
 
 ### Half-cycle paths from the TDC word miss setup at the slow corner
