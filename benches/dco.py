@@ -40,7 +40,7 @@ SHIFTS = 16
 A_STAR = 4.5e-12
 
 # GAIN_TARGET carries 8 fraction bits and FLL_SLOW is the aim in units of 2^-16
-GAIN_TARGET = 1050
+GAIN_TARGET = 1260
 FLL_SLOW = round(A_STAR * FREF * 2**16)
 
 # Lock range at N = 16, run at one temperature a corner: the one of the rows' temperatures

@@ -46,7 +46,9 @@ FLICKER_CHECK_HZ = 1e6
 # Loop numbers that this bench does not measure. LOOP_GAIN is the model bench's loop_gain at tt,
 # N = 16, with GAIN_TARGET 1050 and the reading registered before the FTL (run
 # build/runs/lead_model_tt_16), and GAIN_SPREAD its range over that run and ff, N = 16 and ss,
-# N = 13. LSB_PS is the LSB that the FTL sees at tt, N = 16 (sign-off run at commit deff84f).
+# N = 13. GAIN_TARGET is now 1260 for one cycle of FTL latency, where the model bench gave
+# loop_gain 0.0368 at tt, N = 16 (schematic, run build/signoff/ringinject.sim.model/spec/model/
+# tt_ndiv_16). LSB_PS is the LSB that the FTL sees at tt, N = 16 (sign-off run at commit deff84f).
 LOOP_GAIN = 0.0408
 LSB_PS = 3.75
 GAIN_SPREAD = (0.0294, 0.0408)

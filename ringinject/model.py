@@ -905,8 +905,8 @@ def tdc_gain_per_ps(table, start, least_points=64):
 
 
 # Reference cycles from a pulse to the rising edge whose fine code carries its reading. The FTL
-# registers the reading once before its arithmetic, so the code moves two cycles after the pulse.
-FTL_LATENCY = 2
+# selects its next code from the falling-edge capture, so the code moves one cycle after the pulse.
+FTL_LATENCY = 1
 
 
 def loop_equations(b, g, tones_hz, latency=FTL_LATENCY):

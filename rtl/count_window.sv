@@ -8,7 +8,8 @@ module count_window (
   input  logic [7:0]  length,
   input  logic [11:0] win_total,
   input  logic [3:0]  q_sync,
-  output logic        ce,
+  input  logic        hold,
+  output logic        open_next,
   output logic        done,
   output logic [15:0] count
 );
@@ -30,6 +31,10 @@ module count_window (
   logic [15:0] edges;
   logic [15:0] edges_before;
 
+  // Tell the sequencer whether the window is open in the next cycle, so that it can drive ce
+  // from a flop
+  assign open_next = !go && ((phase == LEAD && !hold) || (phase == OPEN && remaining != '0));
+
   // Turn the win count and q into divider edges, E = 16 k + ((q + 1) mod 16)
   assign q_next = q_sync + 4'd1;
   assign edges  = {win_total, 4'b0} + {12'b0, q_next};
@@ -39,7 +44,6 @@ module count_window (
       phase        <= IDLE;
       remaining    <= '0;
       settle       <= '0;
-      ce           <= 1'b0;
       done         <= 1'b0;
       count        <= '0;
       edges_before <= '0;
@@ -48,17 +52,15 @@ module count_window (
       case (phase)
         IDLE: ;
 
-        // Give the new codes one reference cycle to settle
-        LEAD: begin
-          phase <= OPEN;
-          ce    <= 1'b1;
-        end
+        // Give the new codes at least one reference cycle to settle, and a new band longer
+        LEAD:
+          if (!hold)
+            phase <= OPEN;
 
         OPEN:
           if (remaining == '0) begin
             phase  <= SETTLE;
             settle <= SETTLE_CYCLES;
-            ce     <= 1'b0;
           end else begin
             remaining <= remaining - 8'd1;
           end
@@ -82,7 +84,6 @@ module count_window (
       if (go) begin
         phase     <= LEAD;
         remaining <= length - 8'd1;
-        ce        <= 1'b0;
       end
     end
 

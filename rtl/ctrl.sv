@@ -69,13 +69,11 @@ module ctrl (
   logic              multiphase;
   logic [3:0]        state;
   logic [1:0]        attempts;
-  logic [5:0]        band;
   logic [6:0]        ftl_preset;
   logic              inj_request;
   logic              div_hold;
   logic              ftl_load;
   logic              ftl_enable;
-  logic              calibrating;
   logic              dither_run;
   logic [2:0]        dither_phase;
   logic              locked;
@@ -97,7 +95,9 @@ module ctrl (
   logic              window_go;
   logic [7:0]        window_length;
   logic              window_done;
-  logic              window_ce;
+  logic              window_open_next;
+  logic              band_settling;
+  logic              ftl_gains_load;
   logic [15:0]       window_count;
 
   // Synchronise reset release
@@ -128,8 +128,8 @@ module ctrl (
     .in_window (in_window)
   );
 
-  // Hold the reading for the register file on a rising edge, because a bus read straight from the
-  // falling-edge capture leaves too little of the half period for the output path
+  // Hold the reading on a rising edge for the register file and the sequencer with its trim.
+  // Only the FTL uses the falling-edge capture directly, through its nine candidates.
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       tdc_held <= '0;
@@ -219,22 +219,26 @@ module ctrl (
     .trim_target   (trim_target),
     .trim_interval (trim_interval),
     .trim_rounds   (trim_rounds),
-    .k             (k),
-    .r2            (r2),
+    .k             (k_held),
+    .r2            (r2_held),
     .f             (f),
     .count_go      (window_go),
     .count_length  (window_length),
     .count_done    (window_done),
+    .count_open_next (window_open_next),
+    .band_settling (band_settling),
     .count         (window_count),
     .state         (state),
     .attempts      (attempts),
-    .coarse        (band),
+    .coarse        (c),
     .ftl_preset    (ftl_preset),
     .ftl_load      (ftl_load),
     .ftl_enable    (ftl_enable),
     .inj_request   (inj_request),
     .div_hold      (div_hold),
-    .cal16         (calibrating),
+    .cal16         (cal16),
+    .ce            (ce),
+    .ftl_gains_load (ftl_gains_load),
     .dither_run    (dither_run),
     .dither_phase  (dither_phase),
     .locked        (locked),
@@ -260,9 +264,11 @@ module ctrl (
     .clk         (clk),
     .rst_n       (rst_sync_n),
     .load        (ftl_load),
+    .gains_load  (ftl_gains_load),
     .enable      (ftl_enable),
     .preset      (ftl_preset),
-    .r2          (r2),
+    .k           (k),
+    .setpoint    (setpoint),
     .ki_mantissa (ki_mantissa_used),
     .ki_shift    (ki_shift_used),
     .kp          (kp),
@@ -298,7 +304,8 @@ module ctrl (
     .length    (window_length),
     .win_total (count_total),
     .q_sync    (q_held),
-    .ce        (window_ce),
+    .hold      (band_settling),
+    .open_next (window_open_next),
     .done      (window_done),
     .count     (window_count)
   );
@@ -326,10 +333,7 @@ module ctrl (
   endfunction
 
   // Drive the remaining outputs
-  assign c      = band;
   assign n      = ndiv;
-  assign cal16  = calibrating;
-  assign ce     = calibrating ? window_ce : 1'b1;
   assign status = {cal_fail, locked};
 
 endmodule

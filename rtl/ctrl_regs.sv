@@ -117,7 +117,7 @@ module ctrl_regs (
       setpoint      <= 3'd2;
       trim          <= 6'd32;
       dither_enable <= 1'b1;
-      gain_target   <= 16'd1050;
+      gain_target   <= 16'd1260;
       fll_slow      <= 8'd74;
       inj_slow      <= 8'd115;
       trim_written  <= 1'b0;

@@ -31,6 +31,8 @@ module sequencer (
   output logic              count_go,
   output logic [7:0]        count_length,
   input  logic              count_done,
+  input  logic              count_open_next,
+  output logic              band_settling,
   input  logic [15:0]       count,
 
   output logic [3:0]        state,
@@ -42,6 +44,8 @@ module sequencer (
   output logic              inj_request,
   output logic              div_hold,
   output logic              cal16,
+  output logic              ce,
+  output logic              ftl_gains_load,
   output logic              dither_run,
   output logic [2:0]        dither_phase,
   output logic              locked,
@@ -99,8 +103,16 @@ module sequencer (
   localparam int         SATURATE_LIMIT = 4;
   localparam int         RAIL_CYCLES    = 8;
   localparam int         TRIES          = 3;
+  // Cycles from a band change to a count, over five time constants of the held coarse plates
+  localparam int         BAND_SETTLE    = 7;
 
   state_t             current;
+  state_t             current_next;
+  logic [5:0]         band_next;
+  logic               preset_next;
+  logic [5:0]         coarse_next;
+  logic [5:0]         coarse_before;
+  logic [2:0]         band_age;
   step_t              step;
   logic               waiting;
   logic [5:0]         band;
@@ -159,6 +171,7 @@ module sequencer (
   logic               pulse_missed;
   logic               jump_reading;
   logic               recovering;
+  logic               jump_seen;
 
   // Two quotient bits a cycle, because four chained subtracts missed setup at the slow corner
   divide #(.NUM(28), .DEN(18), .STEP_BITS(2)) divider (
@@ -182,7 +195,7 @@ module sequencer (
     .load_code    (trim_preset),
     .restart      (trim_restart),
     .dither_phase (dither_phase),
-    .r2           (r2),
+    .reading      (r2),
     .target       (trim_target),
     .interval     (trim_interval),
     .rounds       (trim_rounds),
@@ -269,8 +282,10 @@ module sequencer (
   assign lock_reached = current == TRACK && dither_phase == 3'd7 && period_good &&
                         good_periods == 3'(LOCK_PERIODS - 1);
 
-  // Count TDC saturation over the last 16 readings, leaving out the two about a skipped pulse
-  assign saturate_next = {saturate_history, (k == 4'd0 || k == 4'd8) && !pulse_missed && !jump_reading};
+  // Count TDC saturation over the last 16 readings, leaving out the two after a skipped pulse.
+  // The reading comes registered, so they arrive a cycle after the trim's flags.
+  assign saturate_next = {saturate_history, (k == 4'd0 || k == 4'd8) && !jump_reading &&
+                                            !jump_seen};
 
   always_comb begin
     saturate_count = '0;
@@ -320,7 +335,20 @@ module sequencer (
       divide_negative    <= 1'b0;
       locked             <= 1'b0;
       cal_fail           <= 1'b0;
+      coarse             <= 6'd32;
+      cal16              <= 1'b0;
+      ce                 <= 1'b1;
+      coarse_before      <= 6'd32;
+      jump_seen          <= 1'b0;
+      band_age           <= '0;
+      current_next = RESET;
+      band_next    = 6'd32;
+      preset_next  = 1'b0;
+      coarse_next  = 6'd32;
     end else begin
+      current_next = current;
+      band_next    = band;
+      preset_next  = preset_mode;
       count_go  <= 1'b0;
       divide_go <= 1'b0;
 
@@ -345,6 +373,7 @@ module sequencer (
         rail_run     <= '0;
       end
       saturate_history <= current == LOCKED ? saturate_next[15:0] : '0;
+      jump_seen        <= jump_reading;
 
       case (current)
         // Calibrate after a reset, but stay parked after a stop
@@ -363,13 +392,13 @@ module sequencer (
 
         INJ:
           if (cycle_count == {1'b0, pullin} + 9'(SETTLE)) begin
-            current     <= TRACK;
+            current_next = TRACK;
             cycle_count <= '0;
           end
 
         TRACK:
           if (lock_reached) begin
-            current  <= LOCKED;
+            current_next = LOCKED;
             attempts <= '0;
             railed   <= 1'b0;
             locked   <= 1'b1;
@@ -406,20 +435,38 @@ module sequencer (
         begin_band();
       end
       if (start && !stop) begin
-        preset_mode <= 1'b1;
+        preset_next = 1'b1;
         attempts    <= '0;
         railed      <= 1'b0;
         cal_fail    <= 1'b0;
         enter_inj();
       end
       if (stop) begin
-        current     <= RESET;
+        current_next = RESET;
         cycle_count <= '0;
         waiting     <= 1'b0;
         locked      <= 1'b0;
         cal_fail    <= 1'b0;
-        preset_mode <= 1'b1;
+        preset_next = 1'b1;
       end
+
+      // Register the state and the outputs into the ring domain from the same next state
+      current     <= current_next;
+      band        <= band_next;
+      preset_mode <= preset_next;
+      coarse_next = (current_next == RESET || preset_next) ? coarse_preset : band_next;
+      coarse      <= coarse_next;
+      cal16       <= current_next == BAND || current_next == GAIN || current_next == FLL;
+      ce          <= current_next == BAND || current_next == GAIN || current_next == FLL ?
+                     count_open_next : 1'b1;
+
+      // Time the coarse code since it last moved. The move is seen a cycle late, off the flop
+      // rather than the next-state logic, for setup; the window's go fills that cycle.
+      coarse_before <= coarse;
+      if (coarse != coarse_before)
+        band_age <= '0;
+      else if (band_age != '1)
+        band_age <= band_age + 3'd1;
     end
 
   // Open a count window at the present codes
@@ -447,13 +494,13 @@ module sequencer (
   endtask
 
   task automatic begin_band();
-    current     <= BAND;
+    current_next = BAND;
     step        <= WARM_UP;
     cycle_count <= '0;
-    preset_mode <= 1'b0;
+    preset_next = 1'b0;
     locked      <= 1'b0;
     cal_fail    <= 1'b0;
-    band        <= 6'd32;
+    band_next = 6'd32;
     band_mask   <= 6'd32;
     band_known  <= 1'b0;
     code        <= MID_CODE;
@@ -461,7 +508,7 @@ module sequencer (
   endtask
 
   task automatic begin_fll(input logic [6:0] start_code, input logic warm_up);
-    current     <= FLL;
+    current_next = FLL;
     cycle_count <= '0;
     code        <= start_code;
     fll_windows <= '0;
@@ -475,14 +522,14 @@ module sequencer (
   endtask
 
   task automatic enter_inj();
-    current     <= INJ;
+    current_next = INJ;
     cycle_count <= '0;
     waiting     <= 1'b0;
     locked      <= 1'b0;
   endtask
 
   task automatic enter_fail();
-    current  <= FAIL;
+    current_next = FAIL;
     waiting  <= 1'b0;
     locked   <= 1'b0;
     cal_fail <= 1'b1;
@@ -501,10 +548,10 @@ module sequencer (
     if (railed || (too_fast && band == 6'd63) || (!too_fast && band == 6'd0)) begin
       fail_attempt();
       if (attempts != 2'(TRIES - 1)) begin
-        current     <= BAND;
+        current_next = BAND;
         step        <= WARM_UP;
         cycle_count <= '0;
-        band        <= 6'd32;
+        band_next = 6'd32;
         band_mask   <= 6'd32;
         band_known  <= 1'b0;
         code        <= MID_CODE;
@@ -512,7 +559,7 @@ module sequencer (
       end
     end else begin
       railed <= 1'b1;
-      band   <= too_fast ? band + 6'd1 : band - 6'd1;
+      band_next = too_fast ? band + 6'd1 : band - 6'd1;
       begin_fll(MID_CODE, current != FLL);
     end
   endtask
@@ -526,7 +573,7 @@ module sequencer (
           open_window(FLL_CYCLES);
         end else begin
           step <= SEARCH;
-          band <= band_mask;
+          band_next = band_mask;
           open_window(BAND_CYCLES);
         end
 
@@ -538,23 +585,23 @@ module sequencer (
         end
         band_mask <= band_mask >> 1;
         if (band_mask != 6'd1) begin
-          band <= (count_fast ? band : band & ~band_mask) | (band_mask >> 1);
+          band_next = (count_fast ? band : band & ~band_mask) | (band_mask >> 1);
           open_window(BAND_CYCLES);
         end else if (count_fast && band == 6'd63) begin
           end_band(1'b1);
         end else if (count_fast) begin
           step      <= NEIGHBOUR;
           neighbour <= band;
-          band      <= band + 6'd1;
+          band_next = band + 6'd1;
           open_window(BAND_CYCLES);
         end else if (band_known) begin
           slow_count <= count;
-          band <= magnitude(error) < magnitude(error_band) ? band : band & ~6'd1;
+          band_next = magnitude(error) < magnitude(error_band) ? band : band & ~6'd1;
           begin_gain();
         end else begin
           slow_count <= count;
           step       <= THIS_BAND;
-          band       <= band & ~6'd1;
+          band_next = band & ~6'd1;
           open_window(BAND_CYCLES);
         end
       end
@@ -562,7 +609,7 @@ module sequencer (
       // Band 0 had not been counted, and band 1 was slow
       THIS_BAND:
         if (count_fast) begin
-          band <= magnitude(error_slow) < magnitude(error) ? 6'd1 : 6'd0;
+          band_next = magnitude(error_slow) < magnitude(error) ? 6'd1 : 6'd0;
           begin_gain();
         end else begin
           end_band(1'b0);
@@ -571,7 +618,7 @@ module sequencer (
       // Keep the nearer of the two bands
       NEIGHBOUR: begin
         if (magnitude(error) >= magnitude(error_band))
-          band <= neighbour;
+          band_next = neighbour;
         begin_gain();
       end
 
@@ -633,7 +680,7 @@ module sequencer (
   endtask
 
   task automatic begin_gain();
-    current     <= GAIN;
+    current_next = GAIN;
     cycle_count <= '0;
     step        <= GAIN_LOW;
     code        <= GAIN_LOW_CODE;
@@ -676,17 +723,18 @@ module sequencer (
     endcase
   endtask
 
+  // Hold a count window shut until the coarse code has stood still long enough
+  assign band_settling = band_age < 3'(BAND_SETTLE - 2);
+
   // Drive the loop
   assign state        = current;
-  assign coarse       = (current == RESET || preset_mode) ? coarse_preset : band;
   assign inj_request  = current == INJ || current == TRACK || (current == LOCKED && !skip_pulse);
   assign div_hold     = !((current == INJ && cycle_count >= {1'b0, pullin}) ||
                           current == BAND || current == GAIN || current == FLL ||
                           current == TRACK || current == LOCKED);
-  assign cal16        = current == BAND || current == GAIN || current == FLL;
   assign dither_run   = current == TRACK || current == LOCKED;
-  assign ftl_enable   = current == TRACK ||
-                        (current == LOCKED && !pulse_missed && !jump_reading && !recovering);
+  assign ftl_enable   = current == TRACK || (current == LOCKED && !skip_pulse && !pulse_missed &&
+                                            !jump_reading && !recovering);
   assign ftl_load     = !(current == TRACK || current == LOCKED || current == FAIL) ||
                         (current == INJ && cycle_count == {1'b0, pullin} + 9'(SETTLE));
   assign ftl_preset   = current == RESET ? fine_preset :
@@ -694,5 +742,9 @@ module sequencer (
                                           (preset_mode ? fine_preset : fll_code) :
                                           (preset_mode ? fine_preset : inj_code)) :
                         code;
+
+  // Load the FTL's gains only where two load cycles remain before TRACK
+  assign ftl_gains_load = ftl_load && !(current == INJ &&
+                                        cycle_count == {1'b0, pullin} + 9'(SETTLE));
 
 endmodule

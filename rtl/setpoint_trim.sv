@@ -9,7 +9,7 @@ module setpoint_trim (
   input  logic [5:0]        load_code,
   input  logic              restart,
   input  logic [2:0]        dither_phase,
-  input  logic signed [4:0] r2,
+  input  logic signed [4:0] reading,
   input  logic [6:0]        target,
   input  logic [3:0]        interval,
   input  logic [3:0]        rounds,
@@ -32,20 +32,20 @@ module setpoint_trim (
   logic [2:0]         next_phase;
   logic [2:0]         pass;
   logic [9:0]         skips;
-  logic signed [4:0]  reading;
-  logic               baseline_due;
   logic               jump_due;
-  logic signed [4:0]  baseline;
-  logic signed [5:0]  jump;
-  logic signed [15:0] sum;
-  logic signed [15:0] sum_next;
+  logic signed [4:0]  reading_before;
+  logic signed [4:0]  reading_missed;
+  logic signed [7:0]  jump;
+  logic signed [17:0] sum;
+  logic signed [17:0] sum_next;
   logic [3:0]         interval_used;
   logic [3:0]         rounds_used;
   logic [9:0]         skips_needed;
-  logic signed [15:0] wanted;
+  logic signed [17:0] wanted;
   logic               skip_due;
   logic               moved;
   logic               moved_down;
+  logic [2:0]         skip_code;
 
   // Stop skipping once the code turns back, because every skip costs the output some jitter
   assign active        = run && !fail && !settled;
@@ -57,30 +57,36 @@ module setpoint_trim (
   assign skip_due = active && periods >= interval_used && dither_phase == next_phase &&
                     !skip_pulse && !pulse_missed && !jump_reading && !recovering;
 
-  // Compare the mean jump with the target: 64 R jumps in half LSB against R TARGET in 1/32 LSB
-  assign jump     = reading - baseline;
-  assign sum_next = sum + 16'(jump);
-  assign wanted   = $signed({2'b0, 12'(rounds_used) * 12'(target), 2'b0});
+  // Take the jump as the double difference of the readings before, at and after the missed
+  // pulse. The fine code is held over both cycles, so the ring's slip cancels and the jump is
+  // the advance of the pulse before the skip.
+  assign jump = 8'(reading) - 8'(reading_missed) - 8'(reading_missed) + 8'(reading_before);
 
-  // Both readings of a skip take the trim's own dither code
-  assign dither_hold = (skip_pulse || pulse_missed) && run;
+  // Compare the mean jump with the target: 64 R jumps in half LSB against R TARGET in 1/32 LSB
+  assign sum_next = sum + 18'(jump);
+  assign wanted   = $signed({4'b0, 12'(rounds_used) * 12'(target), 2'b0});
+
+  // All three readings of a skip take the trim's own dither code. With the loop's code on the
+  // first one, its quantisation no longer cancels against the second, and a decision of 64
+  // skips missed the target by up to 1 ps of A.
+  assign dither_hold = (skip_due || skip_pulse || pulse_missed) && run;
+  assign dither_code = skip_due ? next_phase + pass : skip_code;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       skip_pulse    <= 1'b0;
       pulse_missed  <= 1'b0;
       jump_reading  <= 1'b0;
-      reading       <= '0;
-      baseline_due  <= 1'b0;
       jump_due      <= 1'b0;
+      reading_before <= '0;
+      reading_missed <= '0;
       recovering    <= 1'b0;
       recovery_left <= '0;
-      dither_code   <= '0;
+      skip_code     <= '0;
       periods       <= '0;
       next_phase    <= '0;
       pass          <= '0;
       skips         <= '0;
-      baseline      <= '0;
       sum           <= '0;
       code          <= 6'd32;
       fail          <= 1'b0;
@@ -93,11 +99,9 @@ module setpoint_trim (
       pulse_missed <= skip_pulse && active;
       jump_reading <= pulse_missed && active;
 
-      // Take the readings a cycle late. They change on the falling edge, and the sum and its
-      // comparison would not close in the half period after it at the slow corner.
-      reading      <= r2;
-      baseline_due <= pulse_missed && active;
-      jump_due     <= jump_reading && active;
+      // The reading comes registered, a cycle after its capture, so the pulse before the skip
+      // reads while the pulse is missed, and the missed one while the next reads
+      jump_due <= jump_reading && active;
 
       // Leave the readings out while the pulses pull the ring back
       if (jump_reading) begin
@@ -125,15 +129,17 @@ module setpoint_trim (
         if (skip_due) begin
           periods     <= '0;
           next_phase  <= next_phase + 3'd1;
-          dither_code <= next_phase + pass;
+          skip_code   <= next_phase + pass;
           if (next_phase == 3'd7)
             pass <= pass + 3'd1;
         end else if (dither_phase == 3'd7 && periods != 4'd15) begin
           periods <= periods + 4'd1;
         end
 
-        if (baseline_due)
-          baseline <= reading;
+        if (pulse_missed)
+          reading_before <= reading;
+        if (jump_reading)
+          reading_missed <= reading;
 
         // Add the jump, and step the code one towards the target after the last skip
         if (jump_due) begin

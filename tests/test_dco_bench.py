@@ -168,15 +168,15 @@ def test_band_search_against_every_band():
 
 def test_gain_trim_of_known_counts():
     print("checking mantissa and shift")
-    # quotient (1050 16 << 4) // 55 = 4887, and round(4887 / 256) = 19
-    assert dco.gain_trim(1551, 1496, 16) == (55, 19, 8)
-    assert dco.gain_trim(1600, 1490, 16) == (110, 19, 9)
-    # 8145 / 256 rounds to 32, over 31, so the shift drops to 7
-    assert dco.gain_trim(1270, 1237, 16) == (33, 16, 7)
-    assert dco.gain_trim(1100, 1000, 16) == (100, 21, 9)
-    # KI goes as N: (1050 13 << 4) // 55 = 3970 gives 16, (1050 19 << 4) // 55 = 5803 gives 23
-    assert dco.gain_trim(1551, 1496, 13) == (55, 16, 8)
-    assert dco.gain_trim(1551, 1496, 19) == (55, 23, 8)
+    # quotient (1260 16 << 4) // 55 = 5864, and round(5864 / 256) = 23
+    assert dco.gain_trim(1551, 1496, 16) == (55, 23, 8)
+    assert dco.gain_trim(1600, 1490, 16) == (110, 23, 9)
+    # 9774 / 256 rounds to 38, over 31, so the shift drops to 7
+    assert dco.gain_trim(1270, 1237, 16) == (33, 19, 7)
+    assert dco.gain_trim(1100, 1000, 16) == (100, 25, 9)
+    # KI goes as N: (1260 13 << 4) // 55 = 4765 gives 19, (1260 19 << 4) // 55 = 6964 gives 27
+    assert dco.gain_trim(1551, 1496, 13) == (55, 19, 8)
+    assert dco.gain_trim(1551, 1496, 19) == (55, 27, 8)
 
 
 def test_gain_trim_rejects_a_fine_code_without_gain():
@@ -191,10 +191,10 @@ def test_normalised_gain_of_a_known_gain():
     print("checking kfine_norm")
     # D_local = Kfine Tref 9216 = 55 counts at 1.4919 MHz a code
     local_hz = 55 / (4e-9 * 9216)
-    assert dco.normalised_gain(local_hz, 22, 8, 16) == pytest.approx(55 * 22 / 256 / (1050 / 256), rel=1e-9)
-    assert dco.normalised_gain(local_hz, 22, 8, 16) == pytest.approx(1.152381, abs=1e-5)
+    assert dco.normalised_gain(local_hz, 22, 8, 16) == pytest.approx(55 * 22 / 256 / (1260 / 256), rel=1e-9)
+    assert dco.normalised_gain(local_hz, 22, 8, 16) == pytest.approx(0.960317, abs=1e-5)
     # at N = 13 the nominal KI D is 13/16 of that at 16, so the same KI reads 16/13 higher
-    assert dco.normalised_gain(local_hz, 22, 8, 13) == pytest.approx(1.152381 * 16 / 13, abs=1e-5)
+    assert dco.normalised_gain(local_hz, 22, 8, 13) == pytest.approx(0.960317 * 16 / 13, abs=1e-5)
 
 
 def test_normalised_gain_of_a_linear_ring_is_near_one():

@@ -37,10 +37,10 @@ def test_loop_equations_match_the_plan():
 
 
 def test_a_cycle_more_latency_widens_and_peaks_the_loop():
-    print("the RTL's two cycles of latency against the plan's one, at b 0.45, g 0.036")
-    assert model.FTL_LATENCY == 2
-    one = model.loop_bandwidth_hz(0.45, 0.036, latency=1)
-    two = model.loop_bandwidth_hz(0.45, 0.036)
+    print("the RTL's one cycle of latency against one cycle more, at b 0.45, g 0.036")
+    assert model.FTL_LATENCY == 1
+    one = model.loop_bandwidth_hz(0.45, 0.036)
+    two = model.loop_bandwidth_hz(0.45, 0.036, latency=2)
     assert one / 1e6 == pytest.approx(4.13, abs=0.05)
     assert two / 1e6 == pytest.approx(4.73, abs=0.05)
 

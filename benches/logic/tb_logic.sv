@@ -12,8 +12,12 @@ module tb_logic;
   localparam real   BAND_SLACK_COUNTS = 2.0;
   localparam real   DRIFT_PER_CYCLE = 2.5e-5;
   localparam real   DRIFT_LIMIT_PS = 10.0e6;
-  localparam logic [3:0] BAND = 4'd1, GAIN = 4'd2, FLL = 4'd3, INJ = 4'd4, LOCKED = 4'd6,
-                         FAIL = 4'd7;
+  localparam logic [3:0] BAND = 4'd1, GAIN = 4'd2, FLL = 4'd3, INJ = 4'd4, TRACK = 4'd5,
+                         LOCKED = 4'd6, FAIL = 4'd7;
+  localparam real   GAIN_CYCLES = 96.0;
+  localparam real   GAIN_LOW_CODE = 16.0;
+  localparam real   GAIN_HIGH_CODE = 112.0;
+  localparam real   KI_TOLERANCE = 0.05;
   localparam real   TRIM_MOVE_PS = 4.0;
   // The rail case loads d = 16 through TRIM, so that 12 ps lies beyond reach at every corner's
   // step and code 0 comes within 20 decisions. From mid-scale the loop would hold e over 17 ps
@@ -70,6 +74,7 @@ module tb_logic;
   logic [3:0]  q_count = 4'd15;
   logic        ce_sampled = 1'b0;
   integer      divide_ratio = 16;
+  integer      tdc_ones = -1;
 
   // Case state
   string       case_name;
@@ -87,8 +92,16 @@ module tb_logic;
   integer      fail_flagged = 0;
   real         last_fall = -1.0;
   logic [3:0]  previous_state = 4'd0;
-  logic [2:0]  u_history [0:7];
+  logic [2:0]  u_history [0:8];
   integer      dither_edges = 0;
+  bit          gain_watch = 1'b0;
+  integer      gain_steps = 0;
+  bit          gain_missed = 1'b0;
+  real         gain_measured = 0.0;
+  real         gain_expected = 0.0;
+  integer      gain_ones = -1;
+  logic [3:0]  gain_state = 4'd0;
+  logic [22:0] gain_integrator = '0;
   string       only = "";
   bit          trace = 1'b0;
 
@@ -331,6 +344,7 @@ module tb_logic;
     lsb_ps = lsb_over_stage / (10.0 * ring_freq);
 
     // Read the TDC, one cycle late for the logic
+    tdc_ones = -1;
     if (tdc_valid) begin
       dither_ps = lsb_ps * u / 8.0;
       ones = SETPOINT_CODE + $rtoi($floor((e_tdc_ps + dither_ps - boundary_ps()) / lsb_ps));
@@ -338,6 +352,7 @@ module tb_logic;
         ones = 0;
       if (ones > 8)
         ones = 8;
+      tdc_ones = ones;
       #99 t = thermometer(ones);
       #200 clk_cnt = 1'b1;
       #100 clk_cnt = 1'b0;
@@ -397,18 +412,19 @@ module tb_logic;
         check_hold = 1'b1;
       end
 
-      // The trim puts its own code on both readings about a skipped pulse
+      // The trim puts its own code on the three readings about a skipped pulse. The first of
+      // them comes a cycle before the skip shows, so the eight codes are judged a cycle late.
       if (inj_en !== 1'b1 && previous_state == LOCKED || jump_cycle) begin
         dither_edges = 0;
       end else if (dut.state == 4'd5 || dut.state == 4'd6) begin
-        for (int i = 7; i > 0; i--)
+        for (int i = 8; i > 0; i--)
           u_history[i] = u_history[i - 1];
         u_history[0] = u;
         dither_edges++;
-        if (dither_edges >= 9) begin
+        if (dither_edges >= 10) begin
           foreach (seen[i])
             seen[i] = 1'b0;
-          foreach (u_history[i])
+          for (int i = 1; i <= 8; i++)
             seen[u_history[i]] = 1'b1;
           whole = 1'b1;
           foreach (seen[i])
@@ -447,6 +463,44 @@ module tb_logic;
       end
       previous_state = dut.state;
     end
+  end
+
+  // Gain that the calibration should give, KI = K N / (16 D) with K = GAIN_TARGET / 256 and D
+  // the count difference of the model's ring between the two gain codes
+  function automatic real expected_ki();
+    real difference;
+    difference = GAIN_CYCLES * tref_ps * (1.0 / period_ps(c, GAIN_LOW_CODE) -
+                                          1.0 / period_ps(c, GAIN_HIGH_CODE));
+    return real'(dut.gain_target) / 256.0 * divide_ratio / (16.0 * difference);
+  endfunction
+
+  // Check the integral gain of every FTL step in TRACK. The step at an edge must come from the
+  // reading of the pulse one cycle before, in codes of f per LSB of reading.
+  always @(posedge ref_clk) begin
+    real measured;
+    real expected;
+    integer reading;
+    #3;
+    if (gain_watch && dut.state == TRACK && gain_state == TRACK && gain_ones >= 0 &&
+        dut.integrator != '0 && dut.integrator != '1) begin
+      reading = 2 * gain_ones - 2 * SETPOINT_CODE + 1;
+      measured = -(real'(dut.integrator) - real'(gain_integrator)) / 65536.0 / (reading / 2.0);
+      expected = expected_ki();
+      gain_steps++;
+      gain_measured = measured;
+      gain_expected = expected;
+      if (!gain_missed && (measured > expected * (1.0 + KI_TOLERANCE) ||
+                           measured < expected * (1.0 - KI_TOLERANCE))) begin
+        gain_missed = 1'b1;
+        fail_check($sformatf("FTL step of KI %.5f against K N / (16 D) = %.5f from the model's Kfine",
+                             measured, expected));
+      end
+      if (trace)
+        $display("TRACE KI %.5f expected %.5f", measured, expected);
+    end
+    gain_state = dut.state;
+    gain_integrator = dut.integrator;
+    gain_ones = tdc_ones;
   end
 
   // Trace state changes and finished counts
@@ -688,7 +742,17 @@ module tb_logic;
           fail_flagged++;
       end
     end else begin
+      gain_watch = 1'b1;
+      gain_steps = 0;
+      gain_missed = 1'b0;
       wait_lock("cold start", lock_us);
+      gain_watch = 1'b0;
+      if (gain_steps == 0)
+        fail_check("no FTL step in TRACK to check the gain on");
+      else
+        $display("INFO %s KI %.5f in %0d FTL steps, K N / (16 D) %.5f (%+.1f %%)", name,
+                 gain_measured, gain_steps, gain_expected,
+                 100.0 * (gain_measured / gain_expected - 1.0));
       if (kind == N_WRITE && lock_us >= 0.0) begin
         apb_write_ref(8'h0C, 16'(ratio + 1));
         event_time = $realtime;

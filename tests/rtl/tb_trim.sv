@@ -13,6 +13,7 @@ module tb_trim;
   logic              restart = 1'b0;
   logic [2:0]        dither_phase = '0;
   wire  signed [4:0] r2;
+  logic signed [4:0] reading_held = '0;
   logic [3:0]        interval = 4'd4;
   logic [3:0]        rounds = 4'd1;
   wire               skip_pulse;
@@ -38,7 +39,7 @@ module tb_trim;
 
   setpoint_trim dut (
     .clk(clk), .rst_n(rst_n), .run(run), .load(load), .load_code(load_code),
-    .restart(restart), .dither_phase(dither_phase), .r2(r2), .target(7'(TARGET)),
+    .restart(restart), .dither_phase(dither_phase), .reading(reading_held), .target(7'(TARGET)),
     .interval(interval), .rounds(rounds), .skip_pulse(skip_pulse), .pulse_missed(pulse_missed),
     .jump_reading(jump_reading), .recovering(recovering), .dither_hold(dither_hold),
     .dither_code(dither_code), .code(code), .fail(fail)
@@ -57,24 +58,31 @@ module tb_trim;
     return {phase[0], phase[1], phase[2]};
   endfunction
 
-  // The loop holds e at a new sub-LSB position for every skip, the same on both readings
-  assign r2 = pulse_missed ? reading(position, dither_code) :
+  // The loop holds e at a new sub-LSB position for every skip, the same on the readings before
+  // and at the missed pulse, and the trim's code on all three
+  assign r2 = skip_pulse || pulse_missed ? reading(position, dither_code) :
               jump_reading ? reading(position + advance_lsb, dither_code) :
               reading(position, loop_dither(dither_phase));
+
+  // Register the reading as ctrl does
+  always @(posedge clk)
+    reading_held <= r2;
 
   always @(posedge clk) begin
     cycle <= cycle + 1;
     if (run)
       dither_phase <= dither_phase + 3'd1;
+    if (dut.skip_due) begin
+      spread = spread + 0.381966;
+      spread = spread - $floor(spread);
+      position = spread - 0.5;
+    end
     if (skip_pulse) begin
       skips++;
       if (last_skip >= 0 && cycle - last_skip < shortest_gap)
         shortest_gap = cycle - last_skip;
       last_skip = cycle;
       skip_phase = dither_phase - 3'd1;
-      spread = spread + 0.381966;
-      spread = spread - $floor(spread);
-      position = spread - 0.5;
     end
     if (pulse_missed)
       pairs[skip_phase][dither_code] = 1'b1;
