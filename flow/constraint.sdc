@@ -44,9 +44,3 @@ set_false_path -hold -from [get_clocks clk_cnt] -to [get_clocks clk]
 set_max_delay -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks clk_cnt] $count_period
 set_false_path -hold -from [get_ports rst_n] -to [get_clocks clk_cnt]
 
-# FTL gains into the candidates
-# The FTL holds KI, KP and the set-point in registers that load only outside TRACK and LOCKED, at
-# least two cycles before the first step that uses them, so their products get two periods.
-set ftl_gains [get_cells {filter.ki_mantissa_held* filter.ki_shift_held* filter.kp_held* filter.setpoint_held*}]
-set_multicycle_path -setup 2 -from $ftl_gains
-set_multicycle_path -hold 1 -from $ftl_gains

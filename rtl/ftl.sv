@@ -33,8 +33,8 @@ module ftl #(
   logic [6:0]            f_next [READINGS];
 
   // Hold the gains and the set-point while the loop runs. They load only at edges that leave
-  // two more load cycles ahead, so every product has two cycles to settle (the SDC's multicycle
-  // path from these flops) and never changes in TRACK or LOCKED.
+  // two more load cycles ahead, so every product has settled two cycles before its first use and
+  // never changes in TRACK or LOCKED.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       ki_mantissa_held <= 5'd21;

@@ -16,7 +16,7 @@ register write, skips the calibration and starts injection from codes that you g
 | `count_window` | `rtl/count_window.sv` | gated count windows and the edge count |
 | `divide` | `rtl/divide.sv` | sequential divider, 4 quotient bits a cycle |
 | `tdc_decode` | `rtl/tdc_decode.sv` | ones count and reading |
-| `ftl` | `rtl/ftl.sv` | integral and proportional filter on the fine code |
+| `ftl` | `rtl/ftl.sv` | integral and proportional filter on the fine code, nine candidates and a select |
 | `setpoint_trim` | `rtl/setpoint_trim.sv` | set-point trim in LOCKED, inside the sequencer |
 | `count_sync` | `rtl/count_sync.sv` | gray counter on `clk_cnt` and its crossing |
 | `ctrl_regs` | `rtl/ctrl_regs.sv` | APB register block |
@@ -45,12 +45,13 @@ register write, skips the calibration and starts injection from codes that you g
 | `div_rst` | out | 1 | divider reset, changes on a falling edge of `clk` |
 | `status` | out | 2 | `status[0]` locked, `status[1]` cal_fail |
 | `d` | out | 6 | TDC start-delay trim code, loaded from TRIM and stepped by the set-point trim, changes on a falling edge of `clk` |
-| `u` | out | 3 | TDC dither code, or the trim's own code for the two readings about a skipped pulse, changes on a falling edge of `clk` |
+| `u` | out | 3 | TDC dither code, or the trim's own code for the three readings about a skipped pulse, changes on a falling edge of `clk` |
 | `inj_mode` | out | 1 | injection mode from INJ_MODE, high for multiphase injection, changes on a falling edge of `clk` |
 
 Every output comes from a register or a constant and is known from the moment `rst_n` is
-asserted. `d` and `u` move on the falling edge so that the DACs settle 2 ns ahead of the next
-start edge.
+asserted. `c`, `cal16` and `ce`, which reach the ring domain, are flops of their own that the
+sequencer sets from its next state, never a decode of the state register. `d` and `u` move on the
+falling edge so that the DACs settle 2 ns ahead of the next start edge.
 
 ## Operation
 
@@ -68,7 +69,7 @@ register write. The state code reads back in STATUS.
 | LOCKED | 6 | as TRACK, `status[0]` set, set-point trim in the background | 4 saturated readings in 16 (FLL), fine rail (next band) |
 | FAIL | 7 | injection off, divider held, codes parked, `status[1]` set | a write of NDIV or a command |
 
-In the bench the cold start takes 2.5 to 3.2 us (see Results). BAND takes about 0.7 us, GAIN
+In the bench the cold start takes 2.7 to 3.4 us (see Results). BAND takes about 0.85 us, GAIN
 0.9 us, one FLL window 0.55 us, INJ 0.25 us (PULLIN 60) and TRACK at least 4 dither periods.
 
 ### Counting
@@ -83,8 +84,11 @@ divider edges since any earlier point are
 with k the win rising edges (see the divider page), and a window's count is E after it minus E
 before it. `q` and the win count cross into `clk` through three flops each. The first samples one
 reference cycle after the window has closed, when the divider has stopped and nothing ripples,
-and the count is taken four cycles after the close. The window opens one cycle after a code
-change so that the DCO has settled. Each window therefore takes W + 7 reference cycles. Every
+and the count is taken four cycles after the close. The window opens one cycle after a change
+of the fine code, and at least 7 cycles (28 ns) after a change of `c` (BAND_SETTLE in the
+sequencer), because the coarse bank's switched plates settle through weak hold devices with a
+time constant of 2 to 5 ns. A window therefore takes W + 7 reference cycles, or W + 12 after a
+band change. Every
 entry into counting starts with an 8-cycle window whose count is discarded. It sets the starting
 E and lets the reset synchroniser of the count domain release, which needs two win edges.
 
@@ -113,10 +117,11 @@ f = N fref the FTL's loop gain is
     g = KI Kfine Tref / (f LSB) = KI D / (9216 N fref LSB)
 
 so the logic sets KI = K N / (16 D), which holds g = K / (9216 * 16 fref LSB) at every N. K is
-4.10, held in GAIN_TARGET as K * 256 = 1050. It was 4.92 (1260) while the FTL acted one cycle
-after the reading. Registering the reading before the filter (for the flow's setup at the slow
-corner) added a cycle, which widens the loop by about 16 % at the same g, so K was lowered to put
-the model's bandwidths back in the middle of the row. The LSB that the loop sees still moves with the band
+4.92, held in GAIN_TARGET as K * 256 = 1260, for one cycle from the pulse to the fine code. At
+tt it gave g = 0.0332, 0.0368 and 0.0457 at N = 13, 16 and 19, with the LSB in the loop at 3.91,
+3.59 and 2.85 ps (model bench, schematic, run build/signoff/ringinject.sim.model of commit
+37864bb), so g is centred on 0.036 at N = 16 and spreads with the LSB. While the FTL took two
+cycles K was 4.10 (1050). The LSB that the loop sees still moves with the band
 and the corner (2.9 to 4.9 ps, mostly through the dither's span), so K was set on the model's
 identified gains at K = 4.51 (1155): they put the bandwidth at 2.87 to 5.05 MHz over tt, ss and ff
 and N = 13, 16 and 19 (model, `make model` at each corner on the tree of commit cc452aa), and the
@@ -185,12 +190,19 @@ reach about 14 ps to either side.
 
 The measurement uses the ring's own response to a missing pulse. Once every TRIM_INTERVAL dither
 periods (4 by default, about 33 cycles) the sequencer holds `inj_en` low for one cycle, and one
-pulse is not made. The ring keeps the phase that the pulse would have taken, so the reading after
-the missed pulse lies A above the one before it. The trim adds up the difference of the two
-readings in half-LSB units. Both readings are taken with the trim's own dither code rather than
-the loop's. The skips visit the loop's eight dither steps in turn, and the trim's code moves on
-once every eight skips, so 64 skips pair every dither step with every trim code. Each dither
-step's jump is then resolved to 1/8 LSB, and the eight steps spread the remaining error.
+pulse is not made. With e0 the reading of the pulse before the skip, e1 that of the missed pulse
+and e2 that of the next one, the trim takes the jump as the double difference
+
+    jump = (e2 - e1) - (e1 - e0)
+
+in half-LSB units. The FTL is held from the reading e0 on, so the fine code and with it the
+ring's slip are the same over both cycles. The slip then cancels, and the jump equals A(e0)
+whatever the phase of the fine code's limit cycle. A single difference e2 - e1 measures the slip
+instead, which one fine code moves by 1.4 ps. All three readings are taken with the trim's own
+dither code rather than the loop's, so that e0 and e1, which lie close together, quantise alike.
+The skips visit the loop's eight dither steps in turn, and the trim's code moves on once every
+eight skips, so 64 skips pair every dither step with every trim code. The mean jump is then
+resolved to about 1/8 LSB.
 
 After 64 TRIM_ROUNDS skips the sum is compared with 4 TRIM_ROUNDS TRIM_TARGET, which is the same
 mean jump with the target in 1/32 LSB:
@@ -206,8 +218,8 @@ LSB stays close to the same picoseconds over N (see the gain normalisation), so 
 every N.
 
 The skip must not look like a loss of lock. The FTL is held for the reading before the missed
-pulse, the jumped reading and the three after it, while the pulses pull the ring back, so the fine
-code does not move. The two readings about the missed pulse are left out of the saturation count.
+pulse, the missed and the jumped reading and the three after them, while the pulses pull the ring
+back. The two readings after the missed pulse are left out of the saturation count.
 Lock detect is not involved, because it only runs in TRACK.
 
 If a step would take `d` below 0 or above 63, the trim leaves `d` at the rail, sets trim_fail
@@ -262,10 +274,10 @@ preset path, and a stop returns to RESET. A successful lock clears the attempt c
 ## TDC decode and FTL
 
 The TDC word is captured on the falling edge of `clk`, about 2 ns after the stop edge. The FTL
-and the set-point trim register the decoded reading at the next rising edge and act on it one
-rising edge later, because the filter's arithmetic does not fit in the half period after the
-falling edge at the slow corner (doc/flow.md). The decode counts ones, so a bubble moves the reading by no more
-than its own size.
+acts on it at the next rising edge, so the fine code moves one reference cycle after the pulse
+that the reading measured. The sequencer, the set-point trim and the register file take the
+decoded reading from one register loaded at that rising edge, and act a cycle later. The decode
+counts ones, so a bubble moves the reading by no more than its own size.
 
     k  = number of ones in t                     (0 to 8)
     r2 = 2k - 2S + 1                             (half-LSB units)
@@ -279,8 +291,18 @@ each rising edge in TRACK or LOCKED the filter computes
     f <- clamp(round(I - KP r), 0, 127)
 
 with KI = m 2^-s from GAIN (or KI_MANTISSA and KI_SHIFT on the preset path) and KP = KP / 16,
-both in fine codes a LSB. The new integrator value is used in the same edge, so the fine code
-moves two reference cycles after the pulse that the reading measured. The integrator has 7 integer and 16 fractional bits and saturates.
+both in fine codes a LSB. The new integrator value is used in the same edge. The integrator has
+7 integer and 16 fractional bits and saturates.
+
+The filter's arithmetic does not fit in the 2 ns between the falling-edge capture and the next
+rising edge at the slow corner. In the full cycle after each rising edge the FTL therefore works
+out the next (I, f) for each of the nine counts k = 0 to 8, with SETPOINT folded into each
+reading, and after the falling edge only the ones count and a 9:1 select remain. KI, KP and
+SETPOINT are copied into the FTL in every load cycle before TRACK except the last one, so they
+never change in TRACK or LOCKED and have settled two cycles before the first step. Their paths
+still close in one period (0.61 ns to spare at the slow corner, doc/flow.md), so the SDC sets no
+multicycle path for them. A write of KI_MANTISSA, KI_SHIFT, KP or SETPOINT in TRACK or LOCKED
+reaches the FTL at the next entry to INJ.
 
 ## Registers
 
@@ -293,20 +315,20 @@ Addresses are byte addresses on the 16-bit APB port. Unused bits read 0.
 | 0x08 | FINE | RW | [6:0] | 64 | fine code in RESET and on the preset path |
 | 0x0C | NDIV | RW | [4:0] | 16 | divide ratio, a write restarts BAND |
 | 0x10 | PULLIN | RW | [7:0] | 60 | pull-in length in injected pulses |
-| 0x14 | KI_MANTISSA | RW | [4:0] | 21 | integral gain mantissa, preset path |
-| 0x18 | KI_SHIFT | RW | [3:0] | 6 | integral gain shift, preset path |
-| 0x1C | KP | RW | [7:0] | 0 | proportional gain in 1/16 fine code a LSB |
+| 0x14 | KI_MANTISSA | RW | [4:0] | 21 | integral gain mantissa, preset path, taken by the FTL before TRACK |
+| 0x18 | KI_SHIFT | RW | [3:0] | 6 | integral gain shift, preset path, taken by the FTL before TRACK |
+| 0x1C | KP | RW | [7:0] | 0 | proportional gain in 1/16 fine code a LSB, taken by the FTL before TRACK |
 | 0x20 | STATUS | R | [0] locked, [1] cal_fail, [2] trim_fail, [3] trim_settled, [5:4] failed attempts, [11:8] state | 0 | |
 | 0x24 | CODES | R | [6:0] f, [13:8] c | | codes in use |
 | 0x28 | INTEGRATOR | R | [15:0] | | integrator, 7 integer and 9 fractional bits |
-| 0x2C | TDC | R | [7:0] captured word, [11:8] k | | last TDC reading |
-| 0x30 | READING | R | [15:0] | | r2, sign extended |
+| 0x2C | TDC | R | [7:0] captured word, [11:8] k | | last TDC reading, registered on the rising edge |
+| 0x30 | READING | R | [15:0] | | r2, sign extended, registered on the rising edge |
 | 0x34 | COUNT | R | [7:0] | | `clk_cnt` edges in the last reference cycle |
 | 0x38 | COUNT_TOTAL | R | [11:0] | | running `clk_cnt` count |
-| 0x3C | SETPOINT | RW | [2:0] | 2 | upper TDC code of the set-point boundary, a write of 0 is ignored |
+| 0x3C | SETPOINT | RW | [2:0] | 2 | upper TDC code of the set-point boundary, a write of 0 is ignored, taken by the FTL before TRACK |
 | 0x40 | TRIM | RW | [5:0] | 32 | TDC start-delay trim code `d` in use, a write loads it and restarts the set-point trim |
 | 0x44 | DITHER | RW | [0] enable | 1 | dither on in TRACK and LOCKED |
-| 0x48 | GAIN_TARGET | RW | [15:0] | 1050 | K of the gain normalisation, 8 fraction bits |
+| 0x48 | GAIN_TARGET | RW | [15:0] | 1260 | K of the gain normalisation, 8 fraction bits |
 | 0x4C | FLL_SLOW | RW | [7:0] | 74 | FLL target, 2^16 a / (1 + a) |
 | 0x50 | INJ_SLOW | RW | [7:0] | 115 | pull-in slip, 2^16 b / (1 + b) |
 | 0x54 | KI_CAL | R | [4:0] m, [11:8] s | 21, 6 | integral gain from GAIN |
@@ -415,7 +437,17 @@ passes over the jumped reading after each skip. In every case these must also ho
 band no more than 2 counts further from the target than either neighbour, the ring leaves FLL
 slow, `inj_en` changes only on a falling edge, a single missed pulse comes only in LOCKED, the FTL
 does not move at the jumped reading, eight dither codes in a row away from a skip are all
-different, `u` is 0 outside TRACK and LOCKED, and `d` moves only in LOCKED, one code at a time.
+different (judged a cycle late, because the trim's code on the first reading of a skip shows
+before the skip does), `u` is 0 outside TRACK and LOCKED, and `d` moves only in LOCKED, one code
+at a time.
+
+Every cold start also checks the loop gain. At each FTL step in TRACK the bench divides the
+integrator's change by the reading that it presented for the pulse one cycle before, which gives
+the KI that the FTL applies in fine codes a LSB, and compares it with K N / (16 D), with K =
+GAIN_TARGET / 256 and D the count difference of its own ring model between fine codes 16 and 112
+in 96 cycles (from the corner's Kfine). A step off by more than 5 % fails the case, and so does a
+cold start without any step to check. The check therefore catches a wrong gain arithmetic, a
+wrong shift in the FTL and a latency other than one cycle.
 
 `benches/logic/tb_reset.sv` asserts reset with `t`, `q` and `clk_cnt` unknown, runs the
 calibration, the preset path, every register read and a second reset, and counts the output bits
@@ -430,14 +462,18 @@ stderr, and exits non-zero when a compile, a simulation or a line of its output 
 ### Results
 
 These figures come from the logic closed around the model's equations in Icarus, not from the
-schematic (run build/runs/lead_logic after the trim learned to settle, 26 s of CPU; the cold-start and case figures match those of run build/runs/trim7_logic before it). The cases without the trim gave the same lock
-times as before the trim was added (run build/runs/trim7_base).
+schematic (`signoff sim signoff/ringinject.toml logic` on the tree of commit 37864bb, run
+build/signoff/ringinject.sim.logic/spec/logic/tt, 25.6 s of CPU).
 
 | corner | cold start N = 13, 16, 19 (us) | band steps (us) | N write (us) | phase jump (us) | reset in GAIN (us) | rail move (us) | failures |
 |---|---|---|---|---|---|---|---|
-| tt | 3.06, 2.57, 2.60 | 2.57 to 3.18 | 2.47 | 1.04 | 2.64 | 1.59 | 0 |
-| ss | 2.51, 2.51, 3.18 | 2.51 to 2.54 | 2.53 | 1.07 | 3.09 | 1.65 | 0 |
-| ff | 2.51, 3.18, 2.51 | 2.60 to 2.64 | 2.53 | 1.04 | 2.64 | 1.59 | 0 |
+| tt | 2.72, 2.87, 2.82 | 2.80 to 2.84 | 2.72 | 1.13, 1.67 | 2.80 | 1.70 | 0 |
+| ss | 2.70, 2.72, 3.42 | 2.70 to 3.30 | 3.28 | 1.10 | 2.72 | 1.66 | 0 |
+| ff | 2.67, 2.84, 3.39 | 2.72 to 2.87 | 2.72 | 1.07 | 2.84 | 1.70 | 1 |
+
+The cold starts are about 0.2 us longer than with one cycle of wait after a band change, because
+every count after a band move now waits 7 cycles. The KI that the FTL applied lay within -1.3 to
++2.1 % of K N / (16 D) over every cold start of the three corners.
 
 The cold start does not depend on the start phase, because the pull-in has always caught the ring
 before the divider restarts. The longest walk, from -0.495 of a period at N = 13, takes 22 pulses
@@ -448,12 +484,17 @@ ff and 23/2^8 at ss at N = 16 (g of 0.035 to 0.036 at the bench's LSB).
 
 | corner | trim step (ps) | `d` when settled | last step | mean e from A = 4.5 ps, last two decisions (ps) | skips | out of range: `d` at 0 after |
 |---|---|---|---|---|---|---|
-| tt | 0.447 | 16 to 8 | 84.0 us | +0.38 | 637 | 16 steps, 134.7 us |
-| ss | 0.538 | 16 to 9 | 75.5 us | +0.22 | 573 | 16 steps, 134.7 us |
-| ff | 0.415 | 16 to 6 | 100.9 us | -0.10 | 765 | 16 steps, 134.7 us |
+| tt | 0.436 | 32 to 23 | 75.5 us | +0.03 | 637 | 16 steps, 134.7 us |
+| ss | 0.52 | 32 to 24 | 84.0 us | -0.07 | 637 | 16 steps, 134.7 us |
+| ff | 0.407 | 32 to 23 | 92.4 us | +0.43, over the bound of 0.41 | 701 | 16 steps, 134.7 us |
 
 Every trim case held LOCKED throughout, and each out-of-range case set trim_fail at the next decision.
-At the bench's LSB (3.75 to 3.77 ps at N = 16) the target of 39/32 LSB stands for 4.57 to 4.59 ps.
+At the bench's LSB (3.75 to 3.77 ps at N = 16) the target of 39/32 LSB stands for 4.57 to 4.59 ps,
+0.15 to 0.2 ps of e later than the bench's reference. At ff the trim went to `d` = 22 (e held
+-0.07 ps from the reference), read A below its target there, and settled one code up at +0.34 ps.
+The decisions of the double difference miss the true A(e0) by up to about 0.4 ps in this bench,
+the LSB/8 resolution of the dithered reading. The case stays a listed miss. A dither of 16 steps
+would halve that resolution, but the TDC's dither DAC has 3 bits.
 
 Not exercised by a case: a second rail move in a row, four FLL windows without an exit, and a
 mantissa out of range. The preset path's three failed attempts are covered by `tb_sequencer`.
@@ -462,8 +503,11 @@ mantissa out of range. The preset path's three failed attempts are covered by `t
 
 `tests/faults/logic_band_compare.patch` makes the band search keep the farther of the two bands
 that bracket the target. The fine span still reaches the target from there, so every case locks,
-but the band check fails in 23 cases (run build/runs/trim7_fault_band). This was run with the bench
-on a patched copy of the tree outside the project, where the unpatched copy gave 0 failures.
+but the band check fails in 16 cases (29 failures). `tests/faults/logic_ki_shift.patch` shifts
+the FTL's integral step one place too far, so the loop runs at twice the KI that GAIN set, and
+the gain check fails every cold start (114 cases). Both were run with the bench on a patched copy
+of the tree of commit 37864bb outside the project, where the unpatched tree gave the one failure
+above.
 
 ## Testbenches
 

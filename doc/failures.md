@@ -891,3 +891,43 @@ The stock detailed router takes 24 of the flow's 41 CPU minutes on the 10,000 ce
 iteration from 2295 to 1821 but not its time (runs build/runs/flow_first and
 build/runs/flow_exp, the latter with the reference relaxed to 6 ns). The flow therefore costs far
 more than the 5 CPU minutes planned for it, and no fix is made.
+
+## The double difference missed the trim target with the loop's dither on its first reading
+
+The first build of the double difference (e2 - e1) - (e1 - e0) read e0 with the loop's dither
+code and e1 and e2 with the trim's own. trim_setpoint_late then settled 2.12 ps late at tt and
+1.66 ps late at ff (logic bench, model equations). Its decisions missed the true A(e0) by up to
+1 ps, because e0 and e1 lie close together in lock but were quantised on different codes, so
+their difference carried the full LSB/8 error of both readings. The trim now puts its own code
+on all three readings, the FTL is held from e0 on, and the case ends +0.03, -0.07 and +0.43 ps
+from the target at tt, ss and ff (run build/signoff/ringinject.sim.logic/spec/logic/tt of commit
+37864bb).
+
+## trim_setpoint_late at ff ends 0.02 ps over its bound
+
+With the double difference the trim at ff reached `d` = 22, where the loop held e 0.07 ps early
+of the bench's reference, read A below its target and settled one code up, 0.43 ps late against
+the bound of one trim step (0.41 ps). The register's target of 39/32 LSB is 4.577 ps at the
+bench's LSB of 3.756 ps, about 0.15 ps of e later than the reference of A = 4.5 ps, and the
+decisions still miss A(e0) by up to 0.4 ps at the LSB/8 resolution of the dithered reading. The
+bound is kept and the case is a listed miss. The lever, a dither of 16 steps, needs a fourth bit
+in the TDC's dither DAC. Not mended yet.
+
+## The band wait and the state-decoded outputs missed setup in synthesis
+
+The first build of the flops for `c`, `cal16` and `ce` and of the 7-cycle wait after a band
+change timed the coarse code's age from the sequencer's next state. On the synthesised netlist at
+the slow corner, with ideal clocks and no wires, the age counter missed setup by 66 ps, on a path
+that starts at the falling-edge TDC capture and runs through the lock detect into the next state.
+The age is now taken off the `c` flop a cycle late, which the window's start cycle covers, and
+the sequencer and the set-point trim take the registered reading, so only the FTL starts a path
+at the falling edge. The worst path before placement then had 35 ps to spare, into `c`.
+
+## One GAIN_TARGET cannot hold g within 10 % of 0.036 at every N
+
+At GAIN_TARGET 1260 the model gave g = 0.0332, 0.0368 and 0.0457 at tt, N = 13, 16 and 19 (runs
+build/signoff/ringinject.sim.model/spec/model/tt_ndiv_13 to _19). KI carries N / D, so g follows
+only the LSB that the FTL sees, which falls from 3.91 to 2.85 ps over N. The spread of 1.37 is
+wider than the ±10 % window, so GAIN_TARGET is centred at N = 16 and N = 19 lies 27 % over
+0.036. The bandwidth stays inside its row (4.03 to 4.84 MHz). Not mended, because the spread
+belongs to the TDC's LSB.

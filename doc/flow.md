@@ -82,29 +82,46 @@ input toggling 0.1 times a reference cycle and both clocks running at their full
 
 ## Results
 
-Run `signoff sim signoff/ringinject.toml flow` on the tree of commit a9b7e97, in
-build/signoff/ringinject.sim.flow/spec/flow/tt (layout, detailed route, OpenRCX parasitics).
+Run `signoff sim signoff/ringinject.toml flow` on the tree of commit 37864bb, in
+build/signoff/ringinject.sim.flow/spec/flow/tt (layout, detailed route, OpenRCX parasitics). That
+tree's SDC also gave the paths from the FTL's gain copies two cycles. The routed block was timed
+again at both corners with the SDC without that exception, and every slack below came out the
+same, so the exception was dropped.
 
 | figure | slow | fast | bench figure | limit |
 |---|---|---|---|---|
 | reference period | 4.0 ns | 4.0 ns | 4.0 ns | at most 4.0 ns |
-| worst setup slack | +0.103 ns | +0.920 ns | +0.103 ns | at least 0 |
-| worst hold slack | +0.054 ns | +0.023 ns | +0.023 ns | at least 0 |
+| worst setup slack | +0.552 ns | +0.914 ns | +0.552 ns | at least 0 |
+| worst hold slack | +0.053 ns | +0.022 ns | +0.022 ns | at least 0 |
 | routing violations | | | 0 | 0 |
-| cells, without filler, decap and taps | | | 8810 | |
-| standard-cell area | | | 1028.3 um² | |
-| power | 0.604 mW | 1.000 mW | 1.0 mW (fast) | |
+| cells, without filler, decap and taps | | | 14165 | |
+| standard-cell area | | | 1567.5 um² | |
+| power | 0.814 mW | 1.35 mW | 1.35 mW (fast) | |
 
-The first run of the flow missed setup by 1.395 ns at the slow corner, on paths from `tdc_word`,
-which is captured on the falling edge of `clk`, to the next rising edge: the FTL's arithmetic
-took about 3.3 ns of the 2 ns half period, and the FTL's integrator, the set-point trim, a bus
-read of the reading and one step of the sequential divider missed too. The RTL now registers the
-reading on a rising edge before the FTL and the trim, and again for the register file, and the
-divider takes two quotient bits a cycle instead of four (Design failures, Flow failures). The
-FTL's fine code therefore moves two reference cycles after the pulse that it measured.
+| path at the slow corner | slack |
+|---|---|
+| worst, `regs.ndiv` through N times GAIN_TARGET into the divider's numerator (`sequence_control.divide_numerator`) | +0.552 ns |
+| TDC word (falling edge) through the ones count and the FTL's 9:1 select into `filter.integrator` | +0.895 ns |
+| FTL gain copies (`filter.*_held`) through the candidates into `filter.f`, in one period | +0.611 ns |
+| next state into the `c` flops | +1.226 ns |
 
-The run took 2029 CPU seconds, about 20 minutes on 2 cores. Detailed routing takes most of it,
-and its first iteration alone takes 6.5 to 7.5 CPU minutes whatever the utilization.
+The worst hold path is the input `pwdata[7]` into `regs.gain_target[7]` at the fast corner, with
+the input's minimum delay of 0.
+
+The FTL now works out its next integrator and fine code for each of the nine TDC counts in the
+full cycle after each rising edge, and the falling-edge capture only has to count ones and
+select one of them, so the fine code moves one reference cycle after its pulse. The sequencer,
+the set-point trim and the register file take the reading from one register on the rising edge.
+The nine candidates raised the cell count from 8810 to 14165 and the fast corner's power from
+1.00 to 1.35 mW.
+
+Before that, the first run of the flow had missed setup by 1.395 ns at the slow corner on the
+paths from `tdc_word` to the next rising edge, where the FTL's arithmetic took about 3.3 ns of the
+2 ns half period. The reading was then registered before the FTL, at a cost of one cycle of
+latency (commit a9b7e97, setup +0.103 ns), and the divider was cut to two quotient bits a cycle
+(Design failures, Flow failures).
+
+The run took 2277.5 CPU seconds, about 22 minutes on 2 cores. Detailed routing takes most of it.
 
 ## Planted fault
 

@@ -57,13 +57,15 @@ a clone). The ring's own noise, which the model leaves out, also dithers the loo
 The row is therefore judged on the loop equations at the identified gain, and the tone figures
 are kept beside it so that the difference stays in view.
 
-The loop equations used for the check are those of the plan's Loop equations section, with two
-cycles from a pulse to the fine code that carries its reading, because the logic registers the
-reading once more before the FTL (doc/ctrl.md). The plan's equations have one. The extra cycle
-widens the loop by about 16 % at the same g, which GAIN_TARGET takes back (1050 against 1260
-before). tests/test_model.py checks that the measurement gives back H, the jitter transfer and g
-from the equations run cycle by cycle, that they give 3.1 MHz at b 0.50, g 0.032 and 5.7 MHz at
-b 0.40, g 0.040 with the plan's one cycle, and 4.7 MHz at b 0.45, g 0.036 with two.
+The loop equations used for the check are those of the plan's Loop equations section, with one
+cycle from a pulse to the fine code that carries its reading (FTL_LATENCY), as in the RTL: the
+FTL selects its next code from the falling-edge capture of the TDC word (the loop control page,
+TDC decode and FTL). While the logic registered the reading once more before the FTL, the model
+carried two cycles, which widens the loop by about 16 % at the same g, and GAIN_TARGET was 1050.
+It is 1260 again with one cycle. tests/test_model.py checks that the measurement gives back H,
+the jitter transfer and g from the equations run cycle by cycle, that they give 3.1 MHz at b
+0.50, g 0.032 and 5.7 MHz at b 0.40, g 0.040 with one cycle, and 4.1 MHz at b 0.45, g 0.036 with
+one cycle against 4.7 MHz with two.
 
 ## Results
 
@@ -83,7 +85,21 @@ tones' own bandwidth is kept beside it.
 | ff | 16 | 3.72 | 0.0344 | 3.85 | 5.64 | 0.54 | 2.59 | 0.463 | 169 |
 | ff | 19 | 4.44 | 0.0426 | 3.07 | 29.02 | 0.55 | 3.13 | 0.495 | 172 |
 
-Every row holds. With KI carrying N the gain trim holds KI Kfine / f, and g now spreads from 0.033
+The same bench at tt with the FTL at one cycle, GAIN_TARGET 1260 and the 7-cycle wait after a
+band change (model, `signoff sim signoff/ringinject.toml model --corner tt` on the tree of commit
+37864bb, runs build/signoff/ringinject.sim.model/spec/model/tt_ndiv_13, _16 and _19):
+
+| corner | N | ftl_bw_mhz | g | LSB in the loop (ps) | bandwidth from the tones (MHz) | jtf_peaking_db | cold_lock_us | b | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 13 | 4.08 | 0.0332 | 3.91 | 3.39 | 0.65 | 3.34 | 0.423 | 153 |
+| tt | 16 | 4.03 | 0.0368 | 3.59 | 13.31 | 0.56 | 2.84 | 0.466 | 142 |
+| tt | 19 | 4.84 | 0.0457 | 2.85 | 1.80 | 0.58 | 3.36 | 0.497 | 150 |
+
+g lies 7.7 % under 0.036 at N = 13 and 27 % over it at N = 19, because the LSB in the loop falls
+from 3.91 to 2.85 ps over N. No single GAIN_TARGET puts all three within 10 % of 0.036, so it is
+centred at N = 16. ss and ff were not run with these changes.
+
+In the run of commit 85575de every row holds. With KI carrying N the gain trim holds KI Kfine / f, and g now spreads from 0.033
 to 0.044, mostly with the LSB that the loop sees (2.98 to 4.11 ps), which moves with the band and
 with the dither's span. At commit deff84f, before KI carried N and with GAIN_TARGET 1155, the
 bandwidth ran from 3.01 to 6.54 MHz and missed at ss, N = 13 (doc/failures.md).
