@@ -46,6 +46,10 @@ module setpoint_trim (
   logic               moved;
   logic               moved_down;
   logic [2:0]         skip_code;
+  logic [17:0]        miss;
+  logic [17:0]        miss_before;
+  logic               turned;
+  logic               stay;
 
   // Stop skipping once the code turns back, because every skip costs the output some jitter
   assign active        = run && !fail && !settled;
@@ -65,6 +69,12 @@ module setpoint_trim (
   // Compare the mean jump with the target: 64 R jumps in half LSB against R TARGET in 1/32 LSB
   assign sum_next = sum + 18'(jump);
   assign wanted   = $signed({4'b0, 12'(rounds_used) * 12'(target), 2'b0});
+
+  // Settle on the nearer of the two codes once a decision turns back: keep this code when it
+  // missed the target by no more than the code before it did
+  assign miss   = sum_next > wanted ? 18'(sum_next - wanted) : 18'(wanted - sum_next);
+  assign turned = moved && moved_down != (sum_next > wanted);
+  assign stay   = sum_next == wanted || (turned && miss <= miss_before);
 
   // All three readings of a skip take the trim's own dither code. With the loop's code on the
   // first one, its quantisation no longer cancels against the second, and a decision of 64
@@ -93,6 +103,7 @@ module setpoint_trim (
       settled       <= 1'b0;
       moved         <= 1'b0;
       moved_down    <= 1'b0;
+      miss_before   <= '0;
     end else begin
       // Follow one skip through the missed pulse and the readings on either side of it
       skip_pulse   <= skip_due;
@@ -147,16 +158,17 @@ module setpoint_trim (
             skips   <= '0;
             sum     <= '0;
             periods <= '0;
-            moved <= sum_next != wanted;
-            moved_down <= sum_next > wanted;
-            if (sum_next == wanted || (moved && moved_down != (sum_next > wanted)))
+            moved       <= sum_next != wanted;
+            moved_down  <= sum_next > wanted;
+            miss_before <= miss;
+            if (sum_next == wanted || turned)
               settled <= 1'b1;
-            if (sum_next > wanted) begin
+            if (!stay && sum_next > wanted) begin
               if (code == 6'd0)
                 fail <= 1'b1;
               else
                 code <= code - 6'd1;
-            end else if (sum_next < wanted) begin
+            end else if (!stay && sum_next < wanted) begin
               if (code == 6'd63)
                 fail <= 1'b1;
               else

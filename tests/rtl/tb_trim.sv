@@ -24,6 +24,7 @@ module tb_trim;
   wire  [2:0]        dither_code;
   wire  [5:0]        code;
   wire               fail;
+  wire               settled;
 
   real               advance_lsb = 0.0;
   real               position = 0.0;
@@ -42,7 +43,7 @@ module tb_trim;
     .restart(restart), .dither_phase(dither_phase), .reading(reading_held), .target(7'(TARGET)),
     .interval(interval), .rounds(rounds), .skip_pulse(skip_pulse), .pulse_missed(pulse_missed),
     .jump_reading(jump_reading), .recovering(recovering), .dither_hold(dither_hold),
-    .dither_code(dither_code), .code(code), .fail(fail)
+    .dither_code(dither_code), .code(code), .fail(fail), .settled(settled)
   );
 
   always #2000 clk = !clk;
@@ -113,9 +114,32 @@ module tb_trim;
     repeat (8) @(negedge clk);
   endtask
 
+  // Step once from 32 at the first advance, then decide at the second until the trim settles
+  task automatic turn_back(input real first, input real second, output logic [5:0] result,
+                          output bit done);
+    @(negedge clk);
+    load_code = 6'd32;
+    load = 1'b1;
+    @(negedge clk);
+    load = 1'b0;
+    advance_lsb = first;
+    run = 1'b1;
+    skips = 0;
+    while (code == 6'd32 && skips < 200)
+      @(negedge clk);
+    advance_lsb = second;
+    while (!settled && !fail && skips < 200)
+      @(negedge clk);
+    result = code;
+    done = settled;
+    run = 1'b0;
+    repeat (8) @(negedge clk);
+  endtask
+
   initial begin
     logic [5:0] result;
     bit         all_pairs;
+    bit         done;
 
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
@@ -159,6 +183,14 @@ module tb_trim;
     skips = 0;
     decide(6'd31, 0.5 * TARGET / 32.0, result);
     check(result == 6'd32 && !fail, "a trim from code 31 steps up to 32 without fail");
+
+    // On turning back keep the code whose decision missed the target by less
+    turn_back((TARGET + 4) / 32.0, (TARGET - 2) / 32.0, result, done);
+    $display("INFO turned back from 32 to 31 with a smaller miss: settled %0d at %0d", done, result);
+    check(done && result == 6'd31, "a smaller miss after turning back keeps the code");
+    turn_back((TARGET + 2) / 32.0, (TARGET - 4) / 32.0, result, done);
+    $display("INFO turned back from 32 to 31 with a larger miss: settled %0d at %0d", done, result);
+    check(done && result == 6'd32, "a larger miss after turning back steps back");
 
     // Out of range at either rail: flag, park and stop skipping
     skips = 0;

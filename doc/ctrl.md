@@ -119,8 +119,8 @@ f = N fref the FTL's loop gain is
 so the logic sets KI = K N / (16 D), which holds g = K / (9216 * 16 fref LSB) at every N. K is
 4.92, held in GAIN_TARGET as K * 256 = 1260, for one cycle from the pulse to the fine code. At
 tt it gave g = 0.0332, 0.0368 and 0.0457 at N = 13, 16 and 19, with the LSB in the loop at 3.91,
-3.59 and 2.85 ps (model bench, schematic, run build/signoff/ringinject.sim.model of commit
-37864bb), so g is centred on 0.036 at N = 16 and spreads with the LSB. While the FTL took two
+3.59 and 2.85 ps (model bench, schematic, run build/signoff/ringinject.sim.model with the RTL
+of commit b6ee79c), so g is centred on 0.036 at N = 16 and spreads with the LSB. While the FTL took two
 cycles K was 4.10 (1050). The LSB that the loop sees still moves with the band
 and the corner (2.9 to 4.9 ps, mostly through the dither's span), so K was set on the model's
 identified gains at K = 4.51 (1155): they put the bandwidth at 2.87 to 5.05 MHz over tt, ss and ff
@@ -237,7 +237,9 @@ estimate, not by a run, this is about 0.9 ps rms of deterministic jitter at the 
 with sidebands at multiples of fref/33, while the trim runs. The trim therefore stops skipping once
 it has settled: when a decision finds A on the target, or when `d` turns back after a step the
 other way. It then sets trim_settled (STATUS bit 3) and holds `d`. A write to TRIM or
-TRIM_CONTROL, or a new entry to LOCKED, clears trim_settled and starts the trim again.
+TRIM_CONTROL, or a new entry to LOCKED, clears trim_settled and starts the trim again. When
+a decision turns back, the trim keeps whichever of the two codes missed the target by less in
+its own decision, rather than always stepping back.
 
 With multiphase injection (INJ_MODE) a skipped cycle misses all five pulses, because the line of
 the later pulses is armed by the same `inj_en`, so the jump still measures the whole advance A.
@@ -462,14 +464,14 @@ stderr, and exits non-zero when a compile, a simulation or a line of its output 
 ### Results
 
 These figures come from the logic closed around the model's equations in Icarus, not from the
-schematic (`signoff sim signoff/ringinject.toml logic` on the tree of commit 37864bb, run
-build/signoff/ringinject.sim.logic/spec/logic/tt, 25.6 s of CPU).
+schematic (`signoff sim signoff/ringinject.toml logic` on the tree of this page's commit, run
+build/signoff/ringinject.sim.logic/spec/logic/tt, 27.6 s of CPU).
 
 | corner | cold start N = 13, 16, 19 (us) | band steps (us) | N write (us) | phase jump (us) | reset in GAIN (us) | rail move (us) | failures |
 |---|---|---|---|---|---|---|---|
 | tt | 2.72, 2.87, 2.82 | 2.80 to 2.84 | 2.72 | 1.13, 1.67 | 2.80 | 1.70 | 0 |
 | ss | 2.70, 2.72, 3.42 | 2.70 to 3.30 | 3.28 | 1.10 | 2.72 | 1.66 | 0 |
-| ff | 2.67, 2.84, 3.39 | 2.72 to 2.87 | 2.72 | 1.07 | 2.84 | 1.70 | 1 |
+| ff | 2.67, 2.84, 3.39 | 2.72 to 2.87 | 2.72 | 1.07 | 2.84 | 1.70 | 0 |
 
 The cold starts are about 0.2 us longer than with one cycle of wait after a band change, because
 every count after a band move now waits 7 cycles. The KI that the FTL applied lay within -1.3 to
@@ -486,15 +488,15 @@ ff and 23/2^8 at ss at N = 16 (g of 0.035 to 0.036 at the bench's LSB).
 |---|---|---|---|---|---|---|
 | tt | 0.436 | 32 to 23 | 75.5 us | +0.03 | 637 | 16 steps, 134.7 us |
 | ss | 0.52 | 32 to 24 | 84.0 us | -0.07 | 637 | 16 steps, 134.7 us |
-| ff | 0.407 | 32 to 23 | 92.4 us | +0.43, over the bound of 0.41 | 701 | 16 steps, 134.7 us |
+| ff | 0.407 | 32 to 22 | 84.0 us | -0.10 | 701 | 16 steps, 134.7 us |
 
 Every trim case held LOCKED throughout, and each out-of-range case set trim_fail at the next decision.
 At the bench's LSB (3.75 to 3.77 ps at N = 16) the target of 39/32 LSB stands for 4.57 to 4.59 ps,
-0.15 to 0.2 ps of e later than the bench's reference. At ff the trim went to `d` = 22 (e held
--0.07 ps from the reference), read A below its target there, and settled one code up at +0.34 ps.
-The decisions of the double difference miss the true A(e0) by up to about 0.4 ps in this bench,
-the LSB/8 resolution of the dithered reading. The case stays a listed miss. A dither of 16 steps
-would halve that resolution, but the TDC's dither DAC has 3 bits.
+0.15 to 0.2 ps of e later than the bench's reference. The decisions of the double difference
+miss the true A(e0) by up to about 0.4 ps in this bench, the LSB/8 resolution of the dithered
+reading. At ff the trim turned back between `d` = 22 and 23, where the held e lies -0.07 and
++0.34 ps from the reference, and kept 22, whose decision had missed the target by less. Settling
+on the code it turned back to instead ended 0.43 ps late, over the bound of 0.41 ps.
 
 Not exercised by a case: a second rail move in a row, four FLL windows without an exit, and a
 mantissa out of range. The preset path's three failed attempts are covered by `tb_sequencer`.
@@ -503,11 +505,10 @@ mantissa out of range. The preset path's three failed attempts are covered by `t
 
 `tests/faults/logic_band_compare.patch` makes the band search keep the farther of the two bands
 that bracket the target. The fine span still reaches the target from there, so every case locks,
-but the band check fails in 16 cases (29 failures). `tests/faults/logic_ki_shift.patch` shifts
+but the band check fails in 15 cases (28 failures). `tests/faults/logic_ki_shift.patch` shifts
 the FTL's integral step one place too far, so the loop runs at twice the KI that GAIN set, and
 the gain check fails every cold start (114 cases). Both were run with the bench on a patched copy
-of the tree of commit 37864bb outside the project, where the unpatched tree gave the one failure
-above.
+of the tree outside the project, where the unpatched tree gave no failure.
 
 ## Testbenches
 
@@ -519,7 +520,7 @@ The unit testbenches are in `tests/rtl/` and are run with the bench's own checks
 | testbench | checks |
 |---|---|
 | `tb_decode_sign` | r2 and the lock window for every k and set-point, a bubble word, a slow reading lowers f and a fast one raises it |
-| `tb_trim` | the set-point trim alone on a synthetic TDC: a jump 1/32 LSB over and under the target steps `d` down and up, so do twice and half the target, 64 skips a step at least 4 dither periods apart, every pairing of dither codes, 5 held readings a skip, no skip while idle or after a failure, trim_fail at both rails and its clearing |
+| `tb_trim` | the set-point trim alone on a synthetic TDC: a jump 1/32 LSB over and under the target steps `d` down and up, so do twice and half the target, 64 skips a step at least 4 dither periods apart, every pairing of dither codes, 5 held readings a skip, on turning back the code whose decision missed by less, no skip while idle or after a failure, trim_fail at both rails and its clearing |
 | `tb_sequencer` | the preset path: a stop parks, f held in pull-in, release after PULLIN pulses, lock, loss of lock, three failed attempts to FAIL, restart, closed loop on a ring model |
 | `tb_count` | per-cycle count at one edge a cycle, at 600 MHz and with the clock stopped |
 | `tb_harness` | the harness with a ring model reaches LOCKED, its log and dither, and a cold start from BAND |

@@ -899,19 +899,20 @@ code and e1 and e2 with the trim's own. trim_setpoint_late then settled 2.12 ps 
 1.66 ps late at ff (logic bench, model equations). Its decisions missed the true A(e0) by up to
 1 ps, because e0 and e1 lie close together in lock but were quantised on different codes, so
 their difference carried the full LSB/8 error of both readings. The trim now puts its own code
-on all three readings, the FTL is held from e0 on, and the case ends +0.03, -0.07 and +0.43 ps
-from the target at tt, ss and ff (run build/signoff/ringinject.sim.logic/spec/logic/tt of commit
-37864bb).
+on all three readings, and the FTL is held from e0 on. The case then ended +0.03, -0.07 and
++0.43 ps from the target at tt, ss and ff (logic bench of commit 37864bb).
 
-## trim_setpoint_late at ff ends 0.02 ps over its bound
+## trim_setpoint_late at ff ended 0.02 ps over its bound
 
 With the double difference the trim at ff reached `d` = 22, where the loop held e 0.07 ps early
 of the bench's reference, read A below its target and settled one code up, 0.43 ps late against
 the bound of one trim step (0.41 ps). The register's target of 39/32 LSB is 4.577 ps at the
 bench's LSB of 3.756 ps, about 0.15 ps of e later than the reference of A = 4.5 ps, and the
-decisions still miss A(e0) by up to 0.4 ps at the LSB/8 resolution of the dithered reading. The
-bound is kept and the case is a listed miss. The lever, a dither of 16 steps, needs a fourth bit
-in the TDC's dither DAC. Not mended yet.
+decisions still miss A(e0) by up to 0.4 ps at the LSB/8 resolution of the dithered reading, so
+the last two codes missed the target by about the same. When a decision turns back, the trim now
+keeps whichever of the two codes missed its target by less in its own decision. The case then
+ends at `d` = 22, -0.10 ps from the reference, and tt and ss keep +0.03 and -0.07 ps (logic
+bench, model equations). The same rule had not helped while the jump was a single difference.
 
 ## The band wait and the state-decoded outputs missed setup in synthesis
 
@@ -926,7 +927,7 @@ at the falling edge. The worst path before placement then had 35 ps to spare, in
 ## One GAIN_TARGET cannot hold g within 10 % of 0.036 at every N
 
 At GAIN_TARGET 1260 the model gave g = 0.0332, 0.0368 and 0.0457 at tt, N = 13, 16 and 19 (runs
-build/signoff/ringinject.sim.model/spec/model/tt_ndiv_13 to _19). KI carries N / D, so g follows
+build/signoff/ringinject.sim.model/spec/model/tt_ndiv_13 to _19, RTL of commit b6ee79c). KI carries N / D, so g follows
 only the LSB that the FTL sees, which falls from 3.91 to 2.85 ps over N. The spread of 1.37 is
 wider than the ±10 % window, so GAIN_TARGET is centred at N = 16 and N = 19 lies 27 % over
 0.036. The bandwidth stays inside its row (4.03 to 4.84 MHz). Not mended, because the spread

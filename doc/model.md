@@ -86,14 +86,16 @@ tones' own bandwidth is kept beside it.
 | ff | 19 | 4.44 | 0.0426 | 3.07 | 29.02 | 0.55 | 3.13 | 0.495 | 172 |
 
 The same bench at tt with the FTL at one cycle, GAIN_TARGET 1260 and the 7-cycle wait after a
-band change (model, `signoff sim signoff/ringinject.toml model --corner tt` on the tree of commit
-37864bb, runs build/signoff/ringinject.sim.model/spec/model/tt_ndiv_13, _16 and _19):
+band change (model, `signoff sim signoff/ringinject.toml model --corner tt` with the RTL of commit
+b6ee79c, runs build/signoff/ringinject.sim.model/spec/model/tt_ndiv_13, _16 and _19). The
+set-point trim's settle rule changed after that commit, and the trim does not act in these runs,
+which stop at lock or start on the preset path:
 
 | corner | N | ftl_bw_mhz | g | LSB in the loop (ps) | bandwidth from the tones (MHz) | jtf_peaking_db | cold_lock_us | b | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 13 | 4.08 | 0.0332 | 3.91 | 3.39 | 0.65 | 3.34 | 0.423 | 153 |
+| tt | 13 | 4.08 | 0.0332 | 3.91 | 3.39 | 0.65 | 3.34 | 0.423 | 154 |
 | tt | 16 | 4.03 | 0.0368 | 3.59 | 13.31 | 0.56 | 2.84 | 0.466 | 142 |
-| tt | 19 | 4.84 | 0.0457 | 2.85 | 1.80 | 0.58 | 3.36 | 0.497 | 150 |
+| tt | 19 | 4.84 | 0.0457 | 2.85 | 1.80 | 0.58 | 3.40 | 0.497 | 144 |
 
 g lies 7.7 % under 0.036 at N = 13 and 27 % over it at N = 19, because the LSB in the loop falls
 from 3.91 to 2.85 ps over N. No single GAIN_TARGET puts all three within 10 % of 0.036, so it is
