@@ -302,7 +302,7 @@ out the next (I, f) for each of the nine counts k = 0 to 8, with SETPOINT folded
 reading, and after the falling edge only the ones count and a 9:1 select remain. KI, KP and
 SETPOINT are copied into the FTL in every load cycle before TRACK except the last one, so they
 never change in TRACK or LOCKED and have settled two cycles before the first step. Their paths
-still close in one period (0.61 ns to spare at the slow corner, doc/flow.md), so the SDC sets no
+still close in one period (0.77 ns to spare at the slow corner, doc/flow.md), so the SDC sets no
 multicycle path for them. A write of KI_MANTISSA, KI_SHIFT, KP or SETPOINT in TRACK or LOCKED
 reaches the FTL at the next entry to INJ.
 
@@ -473,8 +473,8 @@ build/signoff/ringinject.sim.logic/spec/logic/tt, 27.6 s of CPU).
 | ss | 2.70, 2.72, 3.42 | 2.70 to 3.30 | 3.28 | 1.10 | 2.72 | 1.66 | 0 |
 | ff | 2.67, 2.84, 3.39 | 2.72 to 2.87 | 2.72 | 1.07 | 2.84 | 1.70 | 0 |
 
-The cold starts are about 0.2 us longer than with one cycle of wait after a band change, because
-every count after a band move now waits 7 cycles. The KI that the FTL applied lay within -1.3 to
+Every count after a band move now opens 7 cycles after it instead of 2, which adds about 30
+cycles (0.12 us) to a cold start, by count of its windows. The KI that the FTL applied lay within -1.3 to
 +2.1 % of K N / (16 D) over every cold start of the three corners.
 
 The cold start does not depend on the start phase, because the pull-in has always caught the ring

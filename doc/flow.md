@@ -82,38 +82,38 @@ input toggling 0.1 times a reference cycle and both clocks running at their full
 
 ## Results
 
-Run `signoff sim signoff/ringinject.toml flow` on the tree of commit 37864bb, in
-build/signoff/ringinject.sim.flow/spec/flow/tt (layout, detailed route, OpenRCX parasitics). That
-tree's SDC also gave the paths from the FTL's gain copies two cycles. The routed block was timed
-again at both corners with the SDC without that exception, and every slack below came out the
-same, so the exception was dropped.
+Run `signoff sim signoff/ringinject.toml flow` on the tree of commit 7c46c78, in
+build/signoff/ringinject.sim.flow/spec/flow/tt (layout, detailed route, OpenRCX parasitics).
 
 | figure | slow | fast | bench figure | limit |
 |---|---|---|---|---|
 | reference period | 4.0 ns | 4.0 ns | 4.0 ns | at most 4.0 ns |
-| worst setup slack | +0.552 ns | +0.914 ns | +0.552 ns | at least 0 |
-| worst hold slack | +0.053 ns | +0.022 ns | +0.022 ns | at least 0 |
+| worst setup slack | +0.296 ns | +0.912 ns | +0.296 ns | at least 0 |
+| worst hold slack | +0.052 ns | +0.022 ns | +0.022 ns | at least 0 |
 | routing violations | | | 0 | 0 |
-| cells, without filler, decap and taps | | | 14165 | |
-| standard-cell area | | | 1567.5 um² | |
-| power | 0.814 mW | 1.35 mW | 1.35 mW (fast) | |
+| cells, without filler, decap and taps | | | 14557 | |
+| standard-cell area | | | 1606.8 um² | |
+| power | 0.835 mW | 1.39 mW | 1.39 mW (fast) | |
 
 | path at the slow corner | slack |
 |---|---|
-| worst, `regs.ndiv` through N times GAIN_TARGET into the divider's numerator (`sequence_control.divide_numerator`) | +0.552 ns |
-| TDC word (falling edge) through the ones count and the FTL's 9:1 select into `filter.integrator` | +0.895 ns |
-| FTL gain copies (`filter.*_held`) through the candidates into `filter.f`, in one period | +0.611 ns |
-| next state into the `c` flops | +1.226 ns |
+| worst, `regs.ndiv` through N times GAIN_TARGET into the divider's numerator (`sequence_control.divide_numerator`) | +0.296 ns |
+| TDC word (falling edge) through the ones count and the FTL's 9:1 select into `filter.integrator` | +0.803 ns |
+| the same into `filter.f` | +0.866 ns |
+| FTL gain copies (`filter.*_held`) through the candidates into `filter.f`, in one period | +0.765 ns |
+| next state into the `c` flops | +1.143 ns |
 
-The worst hold path is the input `pwdata[7]` into `regs.gain_target[7]` at the fast corner, with
-the input's minimum delay of 0.
+The worst hold path at the fast corner runs between the two gray-code synchroniser flops of
+`count_sync`. The gain copies close in one period, so the SDC has no multicycle path for them. A
+run of commit 37864bb, whose SDC still gave them two periods, had +0.552 ns of setup slack, and
+those paths had +0.611 ns when timed in one period.
 
 The FTL now works out its next integrator and fine code for each of the nine TDC counts in the
 full cycle after each rising edge, and the falling-edge capture only has to count ones and
 select one of them, so the fine code moves one reference cycle after its pulse. The sequencer,
 the set-point trim and the register file take the reading from one register on the rising edge.
-The nine candidates raised the cell count from 8810 to 14165 and the fast corner's power from
-1.00 to 1.35 mW.
+The nine candidates raised the cell count from 8810 to 14557 and the fast corner's power from
+1.00 to 1.39 mW.
 
 Before that, the first run of the flow had missed setup by 1.395 ns at the slow corner on the
 paths from `tdc_word` to the next rising edge, where the FTL's arithmetic took about 3.3 ns of the
@@ -121,7 +121,7 @@ paths from `tdc_word` to the next rising edge, where the FTL's arithmetic took a
 latency (commit a9b7e97, setup +0.103 ns), and the divider was cut to two quotient bits a cycle
 (Design failures, Flow failures).
 
-The run took 2277.5 CPU seconds, about 22 minutes on 2 cores. Detailed routing takes most of it.
+The run took 2732 CPU seconds, about 27 minutes on 2 cores. Detailed routing takes most of it.
 
 ## Planted fault
 

@@ -53,9 +53,10 @@ them.
 
 ### Through the loop
 
-The loop equations of the model (`ringinject.model.loop_equations`, two cycles from a pulse to
-the fine code)
-give the transfer of each source to the output:
+The loop equations of the model (`ringinject.model.loop_equations`, with FTL_LATENCY cycles
+from a pulse to the fine code, one since the FTL selects its code from the falling-edge capture)
+give the transfer of each source to the output (the Results below were not run again since the
+latency became one cycle):
 
 | source | level | transfer |
 |---|---|---|
