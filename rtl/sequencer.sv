@@ -346,6 +346,8 @@ module sequencer (
       preset_next  = 1'b0;
       coarse_next  = 6'd32;
     end else begin
+      // Work out the state, band and preset mode in blocking variables, so that the outputs into
+      // the ring domain can be registered from the same next state
       current_next = current;
       band_next    = band;
       preset_next  = preset_mode;
@@ -461,7 +463,7 @@ module sequencer (
                      count_open_next : 1'b1;
 
       // Time the coarse code since it last moved. The move is seen a cycle late, off the flop
-      // rather than the next-state logic, for setup; the window's go fills that cycle.
+      // rather than the next-state logic, for setup. The window's start cycle covers it.
       coarse_before <= coarse;
       if (coarse != coarse_before)
         band_age <= '0;
