@@ -465,7 +465,7 @@ stderr, and exits non-zero when a compile, a simulation or a line of its output 
 
 These figures come from the logic closed around the model's equations in Icarus, not from the
 schematic (`signoff sim signoff/ringinject.toml logic` on the tree of this page's commit, run
-build/signoff/ringinject.sim.logic/spec/logic/tt, 27.6 s of CPU).
+build/signoff/ringinject.sim.logic/spec/logic/tt, 30 s of CPU).
 
 | corner | cold start N = 13, 16, 19 (us) | band steps (us) | N write (us) | phase jump (us) | reset in GAIN (us) | rail move (us) | failures |
 |---|---|---|---|---|---|---|---|
