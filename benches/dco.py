@@ -73,6 +73,21 @@ SHARPNESS = 100
 # Multiphase injection: one injector on every node, so the reference predicts five times the range
 INJECTORS = 5
 
+# Drift of the ring period after a band change, at N = 16: into band 5 along the band search and
+# from its complement, and the 31 to 32 carry both ways. Each run spends DRIFT_LEAD in the first
+# band, and each period is the slope of the p1 rises over a window DRIFT_WIDTH wide.
+DRIFT_CHANGES = ((6, 5), (58, 5), (31, 32), (32, 31))
+DRIFT_TIMES = (5e-9, 20e-9)
+DRIFT_WIDTH = 2e-9
+DRIFT_LEAD = 3e-9
+DRIFT_STEP = 1e-12
+DRIFT_EDGE = 10e-12
+
+# The start run checks that the sweep's window, which opens a few periods after a cold start,
+# already sees the settled ring.
+START_BANDS = (0, 5)
+PLATES = [f"v(xdco.xstage1.m{bit})" for bit in range(6)]
+
 # ring-node stand-ins for the injectors, the window clock, outbuf, divider and TDC replica
 STANDINS = """
 Vload vddl 0 {vdd}
@@ -209,6 +224,146 @@ def simulate(ctx, kit, runs, length, periods_used, label, step_cap):
         spice.log(f"{len(pending)} {label} runs too short, rerunning them longer")
     missing = ", ".join(f"c{coarse} f{fine}" for _, coarse, fine, _ in pending)
     raise spice.SimulationError(f"no steady oscillation at {missing}")
+
+
+def drift_deck(ctx, kit, first, second, fine, change, stop):
+    """Deck of one band change from first to second at time change, the codes moving through the kit
+    buffers"""
+    lines = [spice.deck_head(ctx, "* dco band drift", includes=["dco.sp"]) + kit]
+    lines += ["Vdd vdd 0 {vdd}", "Vcode vddc 0 {vdd}"]
+    before, after = code_levels(ctx, first, fine), code_levels(ctx, second, fine)
+    for name in before:
+        source = f"DC {before[name]:.4f}"
+        if after[name] != before[name]:
+            source = (f"PWL(0 {before[name]:.4f} {change:.6e} {before[name]:.4f} "
+                      f"{change + DRIFT_EDGE:.6e} {after[name]:.4f})")
+        lines.append(f"V{name} {name}_src 0 {source}")
+        lines.append(f"Xbuf_{name} 0 vddc {name}_src {name} {BUFFER}")
+    lines.append(f"Xdco vdd 0 {PORTS} dco")
+    lines.append(STANDINS)
+    lines.append(".ic v(p1)=0 v(p2)={vdd} v(p3)=0 v(p4)={vdd} v(p5)=0 v(xdco.vring)={vdd}")
+    lines += [".control", f"tran {DRIFT_STEP * 1e12:.3g}p {stop * 1e12:.0f}p uic",
+              f"write drift.raw v(p1) {' '.join(PLATES)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def window_period(edges, start, stop):
+    """Mean period over a window, the slope of a line through the edges inside it"""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("the edges must be increasing times")
+    if not stop > start:
+        raise ValueError(f"the window {start:.4g} to {stop:.4g} s is empty")
+    if edges.size == 0 or edges[0] > start or edges[-1] < stop:
+        raise ValueError(f"the edges do not cover the window {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 4:
+        raise ValueError(f"only {inside.size} edges in the window {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return float(np.polyfit(np.arange(inside.size), inside, 1)[0])
+
+
+def period_drift(edges, change, times=DRIFT_TIMES, width=DRIFT_WIDTH, ndiv=LOCK_NDIV):
+    """Change of ndiv ring periods (one reference cycle) from the first to the second time after
+    a band change at change"""
+    early, late = (window_period(edges, change + time - width / 2, change + time + width / 2)
+                   for time in times)
+    return ndiv * (late - early)
+
+
+def worst_drift(drifts):
+    """(change, drift) of the largest drift either way"""
+    if not drifts:
+        raise ValueError("no band change was measured")
+    values = {key: float(value) for key, value in drifts.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise ValueError("a drift is not a number")
+    key = max(values, key=lambda item: abs(values[item]))
+    return key, values[key]
+
+
+def hold_time_constant(time, plate, change, period):
+    """Time constant of a plate's approach to its final level, from a line through the log of
+    what is left of its way while 30 % to 3 % are left
+
+    The plate is averaged over one ring period. The start of the approach is left out because
+    there the switch, which conducts while the plate swings below ground, charges it faster.
+    """
+    time = np.asarray(time, dtype=float)
+    plate = np.asarray(plate, dtype=float)
+    if time.ndim != 1 or time.shape != plate.shape or time.size < 2:
+        raise ValueError("the plate needs a voltage for each time point")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(plate))) or np.any(np.diff(time) <= 0):
+        raise ValueError("the plate waveform holds a point that is not a number")
+    if not (period > 0 and time[0] <= change < time[-1] - 12 * period):
+        raise ValueError("the plate waveform does not run twelve periods past the change")
+
+    # average over one period
+    width = 100
+    grid = np.arange(time[0], time[-1], period / width)
+    mean = np.convolve(np.interp(grid, time, plate), np.ones(width) / width, mode="valid")
+    centres = grid[:mean.size] + period / 2
+
+    # fit the tail
+    start = float(np.interp(change, time, plate))
+    final = float(np.mean(mean[centres > time[-1] - 10 * period]))
+    if abs(final - start) < 0.05:
+        raise ValueError(f"the plate moved only {abs(final - start) * 1e3:.1f} mV")
+    left = (final - mean) / (final - start)
+    chosen = (centres > change) & (left < 0.3) & (left > 0.03)
+    if chosen.sum() < 10:
+        raise ValueError("the plate has no tail between 30 % and 3 % of its way")
+    slope = np.polyfit(centres[chosen], np.log(left[chosen]), 1)[0]
+    if not slope < 0:
+        raise ValueError("the plate does not settle")
+    return float(-1 / slope)
+
+
+def band_drift(ctx, kit, top, bottom):
+    """Worst period drift after a band change, the hold time constants, and the drift from a cold
+    start into the sweep's window"""
+    stop = DRIFT_LEAD + DRIFT_TIMES[1] + DRIFT_WIDTH
+    drifts = {}
+    taus = {}
+    for first, second in DRIFT_CHANGES:
+        stem = f"drift_{first:02d}_{second:02d}"
+        spice.run(ctx, drift_deck(ctx, kit, first, second, MID_CODE, DRIFT_LEAD, stop), stem)
+        data = spice.read_raw(ctx.run_dir / "drift.raw")
+        (ctx.run_dir / "drift.raw").rename(ctx.run_dir / f"{stem}.raw")
+        rises = measure.crossings(data["time"], data["v(p1)"], ctx.vdd / 2, "rise")
+        drifts[first, second] = period_drift(rises, DRIFT_LEAD)
+        late = DRIFT_LEAD + DRIFT_TIMES[1]
+        period = window_period(rises, late - DRIFT_WIDTH / 2, late + DRIFT_WIDTH / 2)
+        released = [bit for bit in range(6) if (first >> bit) & 1 and not (second >> bit) & 1]
+        for bit in released:
+            tau = hold_time_constant(data["time"], data[PLATES[bit]], DRIFT_LEAD, period)
+            taus[bit] = max(taus.get(bit, 0.0), tau)
+        spice.log(f"band {first} to {second}: drift {drifts[first, second] * 1e12:+.4f} ps a reference cycle "
+                  f"from {DRIFT_TIMES[0] * 1e9:g} to {DRIFT_TIMES[1] * 1e9:g} ns, released bits {released}")
+    for bit in sorted(taus):
+        spice.log(f"hold time constant of bit {bit}: {taus[bit] * 1e9:.2f} ns")
+    (change, worst) = worst_drift(drifts)
+    spice.log(f"largest drift after the change from band {change[0]} to {change[1]}")
+    spice.figure("band_drift_ps", abs(worst) * 1e12)
+    spice.figure("hold_tau_max_ns", max(taus.values()) * 1e9)
+
+    # cold start: the sweep's period against the settled one
+    starts = {}
+    for band in START_BANDS:
+        stem = f"start_{band:02d}"
+        spice.run(ctx, drift_deck(ctx, kit, band, band, 0, 0.0, DRIFT_TIMES[1] + DRIFT_WIDTH), stem)
+        data = spice.read_raw(ctx.run_dir / "drift.raw")
+        (ctx.run_dir / "drift.raw").rename(ctx.run_dir / f"{stem}.raw")
+        rises = measure.crossings(data["time"], data["v(p1)"], ctx.vdd / 2, "rise")
+        settled = window_period(rises, DRIFT_TIMES[1] - DRIFT_WIDTH / 2, DRIFT_TIMES[1] + DRIFT_WIDTH / 2)
+        guess = guess_period(top, bottom, band, 0)
+        window = data["time"] <= guess * SWEEP_PERIODS * 1.1
+        found = period_and_power(data["time"][window], data["v(p1)"][window], np.zeros(window.sum()), ctx.vdd, 3)
+        if found is None:
+            raise spice.SimulationError(f"the start run at band {band} has too few edges in the sweep's window")
+        starts[band] = LOCK_NDIV * (settled - found[0])
+        spice.log(f"band {band}, fine 0: the sweep's window reads the period {starts[band] * 1e12:+.4f} ps a "
+                  f"reference cycle from the one at {DRIFT_TIMES[1] * 1e9:g} ns")
+    spice.figure("start_drift_ps", abs(worst_drift(starts)[1]) * 1e12)
 
 
 def overlaps(fast, slow):
@@ -586,17 +741,22 @@ def lock_range(ctx, coarse, fine):
         aim = aim_for_lag(valid, start * dtau1) if side == "slow" else FAST_AIM
         spice.log(f"{side} sweep: lag {start * dtau1 * 1e12:.1f} to {end * dtau1 * 1e12:.1f} ps "
                   f"over {cycles} cycles, first pulse at e {aim * 1e12:.1f} ps")
-        lag, advance, held = sweep_run(bench, f"sweep_{side}", natural, period, (start * dtau1, end * dtau1),
-                                       cycles, aim, step)
-        edges[side] = sweep_edge(lag, advance, held, side)
-
         # The ring runs about 0.3 ps a period faster at half the cap, which shifts every lag by
         # 5 ps. A sweep that stopped on a too-small step and ran at a finer cap therefore sets the
-        # cap and the schedule of the next one, whose lags reach only 3 ps past zero.
-        ran = min(spice.step_cap((ctx.run_dir / f"{bench.tag}sweep_{side}.sp").read_text()))
-        if ran < spice.spice_number(step):
+        # cap and the schedule of the next one, whose lags reach only 3 ps past zero, and runs
+        # again on that schedule if it did not start in lock.
+        for attempt in range(2):
+            lag, advance, held = sweep_run(bench, f"sweep_{side}", natural, period,
+                                           (start * dtau1, end * dtau1), cycles, aim, step)
+            ran = min(spice.step_cap((ctx.run_dir / f"{bench.tag}sweep_{side}.sp").read_text()))
+            if ran >= spice.spice_number(step):
+                break
             step = f"{ran * 1e12:g}p"
             natural, period = schedule(bench, step)
+            if held[0]:
+                break
+            spice.log(f"the {side} sweep ran at a finer cap than its schedule; running it again at {step}")
+        edges[side] = sweep_edge(lag, advance, held, side)
     spice.log(f"held from a lag of {edges['fast'] * 1e12:.2f} ps to {edges['slow'] * 1e12:.2f} ps a cycle")
 
     measured = free_running_span(edges["fast"], edges["slow"], LOCK_NDIV)
@@ -715,6 +875,8 @@ def main():
 
     if options.plot:
         plot(ctx, fast, slow, band, fine_target)
+
+    band_drift(ctx, kit, top, bottom)
 
     if runs_lock_range(ctx):
         lock_range(ctx, band, fine_target)

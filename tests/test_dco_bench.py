@@ -366,3 +366,96 @@ def test_lock_range_runs_once_a_corner(corner, temp, runs):
     ctx = Run()
     ctx.corner, ctx.temp = corner, temp
     assert dco.runs_lock_range(ctx) == runs
+
+
+# drift after a band change
+
+def drifting_edges(slope, change=3e-9, period=200e-12, stop=26e-9):
+    """Ring edges whose period moves by slope seconds a second from the band change on"""
+    edges = [0.0]
+    while edges[-1] < stop:
+        edges.append(edges[-1] + period + slope * max(edges[-1] - change, 0.0))
+    return np.array(edges)
+
+
+def test_period_drift_recovers_a_known_drift():
+    print("checking the drift of a ring whose period rises 0.5 ps a reference cycle over 15 ns")
+    slope = 0.5e-12 / (16 * 15e-9)
+    drift = dco.period_drift(drifting_edges(slope), 3e-9)
+    assert drift == pytest.approx(0.5e-12, rel=0.01)
+
+
+def test_period_drift_keeps_the_sign():
+    print("checking a falling period")
+    slope = -0.25e-12 / (16 * 15e-9)
+    assert dco.period_drift(drifting_edges(slope), 3e-9) == pytest.approx(-0.25e-12, rel=0.01)
+
+
+def test_period_drift_of_a_steady_ring():
+    print("checking a steady ring")
+    assert abs(dco.period_drift(drifting_edges(0.0), 3e-9)) < 1e-18
+
+
+def test_period_drift_counts_a_reference_cycle_at_n16():
+    print("checking the scale of N = 16 periods")
+    slope = 0.5e-12 / (16 * 15e-9)
+    assert dco.period_drift(drifting_edges(slope), 3e-9, ndiv=8) == pytest.approx(0.25e-12, rel=0.01)
+
+
+def test_period_drift_needs_the_late_window():
+    print("checking a run that stops before the late window closes")
+    with pytest.raises(ValueError):
+        dco.period_drift(drifting_edges(0.0, stop=23.5e-9), 3e-9)
+
+
+@pytest.mark.parametrize("edges", [np.array([]), np.linspace(0, 30e-9, 5), np.linspace(30e-9, 0, 150),
+                                   np.where(np.arange(150) == 70, np.nan, np.linspace(0, 30e-9, 150))])
+def test_window_period_rejects_garbage(edges):
+    print("checking garbled or sparse edges")
+    with pytest.raises(ValueError):
+        dco.window_period(edges, 7e-9, 9e-9)
+
+
+@pytest.mark.parametrize("drifts, worst", [({(6, 5): 0.05e-12, (31, 32): -0.2e-12}, ((31, 32), -0.2e-12)),
+                                           ({(31, 32): -0.2e-12, (6, 5): 0.05e-12}, ((31, 32), -0.2e-12)),
+                                           ({(6, 5): 0.3e-12, (31, 32): -0.2e-12}, ((6, 5), 0.3e-12)),
+                                           ({(31, 32): -0.2e-12, (6, 5): 0.3e-12}, ((6, 5), 0.3e-12))])
+def test_worst_drift_in_both_orders(drifts, worst):
+    print(f"checking the worst of {drifts}")
+    assert dco.worst_drift(drifts) == worst
+
+
+@pytest.mark.parametrize("drifts", [{}, {(6, 5): np.nan}, {(6, 5): 0.1e-12, (58, 5): np.inf}])
+def test_worst_drift_rejects_garbage(drifts):
+    print(f"checking the worst of {drifts}")
+    with pytest.raises(ValueError):
+        dco.worst_drift(drifts)
+
+
+# hold time constant
+
+def plate(tau, period=200e-12, change=3e-9, stop=24e-9, step=2e-12):
+    """Plate released from 0 V at change, rising to 0.7 V with tau under a swing of 0.3 V"""
+    time = np.arange(0, stop, step)
+    rise = np.where(time > change, 1 - np.exp(-(time - change) / tau), 0.0)
+    return time, 0.7 * rise + 0.3 * np.sin(2 * np.pi * time / period)
+
+
+@pytest.mark.parametrize("tau", [3e-9, 1.5e-9])
+def test_hold_time_constant_of_a_known_plate(tau):
+    print(f"checking a plate that settles with {tau * 1e9:g} ns")
+    time, voltage = plate(tau)
+    assert dco.hold_time_constant(time, voltage, 3e-9, 200e-12) == pytest.approx(tau, rel=0.03)
+
+
+def test_hold_time_constant_rejects_garbage():
+    print("checking a still, a short and a garbled plate")
+    time, voltage = plate(3e-9)
+    with pytest.raises(ValueError):
+        dco.hold_time_constant(time, np.full(time.size, 0.7), 3e-9, 200e-12)
+    with pytest.raises(ValueError):
+        dco.hold_time_constant(time[:1000], voltage[:1000], 3e-9, 200e-12)
+    voltage[5000] = np.nan
+    with pytest.raises(ValueError):
+        dco.hold_time_constant(time, voltage, 3e-9, 200e-12)
+
