@@ -56,7 +56,8 @@ FAST_SWEEP = (0.07, -0.07, 4)
 # Multiphase injection takes the fast edge of the single-node sweep, searches its largest advance
 # from 5 ps beyond the single-node one with one refinement, and sweeps the slow side faster.
 MULTI_AIMS_PS = (5.0, -5.0, -15.0)
-MULTI_SLOW_SWEEP = (0.6, 1.2, 6)
+# At ff 0 C with held plates the ring stayed in lock to a lag of 1.25 times the burst's advance.
+MULTI_SLOW_SWEEP = (0.6, 1.6, 8)
 
 # The fast sweep's first pulse lands where one pulse gives back more than the first lag (about
 # 9 ps at 5 ps at every corner), and the error walks down from there.

@@ -891,3 +891,53 @@ The stock detailed router takes 24 of the flow's 41 CPU minutes on the 10,000 ce
 iteration from 2295 to 1821 but not its time (runs build/runs/flow_first and
 build/runs/flow_exp, the latter with the reference relaxed to 6 ns). The flow therefore costs far
 more than the 5 CPU minutes planned for it, and no fix is made.
+
+## DCO plate hold failures
+
+### Plates held to vdd alone drifted ten times more than floating ones
+
+Holding each open plate of the coarse bank to vdd alone, through a resistor scaled as 1/C behind
+a PMOS gated by the bit (time constant 3.2 ns at tt), made the period drift more after a band
+change, not less: 3.68 ps a reference cycle at tt 25 C and 10.5 ps at ss 105 C between 5 and 20 ns
+after the change (build/runs/dco_hold_trials/vdd_hold_tt_25 and split/stage_vdd_ss_32_31,
+schematic), against 0.32 ps at tt 0 C and 1.08 ps at ss 105 C with the floating plates
+(build/runs/dco_drift_before_tt_0 and dco_drift_before_ss_105). The cause is the current that
+charges a released plate by about 0.7 V, not the level at which it settles: with the holds tied to
+an ideal source at 0.5, 0.7 or 0.85 V the settled period at band 31 differs by 1.4 fs
+(build/runs/dco_hold_trials/level). The plate's charge returns through the ring node, and about
+half of it leaves through the stage's PMOS into vring, so the header supplies less and the ring
+runs fast until the plate has settled. Tied to vring alone, the same change drifted -3.25 ps at tt
+and -7.6 ps at ss. The fix holds each plate through equal halves to vdd and to vring, which cancels
+most of the effect at tt (0.29 ps at 0 C, 0.07 ps at 105 C).
+
+### The split hold still misses the drift row
+
+With equal halves the drift from 5 to 20 ns after a band change is 0.29 ps a reference cycle at
+tt 0 C, 0.20 ps at ss 0 C and 0.85 ps at ss 105 C (runs build/runs/dco_after_tt and
+dco_after_ss, schematic), against 0.1 ps. The share of vdd that cancels it moves with the corner
+and the temperature: cold and fast needs more vdd (the drift is negative at tt 0 C and ff), hot and
+slow more vring (positive at ss 105 C), and at ss 0 C the carry drifts -0.20 ps one way and
++0.17 ps the other, so no fixed ratio meets 0.1 ps everywhere. A hold that settles
+before 5 ns would need a time constant under about 0.7 ns at tt, and its resistance would then
+load an open plate by more than the top band can lose (a small-signal estimate, not a run). Not
+mended. A lever not tried is a vdd half
+whose conductance follows the transistors (a PMOS stack) against a vring half that follows
+res_scale.
+
+### Plates started at vdd on every stage
+
+The first initial condition put every plate at vdd. A plate follows its output through a
+capacitive divider of 0.81 to 0.99, so on an output that starts at vdd it sat about 0.3 V below its
+settled average and on one that starts at 0 V about 0.3 V above, and it then charged through the
+hold. With the hold to vdd alone, the top band's sweep window read the period 1.18 ps a reference
+cycle away from its value at 20 ns (build/runs/dco_hold_trials/vdd_hold_tt_25, start_00).
+spice/dco.sp now starts each plate of the ring at vdd (1 +- k/2) in step with its output, which
+leaves 0.04 to 0.34 ps (start_drift_ps).
+
+### The fast lock-range sweep ran at a finer cap than its schedule
+
+After the hold went in, the fast sweep at tt 0 C stopped twice on a too-small time step and ran
+at 2.56 ps, while its schedule came from a 4 ps run, so its first lag was -1.6 ps instead of
++2.9 ps and the bench failed (build/runs/dco_after_first_tt, schematic). The bench already moved
+the next sweep to the finer cap. A sweep that ran at a finer cap than its schedule and did not
+start in lock now runs again on the schedule of its own cap.
