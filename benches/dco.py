@@ -325,6 +325,8 @@ def band_drift(ctx, kit, top, bottom):
     stop = DRIFT_LEAD + DRIFT_TIMES[1] + DRIFT_WIDTH
     drifts = {}
     taus = {}
+
+    # change the band and time the plates that it released
     for first, second in DRIFT_CHANGES:
         stem = f"drift_{first:02d}_{second:02d}"
         spice.run(ctx, drift_deck(ctx, kit, first, second, MID_CODE, DRIFT_LEAD, stop), stem)
@@ -342,7 +344,7 @@ def band_drift(ctx, kit, top, bottom):
                   f"from {DRIFT_TIMES[0] * 1e9:g} to {DRIFT_TIMES[1] * 1e9:g} ns, released bits {released}")
     for bit in sorted(taus):
         spice.log(f"hold time constant of bit {bit}: {taus[bit] * 1e9:.2f} ns")
-    (change, worst) = worst_drift(drifts)
+    change, worst = worst_drift(drifts)
     spice.log(f"largest drift after the change from band {change[0]} to {change[1]}")
     spice.figure("band_drift_ps", abs(worst) * 1e12)
     spice.figure("hold_tau_max_ns", max(taus.values()) * 1e9)

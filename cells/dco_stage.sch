@@ -220,6 +220,6 @@ C {devices/lab_pin.sym} 1920 1230 0 0 {name=l135 lab=g5}
 C {devices/lab_pin.sym} 1920 1200 0 0 {name=l136 lab=vdd}
 T {hold of m5: two 390k halves, about 3.3 ns with the plate's 15.821 fF and wire at tt and 2 to 5 ns over the corners} 2000 1190 0 0 0.2 0.2 {}
 T {Hold PMOS, 1 fin: on only while the bit is off, so an on switch draws no current through the hold} 1500 -60 0 0 0.2 0.2 {}
-T {Half of each hold goes to vring: a released plate's charge returns through the ring, half of it into vring, and charged from vdd alone it would starve the header and drift the period by about 3.5 ps a cycle at tt (10 at ss) between 5 and 20 ns} 1500 -30 0 0 0.2 0.2 {}
+T {Half of each hold goes to vring: a released plate's charge returns through the ring node, about half of it into vring, so a hold to vdd alone takes current off the header and speeds the ring while the plate charges (3.7 ps a reference cycle of drift at tt and 10.5 at ss from 5 to 20 ns after a band change)} 1500 -30 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 1500 1380 0 0 {name=s1 only_toplevel=false value=".ic v(m0)=\{vdd\} v(m1)=\{vdd\} v(m2)=\{vdd\} v(m3)=\{vdd\} v(m4)=\{vdd\} v(m5)=\{vdd\}"}
 T {Starts every plate at vdd, where the hold keeps the plate of an idle stage, for decks that skip the operating point; an on switch empties its plate within picoseconds} 1500 1450 0 0 0.2 0.2 {}

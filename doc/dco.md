@@ -2,13 +2,14 @@
 
 The DCO is a five-stage inverter ring on a virtual supply (vring) behind a PMOS header. Stage i
 drives the next node, so p1 follows p5 inverted. Every node carries the same 6-bit binary bank of
-ideal capacitors behind NMOS switches (the coarse code c[5:0]) and a fixed FinFET gate load. A 7-bit
+ideal capacitors behind NMOS switches (the coarse code c[5:0]), whose plates are held near vdd
+while their switch is open, and a fixed FinFET gate load. A 7-bit
 binary bank of NMOS gate loads on p2 to p5 gives the fine code f[6:0]. Raising either code adds
 load and lowers the frequency. At tt and 25 C the schematic tunes from 2.02 to 6.49 GHz, and
 4.0 GHz lies at c = 18 with f = 39.
 
 The netlist is spice/dco.sp, built from three leaf cells: dco_header, dco_stage (used five times)
-and dco_fine. It contains 80 FinFETs, 30 ideal capacitors and 50 wire loads.
+and dco_fine. It contains 140 FinFETs, 60 ideal resistors, 30 ideal capacitors and 50 wire loads.
 
 ## Ports
 
@@ -33,12 +34,136 @@ from vdd sees a high level about 70 mV short of the rail.
 | fixed load | 93 + 93 fin NMOS and PMOS gate loads on each node | Sets the top band at 6.49 GHz. A gate load slows with the ss corner as the ring does, so the top band at ss 105 C keeps 0.76 of its tt value against 0.62 with an ideal capacitor. |
 | coarse caps | 0.621, 1.113, 2.098, 4.062, 7.983, 15.821 fF per node | Each switch node carries a 0.15 fF wire load in series with its capacitor, which weakens a small bit more than a large one. The values were set from measured steps so that every carry step matches an LSB step. |
 | coarse switches | 1, 2, 4, 8, 16, 32 fins | One device a bit, with the same on-resistance times capacitance for every bit. |
+| plate holds | two equal resistors a bit, 8.5, 5.2, 2.9, 1.53, 0.79 and 0.39 MOhm times res_scale, one to vdd and one to vring, each behind a 1-fin PMOS gated by the bit | Hold an open switch's plate near vdd with a time constant of about 3.3 ns at tt (see Held coarse plates). |
 | fine loads | 1 to 32 fin NMOS gate loads at 38 nm, bits 1 to 6 split in halves on adjacent nodes | The 38 nm length sets Kfine at about 1.4 MHz a code near 4 GHz. Adjacent nodes move in nearly opposite directions, so the halves cancel most of the charge that the ring pushes into the bit line. |
 | fine drivers | 1, 1, 1, 2, 4, 8, 16 fin inverters | A local inverter holds each bit line (fb) firmly, so large bits lose no more of their load than small ones, and a code change takes effect within two ring periods. |
 
 No fine load sits on p1, so the p5 to p1 stage that the TDC replica copies does not change with the
 fine code. Bit 6 sits on p2 and p3, and bits 0 to 5 on p4 and p5, which leaves 32, 32, 32 and 31
 load fins on p2 to p5.
+
+## Held coarse plates
+
+While its switch is open, a plate (m0 to m5 in dco_stage) is joined to the ring node only through
+its capacitor and follows the node with 0.81 (bit 0) to 0.99 (bit 5) of its swing. Each plate is
+therefore held near vdd, where it swings from about 0.35 to 1.05 V and never takes its switch's
+drain below ground. The hold of a bit is two equal resistors, one to vdd and one to vring, each in
+series with a 1-fin PMOS whose gate is the bit. A closed switch turns both PMOS off, so it draws
+no current through the hold. An open one passes (vdd - vring) / 4R from vdd to vring through the
+two halves, at most about 0.1 uA a plate (bit 5), which the ring would otherwise draw through the
+header.
+
+The resistors scale as 1/C, so that every bit settles with the same time constant. Both the
+resistors and the capacitors follow the passive scales, which moves the time constant by 0.64 to
+1.44 times its tt value over the corners. The bench measures it on the plate of stage 1 after each
+band change that opens the bit, from a line through the log of what is left of the plate's way
+while 30 % to 3 % are left (the start is left out, because there the switch conducts on the
+negative swings and charges the plate faster).
+
+| corner | temp (C) | bit 0 (ns) | bit 1 | bit 2 | bit 3 | bit 4 | bit 5 | run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 3.24 | 3.30 | 3.25 | 3.25 | 3.26 | 3.20 | build/runs/dco_after_tt |
+| tt | 105 | 3.23 | 3.28 | 3.24 | 3.25 | 3.27 | 3.21 | build/runs/dco_after_tt |
+| ss | 0 | 3.93 | 4.41 | 3.99 | 4.41 | 4.42 | 4.24 | build/runs/dco_after_ss |
+| ss | 105 | 4.17 | 4.34 | 4.23 | 4.28 | 4.34 | 4.33 | build/runs/dco_after_ss |
+| ff | 0 | 2.14 | 2.16 | 2.15 | 2.13 | 2.14 | 2.09 | build/runs/dco_after_ff |
+| ff | 105 | 2.13 | 2.14 | 2.13 | 2.12 | 2.12 | 2.08 | build/runs/dco_after_ff |
+
+Every time constant lies within 2 to 5 ns. The logic waits 7 reference cycles (28 ns) after a
+band change, at least 6.3 time constants at every corner.
+
+### Why half of the hold goes to vring
+
+A switch that opens leaves its plate at 0 V, and the plate has to charge by about 0.7 V. The
+charge returns through the ring node, and about half of it leaves the node through the stage's
+PMOS into vring, which the header then does not supply. Drawn from vdd alone, this current speeds
+the ring until the plate has settled. With both resistors to vdd the period drifted by 3.68 ps a
+reference cycle at tt 25 C between 5 and 20 ns after a band change, and by 10.5 ps at ss 105 C
+(band 32 to 31), ten times the drift of the floating plates that it replaced. With both to vring
+the same change drifted by -3.25 ps at tt and -7.6 ps at ss. The period does not depend on where
+a settled plate sits: with the holds tied to an ideal source at 0.5, 0.7 or 0.85 V the settled
+period at band 31 differs by 1.4 fs. These trial runs are in build/runs/dco_hold_trials
+(schematic). Equal halves cancel most of the drift, but the ratio that cancels it moves with the
+corner and the temperature, so the rest is left (below).
+
+### Drift after a band change
+
+The bench changes the band four times at fine code 64: 6 to 5 (the last step of the band search
+into band 5), 58 to 5 (every open plate of band 5 released at once), and the carry 31 to 32 and
+back. Each run spends 3 ns in the first band, changes the codes through the kit buffers, and runs
+on to 24 ns with a 1 ps step cap. The period at 5 ns and at 20 ns after the change is the slope of
+a line through the p1 rises in a 2 ns window, and band_drift_ps is 16 times their difference, the
+largest over the four changes, taken on its absolute value (row band_drift, at most 0.1 ps). A
+positive drift is a period that still rises.
+
+| corner | temp (C) | 6 to 5 (ps) | 58 to 5 | 31 to 32 | 32 to 31 | band_drift_ps | floating plates | run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | -0.042 | -0.268 | -0.286 | -0.149 | 0.286 | 0.32 | build/runs/dco_after_tt |
+| tt | 105 | -0.016 | -0.026 | -0.062 | +0.073 | 0.073 | 0.43 | build/runs/dco_after_tt |
+| ss | 0 | -0.040 | -0.018 | -0.202 | +0.173 | 0.202 | 0.65 | build/runs/dco_after_ss |
+| ss | 105 | +0.045 | +0.626 | +0.578 | +0.850 | 0.850 | 1.08 | build/runs/dco_after_ss |
+| ff | 0 | -0.019 | -0.179 | -0.145 | -0.111 | 0.179 | 0.15 | build/runs/dco_after_ff |
+| ff | 105 | -0.017 | -0.114 | -0.091 | -0.056 | 0.114 | 0.14 | build/runs/dco_after_ff |
+
+The hold lowers the drift at every corner but ff 0 C, where it rises from 0.15 to 0.18 ps, and it
+changes the sign at the cold and fast corners, where the vring half now wins. At ss 0 C the carry
+drifts -0.20 ps one way and +0.17 ps the other, so no share of vdd meets 0.1 ps there either. The
+floating plates were measured with the bench's drift runs on the netlist of commit e7565a4
+(build/runs/dco_drift_before_CORNER_TEMP, made by build/runs/dco_hold_trials/drift_old.py). The
+row is not met: the time constant of 2 to 5 ns leaves e^-1 to e^-2.5 of the charging current at
+5 ns. A hold that settles well before 5 ns (under about 0.7 ns at tt) would add a loss of about
+26 uS a node through bit 5 alone, worth roughly 0.8 fF of load on the top band against the
+0.15 fF that it may lose (a small-signal estimate of the plate at 5 GHz, not a run).
+Extrapolated with the measured time constant, the drift from 28 to 43 ns after a change is below
+0.01 ps at every corner, which is what the loop sees after the logic's wait (an estimate, not a
+run).
+
+### Starting the ring settled
+
+Every bench starts its transients from initial conditions. The cell starts every plate at vdd,
+where the hold keeps the plate of an idle stage, and spice/dco.sp starts each plate of the ring in
+step with the ring's usual start (p2 and p4 high): at vdd (1 + k/2) on an output that starts high
+and vdd (1 - k/2) on one that starts low, with k the plate's share of its output's swing. A
+bench's own initial conditions override both. The bench checks this with two runs that start
+cold at band 0 and band 5 and run for 22 ns, and prints as start_drift_ps the largest difference
+between the period that the sweep's window reads (the last three of the first 4.8 periods) and the
+period at 20 ns, as a reference-cycle drift at N = 16.
+
+| corner | temp (C) | start_drift_ps | run |
+|---|---|---|---|
+| tt | 0 | 0.064 | build/runs/dco_after_tt |
+| tt | 105 | 0.107 | build/runs/dco_after_tt |
+| ss | 0 | 0.062 | build/runs/dco_after_ss |
+| ss | 105 | 0.340 | build/runs/dco_after_ss |
+| ff | 0 | 0.195 | build/runs/dco_after_ff |
+| ff | 105 | 0.120 | build/runs/dco_after_ff |
+
+The largest, 0.34 ps at ss 105 C, is 0.02 ps a period, so the sweep's windows read the frequency
+of the settled ring within 0.01 %.
+
+### DCO rows before and after the hold
+
+Each cell gives the value before / after the hold. Before is the bench of commit e7565a4 on its own netlist (runs
+build/runs/dco_before_CORNER), after is the bench and netlist of this change (build/runs/dco_after_CORNER),
+both from `signoff sim signoff/ringinject.toml dco --corner CORNER` on the schematic. CPU is the bench's cpu_s.
+
+| corner | temp (C) | fmin (GHz) | fmax (GHz) | least overlap (%) | kfine_norm | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 2.0610 / 2.0610 | 6.5788 / 6.5930 | 52.75 / 52.80 | 1.032 / 0.978 | 250 / 684 |
+| tt | 105 | 1.9022 / 1.9022 | 5.9748 / 5.9880 | 52.64 / 52.58 | 1.047 / 1.037 | 68 / 498 |
+| ss | 0 | 1.3605 / 1.3605 | 5.3653 / 5.3753 | 22.51 / 22.27 | 1.026 / 0.930 | 63 / 488 |
+| ss | 105 | 1.2614 / 1.2614 | 4.8742 / 4.8846 | 22.85 / 22.53 | 0.945 / 1.056 | 177 / 651 |
+| ff | 0 | 3.0444 / 3.0443 | 7.7201 / 7.7367 | 73.29 / 73.23 | 0.974 / 0.972 | 273 / 971 |
+| ff | 105 | 2.8029 / 2.8029 | 7.0289 / 7.0458 | 72.86 / 72.69 | 1.036 / 0.967 | 73 / 573 |
+
+Every DCO row stays met. The top band gains about 0.2 % at every corner, because a held plate
+keeps its switch off through the whole swing where a floating one sat near ground. The carry
+steps keep their size: the period step from band 31 to 32 at fine 0 is 5.254 ps against 5.238 at
+tt 0 C and 9.507 against 9.495 ps at ss 105 C (tuning.csv of the runs above). kfine_norm moves by up
+to 0.11 because the calibrated bands and codes move with the settled ring. The lock range at
+ss 105 C reads 120.9 MHz (ratio 2.0) against 67.6 MHz before: its slow sweep counted as held a
+cycle whose edge moved by 125 ps, just under the half-period slip test. The lock range is not a
+row, and that sweep was not looked into further.
 
 ## Tuning figures
 
@@ -205,7 +330,8 @@ With every ring node pulsed (the injection page, Multiphase injection), the refe
 five times the single-node range, because each of the five stages can then shorten its own delay.
 The bench measures the same span in that mode. It searches the largest advance of one burst,
 dtau_multi_ps, from 5 ps above the e of the single-node Dtau1 down in 10 ps steps with one
-refinement, and runs a slow sweep from 0.6 to 1.2 dtau_multi_ps over 6 cycles. The fast edge is
+refinement, and runs a slow sweep from 0.6 to 1.6 dtau_multi_ps over 8 cycles (1.2 over 6 cycles
+before the plates were held, when the ring at ff 0 C stayed in lock to the sweep's end). The fast edge is
 taken from the single-node sweep, because every injector pulls down in both modes, so neither
 mode holds a negative lag. lock_range_multi_theory_mhz is five times lock_range_theory_mhz.
 
@@ -240,7 +366,9 @@ Run the bench from the project folder, one corner at a time.
 The bench probes the top band (c = 0, f = 0) and the bottom band (c = 63, f = 127), which give
 fmax and fmin and size the other runs. It then runs the 20 bands of the carry pairs (below) at
 fine 0 and 127, each transient about five predicted periods long and measured over its last three.
-Next it calibrates every divide ratio (about 45 short runs), and last it measures the lock range.
+Next it calibrates every divide ratio (about 45 short runs), then runs four band changes and two
+cold starts of 22 to 24 ns each (6.5 to 8.5 CPU minutes over the corners, ff the most), and last
+it measures the lock range.
 It fails if any run fails or does not oscillate, if a calibrated code falls outside the fine
 range, or if a sweep does not cross its edge of lock.
 
@@ -262,6 +390,9 @@ hold every band. The module constant CELLS lists the leaf cells that the bench n
 | dtau_multi_ps | largest advance of one burst of multiphase injection |
 | lock_range_multi_mhz, lock_range_multi_theory_mhz, lock_range_multi_ratio | the span with multiphase injection, five times the single-node formula, and their ratio |
 | lock_range_multi_gain | lock_range_multi_mhz over lock_range_mhz |
+| band_drift_ps | largest drift of 16 ring periods from 5 to 20 ns after a band change, absolute value |
+| hold_tau_max_ns | longest hold time constant over the six bits |
+| start_drift_ps | largest drift from a cold start into the sweep's window, against the period at 20 ns |
 
 The run folder also receives tuning.csv with the frequencies of every band that was run and the
 overlap of every pair of which both bands were run, and calibration.csv.
@@ -327,7 +458,8 @@ gate low on p1, 12-fin slvt drains with their gates low on p2 to p5 for the mult
 2 + 2 fin inverter on p2 and 4 + 4 fin inverters on p3 to p5, each on its own supply. The kit
 buffers run on a supply of their own too.
 
-Every transient starts from an initial condition (uic) with one ring node out of step. An
+Every transient starts from an initial condition (uic) with one ring node out of step, and with
+the plates of the coarse bank where spice/dco.sp starts them. An
 operating point of a deck with the kit buffers falls back on gmin stepping, and the gate loads of
 this DCO then leave internal nodes that are singular in DC. A bench that includes the DCO should
 therefore start the ring the same way.

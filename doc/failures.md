@@ -913,8 +913,8 @@ most of the effect at tt (0.29 ps at 0 C, 0.07 ps at 105 C).
 ### The split hold still misses the drift row
 
 With equal halves the drift from 5 to 20 ns after a band change is 0.29 ps a reference cycle at
-tt 0 C, 0.20 ps at ss 0 C and 0.85 ps at ss 105 C (runs build/runs/dco_after_tt and
-dco_after_ss, schematic), against 0.1 ps. The share of vdd that cancels it moves with the corner
+tt 0 C, 0.20 ps at ss 0 C, 0.85 ps at ss 105 C and 0.18 ps at ff 0 C (runs
+build/runs/dco_after_tt, dco_after_ss and dco_after_ff, schematic), against 0.1 ps. The share of vdd that cancels it moves with the corner
 and the temperature: cold and fast needs more vdd (the drift is negative at tt 0 C and ff), hot and
 slow more vring (positive at ss 105 C), and at ss 0 C the carry drifts -0.20 ps one way and
 +0.17 ps the other, so no fixed ratio meets 0.1 ps everywhere. A hold that settles
@@ -941,3 +941,11 @@ at 2.56 ps, while its schedule came from a 4 ps run, so its first lag was -1.6 p
 +2.9 ps and the bench failed (build/runs/dco_after_first_tt, schematic). The bench already moved
 the next sweep to the finer cap. A sweep that ran at a finer cap than its schedule and did not
 start in lock now runs again on the schedule of its own cap.
+
+### The ff 0 C run outgrew the multiphase sweep and the bench's time-out
+
+With held plates the ring at ff 0 C stayed in lock to the end of the multiphase slow sweep (1.2
+times the burst's advance), and the bench failed (build/runs/dco_after_first_ff). The sweep now
+runs to 1.6 times in 8 cycles. The run then passed 15 minutes, because the drift runs add about
+500 CPU seconds at ff (build/runs/dco_after_second_ff), and the bench's limit is now 25 minutes.
+The run of build/runs/dco_after_ff took 971 CPU seconds at 0 C.
