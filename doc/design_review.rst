@@ -324,3 +324,62 @@ error that the pulses before it left.
      - Not fixed. The mode is written while the loop is parked or before a calibration, as
        ``doc/ctrl.md`` says; a write in LOCKED is not handled.
      - No case in the logic bench yet.
+
+Review of the loop as built
+---------------------------
+
+Once every block, the logic, the model, the flow and the multiphase mode were built, the design
+was read against its own runs (the clean-clone run of commit e7565a4), and the plan was revised
+and read once more. These are the findings that the lock rows, the logic bench and the loop's
+comparison with the model depend on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LB-6
+     - The FTL registered its reading on a rising edge, so the fine code moved two reference
+       cycles after its pulse, and the run in lock no longer turned a frequency step back inside
+       its window at tt and ss.
+     - serious
+     - The FTL works out the next integrator and code for each of the nine TDC counts in the cycle
+       after each rising edge, and only the count and a 9:1 select follow the falling-edge
+       capture. GAIN_TARGET is back at 1260 for one cycle, and the model's z-domain check
+       carries one cycle.
+     - Flow bench: setup +0.296 ns at slow, +0.912 ns at fast, hold +0.052 and +0.022 ns, no
+       routing violation (layout, commit 7c46c78). Loop bench at tt, ss and ff.
+   * - LB-8
+     - With two cycles of latency the skip's jump was read at a fixed place in the fine code's
+       period-2 orbit, and trim_setpoint_late ended 1.03 ps off at ss against one trim step.
+     - serious
+     - The trim reads (e2 - e1) - (e1 - e0) with the FTL held over both cycles, all three
+       readings on the trim's own dither code, and keeps the nearer of the two codes where a
+       decision turns back.
+     - Logic bench trim cases: +0.03, -0.07 and -0.10 ps at tt, ss and ff (RTL, commit d9299d6).
+   * - LB-9
+     - The logic bench printed the KI that gain normalisation set but never checked it, so a
+       copy with KI doubled passed every case.
+     - serious
+     - Every cold start checks the FTL's integrator step against K N / (16 D) from the model's
+       Kfine within 5 % (-1.3 to +2.1 % on the clean tree).
+     - Planted fault ``logic_ki_shift`` (the FTL's shift one short), caught by ``logic_bench``
+       with 114 failing cases.
+   * - LB-10
+     - ce, cal16 and c were decoded from the binary state, so a state change could pulse ce and
+       let the divider count extra cycles.
+     - moderate
+     - ce, cal16 and c are flops set from the sequencer's next state.
+     - ``rtl/sequencer.sv`` and ``rtl/ctrl.sv`` read for a path from the state register to the
+       three outputs without a flop (none); logic bench band search at tt, ss and ff.
+   * - R3-4
+     - Averaged over eight dither steps, the reading resolves A to LSB/8, and a trim step moves A
+       by about 0.24 ps, so the trim could stop about 0.9 ps from its target.
+     - serious
+     - The double difference and one cycle of latency came first. The one-step bound is kept,
+       and the 16-step dither was not needed.
+     - Logic bench trim cases at tt, ss and ff, each within one trim step.
