@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import injection  # noqa: E402
-from ringinject import measure, spice  # noqa: E402
+from ringinject import gain, measure, spice  # noqa: E402
 
 CELLS = ["dco_header", "dco_stage", "dco_fine", "pulse_gen", "inj_nmos", "multi_start", "multi_pulse",
          "multi_nmos", "retime_ff"]
@@ -36,11 +36,10 @@ GAIN_CYCLES = 96
 MID_CODE = 64
 GAIN_CODES = (16, 112)
 LOCAL_CODES = 4
-SHIFTS = 16
 A_STAR = 4.5e-12
 
 # GAIN_TARGET carries 8 fraction bits and FLL_SLOW is the aim in units of 2^-16
-GAIN_TARGET = 1050
+GAIN_TARGET = gain.reset_gain_target()
 FLL_SLOW = round(A_STAR * FREF * 2**16)
 
 # Lock range at N = 16, run at one temperature a corner: the one of the rows' temperatures
@@ -281,17 +280,11 @@ def gain_trim(low_count, high_count, ndiv):
     """(D, m, s) that the logic takes from its gain counts at fine 16 and 112 for divide ratio
     ndiv"""
     difference = low_count - high_count
-    if difference <= 0:
-        raise spice.SimulationError(f"the fine code does not slow the ring (D = {difference})")
-
-    # Round GAIN_TARGET N / (4096 D) to a mantissa of 16 to 31 at the smallest shift, as the
-    # logic does: KI goes as N, because the loop gain goes as KI Kfine / f
-    quotient = min(GAIN_TARGET * ndiv << 4, (1 << 24) - 1) // difference
-    for shift in range(SHIFTS):
-        mantissa = (quotient + (1 << (15 - shift))) >> (16 - shift)
-        if 16 <= mantissa <= 31:
-            return difference, mantissa, shift
-    raise spice.SimulationError(f"no mantissa of 16 to 31 for D = {difference}")
+    try:
+        mantissa, shift = gain.ki_setting(GAIN_TARGET, ndiv, difference)
+    except gain.GainError as error:
+        raise spice.SimulationError(str(error)) from None
+    return difference, mantissa, shift
 
 
 def calibrated_code(low_ghz, high_ghz, target_ghz):

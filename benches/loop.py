@@ -14,7 +14,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from ringinject import measure, spice  # noqa: E402
+from ringinject import gain, measure, model, spice  # noqa: E402
 
 CELLS_DIR = spice.ROOT / "cells"
 SPICE_DIR = spice.ROOT / "spice"
@@ -55,10 +55,9 @@ TARGET = NDIV * FREF
 LSB_PS = 4.0
 DITHER_PERIOD = 8
 
-# The full run keeps the gain of its recorded runs. The run in lock uses the plan's g of 0.036,
-# which is what the model is compared against.
+# The full run keeps the gain of its recorded runs. The run in lock takes KI from the logic's own
+# gain arithmetic at GAIN_TARGET.
 FULL_LOOP_GAIN = 0.09
-LOOP_GAIN = 0.036
 
 # Lock is judged as the logic judges it: the mean reading over every dither period within half a
 # code of the set-point boundary. The full run must end with two dither periods of it.
@@ -71,27 +70,20 @@ ADVANCE_PS = 4.5
 LOCK_LOW, LOCK_HIGH = SETPOINT_CODE - 1, SETPOINT_CODE
 FIRST_RISE = 1.0e-9
 
-# Runs started in lock take the trim code that the set-point trim settles to, as the tdc bench
-# finds it at N = 16 (runs build/runs/trim6_tdc_tt, trim6_tdc_ss and trim6_tdc_ff, schematic): the
-# untrimmed boundary sits +0.5, +3.3 and -1.1 ps from e* there.
-TRIM_CODES = {"tt": 31, "ss": 26, "ff": 35}
-
-
-# With multiphase injection the pulses advance the ring by 4.5 ps at e = -12.4 ps instead of
-# -3.4 ps (runs build/runs/multi_low_tt and multi_inj_tt, schematic), 21 trim steps of 0.436 ps
-# lower. Only tt is run.
-TRIM_CODES_MULTI = {"tt": 10}
 
 
 def multiphase(ctx):
     return bool(getattr(ctx, "extra", {}).get("injection_mode"))
 
 
-def trim_code(ctx):
-    codes = TRIM_CODES_MULTI if multiphase(ctx) else TRIM_CODES
-    if ctx.corner not in codes:
-        raise spice.SimulationError(f"no trim code for corner {ctx.corner}")
-    return codes[ctx.corner]
+def trim_from_fits(fits):
+    """Trim code that puts the fitted TDC boundary nearest the fitted e*, and that boundary
+
+    The set-point trim runs only after a calibration, so a run started from preset codes is given
+    the code that the trim would settle to. With multiphase injection the fitted e* is that of
+    the multiphase pulses, so the same rule gives the lower code that the mode needs.
+    """
+    return model.trim_for(fits, fits["setpoint_ps"])
 
 # About 60 points a ring period. The step is capped by tmax almost everywhere, so a 4 ps cap runs
 # 3.3 times faster than 1 ps; it moved a free-running period by 0.05 % at ss. A run that stops on
@@ -103,24 +95,45 @@ STEP = f"{STEP_PS:g}p"
 # stopped on a too-small time step late in the run, which costs more than the smaller cap.
 LOCK_STEP_PS = 3.2
 
-# Steps of the run in lock. Both move the pulse earlier against the ring, towards the slow side,
-# because on the fast side A(e) falls towards the edge of the lock range.
-PHASE_STEP_PS = 6.0
-FREQUENCY_STEP_CODES = 3
+# Steps of the run in lock, sized so that one fine-code event (about 1.41 ps a cycle) is small
+# against either response: the phase step is three LSB and at least 12 ps, the frequency step six
+# fine codes. Both move the pulse earlier against the ring, towards the slow side of e*. There A(e)
+# keeps rising (about 19 ps at e = +20 ps at tt), so the pulse carries the step's 8.4 ps a cycle
+# until the FTL takes it over, and in the model's run of both steps e peaks about 12 ps above e*,
+# reading code 5 or 6 of 8. On the fast side A(e) falls to nothing, so a fast ring runs away from
+# the pulse and out of the lock range within a few cycles, and a phase step reads code 0.
+PHASE_STEP_LSB = 3
+PHASE_STEP_MIN_PS = 12.0
+FREQUENCY_STEP_CODES = 6
 RAMP = 50e-12
 
-# The run in lock: INJ with no pull-in, so the first pulse releases the divider, then whole
-# dither periods without a step, then the two steps and their responses.
+# Rules of the frequency step: the FTL's integrator moves at least half a code towards a faster
+# ring, and e ends at least this far below its peak.
+INTEGRATOR_MOVE_CODES = 0.5
+TURN_BACK_PS = 0.5
+
+# The run in lock: INJ with no pull-in, so the first pulse releases the divider, then one whole
+# dither period without a step, then the two steps and their responses.
 LOCK_PULLIN = 0
 QUIET_CYCLES = DITHER_PERIOD
 PHASE_CYCLES = 5
-FREQUENCY_CYCLES = 10
+FREQUENCY_CYCLES = 12
 
-# The running divider slows the ring by about 0.23 ps a period at tt (3.7 ps a reference cycle,
-# nearly 3 fine codes) against a held one. The fine code of the run in lock is therefore set from
-# the ring's period with the divider running, measured over the last 2 ns of a 5 ns free run.
-NATURAL_STOP = 5e-9
-NATURAL_SPAN = 2e-9
+# The fine code of the run in lock comes from the settled period of the ring at constant codes,
+# with every load of the core on it, the reference running and the divider released, but no
+# logic and no injection. The DCO bench's deck with its stand-in loads ran the ring 0.40 ps a
+# period (6.4 ps a reference cycle) slower than the core at the same codes at tt, so neither it
+# nor the model's DCO fit, which runs on it, can place the code. Two free runs 16 codes apart
+# give the line of slip against the fine code at the band, and the model's period at the band is
+# refit to that line. The slip is read over the last 2.5 ns of each free run.
+NATURAL_STOP = 9e-9
+NATURAL_SPAN = 2.5e-9
+NATURAL_APART = 16
+
+# The ring's slip in the quiet period is read from its edges between pulses, clear of the pulse
+# and of the next code change.
+SLIP_AFTER_PULSE = 0.5e-9
+SLIP_BEFORE_PULSE = 0.1e-9
 
 # The alignment run stops this long before the first pulse and carries the ring's period over
 # its last 1.5 ns on to the pulse.
@@ -136,9 +149,9 @@ SETTLE_PULLIN = 3
 SETTLE_OFFSET_CODES = 3
 SETTLE_E_START_PS = 25.0
 
-# The harness writes its presets on a 5 GHz bus clock of its own: two reset cycles, two
+# The harness writes its presets on a 10 GHz bus clock of its own: two reset cycles, two
 # synchroniser cycles, then two cycles a write, counting a park write and the start.
-SETUP_PERIOD = 0.2e-9
+SETUP_PERIOD = 0.1e-9
 EXTRA_WRITES = 2
 RISE_AFTER_SETUP = 0.15e-9
 
@@ -285,33 +298,78 @@ def ring_start(prefix):
             f"v({prefix}p5)=0\n")
 
 
-def core_instance(stand_ins):
+# In the default mode the multiphase line does not switch, so the run in lock keeps only what the
+# line leaves on ref and on the ring: its first stage and the drains of the later injectors.
+QUIET_LINE = """* The multiphase line is idle in the default mode: only its first stage, on ref, and the later
+* injectors' drains, on the ring, are kept, which loads both as the line does and spares its devices.
+Xmulti_start vdd vss vdd ref inj_en inj_mode c5 c4 c3 c2 c1 c0 multi_line1 multi_start
+Cw_multi_line1 multi_line1 vss {cwire*cap_scale}
+Xmulti_inj2 vdd vss vss p2 multi_nmos
+Xmulti_inj3 vdd vss vss p3 multi_nmos
+Xmulti_inj4 vdd vss vss p4 multi_nmos
+Xmulti_inj5 vdd vss vss p5 multi_nmos"""
+
+
+def quiet_core_text():
+    """The core as subckt ringinject_quiet, its multiphase line replaced by the loads it leaves"""
+    lines = core_lines()
+    found = [index for index, line in enumerate(lines) if line.startswith("Xmulti ")]
+    if len(found) != 1 or lines[found[0] + 1].startswith("+"):
+        raise spice.SimulationError("spice/ringinject.sp has no one-line Xmulti instance")
+    lines[0] = lines[0].replace(".subckt ringinject ", ".subckt ringinject_quiet ", 1)
+    lines[found[0]] = QUIET_LINE
+    return "\n".join(lines) + "\n.ends\n"
+
+
+def quiet_core_file(ctx):
+    path = ctx.run_dir / "ringinject_quiet.sp"
+    path.write_text("* loop bench: the core with the idle multiphase line as its loads\n"
+                    + quiet_core_text())
+    return str(path)
+
+
+def core_instance(ctx, stand_ins, quiet=False):
     if stand_ins:
         return "", "\n* the core, flattened\n" + core_body(stand_ins) + stand_in_lines(stand_ins)
-    return "xcore.", f"\nXcore vdd 0 {' '.join(core_ports())} ringinject\n"
+    name = "ringinject_quiet" if quiet else "ringinject"
+    return "xcore.", f"\nXcore vdd 0 {' '.join(core_ports())} {name}\n"
 
 
-def free_running_deck(ctx, stand_ins, coarse, fine, stop, step, divider=False):
+def core_includes(ctx, stand_ins, quiet):
+    """SPICE files of a deck: the blocks, then the core or its quiet copy"""
+    if stand_ins:
+        return spice_files(stand_ins)
+    return spice_files(stand_ins) + ((quiet_core_file(ctx),) if quiet else (core_file(),))
+
+
+def quiet_mode(ctx, stand_ins=()):
+    """True where a deck may carry the idle multiphase line as its loads"""
+    return not stand_ins and not multiphase(ctx)
+
+
+def free_running_deck(ctx, stand_ins, coarse, fine, stop, step, trim, divider=False, quiet=False):
     """The core with constant codes and no injection
 
     Without divider the reference is held low and the divider held. With it the reference runs
     and its first edge releases the divider, which loads the ring as in lock.
     """
-    includes = spice_files(stand_ins) + (() if stand_ins else (core_file(),))
-    deck = spice.deck_head(ctx, "* loop bench: free-running core", includes)
+    deck = spice.deck_head(ctx, "* loop bench: free-running core",
+                           core_includes(ctx, stand_ins, quiet))
     deck += supplies()
     deck += reference(FIRST_RISE) if divider else "\n* reference held low\nVref ref 0 0\n"
     levels = dict(zip(bit_nodes("cl", 6), bits(coarse, 6)))
     levels.update(zip(bit_nodes("fl", 7), bits(fine, 7)))
     levels.update(zip(bit_nodes("nl", 5), bits(NDIV, 5)))
     levels.update({"cal16l": 0, "cel": 1, "injl": 0, "drstl": 0 if divider else 1})
-    trim = [port for port in core_ports() if port[:-1] == "dl"]
-    levels.update(zip(trim, bits(trim_code(ctx), len(trim))))
+    if "injml" in core_ports():
+        levels["injml"] = int(multiphase(ctx))
+    trim_ports = [port for port in core_ports() if port[:-1] == "dl"]
+    levels.update(zip(trim_ports, bits(trim, len(trim_ports))))
     levels.update({port: 0 for port in core_ports() if port[:-1] == "ul"})
     deck += "\n* codes held by sources\n"
     for name, level in levels.items():
         deck += f"V{name} {name} 0 {{{level}*vdd}}\n"
-    prefix, core = core_instance(stand_ins)
+    prefix, core = core_instance(ctx, stand_ins, quiet)
     deck += core
     if stand_ins:
         deck += "Vpulse_b pulse_b 0 0\nVpulse_copy_b pulse_copy_b 0 0\nVwin_b win_b 0 0\n"
@@ -328,22 +386,40 @@ write free.raw v({prefix}p1)
     return deck, prefix
 
 
-def natural_period(ctx, coarse, fine, step=STEP):
-    """Free-running period of the ring with the divider running, as the loop loads it"""
-    deck, prefix = free_running_deck(ctx, (), coarse, fine, NATURAL_STOP, step, divider=True)
-    spice.run(ctx, deck, "natural", reruns=())
+def edge_slip_ps(falls, start, stop, ndiv=NDIV, reference=TREF):
+    """Slip a reference cycle in ps, N periods less the reference period, from the ring's edges
+    between start and stop, the period taken as the least-squares slope of edge time on count"""
+    falls = np.asarray(falls, dtype=float)
+    if falls.ndim != 1 or not np.all(np.isfinite(falls)):
+        raise ValueError("ring edges must be a series of finite times")
+    if np.any(np.diff(falls) <= 0):
+        raise ValueError("ring edges must rise in time")
+    inside = falls[(falls >= start) & (falls <= stop)]
+    if inside.size < 4:
+        raise ValueError(f"{inside.size} ring edges between {start * 1e9:.3f} and "
+                         f"{stop * 1e9:.3f} ns, at least 4 are needed")
+    period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return float((ndiv * period - reference) * 1e12)
+
+
+def natural_slip(ctx, coarse, fine, trim, step):
+    """Settled slip a reference cycle of the ring at constant codes, loaded as in lock, and its
+    drift over two spans"""
+    deck, prefix = free_running_deck(ctx, (), coarse, fine, NATURAL_STOP, step, trim, divider=True,
+                                     quiet=quiet_mode(ctx))
+    spice.run(ctx, deck, f"natural_f{fine}", reruns=())
     waves = spice.read_raw(ctx.run_dir / "free.raw")
     falls = measure.crossings(waves["time"], waves[f"v({prefix}p1)"], ctx.vdd / 2, "fall")
-    falls = falls[falls > NATURAL_STOP - NATURAL_SPAN]
-    period = float(np.mean(measure.periods(falls)))
-    spice.log(f"ring period with the divider running at coarse {coarse} fine {fine}: "
-              f"{period * 1e12:.3f} ps")
-    return period
+    slip = edge_slip_ps(falls, NATURAL_STOP - NATURAL_SPAN, NATURAL_STOP)
+    early = edge_slip_ps(falls, NATURAL_STOP - 3 * NATURAL_SPAN, NATURAL_STOP - 2 * NATURAL_SPAN)
+    spice.log(f"free ring at coarse {coarse} fine {fine}, divider running: {slip:+.3f} ps slow a "
+              f"cycle over the last {NATURAL_SPAN * 1e9:.0f} ns, {early:+.3f} ps two spans earlier")
+    return slip, slip - early
 
 
-def free_running_frequency(ctx, stand_ins, coarse, fine):
+def free_running_frequency(ctx, stand_ins, coarse, fine, trim):
     stop = 2.6e-9
-    deck, prefix = free_running_deck(ctx, stand_ins, coarse, fine, stop, STEP)
+    deck, prefix = free_running_deck(ctx, stand_ins, coarse, fine, stop, STEP, trim)
     spice.run(ctx, deck, f"free_c{coarse}_f{fine}")
     waves = spice.read_raw(ctx.run_dir / "free.raw")
     edges = measure.crossings(waves["time"], waves[f"v({prefix}p1)"], ctx.vdd / 2, "rise")
@@ -353,13 +429,13 @@ def free_running_frequency(ctx, stand_ins, coarse, fine):
     return frequency
 
 
-def calibrate(ctx, stand_ins):
+def calibrate(ctx, stand_ins, trim):
     """Band and fine code for the target, and the fine gain, measured on the core itself"""
     measured = {}
 
     def frequency(coarse, fine):
         if (coarse, fine) not in measured:
-            measured[coarse, fine] = free_running_frequency(ctx, stand_ins, coarse, fine)
+            measured[coarse, fine] = free_running_frequency(ctx, stand_ins, coarse, fine, trim)
         return measured[coarse, fine]
 
     # guess the band from two probes, the period being close to linear in the coarse code
@@ -408,21 +484,21 @@ def ki_setting(loop_gain, ps_per_code):
     return best[0], best[1]
 
 
-def write_preset(ctx, coarse, fine, pullin, mantissa, shift):
+def write_preset(ctx, coarse, fine, pullin, mantissa, shift, trim):
     text = (f"coarse {coarse}\nfine {fine}\npullin {pullin}\nki_mantissa {mantissa}\n"
-            f"ki_shift {shift}\nsetpoint {SETPOINT_CODE}\ntrim {trim_code(ctx)}\n")
+            f"ki_shift {shift}\nsetpoint {SETPOINT_CODE}\ntrim {trim}\n")
     if multiphase(ctx):
         text += "mode 1\n"
     (ctx.run_dir / "preset.txt").write_text(text)
 
 
-def preset(ctx, coarse, code_target, gain, offset_codes, pullin, loop_gain):
+def preset(ctx, coarse, code_target, gain, offset_codes, pullin, loop_gain, trim):
     """Codes offset_codes slow of the set-point, and KI for the loop gain"""
     ps_per_code = TREF * gain / TARGET * 1e12
     setpoint_code = code_target + ADVANCE_PS / ps_per_code
     fine = int(round(setpoint_code + offset_codes))
     mantissa, shift = ki_setting(loop_gain, ps_per_code)
-    write_preset(ctx, coarse, fine, pullin, mantissa, shift)
+    write_preset(ctx, coarse, fine, pullin, mantissa, shift, trim)
     spice.log(f"preset coarse {coarse} fine {fine} (set-point code {setpoint_code:.1f}), "
               f"{ps_per_code:.2f} ps of e a code, KI {mantissa}/2^{shift}")
     return {"coarse": coarse, "fine": fine, "setpoint_code": setpoint_code,
@@ -488,12 +564,11 @@ def stand_in_lines(stand_ins):
 
 
 def loop_deck(ctx, stand_ins, vvp, stop, step, source, probes=("p1", "p5", "pulse"),
-              raw="loop.raw"):
-    includes = spice_files(stand_ins) + (() if stand_ins else (core_file(),))
-    deck = spice.deck_head(ctx, "* loop bench: closed loop", includes)
+              raw="loop.raw", quiet=False):
+    deck = spice.deck_head(ctx, "* loop bench: closed loop", core_includes(ctx, stand_ins, quiet))
     deck += supplies() + source
     deck += logic_lines(ctx, stand_ins, vvp)
-    prefix, core = core_instance(stand_ins)
+    prefix, core = core_instance(ctx, stand_ins, quiet)
     deck += core
     deck += "Xstub vddtree 0 clk_out stub\n"
     deck += ring_start(prefix)
@@ -656,11 +731,21 @@ def full_run(ctx, args, stand_ins):
     if args.analyse_only and not ctx.under_signoff:
         settings = json.loads((ctx.run_dir / "settings.txt").read_text())
     else:
-        # measure the band, fine code and fine gain on this corner's core
-        coarse, code_target, gain = calibrate(ctx, stand_ins)
+        # take the trim code from the TDC fit, then measure the band, fine code and fine gain
+        # on this corner's core
+        if stand_ins:
+            trim = model.TRIM_MID
+            spice.log(f"stand-ins in the deck: trim held at code {trim}")
+        else:
+            fits = model.fit(ctx, NDIV, boundary=True)
+            (ctx.run_dir / "fits.json").write_text(json.dumps(fits, indent=1))
+            trim, boundary = trim_from_fits(fits)
+            spice.log(f"trim code {trim}, fitted boundary {boundary:.2f} ps against e* "
+                      f"{fits['setpoint_ps']:.2f} ps")
+        coarse, code_target, gain = calibrate(ctx, stand_ins, trim)
         settings = preset(ctx, coarse, code_target, gain, args.offset_codes, args.pullin,
-                          FULL_LOOP_GAIN)
-        settings.update(coarse=coarse, gain=gain)
+                          FULL_LOOP_GAIN, trim)
+        settings.update(coarse=coarse, gain=gain, trim=trim)
 
         # run the closed loop
         vvp = harness(ctx, stand_ins)
@@ -707,7 +792,7 @@ def handover_time(ctx):
     return SETUP_PERIOD * (4 + 2 * writes)
 
 
-def align(ctx, vvp, first_rise, e_start_ps, step=STEP):
+def align(ctx, vvp, first_rise, e_start_ps, step=STEP, quiet=False):
     """Delay of the reference that puts the first pulse e_start_ps before the ring's natural edge
 
     The deck runs up to just before the first pulse. Until then the ring does not see the
@@ -715,7 +800,7 @@ def align(ctx, vvp, first_rise, e_start_ps, step=STEP):
     """
     stop = first_rise + TREF - ALIGN_LEAD
     deck, prefix = loop_deck(ctx, (), vvp, stop, step, reference(first_rise),
-                             probes=("p1", "pulse_copy", "pulse"), raw="align.raw")
+                             probes=("p1", "pulse_copy", "pulse"), raw="align.raw", quiet=quiet)
     spice.log(f"free ring up to the first pulse, {stop * 1e9:.2f} ns")
     spice.run(ctx, deck, "align", reruns=())
     waves = spice.read_raw(ctx.run_dir / "align.raw")
@@ -776,16 +861,83 @@ def phase_corrected(deviation, step_ps):
                 and sign * deviation[-1] < sign * deviation[0] / 2)
 
 
-def frequency_corrected(deviation, sign, fine_before, fine_after):
-    """e moved the way of the step (sign 1 towards slow) and turned back, while the FTL moved
-    the fine code at least one code the other way (a lower code is faster)"""
-    turned = sign * deviation
-    return bool(turned.max() > 0 and turned[-1] < turned.max()
-                and sign * (fine_after - fine_before) <= -1)
+def frequency_corrected(deviation, sign, integrator_before, integrator_after):
+    """e moved the way of the step (sign 1 towards slow) and ended at least TURN_BACK_PS back
+    from its peak, while the FTL's integrator moved at least INTEGRATOR_MOVE_CODES the other way
+    (a lower code is faster)"""
+    turned = sign * np.asarray(deviation, dtype=float)
+    if turned.size < 2 or not np.all(np.isfinite(turned)):
+        raise ValueError("the frequency response needs two or more finite cycles")
+    if not (np.isfinite(integrator_before) and np.isfinite(integrator_after)):
+        raise ValueError("the integrator holds NaN")
+    return bool(turned.max() > 0 and turned.max() - turned[-1] >= TURN_BACK_PS
+                and sign * (integrator_after - integrator_before) <= -INTEGRATOR_MOVE_CODES)
 
 
-def analyse_lock(ctx, prefix, rows, plan, first_pulse):
-    """Figures of the run in lock, on the schematic"""
+def boundary_from_readings(errors, readings, dither, dither_step, taps):
+    """Set-point boundary over the dither, in e, that the TDC's readings show
+
+    A reading k means that e less the dither's delay (u dither steps) lies between the boundary
+    plus tap k - 1 and the boundary plus tap k (taps against tap 1, tap -1 and tap 8 open). The
+    boundary is the middle of the span that every reading allows, or of the overlap where they
+    disagree by less than a dither step, moved to the middle of the dither's eight steps.
+    Readings that disagree by more, as a wrong dither step or order makes them, are refused.
+    """
+    errors = np.asarray(errors, dtype=float)
+    readings = np.asarray(readings)
+    dither = np.asarray(dither)
+    taps = np.asarray(taps, dtype=float)
+    if not errors.size or errors.shape != readings.shape or errors.shape != dither.shape:
+        raise ValueError("errors, readings and dither codes must pair, at least one of each")
+    if not np.all(np.isfinite(errors)) or taps.shape != (8,) or not np.all(np.isfinite(taps)):
+        raise ValueError("errors and the eight taps must be finite")
+    if np.any(np.diff(taps) <= 0):
+        raise ValueError("the taps must rise")
+    if np.any((readings < 0) | (readings > 8)) or np.any((dither < 0) | (dither > 7)):
+        raise ValueError("a reading lies outside 0 to 8 or a dither code outside 0 to 7")
+    if not dither_step > 0:
+        raise ValueError(f"the dither step must be positive, not {dither_step}")
+    held = errors - dither * dither_step
+    edges = np.concatenate([[-np.inf], taps, [np.inf]])
+    low = np.max(held - edges[readings.astype(int) + 1])
+    high = np.min(held - edges[readings.astype(int)])
+    if not (np.isfinite(low) and np.isfinite(high)):
+        raise ValueError("every reading is 0 or 8, so no boundary is bracketed")
+    if low - high > dither_step:
+        raise ValueError(f"the readings disagree by {low - high:.2f} ps, more than a dither step")
+    return float(0.5 * (low + high) + (DITHER_PERIOD - 1) / 2 * dither_step)
+
+
+def quiet_slips(falls, pulses, first, stop):
+    """Slip of the ring a reference cycle from its edges between each pulse of first to stop and
+    the next one"""
+    slips = []
+    for index in range(first, stop):
+        slips.append(edge_slip_ps(falls, pulses[index] + SLIP_AFTER_PULSE,
+                                  pulses[index + 1] - SLIP_BEFORE_PULSE))
+    return np.array(slips)
+
+
+def fit_slip_ps(fits, coarse, fine):
+    """Slip a reference cycle that the DCO fit gives at the codes"""
+    fine = np.asarray(fine, dtype=float)
+    return NDIV * model.period_ps(fits, np.full(fine.shape, float(coarse)), fine) - model.TREF_PS
+
+
+def ftl_rows(path, rows):
+    """The FTL log's integrator (in codes) and its raw value at each logic row"""
+    ftl = model.read_ftl_log(path)
+    found = []
+    for row in rows:
+        key = int(round(row["time"] * 1e12))
+        if key not in ftl:
+            raise spice.SimulationError(f"the FTL log has no row for the edge at {key} ps")
+        found.append(ftl[key][0])
+    return np.array(found)
+
+
+def analyse_lock(ctx, prefix, rows, plan, first_pulse, fits, lock):
+    """Figures of the run in lock, on the schematic, and the state at the phase step"""
     waves = spice.read_raw(ctx.run_dir / "loop.raw")
     pulses, p5_rise, p1_fall = ring_edges(ctx, waves, prefix)
     last = plan["last"]
@@ -801,9 +953,12 @@ def analyse_lock(ctx, prefix, rows, plan, first_pulse):
     logged = pulse_rows(rows, pulses[:last + 1])
     readings = np.array([row["k"] for row in logged[1:]] + [np.nan])
     fine = np.array([row["f"] for row in logged])
-    spice.log("pulse  e (ps)  reading  fine  state")
+    dither = np.array([row["u"] for row in logged])
+    integrator = ftl_rows(ctx.run_dir / "ftl_log.txt", logged)
+    spice.log("pulse  e (ps)  reading  u  fine  integrator  state")
     for number, (error, row) in enumerate(zip(errors, logged)):
-        spice.log(f"{number:5d} {error:7.2f} {readings[number]:8.0f} {row['f']:5d}  {row['state']}")
+        spice.log(f"{number:5d} {error:7.2f} {readings[number]:8.0f} {row['u']:2d} {row['f']:5d} "
+                  f"{integrator[number]:11.3f}  {row['state']}")
 
     # measure the undisturbed dither period
     quiet = slice(plan["quiet"], plan["phase"])
@@ -821,48 +976,93 @@ def analyse_lock(ctx, prefix, rows, plan, first_pulse):
     states = {row["state"] for row in logged[plan["quiet"]:]}
     figures["mean_reading"] = mean_reading
     reference_e = errors[quiet].mean()
-    fine_before = float(np.median(fine[quiet]))
+
+    # the quiet period's slip and boundary against the block fits at the same codes
+    slips = quiet_slips(p1_fall, pulses, plan["quiet"], plan["phase"])
+    fitted = fit_slip_ps(fits, lock["coarse"], fine[quiet])
+    figures["quiet_slip_ps"] = float(slips.mean())
+    figures["quiet_slip_error_ps"] = float(np.mean(slips - fitted))
+    if "period_coefficients_dco_deck" in fits:
+        deck = dict(fits, period_coefficients=fits["period_coefficients_dco_deck"])
+        figures["quiet_slip_error_dco_deck_ps"] = float(np.mean(
+            slips - fit_slip_ps(deck, lock["coarse"], fine[quiet])))
+    spice.log(f"quiet period: ring {slips.mean():+.3f} ps slow a cycle against {fitted.mean():+.3f} "
+              f"ps from the DCO fit at the same codes")
+
+    # Readings that no boundary explains leave the boundary's figures out, so their row fails
+    # while the others are still printed.
+    try:
+        boundary = boundary_from_readings(errors[quiet], readings[quiet], dither[quiet],
+                                          fits["dither_step_ps"], fits["taps_ps"])
+        figures["quiet_boundary_ps"] = boundary
+        figures["quiet_boundary_error_ps"] = boundary - lock["boundary_ps"]
+        spice.log(f"quiet period: boundary {boundary:.2f} ps against {lock['boundary_ps']:.2f} ps "
+                  f"from the TDC fit")
+    except ValueError as error:
+        spice.log(f"quiet period: no boundary from the readings ({error})")
 
     # take each response against the undisturbed mean
     phase = errors[plan["phase"]:plan["phase"] + PHASE_CYCLES] - reference_e
     frequency = errors[plan["frequency"]:last + 1] - reference_e
-    fine_after = float(fine[-1])
-    phase_right = phase_corrected(phase, PHASE_STEP_PS)
-    frequency_right = frequency_corrected(frequency, 1.0, fine_before, fine_after)
+    before, after = integrator[plan["frequency"]], integrator[last]
+    phase_right = phase_corrected(phase, lock["phase_step_ps"])
+    frequency_right = frequency_corrected(frequency, 1.0, before, after)
     spice.log(f"phase step: e moved {phase[0]:+.2f} ps and came back to {phase[-1]:+.2f} ps")
     spice.log(f"frequency step: e rose to {frequency.max():+.2f} ps and came back to "
-              f"{frequency[-1]:+.2f} ps, fine code {fine_before:.1f} to {fine_after:.0f}")
+              f"{frequency[-1]:+.2f} ps, integrator {before:.3f} to {after:.3f} codes")
+    figures["integrator_move_codes"] = after - before
     held = (figures["count_errors"] == 0 and states <= {"TRACK", "LOCKED"}
             and LOCK_LOW <= mean_reading <= LOCK_HIGH)
     figures["transistors_locked"] = int(held and phase_right and frequency_right)
     responses = {"phase": phase, "frequency": frequency, "e_before": reference_e,
-                 "fine_before": fine_before}
-    return figures, responses
+                 "errors": errors, "fine": fine, "integrator": integrator}
+    step = plan["phase"]
+    state = {"e_ps": float(errors[step]), "fine": int(fine[step]), "dither": int(dither[step]),
+             "integrator": int(round(integrator[step] * 2 ** model.INTEGRATOR_FRACTION)),
+             "e_lead_ps": float(errors[step - state_lead(plan)])}
+    return figures, responses, state
 
 
-def settling_run(ctx, model, fits):
-    """The model's settling run from preset codes with a phase error; its lock codes"""
+def gain_codes(fits):
+    """KI that gain normalisation sets from the counts at fine codes 16 and 112 of the DCO fit"""
     coarse = int(fits["coarse"])
-    lock_fine = fits["fine"] + ADVANCE_PS / fits["ps_per_code"]
-    mantissa, shift = model.gain_setting(fits, NDIV, LOOP_GAIN)
+    counts = [gain.window_count(1e12 / float(model.period_ps(fits, coarse, code)),
+                                gain.GAIN_CYCLES, FREF) for code in gain.GAIN_CODES]
+    target = gain.reset_gain_target()
+    try:
+        mantissa, shift = gain.ki_setting(target, NDIV, counts[0] - counts[1])
+    except gain.GainError as error:
+        raise spice.SimulationError(str(error)) from None
+    spice.log(f"gain counts {counts[0]} and {counts[1]} at band {coarse} (D {counts[0] - counts[1]}), "
+              f"GAIN_TARGET {target}: KI {mantissa}/2^{shift}")
+    return {"gain_target": target, "gain_difference": counts[0] - counts[1],
+            "ki_mantissa": mantissa, "ki_shift": shift}
+
+
+def settling_run(ctx, fits, codes):
+    """The model's settling run from preset codes with a phase error; its figures and the cycle
+    of its first pulse"""
+    coarse = int(fits["coarse"])
+    middle = float(fit_slip_ps(fits, coarse, 64))
+    lock_fine = 64 + (ADVANCE_PS - middle) / (float(fit_slip_ps(fits, coarse, 65)) - middle)
     scenario = {"ndiv": NDIV, "cycles": SETTLE_CYCLES, "start": "lock",
                 "e_start_ps": SETTLE_E_START_PS, "pullin": SETTLE_PULLIN,
+                "tdc_boundary_ps": fits["boundary_mid_ps"],
                 "codes": {"coarse": coarse, "fine": int(round(lock_fine + SETTLE_OFFSET_CODES)),
-                          "ki_mantissa": mantissa, "ki_shift": shift}}
+                          "ki_mantissa": codes["ki_mantissa"], "ki_shift": codes["ki_shift"],
+                          "trim": codes["trim"]}}
     table = model.run(ctx, fits, scenario, folder="model_settle")
     first = first_pulse_cycle(table)
-    codes = np.asarray(table["code"])[first:]
-    settled = measure.settled_index(codes, LOCK_LOW, LOCK_HIGH, DITHER_PERIOD)
+    readings = np.asarray(table["code"])[first:]
+    settled = measure.settled_index(readings, LOCK_LOW, LOCK_HIGH, DITHER_PERIOD)
     time = np.asarray(table["time_ns"])[first:]
-    figures = {"model_locked": int(table["locked"][-1] == 1 and settled < codes.size)}
-    if settled < codes.size:
+    figures = {"model_locked": int(table["locked"][-1] == 1 and settled < readings.size)}
+    if settled < readings.size:
         figures["settle_ns"] = time[settled] - time[0]
     fine = np.asarray(table["fine"])[-DITHER_PERIOD:]
     spice.log(f"model settling run: e from {table['e_ps'][first]:.1f} ps, settled after "
               f"{settled} cycles, fine code {scenario['codes']['fine']} to {fine.mean():.1f}")
-    lock = {"coarse": int(table["coarse"][-1]), "fine": int(round(fine.mean())),
-            "ki_mantissa": mantissa, "ki_shift": shift}
-    return figures, lock, int(table["cycle"][first])
+    return figures, int(table["cycle"][first])
 
 
 def first_pulse_cycle(table):
@@ -873,43 +1073,81 @@ def first_pulse_cycle(table):
     return states.index("INJ") + 1
 
 
-def model_steps(ctx, model, fits, lock, plan, lead, e_start_ps, frequency_step_ps):
-    """e of the model at each pulse after each step, from the same state as the transistor run
+def state_lead(plan):
+    """Pulses that the model runs before the phase step: a whole number of dither periods short
+    of the transistor run's, so the dither comes to the step at the same phase, and at least
+    three, so the FTL acts before the step as it does on transistors"""
+    lead = plan["phase"] % DITHER_PERIOD
+    return lead + DITHER_PERIOD if lead < 3 else lead
 
-    lock holds the transistor run's codes and the ring's measured error: the model runs the same
-    coarse, fine and KI, its ring detuned so that it runs as slow a cycle as the transistor ring
-    was measured to run at those codes, and meets the first pulse at the same e. lead is the
-    model's cycle of the first pulse. Both steps come in one run, as on transistors, so the
-    integrator carries the phase step's share into the frequency step.
+
+def model_scenario(fits, codes, state, plan, first, phase_size_ps, frequency_step_ps):
+    """The model's run of both steps from the transistor run's state at the phase step, first
+    being the model's cycle of its first pulse"""
+    step = first + state_lead(plan)
+    later = plan["frequency"] - plan["phase"]
+    return {"ndiv": NDIV, "cycles": step + plan["last"] - plan["phase"] + 2, "start": "lock",
+            "e_start_ps": state["e_lead_ps"], "pullin": LOCK_PULLIN,
+            "tdc_boundary_ps": fits["boundary_mid_ps"],
+            "codes": {"coarse": codes["coarse"], "fine": state["fine"], "trim": codes["trim"],
+                      "ki_mantissa": codes["ki_mantissa"], "ki_shift": codes["ki_shift"]},
+            "ftl_state": {"rise": step, "integrator": state["integrator"]},
+            "stimulus": [{"kind": "phase_step", "cycle": step, "size_ps": -phase_size_ps},
+                         {"kind": "frequency_step", "cycle": step + later - 1,
+                          "size_ps": -frequency_step_ps}]}
+
+
+def model_steps(ctx, fits, codes, state, plan, first_cycle, reference_e, phase_step_ps,
+                frequency_step_ps):
+    """e of the model at each pulse after each step, from the transistor run's state at the step
+
+    Only state is copied: the codes, the FTL's integrator with its fraction (loaded just after the
+    step's rise), the dither phase (by the number of pulses before the step) and e at the step.
+    The model's own pulses before the step leave e where its own fits put it, so a first run
+    measures that e and a second one moves the phase step by the difference. Both responses are
+    taken against the transistor run's quiet mean, from which the model starts. first_cycle is
+    the model's cycle of its first pulse, as the settling run, with as many writes, found it.
     """
-    detune = (lock["slow_ps"] - (NDIV * model.period_ps(fits, lock["coarse"], lock["fine"])
-                                 - model.TREF_PS)) / NDIV
-    codes = {key: lock[key] for key in ("coarse", "fine", "ki_mantissa", "ki_shift")}
-    scenario = {"ndiv": NDIV, "cycles": lead + plan["last"] + 2, "start": "lock",
-                "e_start_ps": e_start_ps, "pullin": LOCK_PULLIN, "codes": codes,
-                "detune_ps": detune,
-                "stimulus": [{"kind": "phase_step", "cycle": lead + plan["phase"],
-                              "size_ps": -PHASE_STEP_PS},
-                             {"kind": "frequency_step", "cycle": lead + plan["frequency"] - 1,
-                              "size_ps": -frequency_step_ps}]}
-    spice.log(f"model run in lock at coarse {codes['coarse']} fine {codes['fine']}, ring "
-              f"{lock['slow_ps']:.2f} ps slow a cycle (detune {detune:+.3f} ps a period)")
+    lead = state_lead(plan)
+    loaded = state["integrator"] / 2 ** model.INTEGRATOR_FRACTION
+    scenario = model_scenario(fits, codes, state, plan, first_cycle, phase_step_ps,
+                              frequency_step_ps)
+    table = model.run(ctx, fits, scenario, folder="model_probe")
+    first = first_pulse_cycle(table)
+    if int(table["cycle"][first]) != first_cycle:
+        raise spice.SimulationError(f"the model's first pulse came at cycle "
+                                    f"{table['cycle'][first]}, not {first_cycle}")
+    if abs(table["integrator"][first + lead] - loaded) > 1e-6:
+        raise spice.SimulationError(f"the model's integrator read {table['integrator'][first + lead]:.5f} "
+                                    f"codes at the step, not the {loaded:.5f} loaded")
+    shift = state["e_ps"] - float(table["e_ps"][first + lead])
+    scenario = model_scenario(fits, codes, state, plan, first_cycle, phase_step_ps + shift,
+                              frequency_step_ps)
+    spice.log(f"model run from the transistor run's state at the phase step: fine {state['fine']}, "
+              f"integrator {loaded:.4f}, dither "
+              f"{state['dither']}, e {state['e_ps']:+.2f} ps (its own pulses put e "
+              f"{-shift:+.2f} ps from there)")
     table = model.run(ctx, fits, scenario, folder="model_steps")
     first = first_pulse_cycle(table)
-    if int(table["cycle"][first]) != lead:
-        raise spice.SimulationError(f"the model's first pulse came at cycle "
-                                    f"{table['cycle'][first]}, not {lead}")
-    errors = np.asarray(table["e_ps"])[first:first + plan["last"] + 1]
-    if errors.size != plan["last"] + 1:
-        raise spice.SimulationError("the model's run in lock is too short")
-    spice.log("model pulse  e (ps)  reading  fine")
-    readings = np.asarray(table["code"])[first:first + plan["last"] + 1]
-    fine = np.asarray(table["fine"])[first:first + plan["last"] + 1]
-    for number, (error, reading, code) in enumerate(zip(errors, readings, fine)):
-        spice.log(f"{number:11d} {error:7.2f} {reading:8.0f} {code:5.0f}")
-    deviation = errors - errors[plan["quiet"]:plan["phase"]].mean()
-    return {"phase": deviation[plan["phase"]:plan["phase"] + PHASE_CYCLES],
-            "frequency": deviation[plan["frequency"]:plan["last"] + 1]}
+    count = plan["last"] - plan["phase"] + 1
+    errors = np.asarray(table["e_ps"])[first + lead:first + lead + count]
+    if errors.size != count:
+        raise spice.SimulationError("the model's run from the step is too short")
+    if abs(errors[0] - state["e_ps"]) > 0.05:
+        raise spice.SimulationError(f"the model met the step at e = {errors[0]:.2f} ps, not "
+                                    f"{state['e_ps']:.2f} ps")
+    if int(table["u"][first + lead]) != state["dither"]:
+        raise spice.SimulationError(f"the model's dither reached the step at {table['u'][first + lead]}, "
+                                    f"not {state['dither']}")
+    readings = np.asarray(table["code"])[first + lead:first + lead + count]
+    fine = np.asarray(table["fine"])[first + lead:first + lead + count]
+    integrator = np.asarray(table["integrator"])[first + lead:first + lead + count]
+    spice.log("model pulse  e (ps)  reading  fine  integrator")
+    for number, values in enumerate(zip(errors, readings, fine, integrator)):
+        spice.log(f"{number + plan['phase']:11d} {values[0]:7.2f} {values[1]:8.0f} "
+                  f"{values[2]:5.0f} {values[3]:11.3f}")
+    deviation = errors - reference_e
+    return {"phase": deviation[:PHASE_CYCLES], "frequency": deviation[PHASE_CYCLES:]}
 
 
 def stopped_on_step(ctx, stem):
@@ -918,41 +1156,98 @@ def stopped_on_step(ctx, stem):
     return path.exists() and spice.stopped_on_step(path.read_text(errors="replace"))
 
 
-def run_in_lock(ctx, model_lock, ps_per_code, plan, vvp, e_start_ps, step, figures):
+def refit_band(coefficients, coarse, fine, slip_ps, slope_ps):
+    """Period coefficients whose line at band coarse gives slip_ps a cycle at fine code fine and
+    slope_ps more a code, the other bands moved with it"""
+    coefficients = [float(value) for value in coefficients]
+    period = (model.TREF_PS + slip_ps) / NDIV
+    gain_ps = slope_ps / NDIV
+    coefficients[3] = gain_ps - coefficients[4] * coarse
+    coefficients[0] = (period - gain_ps * fine - coefficients[1] * coarse
+                       - coefficients[2] * coarse ** 2)
+    return coefficients
+
+
+def band_line(ctx, fits, codes, step, figures):
+    """Slip at a probe code and its slope a code at the lock band, from two settled free runs
+
+    The probe is the code where the DCO fit puts A(e*) of slip; the second run is NATURAL_APART
+    codes above it, or below it near the top of the range.
+    """
+    probe = int(np.clip(round(model.codes_for(fits, NDIV, ADVANCE_PS)[1]), 0, model.CODES - 1))
+    other = probe + NATURAL_APART if probe + NATURAL_APART < model.CODES else probe - NATURAL_APART
+    before = child_cpu()
+    try:
+        slip, drift = natural_slip(ctx, codes["coarse"], probe, codes["trim"], step)
+        other_slip, _ = natural_slip(ctx, codes["coarse"], other, codes["trim"], step)
+    finally:
+        figures["natural_cpu_s"] = figures.get("natural_cpu_s", 0.0) + child_cpu() - before
+    slope = (other_slip - slip) / (other - probe)
+    if not slope > 0:
+        raise spice.SimulationError(f"the ring does not slow with the fine code ({slope:.3f} ps a "
+                                    "code)")
+    figures["natural_drift_ps"] = drift
+    figures["ring_ps_per_code"] = slope
+    figures["dco_fit_slip_error_ps"] = float(fit_slip_ps(fits, codes["coarse"], probe)) - slip
+    return probe, slip, slope
+
+
+def lock_codes(ctx, fits, codes, step, figures):
+    """Fine code and start e of the run in lock, from the settled free runs of the ring
+
+    The integer code nearest A(e*) of slip on the line of the free runs is taken, and e starts
+    where the injection fit's A(e) equals the slip that code's rounding leaves, so the first pulse
+    meets the ring in balance. The model's DCO fit is refit at the band to the same line.
+    """
+    coarse = codes["coarse"]
+    probe, slip, slope = band_line(ctx, fits, codes, step, figures)
+    fine = probe + int(round((ADVANCE_PS - slip) / slope))
+    if not 0 <= fine < model.CODES:
+        raise spice.SimulationError(f"the lock lies at fine code {fine}")
+    left = slip + (fine - probe) * slope
+    refit = refit_band(fits["period_coefficients"], coarse, probe, slip, slope)
+    spice.log(f"free runs at band {coarse}: {slip:+.2f} ps slow a cycle at fine {probe}, "
+              f"{slope:.3f} ps a code; the DCO fit said {slip + figures['dco_fit_slip_error_ps']:+.2f} "
+              f"ps and {fits['ps_per_code']:.3f} ps a code")
+    parameters = (fits["slope"], fits["knee"], fits["centre"])
+    e_start, _ = model.setpoint_from_fit(parameters, fits["cut_ps"], target_ps=left)
+    spice.log(f"fine code {fine} ({fine - probe:+d} from the DCO fit's {probe}) leaves the ring "
+              f"{left:+.2f} ps slow a cycle, which A(e) takes up at e = {e_start:.2f} ps")
+    figures["fine_offset_codes"] = fine - probe
+    return dict(codes, fine=fine, slip_ps=left, e_start_ps=e_start, period_coefficients=refit)
+
+
+def run_in_lock(ctx, fits, codes, plan, vvp, step, figures):
     """Free ring, alignment and the transistor run in lock at one step cap
 
-    Returns the time of the first pulse, the core's prefix and the codes of the run with the
-    ring's error a cycle at them (slow_ps). The CPU seconds of every run in lock, stopped or not,
-    add up in figures["transistor_cpu_s"].
+    Returns the time of the first pulse, the core's prefix and the codes of the run. The CPU
+    seconds of every run, stopped or not, add up in figures.
     """
-    # move the fine code to where the ring, loaded as in lock, runs A(e*) slow a cycle
-    lock = dict(model_lock)
-    period = natural_period(ctx, lock["coarse"], lock["fine"], step)
-    slow_ps = (NDIV * period - TREF) * 1e12
-    fine = int(round(lock["fine"] + (ADVANCE_PS - slow_ps) / ps_per_code))
-    figures["fine_offset_codes"] = fine - lock["fine"]
-    lock = dict(lock, fine=fine, slow_ps=slow_ps + (fine - lock["fine"]) * ps_per_code)
+    lock = lock_codes(ctx, fits, codes, step, figures)
     write_preset(ctx, lock["coarse"], lock["fine"], LOCK_PULLIN, lock["ki_mantissa"],
-                 lock["ki_shift"])
-    spice.log(f"ring {slow_ps:.2f} ps slow a cycle; lock codes: coarse {lock['coarse']} fine "
-              f"{lock['fine']}, {ps_per_code:.2f} ps of e a code, "
+                 lock["ki_shift"], lock["trim"])
+    spice.log(f"lock codes: coarse {lock['coarse']} fine {lock['fine']} trim {lock['trim']}, "
               f"KI {lock['ki_mantissa']}/2^{lock['ki_shift']}, step cap {step}")
     first_rise = handover_time(ctx) + RISE_AFTER_SETUP
+    quiet = quiet_mode(ctx)
 
     # put the ring's edge at the first pulse, then run in lock with the two steps
-    delay, first_pulse = align(ctx, vvp, first_rise, e_start_ps, step)
+    before = child_cpu()
+    try:
+        delay, first_pulse = align(ctx, vvp, first_rise, lock["e_start_ps"], step, quiet)
+    finally:
+        figures["align_cpu_s"] = figures.get("align_cpu_s", 0.0) + child_cpu() - before
     start = first_rise + delay
     source_rise = start + TREF * (1 + np.arange(plan["last"] + 1))
-    frequency_step_ps = FREQUENCY_STEP_CODES * ps_per_code
-    ratio = frequency_step_ps * 1e-12 / TREF
-    phase_step = (source_rise[plan["phase"]] - 3e-9, PHASE_STEP_PS * 1e-12)
-    frequency_step = (source_rise[plan["frequency"] - 1] - PHASE_STEP_PS * 1e-12, ratio)
+    ratio = lock["frequency_step_ps"] * 1e-12 / TREF
+    phase_step = (source_rise[plan["phase"]] - 3e-9, lock["phase_step_ps"] * 1e-12)
+    frequency_step = (source_rise[plan["frequency"] - 1] - lock["phase_step_ps"] * 1e-12, ratio)
     stop = first_pulse + plan["last"] * TREF + 0.2e-9
     source = reference(start, phase_step, frequency_step)
-    deck, prefix = loop_deck(ctx, (), vvp, stop, step, source)
-    spice.log(f"transistor run in lock for {stop * 1e9:.1f} ns: phase step of {PHASE_STEP_PS} ps "
-              f"at pulse {plan['phase']}, frequency step of {frequency_step_ps:.2f} ps a cycle "
-              f"at pulse {plan['frequency']}")
+    deck, prefix = loop_deck(ctx, (), vvp, stop, step, source, quiet=quiet)
+    spice.log(f"transistor run in lock for {stop * 1e9:.1f} ns: phase step of "
+              f"{lock['phase_step_ps']:.2f} ps at pulse {plan['phase']}, frequency step of "
+              f"{lock['frequency_step_ps']:.2f} ps a cycle at pulse {plan['frequency']}")
     before = child_cpu()
     try:
         spice.run(ctx, deck, "loop", reruns=())
@@ -962,58 +1257,87 @@ def run_in_lock(ctx, model_lock, ps_per_code, plan, vvp, e_start_ps, step, figur
 
 
 def two_runs(ctx, args):
-    from ringinject import model
-
     figures = {}
+    again = args.analyse_only and not ctx.under_signoff
 
-    # fit the blocks, then settle the model, which gives the codes of the lock
-    fits = model.fit(ctx, NDIV)
+    # fit the blocks, then take the trim code and KI from the fits as the logic would set them
+    before = child_cpu()
+    if again:
+        fits = json.loads((ctx.run_dir / "fits.json").read_text())
+    else:
+        fits = model.fit(ctx, NDIV, boundary=True)
+    figures["fits_cpu_s"] = child_cpu() - before
     (ctx.run_dir / "fits.json").write_text(json.dumps(fits, indent=1))
     model.print_fits(fits)
-    settled, model_lock, lead = settling_run(ctx, model, fits)
-    figures.update(settled)
-    ps_per_code = fits["ps_per_code"]
-    e_start_ps = fits["setpoint_ps"]
+    trim, boundary = trim_from_fits(fits)
+    codes = dict(gain_codes(fits), coarse=int(fits["coarse"]), trim=trim, boundary_ps=boundary,
+                 phase_step_ps=max(PHASE_STEP_MIN_PS, PHASE_STEP_LSB * fits["lsb_ps"]),
+                 frequency_step_ps=FREQUENCY_STEP_CODES * fits["ps_per_code"])
+    spice.log(f"trim code {trim}: fitted boundary {boundary:.2f} ps against e* "
+              f"{fits['setpoint_ps']:.2f} ps ({fits['boundary_mid_ps']:.2f} ps at mid code)")
+    figures.update(trim_code=trim, fit_boundary_ps=boundary, ki=codes["ki_mantissa"] / 2 ** codes["ki_shift"],
+                   gain_target=codes["gain_target"])
 
     # Run the free ring, the alignment and the run in lock at one step cap. A run that stops on a
     # too-small time step starts all three again at a smaller cap, because the ring's period, and
     # so the edge that the first pulse meets, moves with the cap.
     plan = lock_schedule(LOCK_PULLIN)
     vvp = harness(ctx, ())
-    caps = (1.0,) + spice.RERUN_CAPS
+    caps = () if again else (1.0,) + spice.RERUN_CAPS
+    if again:
+        kept = json.loads((ctx.run_dir / "lock.json").read_text())
+        first_pulse, prefix, lock = kept["first_pulse"], kept["prefix"], kept["lock"]
+        figures.update(kept["figures"])
     for attempt, factor in enumerate(caps):
         step = f"{LOCK_STEP_PS * factor:.4g}p"
         try:
-            first_pulse, prefix, lock = run_in_lock(ctx, model_lock, ps_per_code, plan, vvp,
-                                                    e_start_ps, step, figures)
+            first_pulse, prefix, lock = run_in_lock(ctx, fits, codes, plan, vvp, step, figures)
             break
         except spice.SimulationError:
-            stem = next((name for name in ("natural", "align", "loop")
-                         if stopped_on_step(ctx, name)), None)
+            stems = sorted(path.stem for path in ctx.run_dir.glob("natural_f*.log")
+                           if "_stopped" not in path.stem) + ["align", "loop"]
+            stem = next((name for name in stems if stopped_on_step(ctx, name)), None)
             if stem is None or attempt == len(caps) - 1:
                 raise
             (ctx.run_dir / f"{stem}.log").rename(ctx.run_dir / f"{stem}_stopped{attempt + 1}.log")
             spice.log(f"{stem} stopped on a too-small time step; running the free ring, the "
                       f"alignment and the run in lock again at {LOCK_STEP_PS * caps[attempt + 1]:.3g} ps")
-    frequency_step_ps = FREQUENCY_STEP_CODES * ps_per_code
+    (ctx.run_dir / "lock.json").write_text(json.dumps(
+        {"first_pulse": first_pulse, "prefix": prefix, "lock": lock, "figures": figures}))
+
+    # refit the model's DCO at the band to the free runs, then settle the model from a phase error
+    fits = dict(fits, period_coefficients=lock["period_coefficients"],
+                period_coefficients_dco_deck=fits["period_coefficients"])
+    (ctx.run_dir / "fits_refit.json").write_text(json.dumps(fits, indent=1))
+    before = child_cpu()
+    settled, first_cycle = settling_run(ctx, fits, codes)
+    figures.update(settled)
+    model_cpu = child_cpu() - before
     step = max(spice.step_cap((ctx.run_dir / "loop.sp").read_text()))
     rows = read_log(ctx.run_dir / "ctrl_log.txt")
-    measured, responses = analyse_lock(ctx, prefix, rows, plan, first_pulse)
+    measured, responses, state = analyse_lock(ctx, prefix, rows, plan, first_pulse, fits, lock)
     figures.update(measured)
     figures["step_ps"] = step * 1e12
-    figures["frequency_step_ps"] = frequency_step_ps
+    figures["phase_step_ps"] = lock["phase_step_ps"]
+    figures["frequency_step_ps"] = lock["frequency_step_ps"]
     saved = {key: np.asarray(value).tolist() for key, value in responses.items()}
 
     # run the same steps from the same state in the model
-    predicted = model_steps(ctx, model, fits, lock, plan, lead, e_start_ps, frequency_step_ps)
+    before = child_cpu()
+    predicted = model_steps(ctx, fits, lock, state, plan, first_cycle, responses["e_before"],
+                            lock["phase_step_ps"], lock["frequency_step_ps"])
+    figures["model_cpu_s"] = model_cpu + child_cpu() - before
     saved.update({f"model_{key}": value.tolist() for key, value in predicted.items()})
-    phase_error = measure.step_error_pct(responses["phase"], predicted["phase"], PHASE_STEP_PS)
+    phase_error = measure.step_error_pct(responses["phase"], predicted["phase"],
+                                         lock["phase_step_ps"])
     frequency_error = measure.step_error_pct(responses["frequency"], predicted["frequency"],
-                                             frequency_step_ps)
+                                             lock["frequency_step_ps"])
     figures.update(phase_error_pct=phase_error, frequency_error_pct=frequency_error,
                    model_error_pct=max(phase_error, frequency_error),
                    locked=int(figures["model_locked"] and figures["transistors_locked"]))
     (ctx.run_dir / "responses.json").write_text(json.dumps(saved, indent=1))
+    figures["bench_cpu_s"] = sum(figures[name] for name in (
+        "fits_cpu_s", "natural_cpu_s", "align_cpu_s", "transistor_cpu_s", "model_cpu_s"))
     for name, value in figures.items():
         spice.figure(name, value)
     if args.plot:
@@ -1033,7 +1357,8 @@ def main(argv):
     parser.add_argument("--offset-codes", type=float, default=3.0)
     parser.add_argument("--plot", help="while designing: write a PNG of the transistor run")
     parser.add_argument("--analyse-only", action="store_true",
-                        help="while designing: measure the last run in the run folder again")
+                        help="while designing: measure the last transistor run in the run folder "
+                             "again, and run the model again")
     parser.add_argument("--multi", action="store_true",
                         help="multiphase injection, in the two runs only")
     args, rest = parser.parse_known_args(argv)

@@ -20,10 +20,10 @@ module loop_harness (
 );
 
   localparam logic [7:0] CONTROL = 8'h00;
-  // The set-up writes run on a 5 GHz bus clock of the harness's own, so that the transistor deck
+  // The set-up writes run on a 10 GHz bus clock of the harness's own, so that the transistor deck
   // does not spend a dozen reference cycles on them. The logic moves to the reference after the
   // start write, so the sequencer enters INJ on the first reference edge that follows.
-  localparam integer     SETUP_HALF_PS = 100;
+  localparam integer     SETUP_HALF_PS = 50;
 
   logic        setup_clk;
   logic        on_ref;
@@ -43,7 +43,13 @@ module loop_harness (
   logic [15:0] write_data [$];
   logic        cold_start;
   integer      log_file;
+  integer      ftl_file;
   time         edge_time;
+
+  // FTL state loaded on one reference rise, for a model run started from a transistor run's state
+  integer      state_rise;
+  integer      state_integrator;
+  integer      rises;
 
   ctrl dut (
     .clk     (clk_logic),
@@ -110,6 +116,18 @@ module loop_harness (
       line = line.substr(0, line.len() - 2);
     if (fields != 2)
       fail_preset(line_number, {"expected 'key value', got '", line, "'"});
+
+    // harness keys: no register write
+    if (key == "state_rise" || key == "state_integrator") begin
+      if (value < 0)
+        fail_preset(line_number, $sformatf("%s %0d is negative", key, value));
+      if (key == "state_rise")
+        state_rise = value;
+      else
+        state_integrator = value;
+      $display("loop_harness: %s %0d", key, value);
+      return;
+    end
 
     if (key == "coarse") begin
       address    = 8'h04;
@@ -209,7 +227,12 @@ module loop_harness (
     setup_clk = 1'b0;
     on_ref  = 1'b0;
     cold_start = 1'b1;
+    state_rise = -1;
+    state_integrator = -1;
+    rises = 0;
     read_preset();
+    if ((state_rise < 0) != (state_integrator < 0))
+      $fatal(1, "loop_harness: state_rise and state_integrator come together");
 
     // Pulse reset after every process is waiting, so the outputs are never unknown after time zero.
     rst_n = 1'b1;
@@ -239,19 +262,40 @@ module loop_harness (
     end
   end
 
-  // Log every reference cycle
+  // Log every reference cycle, and the FTL integrator and gain after the edge's update
   initial begin
     log_file = $fopen("ctrl_log.txt", "w");
     if (log_file == 0)
       $fatal(1, "loop_harness: cannot write ctrl_log.txt");
     $fdisplay(log_file, "time_ps state t k r2 f c locked count u d");
     $fflush(log_file);
+    ftl_file = $fopen("ftl_log.txt", "w");
+    if (ftl_file == 0)
+      $fatal(1, "loop_harness: cannot write ftl_log.txt");
+    $fdisplay(ftl_file, "time_ps integrator ki_mantissa ki_shift");
+    $fflush(ftl_file);
   end
 
-  // Sample 1 ps after the edge so that the new codes are logged.
+  always @(posedge \ref ) begin
+    #2;
+    $fdisplay(ftl_file, "%0d %0d %0d %0d", $time - 2, dut.integrator, dut.ki_mantissa_used,
+              dut.ki_shift_used);
+    $fflush(ftl_file);
+  end
+
+  // Sample 1 ps after the edge so that the new codes are logged. A model run started from a
+  // transistor run's state loads the FTL's integrator and code there first, on the rise counted
+  // from 0 as the log's rows are. The harness writes the filter's own registers, because no
+  // register of ctrl holds the integrator's fraction.
   always @(posedge \ref ) begin
     edge_time = $time;
     #1;
+    if (rises == state_rise) begin
+      dut.filter.integrator = 23'(state_integrator);
+      dut.filter.f          = 7'((state_integrator + (1 << 15)) >> 16);
+      $display("loop_harness: FTL state %0d loaded at %0t ps", state_integrator, $time);
+    end
+    rises = rises + 1;
     $fdisplay(log_file, "%0d %s %b %0d %0d %0d %0d %0d %0d %0d %0d", edge_time,
               state_name(dut.state), dut.tdc_word, dut.k, dut.r2, f, c, locked, dut.count, u, d);
     $fflush(log_file);

@@ -29,7 +29,6 @@ module model_harness (
   integer     edges;
   realtime    last_edge;
   realtime    period;
-  integer     ftl_file;
 
   loop_harness logic_side (
     .\ref    (\ref ),
@@ -55,21 +54,6 @@ module model_harness (
     edges  = 0;
     last_edge = 0;
     period = 250;
-  end
-
-  // Log the FTL integrator and gain every reference cycle, after the edge's update
-  initial begin
-    ftl_file = $fopen("ftl_log.txt", "w");
-    if (ftl_file == 0)
-      $fatal(1, "model_harness: cannot write ftl_log.txt");
-    $fdisplay(ftl_file, "time_ps integrator ki_mantissa ki_shift");
-  end
-
-  always @(posedge \ref ) begin
-    #2;
-    $fdisplay(ftl_file, "%0d %0d %0d %0d", $time - 2, logic_side.dut.integrator,
-              logic_side.dut.ki_mantissa_used, logic_side.dut.ki_shift_used);
-    $fflush(ftl_file);
   end
 
   // Release the divider on the start edge, which rises with every reference edge

@@ -82,6 +82,16 @@ SCAN_AIMS_PS = (-12.0, -7.5, -4.5, -1.5, 2.0, 8.0, 20.0)
 # TDC taps and code buffer
 TAP_STEP = "1p"
 
+# The boundary ladders run at the TDC bench's cap for ff at every corner: at its 2 ps a ladder
+# stopped on a too-small time step at tt, and the rerun and fresh start at 1.6 ps cost more
+# than the smaller cap.
+BOUNDARY_STEP = "1.6p"
+
+# Rising ladders (half span, step) about the fitted e*, then about the first bracket. The
+# untrimmed boundary has sat 1.1 ps below to 3.3 ps above e* over the corners.
+BOUNDARY_LADDER = (3.5, 0.5)
+BOUNDARY_NARROW = (0.3, 0.15)
+
 
 # ------------------------------------------------------------------ fits on transistors
 
@@ -404,14 +414,62 @@ def fit_tdc(ctx, fits, ndiv):
             "dither_span_cell_lsb": span}
 
 
-def fit(ctx, ndiv):
+def fit_tdc_boundary(ctx, fits, ndiv):
+    """Set-point boundary of the TDC at mid trim, in e, from rising ladders on the TDC bench's deck
+
+    The ladders hold the dither at the TDC bench's sweep code, so the boundary is moved to the
+    mean of the dither's eight steps by the fitted dither step.
+    """
+    tdc = load_bench("tdc")
+    sub = sub_context(ctx, "fit_boundary")
+    sub = dataclasses.replace(sub, extra={**sub.extra, "max_step": BOUNDARY_STEP})
+    dut = ["dco.sp", "tdc.sp"]
+    coarse, fine = codes_for(fits, ndiv)
+    codes = (coarse, int(np.clip(round(fine), 0, CODES - 1)), tdc.TRIM_MID)
+
+    # Run the free ring, then the idle run that places the ladders on its edges, and start both
+    # again where a ladder had to shrink the step cap, as the TDC bench does.
+    period, falls = tdc.free_run(sub, dut, codes[:2], "tune")
+    ladders = (BOUNDARY_LADDER, BOUNDARY_NARROW)
+    count = 2 + max(int(np.ceil(2 * half / step)) for half, step in ladders)
+    for attempt in range(len(spice.RERUN_CAPS) + 1):
+        idle, idle_period, latency = tdc.calibrate(sub, dut, codes, falls, period)
+        natural = tdc.predict_edges(idle, idle_period, count)
+        plan = dict(natural=natural, period=idle_period, latency=latency,
+                    windows=tdc.window_edges(natural, idle_period), cap=sub.extra["max_step"])
+        try:
+            found, _ = tdc.boundary_at(sub, dut, codes, plan, fits["setpoint_ps"], "boundary",
+                                       ladders)
+            break
+        except tdc.StepCapChanged as error:
+            spice.log(f"{error}, so the idle run and the ladders start again")
+    else:
+        raise spice.SimulationError("the step cap kept shrinking under the boundary ladders")
+    if found is None:
+        raise spice.SimulationError(f"no set-point boundary within {BOUNDARY_LADDER[0]} ps of "
+                                    f"{fits['setpoint_ps']:.2f} ps")
+    boundary = found - (tdc.DITHER_SWEEP - tdc.DITHER_TOP / 2) * fits["dither_step_cell_ps"]
+    spice.log(f"tdc boundary at c {coarse} f {codes[1]}, trim {tdc.TRIM_MID}: {found:.2f} ps at "
+              f"dither {tdc.DITHER_SWEEP}, {boundary:.2f} ps over the dither")
+    return {"boundary_mid_ps": float(boundary)}
+
+
+def trim_for(fits, target_ps):
+    """Trim code whose fitted boundary lies nearest target_ps, and that boundary"""
+    tdc = load_bench("tdc")
+    code = tdc.trim_code(fits["boundary_mid_ps"], fits["trim_step_ps"], target=target_ps)
+    return code, fits["boundary_mid_ps"] + (code - TRIM_MID) * fits["trim_step_ps"]
+
+
+def fit(ctx, ndiv, boundary=False):
     """Measure the blocks at ctx's corner for divide ratio ndiv; a dict of fitted numbers
 
     The DCO's period is fitted over all bands and at both fine ends about N = 13, 16 and 19.
     A(e) comes from the injection bench's runs at the codes for ndiv and is fitted with the
     oscillator's own pulse. The TDC LSB is the mean tap step at the band for ndiv. The set-point
     is the e where A(e) is ADVANCE_TARGET_PS, the trim's target, and the dither and trim steps
-    are those of the start-delay DAC cells at that band.
+    are those of the start-delay DAC cells at that band. With boundary the TDC's untrimmed
+    set-point boundary is read on the ring too (boundary_mid_ps).
     """
     fits = {"corner": ctx.corner, "vdd": ctx.vdd, "temp": ctx.temp, "ndiv": int(ndiv)}
     fits.update(fit_dco(ctx))
@@ -425,6 +483,8 @@ def fit(ctx, ndiv):
                                           - period_ps(fits, coarse, fine - 0.5))),
                 dither_step_ps=fits["dither_step_cell_ps"], trim_step_ps=fits["trim_step_cell_ps"],
                 logic_delay_ps=1.0)
+    if boundary:
+        fits.update(fit_tdc_boundary(ctx, fits, ndiv))
     return fits
 
 
@@ -589,6 +649,12 @@ def preset_lines(fits, scenario):
                   f"pullin {scenario.get('pullin', 2)}",
                   f"ki_mantissa {codes['ki_mantissa']}", f"ki_shift {codes['ki_shift']}",
                   f"setpoint {SETPOINT_CODE}"]
+        if "trim" in codes:
+            lines.append(f"trim {codes['trim']}")
+        state = scenario.get("ftl_state")
+        if state:
+            lines += [f"state_rise {int(state['rise'])}",
+                      f"state_integrator {int(state['integrator'])}"]
     return "\n".join(lines) + "\n"
 
 
@@ -611,7 +677,8 @@ def deck_text(ctx, fits, scenario, osdi, vvp, cycles):
         "cut": fits["cut_ps"], "cut_width": CUT_WIDTH_PS, "pulse_area": PULSE_AREA_PS,
         "sample_area": SAMPLE_AREA_PS,
         "taps": " ".join(f"tap{index}={value:.4f}" for index, value in enumerate(fits["taps_ps"])),
-        "boundary": fits["setpoint_ps"] - 3.5 * fits["dither_step_ps"],
+        "boundary": scenario.get("tdc_boundary_ps", fits["setpoint_ps"])
+        - 3.5 * fits["dither_step_ps"],
         "dither_step": fits["dither_step_ps"], "trim_step": fits["trim_step_ps"],
         "lead": LEAD_PS, "code_edge": CODE_EDGE, "step": STEP, "stop": f"{stop:.1f}p",
         **wave_parts, **source_timing(fits),
@@ -735,6 +802,11 @@ def run(ctx, fits, scenario, folder=None):
                 (default the fitted set-point), with codes = {coarse, fine, ki_mantissa,
                 ki_shift} written through the harness's preset path and pullin pulses before
                 the divider restarts (default 2)
+                codes may hold trim, the TDC trim code, written as the other presets are
+      ftl_state  None, or {"rise": k, "integrator": value}: the FTL's integrator (16 fraction
+                bits) and the code that it rounds to are loaded just after reference rise k
+      tdc_boundary_ps  the TDC's set-point boundary over the dither at mid trim, in e (default
+                the fitted set-point, where the trim puts it)
       stop_at_lock  end the run where lock is first asserted (default False)
       stimulus  None, or {"kind": ..., "cycle": k, ...} with kind
                 "phase_step"      size_ps: every reference edge from cycle k on is later by size

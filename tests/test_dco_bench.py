@@ -166,8 +166,9 @@ def test_band_search_against_every_band():
 
 # gain arithmetic
 
-def test_gain_trim_of_known_counts():
-    print("checking mantissa and shift")
+def test_gain_trim_of_known_counts(monkeypatch):
+    print("checking mantissa and shift at GAIN_TARGET 1050")
+    monkeypatch.setattr(dco, "GAIN_TARGET", 1050)
     # quotient (1050 16 << 4) // 55 = 4887, and round(4887 / 256) = 19
     assert dco.gain_trim(1551, 1496, 16) == (55, 19, 8)
     assert dco.gain_trim(1600, 1490, 16) == (110, 19, 9)
@@ -187,8 +188,9 @@ def test_gain_trim_rejects_a_fine_code_without_gain():
         dco.gain_trim(1490, 1500, 16)
 
 
-def test_normalised_gain_of_a_known_gain():
-    print("checking kfine_norm")
+def test_normalised_gain_of_a_known_gain(monkeypatch):
+    print("checking kfine_norm at GAIN_TARGET 1050")
+    monkeypatch.setattr(dco, "GAIN_TARGET", 1050)
     # D_local = Kfine Tref 9216 = 55 counts at 1.4919 MHz a code
     local_hz = 55 / (4e-9 * 9216)
     assert dco.normalised_gain(local_hz, 22, 8, 16) == pytest.approx(55 * 22 / 256 / (1050 / 256), rel=1e-9)

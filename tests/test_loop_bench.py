@@ -161,7 +161,7 @@ def test_pulse_rows_pair_each_pulse_with_its_rise():
 # settings and schedule
 
 def test_ki_setting_holds_the_loop_gain():
-    print("KI for g = 0.036 at 1.39 ps a code and g = 0.09")
+    print("KI of the full run for g = 0.036 at 1.39 ps a code and g = 0.09")
     mantissa, shift = loop.ki_setting(0.036, 1.39)
     assert mantissa / 2 ** shift == pytest.approx(0.036 * 4.0 / 1.39, rel=0.02)
     assert loop.ki_setting(0.09, 1.39) == (17, 6)
@@ -173,8 +173,30 @@ def test_lock_schedule_keeps_the_quiet_period_whole():
     plan = loop.lock_schedule(0)
     assert plan["quiet"] == 4
     assert plan["phase"] - plan["quiet"] == loop.DITHER_PERIOD
-    assert plan["frequency"] - plan["phase"] == loop.PHASE_CYCLES
-    assert plan["last"] - plan["frequency"] + 1 == loop.FREQUENCY_CYCLES
+    assert plan["frequency"] - plan["phase"] == loop.PHASE_CYCLES == 5
+    assert plan["last"] - plan["frequency"] + 1 == loop.FREQUENCY_CYCLES == 12
+
+
+def test_model_starts_a_whole_number_of_dither_periods_short():
+    print("the model's pulses before the step keep the dither's phase and let the FTL act")
+    assert loop.state_lead(loop.lock_schedule(0)) == 4
+    for phase in range(8, 30):
+        lead = loop.state_lead({"phase": phase})
+        assert (phase - lead) % loop.DITHER_PERIOD == 0 and 3 <= lead < 11
+
+
+def test_model_scenario_places_the_state_and_the_steps():
+    plan = loop.lock_schedule(0)
+    fits = {"boundary_mid_ps": -2.5}
+    codes = {"coarse": 17, "trim": 30, "ki_mantissa": 22, "ki_shift": 8}
+    state = {"fine": 88, "integrator": 88 * 65536 + 1234, "e_lead_ps": -3.2}
+    scenario = loop.model_scenario(fits, codes, state, plan, 3, 12.0, 8.4)
+    assert scenario["ftl_state"] == {"rise": 7, "integrator": 88 * 65536 + 1234}
+    phase, frequency = scenario["stimulus"]
+    assert (phase["cycle"], phase["size_ps"]) == (7, -12.0)
+    assert (frequency["cycle"], frequency["size_ps"]) == (7 + 5 - 1, -8.4)
+    assert scenario["cycles"] == 7 + 16 + 2
+    assert scenario["codes"]["trim"] == 30 and scenario["tdc_boundary_ps"] == -2.5
 
 
 def test_handover_counts_every_write(tmp_path):
@@ -183,52 +205,226 @@ def test_handover_counts_every_write(tmp_path):
         corner = "ss"
 
     print("seven preset lines and two more writes")
-    loop.write_preset(Context, 18, 50, 0, 13, 7)
+    loop.write_preset(Context, 18, 50, 0, 13, 7, 26)
     assert "trim 26" in (tmp_path / "preset.txt").read_text()
-    assert loop.handover_time(Context) == pytest.approx(0.2e-9 * (4 + 2 * 9))
+    assert loop.handover_time(Context) == pytest.approx(0.1e-9 * (4 + 2 * 9))
 
 
-def test_multiphase_preset_sets_the_mode_and_its_trim(tmp_path):
+def test_multiphase_preset_sets_the_mode(tmp_path):
     class Context:
         run_dir = tmp_path
         corner = "tt"
         extra = {"injection_mode": 1}
 
-    print("a multiphase preset: eight lines, the mode and the lower trim code")
-    loop.write_preset(Context, 17, 89, 0, 22, 8)
+    print("a multiphase preset: eight lines, the trim and the mode")
+    loop.write_preset(Context, 17, 89, 0, 22, 8, 10)
     lines = (tmp_path / "preset.txt").read_text().splitlines()
-    assert lines[-2:] == [f"trim {loop.TRIM_CODES_MULTI['tt']}", "mode 1"]
-    assert loop.TRIM_CODES_MULTI["tt"] < loop.TRIM_CODES["tt"]
-    assert loop.handover_time(Context) == pytest.approx(0.2e-9 * (4 + 2 * 10))
+    assert lines[-2:] == ["trim 10", "mode 1"]
+    assert loop.handover_time(Context) == pytest.approx(0.1e-9 * (4 + 2 * 10))
 
     # the default mode writes no mode line
     Context.extra = {}
-    loop.write_preset(Context, 17, 89, 0, 22, 8)
+    loop.write_preset(Context, 17, 89, 0, 22, 8, 31)
     assert "mode" not in (tmp_path / "preset.txt").read_text()
 
 
-def test_multiphase_trim_code_exists_at_tt_only():
-    class Context:
-        corner = "ss"
-        extra = {"injection_mode": 1}
+FITS = {"boundary_mid_ps": -2.9, "trim_step_ps": 0.44, "setpoint_ps": -3.4}
 
-    print("multiphase runs at tt only, so ss has no trim code")
+
+def test_trim_code_comes_from_the_fitted_boundary():
+    print("a boundary 0.5 ps above e* at mid code takes one step down")
+    code, boundary = loop.trim_from_fits(FITS)
+    assert code == 31
+    assert boundary == pytest.approx(-2.9 - 0.44)
+    print("a boundary 2 ps below takes five steps up")
+    code, boundary = loop.trim_from_fits(dict(FITS, boundary_mid_ps=-5.4))
+    assert code == 37
+    assert boundary == pytest.approx(-5.4 + 5 * 0.44)
+
+
+def test_multiphase_trim_follows_its_own_set_point():
+    print("the multiphase e* of -12.4 ps lies 21 steps below the single-node code")
+    single, _ = loop.trim_from_fits(dict(FITS, boundary_mid_ps=-3.4))
+    multi, boundary = loop.trim_from_fits(dict(FITS, boundary_mid_ps=-3.4, setpoint_ps=-12.4))
+    assert (single, multi) == (32, 32 - 20)
+    assert abs(boundary + 12.4) <= 0.22
+
+
+def test_trim_code_refuses_a_missing_fit():
+    with pytest.raises(KeyError):
+        loop.trim_from_fits({"trim_step_ps": 0.44, "setpoint_ps": -3.4})
+    with pytest.raises(ValueError):
+        loop.trim_from_fits(dict(FITS, trim_step_ps=0.0))
+
+
+def linear_fits(base_ps=250.0, slope_ps=0.088, coarse=17):
+    """A DCO fit whose period is base + slope (f - 64) at every band"""
+    return {"coarse": coarse, "period_coefficients": [base_ps - 64 * slope_ps, 0.0, 0.0, slope_ps,
+                                                      0.0, 0.0]}
+
+
+def test_gain_codes_count_as_the_logic(monkeypatch):
+    print("counts over 96 reference cycles at fine codes 16 and 112, GAIN_TARGET 1050")
+    monkeypatch.setattr(loop.gain, "reset_gain_target", lambda: 1050)
+    fits = linear_fits()
+    codes = loop.gain_codes(fits)
+    counts = [int(96 * 4000 / (250 + 0.088 * (code - 64))) for code in (16, 112)]
+    assert codes["gain_difference"] == counts[0] - counts[1]
+    assert (codes["ki_mantissa"], codes["ki_shift"]) == loop.gain.ki_setting(1050, 16,
+                                                                             counts[0] - counts[1])
+    print("twice the fine gain halves KI")
+    double = loop.gain_codes(linear_fits(slope_ps=0.176))
+    assert double["ki_mantissa"] / 2 ** double["ki_shift"] == pytest.approx(
+        codes["ki_mantissa"] / 2 ** codes["ki_shift"] / 2, rel=0.07)
+
+
+def test_gain_codes_refuse_a_fine_code_without_gain(monkeypatch):
+    monkeypatch.setattr(loop.gain, "reset_gain_target", lambda: 1050)
     with pytest.raises(loop.spice.SimulationError):
-        loop.trim_code(Context)
+        loop.gain_codes(linear_fits(slope_ps=-0.088))
 
 
-def test_trim_code_of_an_unknown_corner_fails():
-    class Context:
-        corner = "slow_cold"
+def test_quiet_core_keeps_the_idle_line_as_loads():
+    print("the quiet core has no multiphase line, only its first stage and injector drains")
+    text = loop.quiet_core_text()
+    lines = text.splitlines()
+    assert lines[0].startswith(".subckt ringinject_quiet vdd vss ref")
+    assert not any(line.startswith("Xmulti ") for line in lines)
+    assert sum(line.startswith("Xmulti_inj") and line.endswith("multi_nmos") for line in lines) == 4
+    assert any(line.startswith("Xmulti_start ") and " ref " in line for line in lines)
+    assert lines[-1] == ".ends"
+    full = loop.core_lines()
+    assert len([line for line in lines if line.startswith("X")]) == len(
+        [line for line in full if line.startswith("X")]) - 1 + 5
 
-    print("a corner without a trim code must fail")
-    with pytest.raises(loop.spice.SimulationError):
-        loop.trim_code(Context)
+
+# measurements of the run in lock
+
+def test_edge_slip_of_a_known_period():
+    print("a 250.3 ps ring is 4.8 ps slow a reference cycle at N = 16, a 249.7 ps one 4.8 fast")
+    falls = 1e-9 + np.arange(40) * 250.3e-12
+    assert loop.edge_slip_ps(falls, 2e-9, 10e-9) == pytest.approx(4.8, abs=1e-6)
+    fast = 1e-9 + np.arange(40) * 249.7e-12
+    assert loop.edge_slip_ps(fast, 2e-9, 10e-9) == pytest.approx(-4.8, abs=1e-6)
+    print("half the divide ratio against half the reference period")
+    assert loop.edge_slip_ps(falls, 2e-9, 10e-9, ndiv=8, reference=2e-9) == pytest.approx(2.4,
+                                                                                         abs=1e-6)
+
+
+def test_edge_slip_takes_only_the_window():
+    print("edges outside the window, here a pulse's shift, do not move the slip")
+    falls = 1e-9 + np.arange(40) * 250.3e-12
+    falls[falls > 6e-9] += 3e-12
+    assert loop.edge_slip_ps(falls, 1.5e-9, 5.9e-9) == pytest.approx(4.8, abs=1e-6)
+    assert loop.edge_slip_ps(falls, 6.1e-9, 10e-9) == pytest.approx(4.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("falls", [np.array([1e-9, 1.25e-9, np.nan, 1.75e-9, 2e-9]),
+                                   np.array([1e-9, 1.5e-9, 1.25e-9, 1.75e-9, 2e-9]),
+                                   np.array([1e-9, 1.25e-9, 1.5e-9])],
+                         ids=["NaN", "out of order", "too few"])
+def test_edge_slip_refuses_garbled_edges(falls):
+    with pytest.raises(ValueError):
+        loop.edge_slip_ps(falls, 0.0, 3e-9)
+
+
+def test_quiet_slips_a_cycle_each():
+    print("two cycles of 250.3 ps, then one of 249.9 ps, between pulses 4 ns apart")
+    periods = [250.3e-12] * 32 + [249.9e-12] * 16
+    falls = 0.1e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    pulses = 0.05e-9 + np.arange(4) * 4e-9
+    slips = loop.quiet_slips(falls, pulses, 0, 3)
+    assert slips == pytest.approx([4.8, 4.8, -1.6], abs=0.02)
+
+
+def dithered_readings(boundary_ps, errors, step=0.47, taps=None):
+    """Readings that the model's TDC gives: k taps below e less the dither's delay"""
+    taps = np.arange(-1, 7) * 3.3 if taps is None else taps
+    dither = np.array([0, 4, 2, 6, 1, 5, 3, 7])[:len(errors)]
+    held = np.asarray(errors) - dither * step
+    base = boundary_ps - 3.5 * step
+    readings = np.array([np.sum(value - base > taps) for value in held])
+    return readings, dither
+
+
+TAPS = np.arange(-1, 7) * 3.3
+
+
+def test_boundary_read_back_from_dithered_readings():
+    print("a boundary at -3.0 ps read from eight readings with e near it")
+    errors = -3.0 + np.array([0.3, -0.2, 0.1, 0.4, -0.3, 0.2, 0.0, -0.1])
+    readings, dither = dithered_readings(-3.0, errors)
+    assert set(readings) == {1, 2}
+    found = loop.boundary_from_readings(errors, readings, dither, 0.47, TAPS)
+    assert found == pytest.approx(-3.0, abs=0.3)
+    print("a boundary 1 ps lower reads 1 ps lower")
+    readings, dither = dithered_readings(-4.0, errors)
+    assert loop.boundary_from_readings(errors, readings, dither, 0.47, TAPS) == pytest.approx(
+        -4.0, abs=0.3)
+
+
+def test_boundary_reads_from_upper_codes_too():
+    print("e held 4 ps above the boundary reads codes 2 and 3, and still finds it")
+    errors = 1.0 + np.array([0.3, -0.2, 0.1, 0.4, -0.3, 0.2, 0.0, -0.1])
+    readings, dither = dithered_readings(-3.0, errors)
+    assert set(readings) <= {2, 3} and 3 in readings
+    assert loop.boundary_from_readings(errors, readings, dither, 0.47, TAPS) == pytest.approx(
+        -3.0, abs=0.4)
+
+
+def test_boundary_does_not_depend_on_the_order():
+    errors = -3.0 + np.array([0.3, -0.2, 0.1, 0.4, -0.3, 0.2, 0.0, -0.1])
+    readings, dither = dithered_readings(-3.0, errors)
+    forward = loop.boundary_from_readings(errors, readings, dither, 0.47, TAPS)
+    backward = loop.boundary_from_readings(errors[::-1], readings[::-1], dither[::-1], 0.47, TAPS)
+    assert forward == pytest.approx(backward)
+
+
+def test_boundary_catches_a_wrong_dither_step_and_sign():
+    print("e 1 ps above the boundary: twice the dither step, or the dither taken the wrong way, "
+          "moves the answer")
+    errors = -2.0 + np.array([0.1, -0.1, 0.05, 0.1, -0.05, 0.0, 0.05, -0.1])
+    readings, dither = dithered_readings(-3.0, errors)
+    right = loop.boundary_from_readings(errors, readings, dither, 0.47, TAPS)
+    assert right == pytest.approx(-3.0, abs=0.3)
+    for step, codes in ((0.94, dither), (0.47, 7 - dither)):
+        try:
+            wrong = loop.boundary_from_readings(errors, readings, codes, step, TAPS)
+        except ValueError:
+            continue
+        assert abs(wrong - right) > 0.6
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "reading 9", "dither 8", "all zero",
+                                    "taps falling", "no step"])
+def test_boundary_refuses_garbled_input(change):
+    errors = -3.0 + np.array([0.3, -0.2, 0.1, 0.4, -0.3, 0.2, 0.0, -0.1])
+    readings, dither = dithered_readings(-3.0, errors)
+    taps, step = TAPS, 0.47
+    if change == "short":
+        readings = readings[:-1]
+    elif change == "nan":
+        errors = errors.copy()
+        errors[2] = np.nan
+    elif change == "reading 9":
+        readings = readings.copy()
+        readings[0] = 9
+    elif change == "dither 8":
+        dither = dither.copy()
+        dither[0] = 8
+    elif change == "all zero":
+        readings = np.zeros(8, dtype=int)
+    elif change == "taps falling":
+        taps = TAPS[::-1]
+    elif change == "no step":
+        step = 0.0
+    with pytest.raises(ValueError):
+        loop.boundary_from_readings(errors, readings, dither, step, taps)
 
 
 # signs of the corrections
 
-@pytest.mark.parametrize("step", [6.0, -6.0], ids=["towards slow", "towards fast"])
+@pytest.mark.parametrize("step", [12.0, -12.0], ids=["towards slow", "towards fast"])
 def test_phase_correction_follows_the_step(step):
     decay = np.array([1.0, 0.55, 0.3, 0.17, 0.09])
     assert loop.phase_corrected(step * decay, step)
@@ -236,11 +432,43 @@ def test_phase_correction_follows_the_step(step):
     assert not loop.phase_corrected(step * np.ones(5), step)
 
 
-def test_frequency_correction_needs_the_fine_code_to_move():
-    response = np.array([4.2, 7.0, 8.5, 9.0, 8.8, 8.2, 7.5, 6.6, 5.8, 5.1])
-    assert loop.frequency_corrected(response, 1.0, 50.0, 48.0)
-    assert not loop.frequency_corrected(response, 1.0, 50.0, 50.0)
-    assert not loop.frequency_corrected(response, 1.0, 50.0, 52.0)
-    assert not loop.frequency_corrected(-response, 1.0, 50.0, 48.0)
-    assert not loop.frequency_corrected(np.sort(response), 1.0, 50.0, 48.0)
-    assert loop.frequency_corrected(-response, -1.0, 50.0, 52.0)
+RESPONSE = np.array([8.4, 11.0, 12.2, 11.8, 10.5, 8.9, 7.2, 5.8, 4.5, 3.6, 2.9, 2.4])
+
+
+def test_frequency_correction_needs_the_integrator_to_move():
+    print("the integrator must move half a code towards a faster ring")
+    assert loop.frequency_corrected(RESPONSE, 1.0, 88.2, 87.7)
+    assert loop.frequency_corrected(RESPONSE, 1.0, 88.2, 84.0)
+    assert not loop.frequency_corrected(RESPONSE, 1.0, 88.2, 87.8)
+    assert not loop.frequency_corrected(RESPONSE, 1.0, 88.2, 88.2)
+    assert not loop.frequency_corrected(RESPONSE, 1.0, 88.2, 89.0)
+    print("the other sign: a fast step needs a higher code")
+    assert loop.frequency_corrected(-RESPONSE, -1.0, 88.2, 88.7)
+    assert not loop.frequency_corrected(-RESPONSE, -1.0, 88.2, 87.7)
+
+
+def test_frequency_correction_needs_e_to_turn_back():
+    print("e must end half a picosecond below its peak, whichever cycle holds the peak")
+    assert not loop.frequency_corrected(np.sort(RESPONSE), 1.0, 88.2, 87.0)
+    flat = np.concatenate([RESPONSE[:3], [12.0] * 9])
+    assert not loop.frequency_corrected(flat, 1.0, 88.2, 87.0)
+    assert loop.frequency_corrected(np.concatenate([[12.2], RESPONSE[1:]]), 1.0, 88.2, 87.0)
+    assert loop.frequency_corrected(np.concatenate([RESPONSE[:-1], [11.7]]), 1.0, 88.2, 87.0)
+    assert not loop.frequency_corrected(np.concatenate([RESPONSE[:-1], [11.8]]), 1.0, 88.2, 87.0)
+    assert not loop.frequency_corrected(-RESPONSE, 1.0, 88.2, 87.0)
+
+
+def test_frequency_correction_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        loop.frequency_corrected(np.array([4.0]), 1.0, 88.2, 87.0)
+    with pytest.raises(ValueError):
+        loop.frequency_corrected(np.array([4.0, np.nan, 3.0]), 1.0, 88.2, 87.0)
+    with pytest.raises(ValueError):
+        loop.frequency_corrected(RESPONSE, 1.0, float("nan"), 87.0)
+
+
+def test_fit_slip_at_the_codes():
+    print("the fit's slip a cycle at one code and at a run of codes, N = 16")
+    fits = linear_fits()
+    assert loop.fit_slip_ps(fits, 17, 64) == pytest.approx(0.0, abs=1e-9)
+    assert loop.fit_slip_ps(fits, 17, [64, 65, 63]) == pytest.approx([0.0, 1.408, -1.408])
