@@ -918,6 +918,16 @@ def quiet_slips(falls, pulses, first, stop):
     return np.array(slips)
 
 
+def fit_code(fits, coarse, slip_ps):
+    """Fine code, a real number, at which the DCO fit's ring runs slip_ps slow a cycle at band
+    coarse, the fitted period being linear in the fine code"""
+    middle = float(fit_slip_ps(fits, coarse, 64))
+    slope = float(fit_slip_ps(fits, coarse, 65)) - middle
+    if not slope > 0:
+        raise spice.SimulationError(f"the DCO fit does not slow with the fine code at band {coarse}")
+    return 64 + (slip_ps - middle) / slope
+
+
 def fit_slip_ps(fits, coarse, fine):
     """Slip a reference cycle that the DCO fit gives at the codes"""
     fine = np.asarray(fine, dtype=float)
@@ -1043,8 +1053,7 @@ def settling_run(ctx, fits, codes):
     """The model's settling run from preset codes with a phase error; its figures and the cycle
     of its first pulse"""
     coarse = int(fits["coarse"])
-    middle = float(fit_slip_ps(fits, coarse, 64))
-    lock_fine = 64 + (ADVANCE_PS - middle) / (float(fit_slip_ps(fits, coarse, 65)) - middle)
+    lock_fine = fit_code(fits, coarse, ADVANCE_PS)
     scenario = {"ndiv": NDIV, "cycles": SETTLE_CYCLES, "start": "lock",
                 "e_start_ps": SETTLE_E_START_PS, "pullin": SETTLE_PULLIN,
                 "tdc_boundary_ps": fits["boundary_mid_ps"],
@@ -1174,7 +1183,7 @@ def band_line(ctx, fits, codes, step, figures):
     The probe is the code where the DCO fit puts A(e*) of slip; the second run is NATURAL_APART
     codes above it, or below it near the top of the range.
     """
-    probe = int(np.clip(round(model.codes_for(fits, NDIV, ADVANCE_PS)[1]), 0, model.CODES - 1))
+    probe = int(np.clip(round(fit_code(fits, codes["coarse"], ADVANCE_PS)), 0, model.CODES - 1))
     other = probe + NATURAL_APART if probe + NATURAL_APART < model.CODES else probe - NATURAL_APART
     before = child_cpu()
     try:

@@ -472,3 +472,22 @@ def test_fit_slip_at_the_codes():
     fits = linear_fits()
     assert loop.fit_slip_ps(fits, 17, 64) == pytest.approx(0.0, abs=1e-9)
     assert loop.fit_slip_ps(fits, 17, [64, 65, 63]) == pytest.approx([0.0, 1.408, -1.408])
+
+
+def test_fit_code_on_the_band():
+    print("the code for 4.5 ps of slip lies 4.5 / 1.408 codes above the code for none")
+    fits = linear_fits()
+    assert loop.fit_code(fits, 17, 0.0) == pytest.approx(64.0)
+    assert loop.fit_code(fits, 17, 4.5) == pytest.approx(64 + 4.5 / 1.408)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.fit_code(linear_fits(slope_ps=-0.088), 17, 4.5)
+
+
+def test_refit_band_puts_the_line_through_the_free_runs():
+    print("a band refit to -2.2 ps at code 84 and 1.413 ps a code")
+    fits = {"period_coefficients": [242.9, 5.62, -0.01, 0.0878, 0.0001, 0.0]}
+    refit = dict(fits, period_coefficients=loop.refit_band(fits["period_coefficients"], 17, 84,
+                                                           -2.2, 1.413))
+    assert loop.fit_slip_ps(refit, 17, [84, 89, 100]) == pytest.approx([-2.2, -2.2 + 5 * 1.413,
+                                                                        -2.2 + 16 * 1.413])
+    assert refit["period_coefficients"][1:3] == fits["period_coefficients"][1:3]
