@@ -121,14 +121,14 @@ FREQUENCY_CYCLES = 12
 
 # The fine code of the run in lock comes from the settled period of the ring at constant codes,
 # with every load of the core on it, the reference running and the divider released, but no
-# logic and no injection. The DCO bench's deck with its stand-in loads ran the ring 0.40 ps a
-# period (6.4 ps a reference cycle) slower than the core at the same codes at tt, so neither it
-# nor the model's DCO fit, which runs on it, can place the code. Two free runs 16 codes apart
-# give the line of slip against the fine code at the band, and the model's period at the band is
-# refit to that line. The slip is read over the last 2.5 ns of each free run.
-NATURAL_STOP = 9e-9
-NATURAL_SPAN = 2.5e-9
-NATURAL_APART = 16
+# logic and no injection. The DCO bench's deck with its stand-in loads ran the ring 6 to 17 ps a
+# reference cycle slower than the core at the same codes, so neither it nor the model's DCO fit,
+# which runs on it, can place the code. The free run is made where the DCO fit puts A(e*) of
+# slip, the fit's gain a code carries it to the lock code, and the model's period at the band is
+# moved by the fit's miss there. The slip is read over the last 2 ns of the free run, and its
+# drift against the 2 ns before is printed.
+NATURAL_STOP = 6e-9
+NATURAL_SPAN = 2e-9
 
 # The ring's slip in the quiet period is read from its edges between pulses, clear of the pulse
 # and of the next code change.
@@ -411,9 +411,10 @@ def natural_slip(ctx, coarse, fine, trim, step):
     waves = spice.read_raw(ctx.run_dir / "free.raw")
     falls = measure.crossings(waves["time"], waves[f"v({prefix}p1)"], ctx.vdd / 2, "fall")
     slip = edge_slip_ps(falls, NATURAL_STOP - NATURAL_SPAN, NATURAL_STOP)
-    early = edge_slip_ps(falls, NATURAL_STOP - 3 * NATURAL_SPAN, NATURAL_STOP - 2 * NATURAL_SPAN)
+    early = edge_slip_ps(falls, NATURAL_STOP - 2 * NATURAL_SPAN, NATURAL_STOP - NATURAL_SPAN)
     spice.log(f"free ring at coarse {coarse} fine {fine}, divider running: {slip:+.3f} ps slow a "
-              f"cycle over the last {NATURAL_SPAN * 1e9:.0f} ns, {early:+.3f} ps two spans earlier")
+              f"cycle over the last {NATURAL_SPAN * 1e9:.0f} ns, {early:+.3f} ps over the span "
+              "before")
     return slip, slip - early
 
 
@@ -774,11 +775,11 @@ def full_run(ctx, args, stand_ins):
 def lock_schedule(pullin):
     """Pulse numbers of the run in lock, the first pulse being 0
 
-    TRACK starts at pulse pullin + 2, and the FTL first acts at the next rise. The quiet period
-    starts two pulses later, once e has moved from its start to where the pulse balances the
-    ring's slip.
+    TRACK starts at pulse pullin + 2, and the FTL first acts at the next rise, where the quiet
+    period starts. The first pulse meets the ring where the pulse balances its slip, so e needs
+    no pulses to get there.
     """
-    quiet = pullin + 4
+    quiet = pullin + 3
     phase = quiet + QUIET_CYCLES
     frequency = phase + PHASE_CYCLES
     return {"quiet": quiet, "phase": phase, "frequency": frequency,
@@ -1178,26 +1179,18 @@ def refit_band(coefficients, coarse, fine, slip_ps, slope_ps):
 
 
 def band_line(ctx, fits, codes, step, figures):
-    """Slip at a probe code and its slope a code at the lock band, from two settled free runs
-
-    The probe is the code where the DCO fit puts A(e*) of slip; the second run is NATURAL_APART
-    codes above it, or below it near the top of the range.
-    """
-    probe = int(np.clip(round(fit_code(fits, codes["coarse"], ADVANCE_PS)), 0, model.CODES - 1))
-    other = probe + NATURAL_APART if probe + NATURAL_APART < model.CODES else probe - NATURAL_APART
+    """Slip at a probe code and its slope a code at the lock band: the slip from a settled free
+    run at the code where the DCO fit puts A(e*) of slip, the slope from the fit there"""
+    coarse = codes["coarse"]
+    probe = int(np.clip(round(fit_code(fits, coarse, ADVANCE_PS)), 0, model.CODES - 1))
     before = child_cpu()
     try:
-        slip, drift = natural_slip(ctx, codes["coarse"], probe, codes["trim"], step)
-        other_slip, _ = natural_slip(ctx, codes["coarse"], other, codes["trim"], step)
+        slip, drift = natural_slip(ctx, coarse, probe, codes["trim"], step)
     finally:
         figures["natural_cpu_s"] = figures.get("natural_cpu_s", 0.0) + child_cpu() - before
-    slope = (other_slip - slip) / (other - probe)
-    if not slope > 0:
-        raise spice.SimulationError(f"the ring does not slow with the fine code ({slope:.3f} ps a "
-                                    "code)")
+    slope = float(fit_slip_ps(fits, coarse, probe + 1) - fit_slip_ps(fits, coarse, probe))
     figures["natural_drift_ps"] = drift
-    figures["ring_ps_per_code"] = slope
-    figures["dco_fit_slip_error_ps"] = float(fit_slip_ps(fits, codes["coarse"], probe)) - slip
+    figures["dco_fit_slip_error_ps"] = float(fit_slip_ps(fits, coarse, probe)) - slip
     return probe, slip, slope
 
 
@@ -1215,9 +1208,9 @@ def lock_codes(ctx, fits, codes, step, figures):
         raise spice.SimulationError(f"the lock lies at fine code {fine}")
     left = slip + (fine - probe) * slope
     refit = refit_band(fits["period_coefficients"], coarse, probe, slip, slope)
-    spice.log(f"free runs at band {coarse}: {slip:+.2f} ps slow a cycle at fine {probe}, "
-              f"{slope:.3f} ps a code; the DCO fit said {slip + figures['dco_fit_slip_error_ps']:+.2f} "
-              f"ps and {fits['ps_per_code']:.3f} ps a code")
+    spice.log(f"free run at band {coarse}: {slip:+.2f} ps slow a cycle at fine {probe}, where the "
+              f"DCO fit said {slip + figures['dco_fit_slip_error_ps']:+.2f} ps; {slope:.3f} ps a "
+              "code from the fit")
     parameters = (fits["slope"], fits["knee"], fits["centre"])
     e_start, _ = model.setpoint_from_fit(parameters, fits["cut_ps"], target_ps=left)
     spice.log(f"fine code {fine} ({fine - probe:+d} from the DCO fit's {probe}) leaves the ring "
@@ -1251,7 +1244,7 @@ def run_in_lock(ctx, fits, codes, plan, vvp, step, figures):
     ratio = lock["frequency_step_ps"] * 1e-12 / TREF
     phase_step = (source_rise[plan["phase"]] - 3e-9, lock["phase_step_ps"] * 1e-12)
     frequency_step = (source_rise[plan["frequency"] - 1] - lock["phase_step_ps"] * 1e-12, ratio)
-    stop = first_pulse + plan["last"] * TREF + 0.2e-9
+    stop = first_pulse + plan["last"] * TREF + 0.1e-9
     source = reference(start, phase_step, frequency_step)
     deck, prefix = loop_deck(ctx, (), vvp, stop, step, source, quiet=quiet)
     spice.log(f"transistor run in lock for {stop * 1e9:.1f} ns: phase step of "

@@ -87,10 +87,10 @@ TAP_STEP = "1p"
 # than the smaller cap.
 BOUNDARY_STEP = "1.6p"
 
-# Rising ladders (half span, step) about the fitted e*, then about the first bracket. The
-# untrimmed boundary has sat 1.1 ps below to 3.3 ps above e* over the corners.
+# One rising ladder (half span, step) about the fitted e*: the untrimmed boundary has sat 1.1 ps
+# below to 3.3 ps above e* over the corners, and half a step is inside the quarter LSB that the
+# trim and the loop bench's boundary check need.
 BOUNDARY_LADDER = (3.5, 0.5)
-BOUNDARY_NARROW = (0.3, 0.15)
 
 
 # ------------------------------------------------------------------ fits on transistors
@@ -415,9 +415,9 @@ def fit_tdc(ctx, fits, ndiv):
 
 
 def fit_tdc_boundary(ctx, fits, ndiv):
-    """Set-point boundary of the TDC at mid trim, in e, from rising ladders on the TDC bench's deck
+    """Set-point boundary of the TDC at mid trim, in e, from a rising ladder on the TDC bench's deck
 
-    The ladders hold the dither at the TDC bench's sweep code, so the boundary is moved to the
+    The ladder holds the dither at the TDC bench's sweep code, so the boundary is moved to the
     mean of the dither's eight steps by the fitted dither step.
     """
     tdc = load_bench("tdc")
@@ -430,7 +430,7 @@ def fit_tdc_boundary(ctx, fits, ndiv):
     # Run the free ring, then the idle run that places the ladders on its edges, and start both
     # again where a ladder had to shrink the step cap, as the TDC bench does.
     period, falls = tdc.free_run(sub, dut, codes[:2], "tune")
-    ladders = (BOUNDARY_LADDER, BOUNDARY_NARROW)
+    ladders = (BOUNDARY_LADDER,)
     count = 2 + max(int(np.ceil(2 * half / step)) for half, step in ladders)
     for attempt in range(len(spice.RERUN_CAPS) + 1):
         idle, idle_period, latency = tdc.calibrate(sub, dut, codes, falls, period)

@@ -171,7 +171,7 @@ def test_ki_setting_holds_the_loop_gain():
 
 def test_lock_schedule_keeps_the_quiet_period_whole():
     plan = loop.lock_schedule(0)
-    assert plan["quiet"] == 4
+    assert plan["quiet"] == 3
     assert plan["phase"] - plan["quiet"] == loop.DITHER_PERIOD
     assert plan["frequency"] - plan["phase"] == loop.PHASE_CYCLES == 5
     assert plan["last"] - plan["frequency"] + 1 == loop.FREQUENCY_CYCLES == 12
@@ -179,7 +179,7 @@ def test_lock_schedule_keeps_the_quiet_period_whole():
 
 def test_model_starts_a_whole_number_of_dither_periods_short():
     print("the model's pulses before the step keep the dither's phase and let the FTL act")
-    assert loop.state_lead(loop.lock_schedule(0)) == 4
+    assert loop.state_lead(loop.lock_schedule(0)) == 3
     for phase in range(8, 30):
         lead = loop.state_lead({"phase": phase})
         assert (phase - lead) % loop.DITHER_PERIOD == 0 and 3 <= lead < 11
@@ -191,11 +191,11 @@ def test_model_scenario_places_the_state_and_the_steps():
     codes = {"coarse": 17, "trim": 30, "ki_mantissa": 22, "ki_shift": 8}
     state = {"fine": 88, "integrator": 88 * 65536 + 1234, "e_lead_ps": -3.2}
     scenario = loop.model_scenario(fits, codes, state, plan, 3, 12.0, 8.4)
-    assert scenario["ftl_state"] == {"rise": 7, "integrator": 88 * 65536 + 1234}
+    assert scenario["ftl_state"] == {"rise": 6, "integrator": 88 * 65536 + 1234}
     phase, frequency = scenario["stimulus"]
-    assert (phase["cycle"], phase["size_ps"]) == (7, -12.0)
-    assert (frequency["cycle"], frequency["size_ps"]) == (7 + 5 - 1, -8.4)
-    assert scenario["cycles"] == 7 + 16 + 2
+    assert (phase["cycle"], phase["size_ps"]) == (6, -12.0)
+    assert (frequency["cycle"], frequency["size_ps"]) == (6 + 5 - 1, -8.4)
+    assert scenario["cycles"] == 6 + 16 + 2
     assert scenario["codes"]["trim"] == 30 and scenario["tdc_boundary_ps"] == -2.5
 
 
