@@ -298,6 +298,10 @@ def ring_start(prefix):
             f"v({prefix}p5)=0\n")
 
 
+HELD_CODES = """* The coarse, divide-ratio, trim and mode codes and cal16 and ce never change in a run at
+* constant codes, so sources hold them where ctrl's kit drivers would, which spares the drivers'
+* parasitic networks (about 15 % of the deck's time)."""
+
 # In the default mode the multiphase line does not switch, so the run in lock keeps only what the
 # line leaves on ref and on the ring: its first stage and the drains of the later injectors.
 QUIET_LINE = """* The multiphase line is idle in the default mode: only its first stage, on ref, and the later
@@ -310,25 +314,46 @@ Xmulti_inj4 vdd vss vss p4 multi_nmos
 Xmulti_inj5 vdd vss vss p5 multi_nmos"""
 
 
-def quiet_core_text():
-    """The core as subckt ringinject_quiet, its multiphase line replaced by the loads it leaves"""
+def static_levels(coarse, trim):
+    """Levels of the codes that a run at constant coarse and trim codes never changes, by the
+    core's net that ctrl's output driver drives"""
+    levels = dict(zip([f"c{bit}" for bit in reversed(range(6))], bits(coarse, 6)))
+    levels.update(zip([f"n{bit}" for bit in reversed(range(5))], bits(NDIV, 5)))
+    levels.update(zip([f"d{bit}" for bit in reversed(range(6))], bits(trim, 6)))
+    levels.update(cal16=0, ce=1, inj_mode=0)
+    return levels
+
+
+def quiet_core_text(levels):
+    """The core as subckt ringinject_quiet: its multiphase line replaced by the loads it leaves,
+    and ctrl's drivers of the codes in levels replaced by sources at those levels"""
     lines = core_lines()
     found = [index for index, line in enumerate(lines) if line.startswith("Xmulti ")]
     if len(found) != 1 or lines[found[0] + 1].startswith("+"):
         raise spice.SimulationError("spice/ringinject.sp has no one-line Xmulti instance")
     lines[0] = lines[0].replace(".subckt ringinject ", ".subckt ringinject_quiet ", 1)
     lines[found[0]] = QUIET_LINE
+    held = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if line.startswith("Xbuf_") and len(words) == 6 and words[4] in levels:
+            lines[index] = f"Vhold_{words[4]} {words[4]} vss {{{levels[words[4]]}*vdd}}"
+            held.append(words[4])
+    if sorted(held) != sorted(levels):
+        raise spice.SimulationError(f"the core has no driver of {sorted(set(levels) - set(held))}")
+    body = next(index for index in range(1, len(lines)) if not lines[index].startswith("+"))
+    lines.insert(body, HELD_CODES)
     return "\n".join(lines) + "\n.ends\n"
 
 
-def quiet_core_file(ctx):
+def quiet_core_file(ctx, levels):
     path = ctx.run_dir / "ringinject_quiet.sp"
     path.write_text("* loop bench: the core with the idle multiphase line as its loads\n"
-                    + quiet_core_text())
+                    + quiet_core_text(levels))
     return str(path)
 
 
-def core_instance(ctx, stand_ins, quiet=False):
+def core_instance(ctx, stand_ins, quiet=None):
     if stand_ins:
         return "", "\n* the core, flattened\n" + core_body(stand_ins) + stand_in_lines(stand_ins)
     name = "ringinject_quiet" if quiet else "ringinject"
@@ -336,18 +361,20 @@ def core_instance(ctx, stand_ins, quiet=False):
 
 
 def core_includes(ctx, stand_ins, quiet):
-    """SPICE files of a deck: the blocks, then the core or its quiet copy"""
+    """SPICE files of a deck: the blocks, then the core or its quiet copy, quiet holding the
+    static code levels or None"""
     if stand_ins:
         return spice_files(stand_ins)
-    return spice_files(stand_ins) + ((quiet_core_file(ctx),) if quiet else (core_file(),))
+    return spice_files(stand_ins) + ((quiet_core_file(ctx, quiet),) if quiet else (core_file(),))
 
 
-def quiet_mode(ctx, stand_ins=()):
-    """True where a deck may carry the idle multiphase line as its loads"""
-    return not stand_ins and not multiphase(ctx)
+def quiet_mode(ctx, coarse, trim):
+    """Static code levels where a deck may carry the idle multiphase line as its loads and hold
+    the static codes by sources, else None"""
+    return None if multiphase(ctx) else static_levels(coarse, trim)
 
 
-def free_running_deck(ctx, stand_ins, coarse, fine, stop, step, trim, divider=False, quiet=False):
+def free_running_deck(ctx, stand_ins, coarse, fine, stop, step, trim, divider=False, quiet=None):
     """The core with constant codes and no injection
 
     Without divider the reference is held low and the divider held. With it the reference runs
@@ -406,7 +433,7 @@ def natural_slip(ctx, coarse, fine, trim, step):
     """Settled slip a reference cycle of the ring at constant codes, loaded as in lock, and its
     drift over two spans"""
     deck, prefix = free_running_deck(ctx, (), coarse, fine, NATURAL_STOP, step, trim, divider=True,
-                                     quiet=quiet_mode(ctx))
+                                     quiet=quiet_mode(ctx, coarse, trim))
     spice.run(ctx, deck, f"natural_f{fine}", reruns=())
     waves = spice.read_raw(ctx.run_dir / "free.raw")
     falls = measure.crossings(waves["time"], waves[f"v({prefix}p1)"], ctx.vdd / 2, "fall")
@@ -565,7 +592,7 @@ def stand_in_lines(stand_ins):
 
 
 def loop_deck(ctx, stand_ins, vvp, stop, step, source, probes=("p1", "p5", "pulse"),
-              raw="loop.raw", quiet=False):
+              raw="loop.raw", quiet=None):
     deck = spice.deck_head(ctx, "* loop bench: closed loop", core_includes(ctx, stand_ins, quiet))
     deck += supplies() + source
     deck += logic_lines(ctx, stand_ins, vvp)
@@ -793,7 +820,7 @@ def handover_time(ctx):
     return SETUP_PERIOD * (4 + 2 * writes)
 
 
-def align(ctx, vvp, first_rise, e_start_ps, step=STEP, quiet=False):
+def align(ctx, vvp, first_rise, e_start_ps, step=STEP, quiet=None):
     """Delay of the reference that puts the first pulse e_start_ps before the ring's natural edge
 
     The deck runs up to just before the first pulse. Until then the ring does not see the
@@ -1195,11 +1222,11 @@ def band_line(ctx, fits, codes, step, figures):
 
 
 def lock_codes(ctx, fits, codes, step, figures):
-    """Fine code and start e of the run in lock, from the settled free runs of the ring
+    """Fine code and start e of the run in lock, from the settled free run of the ring
 
-    The integer code nearest A(e*) of slip on the line of the free runs is taken, and e starts
+    The integer code nearest A(e*) of slip on the line through the free run is taken, and e starts
     where the injection fit's A(e) equals the slip that code's rounding leaves, so the first pulse
-    meets the ring in balance. The model's DCO fit is refit at the band to the same line.
+    meets the ring in balance. The model's DCO fit is moved at the band to the same line.
     """
     coarse = codes["coarse"]
     probe, slip, slope = band_line(ctx, fits, codes, step, figures)
@@ -1231,7 +1258,7 @@ def run_in_lock(ctx, fits, codes, plan, vvp, step, figures):
     spice.log(f"lock codes: coarse {lock['coarse']} fine {lock['fine']} trim {lock['trim']}, "
               f"KI {lock['ki_mantissa']}/2^{lock['ki_shift']}, step cap {step}")
     first_rise = handover_time(ctx) + RISE_AFTER_SETUP
-    quiet = quiet_mode(ctx)
+    quiet = quiet_mode(ctx, lock["coarse"], lock["trim"])
 
     # put the ring's edge at the first pulse, then run in lock with the two steps
     before = child_cpu()
@@ -1307,7 +1334,7 @@ def two_runs(ctx, args):
     (ctx.run_dir / "lock.json").write_text(json.dumps(
         {"first_pulse": first_pulse, "prefix": prefix, "lock": lock, "figures": figures}))
 
-    # refit the model's DCO at the band to the free runs, then settle the model from a phase error
+    # move the model's DCO fit at the band to the free run, then settle the model from a phase error
     fits = dict(fits, period_coefficients=lock["period_coefficients"],
                 period_coefficients_dco_deck=fits["period_coefficients"])
     (ctx.run_dir / "fits_refit.json").write_text(json.dumps(fits, indent=1))

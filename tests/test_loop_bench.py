@@ -286,7 +286,7 @@ def test_gain_codes_refuse_a_fine_code_without_gain(monkeypatch):
 
 def test_quiet_core_keeps_the_idle_line_as_loads():
     print("the quiet core has no multiphase line, only its first stage and injector drains")
-    text = loop.quiet_core_text()
+    text = loop.quiet_core_text(loop.static_levels(17, 32))
     lines = text.splitlines()
     assert lines[0].startswith(".subckt ringinject_quiet vdd vss ref")
     assert not any(line.startswith("Xmulti ") for line in lines)
@@ -295,7 +295,22 @@ def test_quiet_core_keeps_the_idle_line_as_loads():
     assert lines[-1] == ".ends"
     full = loop.core_lines()
     assert len([line for line in lines if line.startswith("X")]) == len(
-        [line for line in full if line.startswith("X")]) - 1 + 5
+        [line for line in full if line.startswith("X")]) - 1 + 5 - 20
+
+
+def test_quiet_core_holds_the_static_codes():
+    print("coarse 17, N = 16 and trim 32 held by sources; the fine code keeps its drivers")
+    lines = loop.quiet_core_text(loop.static_levels(17, 32)).splitlines()
+    held = {line.split()[1]: line.split()[3] for line in lines if line.startswith("Vhold_")}
+    assert len(held) == 20
+    assert [held[f"c{bit}"] for bit in reversed(range(6))] == [
+        "{0*vdd}", "{1*vdd}", "{0*vdd}", "{0*vdd}", "{0*vdd}", "{1*vdd}"]
+    assert [held[f"n{bit}"] for bit in reversed(range(5))] == ["{1*vdd}"] + ["{0*vdd}"] * 4
+    assert held["d5"] == "{1*vdd}" and held["ce"] == "{1*vdd}" and held["cal16"] == "{0*vdd}"
+    assert sum(line.startswith("Xbuf_f") for line in lines) == 7
+    assert any(line.startswith("Xbuf_inj ") for line in lines)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.quiet_core_text(dict(loop.static_levels(17, 32), nothere=1))
 
 
 # measurements of the run in lock

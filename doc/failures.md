@@ -891,3 +891,62 @@ The stock detailed router takes 24 of the flow's 41 CPU minutes on the 10,000 ce
 iteration from 2295 to 1821 but not its time (runs build/runs/flow_first and
 build/runs/flow_exp, the latter with the reference relaxed to 6 ns). The flow therefore costs far
 more than the 5 CPU minutes planned for it, and no fix is made.
+
+## Run in lock from the bench's own fits
+
+### The lock misses of a143c06, cause corrected
+
+The run in lock of a143c06 preset KI from a bench constant (g = 0.036, KI 22/2^8 at tt), so
+GAIN_TARGET never reached it, and its trim codes were typed from earlier TDC bench runs. With the
+FTL acting two cycles after its pulse, the 4.2 ps frequency step was not turned back within 10
+cycles at tt. The run in lock now takes KI from the logic's gain arithmetic at the RTL's
+GAIN_TARGET, the trim code from its own TDC fit, and judges the frequency step on the FTL's
+integrator over 12 cycles. On the tree with one cycle of FTL latency and the held coarse plates
+it holds lock and corrects both steps at tt, ss and ff (results in the loop bench's page).
+
+### The DCO bench's deck cannot place the lock code
+
+The fine code of the run in lock was to come from the settled period of the DCO bench's deck. At
+tt, coarse 17, fine 84, that deck's ring ran +6.70 ps slow a reference cycle at 17 to 20 ns (run
+build/runs/probe_dco), the model's DCO fit on it said +4.12 ps (4.4-period runs), and the core
+with the divider held ran -0.12 ps at 5 ns (build/runs/probe_core) and with the divider running
+-2.12 ps at 9 to 12 ns (build/runs/dev1_tt). The deck's stand-in inverters on p2 to p5 load the
+ring more than the core's own cells: without them the deck's ring ran -52 ps (probe_dco_bare).
+With the held plates the gap grew to 8.8, 17.1 and 7.8 ps a cycle at tt, ss and ff (runs
+build/runs/ra_tt, ra_ss and ra_ff), 6 to 12 fine codes. The bench therefore takes the slip from
+a free run of the core itself (codes held, reference running, divider released, no logic, no
+injection) and moves the model's period at the band by the fit's miss there. The stand-ins of the
+DCO bench's deck are not changed here.
+
+### The free runs probed another band at ss
+
+In run build/runs/dev3_ss the probe code came from the band that the DCO fit finds for A(e*) of
+slip, band 5, while the run in lock used band 4. The free runs at band 4 then read -148 ps, and
+the line was carried 101 codes to fine 121: the quiet period read a mean code of 2.0, e sat
+0.9 ps above the fitted boundary, and quiet_slip_error_ps was +0.92 ps. The probe is now the
+code on the lock band itself.
+
+### model_agreement: attempts
+
+1. The model on the DCO fit from the DCO bench's deck, with the RTL before one cycle of latency
+   (run build/runs/dev1_tt, tt): 126.8 %. The fit ran the ring 6.1 ps a cycle slower than the
+   quiet period showed, so the model's e walked off after each step.
+2. The same run with the model's period moved at the band to the free run of the core: 19.7 %
+   (phase step 2.7 %). The rest is one fine-code event at pulse 26, a cycle earlier in the model.
+3. One cycle of latency and GAIN_TARGET 1260 (runs build/runs/dev3_tt, dev3_ss and dev3_ff,
+   before the held plates): 21.3, 21.0 and 19.9 %, each set by code events one cycle apart in
+   the frequency response. Above code 3 the model's TDC reads a code higher than the transistors
+   do at the same e: the readings of the run at tt put taps 3 to 5 at least 0.6 ps above the
+   fitted tap delays (6.76, 9.86 and 13.24 ps against the 1|2 boundary), so the model's
+   integrator runs a cycle ahead. The fitted taps come from a deck of the taps alone, and the
+   taps behind the start-delay DACs step the same (within 0.05 ps), so the difference lies in the
+   stop path or the flops as the core loads them.
+4. Both merged, with the held plates (runs build/runs/ra_tt and ra_ss): 16.0 and 18.5 %, phase
+   steps 1.9 and 1.2 %.
+
+### The boundary of the quiet period against the TDC fit at tt
+
+In run build/runs/ra_tt the quiet readings put the set-point boundary at -2.65 ps, 0.78 ps above
+the TDC fit's -3.43 ps at the same trim code. The fit reads the boundary on the TDC bench's deck,
+whose TDC drives no kit buffers on t[7:0] where the core's does (design review, LB-5); at ss the
+two agreed within 0.32 ps. Not mended.
