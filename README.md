@@ -53,28 +53,30 @@ doc/datasheet.md.
 | dither span, N = 16 | 0.87 LSB (tt), 0.64 (ss), 0.96 (ff) | 7/8 LSB planned | schematic | tdc bench |
 | trimmed set-point under 15 mV mismatch, mean + 3 sigma | 0.40 ps on seeds 1 to 20, 0.33 ps on seeds 21 to 40, every seed in range (worst seed at d = 62 of 63) | ±1.5 ps | schematic | mismatch bench, tt, build/runs/trim6_mm_tt and trim6_mm_tt_b |
 | spur of the worst seed's A | -34.4 dBc (A = 4.72 ps) | at most -30 dBc | schematic | mismatch bench, tt, same run |
-| FTL bandwidth | 3.60 to 5.37 MHz | 3 to 6 MHz | model | model bench, every corner at N = 13, 16, 19 |
-| jitter-transfer peaking | 0.49 to 0.71 dB | at most 1.5 dB | model | model bench |
-| cold start, worst of 8 ring phases | 2.61 to 3.28 us | at most 4 us | model | model bench |
+| FTL bandwidth | 3.71 to 5.66 MHz (ss and ff); 4.03 to 4.84 MHz (tt) | 3 to 6 MHz | model | model bench at N = 13, 16, 19, runs build/signoff/model_ss and model_ff of commit 591355b, tt of commit b6ee79c |
+| jitter-transfer peaking | 0.54 to 0.75 dB | at most 1.5 dB | model | same runs |
+| cold start, worst of 8 ring phases | 2.81 to 3.97 us (3.97 at ss, N = 19) | at most 4 us | model | same runs |
 | integrated jitter, 10 kHz to 100 MHz | 0.68 ps (estimate from ISF and .noise sensitivities; 0.84 ps rms deterministic wander quoted beside it) | at most 4.5 ps | schematic and loop equations | noise bench, tt |
-| logic bench | 1 failure of 40 cases (trim_setpoint_late at ss, 1.03 ps against a 0.52 ps step, pending), cal_fail flagged, 0 unknowns after reset | | RTL | logic bench, build/signoff/ringinject.sim.logic |
-| loop locks (model settles, transistors hold lock) | 0 at tt and ss, 1 at ff (pending: the model settles everywhere, the transistor runs miss at tt on the frequency step's window and at ss on the lock window) | 1 | model and schematic | loop bench |
-| mean TDC code over the quiet dither period (lock window 1 to 2) | 1.875 (tt), 2.125 (ss), 1.125 (ff) | | schematic | loop bench |
-| reference spur, undisturbed dither period | -33.8 (tt), -32.2 (ss), -34.2 dBc (ff) | at most -30 dBc | schematic | loop bench |
-| power locked at 4.0 GHz | 0.35 mW (tt) | at most 12 mW | schematic | loop bench |
-| model against transistors, phase step / frequency step | 23.6 / 50.4 % (tt), 40.5 / 56.2 % (ss), 1.2 / 54.9 % (ff) (pending) | at most 20 % | model and schematic | loop bench |
-| logic through the stock OpenROAD flow, worst of slow and fast, 5 % derate | period 4.0 ns, setup slack +0.103 ns (slow), hold slack +0.023 ns (fast), 0 routing violations | 4.0 ns, at least 0, at least 0, 0 | layout | flow bench, signoff sim of commit a9b7e97 (doc/flow.md) |
-| logic size and power | 8810 cells, 1028 um², 1.0 mW (fast corner, 0.1 toggles a reference cycle) | | layout | same |
+| logic bench | 0 failures, cal_fail flagged, 0 unknowns after reset; trim cases end +0.03, -0.07, -0.10 ps from target at tt, ss, ff; KI within -1.3 to +2.1 % of K N / (16 D) | | RTL | logic bench, commit d9299d6 |
+| loop locks (model settles, transistors hold lock) | 1 at tt, ss and ff | 1 | model and schematic | loop bench, runs build/runs/rc_tt, rc_ss and rc_ff of commit 3b973d2 |
+| mean TDC code over the quiet dither period (lock window 1 to 2) | 1.5 (tt), 1.0 (ss), 1.125 (ff) | | schematic | same runs |
+| reference spur, undisturbed dither period | -34.2 (tt), -36.2 (ss), -35.8 dBc (ff) | at most -30 dBc | schematic | same runs |
+| power locked at 4.0 GHz | 0.35 mW (tt) | at most 12 mW | schematic | same runs |
+| model against transistors, 12 ps phase step / six-code frequency step | 1.3 / 23.2 % (tt), 2.5 / 22.7 % (ss), 2.5 / 19.4 % (ff) (pending) | at most 20 % | model and schematic | same runs |
+| quiet period against the fits: slip / boundary | -0.01 / not printed (tt), -0.09 / +0.27 ps (ss), +0.07 / +0.63 ps (ff) (boundary pending) | 0.1 ps a cycle / 0.5 ps | model and schematic | same runs |
+| ring period drift 5 to 20 ns after a band change, worst band | 0.29 (tt), 0.85 (ss), 0.18 ps (ff) a reference cycle (pending) | at most 0.1 ps | schematic | dco bench, runs build/runs/dco_after_tt, _ss and _ff |
+| logic through the stock OpenROAD flow, worst of slow and fast, 5 % derate | period 4.0 ns, setup slack +0.296 ns (slow), hold slack +0.022 ns (fast), 0 routing violations | 4.0 ns, at least 0, at least 0, 0 | layout | flow bench, commit 7c46c78 (doc/flow.md) |
+| logic size and power | 14557 cells, 1607 um², 1.39 mW (fast corner) | | layout | same |
 | analog core area, estimate before layout | 541 um², of which the multiphase block 308 um² and the DCO 169 um² | | schematic | `python -m ringinject.area` on commit a9b7e97 (the datasheet's Area section) |
 | output edge, far end of the stub | 6.9 to 16.5 ps | at most 25 ps | schematic | outbuf bench |
 | output duty-cycle error, far end | 0.01 to 0.11 % | at most 3 % | schematic | outbuf bench |
 
-At ss the transistor loop holds e at -1.4 to -1.1 ps, about 1.7 ps above the e* of the injection
-fit, although the TDC is trimmed to -3.55 ps there, so the mean code reads 2.0 on the edge of the
-lock window and the phase step agrees with the model far less well than at tt and ff. The ring at
-ss runs slower in lock, or the pulse advances it less, than the free run and the injection bench
-predict; the cause is not found yet. At ff the fine code's rounding leaves the ring 0.5 ps a cycle
-less slow than planned, so e sits 0.9 ps below e* and the code reads 1.0 until the FTL moves.
+The 1.7 ps offset that the ss runs showed before came from the coarse bank's floating plates, whose
+charge kept the ring slowing down after the bench took its lock code (design review LB-1). With the
+plates held and one cycle of FTL latency, the run in lock at ss holds e at -4.7 to -4.6 ps and its
+quiet slip agrees with the DCO fit within 0.09 ps a cycle. The run in lock now takes its trim code
+from its own TDC fit, KI from GAIN_TARGET through the logic's gain arithmetic, and its fine code
+from a free run of the core (doc/loop.md).
 
 The full settling run on transistors, `make loop CORNER=...`, starts the logic 3 fine codes slow
 of the set-point with a phase error and tracks for 36 reference cycles (g = 0.09, the gain of
