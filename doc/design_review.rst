@@ -383,3 +383,40 @@ comparison with the model depend on.
      - The double difference and one cycle of latency came first. The one-step bound is kept,
        and the 16-step dither was not needed.
      - Logic bench trim cases at tt, ss and ff, each within one trim step.
+   * - LB-1
+     - Each coarse-bank plate floated while its switch was off, so at ss the ring was still
+       slowing down when the loop bench took its lock code and e sat about 1.7 ps above e*.
+     - serious
+     - Each plate is held by two equal resistors scaled as 1/C, to vdd and to vring, behind a
+       PMOS gated by the bit, for a time constant of 2.1 to 4.4 ns. Held to vdd alone the drift
+       grew tenfold (``doc/failures.md``).
+     - DCO bench ``band_drift_ps``: 0.07 to 0.85 ps a cycle, over 0.1 ps except at tt 105 °C,
+       so ``band_drift`` stays pending. Loop bench at ss: ``quiet_slip_error_ps`` -0.09 ps and
+       e at -4.7 to -4.6 ps (run build/runs/rc_ss).
+   * - R3-5
+     - One hold size for every bit breaks the 31 to 32 carry, and a plate held to vss turns its
+       own switch on.
+     - serious
+     - Sized as 1/C a bit, held to the rails above ground, and every count window opens at least
+       7 reference cycles (28 ns, 6.3 of the longest time constant) after a band change.
+     - DCO bench carry steps (5.254 against 5.238 ps at tt 0 °C) and ``band_overlap``; logic bench
+       band search at tt, ss and ff.
+   * - LB-12, R3-6
+     - model_error_pct was set by whole fine-code events, and aligning the model on the quiet
+       period would have hidden LB-1.
+     - serious
+     - The model keeps its block fits and takes only state from the transistor run. A 12 ps
+       phase step and a frequency step of six fine codes. The bench prints the quiet period's
+       slip and boundary against the fits as rows ``quiet_slip`` and ``quiet_boundary``.
+     - Loop bench at tt, ss and ff (runs build/runs/rc_*): phase step 1.3 to 2.5 %, frequency
+       step 19.4 to 23.2 %, so ``model_agreement`` stays pending. ``quiet_boundary`` misses at ff
+       (0.63 ps) and is not printed at tt, pending on LB-5.
+   * - LB-13, R3-1
+     - The run in lock preset KI from a bench constant and its trim code from a typed table, and
+       the frequency-step rule passed with no step at all in some start states.
+     - serious
+     - KI from GAIN_TARGET through the logic's gain arithmetic (``ringinject/gain.py``), the trim
+       code from the bench's own TDC fit, the fine code from a free run of the core, 8 quiet
+       cycles, and the frequency step judged on the integrator over 12 cycles. The idle
+       multiphase line is replaced by its loads.
+     - Loop bench: locked 1 at tt, ss and ff, 852 to 967 CPU s a corner (runs build/runs/rc_*).
