@@ -950,3 +950,7 @@ In run build/runs/ra_tt the quiet readings put the set-point boundary at -2.65 p
 the TDC fit's -3.43 ps at the same trim code. The fit reads the boundary on the TDC bench's deck,
 whose TDC drives no kit buffers on t[7:0] where the core's does (design review, LB-5); at ss the
 two agreed within 0.32 ps. Not mended.
+5. Both merged, static codes held by sources (runs build/runs/rc_tt, rc_ss and rc_ff, commit
+   3b973d2): 23.2, 22.7 and 19.4 %, phase steps 1.3 to 2.5 %. The boundary fit's deck with the
+   core's kit buffers on t[7:0] moved the fitted boundary by less than 0.01 ps
+   (build/runs/probe_loaded_tt and _ff), so that load is not the cause of the TDC's offset.

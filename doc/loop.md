@@ -159,7 +159,26 @@ ss.
 
 ## Results
 
-RESULTS
+From runs build/runs/rc_tt, rc_ss and rc_ff of commit 3b973d2 (the FTL with one cycle of
+latency and the held coarse plates merged), at N = 16, every run in lock at 3.2 ps.
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | model and schematic |
+| trim code, KI | 32, 24/2^8 | 27, 23/2^8 | 33, 24/2^8 | fits and RTL (GAIN_TARGET 1260) |
+| mean TDC code, quiet period | 1.5 | 1.0 | 1.125 | schematic |
+| spur_dbc | -34.2 | -36.2 | -35.8 | schematic |
+| power_mw | 0.351 | 0.269 | 0.470 | schematic |
+| quiet_slip_error_ps | -0.012 | -0.090 | +0.072 | schematic against model |
+| quiet_boundary_error_ps | none (readings disagree by 0.50 ps) | +0.27 | +0.63 | schematic against model |
+| phase_error_pct | 1.3 | 2.5 | 2.5 | model against schematic |
+| frequency_error_pct | 23.2 | 22.7 | 19.4 | model against schematic |
+| dco_fit_slip_error_ps | 8.76 | 17.0 | 7.82 | model against schematic |
+| CPU of the bench | 872 s | 853 s | 967 s | |
+
+The frequency step misses at tt and ss by one fine-code event: above code 3 the model's TDC
+reads a code higher than the transistors at the same e, so its FTL moves a cycle earlier.
+model_agreement and quiet_boundary stay pending (record of design failures).
 
 ## Full settling run
 
