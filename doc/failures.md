@@ -1053,3 +1053,21 @@ two agreed within 0.32 ps. Not mended.
    3b973d2): 23.2, 22.7 and 19.4 %, phase steps 1.3 to 2.5 %. The boundary fit's deck with the
    core's kit buffers on t[7:0] moved the fitted boundary by less than 0.01 ps
    (build/runs/probe_loaded_tt and _ff), so that load is not the cause of the TDC's offset.
+
+## Failures of the merged tree in its clean-clone run
+
+### Cold start over 4 us at tt, N = 19
+
+The clean-clone run of commit d7f59e8 (run /tmp/ci16, model, tt, N = 19) took 4.032 us from ring
+phase 0.875, where every other phase locked within 3.43 us, against 3.40 us at most in the logic
+branch's own run of commit b6ee79c. One more TRACK attempt (about 0.6 us) makes the difference.
+A count wait of 6 cycles after a band change in place of 7 moved the late phase to 0.25 and gave
+4.008 us (run /tmp/fix), so the wait is not the lever. Not mended.
+
+### A runt on the multiphase line at ss
+
+In the same run the injection bench stopped at ss: with inj_en dropped 25 ps before ref, the
+idle multiphase line still fired whole pulses on pulse3, pulse5, pulse2 and pulse4 between 194 and
+347 ps, before the reference edge at 300 ps, while the main pulse stayed low. The bench passed at tt
+and ff. Dropping the cell-level initial condition that starts the held plates at vdd did not
+change it (run /tmp/fix). Not mended.
