@@ -500,16 +500,6 @@ def print_fits(fits):
 
 # ------------------------------------------------------------------ the model deck
 
-def gain_setting(fits, ndiv, loop_gain):
-    """KI mantissa and shift for a loop gain g = KI ps_per_code / LSB"""
-    ki = loop_gain * fits["lsb_ps"] / fits["ps_per_code"]
-    shift = 6
-    while ki * 2 ** shift < 16 and shift < 15:
-        shift += 1
-    mantissa = int(np.clip(round(ki * 2 ** shift), 1, 31))
-    return mantissa, shift
-
-
 def wave_text(points):
     """PWL pairs, a few to a continuation line"""
     words = [f"{time:.4f}p {value:.6g}" for time, value in points]
