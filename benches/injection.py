@@ -92,6 +92,7 @@ WIRES = "".join(f"Cw_{net} {net} vss {{cwire*cap_scale}}\n"
 QUIET = ["Xstart vdd_pulse vss vdd_pulse ref inj_en mode c5 c4 c3 c2 c1 c0 line1 multi_start",
          "Cw_line1 line1 vss {cwire*cap_scale}"]
 LINE_SETTLE = 4.2e-9
+LINE_REST = 2e-9
 
 # Multiphase injection: the later pulses by ring node, in the order of the ring's falls
 TAPS = {"p3": "xmulti.pulse3", "p5": "xmulti.pulse5", "p2": "xmulti.pulse2", "p4": "xmulti.pulse4"}
@@ -197,6 +198,25 @@ class Bench:
             spice.log(f"replica line settled at c {self.coarse} f {self.fine}, "
                       f"{len(self.line_state)} node voltages")
         return self.line_state
+
+    def rest_line(self, enable):
+        """Node voltages of the idle replica line with ref low and inj_en at a level
+
+        From uic the line's nodes start near a quarter of vdd, and at ss its first stage takes
+        about 0.6 ns to rise through its 2-fin pull-up, so the settling wave fires every later
+        pulse generator once before 0.35 ns. An enable setup run starts from this rest instead,
+        as the line stands between bursts.
+        """
+        lines = self.head("* injection bench, replica line at rest")
+        lines += self.injection("0", f"{enable}", node="idle")
+        lines.append("Vidle idle 0 {vdd}")
+        stem = "line_rest_" + ("high" if enable else "low")
+        data = self.simulate(lines, stem, LINE_REST, [], start=LINE_REST - 0.1e-9, step=FREE_STEP)
+        state = {name: value for name, value in self.final_state(data).items()
+                 if name.startswith("v(xmulti.")}
+        if not state:
+            raise spice.SimulationError(f"{stem} wrote no node of the replica line")
+        return state
 
     def ref_pulse(self, rise):
         return f"PULSE(0 {self.vdd} {rise - EDGE / 2:.6e} {EDGE:g} {EDGE:g} 2n 4n)"
@@ -365,6 +385,8 @@ class Bench:
             lines = self.head("* injection bench, enable setup")
             lines += self.injection(self.ref_pulse(edge), enable, node="idle")
             lines.append("Vidle idle 0 {vdd}")
+            if self.mode == 1:
+                lines += [f".ic {name}={value:.6g}" for name, value in self.rest_line(before).items()]
             stem = ("setup_rise" if rising else "setup_fall") + ("_multi" if self.mode == 1 else "")
             data = self.simulate(lines, stem, edge + 0.4e-9, [f"v({name})" for name in names])
             for name in names:

@@ -86,7 +86,8 @@ module sequencer (
     INTERPOLATE = 4'd8,
     FLL_WINDOW  = 4'd9,
     FLL_CORRECT = 4'd10,
-    INJ_CODE    = 4'd11
+    INJ_CODE    = 4'd11,
+    FLL_ACCEPT  = 4'd12
   } step_t;
 
   localparam logic [7:0] WARM_UP_CYCLES = 8'd8;
@@ -153,7 +154,7 @@ module sequencer (
   logic signed [21:0] error_band;
   logic signed [21:0] error_slow;
   logic               count_fast;
-  logic               in_tolerance;
+  logic               fll_near;
   logic [4:0]         pick_mantissa;
   logic [3:0]         pick_shift;
   logic               pick_found;
@@ -248,7 +249,10 @@ module sequencer (
   assign target_inj    = target(FLL_CYCLES, ndiv, inj_shortfall);
   assign error        = count_error(count, step == FLL_WINDOW ? target_fll : target_band);
   assign count_fast   = error >= 0;
-  assign in_tolerance = magnitude(error) <= 22'd16;
+  // The correction 9 e / (2 D) rounds to at most two codes. A window counts the ring to one
+  // count, about one code at N = 19, so a closer exit is met or missed by the ring's phase at the
+  // window's edges; two codes of linear correction from a near count are as good as one.
+  assign fll_near     = 26'(9) * 26'(magnitude(error)) < 26'(5) * 26'(gain_count);
   assign error_band   = count_error(band_count, target_band);
   assign error_slow   = count_error(slow_count, target_band);
 
@@ -650,10 +654,9 @@ module sequencer (
 
       // Check the ring against the target and correct the code by the measured gain
       FLL_WINDOW:
-        if (in_tolerance) begin
-          fll_code  <= code;
-          step      <= INJ_CODE;
-          start_divide(25'(9 * count_error(count, target_inj)), {gain_count[14:0], 1'b0}, 1'b1);
+        if (fll_near) begin
+          step <= FLL_ACCEPT;
+          start_divide(25'(9 * error), {gain_count[14:0], 1'b0}, 1'b1);
         end else if ((code == 7'd127 && count_fast) || (code == 7'd0 && !count_fast)) begin
           rail_move(count_fast);
         end else begin
@@ -713,6 +716,13 @@ module sequencer (
         code <= clamp_code($signed({22'b0, code}) + delta);
         step <= FLL_WINDOW;
         open_window(FLL_CYCLES);
+      end
+
+      // Keep the corrected code for TRACK, then find the pull-in code from the same count
+      FLL_ACCEPT: begin
+        fll_code <= clamp_code($signed({22'b0, code}) + rounded);
+        step     <= INJ_CODE;
+        start_divide(25'(9 * count_error(count, target_inj)), {gain_count[14:0], 1'b0}, 1'b1);
       end
 
       // Hold the ring an absolute INJ_SLOW slow through pull-in

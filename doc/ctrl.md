@@ -63,13 +63,13 @@ register write. The state code reads back in STATUS.
 | RESET | 0 | `c` and `f` follow COARSE and FINE, injection off, divider held | 2 cycles after reset, or a command |
 | BAND | 1 | binary search of `c` at `f` = 64, 16-cycle counts, then the nearer of the two bands that bracket the target | 6 or 7 counts, or an end band out of reach (FAIL) |
 | GAIN | 2 | 96-cycle counts at `f` = 16 and `f` = 112, KI mantissa and shift, fine code interpolated to the FLL target | 2 counts and 2 divisions |
-| FLL | 3 | 128-cycle counts at the fine code, corrected by the measured gain until the count is within one of the target | count within 1, or a rail move |
+| FLL | 3 | 128-cycle counts at the fine code, corrected by the measured gain until the correction is at most two codes | a correction of at most 2 codes, or a rail move |
 | INJ | 4 | `inj_en` set, fine code held so the ring runs 7 ps a cycle slow, divider held for PULLIN cycles, then released on an injected edge | PULLIN + 2 cycles |
 | TRACK | 5 | FTL on the TDC reading from the FLL's code, dither running | 4 dither periods in the lock window (LOCKED), 128 cycles (FLL, a failed attempt) |
 | LOCKED | 6 | as TRACK, `status[0]` set, set-point trim in the background | 4 saturated readings in 16 (FLL), fine rail (next band) |
 | FAIL | 7 | injection off, divider held, codes parked, `status[1]` set | a write of NDIV or a command |
 
-In the bench the cold start takes 2.7 to 3.4 us (see Results). BAND takes about 0.85 us, GAIN
+In the bench the cold start takes 2.7 to 2.9 us (see Results). BAND takes about 0.85 us, GAIN
 0.9 us, one FLL window 0.55 us, INJ 0.25 us (PULLIN 60) and TRACK at least 4 dither periods.
 
 ### Counting
@@ -147,18 +147,27 @@ a count:
 
     T(W) = 16 W N - floor(W N FLL_SLOW / 2^12),   FLL_SLOW = round(2^16 a / (1 + a)) = 74
 
-The first fine code is interpolated from the gain counts, and each 128-cycle count that misses
-by more than one count moves the code by the measured gain:
+The first fine code is interpolated from the gain counts, and each 128-cycle count whose
+correction is more than two codes moves the code by the measured gain:
 
     code  = 16 + round(6 (16 C(16) - T(96)) / D)
     step  = round(9 (16 C - T(128)) / (2 D)),  at least one code towards the target
-    exit when |16 C - T(128)| <= 16
+    exit when 9 |16 C - T(128)| < 5 D,  that is when |step| <= 2
 
-A count above the target (a fast ring) raises the code. At exit the code is kept for TRACK, and
-the code for INJ is moved to run the ring 7 ps a cycle slow, an absolute figure, with
-INJ_SLOW = round(2^16 b / (1 + b)) = 115 for b = 7 ps * fref:
+A count above the target (a fast ring) raises the code. At exit the same count gives both codes,
+the one kept for TRACK and the one for INJ, which runs the ring 7 ps a cycle slow, an absolute
+figure, with INJ_SLOW = round(2^16 b / (1 + b)) = 115 for b = 7 ps * fref:
 
-    inj_code = fll_code + round(9 (16 C - T'(128)) / (2 D)),  T' from INJ_SLOW
+    fll_code = code + step
+    inj_code = code + round(9 (16 C - T'(128)) / (2 D)),  T' from INJ_SLOW
+
+The plan of record exits within one count. One count is about one fine code at N = 19, and the
+count moves by one with the ring's phase at the window's edges, so that exit was met or missed
+by phase: at tt, N = 19 one start phase in eight took two corrections and locked after 4.03 us
+(record of design failures, "Cold start over 4 us at tt, N = 19"). The interpolation from the
+gain counts lands about one code high (the chord of a convex tuning curve), and a correction of
+two codes from a count is as exact as the one-count exit, whose last step came from the same
+kind of count.
 
 Four windows without an exit count as one failed attempt, and the FLL carries on.
 
@@ -465,13 +474,13 @@ stderr, and exits non-zero when a compile, a simulation or a line of its output 
 
 These figures come from the logic closed around the model's equations in Icarus, not from the
 schematic (`signoff sim signoff/ringinject.toml logic` on the tree of this page's commit, run
-build/signoff/ringinject.sim.logic/spec/logic/tt, 30 s of CPU).
+build/runs/logic_fllnear/spec/logic/tt, 29 s of CPU).
 
 | corner | cold start N = 13, 16, 19 (us) | band steps (us) | N write (us) | phase jump (us) | reset in GAIN (us) | rail move (us) | failures |
 |---|---|---|---|---|---|---|---|
-| tt | 2.72, 2.87, 2.82 | 2.80 to 2.84 | 2.72 | 1.13, 1.67 | 2.80 | 1.70 | 0 |
-| ss | 2.70, 2.72, 3.42 | 2.70 to 3.30 | 3.28 | 1.10 | 2.72 | 1.66 | 0 |
-| ff | 2.67, 2.84, 3.39 | 2.72 to 2.87 | 2.72 | 1.07 | 2.84 | 1.70 | 0 |
+| tt | 2.79, 2.90, 2.88 | 2.87 to 2.90 | 2.79 | 1.13, 1.13 | 2.87 | 1.76 | 0 |
+| ss | 2.77, 2.79, 2.88 | 2.75 to 2.79 | 2.74 | 1.16, 1.16 | 2.79 | 1.73 | 0 |
+| ff | 2.77, 2.90, 2.85 | 2.79 to 2.90 | 2.79 | 1.13, 1.13 | 2.90 | 1.76 | 0 |
 
 Every count after a band move now opens 7 cycles after it instead of 2, which adds about 30
 cycles (0.12 us) to a cold start, by count of its windows. The KI that the FTL applied lay within -1.3 to
@@ -479,9 +488,10 @@ cycles (0.12 us) to a cold start, by count of its windows. The KI that the FTL a
 
 The cold start does not depend on the start phase, because the pull-in has always caught the ring
 before the divider restarts. The longest walk, from -0.495 of a period at N = 13, takes 22 pulses
-of the 60. The 3.2 us starts are those that need one FLL correction. Both cal_fail cases were
+of the 60. No cold start took a second FLL window: each ended within 2.9 us, and a window adds 0.6 us.
+Both cal_fail cases were
 flagged at every corner (cal_fail_flagged 1), and the reset test found no unknown output bit.
-The ring left FLL 3.4 to 7.4 ps slow a cycle in the model, and GAIN set KI to 24/2^8 at tt and
+The ring left FLL 3.1 to 7.3 ps slow a cycle in the model, and GAIN set KI to 24/2^8 at tt and
 ff and 23/2^8 at ss at N = 16 (g of 0.035 to 0.036 at the bench's LSB).
 
 | corner | trim step (ps) | `d` when settled | last step | mean e from A = 4.5 ps, last two decisions (ps) | skips | out of range: `d` at 0 after |

@@ -1060,9 +1060,21 @@ two agreed within 0.32 ps. Not mended.
 
 The clean-clone run of commit d7f59e8 (run /tmp/ci16, model, tt, N = 19) took 4.032 us from ring
 phase 0.875, where every other phase locked within 3.43 us, against 3.40 us at most in the logic
-branch's own run of commit b6ee79c. One more TRACK attempt (about 0.6 us) makes the difference.
-A count wait of 6 cycles after a band change in place of 7 moved the late phase to 0.25 and gave
-4.008 us (run /tmp/fix), so the wait is not the lever. Not mended.
+branch's own run of commit b6ee79c. A count wait of 6 cycles after a band change in place of 7
+moved the late phase to 0.25 and gave 4.008 us (run /tmp/fix), so the wait is not the lever.
+
+Cause, read from the sequencer's log of that run (cold_7): not a TRACK attempt, as first
+written here, but a second FLL correction. The code interpolated from the gain counts was 53,
+and the FLL stepped 53, 52, 51 before one 128-cycle count fell within one count of its target;
+at phase 0.75 it stopped at 52 after one step, and at 0.375 the interpolation gave 52 and the
+first count was accepted (2.79 us). One count is about one fine code at N = 19 (0.087 ps of a
+210 ps period, 4.1e-4, against 1 / 2432), and the count moves by one with the ring's phase at the
+window's edges, so the one-count exit is met or missed by phase. Each extra window costs 0.6 us.
+
+Fix: the FLL exits when the correction from its count is at most two codes, keeps code + correction
+for TRACK and takes the pull-in code from the same count (ctrl page, "FLL"). The codes come
+from a count as before, so nothing is lost in accuracy, and one extra division (23 cycles)
+replaces a 128-cycle window.
 
 ### A runt on the multiphase line at ss
 
@@ -1070,4 +1082,14 @@ In the same run the injection bench stopped at ss: with inj_en dropped 25 ps bef
 idle multiphase line still fired whole pulses on pulse3, pulse5, pulse2 and pulse4 between 194 and
 347 ps, before the reference edge at 300 ps, while the main pulse stayed low. The bench passed at tt
 and ff. Dropping the cell-level initial condition that starts the held plates at vdd did not
-change it (run /tmp/fix). Not mended.
+change it (run /tmp/fix).
+
+Cause: the start of the deck, not the injector. The run starts from uic with the line's nodes
+near 0.26 V, and the line's first stage pulls line1 up through its 2-fin PMOS against the stage's
+load; at ss it reached 0.45 V only at 300 ps, so the line's settling wave ran down the stages
+and fired each later pulse generator once between 126 and 350 ps (deck rerun in /tmp/dbg with
+the line's nodes written). Fix: the enable setup runs in multiphase mode start the line from its
+rest state, ref low and inj_en at the run's starting level, taken 2 ns into a deck of the idle
+line. The check is unchanged. The injection bench then ran through at ss, tt and ff (runs
+build/runs/inj_ss_rest, inj_tt_rest and inj_ff_rest): pulse width 47.9, 41.7 and 37.3 ps, b at
+the set-point 0.439, 0.466 and 0.477.
