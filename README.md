@@ -65,7 +65,7 @@ doc/datasheet.md.
 | model against transistors, 12 ps phase step / six-code frequency step | 1.3 / 23.2 % (tt), 2.5 / 22.7 % (ss), 2.5 / 19.4 % (ff) (pending) | at most 20 % | model and schematic | same runs |
 | quiet period against the fits: slip / boundary | -0.01 / not printed (tt), -0.09 / +0.27 ps (ss), +0.07 / +0.63 ps (ff) (boundary pending) | 0.1 ps a cycle / 0.5 ps | model and schematic | same runs |
 | ring period drift 5 to 20 ns after a band change, worst band | 0.29 (tt), 0.85 (ss), 0.18 ps (ff) a reference cycle (pending) | at most 0.1 ps | schematic | dco bench, runs build/runs/dco_after_tt, _ss and _ff |
-| logic through the stock OpenROAD flow, worst of slow and fast, 5 % derate | period 4.0 ns, setup slack +0.296 ns (slow), hold slack +0.022 ns (fast), 0 routing violations | 4.0 ns, at least 0, at least 0, 0 | layout | flow bench, commit 7c46c78 (doc/flow.md) |
+| logic through the stock OpenROAD flow, worst of slow and fast, 5 % derate | period 4.0 ns, setup slack +0.187 ns (slow), hold slack +0.021 ns (fast), 0 routing violations | 4.0 ns, at least 0, at least 0, 0 | layout | flow bench, commit 6244c66, run build/runs/flow_fllnear (doc/flow.md) |
 | logic size and power | 14557 cells, 1607 um², 1.39 mW (fast corner) | | layout | same |
 | analog core area, estimate before layout | 541 um², of which the multiphase block 308 um² and the DCO 169 um² | | schematic | `python -m ringinject.area` on commit a9b7e97 (the datasheet's Area section) |
 | output edge, far end of the stub | 6.9 to 16.5 ps | at most 25 ps | schematic | outbuf bench |

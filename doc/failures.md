@@ -965,6 +965,14 @@ mended. A lever not tried is a vdd half
 whose conductance follows the transistors (a PMOS stack) against a vring half that follows
 res_scale.
 
+Fix: the resistors were cut to an eighth (48.8 kOhm to 1.06 MOhm a half), for time constants of
+0.27 to 0.70 ns, so a released plate has settled 5 ns after the change. A quarter (1.2 ns at
+ss 105 C) still drifted 0.16 ps there (run build/runs/d4_ss105). At an
+eighth band_drift_ps is 0.003 to 0.020 ps at every corner and temperature (runs build/runs/d8_*,
+schematic). The small-signal estimate above was wrong in sign: the top band rose by 1.4 % at
+ss 105 C instead of slowing, because the two halves pass a current from vdd into vring that the
+estimate left out. The other DCO rows stay met (DCO page, "DCO rows with the hold").
+
 ### Plates started at vdd on every stage
 
 The first initial condition put every plate at vdd. A plate follows its output through a

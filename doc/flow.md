@@ -82,26 +82,31 @@ input toggling 0.1 times a reference cycle and both clocks running at their full
 
 ## Results
 
-Run `signoff sim signoff/ringinject.toml flow` on the tree of commit 7c46c78, in
-build/signoff/ringinject.sim.flow/spec/flow/tt (layout, detailed route, OpenRCX parasitics).
+Run `signoff sim signoff/ringinject.toml flow` on the tree of commit 6244c66, in
+build/runs/flow_fllnear/spec/flow/tt (layout, detailed route, OpenRCX parasitics, 2,622 CPU s).
 
 | figure | slow | fast | bench figure | limit |
 |---|---|---|---|---|
 | reference period | 4.0 ns | 4.0 ns | 4.0 ns | at most 4.0 ns |
-| worst setup slack | +0.296 ns | +0.912 ns | +0.296 ns | at least 0 |
-| worst hold slack | +0.052 ns | +0.022 ns | +0.022 ns | at least 0 |
+| worst setup slack | +0.187 ns | +0.903 ns | +0.187 ns | at least 0 |
+| worst hold slack | +0.051 ns | +0.021 ns | +0.021 ns | at least 0 |
 | routing violations | | | 0 | 0 |
-| cells, without filler, decap and taps | | | 14557 | |
-| standard-cell area | | | 1606.8 um² | |
-| power | 0.835 mW | 1.39 mW | 1.39 mW (fast) | |
+| cells, without filler, decap and taps | | | 14798 | |
+| standard-cell area | | | 1637.6 um² | |
+| power | 0.853 mW | 1.42 mW | 1.42 mW (fast) | |
 
 | path at the slow corner | slack |
 |---|---|
-| worst, `regs.ndiv` through N times GAIN_TARGET into the divider's numerator (`sequence_control.divide_numerator`) | +0.296 ns |
+| worst, `regs.fll_slow` through the FLL target, the count error and 9 e into the divider's numerator (`sequence_control.divide_numerator`) | +0.187 ns |
+| the same through the FLL's two-code exit compare into `sequence_control.divide_denominator` | +0.199 ns |
+| at commit 7c46c78, before the two-code exit: `regs.ndiv` through N times GAIN_TARGET into the divider's numerator | +0.296 ns |
 | TDC word (falling edge) through the ones count and the FTL's 9:1 select into `filter.integrator` | +0.803 ns |
 | the same into `filter.f` | +0.866 ns |
 | FTL gain copies (`filter.*_held`) through the candidates into `filter.f`, in one period | +0.765 ns |
 | next state into the `c` flops | +1.143 ns |
+
+The last four paths come from the run of commit 7c46c78; the path report of run flow_fllnear
+(slow/setup_paths.rpt) did not list them.
 
 The worst hold path at the fast corner runs between the two gray-code synchroniser flops of
 `count_sync`. The gain copies close in one period, so the SDC has no multicycle path for them. A
