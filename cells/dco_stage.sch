@@ -117,7 +117,7 @@ T {32 fins: same on-resistance times capacitance for every bit} 790 1190 0 0 0.2
 C {asap7/cwire.sym} 1200 1200 0 0 {name=Cw6}
 C {devices/lab_pin.sym} 1200 1170 0 0 {name=l63 lab=m5}
 C {devices/lab_pin.sym} 1200 1230 0 0 {name=l64 lab=vss}
-C {asap7/res.sym} 1500 100 0 0 {name=R1 value=1.06meg}
+C {asap7/res.sym} 1500 100 0 0 {name=R1 value=8.5meg}
 C {devices/lab_pin.sym} 1500 70 0 0 {name=l65 lab=m0}
 C {devices/lab_pin.sym} 1500 130 0 0 {name=l66 lab=h0}
 C {asap7/pfet.sym} 1600 100 0 0 {name=N11 model=pmos_lvt l=20n nfin=1}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1620 70 0 0 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l68 lab=c0}
 C {devices/lab_pin.sym} 1620 130 0 0 {name=l69 lab=h0}
 C {devices/lab_pin.sym} 1620 100 0 0 {name=l70 lab=vdd}
-C {asap7/res.sym} 1800 100 0 0 {name=R2 value=1.06meg}
+C {asap7/res.sym} 1800 100 0 0 {name=R2 value=8.5meg}
 C {devices/lab_pin.sym} 1800 70 0 0 {name=l71 lab=m0}
 C {devices/lab_pin.sym} 1800 130 0 0 {name=l72 lab=g0}
 C {asap7/pfet.sym} 1900 100 0 0 {name=N12 model=pmos_lvt l=20n nfin=1}
@@ -133,8 +133,8 @@ C {devices/lab_pin.sym} 1920 70 0 0 {name=l73 lab=vring}
 C {devices/lab_pin.sym} 1880 100 0 0 {name=l74 lab=c0}
 C {devices/lab_pin.sym} 1920 130 0 0 {name=l75 lab=g0}
 C {devices/lab_pin.sym} 1920 100 0 0 {name=l76 lab=vdd}
-T {hold of m0: two 1.06meg halves, about 0.45 ns with the plate's 0.621 fF and wire at tt and 0.27 to 0.70 ns over the corners, so a released plate has settled 5 ns after a band change} 2000 90 0 0 0.2 0.2 {}
-C {asap7/res.sym} 1500 320 0 0 {name=R3 value=650k}
+T {hold of m0: two 8.5meg halves, about 3.3 ns with the plate's 0.621 fF and wire at tt and 2 to 5 ns over the corners} 2000 90 0 0 0.2 0.2 {}
+C {asap7/res.sym} 1500 320 0 0 {name=R3 value=5.2meg}
 C {devices/lab_pin.sym} 1500 290 0 0 {name=l77 lab=m1}
 C {devices/lab_pin.sym} 1500 350 0 0 {name=l78 lab=h1}
 C {asap7/pfet.sym} 1600 320 0 0 {name=N13 model=pmos_lvt l=20n nfin=1}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 1620 290 0 0 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1580 320 0 0 {name=l80 lab=c1}
 C {devices/lab_pin.sym} 1620 350 0 0 {name=l81 lab=h1}
 C {devices/lab_pin.sym} 1620 320 0 0 {name=l82 lab=vdd}
-C {asap7/res.sym} 1800 320 0 0 {name=R4 value=650k}
+C {asap7/res.sym} 1800 320 0 0 {name=R4 value=5.2meg}
 C {devices/lab_pin.sym} 1800 290 0 0 {name=l83 lab=m1}
 C {devices/lab_pin.sym} 1800 350 0 0 {name=l84 lab=g1}
 C {asap7/pfet.sym} 1900 320 0 0 {name=N14 model=pmos_lvt l=20n nfin=1}
@@ -150,8 +150,8 @@ C {devices/lab_pin.sym} 1920 290 0 0 {name=l85 lab=vring}
 C {devices/lab_pin.sym} 1880 320 0 0 {name=l86 lab=c1}
 C {devices/lab_pin.sym} 1920 350 0 0 {name=l87 lab=g1}
 C {devices/lab_pin.sym} 1920 320 0 0 {name=l88 lab=vdd}
-T {hold of m1: two 650k halves, about 0.45 ns with the plate's 1.113 fF and wire at tt and 0.27 to 0.70 ns over the corners, so a released plate has settled 5 ns after a band change} 2000 310 0 0 0.2 0.2 {}
-C {asap7/res.sym} 1500 540 0 0 {name=R5 value=362k}
+T {hold of m1: two 5.2meg halves, about 3.3 ns with the plate's 1.113 fF and wire at tt and 2 to 5 ns over the corners} 2000 310 0 0 0.2 0.2 {}
+C {asap7/res.sym} 1500 540 0 0 {name=R5 value=2.9meg}
 C {devices/lab_pin.sym} 1500 510 0 0 {name=l89 lab=m2}
 C {devices/lab_pin.sym} 1500 570 0 0 {name=l90 lab=h2}
 C {asap7/pfet.sym} 1600 540 0 0 {name=N15 model=pmos_lvt l=20n nfin=1}
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 1620 510 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 1580 540 0 0 {name=l92 lab=c2}
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l93 lab=h2}
 C {devices/lab_pin.sym} 1620 540 0 0 {name=l94 lab=vdd}
-C {asap7/res.sym} 1800 540 0 0 {name=R6 value=362k}
+C {asap7/res.sym} 1800 540 0 0 {name=R6 value=2.9meg}
 C {devices/lab_pin.sym} 1800 510 0 0 {name=l95 lab=m2}
 C {devices/lab_pin.sym} 1800 570 0 0 {name=l96 lab=g2}
 C {asap7/pfet.sym} 1900 540 0 0 {name=N16 model=pmos_lvt l=20n nfin=1}
@@ -167,8 +167,8 @@ C {devices/lab_pin.sym} 1920 510 0 0 {name=l97 lab=vring}
 C {devices/lab_pin.sym} 1880 540 0 0 {name=l98 lab=c2}
 C {devices/lab_pin.sym} 1920 570 0 0 {name=l99 lab=g2}
 C {devices/lab_pin.sym} 1920 540 0 0 {name=l100 lab=vdd}
-T {hold of m2: two 362k halves, about 0.45 ns with the plate's 2.098 fF and wire at tt and 0.27 to 0.70 ns over the corners, so a released plate has settled 5 ns after a band change} 2000 530 0 0 0.2 0.2 {}
-C {asap7/res.sym} 1500 760 0 0 {name=R7 value=191k}
+T {hold of m2: two 2.9meg halves, about 3.3 ns with the plate's 2.098 fF and wire at tt and 2 to 5 ns over the corners} 2000 530 0 0 0.2 0.2 {}
+C {asap7/res.sym} 1500 760 0 0 {name=R7 value=1.53meg}
 C {devices/lab_pin.sym} 1500 730 0 0 {name=l101 lab=m3}
 C {devices/lab_pin.sym} 1500 790 0 0 {name=l102 lab=h3}
 C {asap7/pfet.sym} 1600 760 0 0 {name=N17 model=pmos_lvt l=20n nfin=1}
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 1620 730 0 0 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 1580 760 0 0 {name=l104 lab=c3}
 C {devices/lab_pin.sym} 1620 790 0 0 {name=l105 lab=h3}
 C {devices/lab_pin.sym} 1620 760 0 0 {name=l106 lab=vdd}
-C {asap7/res.sym} 1800 760 0 0 {name=R8 value=191k}
+C {asap7/res.sym} 1800 760 0 0 {name=R8 value=1.53meg}
 C {devices/lab_pin.sym} 1800 730 0 0 {name=l107 lab=m3}
 C {devices/lab_pin.sym} 1800 790 0 0 {name=l108 lab=g3}
 C {asap7/pfet.sym} 1900 760 0 0 {name=N18 model=pmos_lvt l=20n nfin=1}
@@ -184,8 +184,8 @@ C {devices/lab_pin.sym} 1920 730 0 0 {name=l109 lab=vring}
 C {devices/lab_pin.sym} 1880 760 0 0 {name=l110 lab=c3}
 C {devices/lab_pin.sym} 1920 790 0 0 {name=l111 lab=g3}
 C {devices/lab_pin.sym} 1920 760 0 0 {name=l112 lab=vdd}
-T {hold of m3: two 191k halves, about 0.45 ns with the plate's 4.062 fF and wire at tt and 0.27 to 0.70 ns over the corners, so a released plate has settled 5 ns after a band change} 2000 750 0 0 0.2 0.2 {}
-C {asap7/res.sym} 1500 980 0 0 {name=R9 value=98.8k}
+T {hold of m3: two 1.53meg halves, about 3.3 ns with the plate's 4.062 fF and wire at tt and 2 to 5 ns over the corners} 2000 750 0 0 0.2 0.2 {}
+C {asap7/res.sym} 1500 980 0 0 {name=R9 value=790k}
 C {devices/lab_pin.sym} 1500 950 0 0 {name=l113 lab=m4}
 C {devices/lab_pin.sym} 1500 1010 0 0 {name=l114 lab=h4}
 C {asap7/pfet.sym} 1600 980 0 0 {name=N19 model=pmos_lvt l=20n nfin=1}
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 1620 950 0 0 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 1580 980 0 0 {name=l116 lab=c4}
 C {devices/lab_pin.sym} 1620 1010 0 0 {name=l117 lab=h4}
 C {devices/lab_pin.sym} 1620 980 0 0 {name=l118 lab=vdd}
-C {asap7/res.sym} 1800 980 0 0 {name=R10 value=98.8k}
+C {asap7/res.sym} 1800 980 0 0 {name=R10 value=790k}
 C {devices/lab_pin.sym} 1800 950 0 0 {name=l119 lab=m4}
 C {devices/lab_pin.sym} 1800 1010 0 0 {name=l120 lab=g4}
 C {asap7/pfet.sym} 1900 980 0 0 {name=N20 model=pmos_lvt l=20n nfin=1}
@@ -201,8 +201,8 @@ C {devices/lab_pin.sym} 1920 950 0 0 {name=l121 lab=vring}
 C {devices/lab_pin.sym} 1880 980 0 0 {name=l122 lab=c4}
 C {devices/lab_pin.sym} 1920 1010 0 0 {name=l123 lab=g4}
 C {devices/lab_pin.sym} 1920 980 0 0 {name=l124 lab=vdd}
-T {hold of m4: two 98.8k halves, about 0.45 ns with the plate's 7.983 fF and wire at tt and 0.27 to 0.70 ns over the corners, so a released plate has settled 5 ns after a band change} 2000 970 0 0 0.2 0.2 {}
-C {asap7/res.sym} 1500 1200 0 0 {name=R11 value=48.8k}
+T {hold of m4: two 790k halves, about 3.3 ns with the plate's 7.983 fF and wire at tt and 2 to 5 ns over the corners} 2000 970 0 0 0.2 0.2 {}
+C {asap7/res.sym} 1500 1200 0 0 {name=R11 value=390k}
 C {devices/lab_pin.sym} 1500 1170 0 0 {name=l125 lab=m5}
 C {devices/lab_pin.sym} 1500 1230 0 0 {name=l126 lab=h5}
 C {asap7/pfet.sym} 1600 1200 0 0 {name=N21 model=pmos_lvt l=20n nfin=1}
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 1620 1170 0 0 {name=l127 lab=vdd}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l128 lab=c5}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l129 lab=h5}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=l130 lab=vdd}
-C {asap7/res.sym} 1800 1200 0 0 {name=R12 value=48.8k}
+C {asap7/res.sym} 1800 1200 0 0 {name=R12 value=390k}
 C {devices/lab_pin.sym} 1800 1170 0 0 {name=l131 lab=m5}
 C {devices/lab_pin.sym} 1800 1230 0 0 {name=l132 lab=g5}
 C {asap7/pfet.sym} 1900 1200 0 0 {name=N22 model=pmos_lvt l=20n nfin=1}
@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 1920 1170 0 0 {name=l133 lab=vring}
 C {devices/lab_pin.sym} 1880 1200 0 0 {name=l134 lab=c5}
 C {devices/lab_pin.sym} 1920 1230 0 0 {name=l135 lab=g5}
 C {devices/lab_pin.sym} 1920 1200 0 0 {name=l136 lab=vdd}
-T {hold of m5: two 48.8k halves, about 0.45 ns with the plate's 15.821 fF and wire at tt and 0.27 to 0.70 ns over the corners, so a released plate has settled 5 ns after a band change} 2000 1190 0 0 0.2 0.2 {}
+T {hold of m5: two 390k halves, about 3.3 ns with the plate's 15.821 fF and wire at tt and 2 to 5 ns over the corners} 2000 1190 0 0 0.2 0.2 {}
 T {Hold PMOS, 1 fin: on only while the bit is off, so an on switch draws no current through the hold} 1500 -60 0 0 0.2 0.2 {}
 T {Half of each hold goes to vring: a released plate's charge returns through the ring node, about half of it into vring, so a hold to vdd alone takes current off the header and speeds the ring while the plate charges (3.7 ps a reference cycle of drift at tt and 10.5 at ss from 5 to 20 ns after a band change)} 1500 -30 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 1500 1380 0 0 {name=s1 only_toplevel=false value=".ic v(m0)=\{vdd\} v(m1)=\{vdd\} v(m2)=\{vdd\} v(m3)=\{vdd\} v(m4)=\{vdd\} v(m5)=\{vdd\}"}

@@ -388,18 +388,17 @@ comparison with the model depend on.
        slowing down when the loop bench took its lock code and e sat about 1.7 ps above e*.
      - serious
      - Each plate is held by two equal resistors scaled as 1/C, to vdd and to vring, behind a
-       PMOS gated by the bit. Held to vdd alone the drift grew tenfold. A time constant of 2.1 to
-       4.4 ns, as planned, left 0.07 to 0.85 ps a cycle of drift from 5 to 20 ns after a band
-       change, so the resistors were cut to an eighth, for 0.27 to 0.70 ns (``doc/failures.md``).
-     - DCO bench ``band_drift_ps``: 0.003 to 0.020 ps a cycle at tt, ss and ff, 0 and 105 °C
-       (runs build/runs/d8_*), so ``band_drift`` is met. Loop bench at ss with the slower hold:
-       ``quiet_slip_error_ps`` -0.09 ps and e at -4.7 to -4.6 ps (run build/runs/rc_ss).
+       PMOS gated by the bit, for a time constant of 2.1 to 4.4 ns. Held to vdd alone the drift
+       grew tenfold (``doc/failures.md``).
+     - DCO bench ``band_drift_ps``: 0.07 to 0.85 ps a cycle, over 0.1 ps except at tt 105 °C,
+       so ``band_drift`` stays pending. Loop bench at ss: ``quiet_slip_error_ps`` -0.09 ps and
+       e at -4.7 to -4.6 ps (run build/runs/rc_ss).
    * - R3-5
      - One hold size for every bit breaks the 31 to 32 carry, and a plate held to vss turns its
        own switch on.
      - serious
      - Sized as 1/C a bit, held to the rails above ground, and every count window opens at least
-       7 reference cycles (28 ns, 40 of the longest time constant) after a band change.
+       7 reference cycles (28 ns, 6.3 of the longest time constant) after a band change.
      - DCO bench carry steps (5.254 against 5.238 ps at tt 0 °C) and ``band_overlap``; logic bench
        band search at tt, ss and ff.
    * - LB-12, R3-6

@@ -86,9 +86,8 @@ before it. `q` and the win count cross into `clk` through three flops each. The 
 reference cycle after the window has closed, when the divider has stopped and nothing ripples,
 and the count is taken four cycles after the close. The window opens one cycle after a change
 of the fine code, and at least 7 cycles (28 ns) after a change of `c` (BAND_SETTLE in the
-sequencer), because the coarse bank's switched plates settle through hold resistors. The wait
-was set for time constants of 2 to 5 ns; the holds now settle in 0.27 to 0.70 ns, and the wait
-was kept, since the flow and the benches were run with it. A window therefore takes W + 7 reference cycles, or W + 12 after a
+sequencer), because the coarse bank's switched plates settle through weak hold devices with a
+time constant of 2 to 5 ns. A window therefore takes W + 7 reference cycles, or W + 12 after a
 band change. Every
 entry into counting starts with an 8-cycle window whose count is discarded. It sets the starting
 E and lets the reset synchroniser of the count domain release, which needs two win edges.

@@ -34,7 +34,7 @@ from vdd sees a high level about 70 mV short of the rail.
 | fixed load | 93 + 93 fin NMOS and PMOS gate loads on each node | Sets the top band at 6.49 GHz. A gate load slows with the ss corner as the ring does, so the top band at ss 105 C keeps 0.76 of its tt value against 0.62 with an ideal capacitor. |
 | coarse caps | 0.621, 1.113, 2.098, 4.062, 7.983, 15.821 fF per node | Each switch node carries a 0.15 fF wire load in series with its capacitor, which weakens a small bit more than a large one. The values were set from measured steps so that every carry step matches an LSB step. |
 | coarse switches | 1, 2, 4, 8, 16, 32 fins | One device a bit, with the same on-resistance times capacitance for every bit. |
-| plate holds | two equal resistors a bit, 1.06 MOhm, 650, 362, 191, 98.8 and 48.8 kOhm times res_scale, one to vdd and one to vring, each behind a 1-fin PMOS gated by the bit | Hold an open switch's plate near vdd with a time constant of about 0.45 ns at tt, so that a released plate has settled 5 ns after a band change (see Held coarse plates). |
+| plate holds | two equal resistors a bit, 8.5, 5.2, 2.9, 1.53, 0.79 and 0.39 MOhm times res_scale, one to vdd and one to vring, each behind a 1-fin PMOS gated by the bit | Hold an open switch's plate near vdd with a time constant of about 3.3 ns at tt (see Held coarse plates). |
 | fine loads | 1 to 32 fin NMOS gate loads at 38 nm, bits 1 to 6 split in halves on adjacent nodes | The 38 nm length sets Kfine at about 1.4 MHz a code near 4 GHz. Adjacent nodes move in nearly opposite directions, so the halves cancel most of the charge that the ring pushes into the bit line. |
 | fine drivers | 1, 1, 1, 2, 4, 8, 16 fin inverters | A local inverter holds each bit line (fb) firmly, so large bits lose no more of their load than small ones, and a code change takes effect within two ring periods. |
 
@@ -49,9 +49,9 @@ its capacitor and follows the node with 0.81 (bit 0) to 0.99 (bit 5) of its swin
 therefore held near vdd, where it swings from about 0.35 to 1.05 V and never takes its switch's
 drain below ground. The hold of a bit is two equal resistors, one to vdd and one to vring, each in
 series with a 1-fin PMOS whose gate is the bit. A closed switch turns both PMOS off, so it draws
-no current through the hold. An open one passes (vdd - vring) / 2R from vdd to vring through the
-two halves, which the ring would otherwise draw through the header. With every plate open
-(band 0) this current raises the top band by 1.1 to 1.4 % (table below).
+no current through the hold. An open one passes (vdd - vring) / 4R from vdd to vring through the
+two halves, at most about 0.1 uA a plate (bit 5), which the ring would otherwise draw through the
+header.
 
 The resistors scale as 1/C, so that every bit settles with the same time constant. Both the
 resistors and the capacitors follow the passive scales, which moves the time constant by 0.64 to
@@ -62,24 +62,15 @@ negative swings and charges the plate faster).
 
 | corner | temp (C) | bit 0 (ns) | bit 1 | bit 2 | bit 3 | bit 4 | bit 5 | run |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.43 | 0.43 | 0.43 | 0.44 | 0.45 | 0.47 | build/runs/d8_tt0 |
-| tt | 105 | 0.42 | 0.43 | 0.43 | 0.44 | 0.46 | 0.48 | build/runs/d8_tt105 |
-| ss | 0 | 0.61 | 0.66 | 0.62 | 0.67 | 0.69 | 0.70 | build/runs/d8_ss0 |
-| ss | 105 | 0.61 | 0.62 | 0.62 | 0.63 | 0.66 | 0.70 | build/runs/d8_ss105 |
-| ff | 0 | 0.28 | 0.28 | 0.28 | 0.28 | 0.29 | 0.30 | build/runs/d8_ff0 |
-| ff | 105 | 0.27 | 0.28 | 0.28 | 0.28 | 0.29 | 0.31 | build/runs/d8_ff105 |
+| tt | 0 | 3.24 | 3.30 | 3.25 | 3.25 | 3.26 | 3.20 | build/runs/dco_after_tt |
+| tt | 105 | 3.23 | 3.28 | 3.24 | 3.25 | 3.27 | 3.21 | build/runs/dco_after_tt |
+| ss | 0 | 3.93 | 4.41 | 3.99 | 4.41 | 4.42 | 4.24 | build/runs/dco_after_ss |
+| ss | 105 | 4.17 | 4.34 | 4.23 | 4.28 | 4.34 | 4.33 | build/runs/dco_after_ss |
+| ff | 0 | 2.14 | 2.16 | 2.15 | 2.13 | 2.14 | 2.09 | build/runs/dco_after_ff |
+| ff | 105 | 2.13 | 2.14 | 2.13 | 2.12 | 2.12 | 2.08 | build/runs/dco_after_ff |
 
-The runs are `signoff sim signoff/ringinject.toml dco --corner CORNER --at temp=TEMP` on the
-schematic of this change, in the worktree of branch i13-drift8 (build/runs there). Every time
-constant lies within 0.27 to 0.70 ns, so 5 ns after a band change at least 7 of them have passed.
-The logic waits 7 reference cycles (28 ns) after a band change before it counts.
-
-An earlier cut held each plate with eight times these resistors, for 2.1 to 4.4 ns, as the plan
-asked (2 to 5 ns). Its charging current was still e^-1 to e^-2.5 of its start at 5 ns, and the
-period drifted by up to 0.85 ps a reference cycle from 5 to 20 ns (record of design failures,
-"The split hold still misses the drift row"). The plan feared that a faster hold would load an
-open plate and slow the top band; the runs show the reverse, since the hold's current from vdd
-to vring outweighs its loss.
+Every time constant lies within 2 to 5 ns. The logic waits 7 reference cycles (28 ns) after a
+band change, at least 6.3 time constants at every corner.
 
 ### Why half of the hold goes to vring
 
@@ -105,17 +96,28 @@ a line through the p1 rises in a 2 ns window, and band_drift_ps is 16 times thei
 largest over the four changes, taken on its absolute value (row band_drift, at most 0.1 ps). A
 positive drift is a period that still rises.
 
-| corner | temp (C) | 6 to 5 (ps) | 58 to 5 | 31 to 32 | 32 to 31 | band_drift_ps | run |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | +0.0007 | -0.0025 | +0.0013 | -0.0027 | 0.003 | build/runs/d8_tt0 |
-| tt | 105 | +0.0002 | +0.0017 | +0.0004 | -0.0031 | 0.003 | build/runs/d8_tt105 |
-| ss | 0 | -0.0026 | +0.0015 | -0.0203 | -0.0089 | 0.020 | build/runs/d8_ss0 |
-| ss | 105 | -0.0033 | +0.0125 | +0.0175 | +0.0086 | 0.018 | build/runs/d8_ss105 |
-| ff | 0 | +0.0009 | +0.0016 | -0.0026 | -0.0036 | 0.004 | build/runs/d8_ff0 |
-| ff | 105 | -0.0010 | -0.0039 | -0.0017 | -0.0031 | 0.004 | build/runs/d8_ff105 |
+| corner | temp (C) | 6 to 5 (ps) | 58 to 5 | 31 to 32 | 32 to 31 | band_drift_ps | floating plates | run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | -0.042 | -0.268 | -0.286 | -0.149 | 0.286 | 0.32 | build/runs/dco_after_tt |
+| tt | 105 | -0.016 | -0.026 | -0.062 | +0.073 | 0.073 | 0.43 | build/runs/dco_after_tt |
+| ss | 0 | -0.040 | -0.018 | -0.202 | +0.173 | 0.202 | 0.65 | build/runs/dco_after_ss |
+| ss | 105 | +0.045 | +0.626 | +0.578 | +0.850 | 0.850 | 1.08 | build/runs/dco_after_ss |
+| ff | 0 | -0.019 | -0.179 | -0.145 | -0.111 | 0.179 | 0.15 | build/runs/dco_after_ff |
+| ff | 105 | -0.017 | -0.114 | -0.091 | -0.056 | 0.114 | 0.14 | build/runs/dco_after_ff |
 
-The row band_drift is met at every corner and temperature, by 5 times at ss 0 C. With the
-holds of 2.1 to 4.4 ns the same changes drifted 0.07 to 0.85 ps.
+The hold lowers the drift at every corner but ff 0 C, where it rises from 0.15 to 0.18 ps, and it
+changes the sign at the cold and fast corners, where the vring half now wins. At ss 0 C the carry
+drifts -0.20 ps one way and +0.17 ps the other, so no share of vdd meets 0.1 ps there either. The
+floating plates were measured with the bench's drift runs on the netlist of commit e7565a4
+(build/runs/dco_drift_before_CORNER_TEMP, made by build/runs/dco_hold_trials/drift_old.py). The
+row is not met: the time constant of 2 to 5 ns leaves e^-1 to e^-2.5 of the charging current at
+5 ns. Faster holds with the same split meet it (0.018 ps at ss 105 C with an eighth of the
+resistance, 0.27 to 0.70 ns), but their static current from vdd into vring speeds every band
+with open plates and puts b at the set-point over its row at N = 13 (record of design failures,
+"Faster holds"), so the hold above is kept.
+Extrapolated with the measured time constant, the drift from 28 to 43 ns after a change is below
+0.01 ps at every corner, which is what the loop sees after the logic's wait (an estimate, not a
+run).
 
 ### Starting the ring settled
 
@@ -130,44 +132,39 @@ period at 20 ns, as a reference-cycle drift at N = 16.
 
 | corner | temp (C) | start_drift_ps | run |
 |---|---|---|---|
-| tt | 0 | 0.704 | build/runs/d8_tt0 |
-| tt | 105 | 0.377 | build/runs/d8_tt105 |
-| ss | 0 | 0.156 | build/runs/d8_ss0 |
-| ss | 105 | 0.657 | build/runs/d8_ss105 |
-| ff | 0 | 1.124 | build/runs/d8_ff0 |
-| ff | 105 | 1.170 | build/runs/d8_ff105 |
+| tt | 0 | 0.064 | build/runs/dco_after_tt |
+| tt | 105 | 0.107 | build/runs/dco_after_tt |
+| ss | 0 | 0.062 | build/runs/dco_after_ss |
+| ss | 105 | 0.340 | build/runs/dco_after_ss |
+| ff | 0 | 0.195 | build/runs/dco_after_ff |
+| ff | 105 | 0.120 | build/runs/dco_after_ff |
 
-The largest, 1.17 ps at ff 105 C, is 0.07 ps of a 140 ps period, so the sweep's windows read the
-frequency of the settled ring within 0.05 %. With the slower hold it was at most 0.34 ps: the
-initial conditions put each plate about 35 mV above the mean between vdd and vring where the hold
-settles it, and the faster hold now moves it inside the sweep's window. start_drift_ps is printed,
-not a row.
+The largest, 0.34 ps at ss 105 C, is 0.02 ps a period, so the sweep's windows read the frequency
+of the settled ring within 0.01 %.
 
-### DCO rows with the hold
+### DCO rows before and after the hold
 
-Each cell gives the value with floating plates / the hold of 2.1 to 4.4 ns / the hold of this
-page. The first is the bench of commit e7565a4 on its own netlist (runs
-build/runs/dco_before_CORNER), the second that of commit ee21f4b (build/runs/dco_after_CORNER),
-the third the runs build/runs/d8_CORNERTEMP, all from `signoff sim signoff/ringinject.toml dco`
-on the schematic. CPU is the bench's cpu_s.
+Each cell gives the value before / after the hold. Before is the bench of commit e7565a4 on its own netlist (runs
+build/runs/dco_before_CORNER), after is the bench and netlist of this change (build/runs/dco_after_CORNER),
+both from `signoff sim signoff/ringinject.toml dco --corner CORNER` on the schematic. CPU is the bench's cpu_s.
 
 | corner | temp (C) | fmin (GHz) | fmax (GHz) | least overlap (%) | kfine_norm | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 2.0610 / 2.0610 / 2.0610 | 6.5788 / 6.5930 / 6.6678 | 52.75 / 52.80 / 52.58 | 1.032 / 0.978 / 1.044 | 250 / 684 / 1070 |
-| tt | 105 | 1.9022 / 1.9022 / 1.9022 | 5.9748 / 5.9880 / 6.0649 | 52.64 / 52.58 / 52.18 | 1.047 / 1.037 / 0.959 | 68 / 498 / 699 |
-| ss | 0 | 1.3605 / 1.3605 / 1.3605 | 5.3653 / 5.3753 / 5.4398 | 22.51 / 22.27 / 21.35 | 1.026 / 0.930 / 0.945 | 63 / 488 / 663 |
-| ss | 105 | 1.2614 / 1.2614 / 1.2614 | 4.8742 / 4.8846 / 4.9515 | 22.85 / 22.53 / 21.87 | 0.945 / 1.056 / 0.973 | 177 / 651 / 973 |
-| ff | 0 | 3.0444 / 3.0443 / 3.0444 | 7.7201 / 7.7367 / 7.8177 | 73.29 / 73.23 / 73.19 | 0.974 / 0.972 / 0.966 | 273 / 971 / 1082 |
-| ff | 105 | 2.8029 / 2.8029 / 2.8029 | 7.0289 / 7.0458 / 7.1247 | 72.86 / 72.69 / 72.62 | 1.036 / 0.967 / 1.023 | 73 / 573 / 711 |
+| tt | 0 | 2.0610 / 2.0610 | 6.5788 / 6.5930 | 52.75 / 52.80 | 1.032 / 0.978 | 250 / 684 |
+| tt | 105 | 1.9022 / 1.9022 | 5.9748 / 5.9880 | 52.64 / 52.58 | 1.047 / 1.037 | 68 / 498 |
+| ss | 0 | 1.3605 / 1.3605 | 5.3653 / 5.3753 | 22.51 / 22.27 | 1.026 / 0.930 | 63 / 488 |
+| ss | 105 | 1.2614 / 1.2614 | 4.8742 / 4.8846 | 22.85 / 22.53 | 0.945 / 1.056 | 177 / 651 |
+| ff | 0 | 3.0444 / 3.0443 | 7.7201 / 7.7367 | 73.29 / 73.23 | 0.974 / 0.972 | 273 / 971 |
+| ff | 105 | 2.8029 / 2.8029 | 7.0289 / 7.0458 | 72.86 / 72.69 | 1.036 / 0.967 | 73 / 573 |
 
-Every DCO row stays met. fmin does not move, because on the bottom band every switch is closed
-and no hold conducts. The top band gains 1.1 to 1.4 % over the floating plates against 0.2 %
-with eight times the resistance, so most of the gain comes with the hold's conductance from vdd
-to vring on the band's 30 open plates, and fmax at ss 105 C now clears 4.8 GHz by 3.2 %. The overlap loses up to 1.2 points, because the holds speed a band by the
-share of its plates that are open. kfine_norm moves by up to 0.11 between the cuts because the
-calibrated bands and codes move with the ring. The third cut ran with six benches and other
-work on the machine's 8 cores at once; its CPU rose by 10 to 56 % over the second, and where it
-goes was not looked into.
+Every DCO row stays met. The top band gains about 0.2 % at every corner, because a held plate
+keeps its switch off through the whole swing where a floating one sat near ground. The carry
+steps keep their size: the period step from band 31 to 32 at fine 0 is 5.254 ps against 5.238 at
+tt 0 C and 9.507 against 9.495 ps at ss 105 C (tuning.csv of the runs above). kfine_norm moves by up
+to 0.11 because the calibrated bands and codes move with the settled ring. The lock range at
+ss 105 C reads 120.9 MHz (ratio 2.0) against 67.6 MHz before: its slow sweep counted as held a
+cycle whose edge moved by 125 ps, just under the half-period slip test. The lock range is not a
+row, and that sweep was not looked into further.
 
 ## Tuning figures
 

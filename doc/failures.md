@@ -965,13 +965,35 @@ mended. A lever not tried is a vdd half
 whose conductance follows the transistors (a PMOS stack) against a vring half that follows
 res_scale.
 
-Fix: the resistors were cut to an eighth (48.8 kOhm to 1.06 MOhm a half), for time constants of
-0.27 to 0.70 ns, so a released plate has settled 5 ns after the change. A quarter (1.2 ns at
-ss 105 C) still drifted 0.16 ps there (run build/runs/d4_ss105). At an
-eighth band_drift_ps is 0.003 to 0.020 ps at every corner and temperature (runs build/runs/d8_*,
-schematic). The small-signal estimate above was wrong in sign: the top band rose by 1.4 % at
-ss 105 C instead of slowing, because the two halves pass a current from vdd into vring that the
-estimate left out. The other DCO rows stay met (DCO page, "DCO rows with the hold").
+#### Faster holds (attempts 3 to 6, not kept)
+
+The resistors were cut to a quarter, a fifth, a sixth and an eighth, which keeps the equal split
+and shortens the time constant in proportion (0.61 to 0.70 ns at ss 105 C for an eighth). Runs
+`signoff sim signoff/ringinject.toml dco --corner ss --at temp=105` and `injection --corner tt` on
+the schematic, in build/runs:
+
+| resistors | band_drift_ps at ss 105 C | b_setpoint_n13 at tt | fmax at ss 105 C (GHz) | runs |
+|---|---|---|---|---|
+| as built | 0.850 | 0.4963 | 4.8846 | dco_after_ss, inj_tt_rest |
+| a quarter | 0.163 | not run | 4.9197 | d4_ss105 |
+| a fifth | 0.083 | 0.5013 | 4.9294 | d5_ss105, d5_inj_tt |
+| a sixth | 0.046 | 0.5028 | 4.9376 | d6_ss105, d6_inj_tt |
+| an eighth | 0.018 (0.003 to 0.020 at all six corners and temperatures) | 0.5058 | 4.9515 | d8_*, d8_loop_tt |
+
+The drift row is met from a fifth on, and every other DCO row held at an eighth at all six
+corners and temperatures (d8_tt0 to d8_ff105). But the two halves pass a static current from vdd
+into vring on every open plate, which the small-signal estimate above left out: it speeds each
+band with open plates (fmax +1.4 % at an eighth) instead of slowing it, so the injection bench
+tunes 3.25 GHz at band 28 with fine code 98 against 86, and b at the set-point, which grows with
+the fine load, crosses its row's 0.50 at N = 13 (0.4963 before, a margin of 0.7 %). At an eighth
+the loop bench at tt also missed quiet_slip (-0.142 ps against 0.1): the lock code moved 8 codes
+from the free run's probe code, and the DCO fit's slope over those codes was 1.3 % steep. A hold
+to one rail alone carries no static current, but with a time constant of 0.7 ns its charging
+current at 5 ns is still about 0.2 ps of drift at ss 105 C, scaled from the runs held to vdd
+alone above (an estimate, not a run). The hold as built is kept and band_drift stays listed.
+Levers not tried: a lower b at N = 13 through the injector or the fine bank, which moves the
+planted injector fault's context too, and a second free run at the lock code in the loop bench,
+which would take the fit's slope out of quiet_slip.
 
 ### Plates started at vdd on every stage
 
