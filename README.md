@@ -39,12 +39,12 @@ doc/datasheet.md.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| DCO range, worst corners, with the multiphase block's idle loads | fmin 3.044 GHz (ff 0 °C), fmax 4.874 GHz (ss 105 °C) | 3.2 and 4.8 GHz | schematic | dco bench, build/runs/multi_dco_ff_0 and multi_dco_ss_105 |
-| least coarse-band overlap | 22.6 % (ss 0 °C) | at least 10 % | schematic | dco bench |
+| DCO range, worst corners, with the multiphase block's idle loads and the held plates | fmin 3.044 GHz (ff 0 °C), fmax 4.885 GHz (ss 105 °C) | 3.2 and 4.8 GHz | schematic | dco bench, the clean-clone sign-off run of commit e2a55bc |
+| least coarse-band overlap | 22.3 % (ss 0 °C) | at least 10 % | schematic | dco bench, the clean-clone sign-off run of commit e2a55bc |
 | fine gain after the gain trim, worst of N = 13 to 19 | 0.945 to 1.047 of nominal | 0.8 to 1.2 | schematic | dco bench, every corner and temperature |
 | injection lock range at N = 16, against the theory | 40.1 / 41.0 MHz (tt), 67.7 / 57.9 MHz (ss), 36.7 / 38.9 MHz (ff) | | schematic | dco bench, build/runs/multi_dco_* |
 | multiphase lock range at N = 16, against five times the theory | 90.1 / 204.9 MHz (tt), 73.0 / 289.4 MHz (ss), 85.4 / 194.6 MHz (ff), 1.1 to 2.3 times the single-node range | | schematic | dco bench, build/runs/multi_dco_* |
-| b at the set-point | 0.435 to 0.474 (N = 16), 0.497 (N = 13, tt), 0.431 (N = 19, tt) | 0.40 to 0.50 | schematic | injection bench, build/runs/multi_inj_* |
+| b at the set-point | 0.439 to 0.477 (N = 16), 0.496 (N = 13, tt), 0.436 (N = 19, tt) | 0.40 to 0.50 | schematic | injection bench, the clean-clone sign-off run of commit e2a55bc |
 | multiphase injection: b and A at e*, power added | b 0.741 to 0.789, A 9.2 to 11.0 ps, 0.015 mW (tt) | | schematic | injection bench, build/runs/multi_inj_* |
 | injection strength b across 3.5 ± 2.9 ps | 0.575 to 0.598, and 0.840 to 0.869 with multiphase injection (out of reach, pending) | at least 0.95 | schematic | injection bench, build/runs/multi_inj_* |
 | TDC set-point against -3.5 ps, at the trim code | -0.01 (tt, d = 31), +0.15 (ss, d = 26), +0.18 ps (ff, d = 35); -0.24 and +0.36 ps at N = 19 and 13 (tt) | ±1.5 ps | schematic | tdc bench, build/runs/trim6_tdc_tt, _ss and _ff |
@@ -53,20 +53,20 @@ doc/datasheet.md.
 | dither span, N = 16 | 0.87 LSB (tt), 0.64 (ss), 0.96 (ff) | 7/8 LSB planned | schematic | tdc bench |
 | trimmed set-point under 15 mV mismatch, mean + 3 sigma | 0.40 ps on seeds 1 to 20, 0.33 ps on seeds 21 to 40, every seed in range (worst seed at d = 62 of 63) | ±1.5 ps | schematic | mismatch bench, tt, build/runs/trim6_mm_tt and trim6_mm_tt_b |
 | spur of the worst seed's A | -34.4 dBc (A = 4.72 ps) | at most -30 dBc | schematic | mismatch bench, tt, same run |
-| FTL bandwidth | 3.71 to 5.66 MHz (ss and ff); 4.03 to 4.84 MHz (tt) | 3 to 6 MHz | model | model bench at N = 13, 16, 19, runs build/signoff/model_ss and model_ff of commit 591355b, tt of commit b6ee79c |
-| jitter-transfer peaking | 0.54 to 0.75 dB | at most 1.5 dB | model | same runs |
-| cold start, worst of 8 ring phases | 2.81 to 3.97 us (3.97 at ss, N = 19) | at most 4 us | model | same runs |
+| FTL bandwidth | 3.88 to 5.30 MHz | 3 to 6 MHz | model | model bench at N = 13, 16, 19 and tt, ss, ff, the clean-clone sign-off run of commit e2a55bc |
+| jitter-transfer peaking | 0.54 to 0.75 dB | at most 1.5 dB | model | same run |
+| cold start, worst of 8 ring phases | 2.74 to 2.89 us (2.89 at tt, N = 19) | at most 4 us | model | same run |
 | integrated jitter, 10 kHz to 100 MHz | 0.68 ps (estimate from ISF and .noise sensitivities; 0.84 ps rms deterministic wander quoted beside it) | at most 4.5 ps | schematic and loop equations | noise bench, tt |
 | logic bench | 0 failures, cal_fail flagged, 0 unknowns after reset; trim cases end +0.03, -0.07, -0.10 ps from target at tt, ss, ff; KI within -1.3 to +2.1 % of K N / (16 D) | | RTL | logic bench, commit d9299d6 |
-| loop locks (model settles, transistors hold lock) | 1 at tt, ss and ff | 1 | model and schematic | loop bench, runs build/runs/rc_tt, rc_ss and rc_ff of commit 3b973d2 |
+| loop locks (model settles, transistors hold lock) | 1 at tt, ss and ff | 1 | model and schematic | loop bench, the clean-clone sign-off run of commit e2a55bc (the same figures as runs build/runs/rc_tt, rc_ss and rc_ff of commit 3b973d2) |
 | mean TDC code over the quiet dither period (lock window 1 to 2) | 1.5 (tt), 1.0 (ss), 1.125 (ff) | | schematic | same runs |
 | reference spur, undisturbed dither period | -34.2 (tt), -36.2 (ss), -35.8 dBc (ff) | at most -30 dBc | schematic | same runs |
 | power locked at 4.0 GHz | 0.35 mW (tt) | at most 12 mW | schematic | same runs |
 | model against transistors, 12 ps phase step / six-code frequency step | 1.3 / 23.2 % (tt), 2.5 / 22.7 % (ss), 2.5 / 19.4 % (ff) (pending) | at most 20 % | model and schematic | same runs |
 | quiet period against the fits: slip / boundary | -0.01 / not printed (tt), -0.09 / +0.27 ps (ss), +0.07 / +0.63 ps (ff) (boundary pending) | 0.1 ps a cycle / 0.5 ps | model and schematic | same runs |
-| ring period drift 5 to 20 ns after a band change, worst band | 0.29 (tt), 0.85 (ss), 0.18 ps (ff) a reference cycle (pending) | at most 0.1 ps | schematic | dco bench, runs build/runs/dco_after_tt, _ss and _ff |
+| ring period drift 5 to 20 ns after a band change, worst band | 0.29 (tt), 0.85 (ss), 0.18 ps (ff) a reference cycle (pending) | at most 0.1 ps | schematic | dco bench, the clean-clone sign-off run of commit e2a55bc |
 | logic through the stock OpenROAD flow, worst of slow and fast, 5 % derate | period 4.0 ns, setup slack +0.187 ns (slow), hold slack +0.021 ns (fast), 0 routing violations | 4.0 ns, at least 0, at least 0, 0 | layout | flow bench, commit 6244c66, run build/runs/flow_fllnear (doc/flow.md) |
-| logic size and power | 14557 cells, 1607 um², 1.39 mW (fast corner) | | layout | same |
+| logic size and power | 14798 cells, 1638 um², 1.42 mW (fast corner) | | layout | same |
 | analog core area, estimate before layout | 541 um², of which the multiphase block 308 um² and the DCO 169 um² | | schematic | `python -m ringinject.area` on commit a9b7e97 (the datasheet's Area section) |
 | output edge, far end of the stub | 6.9 to 16.5 ps | at most 25 ps | schematic | outbuf bench |
 | output duty-cycle error, far end | 0.01 to 0.11 % | at most 3 % | schematic | outbuf bench |

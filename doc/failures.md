@@ -1123,3 +1123,12 @@ rest state, ref low and inj_en at the run's starting level, taken 2 ns into a de
 line. The check is unchanged. The injection bench then ran through at ss, tt and ff (runs
 build/runs/inj_ss_rest, inj_tt_rest and inj_ff_rest): pulse width 47.9, 41.7 and 37.3 ps, b at
 the set-point 0.439, 0.466 and 0.477.
+
+### The TDC bench's time-out at tt
+
+In the clean-clone run of commit e2a55bc the TDC bench at tt stopped at its 20-minute time-out,
+one deck short of its end (the trim at N = 19), and tdc_setpoint had no figure there. It spent
+999 CPU s at tt in the run of d7f59e8, about 17 minutes on one core, and CI runs up to eight
+benches at once, some of them with pools of their own. The time-out is now 30 minutes, with that
+reason beside it in signoff/ringinject.toml; the bench is unchanged.
+
