@@ -188,13 +188,9 @@ class Bench:
         10 ps a stage pair slow, so every multiphase run on the ring starts the line from this state.
         """
         if self.line_state is None:
-            lines = self.head("* injection bench, replica line settling")
-            lines += self.injection(self.ref_pulse(0.2e-9), f"{self.vdd}", node="idle")
-            lines.append("Vidle idle 0 {vdd}")
-            data = self.simulate(lines, "line_settle", LINE_SETTLE, [], start=LINE_SETTLE - 0.1e-9,
-                                 step=FREE_STEP)
-            self.line_state = {name: value for name, value in self.final_state(data).items()
-                               if name.startswith("v(xmulti.")}
+            self.line_state = self.line_nodes("* injection bench, replica line settling",
+                                              self.ref_pulse(0.2e-9), self.vdd, "line_settle",
+                                              LINE_SETTLE)
             spice.log(f"replica line settled at c {self.coarse} f {self.fine}, "
                       f"{len(self.line_state)} node voltages")
         return self.line_state
@@ -207,11 +203,15 @@ class Bench:
         pulse generator once before 0.35 ns. An enable setup run starts from this rest instead,
         as the line stands between bursts.
         """
-        lines = self.head("* injection bench, replica line at rest")
-        lines += self.injection("0", f"{enable}", node="idle")
+        return self.line_nodes("* injection bench, replica line at rest", "0", enable,
+                               "line_rest_" + ("high" if enable else "low"), LINE_REST)
+
+    def line_nodes(self, title, ref_source, enable, stem, stop):
+        """Final node voltages of the replica line alone, driven by ref_source and inj_en at enable"""
+        lines = self.head(title)
+        lines += self.injection(ref_source, f"{enable}", node="idle")
         lines.append("Vidle idle 0 {vdd}")
-        stem = "line_rest_" + ("high" if enable else "low")
-        data = self.simulate(lines, stem, LINE_REST, [], start=LINE_REST - 0.1e-9, step=FREE_STEP)
+        data = self.simulate(lines, stem, stop, [], start=stop - 0.1e-9, step=FREE_STEP)
         state = {name: value for name, value in self.final_state(data).items()
                  if name.startswith("v(xmulti.")}
         if not state:
