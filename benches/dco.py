@@ -89,7 +89,7 @@ START_BANDS = (0, 5)
 PLATES = [f"v(xdco.xstage1.m{bit})" for bit in range(6)]
 
 # ring-node stand-ins for the injectors, the window clock, outbuf, divider and TDC replica
-STANDINS = """
+STANDINS = spice.junctions("""
 Vload vddl 0 {vdd}
 Ninj p1 0 0 0 nmos_lvt l=20n nfin=24
 Ninj_p2 p2 0 0 0 nmos_slvt l=20n nfin=12
@@ -108,7 +108,7 @@ Cwin win_clk 0 {1f*cap_scale}
 Cout out_in 0 {1f*cap_scale}
 Cdiv div_clk 0 {1f*cap_scale}
 Ctdc tdc_stop 0 {1f*cap_scale}
-"""
+""")
 
 PORTS = "en c5 c4 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 p1 p2 p3 p4 p5"
 

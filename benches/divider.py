@@ -42,7 +42,7 @@ FMAX_STEP = "1p"
 
 # Five equal stages like the DCO, with the node load set per run to place the frequency.
 # The other blocks' inputs on p1, p3 and p5 are part of that load.
-RING = """
+RING = spice.junctions("""
 .subckt bench_ring vdd vss p1 p2 p3 p4 p5 cnode=20f
 Nn1 p2 p1 vss vss nmos_lvt l=20n nfin=16
 Np1 p2 p1 vdd vdd pmos_lvt l=20n nfin=16
@@ -60,7 +60,7 @@ C3 p3 vss {cnode*cap_scale}
 C4 p4 vss {cnode*cap_scale}
 C5 p5 vss {cnode*cap_scale}
 .ends
-"""
+""")
 
 
 def kit_include(ctx):

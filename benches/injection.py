@@ -61,7 +61,7 @@ AIM_TRIES = 3
 AIM_TOLERANCE = 0.3e-12
 
 # ring-node stand-ins for the window clock, outbuf, divider and TDC replica
-RING_LOADS = """
+RING_LOADS = spice.junctions("""
 Nwin_n win_clk p2 vss vss nmos_lvt l=20n nfin=2
 Nwin_p win_clk p2 vdd_load vdd_load pmos_lvt l=20n nfin=2
 Nout_n out_in p3 vss vss nmos_lvt l=20n nfin=4
@@ -74,15 +74,15 @@ Cwin win_clk vss {1f*cap_scale}
 Cout out_in vss {1f*cap_scale}
 Cdiv div_clk vss {1f*cap_scale}
 Crep rep_out vss {1f*cap_scale}
-"""
+""")
 
 # pulse_copy load: the real reset-release flop and a stand-in for the first TDC tap
-COPY_LOADS = """
+COPY_LOADS = spice.junctions("""
 Xrelease vdd_load vss vss pulse_copy release_q retime_ff
 Ntap_n tap_out pulse_copy vss vss nmos_lvt l=20n nfin=4
 Ntap_p tap_out pulse_copy vdd_load vdd_load pmos_lvt l=20n nfin=4
 Ctap tap_out vss {1f*cap_scale}
-"""
+""")
 
 WIRES = "".join(f"Cw_{net} {net} vss {{cwire*cap_scale}}\n"
                 for net in ("ref", "inj_en", "mode", "pulse", "pulse_copy"))

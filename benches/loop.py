@@ -582,7 +582,7 @@ def stand_in_lines(stand_ins):
     if "pulse_gen" in stand_ins:
         lines += ["Rpulse pulse_b pulse 1", "Rpulse_copy pulse_copy_b pulse_copy 1"]
     if "inj_nmos" in stand_ins:
-        lines += ["Ninj p1 pulse 0 0 nmos_lvt l=20n nfin=24"]
+        lines += [spice.junctions("Ninj p1 pulse 0 0 nmos_lvt l=20n nfin=24")]
     if "tdc" in stand_ins:
         lines += [f"Vt{bit} t{bit} 0 0" for bit in range(8)]
     if "divider" in stand_ins:

@@ -93,7 +93,7 @@ Cdiv div_clk vss {{1f*cap_scale}}
 """
 
 # TDC stop input on p5 and the first tap on pulse_copy, in the advance deck
-ADVANCE_LOADS = """
+ADVANCE_LOADS = spice.junctions("""
 Nrep_n rep_out p5 vss vss nmos_lvt l=20n nfin=4
 Nrep_p rep_out p5 vdd_load vdd_load pmos_lvt l=20n nfin=4
 Crep rep_out vss {1f*cap_scale}
@@ -101,7 +101,7 @@ Xrelease vdd_load vss vss pulse_copy release_q retime_ff
 Ntap_n tap_out pulse_copy vss vss nmos_lvt l=20n nfin=4
 Ntap_p tap_out pulse_copy vdd_load vdd_load pmos_lvt l=20n nfin=4
 Ctap tap_out vss {1f*cap_scale}
-"""
+""")
 
 
 # netlist hierarchy
@@ -468,8 +468,8 @@ class Bench:
             f"Xstage2 vdd_chain vss vring {coarse} p1 p2 dco_stage",
             f"Xstage3 vdd_chain vss vring {coarse} p2 p3e dco_stage",
             f"Xfine vdd_chain vss {fine} p2 p3e p4d p5 dco_fine",
-            "Ninj_idle p1 vss vss vss nmos_slvt l=20n nfin=24",
-            RING_LOADS.format(p2="p2", p3="p3e", p4="p4d"),
+            spice.junctions("Ninj_idle p1 vss vss vss nmos_slvt l=20n nfin=24"),
+            spice.junctions(RING_LOADS.format(p2="p2", p3="p3e", p4="p4d")),
             "".join(f"Cw_{net} {net} vss {{cwire*cap_scale}}\n"
                     for net in ("vring", "p3d", "p4d", "p5", "p1", "p2", "p3e")),
 
@@ -614,8 +614,9 @@ class Bench:
                 f"start_u_{name} tdc_dither",
                 f"Xtrim_{name} vdd_tdc vss start_u_{name} {code_nets(code, TRIM_BITS)} start_t_{name} "
                 "tdc_trim",
-                f"Ndummy_n_{name} vss start_t_{name} vss vss nmos_lvt l=20n nfin=2",
-                f"Ndummy_p_{name} vdd_tdc start_t_{name} vdd_tdc vdd_tdc pmos_lvt l=20n nfin=2",
+                spice.junctions(f"Ndummy_n_{name} vss start_t_{name} vss vss nmos_lvt l=20n nfin=2\n"
+                                f"Ndummy_p_{name} vdd_tdc start_t_{name} vdd_tdc vdd_tdc pmos_lvt "
+                                "l=20n nfin=2"),
                 f"Xtaps_{name} vdd_tdc vss start_t_{name} {' '.join(coarse[:4])} "
                 + " ".join(f"tap{k}_{name}" for k in range(7, -1, -1)) + " tdc_taps",
                 "".join(f"Cw_{net}_{name} {net}_{name} vss {{cwire*cap_scale}}\n"
@@ -665,7 +666,7 @@ class Bench:
             f"Vsrc vdd_src 0 {vdd}",
             levels(vdd),
             f"Xdco vdd_ring vss high {coarse} {fine} p1 p2 p3 p4 p5 dco",
-            RING_LOADS.format(p2="p2", p3="p3", p4="p4"),
+            spice.junctions(RING_LOADS.format(p2="p2", p3="p3", p4="p4")),
             ADVANCE_LOADS,
             f"Vref ref_src 0 {pwl(edge_points(ref_edges, vdd))}",
             buffer("ref_src", "ref", 4),

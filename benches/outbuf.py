@@ -56,7 +56,7 @@ def code_sources(coarse, fine):
 def build_deck(ctx, coarse, fine):
     deck = spice.deck_head(ctx, "* outbuf bench", ("dco.sp", "stub.sp"))
     deck += kit_include(ctx)
-    deck += f"""
+    deck += spice.junctions(f"""
 * separate supplies for ring, buffer, tree and the rest
 Vring ring_vdd 0 {{vdd}}
 Vbuf buf_vdd 0 {{vdd}}
@@ -93,7 +93,7 @@ tran 0.5p {STOP * 1e9:g}n 0 0.5p uic
 write outbuf.raw v(p3) v(out) v(xstub.far) i(vbuf) i(vring)
 .endc
 .end
-"""
+""")
     return deck
 
 

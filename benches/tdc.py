@@ -70,7 +70,7 @@ WIDE_LADDERS = ((2.5, 0.5), (0.3, 0.1))
 BAND_LADDER = (4.0, 0.5)
 
 # stand-ins for the injector drain and the window, outbuf and divider clock inputs
-RING_LOADS = """
+RING_LOADS = spice.junctions("""
 Ninj_idle p1 vss vss vss nmos_slvt l=20n nfin=24
 Nwin_n win_clk p2 vss vss nmos_lvt l=20n nfin=2
 Nwin_p win_clk p2 vdd_load vdd_load pmos_lvt l=20n nfin=2
@@ -81,7 +81,7 @@ Ndiv_p div_clk p4 vdd_load vdd_load pmos_lvt l=20n nfin=4
 Cwin win_clk vss {1f*cap_scale}
 Cout out_in vss {1f*cap_scale}
 Cdiv div_clk vss {1f*cap_scale}
-"""
+""")
 
 
 class StepCapChanged(spice.SimulationError):
@@ -110,13 +110,13 @@ def buffer(source, out, fins):
     """Two inverters on the source supply, the second one of the given fins"""
     middle = f"{out}_mid"
     first = max(1, fins // 4)
-    return "\n".join([
+    return spice.junctions("\n".join([
         f"Nn{middle} {middle} {source} vss vss nmos_lvt l=20n nfin={first}",
         f"Np{middle} {middle} {source} vdd_src vdd_src pmos_lvt l=20n nfin={first}",
         f"Nn{out} {out} {middle} vss vss nmos_lvt l=20n nfin={fins}",
         f"Np{out} {out} {middle} vdd_src vdd_src pmos_lvt l=20n nfin={fins}",
         f"Cw{middle} {middle} vss {{cwire*cap_scale}}",
-    ])
+    ]))
 
 
 def code_sources(vdd, coarse, fine, trim=TRIM_MID, dither=DITHER_SWEEP):

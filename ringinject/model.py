@@ -310,10 +310,10 @@ def tdc_deck(ctx, coarse, dac_codes=DAC_CODES):
         lines.append(f"Xbuffer_{name} vss vdd_src {name}_set {name} HB1xp67_ASAP7_75t_R")
     lines += [
         f"Vstart start_src 0 PWL(0 0 200p 0 215p {vdd} 600p {vdd} 615p 0)",
-        "Nstart_n start start_mid vss vss nmos_lvt l=20n nfin=4",
-        "Nstart_p start start_mid vdd vdd pmos_lvt l=20n nfin=4",
-        "Nmid_n start_mid start_src vss vss nmos_lvt l=20n nfin=1",
-        "Nmid_p start_mid start_src vdd vdd pmos_lvt l=20n nfin=1",
+        spice.junctions("Nstart_n start start_mid vss vss nmos_lvt l=20n nfin=4\n"
+                        "Nstart_p start start_mid vdd vdd pmos_lvt l=20n nfin=4\n"
+                        "Nmid_n start_mid start_src vss vss nmos_lvt l=20n nfin=1\n"
+                        "Nmid_p start_mid start_src vdd vdd pmos_lvt l=20n nfin=1"),
         "Xtaps vdd vss start c5 c4 c3 c2 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 tdc_taps",
         "".join(f"Cw_tap{i} tap{i} vss {{cwire*cap_scale}}\n" for i in range(8)),
         "Cw_start start vss {cwire*cap_scale}",
@@ -337,8 +337,8 @@ def tdc_deck(ctx, coarse, dac_codes=DAC_CODES):
             f"Xdither{index} vdd vss dac{index}_start c5 c4 c3 {dither_nets} dac{index}_u "
             "tdc_dither",
             f"Xtrim{index} vdd vss dac{index}_u {trim_nets} dac{index}_t tdc_trim",
-            f"Ndummy{index}_n vss dac{index}_t vss vss nmos_lvt l=20n nfin=2",
-            f"Ndummy{index}_p vdd dac{index}_t vdd vdd pmos_lvt l=20n nfin=2",
+            spice.junctions(f"Ndummy{index}_n vss dac{index}_t vss vss nmos_lvt l=20n nfin=2\n"
+                            f"Ndummy{index}_p vdd dac{index}_t vdd vdd pmos_lvt l=20n nfin=2"),
             f"Xtaps{index} vdd vss dac{index}_t c5 c4 c3 c2 {taps} tdc_taps",
             "".join(f"Cw_dac{index}_{net} {net} vss {{cwire*cap_scale}}\n" for net in
                     (f"pulse{index}", f"dac{index}_start", f"dac{index}_u", f"dac{index}_t")),

@@ -17,6 +17,7 @@ LIMITS = ROOT / "signoff" / "ringinject.limits.toml"
 NETLISTS = ROOT / "build" / "netlists"
 KIT_CELLS = "asap7/netlist/asap7sc7p5t_28_R.sp"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+JUNCTIONS = ROOT / "spice" / "junctions.sp"
 
 
 class SimulationError(RuntimeError):
@@ -292,8 +293,8 @@ def run(ctx, deck, stem, timeout=None, allowed=(), reruns=RERUN_CAPS):
 
 
 def deck_head(ctx, title, includes=(), solver="klu"):
-    """Title, corner header, leaf cells and the SPICE levels above them"""
-    lines = [title, f".include {ctx.header}", f".include {ctx.netlist}"]
+    """Title, corner header, junction geometry, leaf cells and the SPICE levels above them"""
+    lines = [title, f".include {ctx.header}", f".include {JUNCTIONS}", f".include {ctx.netlist}"]
     lines += [f".include {ROOT / 'spice' / name}" for name in includes]
 
     # KLU converges in about 3 iterations a point on the kit's extracted cells where the
@@ -301,6 +302,33 @@ def deck_head(ctx, title, includes=(), solver="klu"):
     if solver:
         lines.append(f".options {solver}")
     return "\n".join(lines) + "\n"
+
+
+FINFET_LINE = re.compile(r"^[ \t]*N\S*(?:[ \t]+\S+){4}[ \t]+[np]mos_\w+\b.*$", re.I | re.M)
+FINS = re.compile(r"\bnfin=(\S+)", re.I)
+
+
+def junctions(text):
+    """Deck text with source and drain junctions on every FinFET that it writes by hand
+
+    The junctions are those of the symbols: nfin times the area and perimeter a fin of
+    spice/junctions.sp, which deck_head includes.
+    """
+    def add(match):
+        line = match.group(0)
+        if re.search(r"\b[ap][sd]ej=", line, re.I):
+            raise SimulationError(f"junctions given twice: {line.strip()}")
+        fins = FINS.search(line)
+        if fins is None:
+            raise SimulationError(f"FinFET without nfin: {line.strip()}")
+        count = fins.group(1)
+        if count.startswith("{") and count.endswith("}"):
+            count = f"({count[1:-1]})"
+        area = f"{{fin_junction_area*{count}}}"
+        perimeter = f"{{fin_junction_perimeter*{count}}}"
+        return (f"{line.rstrip()} asej={area} adej={area} psej={perimeter} pdej={perimeter}")
+
+    return FINFET_LINE.sub(add, text)
 
 
 def read_raw(path):

@@ -7,8 +7,10 @@ Xdither vdd vss start c5 c4 c3 u2 u1 u0 start_u tdc_dither
 Xtrim vdd vss start_u d5 d4 d3 d2 d1 d0 start_t tdc_trim
 
 * 2 + 2 fins on start_t, so the trim sees the 4 + 4 fins that its copy sees at the replica
-Ndummy_n vss start_t vss vss nmos_lvt l=20n nfin=2
-Ndummy_p vdd start_t vdd vdd pmos_lvt l=20n nfin=2
+Ndummy_n vss start_t vss vss nmos_lvt l=20n nfin=2 asej={fin_junction_area*2}
++ adej={fin_junction_area*2} psej={fin_junction_perimeter*2} pdej={fin_junction_perimeter*2}
+Ndummy_p vdd start_t vdd vdd pmos_lvt l=20n nfin=2 asej={fin_junction_area*2}
++ adej={fin_junction_area*2} psej={fin_junction_perimeter*2} pdej={fin_junction_perimeter*2}
 
 * delayed copies of start
 Xtaps vdd vss start_t c5 c4 c3 c2 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 tdc_taps

@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=pmos
-format="@name @pinlist @model l=@l nfin=@nfin"
+format="@name @pinlist @model l=@l nfin=@nfin asej=\{fin_junction_area * @nfin \} adej=\{fin_junction_area * @nfin \} psej=\{fin_junction_perimeter * @nfin \} pdej=\{fin_junction_perimeter * @nfin \}"
 template="name=N1 model=pmos_lvt l=20n nfin=1"
 }
 V {}
