@@ -29,11 +29,12 @@ Cw_c1 c1 vss {cwire*cap_scale}
 Cw_c0 c0 vss {cwire*cap_scale}
 
 * Start the held plates in step with the ring's usual start (p2 and p4 high). A plate follows its
-* stage's output through its capacitor and wire load and sits at vdd on average, so the plates of
-* an output that starts high start above vdd. Another start settles in about 5 ns.
-.ic v(xstage1.m0)={vdd*(1+0.4027)} v(xstage1.m1)={vdd*(1+0.4406)} v(xstage1.m2)={vdd*(1+0.4666)} v(xstage1.m3)={vdd*(1+0.4822)} v(xstage1.m4)={vdd*(1+0.4908)} v(xstage1.m5)={vdd*(1+0.4953)}
-.ic v(xstage2.m0)={vdd*(1-0.4027)} v(xstage2.m1)={vdd*(1-0.4406)} v(xstage2.m2)={vdd*(1-0.4666)} v(xstage2.m3)={vdd*(1-0.4822)} v(xstage2.m4)={vdd*(1-0.4908)} v(xstage2.m5)={vdd*(1-0.4953)}
-.ic v(xstage3.m0)={vdd*(1+0.4027)} v(xstage3.m1)={vdd*(1+0.4406)} v(xstage3.m2)={vdd*(1+0.4666)} v(xstage3.m3)={vdd*(1+0.4822)} v(xstage3.m4)={vdd*(1+0.4908)} v(xstage3.m5)={vdd*(1+0.4953)}
-.ic v(xstage4.m0)={vdd*(1-0.4027)} v(xstage4.m1)={vdd*(1-0.4406)} v(xstage4.m2)={vdd*(1-0.4666)} v(xstage4.m3)={vdd*(1-0.4822)} v(xstage4.m4)={vdd*(1-0.4908)} v(xstage4.m5)={vdd*(1-0.4953)}
-.ic v(xstage5.m0)={vdd*(1-0.4027)} v(xstage5.m1)={vdd*(1-0.4406)} v(xstage5.m2)={vdd*(1-0.4666)} v(xstage5.m3)={vdd*(1-0.4822)} v(xstage5.m4)={vdd*(1-0.4908)} v(xstage5.m5)={vdd*(1-0.4953)}
+* stage's output through its capacitor, against its wire load and its switch's drain junction
+* (about 30 aF a fin at vdd), and sits at vdd on average, so the plates of an output that starts
+* high start above vdd. Another start settles in about 5 ns.
+.ic v(xstage1.m0)={vdd*(1+0.3932)} v(xstage1.m1)={vdd*(1+0.4257)} v(xstage1.m2)={vdd*(1+0.4473)} v(xstage1.m3)={vdd*(1+0.4599)} v(xstage1.m4)={vdd*(1+0.4667)} v(xstage1.m5)={vdd*(1+0.4703)}
+.ic v(xstage2.m0)={vdd*(1-0.3932)} v(xstage2.m1)={vdd*(1-0.4257)} v(xstage2.m2)={vdd*(1-0.4473)} v(xstage2.m3)={vdd*(1-0.4599)} v(xstage2.m4)={vdd*(1-0.4667)} v(xstage2.m5)={vdd*(1-0.4703)}
+.ic v(xstage3.m0)={vdd*(1+0.3932)} v(xstage3.m1)={vdd*(1+0.4257)} v(xstage3.m2)={vdd*(1+0.4473)} v(xstage3.m3)={vdd*(1+0.4599)} v(xstage3.m4)={vdd*(1+0.4667)} v(xstage3.m5)={vdd*(1+0.4703)}
+.ic v(xstage4.m0)={vdd*(1-0.3932)} v(xstage4.m1)={vdd*(1-0.4257)} v(xstage4.m2)={vdd*(1-0.4473)} v(xstage4.m3)={vdd*(1-0.4599)} v(xstage4.m4)={vdd*(1-0.4667)} v(xstage4.m5)={vdd*(1-0.4703)}
+.ic v(xstage5.m0)={vdd*(1-0.3932)} v(xstage5.m1)={vdd*(1-0.4257)} v(xstage5.m2)={vdd*(1-0.4473)} v(xstage5.m3)={vdd*(1-0.4599)} v(xstage5.m4)={vdd*(1-0.4667)} v(xstage5.m5)={vdd*(1-0.4703)}
 .ends
