@@ -31,10 +31,10 @@ from vdd sees a high level about 70 mV short of the rail.
 |---|---|---|
 | ring inverter | 16 + 16 fins, lvt, 20 nm | The other blocks were planned against a 16-fin stage. A 40 nm ring slows 3 % more at ss (below), and injection removes most of the close-in noise that a longer channel would lower. |
 | header | 32 fins, 2 + 2 fin inverter on en | Twice a ring PMOS, so vring sits about 70 mV below vdd at 4 GHz. |
-| fixed load | 93 + 93 fin NMOS and PMOS gate loads on each node | Sets the top band at 6.49 GHz. A gate load slows with the ss corner as the ring does, so the top band at ss 105 C keeps 0.76 of its tt value against 0.62 with an ideal capacitor. |
-| coarse caps | 0.621, 1.113, 2.098, 4.062, 7.983, 15.821 fF per node | Each switch node carries a 0.15 fF wire load in series with its capacitor, which weakens a small bit more than a large one. The values were set from measured steps so that every carry step matches an LSB step. |
+| fixed load | 49 + 49 fin NMOS and PMOS gate loads on each node | Sets the top band. A gate load slows with the ss corner as the ring does, so the top band at ss 105 C keeps 0.76 of its tt value against 0.62 with an ideal capacitor. The load was 93 + 93 fins before the junctions, and the 44 + 44 fins taken off pay for the drains on the node and the open switches' drains behind their capacitors (see Junctions). |
+| coarse caps | 0.661, 1.198, 2.276, 4.429, 8.73, 17.328 fF per node | While its switch is open, each plate carries a 0.15 fF wire load and its switch's drain junction (about 30 aF a fin) in series with its capacitor, which takes C²/(C + Cp) off the step. The earlier values (0.621 to 15.821 fF) were set from measured steps so that every carry step matches an LSB step, and each value now gives 1.04 times its earlier step with the junction counted. |
 | coarse switches | 1, 2, 4, 8, 16, 32 fins | One device a bit, with the same on-resistance times capacitance for every bit. |
-| plate holds | two equal resistors a bit, 8.5, 5.2, 2.9, 1.53, 0.79 and 0.39 MOhm times res_scale, one to vdd and one to vring, each behind a 1-fin PMOS gated by the bit | Hold an open switch's plate near vdd with a time constant of about 3.3 ns at tt (see Held coarse plates). |
+| plate holds | two equal resistors a bit, 7.80, 4.67, 2.56, 1.34, 0.687 and 0.338 MOhm times res_scale, one to vdd and one to vring, each behind a 1-fin PMOS gated by the bit | Hold an open switch's plate near vdd with a time constant of about 3.3 ns at tt (see Held coarse plates). The values scale the earlier ones by the plate's capacitance with its wire and junction. |
 | fine loads | 1 to 32 fin NMOS gate loads at 38 nm, bits 1 to 6 split in halves on adjacent nodes | The 38 nm length sets Kfine at about 1.4 MHz a code near 4 GHz. Adjacent nodes move in nearly opposite directions, so the halves cancel most of the charge that the ring pushes into the bit line. |
 | fine drivers | 1, 1, 1, 2, 4, 8, 16 fin inverters | A local inverter holds each bit line (fb) firmly, so large bits lose no more of their load than small ones, and a code change takes effect within two ring periods. |
 
