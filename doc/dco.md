@@ -42,10 +42,68 @@ No fine load sits on p1, so the p5 to p1 stage that the TDC replica copies does 
 fine code. Bit 6 sits on p2 and p3, and bits 0 to 5 on p4 and p5, which leaves 32, 32, 32 and 31
 load fins on p2 to p5.
 
+## Junctions
+
+Every FinFET of the DCO carries its source and drain junctions (see FinFET junctions). The
+drains on a ring node, the stage's 16 + 16 fins and an injector's 24 or 12, add about 1.5 fF. An
+open switch's drain junction sits on its plate in series with the coarse capacitor, which adds
+about 1.9 fF more to a node at the top band. With the sizes from before the junctions, fmax at
+ss 105 C fell from 4.885 to 3.932 GHz. The re-cut takes 44 + 44 fins off the fixed load and grows
+the coarse capacitors by 6 to 10 %, so that every step, with the wire and the junction in series
+while the switch is open, is 1.04 times its earlier value. The holds scale with the plates'
+larger capacitance.
+
+Each cell gives the value with the junctions and the old sizes / with the re-cut. The runs are
+`signoff sim signoff/ringinject.toml dco --corner CORNER` on the schematic, in
+build/runs/jx_dco_CORNER (old sizes) and build/runs/jx_dco_t4_CORNER (re-cut). A dash marks a
+figure that the run did not reach.
+
+| corner | temp (C) | fmin (GHz) | fmax (GHz) | least overlap (%) | kfine_norm range | hold tau max (ns) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 1.9955 / 2.0565 | 5.4167 / 7.1582 | 54.34 / 50.68 | 0.978 to 1.014 / 0.974 to 1.003 | 3.46 / 3.30 |
+| tt | 105 | 1.8420 / 1.9036 | 4.9357 / 6.5457 | 54.28 / 50.33 | 0.968 to 1.014 / 0.974 to 1.035 | 3.41 / 3.28 |
+| ss | 0 | 1.3209 / 1.3250 | 4.3087 / 5.5792 | 25.77 / 17.33 | - / 0.972 to 1.010 | - / 4.39 |
+| ss | 105 | 1.2248 / 1.2321 | 3.9317 / 5.1131 | 26.54 / 17.68 | - / 0.937 to 1.041 | - / 4.22 |
+| ff | 0 | 2.9402 / 3.1491 | 6.5371 / 8.8403 | 74.44 / 72.47 | 0.987 to 1.016 / 0.968 to 1.022 | 2.30 / 2.18 |
+| ff | 105 | 2.7075 / 2.9070 | 5.9653 / 8.0861 | 74.01 / 72.05 | 0.980 to 1.019 / 0.979 to 1.019 | 2.27 / 2.17 |
+
+With the old sizes the ss runs stopped in the calibration, because the top band lay below the
+target of N = 18 at 0 C and of N = 16 at 105 C.
+
+The range rows bind at ss 105 C, where fmax is 3.4 % above 4.944 GHz (4.8 GHz and 3 % margin),
+and at ff 0 C, where fmin is 1.6 % below 3.2 GHz. The overlap binds at ss (17.3 % at 0 C).
+
+### Drift from the plate junctions
+
+A junction's capacitance falls with its reverse bias, so, unlike before, the period depends on
+where an open plate sits. A released plate charges from 0 V to about 0.94 vdd with the hold's
+time constant and takes its switch's junction from about 34 to 29 aF a fin, and the ring speeds
+up while the plate settles. The same band change (58 to 5 at tt 25 C) drifts by -6.60 ps a
+reference cycle from 5 to 20 ns with the switches' junctions and by -0.16 ps with them taken out
+of the netlist (build/runs/jx_trials/t4/drift_tt and t4nj/drift_tt). From 28 to 42 ns after the
+change, which is what the loop sees after the logic's wait, the drift is -0.006 ps at tt 25 C
+and -0.088 ps at ss 105 C (build/runs/jx_trials/t4/drift_long.txt).
+
+| corner | temp (C) | band_drift_ps | start_drift_ps | run |
+|---|---|---|---|---|
+| tt | 0 | 6.74 | 3.75 | build/runs/jx_dco_t4_tt |
+| tt | 105 | 6.38 | 4.54 | build/runs/jx_dco_t4_tt |
+| ss | 0 | 13.94 | 3.58 | build/runs/jx_dco_t4_ss |
+| ss | 105 | 13.65 | 4.37 | build/runs/jx_dco_t4_ss |
+| ff | 0 | 2.32 | 3.89 | build/runs/jx_dco_t4_ff |
+| ff | 105 | 2.19 | 4.74 | build/runs/jx_dco_t4_ff |
+
+A cold start drifts in the same way. At ss 105 C and tt 0 C the lock range's fast sweep, whose
+schedule comes from a free run of 4 ns, then started out of lock and the bench exited with an
+error, so signoff counts none of those runs' rows as measured although every figure above was
+printed. A start with the plates centred on their settled mean (0.943 vdd) instead of vdd made
+the start drift worse at ss 105 C (6.45 against 4.37 ps at band 0, build/runs/jx_trials/t5), so
+the centre at vdd is kept.
+
 ## Held coarse plates
 
 While its switch is open, a plate (m0 to m5 in dco_stage) is joined to the ring node only through
-its capacitor and follows the node with 0.81 (bit 0) to 0.99 (bit 5) of its swing. Each plate is
+its capacitor and follows the node with 0.79 (bit 0) to 0.94 (bit 5) of its swing. Each plate is
 therefore held near vdd, where it swings from about 0.35 to 1.05 V and never takes its switch's
 drain below ground. The hold of a bit is two equal resistors, one to vdd and one to vring, each in
 series with a 1-fin PMOS whose gate is the bit. A closed switch turns both PMOS off, so it draws
