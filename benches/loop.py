@@ -126,8 +126,10 @@ FREQUENCY_CYCLES = 12
 # which runs on it, can place the code. The free run is made where the DCO fit puts A(e*) of
 # slip, the fit's gain a code carries it to the lock code, and the model's period at the band is
 # moved by the fit's miss there. The slip is read over the last 2 ns of the free run, and its
-# drift against the 2 ns before is printed.
-NATURAL_STOP = 6e-9
+# drift against the 2 ns before is printed. The run starts from the plates' .ic, and the open
+# coarse switches' drain junctions settle with the hold's 2 to 5 ns, so the span opens 28 ns in,
+# as the logic's count windows do.
+NATURAL_STOP = 30e-9
 NATURAL_SPAN = 2e-9
 
 # The ring's slip in the quiet period is read from its edges between pulses, clear of the pulse
