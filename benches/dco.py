@@ -83,9 +83,14 @@ DRIFT_LEAD = 3e-9
 DRIFT_STEP = 1e-12
 DRIFT_EDGE = 10e-12
 
-# The start run checks that the sweep's window, which opens a few periods after a cold start,
-# already sees the settled ring.
-START_BANDS = (0, 5)
+# The two probes that give fmax and fmin run for five of the longest hold time constants that the
+# holds are sized for (5 ns) and read the settled ring, because the range rows bind at these ends.
+# Their first periods also show how far the sweep's short windows sit from the settled ring.
+PROBE_SETTLE = 25e-9
+
+# The lock-range runs start from a ring that has run this many of the slowest hold time constants
+# since its cold start, because the plates' drain junctions keep moving the period until then.
+SETTLE_TAUS = 5
 PLATES = [f"v(xdco.xstage1.m{bit})" for bit in range(6)]
 
 # ring-node stand-ins for the injectors, the window clock, outbuf, divider and TDC replica
@@ -318,9 +323,28 @@ def hold_time_constant(time, plate, change, period):
     return float(-1 / slope)
 
 
-def band_drift(ctx, kit, top, bottom):
-    """Worst period drift after a band change, the hold time constants, and the drift from a cold
-    start into the sweep's window"""
+def start_drift(time, node, vdd, settled, guess):
+    """Period that a sweep window of a cold start reads, less the settled period, as the drift of
+    LOCK_NDIV periods
+
+    The window is the sweep run's own length for a predicted period guess, and it reads the last
+    three whole periods in it, as the sweep does.
+    """
+    time = np.asarray(time, dtype=float)
+    node = np.asarray(node, dtype=float)
+    if time.ndim != 1 or time.shape != node.shape or not np.all(np.isfinite(node)):
+        raise ValueError("the start run needs a voltage for each time point")
+    if not (np.isfinite(settled) and settled > 0 and np.isfinite(guess) and guess > 0):
+        raise ValueError("the settled and predicted periods must be positive")
+    window = time <= guess * SWEEP_PERIODS * 1.1
+    found = period_and_power(time[window], node[window], np.zeros(window.sum()), vdd, 3)
+    if found is None:
+        raise ValueError("the start run has too few edges in the sweep's window")
+    return LOCK_NDIV * (found[0] - settled)
+
+
+def band_drift(ctx, kit):
+    """Worst period drift after a band change, and the longest hold time constant"""
     stop = DRIFT_LEAD + DRIFT_TIMES[1] + DRIFT_WIDTH
     drifts = {}
     taus = {}
@@ -348,24 +372,7 @@ def band_drift(ctx, kit, top, bottom):
     spice.figure("band_drift_ps", abs(worst) * 1e12)
     spice.figure("hold_tau_max_ns", max(taus.values()) * 1e9)
 
-    # cold start: the sweep's period against the settled one
-    starts = {}
-    for band in START_BANDS:
-        stem = f"start_{band:02d}"
-        spice.run(ctx, drift_deck(ctx, kit, band, band, 0, 0.0, DRIFT_TIMES[1] + DRIFT_WIDTH), stem)
-        data = spice.read_raw(ctx.run_dir / "drift.raw")
-        (ctx.run_dir / "drift.raw").rename(ctx.run_dir / f"{stem}.raw")
-        rises = measure.crossings(data["time"], data["v(p1)"], ctx.vdd / 2, "rise")
-        settled = window_period(rises, DRIFT_TIMES[1] - DRIFT_WIDTH / 2, DRIFT_TIMES[1] + DRIFT_WIDTH / 2)
-        guess = guess_period(top, bottom, band, 0)
-        window = data["time"] <= guess * SWEEP_PERIODS * 1.1
-        found = period_and_power(data["time"][window], data["v(p1)"][window], np.zeros(window.sum()), ctx.vdd, 3)
-        if found is None:
-            raise spice.SimulationError(f"the start run at band {band} has too few edges in the sweep's window")
-        starts[band] = LOCK_NDIV * (settled - found[0])
-        spice.log(f"band {band}, fine 0: the sweep's window reads the period {starts[band] * 1e12:+.4f} ps a "
-                  f"reference cycle from the one at {DRIFT_TIMES[1] * 1e9:g} ns")
-    spice.figure("start_drift_ps", abs(worst_drift(starts)[1]) * 1e12)
+    return max(taus.values())
 
 
 def overlaps(fast, slow):
@@ -713,13 +720,42 @@ def sweep_run(bench, stem, natural, period, lags, cycles, aim, step):
     return lag, advance, held
 
 
-def lock_range(ctx, coarse, fine):
+def settle_time(hold_tau):
+    """Time from a cold start after which the ring counts as settled"""
+    if not (np.isfinite(hold_tau) and hold_tau > 0):
+        raise ValueError(f"no settling time for a hold time constant of {hold_tau}")
+    return SETTLE_TAUS * hold_tau
+
+
+def settle_ring(bench, duration):
+    """Run the ring on from the bench's state for duration and keep its final node voltages
+
+    inj_en is high with ref low, as in every injection run, so no input moves at a restart.
+    """
+    if bench.state is None:
+        raise spice.SimulationError("no ring state to settle from")
+    lines = bench.head("* dco bench, settling the plates")
+    lines += bench.ring()
+    lines += bench.injection("0", f"{bench.vdd}")
+    data = bench.simulate(lines, "settle_plates", duration, [], start=duration - 6 * bench.target,
+                          step=injection.FREE_STEP)
+    falls = bench.crossings(data, "p1", "fall")
+    if falls.size < 4:
+        raise spice.SimulationError("the ring stopped while its plates settled")
+    bench.state = bench.final_state(data)
+    spice.log(f"settled for {duration * 1e9:.1f} ns at c {bench.coarse} f {bench.fine}, "
+              f"{1e-9 / np.median(np.diff(falls)):.4f} GHz")
+
+
+def lock_range(ctx, coarse, fine, hold_tau):
     """Dtau1 from one pulse, then the lock range from two sweeps of the reference at N = 16"""
     bench = injection.Bench(ctx)
     bench.coarse, bench.fine = coarse, fine
     spice.log(f"lock range at N = {LOCK_NDIV} with the ring at c {coarse} f {fine}")
+
+    # run the ring until its plates have settled
     bench.free_run("free", keep_state=True)
-    bench.settle()
+    settle_ring(bench, settle_time(hold_tau) - injection.FREE_RUN)
     bench.enable_run()
     bench.schedule_run()
 
@@ -800,13 +836,25 @@ def main():
     spice.log(f"dco bench at {ctx.label}, runs in {ctx.run_dir}")
 
     # find both ends, which give fmax and fmin and size the sweep runs
-    spice.log("probing the top band")
-    top = simulate(ctx, kit, [("top", 0, 0, 1 / 2.5e9)], SWEEP_PERIODS, 3, "probe", SWEEP_STEP)["top"][0]
-    spice.log("probing the bottom band")
-    bottom = simulate(ctx, kit, [("bottom", BANDS - 1, CODES - 1, 4.5 * top)], SWEEP_PERIODS, 3, "probe",
+    spice.log(f"probing the top band for {PROBE_SETTLE * 1e9:g} ns")
+    guess = 1 / 2.5e9
+    top = simulate(ctx, kit, [("top", 0, 0, guess)], PROBE_SETTLE / guess, 3, "probe", SWEEP_STEP)["top"][0]
+    spice.log(f"probing the bottom band for {PROBE_SETTLE * 1e9:g} ns")
+    guess = 4.5 * top
+    bottom = simulate(ctx, kit, [("bottom", BANDS - 1, CODES - 1, guess)], PROBE_SETTLE / guess, 3, "probe",
                       SWEEP_STEP)["bottom"][0]
     spice.figure("fmin_ghz", 1e-9 / bottom)
     spice.figure("fmax_ghz", 1e-9 / top)
+
+    # read each probe's first periods as a sweep window would
+    starts = {}
+    for band, fine, settled in ((0, 0, top), (BANDS - 1, CODES - 1, bottom)):
+        data = spice.read_raw(ctx.run_dir / f"probe_{band:02d}_{fine:03d}.raw")
+        guess = guess_period(top, bottom, band, fine)
+        starts[band] = start_drift(data["time"], data["v(p1)"], ctx.vdd, settled, guess)
+        spice.log(f"band {band}, fine {fine}: the sweep's window reads the period {starts[band] * 1e12:+.4f} ps a "
+                  f"reference cycle from the settled one")
+    spice.figure("start_drift_ps", abs(worst_drift(starts)[1]) * 1e12)
 
     # Sweep the carry pairs, or every band, at both fine ends. These runs take 50 steps a period
     # with no 4 ps cap, so the two bands of a pair share one step rule.
@@ -872,10 +920,10 @@ def main():
     if options.plot:
         plot(ctx, fast, slow, band, fine_target)
 
-    band_drift(ctx, kit, top, bottom)
+    hold_tau = band_drift(ctx, kit)
 
     if runs_lock_range(ctx):
-        lock_range(ctx, band, fine_target)
+        lock_range(ctx, band, fine_target, hold_tau)
     else:
         spice.log(f"the lock range runs at one temperature a corner, not at {ctx.temp:g} C")
     spice.finish(ctx)

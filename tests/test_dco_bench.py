@@ -461,3 +461,56 @@ def test_hold_time_constant_rejects_garbage():
     with pytest.raises(ValueError):
         dco.hold_time_constant(time, voltage, 3e-9, 200e-12)
 
+
+
+# settling before the lock range
+
+def test_settle_time_is_five_hold_time_constants():
+    print("checking the settling time of a 4.2 ns hold")
+    assert dco.settle_time(4.2e-9) == pytest.approx(21e-9, rel=1e-9)
+    assert dco.settle_time(2e-9) < dco.settle_time(4e-9)
+
+
+@pytest.mark.parametrize("tau", [0.0, -3e-9, float("nan"), float("inf")])
+def test_settle_time_rejects_garbage(tau):
+    print(f"checking a hold time constant of {tau}")
+    with pytest.raises(ValueError):
+        dco.settle_time(tau)
+
+
+# start drift
+
+def drifting_ring(early, settled, change=3e-9, stop=6e-9, step=0.5e-12):
+    """Sine whose period is early until change and settled after it"""
+    time = np.arange(0, stop, step)
+    phase = np.where(time < change, time / early, change / early + (time - change) / settled)
+    return time, VDD / 2 + VDD / 2 * np.sin(2 * np.pi * phase - 1.0)
+
+
+@pytest.mark.parametrize("early, settled", [(201e-12, 200e-12), (200e-12, 201e-12)])
+def test_start_drift_of_a_known_start(early, settled):
+    print(f"checking a ring that starts at {early * 1e12:g} ps and settles at {settled * 1e12:g} ps")
+    time, node = drifting_ring(early, settled)
+    drift = dco.start_drift(time, node, VDD, settled, settled)
+    assert drift == pytest.approx(16 * (early - settled), abs=0.02e-12)
+
+
+def test_start_drift_of_a_settled_ring():
+    print("checking a ring that starts settled")
+    time, node = drifting_ring(200e-12, 200e-12)
+    assert abs(dco.start_drift(time, node, VDD, 200e-12, 200e-12)) < 0.02e-12
+
+
+def test_start_drift_rejects_garbage():
+    print("checking a short run, a garbled wave and a missing period")
+    time, node = drifting_ring(200e-12, 200e-12)
+    with pytest.raises(ValueError):
+        dco.start_drift(time, node, VDD, 200e-12, 50e-12)
+    with pytest.raises(ValueError):
+        dco.start_drift(time, node[:-1], VDD, 200e-12, 200e-12)
+    node[100] = np.nan
+    with pytest.raises(ValueError):
+        dco.start_drift(time, node, VDD, 200e-12, 200e-12)
+    time, node = drifting_ring(200e-12, 200e-12)
+    with pytest.raises(ValueError):
+        dco.start_drift(time, node, VDD, float("nan"), 200e-12)
