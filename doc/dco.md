@@ -5,8 +5,8 @@ drives the next node, so p1 follows p5 inverted. Every node carries the same 6-b
 ideal capacitors behind NMOS switches (the coarse code c[5:0]), whose plates are held near vdd
 while their switch is open, and a fixed FinFET gate load. A 7-bit
 binary bank of NMOS gate loads on p2 to p5 gives the fine code f[6:0]. Raising either code adds
-load and lowers the frequency. At tt and 25 C the schematic tunes from 2.02 to 6.49 GHz, and
-4.0 GHz lies at c = 18 with f = 39.
+load and lowers the frequency. At tt and 0 C the schematic tunes from 2.06 to 7.17 GHz, and
+4.0 GHz lies at c = 20 with f = 78 (build/runs/dco_settle_tt).
 
 The netlist is spice/dco.sp, built from three leaf cells: dco_header, dco_stage (used five times)
 and dco_fine. It contains 140 FinFETs, 60 ideal resistors, 30 ideal capacitors and 50 wire loads.
@@ -71,7 +71,27 @@ With the old sizes the ss runs stopped in the calibration, because the top band 
 target of N = 18 at 0 C and of N = 16 at 105 C.
 
 The range rows bind at ss 105 C, where fmax is 3.4 % above 4.944 GHz (4.8 GHz and 3 % margin),
-and at ff 0 C, where fmin is 1.6 % below 3.2 GHz. The overlap binds at ss (17.3 % at 0 C).
+and at ff 0 C, where fmin is 1.6 % below 3.2 GHz. The overlap binds at ss (17.3 % at 0 C). The
+runs with the settled testbench below give the same margins (fmax 5.1184 GHz, fmin 3.1490 GHz).
+
+### Rows with the settled testbench
+
+The table gives every DCO figure of the testbench that reads the settled ring (see Starting the
+ring settled), on the re-cut, from `signoff sim signoff/ringinject.toml dco --corner CORNER` on the
+schematic in build/runs/dco_settle_tt, dco_final_ss and dco_settle_ff (commit c22cf9b). The lock range runs at
+one temperature a corner. CPU is the run's cpu_s.
+
+| corner | temp (C) | fmin (GHz) | fmax (GHz) | least overlap (%) | kfine_norm range | band_drift_ps | hold tau max (ns) | start_drift_ps | lock range (MHz, ratio) | multiphase (MHz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 2.0565 | 7.1690 | 50.61 | 0.974 to 1.003 | 6.74 | 3.30 | 4.09 | 41.37, 0.978 | 72.73 | 758 |
+| tt | 105 | 1.9036 | 6.5536 | 50.48 | 0.974 to 1.035 | 6.38 | 3.28 | 4.79 | - | - | 496 |
+| ss | 0 | 1.3250 | 5.5860 | 17.30 | 0.972 to 1.010 | 13.94 | 4.39 | 4.07 | - | - | 567 |
+| ss | 105 | 1.2321 | 5.1184 | 17.55 | 0.937 to 1.041 | 13.65 | 4.22 | 4.41 | 53.22, 0.846 | 78.39 | 821 |
+| ff | 0 | 3.1490 | 8.8492 | 72.47 | 0.968 to 1.022 | 2.32 | 2.18 | 3.88 | 37.28, 0.962 | 71.17 | 792 |
+| ff | 105 | 2.9070 | 8.0963 | 72.05 | 0.979 to 1.019 | 2.19 | 2.17 | 4.73 | - | - | 532 |
+
+Signoff reads range_low, range_high, band_overlap and fine_gain as met at every corner and both
+temperatures, and band_drift as missed everywhere.
 
 ### Drift from the plate junctions
 
@@ -84,21 +104,36 @@ of the netlist (build/runs/jx_trials/t4/drift_tt and t4nj/drift_tt). From 28 to 
 change, which is what the loop sees after the logic's wait, the drift is -0.006 ps at tt 25 C
 and -0.088 ps at ss 105 C (build/runs/jx_trials/t4/drift_long.txt).
 
-| corner | temp (C) | band_drift_ps | start_drift_ps | run |
-|---|---|---|---|---|
-| tt | 0 | 6.74 | 3.75 | build/runs/jx_dco_t4_tt |
-| tt | 105 | 6.38 | 4.54 | build/runs/jx_dco_t4_tt |
-| ss | 0 | 13.94 | 3.58 | build/runs/jx_dco_t4_ss |
-| ss | 105 | 13.65 | 4.37 | build/runs/jx_dco_t4_ss |
-| ff | 0 | 2.32 | 3.89 | build/runs/jx_dco_t4_ff |
-| ff | 105 | 2.19 | 4.74 | build/runs/jx_dco_t4_ff |
+The drift comes from the slope of the junction, about -6 aF/V a fin near the settled plate. The
+change from 58 to 5 opens 58 switch fins a stage, and from 5 to 20 ns its plates still rise by
+about 0.3 (e^-5/tau - e^-20/tau) of 0.5 V, so about 25 aF leaves each node and the period falls by
+about 0.2 %. To meet 0.1 ps at ss 105 C, an open plate must lie within about 1 mV of its final
+mean 5 ns after the change, against about 0.15 V with the hold as built. A cold start drifts in
+the same way (start_drift_ps, see Starting the ring settled).
 
-A cold start drifts in the same way. At ss 105 C and tt 0 C the lock range's fast sweep, whose
-schedule comes from a free run of 4 ns, then started out of lock and the bench exited with an
-error, so signoff counts none of those runs' rows as measured although every figure above was
-printed. A start with the plates centred on their settled mean (0.943 vdd) instead of vdd made
-the start drift worse at ss 105 C (6.45 against 4.37 ps at band 0, build/runs/jx_trials/t5), so
-the centre at vdd is kept.
+### Attempts on the junction drift
+
+Three changes of the hold were tried on the netlist (schematic netlist edited by
+build/runs/dco_trials/patch.py, patch2.py and patch3.py), each on the change 58 to 5 at ss 105 C,
+the worst change of the worst corner, with the bench's own drift deck
+(build/runs/dco_trials/drift.py).
+
+| attempt | change | drift 58 to 5 (ps) | period at 20 ns (ps) | run |
+|---|---|---|---|---|
+| as built | two halves, to vdd and to vring | -13.65 | 245.06 | build/runs/dco_settle_ss |
+| a1 | precharge: a 1-fin PMOS across each hold resistor, its gate the inverted bit through 10 MOhm and 0.1 fF, so both halves conduct strongly for about 1 ns after the switch opens | -5.84 | 249.48 | build/runs/dco_trials/a1 |
+| a2 | one hold of R/2 to vdd alone, with a precharge path of R/32 through 1 to 8 fin PMOS gated as in a1 | +16.15 | 252.70 | build/runs/dco_trials/a2 |
+| a3 | halves to vdd and to vss, which put the plate at vdd/2, each with a precharge path of R/16 | +36.55 | 260.62 | build/runs/dco_trials/a3 |
+
+None meets the row. An open plate swings about 0.3 V above vdd, so a PMOS whose drain sits on
+the plate, or behind a resistor small enough to charge it fast, conducts at the top of every swing
+once its gate is at vdd. In a1 and a2 that clamp pulls the plate's mean below the hold's target,
+slows every band with open plates by 1.8 and 3.1 %, and changes while the precharge gate settles,
+which leaves a drift of either sign. At vdd/2 (a3) the swing comes within about 50 mV of both
+rails and the ring runs 6.4 % slower. Each change would also move fmax and every other figure of
+the DCO, so the hold as built is kept. A precharge that can meet the row must bring the plate
+to the slow hold's own target within about 1 mV, through devices that stay off with the plate
+at vdd + 0.3 V.
 
 ## Held coarse plates
 
@@ -180,25 +215,35 @@ run).
 ### Starting the ring settled
 
 Every bench starts its transients from initial conditions. The cell starts every plate at vdd,
-where the hold keeps the plate of an idle stage, and spice/dco.sp starts each plate of the ring in
-step with the ring's usual start (p2 and p4 high): at vdd (1 + k/2) on an output that starts high
-and vdd (1 - k/2) on one that starts low, with k the plate's share of its output's swing. A
-bench's own initial conditions override both. The bench checks this with two runs that start
-cold at band 0 and band 5 and run for 22 ns, and prints as start_drift_ps the largest difference
-between the period that the sweep's window reads (the last three of the first 4.8 periods) and the
-period at 20 ns, as a reference-cycle drift at N = 16.
+and spice/dco.sp starts each plate of the ring in step with the ring's usual start (p2 and p4
+high): at vdd (1 + k/2) on an output that starts high and vdd (1 - k/2) on one that starts low,
+with k the plate's share of its output's swing. A bench's own initial conditions override both.
+With the junctions such a start is not yet the settled ring. Its period still moves by about
+0.25 ps a period and settles with the hold's time constant, so you must let a ring run for five
+time constants (up to 25 ns) before you time anything on it to better than about 0.1 %.
 
-| corner | temp (C) | start_drift_ps | run |
-|---|---|---|---|
-| tt | 0 | 0.064 | build/runs/dco_after_tt |
-| tt | 105 | 0.107 | build/runs/dco_after_tt |
-| ss | 0 | 0.062 | build/runs/dco_after_ss |
-| ss | 105 | 0.340 | build/runs/dco_after_ss |
-| ff | 0 | 0.195 | build/runs/dco_after_ff |
-| ff | 105 | 0.120 | build/runs/dco_after_ff |
+The testbench reads the settled ring wherever a row or a schedule depends on it:
 
-The largest, 0.34 ps at ss 105 C, is 0.02 ps a period, so the sweep's windows read the frequency
-of the settled ring within 0.01 %.
+| runs | start |
+|---|---|
+| probes (fmin, fmax) | cold, run for 25 ns (PROBE_SETTLE, five of the 5 ns that the holds are sized for at most), the last three periods read |
+| band changes | 3 ns in the first band, the period read 5 and 20 ns after the change |
+| lock range | the ring's state after a free run of 1.6 ns and a settling run that ends five times hold_tau_max_ns after the cold start (19.5 ns at ss 105 C) |
+| carry-pair sweep, calibration | cold, about five predicted periods, the last three read |
+
+The sweep and the calibration stay short, because they make about 100 runs. Their error is what
+start_drift_ps shows: the period that a sweep window reads in the first 4.84 predicted periods of
+each probe, less the probe's settled period, as the drift of 16 periods (the larger of the two
+probes). It is 3.9 to 4.8 ps a reference cycle at band 0, where every plate is open (0.14 to
+0.24 % of the period), and below 0.1 ps at band 63, where every switch is closed (see Rows with
+the settled testbench). The overlap and kfine_norm come from differences between runs that start
+alike, so they move far less than that.
+
+Before the lock range settled for five time constants, its fast sweep started out of lock at
+ss 105 C and tt 0 C (first lag -0.97 and -0.23 ps against the planned 4.4 and 3.0 ps), and the
+testbench stopped with every figure printed but no row counted. Settled, the first lag is 0.66 to
+1.27 ps and held at every corner (see Injection lock range). It still lies 1.4 to 3.6 ps below the
+plan, as it did before the junctions, so the fast edge is read from the first cycle.
 
 ### DCO rows before and after the hold
 
@@ -383,6 +428,16 @@ and -56 ps at 80 ps (runs in build/runs/dco_lock_ss105). The injection bench's s
 theory. Above a slope of 2 the error does not settle on one value and alternates from cycle to
 cycle, so the top of that range is held without a steady phase.
 
+With the junctions the testbench starts these runs from a ring that has settled for five hold time
+constants (see Starting the ring settled). The figures below come from the runs in the table of
+Rows with the settled testbench.
+
+| corner | temp (C) | dtau1_ps | first lag of the fast sweep (ps) | lock_range_mhz | theory (MHz) | ratio | dtau_multi_ps | lock_range_multi_mhz |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 42.24 | 0.66 | 41.37 | 42.30 | 0.978 | 78.84 | 72.73 |
+| ss | 105 | 62.81 | 0.84 | 53.22 | 62.91 | 0.846 | 81.67 | 78.39 |
+| ff | 0 | 38.70 | 1.27 | 37.28 | 38.75 | 0.962 | 77.34 | 71.17 |
+
 ### Multiphase injection
 
 With every ring node pulsed (the injection page, Multiphase injection), the reference predicts
@@ -422,12 +477,12 @@ Run the bench from the project folder, one corner at a time.
 
     .venv/bin/python benches/dco.py --corner ss --temp 105 --run-dir build/runs/dco_ss_105
 
-The bench probes the top band (c = 0, f = 0) and the bottom band (c = 63, f = 127), which give
-fmax and fmin and size the other runs. It then runs the 20 bands of the carry pairs (below) at
-fine 0 and 127, each transient about five predicted periods long and measured over its last three.
-Next it calibrates every divide ratio (about 45 short runs), then runs four band changes and two
-cold starts of 22 to 24 ns each (6.5 to 8.5 CPU minutes over the corners, ff the most), and last
-it measures the lock range.
+The bench probes the top band (c = 0, f = 0) and the bottom band (c = 63, f = 127) for 25 ns
+each, which give fmax and fmin and size the other runs. It then runs the 20 bands of the carry
+pairs (below) at fine 0 and 127, each transient about five predicted periods long and measured
+over its last three. Next it calibrates every divide ratio (about 45 short runs), then runs four
+band changes of 24 ns each, and last it settles the ring at the codes for 4.0 GHz for five hold
+time constants and measures the lock range.
 It fails if any run fails or does not oscillate, if a calibrated code falls outside the fine
 range, or if a sweep does not cross its edge of lock.
 
@@ -451,7 +506,7 @@ hold every band. The module constant CELLS lists the leaf cells that the bench n
 | lock_range_multi_gain | lock_range_multi_mhz over lock_range_mhz |
 | band_drift_ps | largest drift of 16 ring periods from 5 to 20 ns after a band change, absolute value |
 | hold_tau_max_ns | longest hold time constant over the six bits |
-| start_drift_ps | largest drift from a cold start into the sweep's window, against the period at 20 ns |
+| start_drift_ps | drift of 16 periods from a cold start into the sweep's window, against the settled period, the larger of the two probes |
 
 The run folder also receives tuning.csv with the frequencies of every band that was run and the
 overlap of every pair of which both bands were run, and calibration.csv.
@@ -512,6 +567,10 @@ run at tt took 141 s before (build/runs/multi_dco_before_tt) and 299 s in a seco
 (build/runs/multi_dco_tt_0_cpu), where two multiphase runs stopped on too-small time steps and
 ran again, which took the multiphase part to 142 s.
 
+These figures predate the junctions, the drift runs and the settled start. The runs of the table
+in Rows with the settled testbench took 496 to 821 s each, the ones at the lock-range temperatures the
+most.
+
 The bench loads the ring nodes with stand-ins for the blocks on them: a 24-fin NMOS drain with its
 gate low on p1, 12-fin slvt drains with their gates low on p2 to p5 for the multiphase injectors, a
 2 + 2 fin inverter on p2 and 4 + 4 fin inverters on p3 to p5, each on its own supply. The kit
@@ -533,6 +592,19 @@ also drops to 4.56 GHz because every open switch node adds its wire load to the 
 (build/runs/dco_wire_ss_0 and dco_wire_ss_105, made by build/runs/dco_explore/wireload.py). A
 layout must resize the coarse capacitors from the extracted switch-node load, or build the bank
 from unit cells.
+
+### Top band and the divider
+
+With the junction re-cut the top band runs at 8.85 GHz at ff 0 C (7.74 GHz before), 7.17 GHz at
+tt 0 C and 5.59 GHz at ss 0 C. During the band search (and the gain counts and the FLL) the
+divider divides p4 by 16 (cal16), and the logic counts its output and reads q[3:0], so only the
+transistor divider runs at the ring's own frequency. The search starts at band 32 and counts a
+faster band only while the band it holds lies below the target, so at ff it counts nothing faster
+than band 16 (about 6.2 GHz at fine 64), and it reaches band 0 only at ss, where that band runs at
+5.1 to 5.6 GHz. The divider still sees every band the ring runs in, one written through the coarse
+preset register included, so it must divide at fmax. The divider testbench runs its fmax check
+at 7.7, 6.6 and 9.2 GHz (tt, ss, ff), which is 4.0 % above the top band at ff 0 C and 7.4 % at
+tt 0 C, short of the 10 % that the row divider_speed names.
 
 ## Crossings
 
