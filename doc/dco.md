@@ -106,8 +106,8 @@ and -0.088 ps at ss 105 C (build/runs/jx_trials/t4/drift_long.txt).
 
 The drift comes from the slope of the junction, about -6 aF/V a fin near the settled plate. The
 change from 58 to 5 opens 58 switch fins a stage, and from 5 to 20 ns its plates still rise by
-about 0.3 (e^-5/tau - e^-20/tau) of 0.5 V, so about 25 aF leaves each node and the period falls by
-about 0.2 %. To meet 0.1 ps at ss 105 C, an open plate must lie within about 1 mV of its final
+about 0.5 V times (e^(-5 ns/tau) - e^(-20 ns/tau)), 0.11 V at tt and 0.15 V at ss 105 C. At tt
+that takes about 30 aF off each node and 0.2 % off the period. To meet 0.1 ps at ss 105 C, an open plate must lie within about 1 mV of its final
 mean 5 ns after the change, against about 0.15 V with the hold as built. A cold start drifts in
 the same way (start_drift_ps, see Starting the ring settled).
 
