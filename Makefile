@@ -33,7 +33,7 @@ setup: .venv/ok netlists rtl
 
 netlists: $(NETLISTS)
 
-build/netlists/%.spice: cells/%.sch $(wildcard cells/asap7/*.sym) xschemrc
+build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sym cells/asap7/*.sym) xschemrc
 	@mkdir -p build/netlists $(HOME)/.xschem
 	$(XSCHEM) -o build/netlists $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }

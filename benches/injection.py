@@ -161,12 +161,12 @@ class Bench:
                  f"Vmode mode_source 0 {self.vdd * self.mode:.4f}",
                  "Xbuffer_mode vss vdd_source mode_source mode HB1xp67_ASAP7_75t_R"]
 
-        # the line's codes, where no ring brings them and the line runs
+        # the codes of the pulse replica and the line, where no ring brings them
         nodes = ["p1", "p2", "p3", "p4", "p5"] if node is None else [node] * 5
-        if node is not None and self.mode == 1:
+        if node is not None:
             lines += [line for line in code_lines(self.coarse, self.fine, self.vdd)
                       if line.split()[0] not in ("Ven", "Xbuffer_en")]
-        lines += ["Xpulse vdd_pulse vss ref inj_en pulse pulse_copy pulse_gen",
+        lines += ["Xpulse vdd_pulse vss ref inj_en c5 c4 c3 c2 c1 c0 pulse pulse_copy pulse_gen",
                   f"Xinject vdd vss pulse {nodes[0]} inj_nmos"]
         if self.mode == 1:
             lines.append(f"Xmulti vdd_pulse vss ref inj_en mode c5 c4 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 "
@@ -174,10 +174,7 @@ class Bench:
             if node is None:
                 lines += [f".ic {name}={value:.6g}" for name, value in self.settle_line().items()]
         else:
-            # an idle deck ties the quiet stage's codes low, which spares the code buffers
-            start = QUIET if node is None else [line.replace(" c5 c4 c3 c2 c1 c0 ", " vss" * 6 + " ")
-                                                for line in QUIET]
-            lines += start + [f"Xinject_{ring} vdd vss vss {name} multi_nmos"
+            lines += QUIET + [f"Xinject_{ring} vdd vss vss {name} multi_nmos"
                               for ring, name in zip(("p2", "p3", "p4", "p5"), nodes[1:])]
         return lines + [COPY_LOADS, WIRES]
 
@@ -697,8 +694,10 @@ def main():
             bench.tune()
             bench.settle()
             bench.schedule_run()
-            setpoint, _, _ = setpoint_strength(bench)
+            setpoint, _, window = setpoint_strength(bench)
+            centre = min(window, key=lambda run: abs(run[0] - SETPOINT_PS * 1e-12))
             spice.figure(f"b_setpoint_n{ratio}", setpoint)
+            spice.figure(f"pulse_ps_n{ratio}", centre[2]["width"] * 1e12)
     spice.finish(ctx)
 
 

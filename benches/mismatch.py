@@ -476,7 +476,7 @@ class Bench:
             # pulse_gen with the injector gate, its drain off the ring
             f"Vref ref_src 0 {pwl(edge_points(ref, vdd))}",
             buffer("ref_src", "ref", 4),
-            "Xpulse vdd_pulse vss ref high pulse pulse_copy pulse_gen",
+            f"Xpulse vdd_pulse vss ref high {coarse} pulse pulse_copy pulse_gen",
             "Xinject vdd_load vss pulse vdd_load inj_nmos",
             "Xrelease vdd_load vss vss pulse_copy release_q retime_ff",
             "Cw_pulse pulse vss {cwire*cap_scale}",
@@ -670,7 +670,7 @@ class Bench:
             ADVANCE_LOADS,
             f"Vref ref_src 0 {pwl(edge_points(ref_edges, vdd))}",
             buffer("ref_src", "ref", 4),
-            "Xpulse vdd_pulse vss ref high pulse pulse_copy pulse_gen",
+            f"Xpulse vdd_pulse vss ref high {coarse} pulse pulse_copy pulse_gen",
             "Xinject vdd_ring vss pulse p1 inj_nmos",
             "Cw_pulse pulse vss {cwire*cap_scale}",
             "Cw_pulse_copy pulse_copy vss {cwire*cap_scale}",

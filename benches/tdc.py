@@ -161,7 +161,7 @@ def deck(ctx, dut, codes, ref_edges, win_edges, stop_time, raw, vectors, max_ste
         # reference into pulse_gen, pulse into an injector whose drain is off the ring
         f"Vref ref_src 0 {pwl(pulse_points(ref_edges, vdd))}",
         buffer("ref_src", "ref", 4),
-        "Xpulse vdd_pulse vss ref inj_en pulse pulse_copy pulse_gen",
+        f"Xpulse vdd_pulse vss ref inj_en {coarse} pulse pulse_copy pulse_gen",
         "Xinject vdd_load vss pulse vdd_load inj_nmos",
         "Xrelease vdd_load vss vss pulse_copy release_q retime_ff",
 
@@ -431,7 +431,7 @@ def dac_deck(ctx, dut, cases, bands):
         dither_nets = " ".join(f"u{bit}_{index}" for bit in range(2, -1, -1))
         taps = " ".join(f"t{i}_{index}" for i in range(7, -1, -1))
         lines += [
-            f"Xpulse{index} vdd_pulse vss ref inj_en pulse{index} start{index} pulse_gen",
+            f"Xpulse{index} vdd_pulse vss ref inj_en {coarse} pulse{index} start{index} pulse_gen",
             f"Xinject{index} vdd_load vss pulse{index} vdd_load inj_nmos",
             f"Xrelease{index} vdd_load vss vss start{index} release{index} retime_ff",
             f"Cw_pulse{index} pulse{index} vss {{cwire*cap_scale}}",

@@ -8,24 +8,22 @@ C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=ref}
 C {devices/ipin.sym} -400 -240 0 0 {name=p4 lab=inj_en}
-C {devices/opin.sym} -400 -220 0 0 {name=p5 lab=pulse}
-C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=pulse_copy}
-C {asap7/res.sym} 0 0 0 0 {name=R1 value=14.5k}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=ref}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=ref_rc}
-C {asap7/nfet.sym} 260 100 0 0 {name=Ndelay_cap model=nmos_slvt l=20n nfin=64}
-C {devices/lab_pin.sym} 280 70 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 240 100 0 0 {name=l4 lab=ref_rc}
-C {devices/lab_pin.sym} 280 130 0 1 {name=l5 lab=vss}
-C {devices/lab_pin.sym} 280 100 0 1 {name=l6 lab=vss}
-C {asap7/pfet.sym} 520 -100 0 0 {name=Nstop_p model=pmos_slvt l=20n nfin=2}
+C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=c5}
+C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=c4}
+C {devices/ipin.sym} -400 -180 0 0 {name=p7 lab=c3}
+C {devices/ipin.sym} -400 -160 0 0 {name=p8 lab=c2}
+C {devices/ipin.sym} -400 -140 0 0 {name=p9 lab=c1}
+C {devices/ipin.sym} -400 -120 0 0 {name=p10 lab=c0}
+C {devices/opin.sym} -400 -100 0 0 {name=p11 lab=pulse}
+C {devices/opin.sym} -400 -80 0 0 {name=p12 lab=pulse_copy}
+C {asap7/pfet.sym} 520 -100 0 0 {name=Nstop_p model=pmos_slvt l=20n nfin=1}
 C {devices/lab_pin.sym} 540 -130 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 500 -100 0 0 {name=l8 lab=ref_rc}
+C {devices/lab_pin.sym} 500 -100 0 0 {name=l8 lab=rep2}
 C {devices/lab_pin.sym} 540 -70 0 1 {name=l9 lab=stop}
 C {devices/lab_pin.sym} 540 -100 0 1 {name=l10 lab=vdd}
-C {asap7/nfet.sym} 520 100 0 0 {name=Nstop_n model=nmos_slvt l=20n nfin=2}
+C {asap7/nfet.sym} 520 100 0 0 {name=Nstop_n model=nmos_slvt l=20n nfin=3}
 C {devices/lab_pin.sym} 540 70 0 1 {name=l11 lab=stop}
-C {devices/lab_pin.sym} 500 100 0 0 {name=l12 lab=ref_rc}
+C {devices/lab_pin.sym} 500 100 0 0 {name=l12 lab=rep2}
 C {devices/lab_pin.sym} 540 130 0 1 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 540 100 0 1 {name=l14 lab=vss}
 C {asap7/pfet.sym} 780 -100 0 0 {name=Nref_b_p model=pmos_slvt l=20n nfin=1}
@@ -148,9 +146,51 @@ C {devices/lab_pin.sym} 3920 70 0 1 {name=l107 lab=pulse_copy}
 C {devices/lab_pin.sym} 3880 100 0 0 {name=l108 lab=copy_b}
 C {devices/lab_pin.sym} 3920 130 0 1 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 3920 100 0 1 {name=l110 lab=vss}
-C {asap7/cwire.sym} 100 600 0 0 {name=Cw1}
-C {devices/lab_pin.sym} 100 570 0 0 {name=l111 lab=ref_rc}
-C {devices/lab_pin.sym} 100 630 0 0 {name=l112 lab=vss}
+C {dco_header.sym} 0 -600 0 0 {name=Xheader}
+C {devices/lab_pin.sym} -40 -630 0 0 {name=lXheader_0 lab=vdd}
+C {devices/lab_pin.sym} -40 -620 0 0 {name=lXheader_1 lab=vss}
+C {devices/lab_pin.sym} -40 -610 0 0 {name=lXheader_2 lab=vdd}
+C {devices/lab_pin.sym} 40 -600 0 1 {name=lXheader_out lab=vrep}
+T {own header, so the replica never loads vring} -40 -540 0 0 0.2 0.2 {}
+C {dco_stage.sym} 300 -600 0 0 {name=Xfirst}
+C {devices/lab_pin.sym} 260 -670 0 0 {name=lXfirst_0 lab=vdd}
+C {devices/lab_pin.sym} 260 -660 0 0 {name=lXfirst_1 lab=vss}
+C {devices/lab_pin.sym} 260 -650 0 0 {name=lXfirst_2 lab=vrep}
+C {devices/lab_pin.sym} 260 -640 0 0 {name=lXfirst_3 lab=c5}
+C {devices/lab_pin.sym} 260 -630 0 0 {name=lXfirst_4 lab=c4}
+C {devices/lab_pin.sym} 260 -620 0 0 {name=lXfirst_5 lab=c3}
+C {devices/lab_pin.sym} 260 -610 0 0 {name=lXfirst_6 lab=c2}
+C {devices/lab_pin.sym} 260 -600 0 0 {name=lXfirst_7 lab=c1}
+C {devices/lab_pin.sym} 260 -590 0 0 {name=lXfirst_8 lab=c0}
+C {devices/lab_pin.sym} 260 -580 0 0 {name=lXfirst_9 lab=ref}
+C {devices/lab_pin.sym} 340 -600 0 1 {name=lXfirst_out lab=rep1}
+T {first replica stage, driven by ref} 260 -500 0 0 0.2 0.2 {}
+C {dco_stage.sym} 600 -600 0 0 {name=Xsecond}
+C {devices/lab_pin.sym} 560 -670 0 0 {name=lXsecond_0 lab=vdd}
+C {devices/lab_pin.sym} 560 -660 0 0 {name=lXsecond_1 lab=vss}
+C {devices/lab_pin.sym} 560 -650 0 0 {name=lXsecond_2 lab=vrep}
+C {devices/lab_pin.sym} 560 -640 0 0 {name=lXsecond_3 lab=c5}
+C {devices/lab_pin.sym} 560 -630 0 0 {name=lXsecond_4 lab=c4}
+C {devices/lab_pin.sym} 560 -620 0 0 {name=lXsecond_5 lab=c3}
+C {devices/lab_pin.sym} 560 -610 0 0 {name=lXsecond_6 lab=c2}
+C {devices/lab_pin.sym} 560 -600 0 0 {name=lXsecond_7 lab=c1}
+C {devices/lab_pin.sym} 560 -590 0 0 {name=lXsecond_8 lab=c0}
+C {devices/lab_pin.sym} 560 -580 0 0 {name=lXsecond_9 lab=rep1}
+C {devices/lab_pin.sym} 640 -600 0 1 {name=lXsecond_out lab=rep2}
+T {second replica stage, its rise ends the pulse} 560 -500 0 0 0.2 0.2 {}
+C {dco_stage.sym} 900 -600 0 0 {name=Xload}
+C {devices/lab_pin.sym} 860 -670 0 0 {name=lXload_0 lab=vdd}
+C {devices/lab_pin.sym} 860 -660 0 0 {name=lXload_1 lab=vss}
+C {devices/lab_pin.sym} 860 -650 0 0 {name=lXload_2 lab=vrep}
+C {devices/lab_pin.sym} 860 -640 0 0 {name=lXload_3 lab=c5}
+C {devices/lab_pin.sym} 860 -630 0 0 {name=lXload_4 lab=c4}
+C {devices/lab_pin.sym} 860 -620 0 0 {name=lXload_5 lab=c3}
+C {devices/lab_pin.sym} 860 -610 0 0 {name=lXload_6 lab=c2}
+C {devices/lab_pin.sym} 860 -600 0 0 {name=lXload_7 lab=c1}
+C {devices/lab_pin.sym} 860 -590 0 0 {name=lXload_8 lab=c0}
+C {devices/lab_pin.sym} 860 -580 0 0 {name=lXload_9 lab=rep2}
+C {devices/lab_pin.sym} 940 -600 0 1 {name=lXload_out lab=rep3}
+T {loads rep2 as the next stage loads a ring node} 860 -500 0 0 0.2 0.2 {}
 C {asap7/cwire.sym} 360 600 0 0 {name=Cw2}
 C {devices/lab_pin.sym} 360 570 0 0 {name=l113 lab=stop}
 C {devices/lab_pin.sym} 360 630 0 0 {name=l114 lab=vss}
@@ -184,8 +224,18 @@ C {devices/lab_pin.sym} 2700 630 0 0 {name=l132 lab=vss}
 C {asap7/cwire.sym} 2960 600 0 0 {name=Cw12}
 C {devices/lab_pin.sym} 2960 570 0 0 {name=l133 lab=copy2}
 C {devices/lab_pin.sym} 2960 630 0 0 {name=l134 lab=vss}
-T {14.5k: with the gate load below, centres the pulse in 35 to 55 ps} 20 -10 0 0 0.2 0.2 {}
-T {64 fins: gate load grows at ff and shrinks at ss, against R1, and swamps the wire load} 200 150 0 0 0.2 0.2 {}
+C {asap7/cwire.sym} 3220 600 0 0 {name=Cw13}
+C {devices/lab_pin.sym} 3220 570 0 0 {name=lw0a lab=vrep}
+C {devices/lab_pin.sym} 3220 630 0 0 {name=lw0b lab=vss}
+C {asap7/cwire.sym} 3480 600 0 0 {name=Cw14}
+C {devices/lab_pin.sym} 3480 570 0 0 {name=lw1a lab=rep1}
+C {devices/lab_pin.sym} 3480 630 0 0 {name=lw1b lab=vss}
+C {asap7/cwire.sym} 3740 600 0 0 {name=Cw15}
+C {devices/lab_pin.sym} 3740 570 0 0 {name=lw2a lab=rep2}
+C {devices/lab_pin.sym} 3740 630 0 0 {name=lw2b lab=vss}
+C {asap7/cwire.sym} 4000 600 0 0 {name=Cw16}
+C {devices/lab_pin.sym} 4000 570 0 0 {name=lw3a lab=rep3}
+C {devices/lab_pin.sym} 4000 630 0 0 {name=lw3b lab=vss}
 T {2 fins: drives the NAND3 stop inputs} 460 -180 0 0 0.2 0.2 {}
 T {2 fins: matches the pull-up} 460 150 0 0 0.2 0.2 {}
 T {1 fin: latch clock only} 720 -180 0 0 0.2 0.2 {}

@@ -302,7 +302,7 @@ def tdc_deck(ctx, coarse, dac_codes=DAC_CODES):
     """tdc_taps driven by a start edge, a kit buffer driving a code net, and the start-delay
     DACs in front of copies of the taps at the codes that give their steps"""
     vdd = ctx.vdd
-    levels = {f"c{bit}": (coarse >> bit) & 1 for bit in range(2, 6)}
+    levels = {f"c{bit}": (coarse >> bit) & 1 for bit in range(6)}
     lines = [spice.deck_head(ctx, "* model fit: tdc taps, start-delay DACs and code buffer"),
              "Vss vss 0 0", f"Vdd vdd 0 {vdd}", f"Vsrc vdd_src 0 {vdd}"]
     for name, level in levels.items():
@@ -333,7 +333,7 @@ def tdc_deck(ctx, coarse, dac_codes=DAC_CODES):
         dither_nets = " ".join("vdd" if (dither >> bit) & 1 else "vss" for bit in range(2, -1, -1))
         taps = " ".join(f"dac{index}_tap{i}" for i in range(7, -1, -1))
         lines += [
-            f"Xpulse{index} vdd vss ref vdd pulse{index} dac{index}_start pulse_gen",
+            f"Xpulse{index} vdd vss ref vdd c5 c4 c3 c2 c1 c0 pulse{index} dac{index}_start pulse_gen",
             f"Xdither{index} vdd vss dac{index}_start c5 c4 c3 {dither_nets} dac{index}_u "
             "tdc_dither",
             f"Xtrim{index} vdd vss dac{index}_u {trim_nets} dac{index}_t tdc_trim",

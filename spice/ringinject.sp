@@ -61,7 +61,7 @@ Xtie vss vdd en TIEHIx1_ASAP7_75t_R
 Xdco vdd vss en c5 c4 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 p1 p2 p3 p4 p5 dco
 
 * injection
-Xpulse vdd vss ref inj_en pulse pulse_copy pulse_gen
+Xpulse vdd vss ref inj_en c5 c4 c3 c2 c1 c0 pulse pulse_copy pulse_gen
 Xinj vdd vss pulse p1 inj_nmos
 Xmulti vdd vss ref inj_en inj_mode c5 c4 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 p2 p3 p4 p5 inject_multi
 
