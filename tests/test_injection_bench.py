@@ -289,3 +289,39 @@ def test_worst_offset_fails_on_garbage(offsets):
     print(f"checking that {offsets} has no worst offset")
     with pytest.raises(ValueError):
         injection.worst_offset(offsets)
+
+
+class DeckBench(injection.Bench):
+    """Bench without a kit, for the lines of its decks"""
+
+    def __init__(self, coarse, fine, mode=0):
+        self.vdd = 0.7
+        self.coarse, self.fine, self.mode = coarse, fine, mode
+        self.line_state = {}
+
+
+def code_levels(lines, prefix):
+    """Level of every code source named V<prefix><bit>, by bit"""
+    levels = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith(f"V{prefix}") and words[0][len(prefix) + 1:].isdigit():
+            levels[int(words[0][len(prefix) + 1:])] = float(words[3])
+    return levels
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+def test_idle_deck_gives_the_pulse_replica_the_coarse_code(mode):
+    lines = DeckBench(coarse=0b010011, fine=71, mode=mode).injection("0", "0.7", node="idle")
+    pulse = [line for line in lines if line.startswith("Xpulse ")]
+    assert pulse == ["Xpulse vdd_pulse vss ref inj_en c5 c4 c3 c2 c1 c0 pulse pulse_copy pulse_gen"]
+
+    # c0, c1 and c4 high for code 19, bit order not swapped
+    assert code_levels(lines, "c") == {0: 0.7, 1: 0.7, 2: 0.0, 3: 0.0, 4: 0.7, 5: 0.0}
+    assert not any(line.split()[0] == "Ven" for line in lines)
+
+
+def test_ring_deck_leaves_the_code_to_the_ring():
+    lines = DeckBench(coarse=12, fine=54).injection("0", "0.7")
+    assert code_levels(lines, "c") == {}
+    assert any(line.endswith(" c5 c4 c3 c2 c1 c0 pulse pulse_copy pulse_gen") for line in lines)
