@@ -17,30 +17,30 @@ C {devices/ipin.sym} -400 -120 0 0 {name=p10 lab=c2}
 C {devices/ipin.sym} -400 -100 0 0 {name=p11 lab=c1}
 C {devices/ipin.sym} -400 -80 0 0 {name=p12 lab=c0}
 C {devices/opin.sym} -400 -60 0 0 {name=p13 lab=out}
-C {asap7/pfet.sym} 0 -100 0 0 {name=Narm_enable_p model=pmos_slvt l=20n nfin=1}
+C {asap7/pfet.sym} 0 -100 0 0 {name=Narm_enable_p model=pmos_slvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=inj_en}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=arm_b}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=vdd}
-T {1 fin: static input} -60 -180 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 260 -100 0 0 {name=Narm_mode_p model=pmos_slvt l=20n nfin=1}
+T {2 fins: arms the latch within the 25 ps setup of inj_en at ss} -60 -180 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 260 -100 0 0 {name=Narm_mode_p model=pmos_slvt l=20n nfin=2}
 C {devices/lab_pin.sym} 280 -130 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 240 -100 0 0 {name=l6 lab=mode}
 C {devices/lab_pin.sym} 280 -70 0 1 {name=l7 lab=arm_b}
 C {devices/lab_pin.sym} 280 -100 0 1 {name=l8 lab=vdd}
-T {1 fin: static input} 200 -180 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 520 100 0 0 {name=Narm_enable_n model=nmos_slvt l=20n nfin=1}
+T {2 fins: arms the latch within the 25 ps setup of inj_en at ss} 200 -180 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 520 100 0 0 {name=Narm_enable_n model=nmos_slvt l=20n nfin=2}
 C {devices/lab_pin.sym} 540 70 0 1 {name=l9 lab=arm_b}
 C {devices/lab_pin.sym} 500 100 0 0 {name=l10 lab=inj_en}
 C {devices/lab_pin.sym} 540 130 0 1 {name=l11 lab=arm_stack}
 C {devices/lab_pin.sym} 540 100 0 1 {name=l12 lab=vss}
-T {1 fin: static input} 460 150 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 780 100 0 0 {name=Narm_mode_n model=nmos_slvt l=20n nfin=1}
+T {2 fins: arms the latch within the 25 ps setup of inj_en at ss} 460 150 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 780 100 0 0 {name=Narm_mode_n model=nmos_slvt l=20n nfin=2}
 C {devices/lab_pin.sym} 800 70 0 1 {name=l13 lab=arm_stack}
 C {devices/lab_pin.sym} 760 100 0 0 {name=l14 lab=mode}
 C {devices/lab_pin.sym} 800 130 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 800 100 0 1 {name=l16 lab=vss}
-T {1 fin: static input} 720 150 0 0 0.2 0.2 {}
+T {2 fins: arms the latch within the 25 ps setup of inj_en at ss} 720 150 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1040 -100 0 0 {name=Nref_b_p model=pmos_slvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1060 -130 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1020 -100 0 0 {name=l18 lab=ref}
@@ -53,18 +53,18 @@ C {devices/lab_pin.sym} 1280 100 0 0 {name=l22 lab=ref}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1320 100 0 1 {name=l24 lab=vss}
 T {1 fin: latch clock only} 1240 150 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1560 -100 0 0 {name=Nin_p model=pmos_slvt l=20n nfin=1}
+C {asap7/pfet.sym} 1560 -100 0 0 {name=Nin_p model=pmos_slvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1580 -130 0 1 {name=l25 lab=arm_b}
 C {devices/lab_pin.sym} 1540 -100 0 0 {name=l26 lab=ref}
 C {devices/lab_pin.sym} 1580 -70 0 1 {name=l27 lab=latch}
 C {devices/lab_pin.sym} 1580 -100 0 1 {name=l28 lab=vdd}
-T {1 fin: input gate, open while ref is low} 1500 -180 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1820 100 0 0 {name=Nin_n model=nmos_slvt l=20n nfin=1}
+T {2 fins: input gate, open while ref is low, drives the 4-fin latch inverter} 1500 -180 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1820 100 0 0 {name=Nin_n model=nmos_slvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1840 70 0 1 {name=l29 lab=latch}
 C {devices/lab_pin.sym} 1800 100 0 0 {name=l30 lab=ref_b}
 C {devices/lab_pin.sym} 1840 130 0 1 {name=l31 lab=arm_b}
 C {devices/lab_pin.sym} 1840 100 0 1 {name=l32 lab=vss}
-T {1 fin: input gate} 1760 150 0 0 0.2 0.2 {}
+T {2 fins: input gate} 1760 150 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2080 -100 0 0 {name=Nlatch_p model=pmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 2100 -130 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 2060 -100 0 0 {name=l34 lab=latch}
@@ -125,18 +125,18 @@ C {devices/lab_pin.sym} 1280 500 0 0 {name=l70 lab=armed}
 C {devices/lab_pin.sym} 1320 530 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1320 500 0 1 {name=l72 lab=vss}
 T {32 fins: static foot, large so that ref's device sets the speed} 1240 550 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1560 500 0 0 {name=N3 model=nmos_lvt l=20n nfin=93}
+C {asap7/nfet.sym} 1560 500 0 0 {name=N3 model=nmos_lvt l=20n nfin=49}
 C {devices/lab_pin.sym} 1580 470 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 1540 500 0 0 {name=l74 lab=out}
 C {devices/lab_pin.sym} 1580 530 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1580 500 0 1 {name=l76 lab=vss}
-T {93 fins: fixed load of dco_stage, so out is loaded like a ring node} 1500 550 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1820 300 0 0 {name=N4 model=pmos_lvt l=20n nfin=93}
+T {49 fins: fixed load of dco_stage, so out is loaded like a ring node} 1500 550 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1820 300 0 0 {name=N4 model=pmos_lvt l=20n nfin=49}
 C {devices/lab_pin.sym} 1840 270 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 1800 300 0 0 {name=l78 lab=out}
 C {devices/lab_pin.sym} 1840 330 0 1 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1840 300 0 1 {name=l80 lab=vdd}
-T {93 fins: the PMOS half of the fixed load} 1760 220 0 0 0.2 0.2 {}
+T {49 fins: the PMOS half of the fixed load} 1760 220 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 2080 500 0 0 {name=N5 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2100 470 0 1 {name=l81 lab=m0}
 C {devices/lab_pin.sym} 2060 500 0 0 {name=l82 lab=c0}
@@ -212,27 +212,27 @@ C {devices/lab_pin.sym} 2960 1430 0 0 {name=l128 lab=vss}
 C {asap7/cwire.sym} 3220 1400 0 0 {name=Cw13}
 C {devices/lab_pin.sym} 3220 1370 0 0 {name=l129 lab=m5}
 C {devices/lab_pin.sym} 3220 1430 0 0 {name=l130 lab=vss}
-C {asap7/cap.sym} 0 1600 0 0 {name=C1 value=0.621f}
+C {asap7/cap.sym} 0 1600 0 0 {name=C1 value=0.661f}
 C {devices/lab_pin.sym} 0 1570 0 0 {name=lc0 lab=out}
 C {devices/lab_pin.sym} 0 1630 0 0 {name=lc1 lab=m0}
 T {bit 0: as dco_stage} -60 1650 0 0 0.2 0.2 {}
-C {asap7/cap.sym} 260 1600 0 0 {name=C2 value=1.113f}
+C {asap7/cap.sym} 260 1600 0 0 {name=C2 value=1.198f}
 C {devices/lab_pin.sym} 260 1570 0 0 {name=lc2 lab=out}
 C {devices/lab_pin.sym} 260 1630 0 0 {name=lc3 lab=m1}
 T {bit 1: as dco_stage} 200 1650 0 0 0.2 0.2 {}
-C {asap7/cap.sym} 520 1600 0 0 {name=C3 value=2.098f}
+C {asap7/cap.sym} 520 1600 0 0 {name=C3 value=2.276f}
 C {devices/lab_pin.sym} 520 1570 0 0 {name=lc4 lab=out}
 C {devices/lab_pin.sym} 520 1630 0 0 {name=lc5 lab=m2}
 T {bit 2: as dco_stage} 460 1650 0 0 0.2 0.2 {}
-C {asap7/cap.sym} 780 1600 0 0 {name=C4 value=4.062f}
+C {asap7/cap.sym} 780 1600 0 0 {name=C4 value=4.429f}
 C {devices/lab_pin.sym} 780 1570 0 0 {name=lc6 lab=out}
 C {devices/lab_pin.sym} 780 1630 0 0 {name=lc7 lab=m3}
 T {bit 3: as dco_stage} 720 1650 0 0 0.2 0.2 {}
-C {asap7/cap.sym} 1040 1600 0 0 {name=C5 value=7.983f}
+C {asap7/cap.sym} 1040 1600 0 0 {name=C5 value=8.73f}
 C {devices/lab_pin.sym} 1040 1570 0 0 {name=lc8 lab=out}
 C {devices/lab_pin.sym} 1040 1630 0 0 {name=lc9 lab=m4}
 T {bit 4: as dco_stage} 980 1650 0 0 0.2 0.2 {}
-C {asap7/cap.sym} 1300 1600 0 0 {name=C6 value=15.821f}
+C {asap7/cap.sym} 1300 1600 0 0 {name=C6 value=17.328f}
 C {devices/lab_pin.sym} 1300 1570 0 0 {name=lc10 lab=out}
 C {devices/lab_pin.sym} 1300 1630 0 0 {name=lc11 lab=m5}
 T {bit 5: as dco_stage} 1240 1650 0 0 0.2 0.2 {}
