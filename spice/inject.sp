@@ -20,13 +20,13 @@ Xfine_first vdd vss f6 f5 f4 f3 f2 f1 f0 line1 line2 line3 line4 dco_fine
 Xfine_second vdd vss f6 f5 f4 f3 f2 f1 f0 line6 line7 line8 line9 dco_fine
 
 * later pulses, in the order of the ring's falls
-Xpulse3 vdd vss line2 pulse3 multi_pulse
+Xpulse3 vdd vss line2 c5 c4 c3 c2 c1 c0 pulse3 multi_pulse
 Xinj3 vdd vss pulse3 p3 multi_nmos
-Xpulse5 vdd vss line4 pulse5 multi_pulse
+Xpulse5 vdd vss line4 c5 c4 c3 c2 c1 c0 pulse5 multi_pulse
 Xinj5 vdd vss pulse5 p5 multi_nmos
-Xpulse2 vdd vss line6 pulse2 multi_pulse
+Xpulse2 vdd vss line6 c5 c4 c3 c2 c1 c0 pulse2 multi_pulse
 Xinj2 vdd vss pulse2 p2 multi_nmos
-Xpulse4 vdd vss line8 pulse4 multi_pulse
+Xpulse4 vdd vss line8 c5 c4 c3 c2 c1 c0 pulse4 multi_pulse
 Xinj4 vdd vss pulse4 p4 multi_nmos
 
 * wire loads on the nets made here
