@@ -1,7 +1,7 @@
 # Injection: pulse_gen and inj_nmos
 
-Each rising edge of the 250 MHz reference makes one pulse of about 42 ps on the gate of
-inj_nmos, a single NMOS whose drain is placed on p1 of the DCO. The pulse pulls p1 down and
+Each rising edge of the 250 MHz reference makes one pulse of about 1.7 ring stage delays (43 ps
+at 4.0 GHz) on the gate of inj_nmos, a single NMOS whose drain is placed on p1 of the DCO. The pulse pulls p1 down and
 so moves the ring's next falling edge on p1 earlier by an amount that depends on the timing
 error e. pulse_gen also drives pulse_copy, the TDC start, which rises with the pulse and stays
 high while ref is high. The pulse is made only while inj_en is set. pulse_copy runs in every
@@ -14,6 +14,7 @@ reference cycle.
 | pulse_gen | vdd, vss | supply | |
 | pulse_gen | ref | in | reference clock, from a kit buffer |
 | pulse_gen | inj_en | in | injection enable from ctrl, changes after a falling edge of ref |
+| pulse_gen | c5 .. c0 | in | the DCO's coarse code, which sets the replica stages' delay |
 | pulse_gen | pulse | out | injection pulse, drives the gate of inj_nmos |
 | pulse_gen | pulse_copy | out | TDC start and clock of the divider reset release |
 | inj_nmos | vdd, vss | supply | vdd is not used |
@@ -23,12 +24,33 @@ reference cycle.
 ## Design
 
 The pulse is the NAND3 of ref, stop and the latched enable, inverted by a driver that is sized
-for the inj_nmos gate. stop is ref delayed through R1 into a 64-fin slvt gate load and then
-inverted, so the pulse starts when ref rises and ends when stop falls. An inverter chain was
-tried first, but its delay follows the drive current, and the width varied by a ratio of 1.64
-between ss at 105 C and ff at 0 C. The gate capacitance of the load at mid-swing grows at ff and
-shrinks at ss, which works against the scaling of the ideal resistor, and the ratio in the
-final design is 1.29.
+for the inj_nmos gate. stop is ref delayed by copies of the ring's own stage and then inverted,
+so the pulse starts when ref rises and ends when stop falls. The copies are dco_stage cells on
+the ring's coarse code c5..c0, supplied by a dco_header of their own (vrep). ref drives the first
+copy, whose output rep1 falls, and rep1 drives the second, whose output rep2 rises and turns the
+stop inverter. A third copy loads rep2 as the next stage loads a ring node, so each replica node
+carries the fixed load, the coarse bank and the next stage's gate of a ring node. The fine bank
+and the ring's outside loads are not copied.
+
+The ring is tuned to N x 250 MHz at every corner, so at the same coarse code the replica's stage
+delay stays close to the ring's over process, supply, temperature and passives, and the width
+follows the ring's stage delay. It is about 1.7 stage delays (43 ps at N = 16, where a stage
+takes 25 ps), from about 38 ps at N = 19 to about 52 ps at N = 13. It is less than two because
+ref reaches the first copy with the sharp edge of its kit buffer, and because the stop inverter
+is skewed to switch early. The skew sets the centre of the window: at tt and N = 16 a 2 + 2-fin
+inverter gave 47.7 ps, 4 + 1 fins gave 41.7 ps and the 3 + 1 fins used give 43.3 ps (trial runs
+of the enable sequence on an idle node, build/runs/pw_trials/t0_tt, t1_tt and t3_tt, schematic).
+
+The replica has its own header, so that its switching current never loads vring while the pulse
+is on p1. That header carries no current between pulses, so vrep starts every pulse at vdd and
+the copies run a little faster than the ring's stages, which the skew of the stop inverter takes
+up.
+
+Two earlier designs set the width with devices that do not track the ring. An inverter chain
+varied by a ratio of 1.64 between ss at 105 C and ff at 0 C. An ideal resistor R1 into a 64-fin
+gate load held the locked corners, but R1 follows res_scale while the gate load follows the
+transistors, and over the corner crossings the width spread from 33.05 to 53.37 ps, wider than the
+20 ps window.
 
 The enable is held by a latch that is open while ref is low and closed while ref is high. A
 pulse is only made while ref is high, so the enable can never change during a pulse, and no
@@ -46,9 +68,10 @@ reaches vdd/2 and gives the most current for its drain load on p1.
 
 | device | size | reason |
 |---|---|---|
-| R1 | 14.5 kOhm | with the gate load, centres the width in the 35 to 55 ps window |
-| Ndelay_cap | 64 fins | gate load that offsets R1 over the corners, large against the wire load |
-| Nstop_p, Nstop_n | 2 fins | drive the stop inputs of the NAND3 |
+| Xheader | dco_header, en tied to vdd | supplies the replica alone |
+| Xfirst, Xsecond | dco_stage on c5..c0 | the replica stages that time the pulse |
+| Xload | dco_stage on c5..c0 | loads rep2 as a ring node is loaded |
+| Nstop_n, Nstop_p | 3 and 1 fins | skewed so that stop falls early on the rise of rep2 |
 | NAND3 stack (Ngate_*_n) | 4 fins | ref on top, so the pulse starts without charging an internal node |
 | Ngate_stop_p | 4 fins | ends the pulse |
 | Ndrive_p, Ndrive_n | 6 and 4 fins | rise and fall into the 24-fin gate |
@@ -57,8 +80,11 @@ reaches vdd/2 and gives the most current for its drain load on p1.
 | latch, reference inverter | 1 fin | minimum |
 | Ninject | 24 fins | see the injection strength below |
 
-pulse_gen holds 27 transistors and one resistor. inj_nmos loads p1 with the drain of 24 slvt
-fins.
+pulse_gen holds 95 transistors (29 of its own and the header's, 66 in the three stage copies),
+18 capacitors and 36 hold resistors, all of them inside the copies. inj_nmos loads p1 with the
+drain of 24 slvt fins. The schematic instantiates the two ring cells through the symbols
+cells/dco_stage.sym and cells/dco_header.sym, which netlist as instances, so every deck that
+holds pulse_gen must also hold the dco_stage and dco_header netlists.
 
 ## Timing rules
 
@@ -309,10 +335,14 @@ ring's complement, so line2, line4, line6 and line8 rise as p3, p5, p2 and p4 fa
 drives a multi_pulse directly, because a buffer would add a delay that does not follow the band.
 line9 only loads line8 as p5 loads p4.
 
-multi_pulse is pulse_gen's width circuit (R1 into a 64-fin gate load, a stop inverter and a
-NAND) without the enable latch and the pulse_copy path, and its input loads a line node with
-5 fins and R1. A line node swings only to the line's virtual supply, so R1 is cut to 10.5 kOhm
-to keep the width of pulse_gen. multi_nmos is half of inj_nmos, because four of them load the
+multi_pulse times its width as pulse_gen does, with two dco_stage copies on the ring's coarse
+code, a third as their load and a dco_header of its own. The line node drives the NAND that
+starts the pulse and a skewed inverter (12 + 1 fins) whose sharp, early fall drives the first
+copy, so the line node carries 18 fins of gate and never a stage input, which would slow the
+line. The second copy's output is stop and ends the pulse through the NAND. At tt and N = 16 the
+inverter at 4 + 2 fins gave 52.9 ps, at 8 + 1 fins 46.2 ps and at 12 + 1 fins 43.8 ps, against
+43.4 ps of pulse_gen in the same runs (enable sequence on an idle node, trial runs
+build/runs/pw_trials/m1_tt, m2_tt and m3_tt, schematic). multi_nmos is half of inj_nmos, because four of them load the
 ring: four 24-fin drains took fmax at ss and 105 C from 4.921 to 4.843 GHz, and four 12-fin
 drains to 4.882 GHz (probe runs build/runs/multi_explore/fd_ss_105_*).
 
@@ -328,14 +358,16 @@ tt this stand-in and the whole subcircuit give e within 0.1 ps of each other and
 | multi_start | Nstage_armed_n | 32 fins | static foot, large so that ref's device sets the speed |
 | multi_start | Nstage_ref_p, Nstage_armed_p | 2 and 1 fins | the rise of line1 is not timed, and ref stays lightly loaded |
 | multi_start | Nlatch_p, Nlatch_n | 4 fins | move the 32-fin foot within the 25 ps set-up of inj_en |
-| multi_start | load bank | as dco_stage | line1 is loaded like a ring node |
-| multi_start | latch, clock, arming NAND | 1 fin | minimum |
-| multi_pulse | R1 | 10.5 kOhm | keeps the width of pulse_gen on the line's lower swing |
+| multi_start | load bank | as dco_stage (49 + 49 fins, 0.661 to 17.328 fF) | line1 is loaded like a ring node |
+| multi_start | arming NAND, input gate Nin_p and Nin_n | 2 fins | move the latch within the 25 ps set-up of inj_en at ss |
+| multi_start | latch feedback, clock inverter | 1 fin | minimum |
+| multi_pulse | Xheader, Xfirst, Xsecond, Xload | dco_header and dco_stage on c5..c0 | time the width as in pulse_gen |
+| multi_pulse | Nbuffer_n, Nbuffer_p | 12 and 1 fins | switch early and drive the first copy with a sharp edge |
 | multi_pulse | Ngate_in_n, Ngate_stop_n, Ngate_stop_p | 4 fins | as the NAND3 of pulse_gen |
 | multi_pulse | Ndrive_p, Ndrive_n | 3 and 2 fins | half of pulse_gen's driver, for the 12-fin gate |
 | multi_nmos | Ninject | 12 fins | see above |
 
-inject_multi holds 203 transistors, the 54 capacitors of its coarse banks and four resistors.
+inject_multi holds 571 transistors, 126 capacitors and 240 hold resistors, 308 of the transistors in the four multi_pulse cells.
 
 ### Timing of the later pulses
 
