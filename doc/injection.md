@@ -91,12 +91,14 @@ holds pulse_gen must also hold the dco_stage and dco_header netlists.
 | rule | value |
 |---|---|
 | inj_en stable at the pulse_gen input | from 25 ps before ref rises until ref falls |
-| delay from ref to the pulse, both at vdd/2 | 7.4 ps (ff) to 11.9 ps (ss) |
+| delay from ref to the pulse, both at vdd/2 | 9.4 ps (ff) to 15.6 ps (ss) |
 | pulse_copy load the copy path is matched to | one retime_ff clock input and a 4+4-fin lvt inverter |
 
 ctrl meets the first rule by changing inj_en just after a falling edge of ref, about 2 ns before
-the next rising edge. If the TDC start input differs from the stand-in above, you should
-resize Ncopy_drive_p so that pulse_copy_offset_ps returns to within 0.5 ps.
+the next rising edge. With R1 the delay from ref was 7.4 to 11.9 ps. It grew because ref now
+drives the 32-fin input of the first replica stage (enable runs of build/runs/pw_inj_ff and
+pw_inj_ss). If the TDC start input differs from the stand-in above, you should resize
+Ncopy_drive_p so that pulse_copy_offset_ps returns to within 0.5 ps.
 
 ## Testbench
 
@@ -188,16 +190,17 @@ gives the highest b that this injector reaches, and the loop never runs at that 
 
 | corner | N | b_setpoint | points in the fit | a_setpoint_ps | injection_strength | run |
 |---|---|---|---|---|---|---|
-| tt | 16 | 0.464 | 4 | 4.46 | 0.593 | build/runs/multi_inj_tt |
-| tt | 13 | 0.497 | 5 | 6.11 | | build/runs/multi_inj_tt |
-| tt | 19 | 0.431 | 4 | 3.32 | | build/runs/multi_inj_tt |
-| ss | 16 | 0.435 | 4 | 4.02 | 0.575 | build/runs/multi_inj_ss |
-| ff | 16 | 0.474 | 4 | 4.67 | 0.598 | build/runs/multi_inj_ff |
+| tt | 16 | 0.466 | 5 | 4.75 | 0.589 | build/runs/pw_inj_tt |
+| tt | 13 | 0.496 | 4 | 6.38 | | build/runs/pw_inj_tt |
+| tt | 19 | 0.438 | 4 | 3.70 | | build/runs/pw_inj_tt |
+| ss | 16 | 0.439 | 5 | 4.42 | 0.567 | build/runs/pw_inj_ss |
+| ff | 16 | 0.473 | 4 | 4.88 | 0.592 | build/runs/pw_inj_ff |
 
-All of these come from the schematic, with the later injectors of the multiphase mode on p2 to
-p5 and the mode off. Before those drains were added, b at N = 16 was 0.465, 0.441 and 0.473 and
-A(e*) 4.50, 4.24 and 4.68 ps at tt, ss and ff (build/runs/injection_final_tt, injection_final_ss
-and injection_final2_ff). Note that b at N = 13 is at the top of the range, and it
+All of these come from the schematic, with junctions on every FinFET, the later injectors of
+the multiphase mode on p2 to p5 and the mode off (signoff sim runs of the injection bench). Before
+the junctions and the replica stages, b was 0.464, 0.497 and 0.431 at tt and N = 16, 13 and 19,
+0.435 at ss and 0.474 at ff (build/runs/multi_inj_tt, multi_inj_ss and multi_inj_ff, main
+branch). Note that b at N = 13 is at the top of the range, and it
 is measured at tt only, so the model should take b for each ratio from this table rather than
 one value for all.
 
@@ -208,19 +211,24 @@ temperatures (tt 25 °C, ss 105 °C, ff 0 °C).
 
 | corner | pulse_ps | pulse_copy_offset_ps | dtau1_ps | power (mW) | CPU (s) | run |
 |---|---|---|---|---|---|---|
-| tt | 41.70 | 0.04 | 41.9 | 0.0011 | 151 | build/runs/multi_inj_tt |
-| ss | 47.88 | 0.52 | 59.4 | 0.0013 | 121 | build/runs/multi_inj_ss |
-| ff | 37.28 | -0.03 | 38.1 | 0.0014 | 153 | build/runs/multi_inj_ff |
+| tt | 43.63 | 0.05 | 43.7 | 0.0102 | 397 | build/runs/pw_inj_tt |
+| ss | 44.39 | 0.47 | 50.5 | 0.0074 | 283 | build/runs/pw_inj_ss |
+| ff | 42.98 | 0.04 | 41.4 | 0.0138 | 312 | build/runs/pw_inj_ff |
 
-The CPU time was taken with a load average of about 3 from other jobs and includes the multiphase
-runs (about 40 s). At tt it also includes the runs at N = 13 and 19 (about 75 s). The ref input of
+At tt the width is 51.90 ps at N = 13 and 37.83 ps at N = 19 (pulse_ps_n13 and pulse_ps_n19, same
+run). The replica's switching raises pulse_gen's power from about 0.0012 mW to between 0.007 and
+0.014 mW.
+
+The CPU time was taken while other jobs shared the machine and includes the multiphase runs. At tt
+it also includes the runs at N = 13 and 19. The ref input of
 the multiphase line adds about 20 fins of gate load to ref, which moved pulse_copy_offset_ps at ss
 from 0.35 to 0.52 ps. At ff almost every injection run stops on a too-small time step in the kit
 buffer of the DCO enable shortly after the pulse and runs again at a 1 ps cap, which doubles its
 cost.
 
 An earlier version of the testbench, with a 0.5 ps step cap and e* at 3.5 ps, also ran at the
-other temperatures. Its figures have not been rerun.
+other temperatures, with R1 still setting the width and without junctions. Its figures have not
+been rerun.
 
 | corner | temp (°C) | pulse_ps | pulse_copy_offset_ps | dtau1_ps | injection_strength | run |
 |---|---|---|---|---|---|---|
@@ -377,17 +385,21 @@ furthest from zero). All figures come from the schematic.
 
 | corner | p3 (ps) | p5 (ps) | p2 (ps) | p4 (ps) | width (ps) | run |
 |---|---|---|---|---|---|---|
-| tt | +2.8 | +0.7 | -0.4 | -3.1 | 41.9 to 42.6 | build/runs/multi_inj_tt |
-| ss | +2.4 | +0.3 | -1.9 | -4.5 | 47.4 to 48.5 | build/runs/multi_inj_ss |
-| ff | +2.9 | +1.1 | +0.3 | -2.0 | 38.8 to 39.4 | build/runs/multi_inj_ff |
+| tt | +4.2 | +3.6 | +4.7 | +3.8 | 43.8 to 44.0 | build/runs/pw_inj_tt |
+| ss | +4.6 | +4.7 | +5.7 | +5.7 | 43.6 to 43.8 | build/runs/pw_inj_ss |
+| ff | +3.8 | +3.0 | +4.1 | +3.1 | 43.3 to 43.5 | build/runs/pw_inj_ff |
 
-The spacing follows the ring over the divide ratios within about 1.3 ps: at tt the offsets run
-from +2.0 to -2.8 ps at N = 19 and from +4.1 to -2.5 ps at N = 13 (build/runs/multi_ratio_tt_19
-and multi_ratio_tt_13). The line is slower than the ring by 1.6 to 2.3 ps a stage pair, so the
-offsets fall by 5 to 7 ps from p3 to p4. Its header carries no current between bursts, so its
-nodes start each burst from the full supply, while the ring's swing to a virtual supply about
-70 mV lower. This is the likely cause, and it has not been separated from the other differences
-of load.
+These are the run aimed at e* - 0.87 ps. Before the junctions and the replica stages in multi_pulse
+the offsets ran from +2.8 to -3.1 ps at tt, +2.4 to -4.5 ps at ss and +2.9 to -2.0 ps at ff
+(build/runs/multi_inj_tt, multi_inj_ss and multi_inj_ff, main branch). The line node now carries
+an 18-fin gate instead of R1 into 64 fins, and line1's load follows the re-cut ring stage, so
+the offsets spread by only 0.6 to 1.1 ps along the line, but every later pulse now comes about 4 ps
+early. Nstage_ref_n, which sets the fall of line1, has not been resized for it.
+
+With R1 in multi_pulse the spacing followed the ring over the divide ratios within about 1.3 ps
+(build/runs/multi_ratio_tt_19 and multi_ratio_tt_13, main branch), and the line was slower than
+the ring by 1.6 to 2.3 ps a stage pair. The divide ratios have not been run with the replica
+stages.
 
 Note that the line's own nodes behind the off switches of its coarse banks settle as slowly as
 the ring's. After a restart from uic the first burst runs up to 10 ps a stage pair slow, so the
@@ -411,18 +423,22 @@ aims about e* and the two aims at 0.6 and 6.4 ps, with the first pulse aimed as 
 
 | corner | b_setpoint_multi | a_setpoint_multi_ps | injection_strength_multi | multi_power_mw | run |
 |---|---|---|---|---|---|
-| tt | 0.775 | 10.37 | 0.860 | 0.0146 | build/runs/multi_inj_tt |
-| ss | 0.741 | 9.17 | 0.840 | 0.0108 | build/runs/multi_inj_ss |
-| ff | 0.789 | 11.02 | 0.869 | 0.0213 | build/runs/multi_inj_ff |
+| tt | 0.825 | 10.97 | 0.895 | 0.0396 | build/runs/pw_inj_tt |
+| ss | 0.826 | 7.93 | 0.890 | 0.0300 | build/runs/pw_inj_ss |
+| ff | 0.828 | 12.32 | 0.892 | 0.0523 | build/runs/pw_inj_ff |
 
-These come from the schematic. The mode adds about 40 s of CPU to the testbench at tt. The added
-power is that of the line and the four pulse generators, about 7 % of the DCO's 0.21 mW at tt.
+Before the junctions and the replica stages these were 0.775, 0.741 and 0.789 for b, with 0.0146
+to 0.0213 mW (build/runs/multi_inj_tt, multi_inj_ss and multi_inj_ff, main branch). The four
+replicas of multi_pulse more than double the mode's power.
 
-At e* the five pulses raise b from between 0.44 and 0.47 to between 0.74 and 0.79, and the secant
-across 3.5 ± 2.9 ps from about 0.59 to between 0.84 and 0.87, still below the 0.95 of
-injection_strength. Each later pulse
+These come from the schematic. The added power is that of the line and the four pulse generators.
+
+At e* the five pulses raise b from between 0.44 and 0.47 to about 0.83, and the secant across
+3.5 ± 2.9 ps from about 0.59 to between 0.89 and 0.90, still below the 0.95 of
+injection_strength. The rise over the earlier figures follows from the later pulses now coming
+about 4 ps earlier against their nodes' falls. Each later pulse
 meets an error that the earlier pulses have already cut and, like the pulse on p1, removes only
-part of it. A(e*) also grows to 9.2 to 11.0 ps. In lock the ring must lose exactly that much a
+part of it. A(e*) also grows to 7.9 to 12.3 ps. In lock the ring must lose exactly that much a
 reference cycle, and that sawtooth sets the reference spur (about -28 dBc at 10.4 ps, against
 the -30 dBc row). The set-point trim therefore holds e lower in this mode, where A meets
 TRIM_TARGET. At tt the five pulses give 4.43 ps at e = -12.5 ps, where the slope of A(e) is
@@ -489,24 +505,22 @@ The nominal advance lies 0.13 ps under the 4.50 ps of the injection bench, whose
 
 ## Crossings
 
-The testbench was also run once at the four corner crossings of the Corner crossings page. All
-figures come from the schematic.
+The testbench was also run once at the four corner crossings of the Corner crossings page
+(`benches/crossings.py --benches injection`, page written to build/runs/pwcross.md, not to the
+project's crossings page). All figures come from the schematic.
 
-| crossing | corner, vdd, temp, passives | pulse_ps | dtau1_ps | injection_strength | b_setpoint | CPU (s) | run folder |
-|---|---|---|---|---|---|---|---|
-| ss_cold | ss, 0.665 V, 0 C, 1.2 | 46.05 | 44.9 | 0.594 | 0.462 | 44 | build/runs/cross_injection_ss_cold |
-| ff_hot_low | ff, 0.665 V, 105 C, 0.8 | 38.12 | 40.7 | 0.589 | 0.460 | 50 | build/runs/cross_injection_ff_hot_low |
-| ss_fast_rc | ss, 0.665 V, 105 C, 0.8 | 34.42 | 39.7 | 0.577 | 0.440 | 49 | build/runs/cross_injection_ss_fast_rc |
-| ff_slow_rc | ff, 0.735 V, 0 C, 1.2 | 52.51 | 52.3 | 0.601 | 0.481 | 47 | build/runs/cross_injection_ff_slow_rc |
+| crossing | corner, vdd, temp, passives | pulse_ps | dtau1_ps | injection_strength | b_setpoint | pulse_copy_offset_ps | CPU (s) | run folder |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 0.665 V, 0 C, 1.2 | 45.40 | 44.9 | 0.578 | 0.457 | -0.20 | 307 | build/runs/pwcross_injection_ss_cold |
+| ff_hot_low | ff, 0.665 V, 105 C, 0.8 | 42.52 | 44.9 | 0.584 | 0.459 | 0.47 | 296 | build/runs/pwcross_injection_ff_hot_low |
+| ss_fast_rc | ss, 0.665 V, 105 C, 0.8 | 44.55 | 49.9 | 0.565 | 0.436 | 0.45 | 261 | build/runs/pwcross_injection_ss_fast_rc |
+| ff_slow_rc | ff, 0.735 V, 0 C, 1.2 | 42.61 | 42.2 | 0.599 | 0.483 | 0.06 | 323 | build/runs/pwcross_injection_ff_slow_rc |
 
-The pulse width misses its 35 ps floor at ss_fast_rc by 0.58 ps. R1 is an ideal resistor that
-follows res_scale, while the 64-fin gate load that offsets it follows the transistors, so the
-compensation holds only where the two move together, as they do at the locked corners. b_setpoint
-holds everywhere, with its least margin (0.019) at ff_slow_rc. injection_strength misses as it
-does at the locked corners.
-
-Two further runs bound the width over the whole range of supply and temperature with the passives
-against the transistors. At ss, 0.735 V, 0 C and passives 0.8 the width is 33.05 ps, and at ff,
-0.665 V, 105 C and passives 1.2 it is 53.37 ps (schematic, build/runs/cross_probe_injection_short
-and cross_probe_injection_long, 48 and 47 s of CPU). The spread of 20.3 ps is wider than the
-20 ps window, so a new value of R1 alone cannot meet the row at every combination.
+Over the locked corners and the crossings the width at N = 16 lies between 42.5 and 45.4 ps.
+With R1 it spread from 34.42 ps (ss_fast_rc, below the 35 ps floor) to 52.51 ps, because R1
+followed res_scale while its gate load followed the transistors. The replica's capacitors scale
+with cap_scale as the ring's do, and the ring is retuned at every crossing, so the passives move
+the width only through the parts of the path that are not copied. b_setpoint holds everywhere,
+with its least margin (0.017) at ff_slow_rc. injection_strength misses as it does at the locked
+corners. In multiphase mode b_setpoint_multi is 0.820 to 0.834 and the later pulses are 42.5 to
+45.4 ps wide at the crossings.
