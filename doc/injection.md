@@ -35,16 +35,16 @@ and the ring's outside loads are not copied.
 The ring is tuned to N x 250 MHz at every corner, so at the same coarse code the replica's stage
 delay stays close to the ring's over process, supply, temperature and passives, and the width
 follows the ring's stage delay. It is about 1.7 stage delays (43 ps at N = 16, where a stage
-takes 25 ps), from about 38 ps at N = 19 to about 52 ps at N = 13. It is less than two because
+takes 25 ps), and at tt it runs from about 38 ps at N = 19 to about 52 ps at N = 13. It is less than two because
 ref reaches the first copy with the sharp edge of its kit buffer, and because the stop inverter
 is skewed to switch early. The skew sets the centre of the window: at tt and N = 16 a 2 + 2-fin
 inverter gave 47.7 ps, 4 + 1 fins gave 41.7 ps and the 3 + 1 fins used give 43.3 ps (trial runs
 of the enable sequence on an idle node, build/runs/pw_trials/t0_tt, t1_tt and t3_tt, schematic).
 
 The replica has its own header, so that its switching current never loads vring while the pulse
-is on p1. That header carries no current between pulses, so vrep starts every pulse at vdd and
-the copies run a little faster than the ring's stages, which the skew of the stop inverter takes
-up.
+is on p1. That header carries no current between pulses, so vrep starts every pulse at vdd rather than
+about 70 mV below it as vring does. The skew of the stop inverter was set with this difference
+in place.
 
 Two earlier designs set the width with devices that do not track the ring. An inverter chain
 varied by a ratio of 1.64 between ss at 105 C and ff at 0 C. An ideal resistor R1 into a 64-fin
@@ -125,7 +125,8 @@ through HB1xp67 buffers. The testbench works through these steps:
 3. It runs the enable sequence on an idle drain. inj_en rises while ref is high and falls in
    the middle of the next pulse, which must give exactly one whole pulse, with pulse_copy on
    every edge. Two more runs change inj_en 25 ps before a ref edge and must give a whole
-   pulse or none.
+   pulse or none. These decks have no ring, so the tuned coarse code comes through kit buffers
+   and the replica stages run on the ring's band.
 4. It runs the ring once without a pulse (the schedule run), and then once for every aimed
    timing error with one pulse. Four pulses are aimed about the set-point (see the next
    section), then two at 0.6 and 6.4 ps for injection_strength.
