@@ -236,8 +236,8 @@ C {devices/lab_pin.sym} 3740 630 0 0 {name=lw2b lab=vss}
 C {asap7/cwire.sym} 4000 600 0 0 {name=Cw16}
 C {devices/lab_pin.sym} 4000 570 0 0 {name=lw3a lab=rep3}
 C {devices/lab_pin.sym} 4000 630 0 0 {name=lw3b lab=vss}
-T {2 fins: drives the NAND3 stop inputs} 460 -180 0 0 0.2 0.2 {}
-T {2 fins: matches the pull-up} 460 150 0 0 0.2 0.2 {}
+T {1 fin: the rise of stop after ref falls is not timed} 460 -180 0 0 0.2 0.2 {}
+T {3 fins: skewed against the 1-fin pull-up so stop falls early on the rise of rep2, which centres the width} 460 150 0 0 0.2 0.2 {}
 T {1 fin: latch clock only} 720 -180 0 0 0.2 0.2 {}
 T {1 fin: latch clock only} 720 150 0 0 0.2 0.2 {}
 T {1 fin: input gate, open while ref is low} 980 -180 0 0 0.2 0.2 {}
