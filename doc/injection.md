@@ -504,6 +504,13 @@ The figures below come from the schematic netlists at tt, in the run build/runs/
 
 The nominal advance lies 0.13 ps under the 4.50 ps of the injection bench, whose ring is tuned to 4.000 GHz. The slope of A(e) through the two points runs from 0.41 to 0.48 over the seeds, inside the 0.40 to 0.50 that the loop is designed for. Seed 12, whose trim runs out of range, holds e at -8.8 ps, where A is 2.26 ps.
 
+With junctions on every FinFET and the replica stages in pulse_gen, whose FinFETs now take
+offsets too, the same bench gives a_nominal_ps 4.431, a_spread_ps 0.536, a_worst_ps 4.663,
+spur_worst_dbc -34.53 and setpoint_trimmed_3sigma_ps 0.373 (run build/runs/pw_mismatch_tt, 655 s
+of CPU). With junctions and R1 it gave 4.519, 0.442, 5.073, -33.80 and 0.409 (a run of the tree
+before the replica stages, 575 s of CPU, kept outside the project). The per-seed slope through
+the two points runs from 0.53 to 0.61 with the replica stages and from 0.49 to 0.58 with R1.
+
 ## Crossings
 
 The testbench was also run once at the four corner crossings of the Corner crossings page
