@@ -1,7 +1,7 @@
 # Injection: pulse_gen and inj_nmos
 
-Each rising edge of the 250 MHz reference makes one pulse of about 42 ps on the gate of
-inj_nmos, a single NMOS whose drain is placed on p1 of the DCO. The pulse pulls p1 down and
+Each rising edge of the 250 MHz reference makes one pulse of about 1.7 ring stage delays (43 ps
+at 4.0 GHz) on the gate of inj_nmos, a single NMOS whose drain is placed on p1 of the DCO. The pulse pulls p1 down and
 so moves the ring's next falling edge on p1 earlier by an amount that depends on the timing
 error e. pulse_gen also drives pulse_copy, the TDC start, which rises with the pulse and stays
 high while ref is high. The pulse is made only while inj_en is set. pulse_copy runs in every
@@ -14,6 +14,7 @@ reference cycle.
 | pulse_gen | vdd, vss | supply | |
 | pulse_gen | ref | in | reference clock, from a kit buffer |
 | pulse_gen | inj_en | in | injection enable from ctrl, changes after a falling edge of ref |
+| pulse_gen | c5 .. c0 | in | the DCO's coarse code, which sets the replica stages' delay |
 | pulse_gen | pulse | out | injection pulse, drives the gate of inj_nmos |
 | pulse_gen | pulse_copy | out | TDC start and clock of the divider reset release |
 | inj_nmos | vdd, vss | supply | vdd is not used |
@@ -23,12 +24,33 @@ reference cycle.
 ## Design
 
 The pulse is the NAND3 of ref, stop and the latched enable, inverted by a driver that is sized
-for the inj_nmos gate. stop is ref delayed through R1 into a 64-fin slvt gate load and then
-inverted, so the pulse starts when ref rises and ends when stop falls. An inverter chain was
-tried first, but its delay follows the drive current, and the width varied by a ratio of 1.64
-between ss at 105 C and ff at 0 C. The gate capacitance of the load at mid-swing grows at ff and
-shrinks at ss, which works against the scaling of the ideal resistor, and the ratio in the
-final design is 1.29.
+for the inj_nmos gate. stop is ref delayed by copies of the ring's own stage and then inverted,
+so the pulse starts when ref rises and ends when stop falls. The copies are dco_stage cells on
+the ring's coarse code c5..c0, supplied by a dco_header of their own (vrep). ref drives the first
+copy, whose output rep1 falls, and rep1 drives the second, whose output rep2 rises and turns the
+stop inverter. A third copy loads rep2 as the next stage loads a ring node, so each replica node
+carries the fixed load, the coarse bank and the next stage's gate of a ring node. The fine bank
+and the ring's outside loads are not copied.
+
+The ring is tuned to N x 250 MHz at every corner, so at the same coarse code the replica's stage
+delay stays close to the ring's over process, supply, temperature and passives, and the width
+follows the ring's stage delay. It is about 1.7 stage delays (43 ps at N = 16, where a stage
+takes 25 ps), and at tt it runs from about 38 ps at N = 19 to about 52 ps at N = 13. It is less than two because
+ref reaches the first copy with the sharp edge of its kit buffer, and because the stop inverter
+is skewed to switch early. The skew sets the centre of the window: at tt and N = 16 a 2 + 2-fin
+inverter gave 47.7 ps, 4 + 1 fins gave 41.7 ps and the 3 + 1 fins used give 43.3 ps (trial runs
+of the enable sequence on an idle node, build/runs/pw_trials/t0_tt, t1_tt and t3_tt, schematic).
+
+The replica has its own header, so that its switching current never loads vring while the pulse
+is on p1. That header carries no current between pulses, so vrep starts every pulse at vdd rather than
+about 70 mV below it as vring does. The skew of the stop inverter was set with this difference
+in place.
+
+Two earlier designs set the width with devices that do not track the ring. An inverter chain
+varied by a ratio of 1.64 between ss at 105 C and ff at 0 C. An ideal resistor R1 into a 64-fin
+gate load held the locked corners, but R1 follows res_scale while the gate load follows the
+transistors, and over the corner crossings the width spread from 33.05 to 53.37 ps, wider than the
+20 ps window.
 
 The enable is held by a latch that is open while ref is low and closed while ref is high. A
 pulse is only made while ref is high, so the enable can never change during a pulse, and no
@@ -46,9 +68,10 @@ reaches vdd/2 and gives the most current for its drain load on p1.
 
 | device | size | reason |
 |---|---|---|
-| R1 | 14.5 kOhm | with the gate load, centres the width in the 35 to 55 ps window |
-| Ndelay_cap | 64 fins | gate load that offsets R1 over the corners, large against the wire load |
-| Nstop_p, Nstop_n | 2 fins | drive the stop inputs of the NAND3 |
+| Xheader | dco_header, en tied to vdd | supplies the replica alone |
+| Xfirst, Xsecond | dco_stage on c5..c0 | the replica stages that time the pulse |
+| Xload | dco_stage on c5..c0 | loads rep2 as a ring node is loaded |
+| Nstop_n, Nstop_p | 3 and 1 fins | skewed so that stop falls early on the rise of rep2 |
 | NAND3 stack (Ngate_*_n) | 4 fins | ref on top, so the pulse starts without charging an internal node |
 | Ngate_stop_p | 4 fins | ends the pulse |
 | Ndrive_p, Ndrive_n | 6 and 4 fins | rise and fall into the 24-fin gate |
@@ -57,20 +80,25 @@ reaches vdd/2 and gives the most current for its drain load on p1.
 | latch, reference inverter | 1 fin | minimum |
 | Ninject | 24 fins | see the injection strength below |
 
-pulse_gen holds 27 transistors and one resistor. inj_nmos loads p1 with the drain of 24 slvt
-fins.
+pulse_gen holds 95 transistors (29 of its own and the header's, 66 in the three stage copies),
+18 capacitors and 36 hold resistors, all of them inside the copies. inj_nmos loads p1 with the
+drain of 24 slvt fins. The schematic instantiates the two ring cells through the symbols
+cells/dco_stage.sym and cells/dco_header.sym, which netlist as instances, so every deck that
+holds pulse_gen must also hold the dco_stage and dco_header netlists.
 
 ## Timing rules
 
 | rule | value |
 |---|---|
 | inj_en stable at the pulse_gen input | from 25 ps before ref rises until ref falls |
-| delay from ref to the pulse, both at vdd/2 | 7.4 ps (ff) to 11.9 ps (ss) |
+| delay from ref to the pulse, both at vdd/2 | 9.4 ps (ff) to 15.6 ps (ss) |
 | pulse_copy load the copy path is matched to | one retime_ff clock input and a 4+4-fin lvt inverter |
 
 ctrl meets the first rule by changing inj_en just after a falling edge of ref, about 2 ns before
-the next rising edge. If the TDC start input differs from the stand-in above, you should
-resize Ncopy_drive_p so that pulse_copy_offset_ps returns to within 0.5 ps.
+the next rising edge. With R1 the delay from ref was 7.4 to 11.9 ps. It grew because ref now
+drives the 32-fin input of the first replica stage (enable runs of build/runs/pw_inj_ff and
+pw_inj_ss). If the TDC start input differs from the stand-in above, you should resize
+Ncopy_drive_p so that pulse_copy_offset_ps returns to within 0.5 ps.
 
 ## Testbench
 
@@ -97,7 +125,8 @@ through HB1xp67 buffers. The testbench works through these steps:
 3. It runs the enable sequence on an idle drain. inj_en rises while ref is high and falls in
    the middle of the next pulse, which must give exactly one whole pulse, with pulse_copy on
    every edge. Two more runs change inj_en 25 ps before a ref edge and must give a whole
-   pulse or none.
+   pulse or none. These decks have no ring, so the tuned coarse code comes through kit buffers
+   and the replica stages run on the ring's band.
 4. It runs the ring once without a pulse (the schedule run), and then once for every aimed
    timing error with one pulse. Four pulses are aimed about the set-point (see the next
    section), then two at 0.6 and 6.4 ps for injection_strength.
@@ -162,16 +191,17 @@ gives the highest b that this injector reaches, and the loop never runs at that 
 
 | corner | N | b_setpoint | points in the fit | a_setpoint_ps | injection_strength | run |
 |---|---|---|---|---|---|---|
-| tt | 16 | 0.464 | 4 | 4.46 | 0.593 | build/runs/multi_inj_tt |
-| tt | 13 | 0.497 | 5 | 6.11 | | build/runs/multi_inj_tt |
-| tt | 19 | 0.431 | 4 | 3.32 | | build/runs/multi_inj_tt |
-| ss | 16 | 0.435 | 4 | 4.02 | 0.575 | build/runs/multi_inj_ss |
-| ff | 16 | 0.474 | 4 | 4.67 | 0.598 | build/runs/multi_inj_ff |
+| tt | 16 | 0.466 | 5 | 4.75 | 0.589 | build/runs/pw_inj_tt |
+| tt | 13 | 0.496 | 4 | 6.38 | | build/runs/pw_inj_tt |
+| tt | 19 | 0.438 | 4 | 3.70 | | build/runs/pw_inj_tt |
+| ss | 16 | 0.439 | 5 | 4.42 | 0.567 | build/runs/pw_inj_ss |
+| ff | 16 | 0.473 | 4 | 4.88 | 0.592 | build/runs/pw_inj_ff |
 
-All of these come from the schematic, with the later injectors of the multiphase mode on p2 to
-p5 and the mode off. Before those drains were added, b at N = 16 was 0.465, 0.441 and 0.473 and
-A(e*) 4.50, 4.24 and 4.68 ps at tt, ss and ff (build/runs/injection_final_tt, injection_final_ss
-and injection_final2_ff). Note that b at N = 13 is at the top of the range, and it
+All of these come from the schematic, with junctions on every FinFET, the later injectors of
+the multiphase mode on p2 to p5 and the mode off (signoff sim runs of the injection bench). Before
+the junctions and the replica stages, b was 0.464, 0.497 and 0.431 at tt and N = 16, 13 and 19,
+0.435 at ss and 0.474 at ff (build/runs/multi_inj_tt, multi_inj_ss and multi_inj_ff, main
+branch). Note that b at N = 13 is at the top of the range, and it
 is measured at tt only, so the model should take b for each ratio from this table rather than
 one value for all.
 
@@ -182,19 +212,24 @@ temperatures (tt 25 °C, ss 105 °C, ff 0 °C).
 
 | corner | pulse_ps | pulse_copy_offset_ps | dtau1_ps | power (mW) | CPU (s) | run |
 |---|---|---|---|---|---|---|
-| tt | 41.70 | 0.04 | 41.9 | 0.0011 | 151 | build/runs/multi_inj_tt |
-| ss | 47.88 | 0.52 | 59.4 | 0.0013 | 121 | build/runs/multi_inj_ss |
-| ff | 37.28 | -0.03 | 38.1 | 0.0014 | 153 | build/runs/multi_inj_ff |
+| tt | 43.63 | 0.05 | 43.7 | 0.0102 | 397 | build/runs/pw_inj_tt |
+| ss | 44.39 | 0.47 | 50.5 | 0.0074 | 283 | build/runs/pw_inj_ss |
+| ff | 42.98 | 0.04 | 41.4 | 0.0138 | 312 | build/runs/pw_inj_ff |
 
-The CPU time was taken with a load average of about 3 from other jobs and includes the multiphase
-runs (about 40 s). At tt it also includes the runs at N = 13 and 19 (about 75 s). The ref input of
+At tt the width is 51.90 ps at N = 13 and 37.83 ps at N = 19 (pulse_ps_n13 and pulse_ps_n19, same
+run). The replica's switching raises pulse_gen's power from about 0.0012 mW to between 0.007 and
+0.014 mW.
+
+The CPU time was taken while other jobs shared the machine and includes the multiphase runs. At tt
+it also includes the runs at N = 13 and 19. The ref input of
 the multiphase line adds about 20 fins of gate load to ref, which moved pulse_copy_offset_ps at ss
 from 0.35 to 0.52 ps. At ff almost every injection run stops on a too-small time step in the kit
 buffer of the DCO enable shortly after the pulse and runs again at a 1 ps cap, which doubles its
 cost.
 
 An earlier version of the testbench, with a 0.5 ps step cap and e* at 3.5 ps, also ran at the
-other temperatures. Its figures have not been rerun.
+other temperatures, with R1 still setting the width and without junctions. Its figures have not
+been rerun.
 
 | corner | temp (°C) | pulse_ps | pulse_copy_offset_ps | dtau1_ps | injection_strength | run |
 |---|---|---|---|---|---|---|
@@ -309,10 +344,14 @@ ring's complement, so line2, line4, line6 and line8 rise as p3, p5, p2 and p4 fa
 drives a multi_pulse directly, because a buffer would add a delay that does not follow the band.
 line9 only loads line8 as p5 loads p4.
 
-multi_pulse is pulse_gen's width circuit (R1 into a 64-fin gate load, a stop inverter and a
-NAND) without the enable latch and the pulse_copy path, and its input loads a line node with
-5 fins and R1. A line node swings only to the line's virtual supply, so R1 is cut to 10.5 kOhm
-to keep the width of pulse_gen. multi_nmos is half of inj_nmos, because four of them load the
+multi_pulse times its width as pulse_gen does, with two dco_stage copies on the ring's coarse
+code, a third as their load and a dco_header of its own. The line node drives the NAND that
+starts the pulse and a skewed inverter (12 + 1 fins) whose sharp, early fall drives the first
+copy, so the line node carries 18 fins of gate and never a stage input, which would slow the
+line. The second copy's output is stop and ends the pulse through the NAND. At tt and N = 16 the
+inverter at 4 + 2 fins gave 52.9 ps, at 8 + 1 fins 46.2 ps and at 12 + 1 fins 43.8 ps, against
+43.4 ps of pulse_gen in the same runs (enable sequence on an idle node, trial runs
+build/runs/pw_trials/m1_tt, m2_tt and m3_tt, schematic). multi_nmos is half of inj_nmos, because four of them load the
 ring: four 24-fin drains took fmax at ss and 105 C from 4.921 to 4.843 GHz, and four 12-fin
 drains to 4.882 GHz (probe runs build/runs/multi_explore/fd_ss_105_*).
 
@@ -328,14 +367,16 @@ tt this stand-in and the whole subcircuit give e within 0.1 ps of each other and
 | multi_start | Nstage_armed_n | 32 fins | static foot, large so that ref's device sets the speed |
 | multi_start | Nstage_ref_p, Nstage_armed_p | 2 and 1 fins | the rise of line1 is not timed, and ref stays lightly loaded |
 | multi_start | Nlatch_p, Nlatch_n | 4 fins | move the 32-fin foot within the 25 ps set-up of inj_en |
-| multi_start | load bank | as dco_stage | line1 is loaded like a ring node |
-| multi_start | latch, clock, arming NAND | 1 fin | minimum |
-| multi_pulse | R1 | 10.5 kOhm | keeps the width of pulse_gen on the line's lower swing |
+| multi_start | load bank | as dco_stage (49 + 49 fins, 0.661 to 17.328 fF) | line1 is loaded like a ring node |
+| multi_start | arming NAND, input gate Nin_p and Nin_n | 2 fins | move the latch within the 25 ps set-up of inj_en at ss |
+| multi_start | latch feedback, clock inverter | 1 fin | minimum |
+| multi_pulse | Xheader, Xfirst, Xsecond, Xload | dco_header and dco_stage on c5..c0 | time the width as in pulse_gen |
+| multi_pulse | Nbuffer_n, Nbuffer_p | 12 and 1 fins | switch early and drive the first copy with a sharp edge |
 | multi_pulse | Ngate_in_n, Ngate_stop_n, Ngate_stop_p | 4 fins | as the NAND3 of pulse_gen |
 | multi_pulse | Ndrive_p, Ndrive_n | 3 and 2 fins | half of pulse_gen's driver, for the 12-fin gate |
 | multi_nmos | Ninject | 12 fins | see above |
 
-inject_multi holds 203 transistors, the 54 capacitors of its coarse banks and four resistors.
+inject_multi holds 571 transistors, 126 capacitors and 240 hold resistors, 308 of the transistors in the four multi_pulse cells.
 
 ### Timing of the later pulses
 
@@ -345,17 +386,21 @@ furthest from zero). All figures come from the schematic.
 
 | corner | p3 (ps) | p5 (ps) | p2 (ps) | p4 (ps) | width (ps) | run |
 |---|---|---|---|---|---|---|
-| tt | +2.8 | +0.7 | -0.4 | -3.1 | 41.9 to 42.6 | build/runs/multi_inj_tt |
-| ss | +2.4 | +0.3 | -1.9 | -4.5 | 47.4 to 48.5 | build/runs/multi_inj_ss |
-| ff | +2.9 | +1.1 | +0.3 | -2.0 | 38.8 to 39.4 | build/runs/multi_inj_ff |
+| tt | +4.2 | +3.6 | +4.7 | +3.8 | 43.8 to 44.0 | build/runs/pw_inj_tt |
+| ss | +4.6 | +4.7 | +5.7 | +5.7 | 43.6 to 43.8 | build/runs/pw_inj_ss |
+| ff | +3.8 | +3.0 | +4.1 | +3.1 | 43.3 to 43.5 | build/runs/pw_inj_ff |
 
-The spacing follows the ring over the divide ratios within about 1.3 ps: at tt the offsets run
-from +2.0 to -2.8 ps at N = 19 and from +4.1 to -2.5 ps at N = 13 (build/runs/multi_ratio_tt_19
-and multi_ratio_tt_13). The line is slower than the ring by 1.6 to 2.3 ps a stage pair, so the
-offsets fall by 5 to 7 ps from p3 to p4. Its header carries no current between bursts, so its
-nodes start each burst from the full supply, while the ring's swing to a virtual supply about
-70 mV lower. This is the likely cause, and it has not been separated from the other differences
-of load.
+These are the run aimed at e* - 0.87 ps. Before the junctions and the replica stages in multi_pulse
+the offsets ran from +2.8 to -3.1 ps at tt, +2.4 to -4.5 ps at ss and +2.9 to -2.0 ps at ff
+(build/runs/multi_inj_tt, multi_inj_ss and multi_inj_ff, main branch). The line node now carries
+an 18-fin gate instead of R1 into 64 fins, and line1's load follows the re-cut ring stage, so
+the offsets spread by only 0.6 to 1.1 ps along the line, but every later pulse now comes about 4 ps
+early. Nstage_ref_n, which sets the fall of line1, has not been resized for it.
+
+With R1 in multi_pulse the spacing followed the ring over the divide ratios within about 1.3 ps
+(build/runs/multi_ratio_tt_19 and multi_ratio_tt_13, main branch), and the line was slower than
+the ring by 1.6 to 2.3 ps a stage pair. The divide ratios have not been run with the replica
+stages.
 
 Note that the line's own nodes behind the off switches of its coarse banks settle as slowly as
 the ring's. After a restart from uic the first burst runs up to 10 ps a stage pair slow, so the
@@ -379,18 +424,22 @@ aims about e* and the two aims at 0.6 and 6.4 ps, with the first pulse aimed as 
 
 | corner | b_setpoint_multi | a_setpoint_multi_ps | injection_strength_multi | multi_power_mw | run |
 |---|---|---|---|---|---|
-| tt | 0.775 | 10.37 | 0.860 | 0.0146 | build/runs/multi_inj_tt |
-| ss | 0.741 | 9.17 | 0.840 | 0.0108 | build/runs/multi_inj_ss |
-| ff | 0.789 | 11.02 | 0.869 | 0.0213 | build/runs/multi_inj_ff |
+| tt | 0.825 | 10.97 | 0.895 | 0.0396 | build/runs/pw_inj_tt |
+| ss | 0.826 | 7.93 | 0.890 | 0.0300 | build/runs/pw_inj_ss |
+| ff | 0.828 | 12.32 | 0.892 | 0.0523 | build/runs/pw_inj_ff |
 
-These come from the schematic. The mode adds about 40 s of CPU to the testbench at tt. The added
-power is that of the line and the four pulse generators, about 7 % of the DCO's 0.21 mW at tt.
+Before the junctions and the replica stages these were 0.775, 0.741 and 0.789 for b, with 0.0146
+to 0.0213 mW (build/runs/multi_inj_tt, multi_inj_ss and multi_inj_ff, main branch). The four
+replicas of multi_pulse more than double the mode's power.
 
-At e* the five pulses raise b from between 0.44 and 0.47 to between 0.74 and 0.79, and the secant
-across 3.5 ± 2.9 ps from about 0.59 to between 0.84 and 0.87, still below the 0.95 of
-injection_strength. Each later pulse
+These come from the schematic. The added power is that of the line and the four pulse generators.
+
+At e* the five pulses raise b from between 0.44 and 0.47 to about 0.83, and the secant across
+3.5 ± 2.9 ps from about 0.59 to between 0.89 and 0.90, still below the 0.95 of
+injection_strength. The rise over the earlier figures follows from the later pulses now coming
+about 4 ps earlier against their nodes' falls. Each later pulse
 meets an error that the earlier pulses have already cut and, like the pulse on p1, removes only
-part of it. A(e*) also grows to 9.2 to 11.0 ps. In lock the ring must lose exactly that much a
+part of it. A(e*) also grows to 7.9 to 12.3 ps. In lock the ring must lose exactly that much a
 reference cycle, and that sawtooth sets the reference spur (about -28 dBc at 10.4 ps, against
 the -30 dBc row). The set-point trim therefore holds e lower in this mode, where A meets
 TRIM_TARGET. At tt the five pulses give 4.43 ps at e = -12.5 ps, where the slope of A(e) is
@@ -455,26 +504,31 @@ The figures below come from the schematic netlists at tt, in the run build/runs/
 
 The nominal advance lies 0.13 ps under the 4.50 ps of the injection bench, whose ring is tuned to 4.000 GHz. The slope of A(e) through the two points runs from 0.41 to 0.48 over the seeds, inside the 0.40 to 0.50 that the loop is designed for. Seed 12, whose trim runs out of range, holds e at -8.8 ps, where A is 2.26 ps.
 
+With junctions on every FinFET and the replica stages in pulse_gen, whose FinFETs now take
+offsets too, the same bench gives a_nominal_ps 4.431, a_spread_ps 0.536, a_worst_ps 4.663,
+spur_worst_dbc -34.53 and setpoint_trimmed_3sigma_ps 0.373 (run build/runs/pw_mismatch_tt, 655 s
+of CPU). With junctions and R1 it gave 4.519, 0.442, 5.073, -33.80 and 0.409 (a run of the tree
+before the replica stages, 575 s of CPU, kept outside the project). The per-seed slope through
+the two points runs from 0.53 to 0.61 with the replica stages and from 0.49 to 0.58 with R1.
+
 ## Crossings
 
-The testbench was also run once at the four corner crossings of the Corner crossings page. All
-figures come from the schematic.
+The testbench was also run once at the four corner crossings of the Corner crossings page
+(`benches/crossings.py --benches injection`, page written to build/runs/pwcross.md, not to the
+project's crossings page). All figures come from the schematic.
 
-| crossing | corner, vdd, temp, passives | pulse_ps | dtau1_ps | injection_strength | b_setpoint | CPU (s) | run folder |
-|---|---|---|---|---|---|---|---|
-| ss_cold | ss, 0.665 V, 0 C, 1.2 | 46.05 | 44.9 | 0.594 | 0.462 | 44 | build/runs/cross_injection_ss_cold |
-| ff_hot_low | ff, 0.665 V, 105 C, 0.8 | 38.12 | 40.7 | 0.589 | 0.460 | 50 | build/runs/cross_injection_ff_hot_low |
-| ss_fast_rc | ss, 0.665 V, 105 C, 0.8 | 34.42 | 39.7 | 0.577 | 0.440 | 49 | build/runs/cross_injection_ss_fast_rc |
-| ff_slow_rc | ff, 0.735 V, 0 C, 1.2 | 52.51 | 52.3 | 0.601 | 0.481 | 47 | build/runs/cross_injection_ff_slow_rc |
+| crossing | corner, vdd, temp, passives | pulse_ps | dtau1_ps | injection_strength | b_setpoint | pulse_copy_offset_ps | CPU (s) | run folder |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 0.665 V, 0 C, 1.2 | 45.40 | 44.9 | 0.578 | 0.457 | -0.20 | 307 | build/runs/pwcross_injection_ss_cold |
+| ff_hot_low | ff, 0.665 V, 105 C, 0.8 | 42.52 | 44.9 | 0.584 | 0.459 | 0.47 | 296 | build/runs/pwcross_injection_ff_hot_low |
+| ss_fast_rc | ss, 0.665 V, 105 C, 0.8 | 44.55 | 49.9 | 0.565 | 0.436 | 0.45 | 261 | build/runs/pwcross_injection_ss_fast_rc |
+| ff_slow_rc | ff, 0.735 V, 0 C, 1.2 | 42.61 | 42.2 | 0.599 | 0.483 | 0.06 | 323 | build/runs/pwcross_injection_ff_slow_rc |
 
-The pulse width misses its 35 ps floor at ss_fast_rc by 0.58 ps. R1 is an ideal resistor that
-follows res_scale, while the 64-fin gate load that offsets it follows the transistors, so the
-compensation holds only where the two move together, as they do at the locked corners. b_setpoint
-holds everywhere, with its least margin (0.019) at ff_slow_rc. injection_strength misses as it
-does at the locked corners.
-
-Two further runs bound the width over the whole range of supply and temperature with the passives
-against the transistors. At ss, 0.735 V, 0 C and passives 0.8 the width is 33.05 ps, and at ff,
-0.665 V, 105 C and passives 1.2 it is 53.37 ps (schematic, build/runs/cross_probe_injection_short
-and cross_probe_injection_long, 48 and 47 s of CPU). The spread of 20.3 ps is wider than the
-20 ps window, so a new value of R1 alone cannot meet the row at every combination.
+Over the locked corners and the crossings the width at N = 16 lies between 42.5 and 45.4 ps.
+With R1 it spread from 34.42 ps (ss_fast_rc, below the 35 ps floor) to 52.51 ps, because R1
+followed res_scale while its gate load followed the transistors. The replica's capacitors scale
+with cap_scale as the ring's do, and the ring is retuned at every crossing, so the passives move
+the width only through the parts of the path that are not copied. b_setpoint holds everywhere,
+with its least margin (0.017) at ff_slow_rc. injection_strength misses as it does at the locked
+corners. In multiphase mode b_setpoint_multi is 0.820 to 0.834 and the later pulses are 42.5 to
+45.4 ps wide at the crossings.
