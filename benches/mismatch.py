@@ -610,7 +610,7 @@ class Bench:
         instances = {}
         for name, code in (("low", 0), ("top", TRIM_TOP)):
             lines += [
-                f"Xdither_{name} vdd_tdc vss start {' '.join(coarse[:3])} {dither} "
+                f"Xdither_{name} vdd_tdc vss start {' '.join(coarse[:4])} {dither} "
                 f"start_u_{name} tdc_dither",
                 f"Xtrim_{name} vdd_tdc vss start_u_{name} {code_nets(code, TRIM_BITS)} start_t_{name} "
                 "tdc_trim",

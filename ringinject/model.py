@@ -334,7 +334,7 @@ def tdc_deck(ctx, coarse, dac_codes=DAC_CODES):
         taps = " ".join(f"dac{index}_tap{i}" for i in range(7, -1, -1))
         lines += [
             f"Xpulse{index} vdd vss ref vdd pulse{index} dac{index}_start pulse_gen",
-            f"Xdither{index} vdd vss dac{index}_start c5 c4 c3 {dither_nets} dac{index}_u "
+            f"Xdither{index} vdd vss dac{index}_start c5 c4 c3 c2 {dither_nets} dac{index}_u "
             "tdc_dither",
             f"Xtrim{index} vdd vss dac{index}_u {trim_nets} dac{index}_t tdc_trim",
             spice.junctions(f"Ndummy{index}_n vss dac{index}_t vss vss nmos_lvt l=20n nfin=2\n"

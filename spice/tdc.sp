@@ -3,7 +3,7 @@
 + t7 t6 t5 t4 t3 t2 t1 t0
 
 * start delay: dither, then trim
-Xdither vdd vss start c5 c4 c3 u2 u1 u0 start_u tdc_dither
+Xdither vdd vss start c5 c4 c3 c2 u2 u1 u0 start_u tdc_dither
 Xtrim vdd vss start_u d5 d4 d3 d2 d1 d0 start_t tdc_trim
 
 * 2 + 2 fins on start_t, so the trim sees the 4 + 4 fins that its copy sees at the replica
@@ -20,7 +20,7 @@ Xtaps vdd vss start_t c5 c4 c3 c2 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 tdc_ta
 * mid-scale. At equal codes the copies, driven by p5 rather than pulse_copy, left the set-point
 * 3.6 ps high at tt, the flop's latching pull-ups move its decision about 5 ps later again, and
 * the sixth bit's load, even when off, delays the copy about 2.7 ps more than the start path.
-Xstop_dither vdd vss stop c5 c4 c3 vdd vss vss stop_u tdc_dither
+Xstop_dither vdd vss stop c5 c4 c3 c2 vdd vss vss stop_u tdc_dither
 Xstop_trim vdd vss stop_u vdd vss vdd vss vss vdd stop_t tdc_trim
 
 * stop replica and flop clock
