@@ -54,6 +54,12 @@ DITHER_TOP = 7
 DAC_LENGTH = 0.6e-9
 DAC_EDGE = 0.35e-9
 DAC_MAX_STEP = "1p"
+# The memory run steps u in ctrl's bit-reversed order, each code held for two pulses, so the
+# second pulse of a code gives its static delay. u moves on the reference's falling edge as in
+# ctrl, at two delays from it: near the start path's return edge, and well inside the high phase.
+DITHER_ORDER = tuple(int(f"{phase:03b}"[::-1], 2) for phase in range(8))
+MEMORY_PERIOD = 0.5e-9
+MEMORY_CHANGES = (20e-12, 150e-12)
 # The flop decides when its input stage node x has risen through about the threshold of the
 # evaluate device, so arrivals are read on x rather than on the slow tap edges.
 ARRIVAL_LEVEL = 1 / 3
@@ -119,6 +125,12 @@ def buffer(source, out, fins):
     ]))
 
 
+def tap_loads(taps):
+    """Kit buffer and wire on each bit of the word, as the core loads t[7:0]"""
+    return "\n".join(f"Xbuf_{net} vss vdd_src {net} {net}_logic HB1xp67_ASAP7_75t_R\n"
+                     f"Cw_{net} {net} vss {{cwire*cap_scale}}" for net in taps)
+
+
 def code_sources(vdd, coarse, fine, trim=TRIM_MID, dither=DITHER_SWEEP):
     """Static codes and enables through kit buffers, as the logic drives them"""
     # Only static nets use kit buffers, because two switching kit buffers stalled the time step.
@@ -170,6 +182,7 @@ def deck(ctx, dut, codes, ref_edges, win_edges, stop_time, raw, vectors, max_ste
         buffer("win_src", "win", 4),
 
         f"Xtdc vdd_tdc vss pulse_copy p5 win {coarse} {trim} {dither} {taps} tdc",
+        tap_loads(taps.split()),
         "".join(f"Cw_{net} {net} vss {{cwire*cap_scale}}\n"
                 for net in ("ref", "pulse", "pulse_copy", "win")),
         ".options reltol=1e-4",
@@ -438,6 +451,7 @@ def dac_deck(ctx, dut, cases, bands):
             f"Cw_start{index} start{index} vss {{cwire*cap_scale}}",
             f"Xdac{index} vdd_tdc vss start{index} vss vss {coarse} {trim_nets} {dither_nets} "
             f"{taps} tdc",
+            tap_loads(taps.split()),
         ]
         vectors += [f"v(start{index})"] + [f"v(xdac{index}.xflop{k}.x)" for k in range(8)]
     lines += [
@@ -526,6 +540,148 @@ def measure_dacs(ctx, dut, bands):
         spice.log(f"N {case[0]} d {case[1]} u {case[2]}: arrivals "
                   + " ".join(f"{value:.2f}" for value in results[case]) + " ps")
     return dac_figures(results)
+
+
+def memory_codes(order=DITHER_ORDER):
+    """Dither code of each pulse: the last code of the order first, then each code twice"""
+    return [order[-1]] + [code for code in order for _ in range(2)]
+
+
+def memory_deck(ctx, dut, band, codes):
+    """One TDC copy a change delay, its u stepped after each reference fall, stop held low"""
+    vdd = ctx.vdd
+    rises = [DAC_EDGE + index * MEMORY_PERIOD for index in range(len(codes))]
+    ref_edges = []
+    for rise in rises:
+        ref_edges += [(rise, True), (rise + MEMORY_PERIOD / 2, False)]
+    lines = [
+        spice.deck_head(ctx, "* tdc bench: dither memory", dut),
+        "Vss vss 0 0",
+        f"Vtdc vdd_tdc 0 {vdd}",
+        f"Vpulse vdd_pulse 0 {vdd}",
+        f"Vload vdd_load 0 {vdd}",
+        f"Vsrc vdd_src 0 {vdd}",
+        f"Vref ref_src 0 {pwl(pulse_points(ref_edges, vdd))}",
+        buffer("ref_src", "ref", 8),
+        "Cw_ref ref vss {cwire*cap_scale}",
+        f"Vinj_en inj_en_set 0 {vdd}",
+        "Xbuffer_inj_en vss vdd_src inj_en_set inj_en HB1xp67_ASAP7_75t_R",
+        "Cw_inj_en inj_en vss {cwire*cap_scale}",
+    ]
+    static = {f"c{bit}": (band >> bit) & 1 for bit in range(6)}
+    static.update({f"d{bit}": (TRIM_MID >> bit) & 1 for bit in range(TRIM_BITS)})
+    for name, level in static.items():
+        lines += [f"V{name} {name}_set 0 {vdd * level:.4f}",
+                  f"Xbuffer_{name} vss vdd_src {name}_set {name} HB1xp67_ASAP7_75t_R",
+                  f"Cw_{name} {name} vss {{cwire*cap_scale}}"]
+
+    # u through kit buffers, as ctrl drives it, its first code set well before the first pulse
+    vectors = []
+    for index, delay in enumerate(MEMORY_CHANGES):
+        for bit in range(3):
+            net = f"u{bit}_{index}"
+            edges = [(DAC_EDGE / 4, True)] if (codes[0] >> bit) & 1 else []
+            for pulse in range(1, len(codes)):
+                level = (codes[pulse] >> bit) & 1
+                if level != (codes[pulse - 1] >> bit) & 1:
+                    edges.append((rises[pulse - 1] + MEMORY_PERIOD / 2 + delay, bool(level)))
+            lines += [f"V{net} {net}_set 0 {pwl(pulse_points(edges, vdd))}",
+                      f"Xbuffer_{net} vss vdd_src {net}_set {net} HB1xp67_ASAP7_75t_R",
+                      f"Cw_{net} {net} vss {{cwire*cap_scale}}"]
+        coarse = " ".join(f"c{bit}" for bit in range(5, -1, -1))
+        trim = " ".join(f"d{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
+        dither = " ".join(f"u{bit}_{index}" for bit in range(2, -1, -1))
+        taps = " ".join(f"t{i}_{index}" for i in range(7, -1, -1))
+        lines += [
+            f"Xpulse{index} vdd_pulse vss ref inj_en pulse{index} start{index} pulse_gen",
+            f"Xinject{index} vdd_load vss pulse{index} vdd_load inj_nmos",
+            f"Xrelease{index} vdd_load vss vss start{index} release{index} retime_ff",
+            f"Cw_pulse{index} pulse{index} vss {{cwire*cap_scale}}",
+            f"Cw_start{index} start{index} vss {{cwire*cap_scale}}",
+            f"Xdac{index} vdd_tdc vss start{index} vss vss {coarse} {trim} {dither} {taps} tdc",
+            tap_loads(taps.split()),
+        ]
+        vectors += [f"v(start{index})", f"v(u0_{index})"]
+        vectors += [f"v(xdac{index}.xflop{k}.x)" for k in range(8)]
+    stop = rises[-1] + MEMORY_PERIOD / 2
+    lines += [
+        ".options reltol=1e-4",
+        ".control",
+        f"tran 0.1p {stop:.4e} 0 {DAC_MAX_STEP} uic",
+        f"write memory.raw {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_delays(time, start, stages, level, count):
+    """Mean arrival of the flop input stages after each of count start edges, in ps"""
+    edges = measure.crossings(time, start, level, "rise")
+    if edges.size != count:
+        raise ValueError(f"{edges.size} start edges, {count} expected")
+    bounds = np.append(edges[1:], np.inf)
+    delays = []
+    for edge, bound in zip(edges, bounds):
+        arrivals_ps = []
+        for stage in stages:
+            rises = measure.crossings(time, stage, level, "rise")
+            rises = rises[(rises > edge) & (rises < bound)]
+            if rises.size == 0:
+                raise ValueError(f"a flop input stage never rose after the start edge at "
+                                 f"{edge * 1e9:.3f} ns")
+            arrivals_ps.append((rises[0] - edge) * 1e12)
+        delays.append(float(np.mean(arrivals_ps)))
+    return np.array(delays)
+
+
+def memory_deviation(codes, delays):
+    """Largest distance of a code's first delay after a change from its delay when held
+
+    Every change must be followed by a second pulse at the same code. Returns the deviation
+    of largest size, with its sign (positive when the pulse after the change starts late).
+    """
+    codes = np.asarray(codes)
+    delays = np.asarray(delays, dtype=float)
+    if codes.ndim != 1 or codes.shape != delays.shape or codes.size < 3:
+        raise ValueError("codes and delays must pair, three pulses at least")
+    if not np.all(np.isfinite(delays)):
+        raise ValueError("delays hold NaN or inf")
+    if np.any((codes < 0) | (codes > DITHER_TOP)):
+        raise ValueError(f"a code lies outside 0 to {DITHER_TOP}")
+    deviations = {}
+    for pulse in range(1, codes.size):
+        if codes[pulse] == codes[pulse - 1]:
+            continue
+        if pulse + 1 >= codes.size or codes[pulse + 1] != codes[pulse]:
+            raise ValueError(f"the change to code {codes[pulse]} at pulse {pulse} is not held "
+                             "for a second pulse")
+        deviations[pulse] = delays[pulse] - delays[pulse + 1]
+    if not deviations:
+        raise ValueError("the codes never change")
+    worst = max(deviations.values(), key=abs)
+    return float(worst), deviations
+
+
+def measure_memory(ctx, dut, band):
+    """Start delay of each dither code just after a change against the same code held"""
+    codes = memory_codes()
+    spice.log(f"memory run: N 16 (c {band}), codes {' '.join(map(str, codes))}, u moved "
+              + " and ".join(f"{delay * 1e12:.0f} ps" for delay in MEMORY_CHANGES)
+              + " after the reference falls")
+    data = run(ctx, memory_deck(ctx, dut, band, codes), "memory")
+    level = ARRIVAL_LEVEL * ctx.vdd
+    worst = 0.0
+    for index, delay in enumerate(MEMORY_CHANGES):
+        stages = [data[f"v(xdac{index}.xflop{k}.x)"] for k in range(8)]
+        delays = pulse_delays(data["time"], data[f"v(start{index})"], stages, level, len(codes))
+        deviation, each = memory_deviation(codes, delays)
+        spice.log(f"u moved {delay * 1e12:.0f} ps after the fall: change less held delay "
+                  + " ".join(f"{codes[pulse]}:{value:+.3f}" for pulse, value in each.items())
+                  + " ps")
+        if abs(deviation) > abs(worst):
+            worst = deviation
+    return worst
 
 
 def descending_bracket(errors, codes, m):
@@ -762,6 +918,7 @@ def main():
     dacs = measure_dacs(ctx, dut, tuned[3])
     for name, value in dac_figures_printed(dacs):
         spice.figure(name, value)
+    spice.figure("dither_memory_ps", measure_memory(ctx, dut, tuned[3][16]))
     if args.only == "dac":
         spice.finish(ctx)
         return

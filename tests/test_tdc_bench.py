@@ -284,3 +284,67 @@ def test_trim_code_refuses_a_garbled_step_or_set_point():
     for setpoint, step in ((np.nan, 0.45), (-3.0, np.inf), (-3.0, 0.0), (-3.0, -0.45)):
         with pytest.raises(ValueError):
             tdc.trim_code(setpoint, step)
+
+
+# dither memory
+
+def test_memory_codes_follow_ctrl_order_each_held_twice():
+    print("building the memory run's code sequence")
+    assert tdc.DITHER_ORDER == (0, 4, 2, 6, 1, 5, 3, 7)
+    codes = tdc.memory_codes()
+    assert codes[0] == 7
+    assert codes[1:] == [0, 0, 4, 4, 2, 2, 6, 6, 1, 1, 5, 5, 3, 3, 7, 7]
+
+
+def test_memory_deviation_takes_the_first_pulse_less_the_held_one():
+    print("reading a late start after one change")
+    codes = [7, 0, 0, 4, 4, 2, 2]
+    delays = [60.0, 40.0, 40.0, 50.0, 50.0, 46.2, 45.0]
+    worst, each = tdc.memory_deviation(codes, delays)
+    assert worst == pytest.approx(1.2)
+    assert each == pytest.approx({1: 0.0, 3: 0.0, 5: 1.2})
+
+
+def test_memory_deviation_keeps_the_sign_of_the_largest_in_either_order():
+    print("picking the largest deviation wherever it lies")
+    codes = [7, 0, 0, 4, 4]
+    first = tdc.memory_deviation(codes, [60.0, 40.5, 40.0, 49.0, 50.0])[0]
+    second = tdc.memory_deviation(codes, [60.0, 39.0, 40.0, 50.5, 50.0])[0]
+    assert first == pytest.approx(-1.0)
+    assert second == pytest.approx(-1.0)
+
+
+def test_memory_deviation_refuses_missing_or_garbled_input():
+    print("refusing runs that the memory figure cannot be read from")
+    with pytest.raises(ValueError):
+        tdc.memory_deviation([7, 0, 0], [60.0, 40.0])
+    with pytest.raises(ValueError):
+        tdc.memory_deviation([7, 0, 0], [60.0, np.nan, 40.0])
+    with pytest.raises(ValueError):
+        tdc.memory_deviation([7, 0, 4], [60.0, 40.0, 50.0])
+    with pytest.raises(ValueError):
+        tdc.memory_deviation([7, 8, 8], [60.0, 40.0, 40.0])
+    with pytest.raises(ValueError):
+        tdc.memory_deviation([3, 3, 3], [40.0, 40.0, 40.0])
+
+
+def test_pulse_delays_time_every_pulse_from_its_own_start_edge():
+    print("timing flop input stages over three start pulses")
+    time = np.linspace(0.0, 3e-9, 300001)
+    edges = np.array([0.2e-9, 1.2e-9, 2.2e-9])
+
+    def pulses(delay):
+        wave = np.zeros_like(time)
+        for edge in edges:
+            wave += np.clip((time - edge - delay) / 2e-12, 0.0, 1.0) \
+                - np.clip((time - edge - delay - 0.4e-9) / 2e-12, 0.0, 1.0)
+        return wave
+
+    start = pulses(0.0)
+    stages = [pulses((30 + 3 * k) * 1e-12) for k in range(8)]
+    delays = tdc.pulse_delays(time, start, stages, 0.5, 3)
+    assert np.allclose(delays, 30 + 3 * 3.5, atol=0.01)
+    with pytest.raises(ValueError):
+        tdc.pulse_delays(time, start, stages, 0.5, 4)
+    with pytest.raises(ValueError):
+        tdc.pulse_delays(time, start, [np.zeros_like(time)] * 8, 0.5, 3)
