@@ -73,7 +73,6 @@ NARROW_LADDER = (0.4, 0.1)
 WIDE_LADDERS = ((2.5, 0.5), (0.3, 0.1))
 # The other bands read their boundary at the code of N = 16 over +-4 ps, because the band moves it
 # by up to about 2.5 ps at tt (N = 13) and the first rungs there land up to 2.8 ps off the plan.
-# A band that moves it further is read by the same ladder stepped out by 8 ps.
 BAND_LADDER = (4.0, 0.5)
 
 # stand-ins for the injector drain and the window, outbuf and divider clock inputs
@@ -871,14 +870,16 @@ def band_setpoint(ctx, dut, tuned, ndiv, trim, step):
     found, plan = boundary_at(ctx, dut, (bands[ndiv], fine, trim), plan, SETPOINT_PS,
                               f"n{ndiv}_d{trim}", [BAND_LADDER])
 
-    # step the ladder out by its own span, above first, where the band moved the boundary further
-    for shift in (2 * BAND_LADDER[0], -2 * BAND_LADDER[0]):
+    # Run the ladder again on its own edges, because the first rungs at a new band can land up to
+    # 2.8 ps off the plan, then step it out by its own span, above first.
+    for shift in (0.0, 2 * BAND_LADDER[0], -2 * BAND_LADDER[0]):
         if found is not None:
             break
         spice.log(f"N {ndiv}: no boundary within {BAND_LADDER[0]} ps of {SETPOINT_PS} ps, "
                   f"trying {SETPOINT_PS + shift:+.1f} ps")
         found, plan = boundary_at(ctx, dut, (bands[ndiv], fine, trim), plan, SETPOINT_PS + shift,
-                                  f"n{ndiv}_d{trim}_{'up' if shift > 0 else 'down'}", [BAND_LADDER])
+                                  f"n{ndiv}_d{trim}_{('again', 'up', 'down')[int(np.sign(shift))]}",
+                                  [BAND_LADDER])
     if found is None:
         raise spice.SimulationError(f"N {ndiv}: no set-point boundary within "
                                     f"{3 * BAND_LADDER[0]} ps of {SETPOINT_PS} ps")
