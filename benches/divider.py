@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Divider and retime bench"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -10,13 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ringinject import measure, spice  # noqa: E402
 
 CELLS = ("div_clock", "tspc23_first", "tspc23", "tspc23_ext", "tspc23_last", "div_dout", "retime_ff",
-         "div_inv")
+         "div_inv", "dco_header", "dco_stage", "dco_fine", "multi_nmos")
 KIT_CELLS = ("BUFx4_ASAP7_75t_R", "HB1xp67_ASAP7_75t_R")
 INCLUDES = ("divider.sp", "retime.sp")
 
-# The DCO's highest frequency plus 10 %, in GHz. These sit 5 to 10 % above the dco bench's fmax
-# at 0 and 105 C (6.67, 5.43 and 7.83 GHz) so that later DCO changes stay covered.
-FMAX_GHZ = {"tt": 7.7, "ss": 6.6, "ff": 9.2}
+# The DCO's highest frequency plus 10 %, in GHz. The top band with junctions runs at 7.17, 5.58
+# and 8.88 GHz at tt, ss and ff, all at 0 C and fine code 0, so these sit 0.2 to 8 % above that
+# plus 10 %.
+FMAX_GHZ = {"tt": 7.9, "ss": 6.6, "ff": 9.8}
 
 FREF = 250e6
 WINDOW_RATIOS = tuple(range(13, 20))
@@ -39,6 +41,14 @@ MAX_STEP = "4p"
 # The fmax clock runs up to 9.2 GHz (ff), and its deck stopped on a too-small time step with
 # 4 ps and 2 ps caps at tt and ff in a sign-off run, so it keeps 1 ps.
 FMAX_STEP = "1p"
+
+# The fmax clock is p4 of the DCO's own stages on their own header, opened after the fifth stage
+# and driven at p1, so p4 swings to vring as in the core. Codes are at the top band with the fine
+# bank at its fastest code. The plates start as spice/dco.sp starts them, because a plate held by
+# its megohm resistor takes several ns to settle from any other start.
+CLOCK_NODES = ("p1", "p2", "p3", "p4", "p5", "p1_end")
+PLATE_START = re.compile(r"v\(xstage1\.m(\d)\)=\{vdd\*\(1\+([0-9.]+)\)\}")
+PLATE_BITS = 6
 
 # Five equal stages like the DCO, with the node load set per run to place the frequency.
 # The other blocks' inputs on p1, p3 and p5 are part of that load.
@@ -397,8 +407,63 @@ def check_cal16(ctx, time, data, freezes):
     return problems
 
 
+def plate_shares(text):
+    """Start of each plate above vdd, as a share of vdd, for a stage whose output starts high"""
+    found = {}
+    for bit, share in PLATE_START.findall(text):
+        if int(bit) in found:
+            raise spice.SimulationError(f"plate m{bit} of stage 1 starts twice in spice/dco.sp")
+        found[int(bit)] = float(share)
+    if sorted(found) != list(range(PLATE_BITS)):
+        raise spice.SimulationError(f"spice/dco.sp starts plates {sorted(found)} of stage 1, "
+                                    f"not 0 to {PLATE_BITS - 1}")
+    return [found[bit] for bit in range(PLATE_BITS)]
+
+
+def clock_line(shares):
+    """The DCO's stages from p1 on, on one header, with p1 driven and the ring's loads on p2 to p5"""
+    codes = " ".join(["0"] * PLATE_BITS)
+    fine = " ".join(["0"] * 7)
+    text = "\n* clock line: the ring opened after stage 5, at the top band and fine code 0\n"
+    text += "Xheader ring_vdd 0 ring_vdd vring dco_header\n"
+    for index in range(5):
+        text += (f"Xstage{index + 1} ring_vdd 0 vring {codes} {CLOCK_NODES[index]} "
+                 f"{CLOCK_NODES[index + 1]} dco_stage\n")
+    text += f"Xfine ring_vdd 0 {fine} p2 p3 p4 p5 dco_fine\n"
+    text += "".join(f"Xmulti_{node} ring_vdd 0 0 {node} multi_nmos\n" for node in CLOCK_NODES[1:5])
+    text += spice.junctions("Nend_n 0 p1_end 0 0 nmos_lvt l=20n nfin=16\n"
+                            "Nend_p ring_vdd p1_end ring_vdd ring_vdd pmos_lvt l=20n nfin=16\n")
+    text += "".join(f"Cw_{node} {node} 0 {{cwire*cap_scale}}\n" for node in ("vring",) + CLOCK_NODES)
+
+    # start every stage output and its plates as the ring starts
+    levels = [0] + [1 - index % 2 for index in range(5)]
+    text += ".ic v(vring)={vdd} " + " ".join(
+        f"v({node})={{vdd*{level}}}" for node, level in zip(CLOCK_NODES, levels)) + "\n"
+    for index, level in enumerate(levels[1:], 1):
+        sign = "+" if level else "-"
+        text += ".ic " + " ".join(f"v(xstage{index}.m{bit})={{vdd*(1{sign}{share:.4f})}}"
+                                  for bit, share in enumerate(shares)) + "\n"
+    return text
+
+
+def clock_top(time, wave, start, stop, period):
+    """Median over the whole clock periods from start to stop of each period's highest level"""
+    count = int(np.floor((stop - start) / period + 1e-9))
+    if count < 2:
+        raise ValueError(f"{count} clock periods between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    tops = []
+    for index in range(count):
+        inside = (time >= start + index * period) & (time < start + (index + 1) * period)
+        if not inside.any():
+            raise ValueError(f"no sample in clock period {index}")
+        tops.append(np.max(wave[inside]))
+    if not np.all(np.isfinite(tops)):
+        raise ValueError("the clock wave is not finite")
+    return float(np.median(tops))
+
+
 def fmax_run(ctx, ratios):
-    """Divider on a fast clock source, reset and restarted at each ratio"""
+    """Divider on p4 of a driven clock line, reset and restarted at each ratio"""
     vdd = ctx.vdd
     clock_period = 1e-9 / FMAX_GHZ[ctx.corner]
     schedule = [(0.0, ratios[0])]
@@ -414,23 +479,25 @@ def fmax_run(ctx, ratios):
         segments.append((CLOCK_DELAY + cycle * clock_period, ratio))
     stop = segments[-1][0]
     high = clock_period / 2 - EDGE
+    shares = plate_shares((spice.ROOT / "spice" / "dco.sp").read_text())
     deck = spice.deck_head(ctx, "* divider bench, fmax", INCLUDES) + kit_include(ctx)
     deck += f"""
+Vring ring_vdd 0 {{vdd}}
 Vdiv div_vdd 0 {{vdd}}
 Vlogic logic_vdd 0 {{vdd}}
 Vretime retime_vdd 0 {{vdd}}
 
-* clock source through a kit buffer, the window flop as the load on dout
+* p1 from a kit buffer; p4 clocks the divider and p2 the window flop, as in the core
 Vclock_src clock_src 0 PULSE(0 {{vdd}} {CLOCK_DELAY:.3e} {EDGE:.3e} {EDGE:.3e} {high:.4e} {clock_period:.4e})
-Xclock_buf 0 logic_vdd clock_src clock BUFx4_ASAP7_75t_R
-Xdiv div_vdd 0 clock ce n4 n3 n2 n1 n0 rst cal16 dout q3 q2 q1 q0 divider
-Xsample_clock retime_vdd 0 clock clockb div_inv
+Xclock_buf 0 logic_vdd clock_src p1 BUFx4_ASAP7_75t_R
+Xdiv div_vdd 0 p4 ce n4 n3 n2 n1 n0 rst cal16 dout q3 q2 q1 q0 divider
+Xsample_clock retime_vdd 0 p2 clockb div_inv
 Xsample retime_vdd 0 dout clockb sampled retime_ff
 Cw_dout dout 0 {{cwire*cap_scale}}
 Cw_clockb clockb 0 {{cwire*cap_scale}}
-
-* ctrl
 """
+    deck += clock_line(shares)
+    deck += "\n* ctrl\n"
     deck += ratio_inputs(schedule, vdd)
     deck += logic_input("cal16", [(0.0, 0.0)])
     deck += logic_input("ce", [(0.0, vdd)])
@@ -440,17 +507,29 @@ Cw_clockb clockb 0 {{cwire*cap_scale}}
 .options reltol=1e-4
 .control
 tran 1p {stop * 1e12:.0f}p 0 {FMAX_STEP} uic
-write fmax.raw v(clock) v(dout) v(rst)
+write fmax.raw v(p4) v(vring) v(dout) v(rst)
 .endc
 .end
 """
     spice.run(ctx, deck, "fmax")
     time, data = load(ctx, "fmax", stop)
-    clock_rises = crossings(time, data["v(clock)"], vdd, "rise")
+    clock_rises = crossings(time, data["v(p4)"], vdd, "rise")
     dout_rises = crossings(time, data["v(dout)"], vdd, "rise")
     releases = crossings(time, data["v(rst)"], vdd, "fall")
     if releases.size != len(segments):
         raise spice.SimulationError(f"fmax: rst falls {releases.size} times for {len(segments)} ratios")
+
+    # read p4's swing over the last ratio's run
+    begin = releases[-1]
+    whole = int((stop - begin) / clock_period)
+    last = begin + whole * clock_period
+    top = clock_top(time, data["v(p4)"], begin, last, clock_period)
+    inside = (time >= begin) & (time < last)
+    vring = float(np.mean(data["v(vring)"][inside]))
+    rises = clock_rises[(clock_rises >= begin) & (clock_rises < last)]
+    frequency = 1 / float(np.median(np.diff(rises)))
+    spice.log(f"fmax: p4 at {frequency * 1e-9:.3f} GHz swings to {top * 1e3:.1f} mV, "
+              f"vring {vring * 1e3:.1f} mV, vdd {vdd * 1e3:.0f} mV")
 
     # expect the first pulse N - 1 edges after the release, then every N
     wrong = []
@@ -460,7 +539,7 @@ write fmax.raw v(clock) v(dout) v(rst)
         counts = (np.searchsorted(clock_rises, inside) - first).tolist()
         if counts[:2] != [ratio, 2 * ratio]:
             wrong.append((ratio, counts))
-    return wrong
+    return wrong, dict(frequency=frequency, top=top, vring=vring)
 
 
 def absolute_run_dir(argv):
@@ -513,7 +592,7 @@ def main():
 
     # run each group of ratios at the fastest clock
     spice.log(f"fmax run at {FMAX_GHZ[ctx.corner]:g} GHz, N {', '.join(map(str, FMAX_RATIOS))}")
-    wrong = fmax_run(ctx, FMAX_RATIOS)
+    wrong, clock = fmax_run(ctx, FMAX_RATIOS)
     for ratio, counts in wrong:
         spice.log(f"fmax: N {ratio} pulses after {counts} edges")
 
@@ -521,6 +600,8 @@ def main():
     spice.figure("window_errors", window_errors)
     spice.figure("cal16_ok", 0 if problems else 1)
     spice.figure("fmax_ok", 0 if wrong else 1)
+    spice.figure("fmax_clock_ghz", 1e-9 * clock["frequency"])
+    spice.figure("fmax_clock_top_mv", 1e3 * clock["top"])
     spice.figure("window_margin_ps", 1e12 * min(margins))
     spice.figure("win_delay_ps", 1e12 * max(delays))
     spice.figure("power_mw", 1e3 * power)
