@@ -242,6 +242,12 @@ def bit_nodes(prefix, width):
     return [f"{prefix}{bit}" for bit in reversed(range(width))]
 
 
+def ctrl_inputs():
+    """Core ports that ctrl drives"""
+    return {port for port in core_ports() if port[:-1] in ("cl", "fl", "nl", "dl", "ul")
+            or port in ("cal16l", "cel", "injl", "injml", "drstl")}
+
+
 def logic_outputs(vvp):
     """Core nodes driven by the harness, in the order of its output vector"""
     nodes = []
@@ -250,8 +256,7 @@ def logic_outputs(vvp):
             raise spice.SimulationError(f"harness output {name} has no node in the bench")
         nodes += bit_nodes(LOGIC_NODES[name], width)
     driven = set(nodes) - {"locked"}
-    inputs = {port for port in core_ports() if port[:-1] in ("cl", "fl", "nl", "dl", "ul")
-              or port in ("cal16l", "cel", "injl", "injml", "drstl")}
+    inputs = ctrl_inputs()
     if driven != inputs:
         raise spice.SimulationError(
             f"harness and core disagree: driven {sorted(driven - inputs)}, "
@@ -391,12 +396,17 @@ def free_running_deck(ctx, stand_ins, coarse, fine, stop, step, trim, divider=Fa
     levels = dict(zip(bit_nodes("cl", 6), bits(coarse, 6)))
     levels.update(zip(bit_nodes("fl", 7), bits(fine, 7)))
     levels.update(zip(bit_nodes("nl", 5), bits(NDIV, 5)))
-    levels.update({"cal16l": 0, "cel": 1, "injl": 0, "drstl": 0 if divider else 1})
-    if "injml" in core_ports():
-        levels["injml"] = int(multiphase(ctx))
+    levels.update({"cal16l": 0, "cel": 1, "injl": 0, "injml": int(multiphase(ctx)),
+                   "drstl": 0 if divider else 1})
     trim_ports = [port for port in core_ports() if port[:-1] == "dl"]
     levels.update(zip(trim_ports, bits(trim, len(trim_ports))))
     levels.update({port: 0 for port in core_ports() if port[:-1] == "ul"})
+
+    # drive every port that ctrl drives in the core, and no other
+    if set(levels) != ctrl_inputs():
+        raise spice.SimulationError(
+            f"free-running deck and core disagree: driven {sorted(set(levels) - ctrl_inputs())}, "
+            f"undriven {sorted(ctrl_inputs() - set(levels))}")
     deck += "\n* codes held by sources\n"
     for name, level in levels.items():
         deck += f"V{name} {name} 0 {{{level}*vdd}}\n"

@@ -3,6 +3,7 @@
 import importlib.util
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -312,6 +313,44 @@ def test_quiet_core_holds_the_static_codes():
     with pytest.raises(loop.spice.SimulationError):
         loop.quiet_core_text(dict(loop.static_levels(17, 32), nothere=1))
 
+
+def deck_context(tmp_path, multiphase):
+    return SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                           run_dir=tmp_path, extra={"injection_mode": "multi"} if multiphase else {})
+
+
+@pytest.mark.parametrize("multiphase", [False, True])
+def test_natural_deck_drives_injml(tmp_path, multiphase):
+    print(f"natural-period deck, multiphase {multiphase}: injml at the mode's level")
+    ctx = deck_context(tmp_path, multiphase)
+    quiet = loop.quiet_mode(ctx, 17, 32)
+    deck, prefix = loop.free_running_deck(ctx, (), 17, 88, 6e-9, "3.2p", 32, divider=True,
+                                          quiet=quiet)
+    sources = {line.split()[1]: line.split()[3] for line in deck.splitlines()
+               if line.startswith("V") and len(line.split()) == 4}
+    assert sources["injml"] == ("{1*vdd}" if multiphase else "{0*vdd}")
+    assert sources["injl"] == "{0*vdd}" and sources["drstl"] == "{0*vdd}"
+    assert set(sources) >= loop.ctrl_inputs()
+    assert prefix == "xcore."
+    if multiphase:
+        assert quiet is None and deck.count(" ringinject\n") == 1
+    else:
+        core = (tmp_path / "ringinject_quiet.sp").read_text()
+        assert "Vhold_inj_mode inj_mode vss {0*vdd}" in core
+
+
+def test_natural_deck_fails_on_a_port_it_does_not_drive(tmp_path, monkeypatch):
+    print("a ctrl port that the deck does not know, then a core without injml")
+    ctx = deck_context(tmp_path, False)
+    inputs = loop.ctrl_inputs()
+    monkeypatch.setattr(loop, "ctrl_inputs", lambda: inputs | {"newl"})
+    with pytest.raises(loop.spice.SimulationError, match="undriven \\['newl'\\]"):
+        loop.free_running_deck(ctx, (), 17, 88, 6e-9, "3.2p", 32, divider=True)
+    monkeypatch.undo()
+    ports = [port for port in loop.core_ports() if port != "injml"]
+    monkeypatch.setattr(loop, "core_ports", lambda: ports)
+    with pytest.raises(loop.spice.SimulationError, match="driven \\['injml'\\]"):
+        loop.free_running_deck(ctx, (), 17, 88, 6e-9, "3.2p", 32, divider=True)
 
 # measurements of the run in lock
 
