@@ -197,6 +197,79 @@ def problems(runs, figure_lines, row_lines):
     return found
 
 
+ROWS_HEADER = ["row", "figure", "limit", "corner", "margin before", "margin after", "change",
+               "verdict"]
+PROVENANCE = re.compile(r"The runs were made from (.+?)\.$", re.M)
+
+
+def table_number(cell, source):
+    if cell == "not measured":
+        return None
+    try:
+        value = float(cell)
+    except ValueError:
+        raise WireloadError(f"{source} has '{cell}' where a margin belongs") from None
+    if not math.isfinite(value):
+        raise WireloadError(f"{source} has a margin of {cell}")
+    return value
+
+
+def earlier_study(text, source="earlier page"):
+    """Where an earlier page's runs came from, and its margins before and after by (row, corner)"""
+    found = PROVENANCE.findall(text)
+    if len(found) != 1:
+        raise WireloadError(f"{source} does not say once where its runs came from")
+    lines = text.splitlines()
+    if "## Rows" not in lines:
+        raise WireloadError(f"{source} has no Rows section")
+    index = lines.index("## Rows") + 1
+    while index < len(lines) and not lines[index].startswith("|"):
+        index += 1
+    header = []
+    if index < len(lines):
+        header = [cell.strip() for cell in lines[index].strip().strip("|").split("|")]
+    if header != ROWS_HEADER:
+        raise WireloadError(f"{source} has no rows table under Rows")
+
+    # read every line of the table after its rule
+    margins = {}
+    for line in lines[index + 2:]:
+        if not line.startswith("|"):
+            break
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(ROWS_HEADER):
+            raise WireloadError(f"{source} has a rows line of {len(cells)} cells: '{line}'")
+        key = (cells[0], cells[3])
+        if key in margins:
+            raise WireloadError(f"{source} gives row {key[0]} at {key[1]} twice")
+        margins[key] = (table_number(cells[4], source), table_number(cells[5], source))
+    if not margins:
+        raise WireloadError(f"{source} has an empty rows table")
+    return found[0], margins
+
+
+def earlier_section(earlier, note, row_lines):
+    """The margins of this study beside those of an earlier one, row by row"""
+    provenance, margins = earlier
+    lines = []
+    for line in row_lines:
+        old = margins.get((line["row"]["name"], line["corner"]), (None, None))
+        lines.append((line["row"]["name"], line["corner"], number(old[0]), number(line["margins"][0]),
+                      number(old[1]), number(line["margins"][1])))
+    return [
+        "## Against the earlier study",
+        "",
+        f"The earlier study ran the same testbenches on {note}. Its runs were made from "
+        f"{provenance}. Both studies are schematic runs. The margins below are those of the Rows "
+        "table, at the base wire load and at the larger one, and \"not measured\" marks a row "
+        "that the earlier study did not have.",
+        "",
+        table(["row", "corner", "base load, earlier", "base load, now", "larger load, earlier",
+               "larger load, now"], lines),
+        "",
+    ]
+
+
 # runs
 
 def run_folder(prefix, bench, corner, cwire):
@@ -330,7 +403,7 @@ def row_summary(line):
             f"before and {number(after)}{unit} after")
 
 
-def page(runs, figure_lines, row_lines, scale, command):
+def page(runs, figure_lines, row_lines, scale, command, earlier=None, note=""):
     base = sorted({run.cwire for run in runs if run.side == "before"})
     doubled = sorted({run.cwire for run in runs if run.side == "after"})
     text = [
@@ -382,8 +455,10 @@ def page(runs, figure_lines, row_lines, scale, command):
         text += [row_summary(line) for line in lost]
     else:
         text.append("Every row keeps its margin with the larger wire load.")
+    text.append("")
+    if earlier:
+        text += earlier_section(earlier, note, row_lines)
     text += [
-        "",
         "## Figures",
         "",
         "Every figure that the two testbenches print, at cwire "
@@ -417,9 +492,15 @@ def main(argv=None):
     parser.add_argument("--tables-only", action="store_true",
                         help="write the page from the run folders of an earlier study")
     parser.add_argument("--out")
+    parser.add_argument("--earlier", help="an earlier page whose margins go beside these")
+    parser.add_argument("--earlier-note", default="",
+                        help="what the earlier study ran on, for example the circuits of a commit")
     args = parser.parse_args(argv)
     if not args.scale > 0:
         raise WireloadError(f"scale {args.scale} is not positive")
+    if bool(args.earlier) != bool(args.earlier_note):
+        raise WireloadError("--earlier and --earlier-note go together")
+    earlier = earlier_study(Path(args.earlier).read_text(), args.earlier) if args.earlier else None
 
     # plan the runs from the corners' own wire loads
     table_of_corners = spice.corners()
@@ -447,7 +528,7 @@ def main(argv=None):
     figure_lines = compare_figures(results, args.benches, args.corners)
     row_lines = compare_rows(rows, results, args.corners)
     command = " ".join(["benches/wireload.py"] + list(sys.argv[1:] if argv is None else argv))
-    text = page(runs, figure_lines, row_lines, args.scale, command)
+    text = page(runs, figure_lines, row_lines, args.scale, command, earlier, args.earlier_note)
     print(text)
     if args.out:
         Path(args.out).write_text(text)
