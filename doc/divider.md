@@ -66,7 +66,9 @@ pulse_copy and drives rst. The other samples dout on falling edges of p2, throug
 inverter div_inv, and drives win. dout changes 20 to 38 ps after a p4 rising edge and p2 falls
 0.3T later, so win is high over [t0 + mNT - 0.4T, t0 + mNT + 0.6T) for every m >= 1 and low
 otherwise, delayed by 18 to 31 ps. The delay is short enough for win to be high before p5
-rises at t0 + mNT - 0.1T, with about 34 ps to spare at ss and N = 19. The reset state is chosen
+rises at t0 + mNT - 0.1T, with about 34 ps to spare at ss and N = 19. These figures are from the
+runs without junctions. With junctions win follows its p2 fall by up to 38.1 ps (ss, N = 13),
+and the spare time before p5 rises was not measured again. The reset state is chosen
 so that the first window comes N cycles after t0.
 
 ## Calibration count
@@ -119,9 +121,10 @@ Without the evaluate-node keepers the count was lost after 20 to 60 ns with ce l
 The bench runs the divider and retime on a five-stage bench ring whose node load is set so that
 it runs at N x 250 MHz for each N from 13 to 19. It releases rst on a pulse_copy edge aligned
 with a p1 fall, as the loop does, and counts p2 and p4 cycles against win and dout over the first
-window. It then checks two cal16 windows with a freeze after each at the corner's fastest ring,
-and the ratio at N = 8, 13, 19 and 31 on a clock source at that speed, two pulses at each.
-N = 8 and 31 are the ends of the divider's range and 13 and 19 the ends of the product's.
+window. It then checks two cal16 windows with a freeze after each at the corner's fastest clock,
+and the ratio at N = 8, 13, 19 and 31 on p4 of a line of DCO stages driven at that clock (see
+Maximum frequency), two pulses at each. N = 8 and 31 are the ends of the divider's range and 13
+and 19 the ends of the product's.
 
 | figure | meaning |
 |---|---|
@@ -129,14 +132,35 @@ N = 8 and 31 are the ends of the divider's range and 13 and 19 the ends of the p
 | window_errors | ratios at which a win or dout edge breaks the window rule |
 | cal16_ok | 1 when the cal16 count, the gated clock and the hold of q are all correct |
 | fmax_ok | 1 when every fmax ratio pulses after N and 2N edges |
+| fmax_clock_ghz | frequency of p4 in the fmax run |
+| fmax_clock_top_mv | median of p4's highest level a period in the fmax run |
 | window_margin_ps | least time from a dout edge to the p2 fall that samples it |
 | win_delay_ps | largest delay of a win edge after its p2 fall |
 | power_mw | divider and retime supply at N = 16, over the last 16 ring periods of the run |
 
-The table below was made with the earlier bench (two windows a ratio, a 1 ps step). The bench as
-it runs now gives the same counts at ss 105 C, with the timing figures moved as described under
-Step cap and run length. It printed 0, 0, 1 and 1, a window margin of 24.61 ps, a win delay of
-31.87 ps and 0.01894 mW there (run build/runs/divider_cpu/final, 4 ps step).
+Every device carries its source and drain junctions. The runs below were made with
+`signoff sim signoff/ringinject.toml divider --corner C -j 1 --out build/runs/div_head_C`, at the
+corner's own temperature, and CPU is the bench's cpu_s figure.
+
+| corner | temp (C) | ndiv_errors | window_errors | cal16_ok | fmax_ok | fmax_clock_ghz | fmax_clock_top_mv | window_margin_ps | win_delay_ps | power_mw | CPU (s) | run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 25 | 0 | 0 | 1 | 1 | 7.900 | 613.5 | 28.4 | 29.5 | 0.026 | 269 | build/runs/div_head_tt |
+| ss | 105 | 0 | 0 | 1 | 1 | 6.600 | 564.7 | 17.6 | 38.1 | 0.025 | 311 | build/runs/div_head_ss |
+| ff | 0 | 0 | 0 | 1 | 1 | 9.800 | 645.5 | 34.6 | 23.4 | 0.029 | 262 | build/runs/div_head_ff |
+
+Every divider row is met at tt, ss and ff. window_margin_ps is smallest at N = 19 and
+win_delay_ps largest at N = 13. Run folders are under build/runs/ of the work tree that made
+them.
+
+### Before junctions
+
+Without junctions, with the fmax clock from a kit BUFx4 at full swing and the fastest clocks at
+7.7, 6.6 and 9.2 GHz, the bench gave the table below. It was made with the earlier bench (two
+windows a ratio, a 1 ps step), which gave the same counts at ss 105 C as the later one, with the
+timing figures moved as described under Step cap and run length (0, 0, 1 and 1, a window margin
+of 24.61 ps, a win delay of 31.87 ps and 0.01894 mW, run build/runs/divider_cpu/final, 4 ps step).
+The junctions take 4.4 to 7.3 ps off window_margin_ps, add 4.5 to 6.7 ps to win_delay_ps and
+add about 25 % to power_mw.
 
 | corner | temp (C) | ndiv_errors | window_errors | cal16_ok | fmax_ok | window_margin_ps | win_delay_ps | power_mw | run |
 |---|---|---|---|---|---|---|---|---|---|
@@ -148,11 +172,8 @@ Step cap and run length. It printed 0, 0, 1 and 1, a window margin of 24.61 ps, 
 | ss | 0 | 0 | 0 | 1 | 1 | 27.3 | 30.3 | 0.017 | div_ss_0 |
 | ff | 105 | 0 | 0 | 1 | 1 | 37.5 | 19.8 | 0.026 | div_ff_105 |
 
-window_margin_ps is smallest at N = 19 and win_delay_ps largest at N = 13. Run folders are
-under build/runs/.
-
-The fastest clocks in the bench are 7.7, 6.6 and 9.2 GHz at tt, ss and ff, 5 to 10 % above the
-DCO bench's fmax plus 10 %. Runs outside the bench, all at the corner temperature, found:
+Runs outside the bench without junctions and with the kit-buffer clock, all at the corner
+temperature, found:
 
 - Every N from 8 to 31 divides correctly at 13.5 GHz at tt, 10.0 GHz at ss and 14.0 GHz at ff
   (div_fmax_tt, div_fmax_ff, and div_fmax_ss, which holds the last deck, at 11.5 GHz). At
@@ -165,6 +186,50 @@ DCO bench's fmax plus 10 %. Runs outside the bench, all at the corner temperatur
   rule holds at N = 13, 16 and 19 with a window margin of 38 ps (div_dco_tt). p4 rises at
   t0 + 0.32T there, against 0.30T on the bench ring.
 
+## Maximum frequency
+
+In the core the divider's clk is the ring node p4, which the third DCO stage pulls up to vring,
+the supply behind the DCO header. vring sits below vdd by the header's drop, which grows with
+the ring's current and so with its frequency, so p4 never reaches vdd. The fmax run therefore
+clocks the divider from the DCO's own cells: dco_header, five dco_stage instances and dco_fine,
+connected as in the DCO but opened after the fifth stage. A kit BUFx4 drives p1 from a pulse
+source at the corner's fastest clock, so every stage, the header and the fine bank switch as
+they would in a ring at that frequency. The other loads are those of the core:
+
+- coarse and fine codes at 0, the top band at its fastest fine code
+- the multiphase injectors' drains on p2 to p5, with their gates low
+- p2 clocking the window flop through div_inv, as in the retime block
+- a 16+16-fin gate load on the fifth stage's output in place of stage 1
+- the plates started as spice/dco.sp starts them, because a held plate takes several ns to
+  settle from any other start
+
+The divider counts rising edges of p4 from the third stage. Over the last ratio's run the bench
+reads p4's frequency and the median of its highest level a period, and logs vring beside it.
+
+| corner | clock (GHz) | vdd (mV) | vring (mV) | p4 highest level (mV) | fmax_ok | run |
+|---|---|---|---|---|---|---|
+| tt 25 C | 7.9 | 700 | 626.6 | 613.5 | 1 | build/runs/div_head_tt |
+| ss 105 C | 6.6 | 665 | 582.1 | 564.7 | 1 | build/runs/div_head_ss |
+| ff 0 C | 9.8 | 735 | 657.2 | 645.5 | 1 | build/runs/div_head_ff |
+
+The fastest clocks are 7.9, 6.6 and 9.8 GHz at tt, ss and ff. They lie above the DCO's top band
+plus 10 %, which with junctions runs at 7.17, 5.58 and 8.88 GHz at fine code 0 and 0 C (7.89,
+6.14 and 9.77 GHz with the 10 %), read from the DCO testbench runs of the re-cut DCO. Note that
+the divider testbench runs tt at 25 C and ss at 105 C, while the DCO's fastest band is at 0 C.
+
+### What the logic counts
+
+p4 clocks the divider in every band, and ce gates only the count. In calibration, with cal16
+high, the sequencer counts the ring at each band that its binary search visits, starting at
+band 32, at fine code 64. The top band (band 0) is counted only when band 1 is slower than the
+target, or after a fine rail in band 1. With targets of 3.25 to 4.75 GHz this can happen only at
+ss 105 C, where band 1 runs at about 4.77 GHz and band 0 at about 4.96 GHz at fine code 64. At
+ff 0 C the fastest band
+that a search counts is band 16 (about 6.0 GHz) and at tt 0 C band 8 (about 5.4 GHz). These band
+frequencies are read from the tuning tables of the same DCO runs, between fine codes 0 and 127.
+A preset coarse code can still hold the ring in band 0 while the divider runs, so the testbench
+covers the whole range plus 10 %.
+
 ## Testbench
 
 Run the bench from the project folder:
@@ -173,7 +238,8 @@ Run the bench from the project folder:
 
 It exits non-zero when a simulation fails. The bench ring and its fit are in benches/divider.py,
 so the bench needs no file outside the project. Update FMAX_GHZ there when the DCO's range
-moves. tests/test_divider_bench.py covers the bench's ring fit and release measurement.
+moves. tests/test_divider_bench.py covers the bench's ring fit, release measurement, the
+clock line and the reading of p4's highest level.
 
 ### Ring placement
 
@@ -239,18 +305,21 @@ which gave 0.01904 mW in the before run against 0.01894 mW now.
 | bench | runs at ss 105 C | CPU time | run |
 |---|---|---|---|
 | earlier (1 ps, two windows, a hold run at every N) | 2 fit, 8 or more hold, 7 window, cal16, fmax | about 32 minutes (estimated) | build/runs/divider_cpu/before |
-| now (4 ps, one window) | 2 fit, 7 window, cal16, fmax | 346 s | build/runs/divider_cpu/final |
+| 4 ps, one window, kit-buffer fmax clock, no junctions | 2 fit, 7 window, cal16, fmax | 346 s | build/runs/divider_cpu/final |
+| now (junctions, fmax clock line) | 2 fit, 7 window, cal16, fmax | 311 s | build/runs/div_head_ss |
 
 The earlier bench was stopped after 21 minutes, at the start of its cal16 run, and the estimate
 adds the 1 ps runs of the cal16 and fmax decks. Both times were measured with
 `/usr/bin/time` around the bench command on this machine, with other jobs running (load average
-2 to 5). In the present bench the fmax run takes about 150 s, the cal16 run 60 s, each window run
-15 to 22 s and each fit run 5 s.
+2 to 5). In that bench the fmax run took about 150 s, the cal16 run 60 s, each window run 15 to
+22 s and each fit run 5 s. The present bench's time is the cpu_s figure of the run. The fmax run
+alone on the clock line took 154 s at ff 0 C (9.8 GHz).
 
 ## Crossings
 
 The testbench was also run once at the four corner crossings of the Corner crossings page. All
-figures come from the schematic, with the 4 ps step.
+figures come from the schematic, with the 4 ps step. These runs predate the junctions and the
+fmax clock line, and they were not repeated.
 
 | crossing | corner, vdd, temp, passives | ndiv_errors | window_errors | cal16_ok | fmax_ok | fmax clock (GHz) | window_margin_ps | win_delay_ps | power_mw | CPU (s) | run folder |
 |---|---|---|---|---|---|---|---|---|---|---|---|
