@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -262,7 +263,7 @@ def earlier_section(earlier, note, row_lines):
         f"The earlier study ran the same testbenches on {note}. Its runs were made from "
         f"{provenance}. Both studies are schematic runs. The margins below are those of the Rows "
         "table, at the base wire load and at the larger one, and \"not measured\" marks a row "
-        "that the earlier study did not have.",
+        "that a study did not measure.",
         "",
         table(["row", "corner", "base load, earlier", "base load, now", "larger load, earlier",
                "larger load, now"], lines),
@@ -527,7 +528,7 @@ def main(argv=None):
         run.cpu = f"{figures['cpu_s']:.0f}" if "cpu_s" in figures else ""
     figure_lines = compare_figures(results, args.benches, args.corners)
     row_lines = compare_rows(rows, results, args.corners)
-    command = " ".join(["benches/wireload.py"] + list(sys.argv[1:] if argv is None else argv))
+    command = shlex.join(["benches/wireload.py"] + list(sys.argv[1:] if argv is None else argv))
     text = page(runs, figure_lines, row_lines, args.scale, command, earlier, args.earlier_note)
     print(text)
     if args.out:
