@@ -216,6 +216,13 @@ The fastest clocks are 7.9, 6.6 and 9.8 GHz at tt, ss and ff. They lie above the
 plus 10 %, which with junctions runs at 7.17, 5.58 and 8.88 GHz at fine code 0 and 0 C (7.89,
 6.14 and 9.77 GHz with the 10 %), read from the DCO testbench runs of the re-cut DCO. Note that
 the divider testbench runs tt at 25 C and ss at 105 C, while the DCO's fastest band is at 0 C.
+The fmax deck alone was therefore also run at 0 C, with the corner's clock and every ratio
+correct:
+
+| corner | clock (GHz) | vring (mV) | p4 highest level (mV) | fmax_ok | CPU (s) | run |
+|---|---|---|---|---|---|---|
+| tt 0 C | 7.9 | 630.0 | 617.5 | 1 | 179 | build/runs/div_fmax/tt_0C_7p9GHz |
+| ss 0 C | 6.6 | 597.8 | 589.6 | 1 | 192 | build/runs/div_fmax/ss_0C_6p6GHz |
 
 ### What the logic counts
 
