@@ -33,10 +33,11 @@ DITHER = 4
 REFERENCE = 250e6
 RATIO = 16
 
-# Codes of the ring at 4.0 GHz at tt (tdc and injection benches). The bench runs at tt only.
+# Codes of the ring at 4.0 GHz at tt (the injection bench tunes c 19, f 71 with junctions on every
+# device). The bench runs at tt only.
 CORNER = "tt"
-COARSE = 17
-FINE = 76
+COARSE = 19
+FINE = 71
 
 EDGE = 15e-12
 MAX_STEP = "2p"

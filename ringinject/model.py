@@ -87,9 +87,10 @@ TAP_STEP = "1p"
 # than the smaller cap.
 BOUNDARY_STEP = "1.6p"
 
-# One rising ladder (half span, step) about the fitted e*: the untrimmed boundary has sat 1.1 ps
-# below to 3.3 ps above e* over the corners, and half a step is inside the quarter LSB that the
-# trim and the loop bench's boundary check need.
+# One rising ladder (half span, step) about the fitted e*, and the same ladder stepped out by its
+# own span above and then below where it finds no boundary. With junctions on every device the
+# untrimmed boundary sits up to about 6 ps above e* (ss), and half a step is inside the quarter LSB
+# that the trim and the loop bench's boundary check need.
 BOUNDARY_LADDER = (3.5, 0.5)
 
 
@@ -438,16 +439,25 @@ def fit_tdc_boundary(ctx, fits, ndiv):
         plan = dict(natural=natural, period=idle_period, latency=latency,
                     windows=tdc.window_edges(natural, idle_period), cap=sub.extra["max_step"])
         try:
-            found, _ = tdc.boundary_at(sub, dut, codes, plan, fits["setpoint_ps"], "boundary",
-                                       ladders)
+            found = None
+            for shift in (0.0, 2 * BOUNDARY_LADDER[0], -2 * BOUNDARY_LADDER[0]):
+                if shift:
+                    spice.log(f"no boundary within {BOUNDARY_LADDER[0]} ps of "
+                              f"{fits['setpoint_ps']:.2f} ps, trying "
+                              f"{fits['setpoint_ps'] + shift:+.2f} ps")
+                suffix = "" if not shift else ("_up" if shift > 0 else "_down")
+                found, plan = tdc.boundary_at(sub, dut, codes, plan, fits["setpoint_ps"] + shift,
+                                              f"boundary{suffix}", ladders)
+                if found is not None:
+                    break
             break
         except tdc.StepCapChanged as error:
             spice.log(f"{error}, so the idle run and the ladders start again")
     else:
         raise spice.SimulationError("the step cap kept shrinking under the boundary ladders")
     if found is None:
-        raise spice.SimulationError(f"no set-point boundary within {BOUNDARY_LADDER[0]} ps of "
-                                    f"{fits['setpoint_ps']:.2f} ps")
+        raise spice.SimulationError(f"no set-point boundary within {3 * BOUNDARY_LADDER[0]} ps "
+                                    f"of {fits['setpoint_ps']:.2f} ps")
     boundary = found - (tdc.DITHER_SWEEP - tdc.DITHER_TOP / 2) * fits["dither_step_cell_ps"]
     spice.log(f"tdc boundary at c {coarse} f {codes[1]}, trim {tdc.TRIM_MID}: {found:.2f} ps at "
               f"dither {tdc.DITHER_SWEEP}, {boundary:.2f} ps over the dither")
