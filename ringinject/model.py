@@ -439,17 +439,20 @@ def fit_tdc_boundary(ctx, fits, ndiv):
         plan = dict(natural=natural, period=idle_period, latency=latency,
                     windows=tdc.window_edges(natural, idle_period), cap=sub.extra["max_step"])
         try:
-            found = None
-            for shift in (0.0, 2 * BOUNDARY_LADDER[0], -2 * BOUNDARY_LADDER[0]):
-                if shift:
-                    spice.log(f"no boundary within {BOUNDARY_LADDER[0]} ps of "
-                              f"{fits['setpoint_ps']:.2f} ps, trying "
-                              f"{fits['setpoint_ps'] + shift:+.2f} ps")
-                suffix = "" if not shift else ("_up" if shift > 0 else "_down")
-                found, plan = tdc.boundary_at(sub, dut, codes, plan, fits["setpoint_ps"] + shift,
-                                              f"boundary{suffix}", ladders)
+            found, plan = tdc.boundary_at(sub, dut, codes, plan, fits["setpoint_ps"], "boundary",
+                                          ladders)
+
+            # Run the ladder again on its own edges, because its first rungs can land up to
+            # 2.6 ps off a plan made on the settling ring, then step it out, above first.
+            for shift, name in ((0.0, "again"), (2 * BOUNDARY_LADDER[0], "up"),
+                                (-2 * BOUNDARY_LADDER[0], "down")):
                 if found is not None:
                     break
+                spice.log(f"no boundary within {BOUNDARY_LADDER[0]} ps of "
+                          f"{fits['setpoint_ps']:.2f} ps, trying "
+                          f"{fits['setpoint_ps'] + shift:+.2f} ps")
+                found, plan = tdc.boundary_at(sub, dut, codes, plan, fits["setpoint_ps"] + shift,
+                                              f"boundary_{name}", ladders)
             break
         except tdc.StepCapChanged as error:
             spice.log(f"{error}, so the idle run and the ladders start again")

@@ -1193,3 +1193,82 @@ one deck short of its end (the trim at N = 19), and tdc_setpoint had no figure t
 benches at once, some of them with pools of their own. The time-out is now 30 minutes, with that
 reason beside it in signoff/ringinject.toml; the bench is unchanged.
 
+
+## Junctions on every device
+
+### The junctions took the top band under its row
+
+With source and drain junctions on every FinFET (34.1 aF a fin at zero bias) and the DCO's sizes
+unchanged, fmax at ss, 105 C fell from 4.885 to 3.932 GHz and the calibration could no longer
+reach N = 16 to 19 at ss (run build/runs/jx_dco_ss of branch i14-junctions, schematic). The
+ring-node drains add about 1.5 fF a node, and at the top band the open coarse switches' drains
+load the node through the off capacitors. The re-cut grew the coarse capacitors 6.4 to 9.5 % and
+cut the fixed load from 93 + 93 to 49 + 49 fins. A cut of 3.6 fF with 6 % more capacitance (trials
+t1 to t3) left fmin at ff, 0 C between 3.16 and 3.20 GHz, too close to its row. As re-cut, fmax at
+ss, 105 C is 5.118 GHz, fmin at ff, 0 C 3.149 GHz, the least overlap 17.30 % and the normalised
+fine gain 0.937 to 1.041 (runs dco_final_ss, dco_settle_tt and dco_settle_ff of branch i14-dco).
+
+### The open switches' junctions make the ring drift after a band change
+
+band_drift went from 0.07 to 0.85 ps a reference cycle to 2.2 to 13.9 ps (same runs). Each open
+switch's drain junction sits on its plate, in series with the coarse capacitor, and its
+capacitance falls about 6 aF/V a fin while the released plate charges with the hold's 2 to 5 ns.
+Without those junctions the same change (band 58 to 5 at tt) drifts -0.16 ps against -6.60 ps
+(trial t4nj). Three attempts at ss, 105 C on the change 58 to 5 (-13.65 ps as built) did not meet
+0.1 ps, because an open plate swings about 0.3 V above vdd and any PMOS with a terminal on it
+clamps the top of the swing: a 1-fin precharge across each hold resistor for about 1 ns
+(-5.84 ps, ring 1.8 % slower), a hold to vdd alone with a precharge path (+16.15 ps, 3.1 %
+slower), and plates held at vdd/2 (+36.55 ps, 6.4 % slower) (runs build/runs/dco_trials/a1 to a3
+of branch i14-dco). The hold as built is kept, and band_drift stays pending. The logic waits 28 ns
+after a band change, and from 28 to 42 ns the drift is 0.006 ps at tt and 0.088 ps at ss, 105 C.
+
+### Benches read the ring before its plates had settled
+
+The same settling broke every bench that starts the ring from spice/dco.sp and measures within a
+few nanoseconds. The DCO bench's lock-range sweep did not start in lock at ss, 105 C and tt, 0 C
+(first lag -0.97 and -0.23 ps against a plan of 4.4 and 3.0 ps), so signoff counted no DCO row as
+measured there. The loop bench read its natural slip 4 to 6 ns into the free run, with a drift of
+-0.32 ps between its two spans, and quiet_slip missed at tt with -0.33 ps (run
+build/runs/jx_loop_tt). The TDC bench's ladder at N = 19 landed up to 2.8 ps off its plan and
+missed the boundary. The DCO bench now settles the ring for five hold time constants before the
+lock range and runs its fmin and fmax probes for 25 ns, the loop bench reads its natural slip from
+28 to 30 ns (drift 0.036 ps, quiet_slip 0.070 ps at tt, run build/runs/jx_loop2_tt), and the TDC
+ladder runs again on its own edges before it steps out.
+
+### multi_start no longer armed within its setup at ss
+
+With the junctions, the injection bench's multiphase setup run at ss gave no whole pulse on
+pulse3 with inj_en raised 25 ps before ref. multi_start's 1-fin arming NAND and input gate could
+not move the latch node in the 35 ps before ref. The old pulse generator failed the same deck, so
+the new pulse timing did not cause it. Both are now 2 fins, which leaves 5 to 10 ps of setup
+margin at ss. line1's load bank still had the DCO's sizes from before the re-cut and now matches
+the re-cut stage.
+
+## The dither DAC from copies of the tap unit
+
+### The dither ahead of the trim spanned 1.65 LSB
+
+Built from whole tap units on a 16-fin node and driving the trim directly, the dither spanned
+1.65 LSB at tt (trial v1_tt of branch i14-tdc). The trim's 2 + 2 fin inverter with its 100-fin
+gate load turns a slower input edge into about 2.4 times the delay shift. The cell now ends in a
+receiver and an output inverter of its own, so the trim sees the same edge at every code.
+
+### The span followed the band a third as much as the LSB
+
+With only the switched units on its node the span read 1.01 LSB at ss and 0.75 at ff (trials E).
+A tap's arrival at the flop grows faster than its load, because the flop's input responds to the
+tap's slope, while the dither on a fast node sees only the capacitance. 28 tap units held on the
+node give it a tap-like edge. The driver is 13 fins, 6.5 times a tap rather than 8, because a unit
+switched through source, drain and a pass gate counts about 0.8 of a tap unit (16 fins gave 0.66
+LSB at ff, trial K). The span is now 0.867, 0.936 and 0.826 LSB at tt, ss and ff, and 0.834 and
+0.902 at N = 13 and 19 (runs i14_tdc_tt, _ss and _ff, schematic).
+
+## The pulse timed by ring stages
+
+### The first planted pulse-width fault crashed the bench
+
+A fault that reversed the replicas' code bus made the pulse wide enough to stop the injection
+bench in its multiphase setup check, and signoff counts a crash as no catch. The planted fault now
+ties the replicas' code pins to vss (the top band). It moves pulse_width to 28.3 ps at tt and 22.6
+ps at ff. At ss it gives 38.2 ps, inside the row, because the ring's band there is already near
+band 0.
