@@ -422,3 +422,41 @@ comparison with the model depend on.
        cycles, and the frequency step judged on the integrator over 12 cycles. The idle
        multiphase line is replaced by its loads.
      - Loop bench: locked 1 at tt, ss and ff, 852 to 967 CPU s a corner (runs build/runs/rc_*).
+   * - LB-2, R3-2
+     - No FinFET carried junctions, and with them the DCO as sized fell to 3.93 GHz at ss, 105 °C.
+     - serious
+     - ASEJ, ADEJ, PSEJ and PDEJ written a fin from one geometry (7 nm fin, 27 nm source and
+       drain, 34.1 aF a fin at 0 V, ``doc/junctions.md``) on every own FinFET. The coarse
+       capacitors grew 6.4 to 9.5 % and the fixed load fell from 93 + 93 to 49 + 49 fins.
+     - ``tests/test_junctions.py``. DCO bench at tt, ss and ff, both temperatures: fmax 5.118 GHz
+       at ss, 105 °C, fmin 3.149 GHz at ff, 0 °C, overlap at least 17.30 %, normalised fine gain
+       0.937 to 1.041 (schematic, runs dco_final_ss, dco_settle_tt and dco_settle_ff of branch
+       i14-dco). ``band_drift`` rose to 2.2 to 13.9 ps and stays pending.
+   * - LB-3
+     - The dither DAC's units were not copies of the tap unit, so its span moved from 0.64 to
+       0.96 LSB over the corners, and a bit turned off remembered its code.
+     - moderate
+     - Whole tap units (1, 2 and 4) switched through source and drain, their bank copies behind
+       pass gates, on a node that holds 28 more units, with a receiver of its own.
+     - TDC bench rows ``dither_span`` (0.867, 0.936 and 0.826 LSB at tt, ss and ff) and
+       ``dither_span_n13``, ``dither_span_n19`` (0.834, 0.902 at tt), and its figure
+       ``dither_memory_ps`` (-0.002 to -0.005 ps) (schematic, runs i14_tdc_tt, _ss and _ff of
+       branch i14-tdc).
+   * - LB-4
+     - The pulse width came from a resistor into a gate, 34.42 ps at the ss_fast_rc crossing.
+     - moderate
+     - The pulse ends after two ring-stage replicas on the ring's coarse code, loaded as a ring
+       node, and a skewed inverter.
+     - Injection bench ``pulse_width`` 43.6, 44.4 and 43.0 ps at tt, ss and ff, with
+       ``pulse_width_n13`` 51.9 ps and ``pulse_width_n19`` 37.8 ps at tt; 42.5 to 45.4 ps at the
+       four crossings (schematic, runs pw_inj_* and pwcross_* of branch i14-pulse). Planted fault
+       ``pulse_width``.
+   * - LB-5
+     - The TDC bench left t[7:0] unloaded, the divider's fmax ran from a full-swing buffer, and
+       the natural-period deck drove injml only behind a condition.
+     - moderate
+     - t[7:0] drive the core's kit buffers and wire, the divider's fmax run is clocked from p4 of
+       the DCO's own headed stages at the top band plus 10 %, and the natural-period deck drives
+       every ctrl input of the core and fails when the two lists differ.
+     - TDC bench at tt, ss and ff. Divider bench at tt, ss and ff, clock 7.9, 6.6 and 9.8 GHz,
+       every row met (runs div_head_* of branch i14-loads). ``tests/test_loop_bench.py``.
