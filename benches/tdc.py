@@ -593,7 +593,7 @@ def memory_deck(ctx, dut, band, codes):
         dither = " ".join(f"u{bit}_{index}" for bit in range(2, -1, -1))
         taps = " ".join(f"t{i}_{index}" for i in range(7, -1, -1))
         lines += [
-            f"Xpulse{index} vdd_pulse vss ref inj_en pulse{index} start{index} pulse_gen",
+            f"Xpulse{index} vdd_pulse vss ref inj_en {coarse} pulse{index} start{index} pulse_gen",
             f"Xinject{index} vdd_load vss pulse{index} vdd_load inj_nmos",
             f"Xrelease{index} vdd_load vss vss start{index} release{index} retime_ff",
             f"Cw_pulse{index} pulse{index} vss {{cwire*cap_scale}}",
