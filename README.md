@@ -31,45 +31,47 @@ the logic is SystemVerilog, and the benches and measurements are Python.
 ## Results
 
 Figures come from the schematic (no analog block is drawn), the logic's routed layout, the loop
-model or the RTL, as the source column says, and from the sign-off run of `bash .ci/run` on a clean clone of commit a143c06 unless
-the run column names another (the DCO, injection, TDC, noise and outbuf rows still give the
-figures of their named runs or of the run of commit 85575de). Rows that are not met or not built yet are listed in
+model or the RTL, as the source column says, and from the runs that the run column names. Every
+own FinFET carries its source and drain junctions (doc/junctions.md) in the runs marked
+"schematic with junctions", which were made on the branches that added them (i14-junctions,
+i14-dco, i14-tdc and i14-pulse, all merged). Rows that are not met or not built yet are listed in
 `signoff/pending`, which CI prints. `make datasheet` gathers every row of a sign-off run into
 doc/datasheet.md.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| DCO range, worst corners, with the multiphase block's idle loads and the held plates | fmin 3.044 GHz (ff 0 °C), fmax 4.885 GHz (ss 105 °C) | 3.2 and 4.8 GHz | schematic | dco bench, the clean-clone sign-off run of commit e2a55bc |
-| least coarse-band overlap | 22.3 % (ss 0 °C) | at least 10 % | schematic | dco bench, the clean-clone sign-off run of commit e2a55bc |
-| fine gain after the gain trim, worst of N = 13 to 19 | 0.945 to 1.047 of nominal | 0.8 to 1.2 | schematic | dco bench, every corner and temperature |
-| injection lock range at N = 16, against the theory | 40.1 / 41.0 MHz (tt), 67.7 / 57.9 MHz (ss), 36.7 / 38.9 MHz (ff) | | schematic | dco bench, build/runs/multi_dco_* |
-| multiphase lock range at N = 16, against five times the theory | 90.1 / 204.9 MHz (tt), 73.0 / 289.4 MHz (ss), 85.4 / 194.6 MHz (ff), 1.1 to 2.3 times the single-node range | | schematic | dco bench, build/runs/multi_dco_* |
-| b at the set-point | 0.439 to 0.477 (N = 16), 0.496 (N = 13, tt), 0.436 (N = 19, tt) | 0.40 to 0.50 | schematic | injection bench, the clean-clone sign-off run of commit e2a55bc |
-| multiphase injection: b and A at e*, power added | b 0.741 to 0.789, A 9.2 to 11.0 ps, 0.015 mW (tt) | | schematic | injection bench, build/runs/multi_inj_* |
-| injection strength b across 3.5 ± 2.9 ps | 0.575 to 0.598, and 0.840 to 0.869 with multiphase injection (out of reach, pending) | at least 0.95 | schematic | injection bench, build/runs/multi_inj_* |
-| TDC set-point against -3.5 ps, at the trim code | -0.01 (tt, d = 31), +0.15 (ss, d = 26), +0.18 ps (ff, d = 35); -0.24 and +0.36 ps at N = 19 and 13 (tt) | ±1.5 ps | schematic | tdc bench, build/runs/trim6_tdc_tt, _ss and _ff |
-| TDC set-point untrimmed (d = 32), flop hysteresis | +0.46, +3.33, -1.08 ps; 0.10, 0.08, 0.12 ps | hysteresis under 0.5 ps | schematic | tdc bench, same runs |
-| TDC trim step and range (six bits) | 0.41 to 0.52 ps, 25.6 to 33.0 ps | | schematic | tdc bench, same runs |
-| dither span, N = 16 | 0.87 LSB (tt), 0.64 (ss), 0.96 (ff) | 7/8 LSB planned | schematic | tdc bench |
-| trimmed set-point under 15 mV mismatch, mean + 3 sigma | 0.40 ps on seeds 1 to 20, 0.33 ps on seeds 21 to 40, every seed in range (worst seed at d = 62 of 63) | ±1.5 ps | schematic | mismatch bench, tt, build/runs/trim6_mm_tt and trim6_mm_tt_b |
-| spur of the worst seed's A | -34.4 dBc (A = 4.72 ps) | at most -30 dBc | schematic | mismatch bench, tt, same run |
-| FTL bandwidth | 3.88 to 5.30 MHz | 3 to 6 MHz | model | model bench at N = 13, 16, 19 and tt, ss, ff, the clean-clone sign-off run of commit e2a55bc |
-| jitter-transfer peaking | 0.54 to 0.75 dB | at most 1.5 dB | model | same run |
-| cold start, worst of 8 ring phases | 2.74 to 2.89 us (2.89 at tt, N = 19) | at most 4 us | model | same run |
-| integrated jitter, 10 kHz to 100 MHz | 0.68 ps (estimate from ISF and .noise sensitivities; 0.84 ps rms deterministic wander quoted beside it) | at most 4.5 ps | schematic and loop equations | noise bench, tt |
+| DCO range, worst corners, with the multiphase block's idle loads and the held plates | fmin 3.149 GHz (ff 0 °C), fmax 5.118 GHz (ss 105 °C) | 3.2 and 4.8 GHz | schematic with junctions | dco bench, runs build/runs/dco_final_ss, dco_settle_tt and dco_settle_ff of branch i14-dco |
+| least coarse-band overlap | 17.30 % (ss 0 °C) | at least 10 % | schematic with junctions | same runs |
+| fine gain after the gain trim, worst of N = 13 to 19 | 0.937 to 1.041 of nominal | 0.8 to 1.2 | schematic with junctions | same runs, every corner and temperature |
+| injection lock range at N = 16, and its ratio to the theory | 41.4 MHz, 0.98 (tt 0 °C), 53.2 MHz, 0.85 (ss 105 °C), 37.3 MHz, 0.96 (ff 0 °C) | | schematic with junctions | same runs |
+| multiphase lock range at N = 16 | 72.7 MHz (tt 0 °C), 78.4 MHz (ss 105 °C), 71.2 MHz (ff 0 °C), 1.5 to 1.9 times the single-node range | | schematic with junctions | same runs |
+| b at the set-point | 0.466 (tt), 0.439 (ss), 0.473 (ff) at N = 16, 0.496 (N = 13, tt), 0.438 (N = 19, tt) | 0.40 to 0.50 | schematic with junctions | injection bench, runs build/runs/pw_inj_tt, _ss and _ff of branch i14-pulse |
+| injection pulse width, timed by ring-stage replicas | 43.6 (tt), 44.4 (ss), 43.0 ps (ff), 51.9 and 37.8 ps at N = 13 and 19 (tt), 42.5 to 45.4 ps at the four crossings | 35 to 55 ps | schematic with junctions | injection bench, same runs and build/runs/cross_injection_* |
+| multiphase injection: b at e* | 0.825 to 0.828 | | schematic with junctions | injection bench, same runs |
+| injection strength b across 3.5 ± 2.9 ps | 0.567 to 0.592 (out of reach, pending) | at least 0.95 | schematic with junctions | injection bench, same runs |
+| TDC set-point against -3.5 ps, at the trim code | -0.08 (tt, d = 28), +0.02 (ss, d = 20), +0.09 ps (ff, d = 33); +0.18 and +0.05 ps at N = 13 and 19 (tt) | ±1.5 ps | schematic with junctions | tdc bench, runs build/runs/i14_tdc_tt, _ss and _ff of branch i14-tdc |
+| TDC set-point untrimmed (d = 32), flop hysteresis | -1.84, +2.86, -3.86 ps; 0.14, 0.16, 0.14 ps | hysteresis under 0.5 ps | schematic with junctions | tdc bench, same runs |
+| TDC trim step and range (six bits) | 0.41 to 0.53 ps, 25.9 to 33.3 ps | | schematic with junctions | tdc bench, same runs |
+| dither span, and its memory of the last code | 0.867 (tt), 0.936 (ss), 0.826 LSB (ff) at N = 16, 0.834 and 0.902 at N = 13 and 19 (tt); memory -0.002 to -0.005 ps | 0.79 to 0.96 LSB | schematic with junctions | tdc bench, same runs |
+| trimmed set-point under 15 mV mismatch, mean + 3 sigma | 0.96 ps on seeds 1 to 20 (worst seed 1.23 ps), one seed at the trim's end (d = 0) | ±1.5 ps | schematic with junctions | mismatch bench, tt, build/runs/i14_mismatch_tt of branch i14-junctions |
+| spur of the worst seed's A | -33.2 dBc (A = 5.46 ps) | at most -30 dBc | schematic with junctions | same run |
+| FTL bandwidth | 3.14 to 3.95 (tt), 3.04 to 3.56 (ss), 3.52 to 4.77 MHz (ff) | 3 to 6 MHz | model | model bench at N = 13, 16, 19, runs build/runs/i14_model_tt of branch i14-tdc, i14_model_ss and i14_model_ff of branch i14-junctions |
+| jitter-transfer peaking | 0.44 to 0.65 dB | at most 1.5 dB | model | same runs |
+| cold start, worst of 8 ring phases | 2.76 to 2.91 us | at most 4 us | model | same runs |
+| integrated jitter, 10 kHz to 100 MHz | 0.67 ps (estimate from ISF and .noise sensitivities) | at most 4.5 ps | schematic with junctions and loop equations | noise bench, tt, build/runs/i14_noise_tt of branch i14-junctions |
 | logic bench | 0 failures, cal_fail flagged, 0 unknowns after reset; trim cases end +0.03, -0.07, -0.10 ps from target at tt, ss, ff; KI within -1.3 to +2.1 % of K N / (16 D) | | RTL | logic bench, commit d9299d6 |
-| loop locks (model settles, transistors hold lock) | 1 at tt, ss and ff | 1 | model and schematic | loop bench, the clean-clone sign-off run of commit e2a55bc (the same figures as runs build/runs/rc_tt, rc_ss and rc_ff of commit 3b973d2) |
-| mean TDC code over the quiet dither period (lock window 1 to 2) | 1.5 (tt), 1.0 (ss), 1.125 (ff) | | schematic | same runs |
-| reference spur, undisturbed dither period | -34.2 (tt), -36.2 (ss), -35.8 dBc (ff) | at most -30 dBc | schematic | same runs |
-| power locked at 4.0 GHz | 0.35 mW (tt) | at most 12 mW | schematic | same runs |
-| model against transistors, 12 ps phase step / six-code frequency step | 1.3 / 23.2 % (tt), 2.5 / 22.7 % (ss), 2.5 / 19.4 % (ff) (pending) | at most 20 % | model and schematic | same runs |
-| quiet period against the fits: slip / boundary | -0.01 / not printed (tt), -0.09 / +0.27 ps (ss), +0.07 / +0.63 ps (ff) (boundary pending) | 0.1 ps a cycle / 0.5 ps | model and schematic | same runs |
-| ring period drift 5 to 20 ns after a band change, worst band | 0.29 (tt), 0.85 (ss), 0.18 ps (ff) a reference cycle (pending) | at most 0.1 ps | schematic | dco bench, the clean-clone sign-off run of commit e2a55bc |
+| loop locks (model settles, transistors hold lock) | 1 at tt, ss and ff | 1 | model and schematic with junctions | loop bench, runs build/runs/i14_loop3_tt, i14_loop2_ss and i14_loop_ff of branch i14-junctions |
+| mean TDC code over the quiet dither period (lock window 1 to 2) | 1.75 (tt), 1.75 (ss), 1.125 (ff) | | schematic with junctions | same runs |
+| reference spur, undisturbed dither period | -34.3 (tt), -35.5 (ss), -36.0 dBc (ff) | at most -30 dBc | schematic with junctions | same runs |
+| power locked at 4.0 GHz | 0.45 mW (tt), 0.35 mW (ss), 0.60 mW (ff) | at most 12 mW | schematic with junctions | same runs |
+| model against transistors, 12 ps phase step / six-code frequency step | 2.7 / 19.1 % (tt), 1.7 / 2.6 % (ss), 0.8 / 22.4 % (ff) (pending) | at most 20 % | model and schematic with junctions | same runs |
+| quiet period against the fits: slip / boundary | +0.08 / -0.32 ps (tt), +0.02 / -2.17 ps (ss), -0.05 / -0.02 ps (ff) (boundary pending) | 0.1 ps a cycle / 0.5 ps | model and schematic with junctions | same runs |
+| ring period drift 5 to 20 ns after a band change, worst band | 6.74 (tt 0 °C), 13.94 (ss 0 °C), 2.32 ps (ff 0 °C) a reference cycle (pending) | at most 0.1 ps | schematic with junctions | dco bench, the runs of the first row |
 | logic through the stock OpenROAD flow, worst of slow and fast, 5 % derate | period 4.0 ns, setup slack +0.187 ns (slow), hold slack +0.021 ns (fast), 0 routing violations | 4.0 ns, at least 0, at least 0, 0 | layout | flow bench, commit 6244c66, run build/runs/flow_fllnear (doc/flow.md) |
 | logic size and power | 14798 cells, 1638 um², 1.42 mW (fast corner) | | layout | same |
-| analog core area, estimate before layout | 541 um², of which the multiphase block 308 um² and the DCO 169 um² | | schematic | `python -m ringinject.area` on commit a9b7e97 (the datasheet's Area section) |
-| output edge, far end of the stub | 6.9 to 16.5 ps | at most 25 ps | schematic | outbuf bench |
-| output duty-cycle error, far end | 0.01 to 0.11 % | at most 3 % | schematic | outbuf bench |
+| analog core area, estimate before layout | 23,904 um², of which the multiphase block 16,995 um², the DCO 4,240 um² and pulse_gen 2,544 um²; the coarse banks' hold resistors (974 MOhm in all, drawn as poly at 500 ohm a square in the estimate) and capacitors take most of it | | schematic | `python -m ringinject.area` on the merged tree of branch i14-junctions |
+| output edge, far end of the stub | 11.1 ps (tt); 6.9 to 16.5 ps before the junctions | at most 25 ps | schematic with junctions | outbuf bench, build/runs/i14_outbuf_tt of branch i14-junctions |
+| output duty-cycle error, far end | 0.03 % (tt); 0.01 to 0.11 % before the junctions | at most 3 % | schematic with junctions | same run |
 
 The 1.7 ps offset that the ss runs showed before came from the coarse bank's floating plates, whose
 charge kept the ring slowing down after the bench took its lock code (design review LB-1). With the
