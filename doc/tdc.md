@@ -124,7 +124,7 @@ Together, the junctions and the new dither moved the untrimmed set-point up by 1
 
 ## Mismatch
 
-benches/mismatch.py gives every FinFET of the TDC, of pulse_gen and inj_nmos, and of the ring stage from p5 to p1 its own threshold offset. The offset is the BSIM-CMG instance parameter delvtrand, drawn from a normal distribution of 15 mV sigma and set by an ngspice `alter` before each run. The sigma is the same for every device whatever its fin count, which is pessimistic for wide devices such as the 30-fin loads of tdc_stop. The draws come from numpy's `default_rng` with the fixed seeds 1 to 20, one draw a device in the sorted order of the device names. The bench runs at tt only, with the ring codes of 4.0 GHz there (c = 17, f = 76). Run it as follows.
+benches/mismatch.py gives every FinFET of the TDC, of pulse_gen and inj_nmos, and of the ring stage from p5 to p1 its own threshold offset. The offset is the BSIM-CMG instance parameter delvtrand, drawn from a normal distribution of 15 mV sigma and set by an ngspice `alter` before each run. The sigma is the same for every device whatever its fin count, which is pessimistic for wide devices such as the 30-fin loads of tdc_stop. The draws come from numpy's `default_rng` with the fixed seeds 1 to 20, one draw a device in the sorted order of the device names. The bench runs at tt only, with the ring codes of 4.0 GHz there (c = 19, f = 71). Run it as follows.
 
 ```
 .venv/bin/python benches/mismatch.py --corner tt --run-dir build/runs/mm7_tt
@@ -149,6 +149,21 @@ The trim step of each seed is the shift of the tap1 edge from d = 0 to d = 63, o
 The row setpoint_mismatch reads setpoint_trimmed_3sigma_ps against ±1.5 ps, as the set-point budget is stated at 3 sigma, and spur_mismatch reads spur_worst_dbc against -30 dBc. Within the trim's range the residual is a rounding of at most half a step plus half the 0.5 ps bracket, which is bounded and not normal, so setpoint_trimmed_worst_ps is printed beside the 3-sigma figure.
 
 ### Results
+
+With junctions on every device, the dither built from tap units and the pulse timed by ring stages, seeds 1 to 20 give the figures below (run build/runs/i14_mismatch_tt of branch i14-junctions, schematic with junctions, ring at c = 19, f = 71, 4.0 GHz).
+
+| figure | seeds 1 to 20 | before the junctions |
+|---|---|---|
+| setpoint_nominal_ps | +2.91 | -3.30 |
+| setpoint_3sigma_ps | 13.3 | 13.6 |
+| setpoint_trimmed_worst_ps | 1.23 | 0.20 |
+| setpoint_trimmed_3sigma_ps | 0.96 | 0.40 |
+| trim_out_of_range | 1 (seed 6) | 0 |
+| spur_worst_dbc | -33.2 | -34.4 |
+
+Both rows are met, but the nominal boundary on this deck moved 6.2 ps up, so the trim codes run from 0 to 37 and seed 6 (untrimmed at +12.25 ps) stops at d = 0, 1.23 ps from e*. On the TDC bench the untrimmed boundary moved the other way at tt (from +0.46 to -1.84 ps), and the cause of the difference between the two decks has not been found. The stop copy's trim code, which sets where the untrimmed boundary sits, was not re-centred.
+
+### Results before the junctions
 
 The figures below come from the schematic netlists at tt, with the six-bit trim and its stop copy held at d = 41. Seeds 1 to 20 are CI's set (run build/runs/trim6_mm_tt, through signoff sim, 482 s of CPU), and seeds 21 to 40 were run from the script with `--seed-list` (build/runs/trim6_mm_tt_b, 387 s). The five-bit column is the trim before the sixth bit (seeds 1 to 20 in build/runs/mm7_final, seeds 21 to 40 in a clone's run mm2_old_b).
 
