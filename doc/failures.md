@@ -1272,3 +1272,22 @@ bench in its multiphase setup check, and signoff counts a crash as no catch. The
 ties the replicas' code pins to vss (the top band). It moves pulse_width to 28.3 ps at tt and 22.6
 ps at ff. At ss it gives 38.2 ps, inside the row, because the ring's band there is already near
 band 0.
+
+## Merging the three blocks
+
+### The loop's set-point ladder missed the moved boundary
+
+On the merged tree the loop bench stopped at tt and ss before its run in lock: "no set-point
+boundary within 3.5 ps" of e* (runs build/runs/i14_loop_tt and i14_loop_ss). With the junctions
+and the new dither the untrimmed boundary sits up to about 7 ps above e* (4.21 ps against -3.21 ps
+at ss), and the first ladder's rungs landed 2.6 to 3.9 ps off their plan on the settling ring.
+The fit now runs the ladder again on its own edges and then steps it out by its own span, above
+first, as the TDC bench does at the other bands. The loop bench then locked at tt and ss (runs
+i14_loop3_tt and i14_loop2_ss).
+
+### The TDC bench's memory deck lost the pulse generator's code
+
+The dither's memory deck was written on the TDC branch while pulse_gen gained its coarse-code
+ports on another, so on the merged tree its pulse_gen lines had too few ports and ngspice stopped
+on the deck. The four TDC crossings failed this way (make crossings, runs build/runs/cross_tdc_*).
+The deck now passes the coarse code as the bench's other decks do.
