@@ -402,6 +402,19 @@ def dac_cases(corner):
     return cases
 
 
+def dac_copy(index, coarse, trim, dither, taps):
+    """One pulse_gen and TDC copy started by ref, with the injector gate and release flop as loads"""
+    return [
+        f"Xpulse{index} vdd_pulse vss ref inj_en {coarse} pulse{index} start{index} pulse_gen",
+        f"Xinject{index} vdd_load vss pulse{index} vdd_load inj_nmos",
+        f"Xrelease{index} vdd_load vss vss start{index} release{index} retime_ff",
+        f"Cw_pulse{index} pulse{index} vss {{cwire*cap_scale}}",
+        f"Cw_start{index} start{index} vss {{cwire*cap_scale}}",
+        f"Xdac{index} vdd_tdc vss start{index} vss vss {coarse} {trim} {dither} {taps} tdc",
+        tap_loads(taps.split()),
+    ]
+
+
 def dac_deck(ctx, dut, cases, bands):
     """One pulse_gen and TDC a case, every one started by the same reference edge"""
     vdd = ctx.vdd
@@ -443,16 +456,7 @@ def dac_deck(ctx, dut, cases, bands):
         trim_nets = " ".join(f"d{bit}_{index}" for bit in range(TRIM_BITS - 1, -1, -1))
         dither_nets = " ".join(f"u{bit}_{index}" for bit in range(2, -1, -1))
         taps = " ".join(f"t{i}_{index}" for i in range(7, -1, -1))
-        lines += [
-            f"Xpulse{index} vdd_pulse vss ref inj_en {coarse} pulse{index} start{index} pulse_gen",
-            f"Xinject{index} vdd_load vss pulse{index} vdd_load inj_nmos",
-            f"Xrelease{index} vdd_load vss vss start{index} release{index} retime_ff",
-            f"Cw_pulse{index} pulse{index} vss {{cwire*cap_scale}}",
-            f"Cw_start{index} start{index} vss {{cwire*cap_scale}}",
-            f"Xdac{index} vdd_tdc vss start{index} vss vss {coarse} {trim_nets} {dither_nets} "
-            f"{taps} tdc",
-            tap_loads(taps.split()),
-        ]
+        lines += dac_copy(index, coarse, trim_nets, dither_nets, taps)
         vectors += [f"v(start{index})"] + [f"v(xdac{index}.xflop{k}.x)" for k in range(8)]
     lines += [
         ".options reltol=1e-4",
@@ -592,15 +596,7 @@ def memory_deck(ctx, dut, band, codes):
         trim = " ".join(f"d{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
         dither = " ".join(f"u{bit}_{index}" for bit in range(2, -1, -1))
         taps = " ".join(f"t{i}_{index}" for i in range(7, -1, -1))
-        lines += [
-            f"Xpulse{index} vdd_pulse vss ref inj_en {coarse} pulse{index} start{index} pulse_gen",
-            f"Xinject{index} vdd_load vss pulse{index} vdd_load inj_nmos",
-            f"Xrelease{index} vdd_load vss vss start{index} release{index} retime_ff",
-            f"Cw_pulse{index} pulse{index} vss {{cwire*cap_scale}}",
-            f"Cw_start{index} start{index} vss {{cwire*cap_scale}}",
-            f"Xdac{index} vdd_tdc vss start{index} vss vss {coarse} {trim} {dither} {taps} tdc",
-            tap_loads(taps.split()),
-        ]
+        lines += dac_copy(index, coarse, trim, dither, taps)
         vectors += [f"v(start{index})", f"v(u0_{index})"]
         vectors += [f"v(xdac{index}.xflop{k}.x)" for k in range(8)]
     stop = rises[-1] + MEMORY_PERIOD / 2
