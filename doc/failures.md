@@ -1291,3 +1291,12 @@ The dither's memory deck was written on the TDC branch while pulse_gen gained it
 ports on another, so on the merged tree its pulse_gen lines had too few ports and ngspice stopped
 on the deck. The four TDC crossings failed this way (make crossings, runs build/runs/cross_tdc_*).
 The deck now passes the coarse code as the bench's other decks do.
+
+### The multiphase lock-range sweep started outside lock at ss
+
+On the merged tree the DCO bench stopped at ss, 105 C with "the slow sweep did not start in lock"
+in its multiphase sweep (run build/runs/i14_dco_ss). The scan for the largest multiphase advance
+read 121.4 ps at e = 74.3 ps, next to -102.7 ps at 84.3 ps, where the re-timed later pulses
+(about 4.4 ps early) move the ring by about half a period. The sweep starts at 0.6 of that
+advance, 72.9 ps, which is outside the lock range. A sweep that does not start held now runs
+again from half its first lag, with the same end.
