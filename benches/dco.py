@@ -804,23 +804,23 @@ def lock_range(ctx, coarse, fine, hold_tau):
     best, valid = injection.largest_advance(bench, [], aims=aims, refine=1)
     dtau = best[1]
     spice.log(f"multiphase: largest advance {dtau * 1e12:.2f} ps at e {best[0] * 1e12:.1f} ps")
-    # Where the scan's largest advance comes from a pulse that moved the ring by about half a
-    # period (121 ps at ss 105 C), the sweep's first lag lies outside the lock range, so a sweep
-    # that did not start held runs again from half its first lag, with the same end.
     start, end, cycles = MULTI_SLOW_SWEEP
-    for attempt, first in enumerate((start, start / 2)):
-        aim = aim_for_lag(valid, first * dtau)
-        spice.log(f"multiphase slow sweep: lag {first * dtau * 1e12:.1f} to {end * dtau * 1e12:.1f} "
-                  f"ps over {cycles} cycles, first pulse at e {aim * 1e12:.1f} ps")
-        name = "sweep_slow" if attempt == 0 else "sweep_slow_again"
-        lag, advance, held = sweep_run(bench, name, natural, period, (first * dtau, end * dtau),
-                                       cycles, aim, step)
-        if held[0]:
-            break
-        spice.log("the multiphase slow sweep did not start in lock")
-    slow = sweep_edge(lag, advance, held, "slow")
-    spice.log(f"multiphase: held from a lag of {edges['fast'] * 1e12:.2f} ps to {slow * 1e12:.2f} ps a cycle")
+    aim = aim_for_lag(valid, start * dtau)
+    spice.log(f"multiphase slow sweep: lag {start * dtau * 1e12:.1f} to {end * dtau * 1e12:.1f} ps "
+              f"over {cycles} cycles, first pulse at e {aim * 1e12:.1f} ps")
+    lag, advance, held = sweep_run(bench, "sweep_slow", natural, period, (start * dtau, end * dtau), cycles,
+                                   aim, step)
     bench.mode, bench.tag = 0, ""
+
+    # Where the scan's largest advance comes from pulses that move the ring by about half a period
+    # (121 ps at ss 105 C), the sweep starts outside the lock range. The multiphase figures, which
+    # no row reads, are then left out with the reason in the log, and the default mode's stand.
+    try:
+        slow = sweep_edge(lag, advance, held, "slow")
+    except spice.SimulationError as error:
+        spice.log(f"multiphase lock range not measured: {error} (largest advance {dtau * 1e12:.2f} ps)")
+        return
+    spice.log(f"multiphase: held from a lag of {edges['fast'] * 1e12:.2f} ps to {slow * 1e12:.2f} ps a cycle")
 
     multi = free_running_span(edges["fast"], slow, LOCK_NDIV)
     spice.figure("dtau_multi_ps", dtau * 1e12)

@@ -1298,5 +1298,8 @@ On the merged tree the DCO bench stopped at ss, 105 C with "the slow sweep did n
 in its multiphase sweep (run build/runs/i14_dco_ss). The scan for the largest multiphase advance
 read 121.4 ps at e = 74.3 ps, next to -102.7 ps at 84.3 ps, where the re-timed later pulses
 (about 4.4 ps early) move the ring by about half a period. The sweep starts at 0.6 of that
-advance, 72.9 ps, which is outside the lock range. A sweep that does not start held now runs
-again from half its first lag, with the same end.
+advance, 72.9 ps, which is outside the lock range. A second sweep from half that lag aimed its
+first pulse at the same e, the lowest point of the scan, and failed the same way (run
+build/runs/lockonly/ss105). No row reads the multiphase lock range, so the bench now leaves its
+multiphase figures out with the reason in its log, and the default mode's figures stand. The
+multiphase scan is not mended and stays on the pending list.
