@@ -100,13 +100,13 @@ CPU seconds, so the full run is a make target and CI runs the two shorter runs.
 
 No analog block is drawn, so `make wireload` stands in for the layout: it runs the injection and
 TDC benches again with every estimated wire load doubled (cwire 0.3 fF) at tt, ss and ff and
-writes doc/wireload.md, with every figure and the margin of every row before and after (schematic;
-injection runs from commit cc452aa, whose injector is unchanged since, and TDC runs from commit
-ec9f2bc). No row is lost. The smallest margins left are the pulse width at ss (53.6 ps against
-55 ps, 7.0 ps of margin before) and b at the set-point at N = 19, tt (0.424 against 0.40). The
-trimmed TDC set-point stays within 0.13 ps of e*, and its trim code moves by up to 6 steps at ss.
-With the earlier TDC flop the doubled wire load made flops 0 and 1 read 1 at every e at tt and ff
-(doc/failures.md).
+writes doc/wireload.md, with every figure and the margin of every row before and after. The page
+now holds a run with junctions on every device, made on branch i14-loads before the new dither
+and pulse generator were merged, in which 5 of the 12 runs failed (the TDC at tt on the settling
+ring, the injection bench's multiphase setup at tt and ss); those faults were mended on the other
+branches, and the study has not been run again on the merged circuits (signoff/pending,
+wireload_merged). Before the junctions no row was lost, and the smallest margins were the pulse
+width at ss (53.6 ps against 55 ps) and b at the set-point at N = 19, tt (0.424 against 0.40).
 
 ## Getting started
 
