@@ -727,26 +727,6 @@ def settle_time(hold_tau):
     return SETTLE_TAUS * hold_tau
 
 
-def settle_ring(bench, duration):
-    """Run the ring on from the bench's state for duration and keep its final node voltages
-
-    inj_en is high with ref low, as in every injection run, so no input moves at a restart.
-    """
-    if bench.state is None:
-        raise spice.SimulationError("no ring state to settle from")
-    lines = bench.head("* dco bench, settling the plates")
-    lines += bench.ring()
-    lines += bench.injection("0", f"{bench.vdd}")
-    data = bench.simulate(lines, "settle_plates", duration, [], start=duration - 6 * bench.target,
-                          step=injection.FREE_STEP)
-    falls = bench.crossings(data, "p1", "fall")
-    if falls.size < 4:
-        raise spice.SimulationError("the ring stopped while its plates settled")
-    bench.state = bench.final_state(data)
-    spice.log(f"settled for {duration * 1e9:.1f} ns at c {bench.coarse} f {bench.fine}, "
-              f"{1e-9 / np.median(np.diff(falls)):.4f} GHz")
-
-
 def lock_range(ctx, coarse, fine, hold_tau):
     """Dtau1 from one pulse, then the lock range from two sweeps of the reference at N = 16"""
     bench = injection.Bench(ctx)
@@ -755,7 +735,7 @@ def lock_range(ctx, coarse, fine, hold_tau):
 
     # run the ring until its plates have settled
     bench.free_run("free", keep_state=True)
-    settle_ring(bench, settle_time(hold_tau) - injection.FREE_RUN)
+    bench.settle(settle_time(hold_tau) - injection.FREE_RUN, "settle_plates")
     bench.enable_run()
     bench.schedule_run()
 

@@ -299,18 +299,18 @@ class Bench:
         self.state = None
         self.line_state = None
 
-    def settle(self):
-        """Free run from the fine tuning run's end whose final node voltages start every later run
+    def settle(self, duration=SETTLE_TIME, stem="settle"):
+        """Free run from the bench's state whose final node voltages start every later run
 
         inj_en is held high with ref low, as in every injection run, so no input moves at a restart.
         """
         if self.state is None:
-            raise spice.SimulationError("no tuning state to settle from")
+            raise spice.SimulationError("no ring state to settle from")
         lines = self.head("* injection bench, settling")
         lines += self.ring()
         lines += self.injection("0", f"{self.vdd}")
-        start = SETTLE_TIME - 6 * self.target
-        data = self.simulate(lines, "settle", SETTLE_TIME, [], start=start, step=FREE_STEP)
+        start = duration - 6 * self.target
+        data = self.simulate(lines, stem, duration, [], start=start, step=FREE_STEP)
         falls = self.crossings(data, "p1", "fall")
         if falls.size < 4:
             raise spice.SimulationError("the ring stopped while settling")

@@ -415,6 +415,18 @@ def dac_copy(index, coarse, trim, dither, taps):
     ]
 
 
+def deck_text(lines, stop, raw, vectors):
+    """A DAC deck's text, with its transient to stop written to raw"""
+    return "\n".join(lines + [
+        ".options reltol=1e-4",
+        ".control",
+        f"tran 0.1p {stop:.4e} 0 {DAC_MAX_STEP} uic",
+        f"write {raw} {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 def dac_deck(ctx, dut, cases, bands):
     """One pulse_gen and TDC a case, every one started by the same reference edge"""
     vdd = ctx.vdd
@@ -458,15 +470,7 @@ def dac_deck(ctx, dut, cases, bands):
         taps = " ".join(f"t{i}_{index}" for i in range(7, -1, -1))
         lines += dac_copy(index, coarse, trim_nets, dither_nets, taps)
         vectors += [f"v(start{index})"] + [f"v(xdac{index}.xflop{k}.x)" for k in range(8)]
-    lines += [
-        ".options reltol=1e-4",
-        ".control",
-        f"tran 0.1p {DAC_LENGTH:.4e} 0 {DAC_MAX_STEP} uic",
-        f"write dac.raw {' '.join(vectors)}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return deck_text(lines, DAC_LENGTH, "dac.raw", vectors)
 
 
 def arrivals(time, start, stages, level, after):
@@ -599,16 +603,7 @@ def memory_deck(ctx, dut, band, codes):
         lines += dac_copy(index, coarse, trim, dither, taps)
         vectors += [f"v(start{index})", f"v(u0_{index})"]
         vectors += [f"v(xdac{index}.xflop{k}.x)" for k in range(8)]
-    stop = rises[-1] + MEMORY_PERIOD / 2
-    lines += [
-        ".options reltol=1e-4",
-        ".control",
-        f"tran 0.1p {stop:.4e} 0 {DAC_MAX_STEP} uic",
-        f"write memory.raw {' '.join(vectors)}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return deck_text(lines, rises[-1] + MEMORY_PERIOD / 2, "memory.raw", vectors)
 
 
 def pulse_delays(time, start, stages, level, count):
