@@ -460,3 +460,9 @@ comparison with the model depend on.
        every ctrl input of the core and fails when the two lists differ.
      - TDC bench at tt, ss and ff. Divider bench at tt, ss and ff, clock 7.9, 6.6 and 9.8 GHz,
        every row met (runs div_head_* of branch i14-loads). ``tests/test_loop_bench.py``.
+   * - JT-1
+     - The documented peaking is the injected edge's at the trimmed set-point; later edges in a
+       cycle, and b before the trim, peak higher.
+     - minor
+     - The README and the loop model page say so.
+     - No run: documents only.

@@ -56,7 +56,7 @@ doc/datasheet.md.
 | trimmed set-point under 15 mV mismatch, mean + 3 sigma | 0.96 ps on seeds 1 to 20 (worst seed 1.23 ps), one seed at the trim's end (d = 0) | ±1.5 ps | schematic with junctions | mismatch bench, tt, build/runs/i14_mismatch_tt of branch i14-junctions |
 | spur of the worst seed's A | -33.2 dBc (A = 5.46 ps) | at most -30 dBc | schematic with junctions | same run |
 | FTL bandwidth | 3.14 to 3.95 (tt), 3.04 to 3.56 (ss), 3.52 to 4.77 MHz (ff) | 3 to 6 MHz | model | model bench at N = 13, 16, 19, runs build/runs/i14_model_tt of branch i14-tdc, i14_model_ss and i14_model_ff of branch i14-junctions |
-| jitter-transfer peaking | 0.44 to 0.65 dB | at most 1.5 dB | model | same runs |
+| jitter-transfer peaking of the edge after each pulse, at the trimmed set-point (edges later in the reference cycle peak higher) | 0.44 to 0.65 dB | at most 1.5 dB | model | same runs |
 | cold start, worst of 8 ring phases | 2.76 to 2.91 us | at most 4 us | model | same runs |
 | integrated jitter, 10 kHz to 100 MHz | 0.67 ps (estimate from ISF and .noise sensitivities) | at most 4.5 ps | schematic with junctions and loop equations | noise bench, tt, build/runs/i14_noise_tt of branch i14-junctions |
 | logic bench | 0 failures, cal_fail flagged, 0 unknowns after reset; trim cases end +0.03, -0.07, -0.10 ps from target at tt, ss, ff; KI within -1.3 to +2.1 % of K N / (16 D) | | RTL | logic bench, commit d9299d6 |

@@ -44,7 +44,7 @@ page and are not fitted.
 | figure | definition |
 |---|---|
 | ftl_bw_mhz | The loop first locks from a cold start, so KI comes from the sequencer's GAIN state. A run started in lock from those codes then moves the reference by six tones (1.46 to 7.81 MHz, Schroeder phases), each asking for a slip of LSB/16 a cycle, over 1024 cycles. Over that window the TDC's mean reading is fitted against e, and its slope is the TDC's gain as the FTL sees it (printed as `tdc_lsb_in_loop_ps`). The figure is the -3 dB point of the loop equations at g = KI x (ps of e a fine code) / LSB, with b from the injection fit. |
-| jtf_peaking_db | largest jitter transfer of the same loop equations from 0.1 to 100 MHz |
+| jtf_peaking_db | largest transfer from the reference to the ring's edge after each pulse, r + (1 - b) e, of the same loop equations from 0.1 to 100 MHz, with b at the trimmed set-point |
 | cold_lock_us | worst time from the start of calibration to lock over 8 ring start phases |
 
 The bench also prints what the tones themselves give: `tone_loop_gain` and `ftl_bw_tones_mhz`
