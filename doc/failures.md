@@ -1303,3 +1303,18 @@ first pulse at the same e, the lowest point of the scan, and failed the same way
 build/runs/lockonly/ss105). No row reads the multiphase lock range, so the bench now leaves its
 multiphase figures out with the reason in its log, and the default mode's figures stand. The
 multiphase scan is not mended and stays on the pending list.
+
+## CI runs
+
+### The flow and mismatch benches timed out in the clean-clone run of 400e544
+
+In the clean-clone run of commit 400e544 (8 cores, empty HOME), the flow bench went past its
+3000 s limit in detailed routing, and the mismatch bench had not finished after its 15 minutes.
+Neither printed a value, so logic_period, logic_setup, logic_hold, logic_routing,
+setpoint_mismatch and spur_mismatch were left without one, and the planted fault flow_gray_bound
+had nothing to catch. The run took 139.6 minutes and 626.6 CPU minutes. The clean-clone run of
+ee2d44f had taken 429 CPU minutes, and each bench now took 1.6 to 2.7 times its CPU seconds of
+that run. That commit changed only documents. Run alone on an idle machine, the outbuf bench at tt
+took 63 CPU s, and 104 CPU s about 30 minutes later. The cause is the machine's speed, which
+drifted during the run. No fix was made: the benches and their time-outs are unchanged, and CI
+was run again.
