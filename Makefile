@@ -9,7 +9,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: setup netlists rtl loop loop-multi dco-bench bench logic flow model noise dco-sweep wireload crossings test datasheet clean
+.PHONY: setup netlists rtl loop loop-multi multiphase dco-bench bench logic flow model noise dco-sweep wireload crossings test datasheet clean
 
 # Run one bench through signoff sim, which prints the figures and the rows and exits 1 when a row
 # is unmet or not measured yet. The target fails only when a run of the bench did not finish
@@ -47,6 +47,12 @@ build/rtl/loop_harness.vvp: $(RTL) benches/loop_harness.sv
 # the full settling run on transistors; CI's loop bench runs the model and a short transistor run
 loop: setup
 	$(call sim_bench,loop,--at full=1)
+
+# the injection and DCO benches with their multiphase runs, which CI leaves out
+multiphase: setup
+	@mkdir -p build/runs
+	$(PYTHON) benches/injection.py --multi --corner $(CORNER) --run-dir build/runs/injection_multi_$(CORNER)
+	$(PYTHON) benches/dco.py --multi --corner $(CORNER) --run-dir build/runs/dco_multi_$(CORNER)
 
 # CI's run in lock on transistors at tt with multiphase injection, outside CI
 loop-multi: setup

@@ -80,7 +80,10 @@ DRIFT_CHANGES = ((6, 5), (58, 5), (31, 32), (32, 31))
 DRIFT_TIMES = (5e-9, 20e-9)
 DRIFT_WIDTH = 2e-9
 DRIFT_LEAD = 3e-9
-DRIFT_STEP = 1e-12
+# A 2 ps cap gives each change's drift within 0.007 ps of a 1 ps cap at tt 0 C, at under half
+# the CPU time (runs build/runs/drift_step_tt0_2p against the clean-clone run of 400e544);
+# a 4 ps cap moved the 32 to 31 change by 0.057 ps
+DRIFT_STEP = 2e-12
 DRIFT_EDGE = 10e-12
 
 # The two probes that give fmax and fmin run for five of the longest hold time constants that the
@@ -727,7 +730,7 @@ def settle_time(hold_tau):
     return SETTLE_TAUS * hold_tau
 
 
-def lock_range(ctx, coarse, fine, hold_tau):
+def lock_range(ctx, coarse, fine, hold_tau, multi=False):
     """Dtau1 from one pulse, then the lock range from two sweeps of the reference at N = 16"""
     bench = injection.Bench(ctx)
     bench.coarse, bench.fine = coarse, fine
@@ -777,6 +780,10 @@ def lock_range(ctx, coarse, fine, hold_tau):
     spice.figure("lock_range_theory_mhz", theory / 1e6)
     spice.figure("lock_range_ratio", measured / theory)
 
+    # No row reads the multiphase range, so only make multiphase asks for it.
+    if not multi:
+        return
+
     # The fast edge lies at the first lag below zero in both modes, because every injector pulls
     # down, so multiphase injection runs the largest advance and the slow sweep alone.
     bench.mode, bench.tag = 1, "multi_"
@@ -814,6 +821,7 @@ def main():
     parser = argparse.ArgumentParser(add_help=False)
     parser.add_argument("--plot", action="store_true")
     parser.add_argument("--all-bands", action="store_true")
+    parser.add_argument("--multi", action="store_true")
     options, _ = parser.parse_known_args()
     ctx = spice.context(sys.argv[1:], cells=CELLS, kit_cells=KIT_CELLS, name="dco")
 
@@ -911,7 +919,7 @@ def main():
     hold_tau = band_drift(ctx, kit)
 
     if runs_lock_range(ctx):
-        lock_range(ctx, band, fine_target, hold_tau)
+        lock_range(ctx, band, fine_target, hold_tau, options.multi)
     else:
         spice.log(f"the lock range runs at one temperature a corner, not at {ctx.temp:g} C")
     spice.finish(ctx)

@@ -16,8 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 CORNERS = ("slow", "fast")
 POWER_CORNER = "fast"
-CORES = 2
-FLOW_TIMEOUT_S = 3000
+# The router takes every core it is given: with two it was still on its third pass after
+# 2100 s in the clean-clone run of 400e544, and with eight it took 5 minutes a pass here
+CORES = 8
+FLOW_TIMEOUT_S = 3300
 TIMING_TIMEOUT_S = 600
 PHYSICAL_ONLY = ("FILLER", "DECAP", "TAPCELL")
 SETTINGS = ("SLOW_LIB_FILES", "FAST_LIB_FILES", "RCX_RULES", "LOG_DIR", "REPORTS_DIR",

@@ -1,5 +1,6 @@
 """Injection bench"""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -638,7 +639,10 @@ def secant_strength(bench):
 
 
 def main():
-    ctx = spice.context(sys.argv[1:], cells=CELLS, kit_cells=KIT_CELLS, name="injection")
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--multi", action="store_true")
+    options, rest = parser.parse_known_args(sys.argv[1:])
+    ctx = spice.context(rest, cells=CELLS, kit_cells=KIT_CELLS, name="injection")
 
     # Resolve the paths because ngspice runs inside the run folder.
     ctx.run_dir, ctx.header, ctx.netlist = (path.resolve() for path in (ctx.run_dir, ctx.header, ctx.netlist))
@@ -672,20 +676,22 @@ def main():
     spice.figure("pulse_copy_offset_ps", centre[2]["copy"] * 1e12)
     spice.figure("pulse_gen_power_mw", power * 1e3)
 
-    # repeat the set-point fit and the secant with a pulse on every ring node
-    bench.mode, bench.tag = 1, "multi_"
-    multi_power = bench.enable_run()
-    setpoint, advance, window = setpoint_strength(bench)
-    centre = min(window, key=lambda run: abs(run[0] - SETPOINT_PS * 1e-12))
-    strength, _ = secant_strength(bench)
-    spice.figure("b_setpoint_multi", setpoint)
-    spice.figure("a_setpoint_multi_ps", advance * 1e12)
-    spice.figure("injection_strength_multi", strength)
-    spice.figure("multi_offset_ps", worst_offset(centre[2]["offsets"]) * 1e12)
-    spice.figure("pulse_multi_min_ps", min(centre[2]["widths"].values()) * 1e12)
-    spice.figure("pulse_multi_max_ps", max(centre[2]["widths"].values()) * 1e12)
-    spice.figure("multi_power_mw", (multi_power - power) * 1e3)
-    bench.mode, bench.tag = 0, ""
+    # Repeat the set-point fit and the secant with a pulse on every ring node. No row reads these
+    # figures, so only make multiphase asks for them, and CI's runs leave them out.
+    if options.multi:
+        bench.mode, bench.tag = 1, "multi_"
+        multi_power = bench.enable_run()
+        setpoint, advance, window = setpoint_strength(bench)
+        centre = min(window, key=lambda run: abs(run[0] - SETPOINT_PS * 1e-12))
+        strength, _ = secant_strength(bench)
+        spice.figure("b_setpoint_multi", setpoint)
+        spice.figure("a_setpoint_multi_ps", advance * 1e12)
+        spice.figure("injection_strength_multi", strength)
+        spice.figure("multi_offset_ps", worst_offset(centre[2]["offsets"]) * 1e12)
+        spice.figure("pulse_multi_min_ps", min(centre[2]["widths"].values()) * 1e12)
+        spice.figure("pulse_multi_max_ps", max(centre[2]["widths"].values()) * 1e12)
+        spice.figure("multi_power_mw", (multi_power - power) * 1e3)
+        bench.mode, bench.tag = 0, ""
 
     # sweep the divide ratio at tt only, on the set-point runs alone
     if ctx.corner == "tt":

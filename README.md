@@ -139,7 +139,8 @@ doc/crossings.md),
 `make bench BENCH=tdc CORNER=ss`, `make dco-bench CORNER=ss` and `make dco-sweep CORNER=ss
 TEMP=105`, which sweeps all 64 bands where CI sweeps the carry pairs (see doc/dco.md), `make flow`
 (the logic through the kit's stock OpenROAD flow to a detailed route, timed at the slow and fast
-corners, doc/flow.md), `make loop-multi` (CI's run in lock on transistors at tt with multiphase
+corners, doc/flow.md), `make multiphase CORNER=ss` (the injection and DCO benches with their multiphase runs, which
+CI's runs leave out), `make loop-multi` (CI's run in lock on transistors at tt with multiphase
 injection, outside CI, about 18 CPU minutes) and `make datasheet`, which writes doc/datasheet.md
 from the last sign-off run, with the area and the plots.
 

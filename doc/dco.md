@@ -184,7 +184,7 @@ corner and the temperature, so the rest is left (below).
 The bench changes the band four times at fine code 64: 6 to 5 (the last step of the band search
 into band 5), 58 to 5 (every open plate of band 5 released at once), and the carry 31 to 32 and
 back. Each run spends 3 ns in the first band, changes the codes through the kit buffers, and runs
-on to 24 ns with a 1 ps step cap. The period at 5 ns and at 20 ns after the change is the slope of
+on to 24 ns with a 2 ps step cap. The period at 5 ns and at 20 ns after the change is the slope of
 a line through the p1 rises in a 2 ns window, and band_drift_ps is 16 times their difference, the
 largest over the four changes, taken on its absolute value (row band_drift, at most 0.1 ps). A
 positive drift is a period that still rises.
@@ -442,7 +442,8 @@ Rows with the settled testbench.
 
 With every ring node pulsed (the injection page, Multiphase injection), the reference predicts
 five times the single-node range, because each of the five stages can then shorten its own delay.
-The bench measures the same span in that mode. It searches the largest advance of one burst,
+With `--multi` (`make multiphase CORNER=ss`) the bench measures the same span in that mode, after
+the single-node range. CI's runs leave it out, because no row reads it. The bench searches the largest advance of one burst,
 dtau_multi_ps, from 5 ps above the e of the single-node Dtau1 down in 10 ps steps with one
 refinement, and runs a slow sweep from 0.6 to 1.6 dtau_multi_ps over 8 cycles (1.2 over 6 cycles
 before the plates were held, when the ring at ff 0 C stayed in lock to the sweep's end). The fast edge is
@@ -543,10 +544,13 @@ a corner to record the full curves when the coarse bank changes.
 | probes (fmin, fmax) | 4 ps, and at most a fiftieth of the period | periods 0.014 to 0.25 % longer than at 1 ps |
 | carry-pair sweep | a fiftieth of the predicted period | frequencies 0.1 to 0.3 % below a 4 ps sweep, least overlap 22.99 against 22.76 % at the same pair, other pairs up to 1 point higher |
 | calibration | 4 ps | local gain 1.5 % above a run of 10.5 periods at a 1 ps cap (band 5, codes 40 and 48), the span from code 16 to 112 within 0.1 % |
+| band drift | 2 ps | at tt 0 C each change's drift within 0.007 ps of a 1 ps cap (6.7414 against 6.7407 ps at 58 to 5); 4 ps moved 32 to 31 by 0.057 ps |
 | lock range | the injection bench's caps, 4 ps for the sweeps | a sweep that stops on a too-small step runs at 2 ps, and the next sweep then starts at that cap |
 
 The comparison runs are build/runs/dco_accuracy_ss (calibration caps), build/runs/dco_step_ss105
-(sweep cap) and build/runs/dco_gain_ss105 (sweep at 4 ps), all from the schematic.
+(sweep cap), build/runs/dco_gain_ss105 (sweep at 4 ps) and build/runs/drift_step_tt0_2p and
+drift_step_tt0_4p (drift caps, against the 1 ps drift runs of the clean-clone run of 400e544), all
+from the schematic.
 
 The CPU time below was measured with `/usr/bin/time` around the bench command, with two bench runs
 and other jobs sharing the 8-core machine.

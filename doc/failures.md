@@ -1318,3 +1318,28 @@ that run. That commit changed only documents. Run alone on an idle machine, the 
 took 63 CPU s, and 104 CPU s about 30 minutes later. The cause is the machine's speed, which
 drifted during the run. No fix was made: the benches and their time-outs are unchanged, and CI
 was run again.
+
+### The clean-clone run of 400e544 took 141 minutes, over CI's 120
+
+The same run (see above) took 5389 s in its spec phase and 3007 s in its faults. The spec phase
+kept all eight cores busy until its last ten minutes, so its length was its CPU time, and the
+loop bench's three corners (58 to 62 minutes each) set its end. The faults were set by the flow's
+planted fault, which reran the flow on two router threads until its time-out, while the two
+circuit faults ran the injection bench at three corners, one after another (2160 and 2194 s).
+
+Three changes cut the work without touching a row, and two time-outs were raised:
+
+| change | effect | run |
+|---|---|---|
+| the flow runs on eight router threads instead of two | same layout and figures (setup 0.1867 ns, hold 0.0214 ns, no violations, 14798 cells); 30 minutes on an otherwise idle machine, 7895 CPU s against 2905 | build/runs/flow8 |
+| the DCO bench's drift runs take a 2 ps step cap instead of 1 ps | each change's drift within 0.007 ps at tt 0 °C, about half the CPU time | build/runs/drift_step_tt0_2p |
+| the multiphase runs of the DCO and injection benches, which no row reads, run in `make multiphase` and no longer in CI | about 370 CPU s off each lock-range run of the DCO bench and about 150 to 280 s off each injection run | build/runs/inj_tt_nomulti |
+| the mismatch bench's time-out goes from 15 to 30 minutes and the TDC bench's from 50 to 60 | the time-outs stay above the runs' lengths on a loaded machine | |
+
+A run of the flow on a copy at 40 % core utilisation and a placement density of 0.55 left 2731
+violations after the router's first pass against 2907 and took 4:20 minutes for it against
+5:11, so the placement was left at 50 % and 0.65 (run stopped there, /tmp/flowtrial).
+
+Without the multiphase runs, the injection bench's runs at N = 13 and 19 start from the latency
+that the default mode's set-point runs corrected, not the multiphase runs'. That moved
+b_setpoint_n13 from 0.49582 to 0.4957 at tt, and every other figure printed the same.

@@ -126,7 +126,10 @@ paths from `tdc_word` to the next rising edge, where the FTL's arithmetic took a
 latency (commit a9b7e97, setup +0.103 ns), and the divider was cut to two quotient bits a cycle
 (Design failures, Flow failures).
 
-The run took 2732 CPU seconds, about 27 minutes on 2 cores. Detailed routing takes most of it.
+The bench gives the router eight threads (CORES in benches/flow.py). A run took 30 minutes and
+7895 CPU seconds on an otherwise idle machine (build/runs/flow8), with the same layout and
+figures as on two threads, where the clean-clone run of 400e544 was still routing after
+50 minutes. Detailed routing takes about half of it, in four passes.
 
 ## Planted fault
 

@@ -220,7 +220,7 @@ At tt the width is 51.90 ps at N = 13 and 37.83 ps at N = 19 (pulse_ps_n13 and p
 run). The replica's switching raises pulse_gen's power from about 0.0012 mW to between 0.007 and
 0.014 mW.
 
-The CPU time was taken while other jobs shared the machine and includes the multiphase runs. At tt
+The CPU time was taken while other jobs shared the machine and includes the multiphase runs, which CI's runs now leave out. At tt
 it also includes the runs at N = 13 and 19. The ref input of
 the multiphase line adds about 20 fins of gate load to ref, which moved pulse_copy_offset_ps at ss
 from 0.35 to 0.52 ps. At ff almost every injection run stops on a too-small time step in the kit
@@ -409,10 +409,11 @@ every multiphase run from that state.
 
 ### Testbench and results
 
-After the figures of the default mode, the injection testbench sets the mode and repeats the
-enable sequence, which must now also give one pulse on each of p3, p5, p2 and p4 in the armed
+With `--multi` (`make multiphase CORNER=ss`), after the figures of the default mode, the
+injection testbench sets the mode and repeats the enable sequence, which must now also give one pulse on each of p3, p5, p2 and p4 in the armed
 cycle, and the two set-up runs, which must give every pulse whole or none. It then runs the four
-aims about e* and the two aims at 0.6 and 6.4 ps, with the first pulse aimed as before.
+aims about e* and the two aims at 0.6 and 6.4 ps, with the first pulse aimed as before. No row
+reads these figures, so CI's runs of the testbench leave the multiphase runs out.
 
 | figure | definition |
 |---|---|
