@@ -19,6 +19,9 @@ CONFIG = ROOT / "signoff" / "ringinject.toml"
 # Longest first, so that the short runs fill the last slots.
 BENCHES = ("tdc", "divider", "dco", "injection", "outbuf")
 
+# the runs that CI leaves out, which the crossings keep
+OPTIONS = {"dco": ("--multi",), "injection": ("--multi",)}
+
 
 class CrossingError(RuntimeError):
     pass
@@ -223,7 +226,8 @@ def command(run):
     return [str(ROOT / "benches" / f"{run.bench}.py"),
             "--corner", crossing.corner, "--run-dir", str(run.folder),
             "--temp", f"{crossing.temp:g}", "--vdd", f"{crossing.vdd:g}",
-            "--res-scale", f"{crossing.res_scale:g}", "--cap-scale", f"{crossing.cap_scale:g}"]
+            "--res-scale", f"{crossing.res_scale:g}", "--cap-scale", f"{crossing.cap_scale:g}",
+            *OPTIONS.get(run.bench, ())]
 
 
 def simulate(run):

@@ -17,9 +17,12 @@ FLOW = ROOT / "flow"
 CORNERS = ("slow", "fast")
 POWER_CORNER = "fast"
 # The router takes every core it is given: with two it was still on its third pass after
-# 2100 s in the clean-clone run of 400e544, and with eight it took 5 minutes a pass here
+# 2100 s in the clean-clone run of 400e544, and with eight it took 5 minutes a pass here.
+# Run at normal priority beside CI's simulations, its eight threads slowed them until the
+# noise bench ran over its time-out, so the flow runs niced and takes the cores they leave.
 CORES = 8
-FLOW_TIMEOUT_S = 3300
+NICENESS = 10
+FLOW_TIMEOUT_S = 4500
 TIMING_TIMEOUT_S = 600
 PHYSICAL_ONLY = ("FILLER", "DECAP", "TAPCELL")
 SETTINGS = ("SLOW_LIB_FILES", "FAST_LIB_FILES", "RCX_RULES", "LOG_DIR", "REPORTS_DIR",
@@ -70,11 +73,12 @@ def descendants(pid):
     return found
 
 
-def run(command, log, timeout, env=None):
+def run(command, log, timeout, env=None, niceness=0):
     """Run a command to a log, and end it with everything it started if it runs over"""
     # Keep the children in this process group, so that a time-out of the caller reaches them too
     with open(log, "w") as output:
-        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, env=env)
+        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, env=env,
+                                   preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
         try:
             status = process.wait(timeout=timeout)
         except subprocess.TimeoutExpired as error:
@@ -331,7 +335,7 @@ def main(argv=None):
         settings = flow_settings(make)
 
         progress(f"running the flow to detailed routing in {work}")
-        run(make + ["route"], run_dir / "flow.log", FLOW_TIMEOUT_S)
+        run(make + ["route"], run_dir / "flow.log", FLOW_TIMEOUT_S, niceness=NICENESS)
 
         progress("reading the router's violations")
         violations = parse_route(read_report(Path(settings["LOG_DIR"][0]) / "5_2_route.log"),

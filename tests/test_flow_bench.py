@@ -200,3 +200,18 @@ def test_sdc_without_clock_or_with_unknown_period_fails():
         flow.clock_periods_ps("set clk_period 4000\n")
     with pytest.raises(flow.BenchError, match="plain number"):
         flow.clock_periods_ps(SDC.replace("$count_period", "$other"))
+
+
+def test_run_lowers_the_priority_of_the_flow_alone(tmp_path):
+    print("running nice under the bench's runner, niced and not")
+    flow.run(["nice"], tmp_path / "niced.log", 30, niceness=flow.NICENESS)
+    flow.run(["nice"], tmp_path / "plain.log", 30)
+    niced = int((tmp_path / "niced.log").read_text())
+    plain = int((tmp_path / "plain.log").read_text())
+    assert niced - plain == min(flow.NICENESS, 19 - plain)
+    assert plain < niced
+
+
+def test_run_fails_on_a_command_that_fails(tmp_path):
+    with pytest.raises(flow.BenchError, match="exited with 1"):
+        flow.run(["false"], tmp_path / "false.log", 30, niceness=flow.NICENESS)

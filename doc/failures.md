@@ -1335,6 +1335,7 @@ Three changes cut the work without touching a row, and two time-outs were raised
 | the DCO bench's drift runs take a 2 ps step cap instead of 1 ps | each change's drift within 0.007 ps at tt 0 °C, about half the CPU time | build/runs/drift_step_tt0_2p |
 | the multiphase runs of the DCO and injection benches, which no row reads, run in `make multiphase` and no longer in CI | about 370 CPU s off each lock-range run of the DCO bench and about 150 to 280 s off each injection run | build/runs/inj_tt_nomulti |
 | the mismatch bench's time-out goes from 15 to 30 minutes and the TDC bench's from 50 to 60 | the time-outs stay above the runs' lengths on a loaded machine | |
+| the flow's make runs at niceness 10, its time-out goes to 4500 s and the bench's to 80 minutes, and the noise and model benches' time-outs go to 20 minutes | see below | |
 
 A run of the flow on a copy at 40 % core utilisation and a placement density of 0.55 left 2731
 violations after the router's first pass against 2907 and took 4:20 minutes for it against
@@ -1343,3 +1344,9 @@ violations after the router's first pass against 2907 and took 4:20 minutes for 
 Without the multiphase runs, the injection bench's runs at N = 13 and 19 start from the latency
 that the default mode's set-point runs corrected, not the multiphase runs'. That moved
 b_setpoint_n13 from 0.49582 to 0.4957 at tt, and every other figure printed the same.
+
+In the clean-clone run of da4688c, which had the first three changes, the router's eight threads
+ran at normal priority beside seven simulations. openroad took 3.6 cores, every ngspice run
+about half a core, and the noise bench ran over its 10 minutes in its ISF run, so jitter_ps had
+no value. That run was stopped after 51 minutes. The flow now runs niced, so the simulations keep
+their cores and the router takes what they leave, most of the machine in the faults phase.
