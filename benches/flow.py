@@ -22,7 +22,9 @@ POWER_CORNER = "fast"
 # noise bench ran over its time-out, so the flow runs niced and takes the cores they leave.
 CORES = 8
 NICENESS = 10
-FLOW_TIMEOUT_S = 4500
+# Niced, it runs mostly on the cores that the loop bench's runs leave when they end, so its
+# time-out spans the spec phase
+FLOW_TIMEOUT_S = 6600
 TIMING_TIMEOUT_S = 600
 PHYSICAL_ONLY = ("FILLER", "DECAP", "TAPCELL")
 SETTINGS = ("SLOW_LIB_FILES", "FAST_LIB_FILES", "RCX_RULES", "LOG_DIR", "REPORTS_DIR",

@@ -155,16 +155,13 @@ shorter runs that the specification allows: the loop model's settling run, fitte
 corner, and 27 reference cycles on transistors started in lock, with a phase step and a
 frequency step (doc/loop.md).
 
-`make test` prints the CPU seconds of every bench run and their sum. The sign-off run of commit
-a143c06 took 259.5 CPU minutes and 52 minutes on 8 cores, with a release run of the same tree
-beside it for most of that time, so its figures read high. That is over the 150-minute budget
-and the 30-minute aim. The flow bench takes 30 minutes of it and its planted fault 29 more,
-because each runs the whole stock flow, most of it detailed routing (doc/flow.md). The loop bench
-took 68 minutes (1313, 1302 and 1470 s at tt, ss and ff, all at 3.2 ps), the model bench 37 over
-its nine runs, the DCO bench 27, the TDC bench 24, the divider bench 12, the injection bench 9,
-the mismatch bench 8.7, the noise bench 2.4 and the three injection and logic faults 17. The
-run of commit 85575de, before the flow and the multiphase block, took 138 CPU minutes and about
-32 minutes.
+`make test` prints the CPU seconds of every bench run and their sum. In the clean-clone run of
+commit bb96aee (8 cores) the spec phase took 6339 s and 802 CPU minutes and the faults 1953 s,
+over the 30-minute aim and CI's 120-minute limit (signoff/pending, ci_cpu_budget). Of the spec
+phase the loop bench took 219 CPU minutes over its three corners, the DCO bench 141, the flow 132
+on eight niced router threads, the TDC bench 109, the model bench 90 over its nine runs, the
+divider 35, the mismatch bench 34, the injection bench 23, the noise bench 10 and the output
+buffer 7. The flow's planted fault runs the whole flow again (doc/flow.md).
 
 A deck that stops on a too-small time step is run again from the start at 0.8, 0.64, 0.5 and
 0.25 of its cap in turn. Whether a deck stops depends on its step history more than on its cap

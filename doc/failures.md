@@ -1350,3 +1350,11 @@ ran at normal priority beside seven simulations. openroad took 3.6 cores, every 
 about half a core, and the noise bench ran over its 10 minutes in its ISF run, so jitter_ps had
 no value. That run was stopped after 51 minutes. The flow now runs niced, so the simulations keep
 their cores and the router takes what they leave, most of the machine in the faults phase.
+
+The clean-clone run of bb96aee passed every row that it had passed before (SIGNOFF OPEN, 39 of 43
+items, every miss on the pending list), with band_drift at 13.933 ps against 13.944 ps at the
+1 ps cap. It still took about as long as that of 400e544: 6339 s in its spec phase and
+1953 s in its faults (5 of 5 faults caught, flow_gray_bound among them), and 139.5 minutes in all. The benches that the changes leave alone took 1.1 to 1.5 times their CPU
+seconds of the run of 400e544 (the loop 4268 to 4549 s a corner against 3148 to 3376), so the
+machine's speed took back what the changes saved. The niced flow's make ended 4322 s after its
+start, close to its 4500 s time-out, so the time-out was raised to 6600 s.
