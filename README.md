@@ -155,13 +155,11 @@ shorter runs that the specification allows: the loop model's settling run, fitte
 corner, and 27 reference cycles on transistors started in lock, with a phase step and a
 frequency step (doc/loop.md).
 
-`make test` prints the CPU seconds of every bench run and their sum. In the clean-clone run of
-commit bb96aee (8 cores) the spec phase took 6339 s and 802 CPU minutes and the faults 1953 s,
-over the 30-minute aim and CI's 120-minute limit (signoff/pending, ci_cpu_budget). Of the spec
-phase the loop bench took 219 CPU minutes over its three corners, the DCO bench 141, the flow 132
-on eight niced router threads, the TDC bench 109, the model bench 90 over its nine runs, the
-divider 35, the mismatch bench 34, the injection bench 23, the noise bench 10 and the output
-buffer 7. The flow's planted fault runs the whole flow again (doc/flow.md).
+`make test` prints the CPU seconds of every bench run and their sum. CI runs over its
+30-minute aim and, on this machine, over its 120-minute limit. The figures of the last
+clean-clone run, a bench at a time against the allocation of Revision 3, are in the pending
+item ci_cpu_budget (signoff/pending), and the changes that cut the work are in the record of
+design failures (CI runs). The flow's planted fault runs the whole flow again (doc/flow.md).
 
 A deck that stops on a too-small time step is run again from the start at 0.8, 0.64, 0.5 and
 0.25 of its cap in turn. Whether a deck stops depends on its step history more than on its cap
